@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Block benches and the transistor lane at one corner.
+
+`lane.py blocks` runs every block bench and prints the figures of the blocks.
+`lane.py lane` runs the same block benches, picks the interpolator codes from
+them, carries PRBS7 through the whole transistor lane and prints the lane's
+figures. Under signoff the corner, header and cell netlist come from SIGNOFF_*.
+"""
+import argparse
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from thocs import measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+LEAVES = ["tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_comparator", "pi", "sampler", "demux"]
+LEVELS = [ROOT / "levels" / "tx_slice.spice", ROOT / "levels" / "rx_slice.spice"]
+UI = 500e-12
+PERIOD = 2 * UI
+BITS_SIMULATED = 184
+SETTLE = 12e-9
+CLOCK_EDGE = 60e-12
+TX_START = 1.0e-9
+RX_START = 1.0e-9
+SOURCE_OHMS = 50
+SUPPLIES = ("mux", "drv", "fe", "pi", "dig")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def workdir_for(mode, corner):
+    given = os.environ.get("SIGNOFF_DIR")
+    path = Path(given) if given else ROOT / "build" / "run" / f"{mode}_{corner['name']}"
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def coil_netlist(corner, workdir):
+    from model import coil
+
+    path = Path(workdir) / "coils.spice"
+    coil.write_netlist(path, corner)
+    return path
+
+
+# block benches
+
+def block_figures(corner, workdir):
+    from benches.blocks import pi, rx, rxdigital, tx
+    from model import coil
+
+    workdir = Path(workdir)
+    figures = {}
+    figures.update(tx.measure(corner, workdir / "tx"))
+    figures.update(rx.measure(corner, workdir / "rx"))
+    for load in ("data", "edge"):
+        for name, value in pi.measure(corner, workdir / f"pi_{load}", load=load).items():
+            figures[name.replace("pi_", f"pi_{load}_", 1)] = value
+    figures.update(rxdigital.measure_sampler(corner, workdir / "sampler"))
+    figures.update(rxdigital.measure_demux(corner, workdir / "demux", freq_ghz=1.2))
+    figures["coil_srf_ghz"] = coil.srf_ghz(corner)
+    return figures
+
+
+def pi_table(path):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] != 64 or table.shape[1] < 2:
+        raise ValueError(f"{path}: expected 64 rows of code and delay, got {table.shape}")
+    return table[:, 1] * 1e-12
+
+
+def pick_codes(figures, workdir):
+    """Data and edge codes from absolute block delays, before any logic exists."""
+    delays = pi_table(Path(workdir) / "pi_data" / "pi_delay.txt")
+    sampler_centre = 0.5 * (figures["sampler_hold_ps"] - figures["sampler_setup_ps"]) * 1e-12
+    transition = TX_START + (figures["tx_delay_ps"] + figures["comparator_delay_ps"]) * 1e-12
+    target = transition + UI / 2 - sampler_centre
+    clock_edges = RX_START + delays
+    distance = (clock_edges - target + UI / 2) % UI - UI / 2
+    data_code = int(np.argmin(np.abs(distance)))
+    return data_code, (data_code + 16) % 64, float(transition)
+
+
+# lane
+
+def clock_source(name, node, first_rise, vdd):
+    high = PERIOD / 2 - CLOCK_EDGE
+    return (f"v{name} {node}_src 0 pulse(0 {vdd} {first_rise:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+            f" {high:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
+
+
+def data_source(name, node, bits, first_change, vdd):
+    points = [(0.0, vdd * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = first_change + index * PERIOD
+            points.append((start, vdd * bits[index - 1]))
+            points.append((start + CLOCK_EDGE, vdd * bits[index]))
+    body = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+    return f"v{name} {node}_src 0 pwl({body})\nr{name} {node}_src {node} {SOURCE_OHMS}\n"
+
+
+def code_ties(prefix, code):
+    lines = []
+    for bit in range(6):
+        rail = "vdd_rx" if (code >> bit) & 1 else "0"
+        lines.append(f"rtie_{prefix}{bit} {prefix}{bit} {rail} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
+    vdd = corner["vdd"]
+    even, odd = bits[0::2], bits[1::2]
+    text = ["* written by benches/lane.py for one run"]
+    text.append(clock_source("cktx", "ck_tx", TX_START, vdd))
+    text.append(clock_source("cktxb", "ck_txb", TX_START + PERIOD / 2, vdd))
+    # data changes on the falling edge so the rising-edge retiming flop samples mid-bit
+    text.append(data_source("deven", "d_even", even, TX_START + PERIOD / 2 - PERIOD, vdd))
+    text.append(data_source("dodd", "d_odd", odd, TX_START + PERIOD / 2 - PERIOD, vdd))
+    text.append(clock_source("cki", "ck_i", RX_START, vdd))
+    text.append(clock_source("ckib", "ck_ib", RX_START + PERIOD / 2, vdd))
+    text.append(clock_source("ckq", "ck_q", RX_START + PERIOD / 4, vdd))
+    text.append(clock_source("ckqb", "ck_qb", RX_START + 3 * PERIOD / 4, vdd))
+    text.append(code_ties("dcode", data_code))
+    text.append(code_ties("ecode", edge_code))
+    text.append("rtie_idle idle 0 1k\n")
+    text.append(f".tran 1p {tstop:.4e}\n")
+    Path(path).write_text("\n".join(text))
+
+
+def received_bits(wave, vdd):
+    rises = measure.crossings(wave["time"], wave["v(ck_word)"], vdd / 2, +1)
+    rises = rises[(rises > SETTLE) & (rises < wave["time"][-1] - 0.1e-9)]
+    if len(rises) < 2:
+        raise ValueError("ck_word has too few rising edges in the compared window")
+    # each word is read just before the next rising edge, as the logic would
+    stamps = rises[1:] - 50e-12
+    columns = [measure.sample_bits(wave["time"], wave[f"v(data{index})"], vdd, stamps) for index in range(8)]
+    return np.stack(columns, axis=1).reshape(-1), stamps
+
+
+def lane_figures(corner, workdir, codes, transition, bits, wave):
+    vdd = corner["vdd"]
+    time_axis = wave["time"]
+    t_stop = time_axis[-1]
+    received, stamps = received_bits(wave, vdd)
+    phase, errors, compared = measure.align_periodic(bits[:127], received)
+
+    window = (SETTLE, t_stop - 1e-9)
+    out_edges, _ = measure.digital_edges(time_axis, wave["v(xrx.out)"], vdd)
+    out_edges = out_edges[(out_edges > window[0]) & (out_edges < window[1])]
+    eye = measure.eye_width(out_edges, UI, transition)
+
+    current = wave["@l.xcoil.ltx[i]"]
+    zero = measure.crossings(time_axis, current - 0.0, 0.0, 0)
+    zero = zero[(zero > window[0]) & (zero < window[1] - UI)]
+    differential = wave["v(rx_a)"] - wave["v(rx_b)"]
+    pulses = measure.pulse_figures(time_axis, differential, zero, UI)
+    gaps = np.diff(np.append(zero, np.inf))
+    isolated = [pulse["ring"] for pulse, gap in zip(pulses, gaps) if gap > 1.5 * UI]
+
+    clock_edges = np.concatenate([
+        measure.crossings(time_axis, wave["v(xrx.ck_d)"], vdd / 2, +1),
+        measure.crossings(time_axis, wave["v(xrx.ck_db)"], vdd / 2, +1),
+    ])
+    clock_edges = np.sort(clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])])
+    margin = measure.sampling_margin(clock_edges, out_edges, UI)
+
+    currents = {name: wave[f"i(vm_{name})"] for name in SUPPLIES}
+    bits_in_window = (window[1] - window[0]) / UI
+    total, parts = measure.energy_per_bit(time_axis, currents, vdd, window[0], window[1], bits_in_window)
+
+    figures = {
+        "bit_errors": errors,
+        "bits_compared": compared,
+        "bits_simulated": len(bits),
+        "codes_from_logic": 0,
+        "data_code": codes[0],
+        "edge_code": codes[1],
+        "pulse_peak_mv": 1e3 * min(abs(pulse["peak"]) for pulse in pulses),
+        "pulse_count": len(pulses),
+        "ring_peak_mv": 1e3 * max(isolated) if isolated else float("nan"),
+        "eye_width_ui": eye,
+        "margin_ui": margin,
+        "energy_pj_per_bit": total,
+    }
+    for name, value in parts.items():
+        figures[f"energy_{name}_pj_per_bit"] = value
+    return figures
+
+
+def run_lane(corner, workdir, figures):
+    data_code, edge_code, transition = pick_codes(figures, workdir)
+    bits = measure.prbs7(BITS_SIMULATED + 8)
+    tstop = TX_START + BITS_SIMULATED * UI + 2e-9
+    lane_dir = Path(workdir) / "lane"
+    lane_dir.mkdir(parents=True, exist_ok=True)
+    stimulus = lane_dir / "stimulus.spice"
+    write_stimulus(stimulus, corner, bits, data_code, edge_code, tstop)
+    includes = LEVELS + [coil_netlist(corner, lane_dir), stimulus]
+    spice.run_bench(ROOT / "benches" / "lane.sp", LEAVES, corner, lane_dir, includes=includes)
+    names = ["v(rx_a)", "v(rx_b)", "v(xrx.out)", "v(xrx.ck_d)", "v(xrx.ck_db)", "v(ck_tx)", "v(ck_word)"]
+    names += [f"v(data{index})" for index in range(8)] + [f"v(edge{index})" for index in range(8)]
+    names += [f"i(vm_{name})" for name in SUPPLIES] + ["i(vtx)", "i(vrx)", "@l.xcoil.ltx[i]"]
+    wave = measure.load_wrdata(lane_dir / "lane.txt", names)
+    return lane_figures(corner, workdir, (data_code, edge_code), transition, bits[:BITS_SIMULATED], wave)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=("blocks", "lane"))
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    started = time.time()
+    corner = spice.corner_from_env(args.corner)
+    workdir = workdir_for(args.mode, corner)
+
+    figures = block_figures(corner, workdir)
+    if args.mode == "lane":
+        figures.update(run_lane(corner, workdir, figures))
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise SystemExit(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    print(f"wall_seconds = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()
