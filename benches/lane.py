@@ -7,11 +7,13 @@ them, carries PRBS7 through the whole transistor lane and prints the lane's
 figures. Under signoff the corner, header and cell netlist come from SIGNOFF_*.
 """
 import argparse
+import concurrent.futures
 import math
 import os
 import resource
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +32,7 @@ CLOCK_EDGE = 60e-12
 TX_START = 1.0e-9
 RX_START = 1.0e-9
 SOURCE_OHMS = 50
+WORKERS = int(os.environ.get("THOCS_WORKERS", "3"))
 SUPPLIES = ("mux", "drv", "fe", "pi", "dig")
 
 
@@ -56,20 +59,56 @@ def coil_netlist(corner, workdir):
 
 # block benches
 
-def block_figures(corner, workdir):
-    from benches.blocks import pi, rx, rxdigital, tx
-    from model import coil
+def _tx(corner, workdir):
+    from benches.blocks import tx
+    return tx.measure(corner, workdir / "tx")
 
-    workdir = Path(workdir)
+
+def _rx(corner, workdir):
+    from benches.blocks import rx
+    return rx.measure(corner, workdir / "rx")
+
+
+def _pi(corner, workdir, load):
+    from benches.blocks import pi
+    figures = pi.measure(corner, workdir / f"pi_{load}", load=load)
+    return {name.replace("pi_", f"pi_{load}_", 1): value for name, value in figures.items()}
+
+
+def _sampler(corner, workdir):
+    from benches.blocks import rxdigital
+    return rxdigital.measure_sampler(corner, workdir / "sampler")
+
+
+def _demux(corner, workdir):
+    from benches.blocks import rxdigital
+    return rxdigital.measure_demux(corner, workdir / "demux", freq_ghz=1.2)
+
+
+def _coil(corner, workdir):
+    from model import coil
+    return {"coil_srf_ghz": coil.srf_ghz(corner, workdir / "coil")}
+
+
+# the lane needs only the delays that place its codes
+BENCHES = {
+    "blocks": [partial(_pi, load="data"), partial(_pi, load="edge"), _demux, _tx, _rx, _sampler, _coil],
+    "lane": [partial(_pi, load="data"), _tx, _rx, _sampler],
+}
+
+
+def _call(job):
+    function, corner, workdir = job
+    return function(corner, Path(workdir))
+
+
+def block_figures(corner, workdir, mode="blocks", workers=WORKERS):
+    """Block benches in parallel worker processes, one ngspice thread each."""
+    jobs = [(function, corner, str(workdir)) for function in BENCHES[mode]]
     figures = {}
-    figures.update(tx.measure(corner, workdir / "tx"))
-    figures.update(rx.measure(corner, workdir / "rx"))
-    for load in ("data", "edge"):
-        for name, value in pi.measure(corner, workdir / f"pi_{load}", load=load).items():
-            figures[name.replace("pi_", f"pi_{load}_", 1)] = value
-    figures.update(rxdigital.measure_sampler(corner, workdir / "sampler"))
-    figures.update(rxdigital.measure_demux(corner, workdir / "demux", freq_ghz=1.2))
-    figures["coil_srf_ghz"] = coil.srf_ghz(corner)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        for result in pool.map(_call, jobs):
+            figures.update(result)
     return figures
 
 
@@ -125,9 +164,9 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     text = ["* written by benches/lane.py for one run"]
     text.append(clock_source("cktx", "ck_tx", TX_START, vdd))
     text.append(clock_source("cktxb", "ck_txb", TX_START + PERIOD / 2, vdd))
-    # data changes on the falling edge so the rising-edge retiming flop samples mid-bit
-    text.append(data_source("deven", "d_even", even, TX_START + PERIOD / 2 - PERIOD, vdd))
-    text.append(data_source("dodd", "d_odd", odd, TX_START + PERIOD / 2 - PERIOD, vdd))
+    # tx_mux2 samples both inputs on the falling edge, so the data changes on the rising edge
+    text.append(data_source("deven", "d_even", even, TX_START - PERIOD, vdd))
+    text.append(data_source("dodd", "d_odd", odd, TX_START - PERIOD, vdd))
     text.append(clock_source("cki", "ck_i", RX_START, vdd))
     text.append(clock_source("ckib", "ck_ib", RX_START + PERIOD / 2, vdd))
     text.append(clock_source("ckq", "ck_q", RX_START + PERIOD / 4, vdd))
@@ -135,7 +174,7 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     text.append(code_ties("dcode", data_code))
     text.append(code_ties("ecode", edge_code))
     text.append("rtie_idle idle 0 1k\n")
-    text.append(f".tran 1p {tstop:.4e}\n")
+    text.append(f".tran 10p {tstop:.4e} 0 20p\n")
     Path(path).write_text("\n".join(text))
 
 
@@ -226,7 +265,7 @@ def main():
     corner = spice.corner_from_env(args.corner)
     workdir = workdir_for(args.mode, corner)
 
-    figures = block_figures(corner, workdir)
+    figures = block_figures(corner, workdir, args.mode)
     if args.mode == "lane":
         figures.update(run_lane(corner, workdir, figures))
     for name, value in figures.items():

@@ -52,8 +52,7 @@ def test_load_missing_file():
         ("garbled", "not numeric"),
         ("ragged", "columns"),
         ("truncated", "columns"),
-        ("time_order", "does not increase"),
-        ("time_repeat", "does not increase"),
+        ("time_order", "goes back"),
         ("no_header", "wr_vecnames"),
         ("multiscale", "wr_singlescale"),
     ],
@@ -317,3 +316,10 @@ def test_align_periodic_rejects_empty_and_garbled():
         measure.align_periodic(pattern, [])
     with pytest.raises(ValueError):
         measure.align_periodic(pattern, [0, 1, 2])
+
+
+def test_load_drops_repeated_breakpoint():
+    waves = measure.load_wrdata(CASES / "measure_time_repeat.txt", ["v(in)"])
+    assert np.all(np.diff(waves["time"]) > 0)
+    assert np.count_nonzero(waves["time"] == 1.025e-9) == 1
+    assert waves["v(in)"][waves["time"] == 1.025e-9][0] == 0.45

@@ -84,9 +84,14 @@ def load_wrdata(path, names):
     if time.size < 2:
         raise ValueError(f"{path}: only one time point")
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        row = np.nonzero(steps <= 0)[0][0]
-        raise ValueError(f"{path}: time does not increase at data row {row + 2}")
+    if np.any(steps < 0):
+        row = np.nonzero(steps < 0)[0][0]
+        raise ValueError(f"{path}: time goes back at data row {row + 2}")
+
+    # ngspice writes a breakpoint twice; keep the later row of each repeated time
+    keep = np.append(steps > 0, True)
+    data = data[keep]
+    time = data[:, 0]
 
     result = {"time": time}
     for name, index in columns.items():

@@ -1,0 +1,45 @@
+pi idle stop and start
+
+* quadrature clocks, 1 GHz behind 50 ohm, 60 ps edges, ck_q lags ck_i by a quarter period
+vsrc_i src_i 0 pulse(0 {vdd} 0 60p 60p 440p 1n)
+vsrc_ib src_ib 0 pulse({vdd} 0 0 60p 60p 440p 1n)
+vsrc_q src_q 0 pulse(0 {vdd} 250p 60p 60p 440p 1n)
+vsrc_qb src_qb 0 pulse({vdd} 0 250p 60p 60p 440p 1n)
+rsrc_i src_i ck_i 50
+rsrc_ib src_ib ck_ib 50
+rsrc_q src_q ck_q 50
+rsrc_qb src_qb ck_qb 50
+
+* code 37, held
+vcode5 code5 0 {vdd}
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 {vdd}
+vcode1 code1 0 0
+vcode0 code0 0 {vdd}
+
+* idle set and cleared at arbitrary phases of the clock, 100 ps edges through 1 kohm
+vidle sidle 0 pwl(0 0 12.3n 0 12.4n {vdd} 24.7n {vdd} 24.8n 0)
+ridle sidle idle 1k
+
+vpi vdd 0 {vdd}
+xpi ck_i ck_ib ck_q ck_qb code5 code4 code3 code2 code1 code0 idle ck ckb vdd 0 pi
+
+* loads as in the code sweep
+vsamp vdd_samp 0 {vdd}
+vsd sd 0 0
+rsd sd samp_d 1k
+xsamp_rise samp_d ck samp_q0 samp_qb0 vdd_samp 0 sampler
+xsamp_fall samp_d ckb samp_q1 samp_qb1 vdd_samp 0 sampler
+cck ck 0 {c_ck}
+cckb ckb 0 {c_ckb}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ck_i) v(ck) v(ckb)
+tran 1p 36n 0 5p
+wrdata pi_idle.txt v(ck_i) v(ck) v(ckb)
+.endc
+.end

@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each failure met while building the slice is kept here with its cause and its
+fix, or with the reason it is still open. Figures name the run that showed them.
+All are from schematic simulation (transistors with junction areas and estimated
+wire loads); nothing here is from an extracted layout.
+
+Bridge current reversal slower than budgeted
+--------------------------------------------
+
+The bridge bench (``benches/tx_hbridge.sp``, whole transmit chain into the
+misaligned coil model) measured a current reversal of 91 ps (20 to 80%) at tt and
+94 ps at ss, against a budget of 60 and 65 ps. The coil's own L/R time constant is
+about 28 ps, which alone gives about 39 ps. The rest comes from the bridge devices
+turning on over the last part of their gate swing and from the dead time that keeps
+the bridge free of shoot-through. With the non-overlap at -15 ps the reversal was
+69 ps, but shoot-through added 0.3 mA. The non-overlap was kept at +5.7 ps.
+
+Open. A slower reversal lowers the pulse peak at the comparator. Faster turn-on
+(a stronger last predriver stage or boosted gate drive) has not been tried.
+
+Bridge current under 12 mA at ss
+--------------------------------
+
+The same bench gave 14.76 mA at tt and 11.63 mA at ss (1.71 V, 125 °C, resistors
+high), against at least 12 mA. Every part of the loop grows at ss: the kit poly
+resistor by about 17%, the PMOS by 18%, the NMOS by 47% and the met5 coil from
+12.4 to 18.8 ohm. Even ideal switches would leave about 1.2 times the tt
+resistance and about 11.8 mA.
+
+Open. Holding the ss current needs more than 15 mA at tt (which the energy row
+does not allow), or a current set by a reference that tracks the corner.
+
+Comparator misses every 100 mV pulse at ss
+------------------------------------------
+
+The comparator bench (``benches/comparator.py``) passed at tt, at ff and with five
+mismatch seeds at tt, but at ss it missed all 32 pulses of 98 mV. The hysteresis is
+set by the ratio of the cross-coupled PMOS latch to the input inverters' NMOS, and
+this ratio moves with the corner. A sweep of the latch width showed that ss needs
+2.0 um or less while ff needs 2.25 um or more to ignore 22 mV pulses, so no single
+width serves both.
+
+Open. The width was kept at 2.25 um, which passes tt and ff. A hysteresis that
+follows the replica bias, or a faster input stage, is the next attempt.
+
+Comparator slower than budgeted
+-------------------------------
+
+The comparator block bench (``benches/rx_comparator.sp``) measured 216 ps from the
+input's half height to the output's half swing for a 200 mV pulse at tt, 279 ps at
+ss and 152 ps at ff, against 150 ps. The latch nodes slew slowly. Larger input
+inverters or smaller buffers gained at most about 20 ps.
+
+Open. The delay is absolute and enters the code choice, so it costs no margin by
+itself, but it spreads with overdrive and so closes the eye.
+
+Alignment dropped received bits
+-------------------------------
+
+The first lane run on behavioural stand-ins compared only 42 of about 160 received
+bits with no error. The alignment skipped received bits to find the latency, and a
+latency of 118 bits left only 42 to compare. Alignment now searches the phase of the
+repeating PRBS7 pattern instead (``measure.align_periodic``), so every received bit
+is compared.
+
+Inductor current not written
+----------------------------
+
+The coil current that marks each transmitted transition came out of ``wrdata`` as a
+constant. ngspice keeps a device quantity such as ``@l.xcoil.ltx[i]`` only at the
+operating point unless it is named in a ``save`` line before the run. The lane deck
+now saves every vector that it writes.
