@@ -108,6 +108,22 @@ def toggles_in(times, directions, start, stop):
     return directions[inside]
 
 
+def pulse_counts(times, kinds, signs, pulses, edges, directions):
+    """Large pulses without exactly one toggle of their sign, toggles on small pulses, and the
+    delays from each large pulse's peak to the toggles in its window."""
+    missed = false = 0
+    delays = []
+    for centre, kind, sign, figure in zip(times, kinds, signs, pulses):
+        found = toggles_in(edges, directions, centre - 0.3 * PULSE_PITCH, centre + 0.7 * PULSE_PITCH)
+        if kind == "large":
+            missed += int(not (found.size == 1 and found[0] == sign))
+            inside = (edges >= centre - 0.3 * PULSE_PITCH) & (edges < centre + 0.7 * PULSE_PITCH)
+            delays += list(edges[inside] - figure["time"])
+        elif kind == "small":
+            false += int(found.size)
+    return missed, false, delays
+
+
 def pulse_bench(corner, workdir, coils, figures):
     mutual = figures["m_misaligned"]
     guess = (PULSE_FLAT + PULSE_EDGE) / mutual
@@ -125,13 +141,7 @@ def pulse_bench(corner, workdir, coils, figures):
     if settled[0] != 0:
         raise spice.SimulationError("preset pulse left the comparator high")
     edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
-    missed = false = 0
-    for centre, kind, sign in zip(times, kinds, signs):
-        found = toggles_in(edges, directions, centre - 0.3 * PULSE_PITCH, centre + 0.7 * PULSE_PITCH)
-        if kind == "large":
-            missed += int(not (found.size == 1 and found[0] == sign))
-        elif kind == "small":
-            false += int(found.size)
+    missed, false, delays = pulse_counts(times, kinds, signs, pulses, edges, directions)
     large = [figure for figure, kind in zip(pulses, kinds) if kind == "large"]
     small = [figure for figure, kind in zip(pulses, kinds) if kind == "small"]
     return {
@@ -142,6 +152,8 @@ def pulse_bench(corner, workdir, coils, figures):
         "large_fwhm_ps": max(figure["fwhm"] for figure in large) * 1e12,
         "small_fwhm_ps": max(figure["fwhm"] for figure in small) * 1e12,
         "pulses_sent": min(len(large), len(small)),
+        # mismatch moves the trip point, and so the delay from the pulse peak to the toggle
+        "large_delay_ps": float(np.mean(delays)) * 1e12 if delays else float("nan"),
         "rx_supply_ma": -printed["supply_a"] * 1e3,
     }
 

@@ -75,7 +75,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 1p $&tstop 0 10p
+tran 1p $&tstop 0 20p
 wrdata demux.txt v(ck) v(ck_word) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(edge7) v(edge6) v(edge5) v(edge4) v(edge3) v(edge2) v(edge1) v(edge0) i(vdemux)
 .endc
 .end

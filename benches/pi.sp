@@ -49,7 +49,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck_i) v(ck) v(ckb) i(vpi)
-tran 1p 276n 0 5p
+tran 1p 276n 0 20p
 wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi)
 .endc
 .end

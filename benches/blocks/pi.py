@@ -68,6 +68,11 @@ def code_figures(period, phases):
     }
 
 
+def worst_duty_pct(duties):
+    """The duty cycle furthest from half, in percent."""
+    return float(duties[np.argmax(np.abs(duties - 0.5))] * 100)
+
+
 def idle_figures(t, ck, ckb, vdd, period, set_time=IDLE_SET, clear_time=IDLE_CLEAR, start=6e-9):
     """Runt count over both outputs, and whether ck stops low (ckb high) during idle and resumes after it."""
     runts = 0
@@ -100,8 +105,7 @@ def measure(corner, workdir, load="data"):
     window = (t >= SETTLE) & (t <= SETTLE + (CODES + 1) * STEP)
     figures["pi_supply_ma"] = float(-np.trapezoid(wave["i(vpi)"][window], t[window])
                                     / (t[window][-1] - t[window][0]) * 1e3)
-    worst = duties[np.argmax(np.abs(duties - 0.5))]
-    figures["pi_duty_pct"] = float(worst * 100)
+    figures["pi_duty_pct"] = worst_duty_pct(duties)
     table = ["# code delay_ps"] + [f"{code} {delay * 1e12:.2f}" for code, delay in enumerate(delays)]
     (workdir / "pi_delay.txt").write_text("\n".join(table) + "\n")
 

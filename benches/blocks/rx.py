@@ -31,10 +31,10 @@ def _single_edge(t, out, vdd, start, stop, direction):
 
 def analyse(workdir, vdd):
     data = waves.load_wrdata(Path(workdir) / "rx_comparator.dat", ["v(in_a)", "v(in_b)", "v(out)", "v(outb)"])
-    t = data["time"]
-    pins = data["v(in_a)"] - data["v(in_b)"]
-    out = data["v(out)"]
+    return analyse_waves(data["time"], data["v(in_a)"] - data["v(in_b)"], data["v(out)"], vdd)
 
+
+def analyse_waves(t, pins, out, vdd):
     # slow ramp thresholds
     rise = _single_edge(t, out, vdd, *RAMP_UP, +1)
     fall = _single_edge(t, out, vdd, *RAMP_DOWN, -1)

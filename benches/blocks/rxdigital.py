@@ -181,6 +181,24 @@ def demux_words(t, waves, vdd, delay, skip):
     return rising, data, edge
 
 
+def word_errors(data_bits, edge_bits, data, edge, rising, start, ui, max_shift):
+    """Data and edge errors of the words against the sent streams, bit n of which is centred at start + n ui.
+
+    Returns (data errors, edge errors, bits compared, sent bit of the first received bit).
+    A word that starts on an odd bit makes every compared data bit an error.
+    """
+    received = data.reshape(-1)
+    received_edges = edge.reshape(-1)
+    first = int(np.floor((rising[0] - start) / ui))
+    shift, data_errors, compared = measure.align_bits(data_bits[first:], received, max_shift)
+    expected_edges = edge_bits[first:first + compared]
+    edge_errors = int(np.count_nonzero(received_edges[shift:shift + compared] != expected_edges))
+    word_start = first - shift
+    if word_start % 2:
+        data_errors += compared
+    return data_errors, edge_errors, compared, word_start
+
+
 def settling_after(t, waves, names, vdd, rising):
     """Longest time from a ck_word rising edge to an output edge that follows it."""
     worst = 0.0
@@ -222,16 +240,8 @@ def measure_demux(corner, workdir, freq_ghz=1.2):
 
     # words after the pipeline has filled
     rising, data, edge = demux_words(t, waves, vdd, 20e-12, skip=3)
-    received = data.reshape(-1)
-    received_edges = edge.reshape(-1)
-    first = int(np.floor((rising[0] - start) / ui))
-    max_shift = 48
-    shift, data_errors, compared = measure.align_bits(data_bits[first:], received, max_shift)
-    expected_edges = edge_bits[first:first + compared]
-    edge_errors = int(np.count_nonzero(received_edges[shift:shift + compared] != expected_edges))
-    word_start = first - shift
-    if word_start % 2:
-        data_errors += compared
+    data_errors, edge_errors, compared, word_start = word_errors(data_bits, edge_bits, data, edge, rising, start, ui,
+                                                                 max_shift=48)
 
     supply = -_mean_current(t, waves["i(vdemux)"], rising[0], rising[-1])
     settling = settling_after(t, waves, outputs, vdd, rising)

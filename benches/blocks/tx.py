@@ -19,6 +19,7 @@ PATTERN = {
     "tx_hbridge": "00000010110011100011110000101101000110",
 }
 FLUSH_BITS = 2
+GATES = ["v(pa)", "v(na)", "v(pb)", "v(nb)"]
 
 # conduction thresholds of the bridge gates, 1 ua/um in the gm/id tables
 NFET_ON_V = 0.6
@@ -89,8 +90,11 @@ def edge_20_80(t, v, low, high, starts, directions):
 
 
 def mux_figures(corner, workdir):
-    vdd = corner["vdd"]
     waves = run_deck("tx_mux2", corner, workdir, ["v(ck)", "v(ckb)", "v(q)", "v(qb)"])
+    return mux_from_waves(waves, corner["vdd"])
+
+
+def mux_from_waves(waves, vdd):
     t = waves["time"]
     bits = bits_of("tx_mux2")
     index, directions = transitions(bits)
@@ -124,16 +128,18 @@ def mux_figures(corner, workdir):
 
 
 def predriver_figures(corner, workdir):
-    vdd = corner["vdd"]
-    gates = ["v(pa)", "v(na)", "v(pb)", "v(nb)"]
-    waves = run_deck("tx_predriver", corner, workdir, ["v(ck)", "v(ckb)", "v(q)", "v(qb)"] + gates)
+    waves = run_deck("tx_predriver", corner, workdir, ["v(ck)", "v(ckb)", "v(q)", "v(qb)"] + GATES)
+    return predriver_from_waves(waves, corner["vdd"])
+
+
+def predriver_from_waves(waves, vdd):
     t = waves["time"]
     index, directions = transitions(bits_of("tx_predriver"))
     launch = launch_times(waves, index)
 
     # gate edges, pa and na follow ab, pb and nb follow a
     figures = {}
-    for name in gates:
+    for name in GATES:
         sense = 1 if name in ("v(pb)", "v(nb)") else -1
         times = edge_20_80(t, waves[name], 0.0, vdd, launch, directions * sense)
         figures[f"pre_{name[2:-1]}_edge_ps"] = 1e12 * np.max(times)
@@ -164,7 +170,10 @@ def predriver_figures(corner, workdir):
 
 def bridge_figures(corner, workdir):
     names = ["v(ck)", "v(ckb)", "v(q)", "i(vsense)", "i(vmux)", "i(vpre)", "i(vbr)"]
-    waves = run_deck("tx_hbridge", corner, workdir, names)
+    return bridge_from_waves(run_deck("tx_hbridge", corner, workdir, names))
+
+
+def bridge_from_waves(waves):
     t = waves["time"]
     current = waves["i(vsense)"]
     bits = bits_of("tx_hbridge")

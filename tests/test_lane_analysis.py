@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+
+from benches import lane
+from thocs import measure, spice
+
+PS = 1e-12
+UI = lane.UI
+STEP = 5 * PS
+T_STOP = lane.TX_START + lane.BITS_SIMULATED * UI + 2e-9
+TRANSITION = 1.2e-9
+PHASE = 37
+CURRENTS = {"mux": 1e-3, "drv": 4e-3, "fe": 2e-3, "pi": 3e-3, "dig": 0.5e-3}
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "CORNER", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_SEED"):
+        monkeypatch.delenv(name, raising=False)
+    return spice.corner_from_env("tt")
+
+
+def pwl(t, first, times, levels, width):
+    xs, ys, previous = [t[0]], [first], first
+    for time, level in zip(times, levels):
+        xs += [time - width / 2, time + width / 2]
+        ys += [previous, level]
+        previous = level
+    return np.interp(t, xs, ys)
+
+
+def gaussian(t, centre, sigma=40 * PS):
+    near = np.abs(t - centre) < 10 * sigma
+    shape = np.zeros_like(t)
+    shape[near] = np.exp(-0.5 * ((t[near] - centre) / sigma) ** 2)
+    return shape
+
+
+def lane_wave(vdd, flip=None, invert=False, jitter=(15 * PS, -25 * PS), peaks=None, rings=None, ripple=0.0):
+    """A lane run built from its answers: PRBS7 words, comparator edges, coil pulses and supply currents.
+
+    peaks and rings map a transition number to that pulse's peak or ring (V); the others are 250 mV
+    and 8 mV.
+    """
+    bits = measure.prbs7(lane.BITS_SIMULATED + 8)[:lane.BITS_SIMULATED]
+    t = np.arange(0, T_STOP + STEP / 2, STEP)
+    wave = {"time": t}
+
+    # words read before each ck_word rising edge
+    rising = lane.SETTLE + 0.5e-9 + 8 * UI * np.arange(21)
+    wave["v(ck_word)"] = pwl(t, 0.0, np.ravel(np.column_stack([rising, rising + 4 * UI])),
+                             np.tile([vdd, 0.0], rising.size), 50 * PS)
+    received = bits[(np.arange(8 * (rising.size - 1)) + PHASE) % 127]
+    if invert:
+        received = 1 - received
+    if flip is not None:
+        received[flip] ^= 1
+    words = received.reshape(-1, 8)
+    for index in range(8):
+        wave[f"v(data{index})"] = pwl(t, 0.0, rising[:-1] + 1e-9, vdd * words[:, index], 50 * PS)
+
+    # comparator output and the sampling clocks
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    offsets = np.resize(np.array(jitter), changes.size)
+    wave["v(xrx.out)"] = pwl(t, vdd * bits[0], TRANSITION + changes * UI + offsets, vdd * bits[changes], 30 * PS)
+    clocks = TRANSITION + UI / 2 + 2 * UI * np.arange(lane.BITS_SIMULATED // 2)
+    high = np.tile([vdd, 0.0], clocks.size)
+    wave["v(xrx.ck_d)"] = pwl(t, 0.0, np.ravel(np.column_stack([clocks, clocks + UI])), high, 30 * PS)
+    wave["v(xrx.ck_db)"] = pwl(t, 0.0, np.ravel(np.column_stack([clocks + UI, clocks + 2 * UI])), high, 30 * PS)
+
+    # transmit current reversals and the receive pulses they make
+    zeros = TRANSITION - 100 * PS + changes * UI
+    signs = np.where(bits[changes] == 1, 1, -1)
+    wave["@l.xcoil.ltx[i]"] = pwl(t, 10e-3 * (2 * bits[0] - 1), zeros, 10e-3 * signs, 60 * PS)
+    differential = np.zeros_like(t)
+    for number, (zero, sign) in enumerate(zip(zeros, signs)):
+        peak = (peaks or {}).get(number, 0.25)
+        ring = (rings or {}).get(number, 8e-3)
+        differential += sign * (peak * gaussian(t, zero) - ring * gaussian(t, zero + UI / 2))
+    wave["v(rx_a)"] = 0.9 + differential / 2
+    wave["v(rx_b)"] = 0.9 - differential / 2
+
+    # supply currents, the ripple averaging to zero over whole nanoseconds
+    for name, current in CURRENTS.items():
+        wave[f"i(vm_{name})"] = current * (1 + ripple * np.sin(2 * np.pi * t / 1e-9))
+    return wave, bits, zeros
+
+
+def figures(corner, wave, bits):
+    return lane.lane_figures(corner, None, (5, 21), TRANSITION, bits, wave)
+
+
+def in_window(zeros):
+    return zeros[(zeros > lane.SETTLE) & (zeros < T_STOP - 1e-9 - UI)]
+
+
+def test_corner_supply(corner):
+    assert corner["vdd"] == 1.8
+
+
+def test_received_bits_read_each_word_before_the_next_edge(corner):
+    wave, bits, _ = lane_wave(corner["vdd"])
+    received, stamps = lane.received_bits(wave, corner["vdd"])
+    assert received.size == 160
+    assert np.array_equal(received, bits[(np.arange(160) + PHASE) % 127])
+    assert stamps[0] == pytest.approx(lane.SETTLE + 0.5e-9 + 8 * UI - 50 * PS, abs=1e-15)
+
+
+def test_clean_lane(corner):
+    wave, bits, zeros = lane_wave(corner["vdd"])
+    result = figures(corner, wave, bits)
+    assert result["bit_errors"] == 0
+    assert result["bits_compared"] == 160
+    assert result["bits_simulated"] == lane.BITS_SIMULATED
+    assert (result["data_code"], result["edge_code"]) == (5, 21)
+    assert result["pulse_count"] == in_window(zeros).size
+    assert result["pulse_peak_mv"] == pytest.approx(250, abs=0.01)
+    assert result["ring_peak_mv"] == pytest.approx(8, abs=0.01)
+    assert result["eye_width_ui"] == pytest.approx(1 - 40 / 500, abs=1e-9)
+    assert result["margin_ui"] == pytest.approx(225 / 500, abs=1e-9)
+
+
+def test_one_flipped_bit(corner):
+    wave, bits, _ = lane_wave(corner["vdd"], flip=77)
+    assert figures(corner, wave, bits)["bit_errors"] == 1
+
+
+def test_inverted_stream(corner):
+    wave, bits, _ = lane_wave(corner["vdd"], invert=True)
+    assert figures(corner, wave, bits)["bit_errors"] > 40
+
+
+def test_pulse_peak_is_the_smallest(corner):
+    wave, bits, zeros = lane_wave(corner["vdd"])
+    inside = np.nonzero((zeros > lane.SETTLE) & (zeros < T_STOP - 1e-9 - UI))[0]
+    wave, bits, _ = lane_wave(corner["vdd"], peaks={inside[3]: 0.21, inside[10]: 0.32})
+    assert figures(corner, wave, bits)["pulse_peak_mv"] == pytest.approx(210, abs=0.01)
+
+
+def test_ring_peak_counts_isolated_pulses_only(corner):
+    _, bits, zeros = lane_wave(corner["vdd"])
+    inside = np.nonzero((zeros > lane.SETTLE) & (zeros < T_STOP - 1e-9 - UI))[0]
+    gaps = np.diff(np.append(zeros, np.inf))
+    isolated = [number for number in inside if gaps[number] > 1.5 * UI]
+    crowded = [number for number in inside if gaps[number] < 1.5 * UI]
+    rings = {isolated[2]: 15e-3, isolated[5]: 4e-3, crowded[1]: 30e-3}
+    wave, bits, _ = lane_wave(corner["vdd"], rings=rings)
+    assert figures(corner, wave, bits)["ring_peak_mv"] == pytest.approx(15, abs=0.01)
+
+
+@pytest.mark.parametrize("jitter, width", [((15 * PS, -25 * PS), 0.92), ((-60 * PS, 40 * PS, 0.0), 0.8),
+                                           ((0.0,), 1.0)])
+def test_eye_width_from_out_jitter(corner, jitter, width):
+    wave, bits, _ = lane_wave(corner["vdd"], jitter=jitter)
+    assert figures(corner, wave, bits)["eye_width_ui"] == pytest.approx(width, abs=1e-9)
+
+
+def test_energy_per_bit(corner):
+    wave, bits, _ = lane_wave(corner["vdd"], ripple=0.5)
+    result = figures(corner, wave, bits)
+    for name, current in CURRENTS.items():
+        assert result[f"energy_{name}_pj_per_bit"] == pytest.approx(current * 1.8 * UI * 1e12, rel=1e-6)
+    assert result["energy_pj_per_bit"] == pytest.approx(10.5e-3 * 1.8 * UI * 1e12, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["v(data3)", "v(ck_word)", "v(xrx.out)", "v(xrx.ck_db)", "v(rx_b)",
+                                  "i(vm_pi)", "@l.xcoil.ltx[i]"])
+def test_missing_vector(corner, name):
+    wave, bits, _ = lane_wave(corner["vdd"])
+    del wave[name]
+    with pytest.raises(KeyError):
+        figures(corner, wave, bits)
+
+
+def test_garbled_vector(corner):
+    wave, bits, _ = lane_wave(corner["vdd"])
+    wave["v(xrx.out)"] = wave["v(xrx.out)"][:-3]
+    with pytest.raises(ValueError):
+        figures(corner, wave, bits)
+
+
+def test_unsettled_word(corner):
+    wave, bits, _ = lane_wave(corner["vdd"])
+    wave["v(data6)"] = np.full(wave["time"].size, corner["vdd"] / 2)
+    with pytest.raises(ValueError, match="not settled"):
+        lane.received_bits(wave, corner["vdd"])
