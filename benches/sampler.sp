@@ -1,8 +1,8 @@
 sampler setup, hold and clock to q
-.param period=1n dstep=0.6p cycles=400
+.param period=1n dstep=1p cycles=400
 .param tclock={1n}
 * start 140 ps ahead, off the clock's breakpoints by a fraction of a step
-.param tdata={tclock-200.13p}
+.param tdata={tclock-300.13p}
 .csparam tstop={tclock+(cycles+1)*period}
 
 * supplies

@@ -72,3 +72,16 @@ The coil current that marks each transmitted transition came out of ``wrdata`` a
 constant. ngspice keeps a device quantity such as ``@l.xcoil.ltx[i]`` only at the
 operating point unless it is named in a ``save`` line before the run. The lane deck
 now saves every vector that it writes.
+
+Sampler clock to q taken inside its aperture
+--------------------------------------------
+
+The sampler bench sweeps one data edge a cycle across the clock and takes its
+clock-to-q reference from the widest-setup quarter of the sweep. A planted
+synthetic case showed that a sweep starting inside the aperture inflates that
+reference and yields a negative setup with no error. With a check that compares
+the reference with the clock to q at wide hold, the bench's own sweep at tt failed
+it: the falling output took 110 ps at 89 ps of setup against 93 ps at wide hold,
+so the earlier figures (setup 27.9 ps, aperture 88 ps) were optimistic. The sweep
+now starts 300 ps ahead of the clock in steps of 1 ps, and gives a setup of 36.5 ps,
+a hold of 62.2 ps and an aperture of 98.7 ps at tt (``make blocks CORNER=tt``).

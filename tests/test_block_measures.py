@@ -104,6 +104,8 @@ def test_mux_errors_count_bits_not_outputs():
     assert tx.mux_from_waves(mux_waves(delays, weak=[("q", 9)]), VDD)["mux_errors"] == 1
     assert tx.mux_from_waves(mux_waves(delays, weak=[("q", 9), ("qb", 9)]), VDD)["mux_errors"] == 1
     assert tx.mux_from_waves(mux_waves(delays, weak=[("q", 9), ("qb", 14)]), VDD)["mux_errors"] == 2
+    last = len(tx.PATTERN["tx_mux2"]) - 1
+    assert tx.mux_from_waves(mux_waves(delays, weak=[("qb", tx.FLUSH_BITS), ("q", last)]), VDD)["mux_errors"] == 2
 
 
 def test_mux_bad_input():
@@ -191,15 +193,21 @@ def test_predriver_missing_gate():
         tx.predriver_from_waves(waves, VDD)
 
 
-def bridge_waves(positive, negative, widths, delays, supplies=(1e-3, 2e-3, 3e-3)):
-    """Bridge current of +positive for a one and -negative for a zero, reversing linearly."""
+def bridge_waves(positive, negative, widths, delays, supplies=(1e-3, 2e-3, 3e-3), scales=None):
+    """Bridge current of +positive for a one and -negative for a zero, reversing linearly.
+
+    scales, if given, multiplies the level of each run (the run before the first transition first).
+    """
     bits = tx.bits_of("tx_hbridge")
     t = np.arange(0, tx.FIRST_BIT + (bits.size + 3) * tx.UI, 1 * PS)
     ck, ckb = clock_pair(t)
     index, directions, launch = launches(bits)
-    xs, ys = [t[0]], [-negative if bits[0] == 0 else positive]
-    for start, direction in zip(launch, directions):
+    if scales is None:
+        scales = np.ones(index.size + 1)
+    xs, ys = [t[0]], [(-negative if bits[0] == 0 else positive) * scales[0]]
+    for run, (start, direction) in enumerate(zip(launch, directions)):
         before, after = (-negative, positive) if direction > 0 else (positive, -negative)
+        before, after = before * scales[run], after * scales[run + 1]
         width = widths[direction]
         begin = start + delays[direction] - width * before / (before - after)
         xs += [begin, begin + width]
@@ -218,6 +226,22 @@ def test_bridge_current_is_the_weaker_direction(positive, negative):
     assert figures["bridge_current_pos_ma"] == pytest.approx(positive * 1e3, rel=1e-6)
     assert figures["bridge_current_neg_ma"] == pytest.approx(-negative * 1e3, rel=1e-6)
     assert figures["bridge_didt_ma_per_ps"] == pytest.approx(27e-3 / 80e-12 * 1e-9, rel=1e-6)
+
+
+def test_bridge_current_takes_the_weakest_run():
+    index, directions, _ = launches(tx.bits_of("tx_hbridge"))
+    scales = 1 + 0.05 * (np.arange(index.size + 1) % 5)
+    figures, _ = tx.bridge_from_waves(bridge_waves(15e-3, 12e-3, {1: 80 * PS, -1: 120 * PS},
+                                                   {1: 150 * PS, -1: 110 * PS}, scales=scales))
+
+    # runs of three bits or more that end in a transition
+    long = np.nonzero(np.diff(index) >= 3)[0] + 1
+    positive = [15.0 * scales[run] for run in long if directions[run] < 0]
+    negative = [-12.0 * scales[run] for run in long if directions[run] > 0]
+    assert len(set(positive)) > 1 and len(set(negative)) > 1
+    assert figures["bridge_current_pos_ma"] == pytest.approx(min(positive), rel=1e-9)
+    assert figures["bridge_current_neg_ma"] == pytest.approx(max(negative), rel=1e-9)
+    assert figures["bridge_current_ma"] == pytest.approx(min(min(positive), -max(negative)), rel=1e-9)
 
 
 @pytest.mark.parametrize("widths", [{1: 80 * PS, -1: 120 * PS}, {1: 130 * PS, -1: 70 * PS}])
@@ -342,6 +366,17 @@ def test_code_figures_wide_step_gives_dnl():
     assert figures["pi_step_min_ps"] == pytest.approx(LSB / PS - 3, rel=1e-9)
 
 
+def test_code_figures_short_step_sets_dnl():
+    phases = ideal_phases()
+    phases[10] -= 4 * PS
+    phases[11] -= 2 * PS
+    _, figures = pi.code_figures(PERIOD, phases % PERIOD)
+    assert figures["pi_dnl_deg"] == pytest.approx(4 * PS * DEGREES, rel=1e-6)
+    assert figures["pi_inl_deg"] == pytest.approx((4 - 6 / 64) * PS * DEGREES, rel=1e-6)
+    assert figures["pi_step_min_ps"] == pytest.approx(LSB / PS - 4, rel=1e-9)
+    assert figures["pi_step_max_ps"] == pytest.approx(LSB / PS + 2, rel=1e-9)
+
+
 def test_code_figures_stalled_step_is_a_reversal():
     phases = ideal_phases()
     phases[20] = phases[19]
@@ -404,6 +439,13 @@ def test_idle_not_stopped():
     assert pi.idle_figures(t, ck, VDD - ck, VDD, PERIOD) == {"pi_idle_runts": 0, "pi_idle_ok": 0}
 
 
+def test_idle_parked_mid_rail():
+    t, ck, ckb = idle_waves()
+    quiet = (t > 14e-9) & (t < 25e-9)
+    ck[quiet] = 0.4 * VDD
+    assert pi.idle_figures(t, ck, ckb, VDD, PERIOD) == {"pi_idle_runts": 0, "pi_idle_ok": 0}
+
+
 def test_idle_bad_input():
     t, ck, ckb = idle_waves()
     with pytest.raises(ValueError):
@@ -455,6 +497,7 @@ def test_sampler_window(setup, hold, delay, first_level):
     step = 3 * PS
     assert window["setup"] == pytest.approx(100 * PS, abs=step)
     assert window["hold"] == pytest.approx(80 * PS, abs=step)
+    assert window["setup"] + window["hold"] == pytest.approx(180 * PS, abs=2 * step)
     assert window["clk_q"] == pytest.approx(90 * PS, abs=0.01 * PS)
     assert window["clk_q_rise"] == pytest.approx(delay[1], abs=0.01 * PS)
     assert window["clk_q_fall"] == pytest.approx(delay[-1], abs=0.01 * PS)
@@ -471,6 +514,13 @@ def test_sampler_window_sweep_too_short():
                                  VDD, 1e-9)
     with pytest.raises(ValueError, match="does not cross"):
         rxdigital.sampler_window(*sampler_waves(setup, hold, delay, offsets=-300 * PS + 1 * PS * np.arange(150)),
+                                 VDD, 1e-9)
+
+
+def test_sampler_window_sweep_starting_inside_the_aperture():
+    setup, hold, delay = WINDOWS[0]
+    with pytest.raises(ValueError, match="inside the aperture"):
+        rxdigital.sampler_window(*sampler_waves(setup, hold, delay, offsets=-80 * PS + 3 * PS * np.arange(150)),
                                  VDD, 1e-9)
 
 
@@ -511,6 +561,10 @@ def test_demux_words_read_each_word_in_order():
     assert found == pytest.approx(rising[3:], abs=1e-15)
     assert np.array_equal(data, data_words[3:])
     assert np.array_equal(edge, edge_words[3:])
+
+    found, data, _ = rxdigital.demux_words(t, waves, VDD, WORD / 2 + 500 * PS, skip=3)
+    assert found == pytest.approx(rising[3:], abs=1e-15)
+    assert np.array_equal(data, np.vstack([data_words[4:], data_words[-1:]]))
 
     flipped = data_words.copy()
     flipped[6, 5] ^= 1

@@ -39,8 +39,9 @@ def gaussian(t, centre, sigma=40 * PS):
 def lane_wave(vdd, flip=None, invert=False, jitter=(15 * PS, -25 * PS), peaks=None, rings=None, ripple=0.0):
     """A lane run built from its answers: PRBS7 words, comparator edges, coil pulses and supply currents.
 
-    peaks and rings map a transition number to that pulse's peak or ring (V); the others are 250 mV
-    and 8 mV.
+    jitter is a cycle of out edge offsets by transition, or a dict of them by parity of the
+    edge's UI. peaks and rings map a transition number to that pulse's peak or ring (V); the
+    others are 250 mV and 8 mV.
     """
     bits = measure.prbs7(lane.BITS_SIMULATED + 8)[:lane.BITS_SIMULATED]
     t = np.arange(0, T_STOP + STEP / 2, STEP)
@@ -61,7 +62,10 @@ def lane_wave(vdd, flip=None, invert=False, jitter=(15 * PS, -25 * PS), peaks=No
 
     # comparator output and the sampling clocks
     changes = np.nonzero(np.diff(bits))[0] + 1
-    offsets = np.resize(np.array(jitter), changes.size)
+    if isinstance(jitter, dict):
+        offsets = np.where(changes % 2 == 0, jitter[0], jitter[1])
+    else:
+        offsets = np.resize(np.array(jitter), changes.size)
     wave["v(xrx.out)"] = pwl(t, vdd * bits[0], TRANSITION + changes * UI + offsets, vdd * bits[changes], 30 * PS)
     clocks = TRANSITION + UI / 2 + 2 * UI * np.arange(lane.BITS_SIMULATED // 2)
     high = np.tile([vdd, 0.0], clocks.size)
@@ -153,6 +157,13 @@ def test_ring_peak_counts_isolated_pulses_only(corner):
 def test_eye_width_from_out_jitter(corner, jitter, width):
     wave, bits, _ = lane_wave(corner["vdd"], jitter=jitter)
     assert figures(corner, wave, bits)["eye_width_ui"] == pytest.approx(width, abs=1e-9)
+
+
+@pytest.mark.parametrize("jitter, margin", [({0: 15 * PS, 1: -25 * PS}, 225), ({0: -25 * PS, 1: 15 * PS}, 225),
+                                            ({0: 10 * PS, 1: 40 * PS}, 210)])
+def test_margin_counts_both_sampling_clocks(corner, jitter, margin):
+    wave, bits, _ = lane_wave(corner["vdd"], jitter=jitter)
+    assert figures(corner, wave, bits)["margin_ui"] == pytest.approx(margin / 500, abs=1e-9)
 
 
 def test_energy_per_bit(corner):

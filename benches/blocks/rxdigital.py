@@ -87,6 +87,14 @@ def sampler_window(t, ck, d, q, vdd, period):
         if np.count_nonzero(chosen) < 3:
             raise ValueError("too few wide-setup cycles for a clock to q reference")
         reference[bit] = float(np.median(delay[chosen]))
+
+    # a reference slower than at wide hold means the wide setup cycles lie inside the aperture
+    late = offsets > offsets.max() - 0.25 * (offsets.max() - offsets.min())
+    for bit in (0, 1):
+        chosen = late & toggled & (captured == bit) & (captured == old)
+        if np.count_nonzero(chosen) >= 3 and reference[bit] > (1 + PUSH_OUT) * float(np.median(delay[chosen])):
+            raise ValueError("sweep starts inside the aperture: clock to q at wide setup is pushed out")
+
     limit = np.array([reference[bit] for bit in captured]) * (1 + PUSH_OUT)
     timely = ~toggled | (delay <= limit)
     right_new = ~unsettled & (captured == new) & timely
