@@ -185,16 +185,22 @@ def received_bits(wave, vdd):
         raise ValueError("ck_word has too few rising edges in the compared window")
     # each word is read just before the next rising edge, as the logic would
     stamps = rises[1:] - 50e-12
-    columns = [measure.sample_bits(wave["time"], wave[f"v(data{index})"], vdd, stamps) for index in range(8)]
-    return np.stack(columns, axis=1).reshape(-1), stamps
+    levels = np.stack([np.interp(stamps, wave["time"], wave[f"v(data{index})"]) for index in range(8)], axis=1)
+    levels = levels.reshape(-1)
+    unsettled = (levels > measure.LOW * vdd) & (levels < measure.HIGH * vdd)
+    return (levels >= vdd / 2).astype(int), unsettled, stamps
 
 
 def lane_figures(corner, workdir, codes, transition, bits, wave):
     vdd = corner["vdd"]
     time_axis = wave["time"]
     t_stop = time_axis[-1]
-    received, stamps = received_bits(wave, vdd)
+    received, unsettled, stamps = received_bits(wave, vdd)
     phase, errors, compared = measure.align_periodic(bits[:127], received)
+
+    # a bit read between the logic levels is an error even where it happens to match
+    expected = bits[:127][(np.arange(received.size) + phase) % 127]
+    errors += int(np.count_nonzero(unsettled & (received == expected)))
 
     window = (SETTLE, t_stop - 1e-9)
     out_edges, _ = measure.digital_edges(time_axis, wave["v(xrx.out)"], vdd)

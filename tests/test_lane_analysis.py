@@ -104,7 +104,8 @@ def test_corner_supply(corner):
 
 def test_received_bits_read_each_word_before_the_next_edge(corner):
     wave, bits, _ = lane_wave(corner["vdd"])
-    received, stamps = lane.received_bits(wave, corner["vdd"])
+    received, unsettled, stamps = lane.received_bits(wave, corner["vdd"])
+    assert not np.any(unsettled)
     assert received.size == 160
     assert np.array_equal(received, bits[(np.arange(160) + PHASE) % 127])
     assert stamps[0] == pytest.approx(lane.SETTLE + 0.5e-9 + 8 * UI - 50 * PS, abs=1e-15)
@@ -193,5 +194,7 @@ def test_garbled_vector(corner):
 def test_unsettled_word(corner):
     wave, bits, _ = lane_wave(corner["vdd"])
     wave["v(data6)"] = np.full(wave["time"].size, corner["vdd"] / 2)
-    with pytest.raises(ValueError, match="not settled"):
-        lane.received_bits(wave, corner["vdd"])
+    received, unsettled, stamps = lane.received_bits(wave, corner["vdd"])
+    assert np.count_nonzero(unsettled) == stamps.size
+    assert np.all(np.nonzero(unsettled)[0] % 8 == 6)
+    assert figures(corner, wave, bits)["bit_errors"] == stamps.size
