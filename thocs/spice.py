@@ -36,8 +36,9 @@ def corner_from_env(default="tt"):
         value = os.environ.get(f"SIGNOFF_{key.upper()}")
         if value:
             corner[key] = cast(value)
-    corner.setdefault("res", "nom")
-    corner.setdefault("cap", "nom")
+    # signoff names the typical resistor and capacitor corner "typ"
+    for key in ("res", "cap"):
+        corner[key] = {"high": "high", "low": "low"}.get(corner.get(key), "nom")
     seed = os.environ.get("SIGNOFF_SEED")
     corner["seed"] = int(seed) if seed else None
     return corner

@@ -1,0 +1,60 @@
+import pytest
+
+from thocs import spice
+
+
+def test_typical_resistor_corner_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    corner = spice.corner_from_env()
+    assert (corner["res"], corner["cap"]) == ("nom", "nom")
+    assert "res_typical__cap_typical.spice" in spice.header_text(corner)
+
+
+def test_slow_corner_header(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_SEED", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    corner = spice.corner_from_env("ss")
+    header = spice.header_text(corner)
+    assert "parameters_fet_ss.spice" in header
+    assert "res_high__cap_high.spice" in header
+    assert ".temp 125" in header
+    assert ".param vdd=1.71" in header
+    assert ".param MC_MM_SWITCH=0" in header
+
+
+def test_seed_switches_mismatch_on(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    corner = spice.corner_from_env("tt")
+    header = spice.header_text(corner)
+    assert ".param MC_MM_SWITCH=1" in header
+    assert ".option seed=7" in header
+
+
+def test_unknown_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner_from_env("nokit")
+
+
+def test_figures_parsed():
+    log = "Circuit: x\ncomparator_delay_ps = 215.7\ncount = 3\nnot a figure = here\n"
+    assert spice.parse_log(log) == {"comparator_delay_ps": 215.7, "count": 3.0}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tbad  trig(TRIG) : out of interval",
+    " meas tran tbad trig v(a) val=0.9 rise=5 targ v(y) val=0.9 fall=1 failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9, timestep = 1e-21: trouble with node x",
+    "Could not find a valid modelname",
+])
+def test_simulation_errors_raise(line):
+    with pytest.raises(spice.SimulationError):
+        spice.parse_log(f"tdel_ps = 26.9\n{line}\n")
+
+
+def test_exit_code_raises():
+    with pytest.raises(spice.SimulationError):
+        spice.parse_log("a = 1\n", returncode=1)
