@@ -38,7 +38,10 @@ signoff: install
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test
+	@echo "pending (signoff/pending):"
+	@cat signoff/pending
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
