@@ -85,3 +85,38 @@ it: the falling output took 110 ps at 89 ps of setup against 93 ps at wide hold,
 so the earlier figures (setup 27.9 ps, aperture 88 ps) were optimistic. The sweep
 now starts 300 ps ahead of the clock in steps of 1 ps, and gives a setup of 36.5 ps,
 a hold of 62.2 ps and an aperture of 98.7 ps at tt (``make blocks CORNER=tt``).
+
+Comparator fails under mismatch at tt
+-------------------------------------
+
+With 30 fixed-seed mismatch samples at tt
+(``signoff sim signoff/lane.toml comparator --samples 30``, commit 57547e5), 7
+samples missed 100 mV pulses (the worst all 32) and 6 toggled on 20 mV pulses (the
+worst 16 times). The hysteresis is about 25 mV on a slow ramp and 50 to 70 mV for a
+230 ps pulse, so an offset of a few sigma moves one of the two thresholds past its
+pulse. Five seeds run during design had all passed.
+
+Open. The hysteresis must be centred between 20 and 100 mV with room for about
+20 mV of offset at 3 sigma, at every corner. This is the same redesign as the
+slow-corner failure above.
+
+Eye closes at ss
+----------------
+
+The lane at ss (``signoff run signoff/lane.toml``, commit 974e575) carried 160
+bits with no error but gave an eye width of 0.45 UI at the comparator output
+against 0.55, a sampling margin of 0.063 UI and a pulse peak of 199 mV against
+200. The comparator's delay depends strongly on overdrive at ss (279 ps at 200 mV,
+455 ps at 100 mV), and the pulse amplitude varies with the run length through the
+bridge's supply, so the output edges spread. The pulse peak follows from the
+bridge current and reversal above.
+
+Open, with the bridge and comparator items above.
+
+Typical corner named differently by signoff
+-------------------------------------------
+
+The first whole sign-off run failed every bench at tt with ``KeyError: 'typ'``.
+signoff sets ``SIGNOFF_RES=typ`` and ``SIGNOFF_CAP=typ`` at the typical corner,
+while the coil model knows the nominal resistor corner as ``nom``. The corner
+set-up now maps every value other than high and low to nominal, with a test.
