@@ -4,19 +4,10 @@ import pytest
 from benches import comparator
 from benches.blocks import pi, rx, rxdigital, tx
 from thocs import measure, spice
+from waves import pwl
 
 VDD = 1.8
 PS = 1e-12
-
-
-def pwl(t, first, times, levels, width):
-    """Piecewise-linear wave from first, each edge centred on its time and width wide."""
-    xs, ys, previous = [t[0]], [first], first
-    for time, level in zip(times, levels):
-        xs += [time - width / 2, time + width / 2]
-        ys += [previous, level]
-        previous = level
-    return np.interp(t, xs, ys)
 
 
 def ramp_centre(crossing, level, rising, width, vdd=VDD):

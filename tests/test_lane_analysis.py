@@ -3,6 +3,7 @@ import pytest
 
 from benches import lane
 from thocs import measure, spice
+from waves import pwl
 
 PS = 1e-12
 UI = lane.UI
@@ -18,15 +19,6 @@ def corner(monkeypatch):
     for name in ("SIGNOFF_CORNER", "CORNER", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_SEED"):
         monkeypatch.delenv(name, raising=False)
     return spice.corner_from_env("tt")
-
-
-def pwl(t, first, times, levels, width):
-    xs, ys, previous = [t[0]], [first], first
-    for time, level in zip(times, levels):
-        xs += [time - width / 2, time + width / 2]
-        ys += [previous, level]
-        previous = level
-    return np.interp(t, xs, ys)
 
 
 def gaussian(t, centre, sigma=40 * PS):

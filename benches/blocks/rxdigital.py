@@ -13,26 +13,6 @@ def _corner(corner):
     return spice.corner_from_env(corner) if isinstance(corner, str) else dict(corner)
 
 
-def load_waves(path, names):
-    """measure.load_wrdata on a copy without the repeated time points that ngspice writes at breakpoints."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    kept = [lines[0]]
-    last = None
-    for line in lines[1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        time = float(fields[0])
-        if last is not None and time <= last:
-            continue
-        kept.append(line)
-        last = time
-    cleaned = path.with_suffix(".clean.txt")
-    cleaned.write_text("\n".join(kept) + "\n")
-    return measure.load_wrdata(cleaned, names)
-
-
 def _mean_current(t, current, t_start, t_stop):
     inside = (t > t_start) & (t < t_stop)
     grid = np.concatenate([[t_start], t[inside], [t_stop]])
@@ -140,7 +120,7 @@ def measure_sampler(corner, workdir):
     period = 1e-9
     spice.run_bench(BENCHES / "sampler.sp", ["sampler"], corner, workdir)
     names = ["v(ck)", "v(d)", "v(q)", "v(qb)", "i(vsampler)"]
-    waves = load_waves(workdir / "sampler.txt", names)
+    waves = measure.load_wrdata(workdir / "sampler.txt", names)
     t = waves["time"]
     vdd = corner["vdd"]
     window = sampler_window(t, waves["v(ck)"], waves["v(d)"], waves["v(q)"], vdd, period)
@@ -243,7 +223,7 @@ def measure_demux(corner, workdir, freq_ghz=1.2):
     spice.run_bench(BENCHES / "demux.sp", ["sampler", "demux"], corner, workdir, includes=[stimulus], params=params)
 
     outputs = [f"v(data{i})" for i in range(8)] + [f"v(edge{i})" for i in range(8)]
-    waves = load_waves(workdir / "demux.txt", ["v(ck)", "v(ck_word)", "i(vdemux)"] + outputs)
+    waves = measure.load_wrdata(workdir / "demux.txt", ["v(ck)", "v(ck_word)", "i(vdemux)"] + outputs)
     t = waves["time"]
 
     # words after the pipeline has filled
