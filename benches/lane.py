@@ -122,7 +122,8 @@ def pi_table(path):
 def pick_codes(figures, workdir):
     """Data and edge codes from absolute block delays, before any logic exists."""
     delays = pi_table(Path(workdir) / "pi_data" / "pi_delay.txt")
-    sampler_centre = 0.5 * (figures["sampler_hold_ps"] - figures["sampler_setup_ps"]) * 1e-12
+    # the sampler decides a few ps after its clock edge, later for falling data
+    sampler_centre = 0.5 * (figures["sampler_instant_rise_ps"] + figures["sampler_instant_fall_ps"]) * 1e-12
     transition = TX_START + (figures["tx_delay_ps"] + figures["comparator_delay_ps"]) * 1e-12
     target = transition + UI / 2 - sampler_centre
     clock_edges = RX_START + delays

@@ -1,5 +1,5 @@
 sampler setup, hold and clock to q
-.param period=1n dstep=1p cycles=400
+.param period=1n dstep=1.25p cycles=400
 .param tclock={1n}
 * start 140 ps ahead, off the clock's breakpoints by a fraction of a step
 .param tdata={tclock-300.13p}

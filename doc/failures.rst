@@ -76,15 +76,52 @@ now saves every vector that it writes.
 Sampler clock to q taken inside its aperture
 --------------------------------------------
 
-The sampler bench sweeps one data edge a cycle across the clock and takes its
+The sampler bench sweeps one data edge a cycle across the clock and took its
 clock-to-q reference from the widest-setup quarter of the sweep. A planted
 synthetic case showed that a sweep starting inside the aperture inflates that
-reference and yields a negative setup with no error. With a check that compares
-the reference with the clock to q at wide hold, the bench's own sweep at tt failed
-it: the falling output took 110 ps at 89 ps of setup against 93 ps at wide hold,
-so the earlier figures (setup 27.9 ps, aperture 88 ps) were optimistic. The sweep
-now starts 300 ps ahead of the clock in steps of 1 ps, and gives a setup of 36.5 ps,
-a hold of 62.2 ps and an aperture of 98.7 ps at tt (``make blocks CORNER=tt``).
+reference and yields a negative setup with no error. The real sampler showed the
+same fault in a milder form: its clock to q keeps falling as the data edge moves
+earlier, even 180 ps ahead of the clock, because the data complement and the
+internal nodes are still settling. The falling output took 110 ps at 89 ps of setup
+against 93 ps at wide hold, so the first figures (setup 27.9 ps, aperture 88 ps at
+tt) were optimistic.
+
+The reference is now taken at wide hold, where the data has been still for most of
+a period before the clock, and the sweep covers 500 ps. With the usual 10% push-out
+of clock to q, the sampler bench gives these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup (ps)
+     - hold (ps)
+     - aperture (ps)
+     - clock to q (ps)
+     - decision instant, rising and falling data (ps)
+   * - tt
+     - 103
+     - 67
+     - 170
+     - 103
+     - 3, 32
+   * - ss
+     - 174
+     - 91
+     - 265
+     - 139
+     - -6, 44
+   * - ff
+     - 58
+     - 49
+     - 106
+     - 79
+     - 5, 25
+
+Open. The aperture is far over the 40 ps budget. The decision itself happens within
+about 45 ps of the clock, so the lane places its codes on the mean decision instant.
+Taking the complement from the comparator's ``outb`` instead of an inner inverter is
+the next attempt.
 
 Comparator fails under mismatch at tt
 -------------------------------------

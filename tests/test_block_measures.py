@@ -500,7 +500,7 @@ def test_sampler_window(setup, hold, delay, first_level):
 
 def test_sampler_window_sweep_too_short():
     setup, hold, delay = WINDOWS[0]
-    with pytest.raises(ValueError, match="too few wide-setup"):
+    with pytest.raises(ValueError, match="does not cross"):
         rxdigital.sampler_window(*sampler_waves(setup, hold, delay, offsets=100 * PS + 2 * PS * np.arange(150)),
                                  VDD, 1e-9)
     with pytest.raises(ValueError, match="does not cross"):

@@ -59,27 +59,6 @@ def sampler_window(t, ck, d, q, vdd, period):
     if np.any(toggled & np.isnan(delay)):
         raise ValueError("q changed without a crossing after the clock")
 
-    # reference at wide setup, each q direction
-    wide = offsets < offsets.min() + 0.25 * (offsets.max() - offsets.min())
-    reference = {}
-    for bit in (0, 1):
-        chosen = wide & toggled & (captured == bit) & (captured == new)
-        if np.count_nonzero(chosen) < 3:
-            raise ValueError("too few wide-setup cycles for a clock to q reference")
-        reference[bit] = float(np.median(delay[chosen]))
-
-    # a reference slower than at wide hold means the wide setup cycles lie inside the aperture
-    late = offsets > offsets.max() - 0.25 * (offsets.max() - offsets.min())
-    for bit in (0, 1):
-        chosen = late & toggled & (captured == bit) & (captured == old)
-        if np.count_nonzero(chosen) >= 3 and reference[bit] > (1 + PUSH_OUT) * float(np.median(delay[chosen])):
-            raise ValueError("sweep starts inside the aperture: clock to q at wide setup is pushed out")
-
-    limit = np.array([reference[bit] for bit in captured]) * (1 + PUSH_OUT)
-    timely = ~toggled | (delay <= limit)
-    right_new = ~unsettled & (captured == new) & timely
-    right_old = ~unsettled & (captured == old) & timely
-
     # decision instant of each data direction, from the captured value alone
     instants = {}
     for bit in (0, 1):
@@ -90,14 +69,34 @@ def sampler_window(t, ck, d, q, vdd, period):
             raise ValueError("sweep does not cross the decision instant")
         instants[bit] = 0.5 * (float(np.max(takes_new)) + float(np.min(takes_old)))
 
+    # reference at wide hold, each q direction: there the data has been still for most of a
+    # period before the clock, where at wide setup it moved shortly before and slows the decision
+    wide = offsets < offsets.min() + 0.25 * (offsets.max() - offsets.min())
+    late = offsets > offsets.max() - 0.25 * (offsets.max() - offsets.min())
+    reference = {}
+    for bit in (0, 1):
+        if np.count_nonzero(wide & toggled & (captured == bit) & (captured == new)) < 3:
+            raise ValueError("too few wide-setup cycles to bound the aperture")
+        chosen = late & toggled & (captured == bit) & (captured == old)
+        if np.count_nonzero(chosen) < 3:
+            raise ValueError("too few wide-hold cycles for a clock to q reference")
+        reference[bit] = float(np.median(delay[chosen]))
+
+    limit = np.array([reference[bit] for bit in captured]) * (1 + PUSH_OUT)
+    timely = ~toggled | (delay <= limit)
+    right_new = ~unsettled & (captured == new) & timely
+    right_old = ~unsettled & (captured == old) & timely
+
     order = np.argsort(offsets)
     offsets, right_new, right_old = offsets[order], right_new[order], right_old[order]
     wrong_new = np.nonzero(~right_new)[0]
     wrong_old = np.nonzero(~right_old)[0]
     if wrong_new.size == 0 or wrong_old.size == 0:
         raise ValueError("sweep does not reach past the sampling instant")
-    if wrong_new[0] == 0 or wrong_old[-1] == offsets.size - 1:
-        raise ValueError("sweep starts or ends inside the aperture")
+    for bit in (0, 1):
+        cycles = np.nonzero(new[order] == bit)[0]
+        if not right_new[cycles[0]] or not right_old[cycles[-1]]:
+            raise ValueError("sweep starts or ends inside the aperture")
     setup = -offsets[wrong_new[0] - 1]
     hold = offsets[wrong_old[-1] + 1]
     return {
