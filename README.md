@@ -29,35 +29,39 @@ slices. The coupled coils are modelled, not drawn, by `model/coil.py`.
 
 All figures below are from schematic simulation: kit transistors with junction
 areas and estimated wire loads, the coils from the coil model, no extracted
-layout. The typical figures come from `make lane CORNER=tt` on a fresh clone of
-the commit that adds the corner fix (57547e5). The slow-corner figures come from
-`signoff run signoff/lane.toml` on commit 974e575, whose sampler bench swept a
-narrower window. The lane carries 184 bits of PRBS7 at 2 Gb/s through coils
-misaligned by 10 µm and compares 160 of them. Its interpolator codes are picked
-from the measured block delays, because the logic that trains them is not built
-yet. No noise is simulated, so 160 bits prove no error rate.
+layout. They come from one whole `.ci/run` (`make check`, which runs
+`signoff run signoff/lane.toml`) on a clean clone of commit 040d253. The lane
+carries 184 bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm and compares
+160 of them. Its interpolator codes are picked from the measured block delays,
+because the logic that trains them is not built yet. No noise is simulated, so
+160 bits prove no error rate.
 
-| figure | limit | tt | ss |
-| --- | --- | --- | --- |
-| bit errors, lane | 0 | 0 of 160 | 0 of 160 |
-| pulse peak at the comparator input | ≥ 200 mV | 261 mV | 199 mV (missed) |
-| ring within 1 UI after a pulse | ≤ 20 mV (project row) | 4.6 mV | 6.7 mV |
-| eye width at the comparator output | ≥ 0.55 UI | 0.91 UI | 0.45 UI (missed) |
-| sampling margin at the chosen codes | | 0.36 UI | 0.063 UI |
-| energy per bit | ≤ 25 pJ/b at tt | 16.3 pJ/b | 12.9 pJ/b |
-| interpolator INL, data and edge | ≤ 15° | 5.9°, 5.9° | 6.6°, 6.8° |
-| interpolator codes a period, reversals | 64, 0 | 64, 0 | 64, 0 |
-| coil self-resonance, loaded | > 5 GHz | 9.8 GHz | 9.3 GHz |
-| comparator, 100 mV pulses missed | 0 | 0 (7 of 30 mismatch samples miss) | 32 of 32 (missed) |
-| comparator, toggles on 20 mV pulses | 0 | 0 (6 of 30 mismatch samples toggle) | 0 |
+| figure | limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| bit errors, lane | 0 | 0 of 160 | 0 of 160 | 0 of 160 |
+| pulse peak at the comparator input | ≥ 200 mV | 261 mV | 199 mV (missed) | 372 mV |
+| ring within 1 UI after a pulse | ≤ 20 mV (project row) | 3.8 mV | 6.8 mV | 0.3 mV |
+| eye width at the comparator output | ≥ 0.55 UI | 0.91 UI | 0.45 UI (missed) | 0.96 UI |
+| sampling margin at the chosen codes | | 0.37 UI | 0.063 UI | 0.37 UI |
+| energy per bit | ≤ 25 pJ/b at tt | 16.3 pJ/b | 12.9 pJ/b | 21.0 pJ/b |
+| interpolator INL, data and edge | ≤ 15° | 6.0°, 6.1° | 6.6°, 6.8° | 8.1°, 8.1° |
+| interpolator codes a period, reversals | 64, 0 | 64, 0 | 64, 0 | 64, 0 |
+| coil self-resonance, loaded | > 5 GHz | 9.8 GHz | 9.3 GHz | 10.2 GHz |
+| comparator, 100 mV pulses missed | 0 | 0 | 32 of 32 (missed) | 0 |
+| comparator, toggles on 20 mV pulses | 0 | 0 | 0 | 0 |
 
-The energy at tt splits into 13.4 pJ/b in the bridge and predriver, 0.16 in the
-mux, 0.34 in the bias and comparator, 1.64 in the two interpolators and 0.73 in
-the samplers and demux. The comparator figures come from
-`signoff sim signoff/lane.toml comparator --samples 30` on commit 57547e5.
-Every row that is not met stands in `signoff/pending` with its figure and reason,
-and `doc/failures.rst` gives the causes. The fast corner is run by CI and its
-figures are printed there.
+With 30 mismatch samples at tt, 7 samples miss 100 mV pulses and 6 toggle on
+20 mV pulses, so both comparator rows with mismatch are missed. The energy at tt
+splits into 13.4 pJ/b in the bridge and predriver, 0.16 in the mux, 0.34 in the
+bias and comparator, 1.64 in the two interpolators and 0.73 in the samplers and
+demux. Every row that is not met stands in `signoff/pending` with its figure and
+reason, and `doc/failures.rst` gives the causes. The whole run took 2780 s on
+8 cores.
+
+`doc/plots/coil_impedance.png` shows the coil model's transfer impedance, aligned
+and misaligned, from `python3 -m model.coil --plot`. `doc/plots/comparator_tt.png`
+shows the comparator input and output in the tt lane, made by `make plots` from a
+run of `make lane CORNER=tt` at commit ef40986 (schematic).
 
 ## Commands
 
