@@ -186,10 +186,10 @@ def received_bits(wave, vdd):
         raise ValueError("ck_word has too few rising edges in the compared window")
     # each word is read just before the next rising edge, as the logic would
     stamps = rises[1:] - 50e-12
-    levels = np.stack([np.interp(stamps, wave["time"], wave[f"v(data{index})"]) for index in range(8)], axis=1)
-    levels = levels.reshape(-1)
-    unsettled = (levels > measure.LOW * vdd) & (levels < measure.HIGH * vdd)
-    return (levels >= vdd / 2).astype(int), unsettled, stamps
+    columns = [measure.logic_levels(wave["time"], wave[f"v(data{index})"], vdd, stamps) for index in range(8)]
+    bits = np.stack([column[0] for column in columns], axis=1).reshape(-1)
+    unsettled = np.stack([column[1] for column in columns], axis=1).reshape(-1)
+    return bits, unsettled, stamps
 
 
 def lane_figures(corner, workdir, codes, transition, bits, wave):

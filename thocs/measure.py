@@ -176,8 +176,8 @@ def digital_edges(t, v, vdd):
     return _interpolate(t, v, chosen, 0.5 * vdd), directions.astype(int)
 
 
-def sample_bits(t, v, vdd, times):
-    """Logic level (0 or 1) of v at each time. A sample between 0.3 and 0.7 of vdd is an error."""
+def logic_levels(t, v, vdd, times):
+    """Logic level (0 or 1) of v at each time, and a mask of samples between 0.3 and 0.7 of vdd."""
     t, v = _waveform(t, v)
     times = np.atleast_1d(np.asarray(times, dtype=float))
     if times.size == 0:
@@ -187,12 +187,20 @@ def sample_bits(t, v, vdd, times):
         raise ValueError(f"sample time {times[outside][0]:.6g} s outside waveform {t[0]:.6g} to {t[-1]:.6g} s")
     values = np.interp(times, t, v)
     unsettled = (values > LOW * vdd) & (values < HIGH * vdd)
+    return (values >= 0.5 * vdd).astype(int), unsettled
+
+
+def sample_bits(t, v, vdd, times):
+    """Logic level (0 or 1) of v at each time. A sample between 0.3 and 0.7 of vdd is an error."""
+    bits, unsettled = logic_levels(t, v, vdd, times)
     if np.any(unsettled):
         first = np.nonzero(unsettled)[0][0]
+        times = np.atleast_1d(np.asarray(times, dtype=float))
         raise ValueError(
-            f"{np.count_nonzero(unsettled)} samples not settled, first at {times[first]:.6g} s ({values[first]:.3f} V)"
+            f"{np.count_nonzero(unsettled)} samples not settled, first at {times[first]:.6g} s "
+            f"({np.interp(times[first], t, v):.3f} V)"
         )
-    return (values >= 0.5 * vdd).astype(int)
+    return bits
 
 
 def _bits(name, bits):

@@ -16,6 +16,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+def rescap(value):
+    """Resistor or capacitor corner: high, low, or nominal for anything else (signoff says typ)."""
+    return {"high": "high", "low": "low"}.get(value, "nom")
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
@@ -36,9 +41,8 @@ def corner_from_env(default="tt"):
         value = os.environ.get(f"SIGNOFF_{key.upper()}")
         if value:
             corner[key] = cast(value)
-    # signoff names the typical resistor and capacitor corner "typ"
     for key in ("res", "cap"):
-        corner[key] = {"high": "high", "low": "low"}.get(corner.get(key), "nom")
+        corner[key] = rescap(corner.get(key))
     seed = os.environ.get("SIGNOFF_SEED")
     corner["seed"] = int(seed) if seed else None
     return corner
@@ -47,9 +51,9 @@ def corner_from_env(default="tt"):
 def header_text(corner):
     """Model set-up for a standalone run, the same files that signoff's header loads."""
     process = corner["process"]
-    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
-    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
-    rescap = {"nom": "typical"}.get(res, res) + "__cap_" + {"nom": "typical"}.get(cap, cap)
+    res = rescap(corner.get("res"))
+    cap = rescap(corner.get("cap"))
+    kit_corner = {"nom": "typical"}.get(res, res) + "__cap_" + {"nom": "typical"}.get(cap, cap)
     seed = corner.get("seed")
     lines = [
         f"* {corner['name']}",
@@ -67,8 +71,8 @@ def header_text(corner):
     lines += [
         f".include {KIT}/corners/{process}.spice",
         f".include {KIT}/corners/{process}/specialized_cells.spice",
-        f".include {KIT}/rescap/res_{rescap}.spice",
-        f".include {KIT}/rescap/res_{rescap}__lin.spice",
+        f".include {KIT}/rescap/res_{kit_corner}.spice",
+        f".include {KIT}/rescap/res_{kit_corner}__lin.spice",
         f".option seed={seed or 1}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
