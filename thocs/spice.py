@@ -21,10 +21,23 @@ def rescap(value):
     return {"high": "high", "low": "low"}.get(value, "nom")
 
 
+# crossings of the specification's ranges, run outside signoff
+CROSSED = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "sf": {"process": "sf", "vdd": 1.8, "temp": 25, "res": "nom", "cap": "nom"},
+    "fs": {"process": "fs", "vdd": 1.8, "temp": 25, "res": "nom", "cap": "nom"},
+}
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    known = {name: {"name": name, **values} for name, values in CROSSED.items()}
+    known.update({corner["name"]: corner for corner in table["corner"]})
+    return known
 
 
 def corner_from_env(default="tt"):
@@ -104,19 +117,15 @@ def netlist_path(cells, workdir):
     return path
 
 
-def run(deck, workdir, name="deck", timeout=1800):
+def run(deck, workdir, name="deck"):
     """Run one ngspice deck in batch mode and return the figures it printed as name = value."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     log = workdir / f"{name}.log"
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, timeout=timeout
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    # no time limit here: signoff's minutes for each bench guard against a hang
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     return parse_log(result.stdout + result.stderr, name, result.returncode)
 
