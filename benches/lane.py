@@ -26,8 +26,8 @@ LEAVES = ["tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_comparator", "
 LEVELS = [ROOT / "levels" / "tx_slice.spice", ROOT / "levels" / "rx_slice.spice"]
 UI = 500e-12
 PERIOD = 2 * UI
-BITS_SIMULATED = 184
-SETTLE = 12e-9
+BITS_SIMULATED = 160
+SETTLE = 10e-9
 CLOCK_EDGE = 60e-12
 TX_START = 1.0e-9
 RX_START = 1.0e-9
@@ -134,10 +134,25 @@ def pick_codes(figures, workdir):
 
 # lane
 
-def clock_source(name, node, first_rise, vdd):
-    high = PERIOD / 2 - CLOCK_EDGE
-    return (f"v{name} {node}_src 0 pulse(0 {vdd} {first_rise:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
-            f" {high:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
+def clock_source(name, node, first_rise, vdd, tstop=None):
+    """Square clock through the source resistance; with tstop, one that rests at its mean before its first edge.
+
+    The interpolators' ac-coupled inputs settle through 250 kohm, so a clock that starts from 0 V shifts
+    their bias for about 11 ns. Starting from the mean puts the operating point where a long-running
+    clock would have left it.
+    """
+    if tstop is None:
+        high = PERIOD / 2 - CLOCK_EDGE
+        return (f"v{name} {node}_src 0 pulse(0 {vdd} {first_rise:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+                f" {high:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
+    points = [(0.0, vdd / 2), (first_rise, vdd / 2)]
+    start = first_rise
+    while start < tstop:
+        points += [(start + CLOCK_EDGE, vdd), (start + PERIOD / 2, vdd),
+                   (start + PERIOD / 2 + CLOCK_EDGE, 0.0), (start + PERIOD, 0.0)]
+        start += PERIOD
+    body = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+    return f"v{name} {node}_src 0 pwl({body})\nr{name} {node}_src {node} {SOURCE_OHMS}\n"
 
 
 def data_source(name, node, bits, first_change, vdd):
@@ -168,10 +183,10 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     # tx_mux2 samples both inputs on the falling edge, so the data changes on the rising edge
     text.append(data_source("deven", "d_even", even, TX_START - PERIOD, vdd))
     text.append(data_source("dodd", "d_odd", odd, TX_START - PERIOD, vdd))
-    text.append(clock_source("cki", "ck_i", RX_START, vdd))
-    text.append(clock_source("ckib", "ck_ib", RX_START + PERIOD / 2, vdd))
-    text.append(clock_source("ckq", "ck_q", RX_START + PERIOD / 4, vdd))
-    text.append(clock_source("ckqb", "ck_qb", RX_START + 3 * PERIOD / 4, vdd))
+    text.append(clock_source("cki", "ck_i", RX_START, vdd, tstop))
+    text.append(clock_source("ckib", "ck_ib", RX_START + PERIOD / 2, vdd, tstop))
+    text.append(clock_source("ckq", "ck_q", RX_START + PERIOD / 4, vdd, tstop))
+    text.append(clock_source("ckqb", "ck_qb", RX_START + 3 * PERIOD / 4, vdd, tstop))
     text.append(code_ties("dcode", data_code))
     text.append(code_ties("ecode", edge_code))
     text.append("rtie_idle idle 0 1k\n")

@@ -20,8 +20,12 @@ vm_dig vdd_rx vdd_dig 0
 * transmit die
 xtx d_even d_odd ck_tx ck_txb coil_a coil_b vdd_mux vdd_drv 0 tx_slice
 
-* coils, misaligned, aggressor coil quiet
-xcoil coil_a coil_b rx_a rx_ct rx_b agg agg 0 coil_link_misaligned
+* coils, misaligned
+xcoil coil_a coil_b rx_a rx_ct rx_b agg_a agg_b 0 coil_link_misaligned
+
+* aggressor bridge quiet, both low sides on, so its coil rests at vss
+xagg vdd_agg vdd_agg vdd_agg vdd_agg agg_a agg_b vdd_agg 0 tx_hbridge
+vm_agg vdd_tx vdd_agg 0
 
 * receive die
 xrx rx_a rx_ct rx_b ck_i ck_ib ck_q ck_qb
@@ -57,6 +61,7 @@ save v(rx_a) v(rx_b) v(xrx.out) v(xrx.ck_d) v(xrx.ck_db) v(ck_tx) v(ck_word)
 + v(edge7) v(edge6) v(edge5) v(edge4) v(edge3) v(edge2) v(edge1) v(edge0)
 + i(vm_mux) i(vm_drv) i(vm_fe) i(vm_pi) i(vm_dig) i(vtx) i(vrx) @l.xcoil.ltx[i]
 run
+rusage totiter accept rejected time
 wrdata lane.txt v(rx_a) v(rx_b) v(xrx.out) v(xrx.ck_d) v(xrx.ck_db) v(ck_tx) v(ck_word)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(edge7) v(edge6) v(edge5) v(edge4) v(edge3) v(edge2) v(edge1) v(edge0)

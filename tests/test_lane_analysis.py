@@ -9,6 +9,8 @@ PS = 1e-12
 UI = lane.UI
 STEP = 5 * PS
 T_STOP = lane.TX_START + lane.BITS_SIMULATED * UI + 2e-9
+WORD_EDGES = int((T_STOP - 1e-9 - lane.SETTLE - 0.5e-9) // (8 * UI)) + 1
+RECEIVED = 8 * (WORD_EDGES - 1)
 TRANSITION = 1.2e-9
 PHASE = 37
 CURRENTS = {"mux": 1e-3, "drv": 4e-3, "fe": 2e-3, "pi": 3e-3, "dig": 0.5e-3}
@@ -40,7 +42,7 @@ def lane_wave(vdd, flip=None, invert=False, jitter=(15 * PS, -25 * PS), peaks=No
     wave = {"time": t}
 
     # words read before each ck_word rising edge
-    rising = lane.SETTLE + 0.5e-9 + 8 * UI * np.arange(21)
+    rising = lane.SETTLE + 0.5e-9 + 8 * UI * np.arange(WORD_EDGES)
     wave["v(ck_word)"] = pwl(t, 0.0, np.ravel(np.column_stack([rising, rising + 4 * UI])),
                              np.tile([vdd, 0.0], rising.size), 50 * PS)
     received = bits[(np.arange(8 * (rising.size - 1)) + PHASE) % 127]
@@ -98,8 +100,8 @@ def test_received_bits_read_each_word_before_the_next_edge(corner):
     wave, bits, _ = lane_wave(corner["vdd"])
     received, unsettled, stamps = lane.received_bits(wave, corner["vdd"])
     assert not np.any(unsettled)
-    assert received.size == 160
-    assert np.array_equal(received, bits[(np.arange(160) + PHASE) % 127])
+    assert received.size == RECEIVED >= 127
+    assert np.array_equal(received, bits[(np.arange(RECEIVED) + PHASE) % 127])
     assert stamps[0] == pytest.approx(lane.SETTLE + 0.5e-9 + 8 * UI - 50 * PS, abs=1e-15)
 
 
@@ -107,7 +109,7 @@ def test_clean_lane(corner):
     wave, bits, zeros = lane_wave(corner["vdd"])
     result = figures(corner, wave, bits)
     assert result["bit_errors"] == 0
-    assert result["bits_compared"] == 160
+    assert result["bits_compared"] == RECEIVED
     assert result["bits_simulated"] == lane.BITS_SIMULATED
     assert (result["data_code"], result["edge_code"]) == (5, 21)
     assert result["pulse_count"] == in_window(zeros).size

@@ -49,6 +49,8 @@ def test_figures_parsed():
     " meas tran tbad trig v(a) val=0.9 rise=5 targ v(y) val=0.9 fall=1 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-9, timestep = 1e-21: trouble with node x",
     "Could not find a valid modelname",
+    "Note: Transient op started",
+    "Warning: source stepping failed",
 ])
 def test_simulation_errors_raise(line):
     with pytest.raises(spice.SimulationError):
@@ -58,3 +60,8 @@ def test_simulation_errors_raise(line):
 def test_exit_code_raises():
     with pytest.raises(spice.SimulationError):
         spice.parse_log("a = 1\n", returncode=1)
+
+
+def test_operating_point_by_gmin_stepping_passes():
+    log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nlane_done = 1\n"
+    assert spice.parse_log(log) == {"lane_done": 1.0}

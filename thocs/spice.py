@@ -135,6 +135,8 @@ def parse_log(text, name="deck", returncode=0):
              if re.search(r"(^|\s)(error|fatal)\b|could not find|no such|singular matrix|timestep too small"
                           r"|failed!|failed to", line, re.I)
              and "warning" not in line.lower()]
+    # an operating point that only a transient start reached is no operating point
+    fatal += [line for line in text.splitlines() if re.search(r"transient op started|source stepping failed", line, re.I)]
     if returncode != 0 or fatal:
         detail = "; ".join(fatal[:3]) or f"exit code {returncode}"
         raise SimulationError(f"{name}: {detail}")
