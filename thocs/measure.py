@@ -351,6 +351,30 @@ def sampling_margin(clock_edges, transitions, ui):
     return float(np.min(distance)) / ui
 
 
+def transition_difference(reference_times, reference_directions, times, directions):
+    """Largest distance (s) from each transition to the nearest reference transition of its direction."""
+    worst = 0.0
+    arrays = [np.atleast_1d(np.asarray(values, dtype=float))
+              for values in (reference_times, reference_directions, times, directions)]
+    reference_times, reference_directions, times, directions = arrays
+    if reference_times.shape != reference_directions.shape or times.shape != directions.shape:
+        raise ValueError("times and directions differ in length")
+    if times.size == 0:
+        raise ValueError("no transitions to compare")
+    if not (np.all(np.isfinite(reference_times)) and np.all(np.isfinite(times))):
+        raise ValueError("transition times hold NaN or inf")
+    for direction in np.unique(directions):
+        reference = np.sort(reference_times[reference_directions == direction])
+        chosen = times[directions == direction]
+        if reference.size == 0:
+            raise ValueError(f"no reference transition of direction {direction:+.0f}")
+        after = np.clip(np.searchsorted(reference, chosen), 0, reference.size - 1)
+        before = np.clip(after - 1, 0, reference.size - 1)
+        distance = np.minimum(np.abs(chosen - reference[after]), np.abs(chosen - reference[before]))
+        worst = max(worst, float(np.max(distance)))
+    return worst
+
+
 def energy_per_bit(t, currents, vdd, t_start, t_stop, bits):
     """Supply energy per bit in pJ, as (total, dict name -> pJ per bit).
 
