@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install tables coils blocks lane comparator plots test signoff check clean
+.PHONY: install tables coils blocks lane corners logic comparator plots test signoff check clean
 
 build/.installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -22,6 +22,12 @@ blocks: install
 
 lane: install
 	$(PYTHON) benches/lane.py lane --corner $(CORNER)
+
+corners: install
+	$(PYTHON) benches/corners.py tt ss ff
+
+logic: install
+	$(PYTHON) benches/logic/run.py
 
 comparator: install
 	$(PYTHON) benches/comparator.py --corner $(CORNER)

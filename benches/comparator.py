@@ -32,6 +32,10 @@ SMALL_TARGET = 0.022
 PULSE_EDGE = 80e-12
 PULSE_FLAT = 150e-12
 
+# amplitude search
+SEARCH_LEVELS = np.arange(20.0, 110.1, 5.0) * 1e-3
+SEARCH_PRESET = 0.2
+
 # link
 UI = 500e-12
 LINK_START = 1e-9
@@ -84,9 +88,21 @@ def pulse_plan(count):
     return np.array(times), kinds, np.array(signs)
 
 
-def run_pulses(corner, workdir, coils, figures, count, large_step, small_step, name):
-    times, kinds, signs = pulse_plan(count)
-    steps = np.array([sign * (small_step if kind == "small" else large_step) for kind, sign in zip(kinds, signs)])
+def search_plan(levels):
+    """For each level a preset of the opposite sign, then the trial pulse; positive trials first."""
+    times, kinds, signs, targets = [], [], [], []
+    for index, level in enumerate(levels):
+        for half, sign in enumerate((1, -1)):
+            start = PULSE_FIRST + (4 * index + 2 * half) * PULSE_PITCH
+            times += [start, start + PULSE_PITCH]
+            kinds += ["preset", "trial"]
+            signs += [-sign, sign]
+            targets += [SEARCH_PRESET, level]
+    return np.array(times), kinds, np.array(signs), np.array(targets)
+
+
+def run_train(corner, workdir, coils, figures, times, signs, steps, name):
+    steps = np.asarray(signs) * np.asarray(steps)
     stop = times[-1] + 2 * PULSE_PITCH
     grid = np.arange(0, stop + STEP / 2, STEP)
     current, slope = current_from_steps(grid, times, steps, pulse_shape)
@@ -100,6 +116,13 @@ def run_pulses(corner, workdir, coils, figures, count, large_step, small_step, n
     for figure, sign in zip(pulses, signs):
         if np.sign(figure["peak"]) != sign:
             raise spice.SimulationError(f"pulse at {figure['time'] * 1e9:.2f} ns has the wrong sign")
+    return data, pulses, printed
+
+
+def run_pulses(corner, workdir, coils, figures, count, large_step, small_step, name):
+    times, kinds, signs = pulse_plan(count)
+    steps = [small_step if kind == "small" else large_step for kind in kinds]
+    data, pulses, printed = run_train(corner, workdir, coils, figures, times, signs, steps, name)
     return data, times, kinds, signs, pulses, printed
 
 
@@ -122,6 +145,58 @@ def pulse_counts(times, kinds, signs, pulses, edges, directions):
         elif kind == "small":
             false += int(found.size)
     return missed, false, delays
+
+
+def search_results(times, kinds, signs, pulses, edges, directions, before):
+    """Largest trial pulse missed and smallest that toggled the comparator, overall and by sign.
+
+    before holds the comparator's logic level ahead of each trial, which its preset must have set.
+    """
+    missed = {1: [], -1: []}
+    toggled = {1: [], -1: []}
+    trials = [index for index, kind in enumerate(kinds) if kind == "trial"]
+    if not trials:
+        raise ValueError("no trial pulses")
+    if len(before) != len(trials):
+        raise ValueError(f"{len(before)} levels ahead of {len(trials)} trials")
+    for level, index in zip(before, trials):
+        sign, centre = int(signs[index]), times[index]
+        if level != (0 if sign > 0 else 1):
+            raise ValueError(f"preset left the comparator {'high' if level else 'low'} ahead of the trial at "
+                             f"{centre * 1e9:.2f} ns")
+        found = toggles_in(edges, directions, centre - 0.3 * PULSE_PITCH, centre + 0.7 * PULSE_PITCH)
+        peak = abs(pulses[index]["peak"])
+        if found.size:
+            toggled[sign].append(peak)
+        if not (found.size == 1 and found[0] == sign):
+            missed[sign].append(peak)
+    results = {}
+    for sign, label in ((1, "pos"), (-1, "neg")):
+        if not toggled[sign]:
+            raise ValueError(f"no {'positive' if sign > 0 else 'negative'} trial pulse toggled the comparator")
+        if not missed[sign]:
+            raise ValueError(f"every {'positive' if sign > 0 else 'negative'} trial pulse toggled the comparator")
+        results[f"ignore_{label}_mv"] = max(missed[sign]) * 1e3
+        results[f"catch_{label}_mv"] = min(toggled[sign]) * 1e3
+    results["ignore_mv"] = max(results["ignore_pos_mv"], results["ignore_neg_mv"])
+    results["catch_mv"] = min(results["catch_pos_mv"], results["catch_neg_mv"])
+
+    # pulse threshold and offset, each sign's threshold taken midway between its ignore and catch
+    positive = (results["ignore_pos_mv"] + results["catch_pos_mv"]) / 2
+    negative = (results["ignore_neg_mv"] + results["catch_neg_mv"]) / 2
+    results["pulse_threshold_mv"] = (positive + negative) / 2
+    results["pulse_offset_mv"] = (positive - negative) / 2
+    return results
+
+
+def search_bench(corner, workdir, coils, figures, peak_per_step):
+    times, kinds, signs, targets = search_plan(SEARCH_LEVELS)
+    data, pulses, _ = run_train(corner, workdir, coils, figures, times, signs, targets / peak_per_step,
+                                "comparator_search")
+    trials = np.array([kind == "trial" for kind in kinds])
+    before = waves.sample_bits(data["time"], data["v(out)"], corner["vdd"], times[trials] - 0.3 * PULSE_PITCH)
+    edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
+    return search_results(times, kinds, signs, pulses, edges, directions, before)
 
 
 def pulse_bench(corner, workdir, coils, figures):
@@ -155,7 +230,7 @@ def pulse_bench(corner, workdir, coils, figures):
         # mismatch moves the trip point, and so the delay from the pulse peak to the toggle
         "large_delay_ps": float(np.mean(delays)) * 1e12 if delays else float("nan"),
         "rx_supply_ma": -printed["supply_a"] * 1e3,
-    }
+    }, float(np.mean([abs(figure["peak"]) for figure in large])) / large_step
 
 
 def link_bits():
@@ -251,10 +326,18 @@ def main():
     figures = coil.write_netlist(coils, corner)
     results = {}
     try:
-        results.update(pulse_bench(corner, workdir, coils, figures))
+        counted, peak_per_step = pulse_bench(corner, workdir, coils, figures)
+        results.update(counted)
         results.update(link_bench(corner, workdir, coils, figures))
     except ValueError as error:
         raise spice.SimulationError(f"comparator waveform: {error}") from error
+
+    # a failed search still lets the counts above be printed, then fails the bench
+    search_error = None
+    try:
+        results.update(search_bench(corner, workdir, coils, figures, peak_per_step))
+    except ValueError as error:
+        search_error = error
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -263,6 +346,8 @@ def main():
     print(f"* comparator bench, corner {corner['name']}, seed {corner.get('seed')}, run folder {workdir}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    if search_error:
+        raise spice.SimulationError(f"comparator amplitude search: {search_error}")
 
 
 if __name__ == "__main__":

@@ -18,24 +18,32 @@ rcke ckein ck_e 50
 vckeb ckebin 0 pulse({vdd} 0 {tclock+period/4-30p} 60p 60p {period/2-60p} {period})
 rckeb ckebin ck_eb 50
 
-* data and edge streams come from the stimulus include, 60 ps edges
+* data and edge streams and their complements come from the stimulus include, 60 ps edges
 rsd srcd dgate 50
+rsdb srcdb dbgate 50
 rse srce egate 50
+rseb srceb ebgate 50
 
-* comparator output buffers, inverting
-xbufdp d dgate vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbufdn d dgate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbufep e egate vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbufen e egate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two more samplers and 60 um of wire on each buffer, estimate
-cload_d d 0 27f
-cload_e e 0 27f
+* comparator output stages, inverting, one for out and one for outb
+xbufdp d dgate vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbufdn d dgate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbufdbp db dbgate vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbufdbn db dbgate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbufep e egate vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbufen e egate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbufebp eb ebgate vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbufebn eb ebgate 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* two more samplers at about 5 ff and 60 um of wire, estimate
+cload_d d 0 19f
+cload_db db 0 19f
+cload_e e 0 19f
+cload_eb eb 0 19f
 
 * samplers
-xd0 d ck s_d0 s_d0b vdds 0 sampler
-xd1 d ckb s_d1 s_d1b vdds 0 sampler
-xe0 e ck_e s_e0 s_e0b vdds 0 sampler
-xe1 e ck_eb s_e1 s_e1b vdds 0 sampler
+xd0 d db ck s_d0 s_d0b vdds 0 sampler
+xd1 d db ckb s_d1 s_d1b vdds 0 sampler
+xe0 e eb ck_e s_e0 s_e0b vdds 0 sampler
+xe1 e eb ck_eb s_e1 s_e1b vdds 0 sampler
 * sampler to demux wire, about 30 um
 cw_d0 s_d0 0 4.5f
 cw_d1 s_d1 0 4.5f

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Block benches and the transistor lane at one corner.
 
-`lane.py blocks` runs every block bench and prints the figures of the blocks.
-`lane.py lane` runs the same block benches, picks the interpolator codes from
-them, carries PRBS7 through the whole transistor lane and prints the lane's
-figures. Under signoff the corner, header and cell netlist come from SIGNOFF_*.
+`lane.py blocks` runs every block bench, fits the link model on them and
+prints the figures of the blocks and the model's tracking, wake and training.
+`lane.py lane` runs the block benches that the model needs, trains the RTL on
+the model in Icarus, carries PRBS7 through the whole transistor lane on the
+trained codes and compares the lane's sampling margin with the model's. Under signoff the corner, header and cell netlist come from SIGNOFF_*.
 """
 import argparse
 import concurrent.futures
@@ -22,12 +23,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from thocs import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
-LEAVES = ["tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_comparator", "pi", "sampler", "demux"]
+LEAVES = ["dff", "tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_comparator", "pi", "sampler", "demux"]
 LEVELS = [ROOT / "levels" / "tx_slice.spice", ROOT / "levels" / "rx_slice.spice"]
 UI = 500e-12
 PERIOD = 2 * UI
-BITS_SIMULATED = 160
-SETTLE = 10e-9
+BITS_SIMULATED = 164
+SETTLE = 12e-9
 CLOCK_EDGE = 60e-12
 TX_START = 1.0e-9
 RX_START = 1.0e-9
@@ -90,10 +91,10 @@ def _coil(corner, workdir):
     return {"coil_srf_ghz": coil.srf_ghz(corner, workdir / "coil")}
 
 
-# the lane needs only the delays that place its codes
+# the lane needs what the model is fitted on, not the demux or the coil's resonance
 BENCHES = {
     "blocks": [partial(_pi, load="data"), partial(_pi, load="edge"), _demux, _tx, _rx, _sampler, _coil],
-    "lane": [partial(_pi, load="data"), _tx, _rx, _sampler],
+    "lane": [partial(_pi, load="data"), partial(_pi, load="edge"), _tx, _rx, _sampler],
 }
 
 
@@ -112,47 +113,29 @@ def block_figures(corner, workdir, mode="blocks", workers=WORKERS):
     return figures
 
 
-def pi_table(path):
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[0] != 64 or table.shape[1] < 2:
-        raise ValueError(f"{path}: expected 64 rows of code and delay, got {table.shape}")
-    return table[:, 1] * 1e-12
+def fitted_params(corner, workdir, figures):
+    """The link model's parameters from this corner's block benches, saved beside them."""
+    from model import link
+
+    params = link.Params.from_figures(figures, workdir, corner)
+    params.save(Path(workdir) / "params.json", generated_by=f"benches/lane.py at {corner['name']}")
+    return params
 
 
-def pick_codes(figures, workdir):
-    """Data and edge codes from absolute block delays, before any logic exists."""
-    delays = pi_table(Path(workdir) / "pi_data" / "pi_delay.txt")
-    # the sampler decides a few ps after its clock edge, later for falling data
-    sampler_centre = 0.5 * (figures["sampler_instant_rise_ps"] + figures["sampler_instant_fall_ps"]) * 1e-12
-    transition = TX_START + (figures["tx_delay_ps"] + figures["comparator_delay_ps"]) * 1e-12
-    target = transition + UI / 2 - sampler_centre
-    clock_edges = RX_START + delays
-    distance = (clock_edges - target + UI / 2) % UI - UI / 2
-    data_code = int(np.argmin(np.abs(distance)))
-    return data_code, (data_code + 16) % 64, float(transition)
+def trained_codes(workdir):
+    """Data and edge codes that the RTL's training found on the model, in Icarus."""
+    from benches.logic import train
+
+    result = train.train(Path(workdir) / "params.json", Path(workdir) / "train", seed=1)
+    return int(result["data_code"]), int(result["edge_code"]), result
 
 
 # lane
 
-def clock_source(name, node, first_rise, vdd, tstop=None):
-    """Square clock through the source resistance; with tstop, one that rests at its mean before its first edge.
-
-    The interpolators' ac-coupled inputs settle through 250 kohm, so a clock that starts from 0 V shifts
-    their bias for about 11 ns. Starting from the mean puts the operating point where a long-running
-    clock would have left it.
-    """
-    if tstop is None:
-        high = PERIOD / 2 - CLOCK_EDGE
-        return (f"v{name} {node}_src 0 pulse(0 {vdd} {first_rise:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
-                f" {high:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
-    points = [(0.0, vdd / 2), (first_rise, vdd / 2)]
-    start = first_rise
-    while start < tstop:
-        points += [(start + CLOCK_EDGE, vdd), (start + PERIOD / 2, vdd),
-                   (start + PERIOD / 2 + CLOCK_EDGE, 0.0), (start + PERIOD, 0.0)]
-        start += PERIOD
-    body = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-    return f"v{name} {node}_src 0 pwl({body})\nr{name} {node}_src {node} {SOURCE_OHMS}\n"
+def clock_source(name, node, first_rise, vdd):
+    high = PERIOD / 2 - CLOCK_EDGE
+    return (f"v{name} {node}_src 0 pulse(0 {vdd} {first_rise:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+            f" {high:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
 
 
 def data_source(name, node, bits, first_change, vdd):
@@ -183,10 +166,10 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     # tx_mux2 samples both inputs on the falling edge, so the data changes on the rising edge
     text.append(data_source("deven", "d_even", even, TX_START - PERIOD, vdd))
     text.append(data_source("dodd", "d_odd", odd, TX_START - PERIOD, vdd))
-    text.append(clock_source("cki", "ck_i", RX_START, vdd, tstop))
-    text.append(clock_source("ckib", "ck_ib", RX_START + PERIOD / 2, vdd, tstop))
-    text.append(clock_source("ckq", "ck_q", RX_START + PERIOD / 4, vdd, tstop))
-    text.append(clock_source("ckqb", "ck_qb", RX_START + 3 * PERIOD / 4, vdd, tstop))
+    text.append(clock_source("cki", "ck_i", RX_START, vdd))
+    text.append(clock_source("ckib", "ck_ib", RX_START + PERIOD / 2, vdd))
+    text.append(clock_source("ckq", "ck_q", RX_START + PERIOD / 4, vdd))
+    text.append(clock_source("ckqb", "ck_qb", RX_START + 3 * PERIOD / 4, vdd))
     text.append(code_ties("dcode", data_code))
     text.append(code_ties("ecode", edge_code))
     text.append("rtie_idle idle 0 1k\n")
@@ -207,7 +190,7 @@ def received_bits(wave, vdd):
     return bits, unsettled, stamps
 
 
-def lane_figures(corner, workdir, codes, transition, bits, wave):
+def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, codes_from_logic=0):
     vdd = corner["vdd"]
     time_axis = wave["time"]
     t_stop = time_axis[-1]
@@ -219,8 +202,9 @@ def lane_figures(corner, workdir, codes, transition, bits, wave):
     errors += int(np.count_nonzero(unsettled & (received == expected)))
 
     window = (SETTLE, t_stop - 1e-9)
-    out_edges, _ = measure.digital_edges(time_axis, wave["v(xrx.out)"], vdd)
-    out_edges = out_edges[(out_edges > window[0]) & (out_edges < window[1])]
+    out_edges, out_directions = measure.digital_edges(time_axis, wave["v(xrx.out)"], vdd)
+    inside = (out_edges > window[0]) & (out_edges < window[1])
+    out_edges, out_directions = out_edges[inside], out_directions[inside]
     eye = measure.eye_width(out_edges, UI, transition)
 
     current = wave["@l.xcoil.ltx[i]"]
@@ -246,7 +230,7 @@ def lane_figures(corner, workdir, codes, transition, bits, wave):
         "bit_errors": errors,
         "bits_compared": compared,
         "bits_simulated": len(bits),
-        "codes_from_logic": 0,
+        "codes_from_logic": codes_from_logic,
         "data_code": codes[0],
         "edge_code": codes[1],
         "pulse_peak_mv": 1e3 * min(abs(pulse["peak"]) for pulse in pulses),
@@ -258,11 +242,21 @@ def lane_figures(corner, workdir, codes, transition, bits, wave):
     }
     for name, value in parts.items():
         figures[f"energy_{name}_pj_per_bit"] = value
+
+    # model at the same codes, on the same bits, reference jitter off
+    if model is not None:
+        figures["model_margin_ui"] = model["margin_clock_ui"]
+        figures["margin_error_pct"] = 100 * abs(model["margin_clock_ui"] - margin) / margin
+        figures["model_transition_error_ps"] = 1e12 * measure.transition_difference(
+            model["transition_times"], model["transition_directions"], out_edges, out_directions)
     return figures
 
 
 def run_lane(corner, workdir, figures):
-    data_code, edge_code, transition = pick_codes(figures, workdir)
+    from model import link
+
+    params = fitted_params(corner, workdir, figures)
+    data_code, edge_code, training = trained_codes(workdir)
     bits = measure.prbs7(BITS_SIMULATED + 8)
     tstop = TX_START + BITS_SIMULATED * UI + 2e-9
     lane_dir = Path(workdir) / "lane"
@@ -275,7 +269,12 @@ def run_lane(corner, workdir, figures):
     names += [f"v(data{index})" for index in range(8)] + [f"v(edge{index})" for index in range(8)]
     names += [f"i(vm_{name})" for name in SUPPLIES] + ["i(vtx)", "i(vrx)", "@l.xcoil.ltx[i]"]
     wave = measure.load_wrdata(lane_dir / "lane.txt", names)
-    return lane_figures(corner, workdir, (data_code, edge_code), transition, bits[:BITS_SIMULATED], wave)
+    model = link.lane_margin(params, bits, data_code, edge_code, TX_START, RX_START,
+                             window=(SETTLE, wave["time"][-1] - 1e-9))
+    result = lane_figures(corner, workdir, (data_code, edge_code), TX_START, bits[:BITS_SIMULATED], wave,
+                          model=model, codes_from_logic=1)
+    result["training_words"] = training["training_words"]
+    return result
 
 
 def main():
@@ -290,6 +289,9 @@ def main():
     figures = block_figures(corner, workdir, args.mode)
     if args.mode == "lane":
         figures.update(run_lane(corner, workdir, figures))
+    else:
+        from model import rows
+        figures.update(rows.figures(fitted_params(corner, workdir, figures), seed=1))
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
             raise SystemExit(f"{name} is not a number")

@@ -10,6 +10,8 @@ rsrc_ib src_ib ck_ib 50
 rsrc_q src_q ck_q 50
 rsrc_qb src_qb ck_qb 50
 
+* the register catches a new code within a period and at ss the output takes up to three more to settle,
+* which a 4 ns step only just covers, so only its last edge is taken
 .param settle=16n step=4n
 
 * binary count through all 64 codes, one code per step, then 0 again
@@ -33,16 +35,27 @@ ridle sidle idle 1k
 vpi vdd 0 {vdd}
 xpi ck_i ck_ib ck_q ck_qb code5 code4 code3 code2 code1 code0 idle ck ckb vdd 0 pi
 
-* loads: the rising-edge sampler on ck and the falling-edge sampler on ckb, real cells with data held low
-* c_ck and c_ckb from the bench module: demux clock pins and wire, an estimate of 20 fF each for the data
-* interpolator, 5 fF of wire for the edge interpolator
+* loads at the sampler pins: a rising-edge sampler on ck and a falling-edge one on ckb, data held low,
+* the clock spine (about 50 um each), and the demux clock pins that the bench module adds for the data interpolator
 vsamp vdd_samp 0 {vdd}
 vsd sd 0 0
 rsd sd samp_d 1k
-xsamp_rise samp_d ck samp_q0 samp_qb0 vdd_samp 0 sampler
-xsamp_fall samp_d ckb samp_q1 samp_qb1 vdd_samp 0 sampler
-cck ck 0 {c_ck}
-cckb ckb 0 {c_ckb}
+vsdb sdb 0 {vdd}
+rsdb sdb samp_db 1k
+xsamp_rise samp_d samp_db ck samp_q0 samp_qb0 vdd_samp 0 sampler
+xsamp_fall samp_d samp_db ckb samp_q1 samp_qb1 vdd_samp 0 sampler
+cspine_ck ck 0 7.5f
+cspine_ckb ckb 0 7.5f
+
+* the clock chain has no dc state of its own behind its coupling caps, and its flops would hold any,
+* so the operating point starts from the self-biased inverters near their trip point, clk low, every flop low
+* and the gate shut, without which it fails at ff
+.nodeset v(xpi.sb_p)=0.85 v(xpi.sb_n)=0.85 v(xpi.se_p)=0.85 v(xpi.se_n)=0.85
++ v(xpi.c2_p)=0 v(xpi.c3_n)=0 v(xpi.xfs0.m)=0 v(xpi.xfs1.m)=0 v(xpi.xfs2.m)=0 v(xpi.xfs3.m)=0
++ v(xpi.xfc4.m)=0 v(xpi.xfc5.m)=0 v(xpi.xfi0.m)=0 v(xpi.xfi1.m)=0 v(xpi.xfc0.m)=0 v(xpi.xfc1.m)=0
++ v(xpi.xfc2.m)=0 v(xpi.xfg.m)=0 v(xpi.s0)=0 v(xpi.s1)=0 v(xpi.s2)=0 v(xpi.s3)=0
++ v(xpi.c4)=0 v(xpi.c5)=0 v(xpi.i0)=0 v(xpi.idq)=0 v(xpi.c0)=0 v(xpi.c1)=0
++ v(xpi.c2)=0 v(xpi.g)=0
 
 .control
 set num_threads=1

@@ -18,9 +18,7 @@ vcode2 code2 0 {vdd}
 vcode1 code1 0 0
 vcode0 code0 0 {vdd}
 
-* idle set and cleared at arbitrary phases of the clock, 100 ps edges through 1 kohm
-vidle sidle 0 pwl(0 0 12.3n 0 12.4n {vdd} 24.7n {vdd} 24.8n 0)
-ridle sidle idle 1k
+* idle comes from the bench module, set and cleared once at each eighth of the clock period
 
 vpi vdd 0 {vdd}
 xpi ck_i ck_ib ck_q ck_qb code5 code4 code3 code2 code1 code0 idle ck ckb vdd 0 pi
@@ -29,17 +27,29 @@ xpi ck_i ck_ib ck_q ck_qb code5 code4 code3 code2 code1 code0 idle ck ckb vdd 0 
 vsamp vdd_samp 0 {vdd}
 vsd sd 0 0
 rsd sd samp_d 1k
-xsamp_rise samp_d ck samp_q0 samp_qb0 vdd_samp 0 sampler
-xsamp_fall samp_d ckb samp_q1 samp_qb1 vdd_samp 0 sampler
-cck ck 0 {c_ck}
-cckb ckb 0 {c_ckb}
+vsdb sdb 0 {vdd}
+rsdb sdb samp_db 1k
+xsamp_rise samp_d samp_db ck samp_q0 samp_qb0 vdd_samp 0 sampler
+xsamp_fall samp_d samp_db ckb samp_q1 samp_qb1 vdd_samp 0 sampler
+cspine_ck ck 0 7.5f
+cspine_ckb ckb 0 7.5f
+
+* the clock chain has no dc state of its own behind its coupling caps, and its flops would hold any,
+* so the operating point starts from the self-biased inverters near their trip point, clk low, every flop low
+* and the gate shut, without which it fails at ff
+.nodeset v(xpi.sb_p)=0.85 v(xpi.sb_n)=0.85 v(xpi.se_p)=0.85 v(xpi.se_n)=0.85
++ v(xpi.c2_p)=0 v(xpi.c3_n)=0 v(xpi.xfs0.m)=0 v(xpi.xfs1.m)=0 v(xpi.xfs2.m)=0 v(xpi.xfs3.m)=0
++ v(xpi.xfc4.m)=0 v(xpi.xfc5.m)=0 v(xpi.xfi0.m)=0 v(xpi.xfi1.m)=0 v(xpi.xfc0.m)=0 v(xpi.xfc1.m)=0
++ v(xpi.xfc2.m)=0 v(xpi.xfg.m)=0 v(xpi.s0)=0 v(xpi.s1)=0 v(xpi.s2)=0 v(xpi.s3)=0
++ v(xpi.c4)=0 v(xpi.c5)=0 v(xpi.i0)=0 v(xpi.idq)=0 v(xpi.c0)=0 v(xpi.c1)=0
++ v(xpi.c2)=0 v(xpi.g)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck_i) v(ck) v(ckb)
-tran 1p 36n 0 5p
+tran 1p 140n 0 20p
 wrdata pi_idle.txt v(ck_i) v(ck) v(ckb)
 .endc
 .end

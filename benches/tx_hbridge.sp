@@ -45,9 +45,15 @@ rglb agg_b 0 1m
 
 .control
 set num_threads=1
+* device currents are written only if saved before the run
+save v(ck) v(ckb) v(q) i(vsense) i(vmux) i(vpre) i(vbr) v(vdd_br) v(rx_a) v(rx_b)
+save @m.xbr.xpa.msky130_fd_pr__pfet_01v8[id] @m.xbr.xna.msky130_fd_pr__nfet_01v8[id]
+save @m.xbr.xpb.msky130_fd_pr__pfet_01v8[id] @m.xbr.xnb.msky130_fd_pr__nfet_01v8[id]
 tran 1p 20.7n 0 2p
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(ck) v(ckb) v(q) i(vsense) i(vmux) i(vpre) i(vbr) v(vdd_br)
+wrdata waves.txt v(ck) v(ckb) v(q) i(vsense) i(vmux) i(vpre) i(vbr) v(vdd_br) v(rx_a) v(rx_b)
++ @m.xbr.xpa.msky130_fd_pr__pfet_01v8[id] @m.xbr.xna.msky130_fd_pr__nfet_01v8[id]
++ @m.xbr.xpb.msky130_fd_pr__pfet_01v8[id] @m.xbr.xnb.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -1,28 +1,47 @@
 .subckt rx_comparator in_a in_b out outb vdd vss
-* input inverters, 6.5 mv offset sigma, about 15 ff gate per end
-xmnl nl in_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpl nl in_a vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnr nr in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpr nr in_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* input inverters, gm 2.2 mS each on 0.21 mA at the replica point, about 21 ff of gate per end
+* lvt pmos, because the standard pmos at 0.85 v of gate drive is cut off at ss and -40 c
+xmnl nl in_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpl nl in_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnr nr in_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr nr in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* latch, 2.25 um, 230 ps pulse threshold 50 to 70 mv at tt, swept
-xmla nl nr vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xmlb nr nl vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-* wire, about 8 um
-cw_nl nl vss 1.2f
-cw_nr nr vss 1.2f
+* diode inverters, a quarter of the input stage, so like devices and not gds set the node conductance
+xmndl nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdl nl nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmndr nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdr nr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffer first stage, fo3 into the output stage
-* trips near 0.85 v, between the held levels of 0.5 and 1.6 v
-xmn1a nrb nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp1a nrb nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1b nlb nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp1b nlb nl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch, pmos and nmos pairs in the inverters' n:p ratio, near weak inversion on the starved current
+xmla nl nr head vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmlb nr nl head vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmna nl nr tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb nr nl tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* starving devices gated by a local replica inverter, so the latch current is a copy of the inverters' current
+* and the threshold follows their gm/id; width swept against the pulse threshold at tt, ss and ff
+xmt tail bias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmh head bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmnbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpbias bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds bias still while the latch drains slew, 8 x 8 um
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* wire, about 10 um
+cw_nl nl vss 1.5f
+cw_nr nr vss 1.5f
+cw_head head vss 1f
+cw_tail tail vss 1f
+
+* buffer first stage, near the core's n:p so it trips at the nodes' common mode, fo2.5 into the output stage
+xmn1a nrb nr vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmp1a nrb nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1b nlb nl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmp1b nlb nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire, about 5 um
 cw_nrb nrb vss 0.75f
 cw_nlb nlb vss 0.75f
 
-* output stage, fo3 into 30 ff of samplers and wire
+* output stage, fo3 into 30 ff of samplers and wire, standard pmos since its input swings rail to rail
 xmn2a out nrb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmp2a out nrb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2b outb nlb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

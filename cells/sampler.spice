@@ -1,13 +1,7 @@
-.subckt sampler d ck q qb vdd vss
+.subckt sampler d db ck q qb vdd vss
 
-* data complement, fanout 1 into the input gate
-xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* wire, about 5 um
-cw_db db vss 0.75f
-
-* tail, 2.7 ma peak at 453 ua/um, vgs 1.8
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+* tail, 4.1 ma peak at 453 ua/um, vgs 1.8, sized for clock to q at ss
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3
 
 * input pair, half the tail
 xind x1 d tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -37,6 +31,12 @@ xprer rb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 cw_sb sb vss 1.2f
 cw_rb rb vss 1.2f
 
+* precharge of x1 and x2, minimum
+* without them x1 and x2 settle only slowly towards vdd - vt after the data moves,
+* which pushed clock to q out for data up to 140 ps ahead of the clock at ss
+xprex1 x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprex2 x2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * set and reset, pmos 4x nmos to trip early on a falling sb
 xsetp set sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsetn set sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,10 +47,11 @@ cw_set set vss 0.75f
 cw_reset reset vss 0.75f
 
 * output drivers, 10 ff demux load in 20 ps
+* pull-downs wider, as they follow one more inversion than the pull-ups
 xqp q sb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xqn q reset vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqn q reset vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xqbp qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xqbn qb set vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqbn qb set vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output keeper, long and weak so the drivers win
 xkeepqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

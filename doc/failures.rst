@@ -11,50 +11,88 @@ Bridge current reversal slower than budgeted
 
 The bridge bench (``benches/tx_hbridge.sp``, whole transmit chain into the
 misaligned coil model) measured a current reversal of 91 ps (20 to 80%) at tt and
-94 ps at ss, against a budget of 60 and 65 ps. The coil's own L/R time constant is
-about 28 ps, which alone gives about 39 ps. The rest comes from the bridge devices
-turning on over the last part of their gate swing and from the dead time that keeps
-the bridge free of shoot-through. With the non-overlap at -15 ps the reversal was
-69 ps, but shoot-through added 0.3 mA. The non-overlap was kept at +5.7 ps.
+94 ps at ss, against a budget of 60 and 65 ps, and every received pulse had two
+peaks. The predriver's dead time and the skew between the two legs left both legs
+low for tens of picoseconds. The coil current then only recharged the large drain
+junctions, stalled near 5 mA and put a notch in the middle of each pulse.
 
-Open. A slower reversal lowers the pulse peak at the comparator. Faster turn-on
-(a stronger last predriver stage or boosted gate drive) has not been tried.
+Fixed. A cross-coupled inverter pair at the predriver's taper stage makes both
+legs switch together, and the gate drivers turn off fast and on slower, so the
+gates of a leg overlap by about 14 ps at their thresholds (1.9 mA of through
+current at tt). A 0.97 pF MIM capacitor across each current-setting resistor holds
+its drop through a reversal, so the coil sees about 2.5 V. The bridge bench now
+gives 49.9 ps at tt and 49.1 ps at ss with one peak in every pulse, at every
+corner and crossed corner run (``python3 -m benches.blocks.tx``, schematic).
 
 Bridge current under 12 mA at ss
 --------------------------------
 
 The same bench gave 14.76 mA at tt and 11.63 mA at ss (1.71 V, 125 °C, resistors
-high), against at least 12 mA. Every part of the loop grows at ss: the kit poly
-resistor by about 17%, the PMOS by 18%, the NMOS by 47% and the met5 coil from
-12.4 to 18.8 ohm. Even ideal switches would leave about 1.2 times the tt
-resistance and about 11.8 mA.
+high). Every part of the loop grows at ss: the kit poly resistor by about 17%, the
+PMOS by 18%, the NMOS by 47% and the met5 coil from 12.4 to 18.8 ohm, so the ss
+current tracks the tt current by about 0.78.
 
-Open. Holding the ss current needs more than 15 mA at tt (which the energy row
-does not allow), or a current set by a reference that tracks the corner.
+An earlier version of this note said that the energy row allows no more than
+15 mA at tt. That was wrong. The limit of 25 pJ/b at 2 Gb/s is 27.8 mA from
+1.8 V for the whole slice, so the bridge may take about 20 mA once the receive
+side is counted.
+
+Fixed. Ten strips of kit poly a leg (19 ohm) give 17.0 mA at tt and 13.5 mA at
+ss, and the smallest ss pulse at the comparator pins is 476 mV in the bridge
+bench. The transmit side costs 15.7 pJ/b at tt against its 15.6 budget, because a
+fast reversal returns less charge than the stalled one did. At ss and −40 °C the
+current is 12.8 mA, under the 13 mA budget, with a pulse of 422 mV.
 
 Comparator misses every 100 mV pulse at ss
 ------------------------------------------
 
 The comparator bench (``benches/comparator.py``) passed at tt, at ff and with five
-mismatch seeds at tt, but at ss it missed all 32 pulses of 98 mV. The hysteresis is
+mismatch seeds at tt, but at ss it missed all 32 pulses of 98 mV. The hysteresis was
 set by the ratio of the cross-coupled PMOS latch to the input inverters' NMOS, and
-this ratio moves with the corner. A sweep of the latch width showed that ss needs
-2.0 um or less while ff needs 2.25 um or more to ignore 22 mV pulses, so no single
-width serves both.
+the latch held only because its gain beat the inverters' output conductance, which
+moves strongly with the corner. A sweep of the latch width showed that ss needs
+2.0 um or less while ff needs 2.25 um or more to ignore 22 mV pulses. A copy at
+twice the size gave pulse thresholds of 25 mV at ff, 57 mV at tt and 84 mV at ss,
+and latches of one device type only lost their hysteresis at ff.
 
-Open. The width was kept at 2.25 um, which passes tt and ff. A hysteresis that
-follows the replica bias, or a faster input stage, is the next attempt.
+Fixed in the second design. Diode-connected inverters on each output node, a
+quarter of the input stage, set the node conductance, and a starved CMOS latch
+(NMOS and PMOS pairs, the starving devices biased by a self-biased inverter)
+shifts the threshold. The static threshold stays within 9.5 to 25 mV over all
+nine corners, and every corner catches all 32 pulses of 100 mV and ignores all
+of 22 mV (``CORNER=<c> python3 benches/comparator.py``, schematic). The pulse
+threshold still follows speed, because the ratio of pulse to static threshold
+is about 2.3 at ff, 2.7 at tt and 3.5 at ss, so it spans 35 to 87.5 mV against
+the 45 to 75 mV budget (table in the corners document).
+
+Comparator PMOS cut off at ss and −40 °C
+----------------------------------------
+
+With standard pfet_01v8 devices of 0.15 um biased at mid-supply, the NMOS and
+PMOS thresholds together approach 1.71 V at ss and −40 °C. The front end drew
+0.11 mA, the centre tap sat at 0.76 V and no pulse up to 145 mV toggled the
+comparator. Every mid-biased PMOS is now a pfet_01v8_lvt of 0.35 um, and ss at
+−40 °C catches 45 mV pulses at 0.53 mA.
+
+Starving devices too small
+--------------------------
+
+With the latch's starving devices at 4.0 and 8.0 um, the threshold fell to 45 mV
+at tt and 25 mV at ff, the comparator toggled on all 32 of the 22 mV pulses at ff,
+and at ff, 1.71 V and 125 °C it missed 16 and toggled 16. They were put back to 4.5
+and 9 um.
 
 Comparator slower than budgeted
 -------------------------------
 
 The comparator block bench (``benches/rx_comparator.sp``) measured 216 ps from the
 input's half height to the output's half swing for a 200 mV pulse at tt, 279 ps at
-ss and 152 ps at ff, against 150 ps. The latch nodes slew slowly. Larger input
-inverters or smaller buffers gained at most about 20 ps.
+ss and 152 ps at ff, against 150 ps at the time and 200 ps at ss in the present
+budget. The latch nodes slew slowly. The second design gives 204 ps at tt, 272 ps
+at ss and 155 ps at ff.
 
-Open. The delay is absolute and enters the code choice, so it costs no margin by
-itself, but it spreads with overdrive and so closes the eye.
+Open. The delay is absolute and the link model and the trained codes include it,
+so it costs no margin by itself, but it spreads with overdrive and so closes the eye.
 
 Alignment dropped received bits
 -------------------------------
@@ -118,24 +156,95 @@ of clock to q, the sampler bench gives these figures:
      - 79
      - 5, 25
 
-Open. The aperture is far over the 40 ps budget. The decision itself happens within
-about 45 ps of the clock, so the lane places its codes on the mean decision instant.
-Taking the complement from the comparator's ``outb`` instead of an inner inverter is
-the next attempt.
+The sampler now takes its complement from the comparator's ``outb``, and a
+minimum PMOS precharges each side of the input pair, which had kept a trace of
+the last data. The push-out aperture fell to 63.5 ps at tt and 91.3 ps at ss, and
+the two decision instants measured from the crossing of ``d`` and ``db`` agree
+within 0.3 ps at every corner. The push-out aperture is a timing figure for the
+demux only. The link model uses the decision window (2.0 ps at tt, 1.1 ps at ss,
+from a 1 ps sweep that tries each offset with the output resting at either bit).
+
+Open as a budget item. The push-out aperture is over the 40 ps budget, which the
+demux's retiming does not need (it works at 1.2 GHz at every corner).
+
+Decision instants apart by up to 13.6 ps
+----------------------------------------
+
+Measured from the mid-supply crossing of ``out``, as the lane times its
+transitions, the rising and falling decision instants differ by 11.1 ps at ff,
+12.0 ps at sf and 13.6 ps at ss and −40 °C, against 10 ps. The comparator's
+output stage (n 3 um, p 6 um) makes ``out`` and ``outb`` cross about 0.1 V above
+mid-supply. Narrowing its PMOS to 4.5 um in a copy of the sampler bench cut the
+spread to 1.1 ps at ff but slowed the ss −40 °C edge to 76 ps.
+
+Open. The model takes both instants as measured, so the spread costs margin but
+no agreement.
+
+Weak sampler tail widens the window and moves both instants
+-----------------------------------------------------------
+
+A sampler whose tail length is written as 1.5 um instead of 0.15 um draws 1.0 mA
+against 4.8 mA at tt. Both decision instants move by 105 to 110 ps, clock to q
+reaches 355 ps at ss and the decision window grows to 16.7 ps, because the
+resolved level now depends on the previous decision. The first fine sweep tried
+each offset once and missed that memory. Each offset is now tried with ``q``
+resting at either bit, and this slip is kept as a planted fault
+(``tests/faults/sampler_weak_tail.patch``).
+
+Comparator pole fitted to the wrong stimulus
+--------------------------------------------
+
+The link model's comparator was first fitted to the trapezoid pulses of
+``comparator_delay.txt``. One pole came out near 620 ps, kept charge from the
+previous pulse and missed nearly every coil pulse after the first two. The model
+now fits its pole and lag on a transistor run of the comparator driven through
+the coil model by the measured bridge current (48 bits of PRBS7), and keeps the
+trapezoid table as a check.
+
+Coil model driven on its terminals
+----------------------------------
+
+Driving the coil model's terminals with the measured bridge current gave a 343 mV
+pulse against 261 mV at the transistor pins, because an ideal terminal source
+leaves the transmit coil's own resonance undamped. The model drives the winding
+instead and agrees within 0.3 to 2% in amplitude and 2.4 ps at the threshold.
+
+Odd data clock assumed half a period after the even one
+-------------------------------------------------------
+
+The model first placed ck_db's rising edge half a period after ck_d's. The data
+interpolator's complement rises 515 to 528 ps after its true output at tt, so
+odd samples would sit 15 to 28 ps off. The model now reads a table of both edges
+at every code from the interpolator sweep.
+
+First compared word taken before the receive side settled
+---------------------------------------------------------
+
+With the settling time before the first compared word cut from 12 to 10 ns, the
+tt lane counted 4 errors, all in the first word. That word's bits were sampled
+about 3 to 5 ns into the run, while the interpolators' ac-coupled inputs were
+still settling (ck_d 25 ps off its final phase at 3 ns). The settling time is
+12 ns again. The lane simulates 164 bits, so that at least 128 are compared.
 
 Comparator fails under mismatch at tt
 -------------------------------------
 
-With 30 fixed-seed mismatch samples at tt
+First attempt, the first-cut comparator. With 30 fixed-seed mismatch samples at tt
 (``signoff sim signoff/lane.toml comparator --samples 30``, commit 57547e5), 7
 samples missed 100 mV pulses (the worst all 32) and 6 toggled on 20 mV pulses (the
-worst 16 times). The hysteresis is about 25 mV on a slow ramp and 50 to 70 mV for a
-230 ps pulse, so an offset of a few sigma moves one of the two thresholds past its
-pulse. Five seeds run during design had all passed.
+worst 16 times), which puts the offset near 31 mV sigma on the pulse scale. Five
+seeds run during design had all passed.
 
-Open. The hysteresis must be centred between 20 and 100 mV with room for about
-20 mV of offset at 3 sigma, at every corner. This is the same redesign as the
-slow-corner failure above.
+Second attempt, the design with diode loads and a starved CMOS latch described
+above. With ``SIGNOFF_SEED=n python3 benches/comparator.py --corner tt`` for n from
+1 to 30, 6 samples fail. Seeds 10, 20, 21, 25 and 28 miss 15 or 16 of the 100 mV
+pulses and toggle on 16 of the 22 mV ones, and seed 15 misses all 32. Over the 26
+samples whose amplitude search found both thresholds, the offset is 18.1 mV sigma
+on the pulse scale (mean threshold 54.7 mV), against the 6.7 mV budget. The four
+samples outside the search's 20 to 110 mV range make the true figure larger. The
+main contributors were not identified.
+
+Open, with a third attempt recorded below when it is made.
 
 Eye closes at ss
 ----------------
@@ -157,3 +266,74 @@ The first whole sign-off run failed every bench at tt with ``KeyError: 'typ'``.
 signoff sets ``SIGNOFF_RES=typ`` and ``SIGNOFF_CAP=typ`` at the typical corner,
 while the coil model knows the nominal resistor corner as ``nom``. The corner
 set-up now maps every value other than high and low to nominal, with a test.
+
+Tiny time steps beside the demux bench's clock edges
+----------------------------------------------------
+
+The demux bench wrote its stimulus times to seven digits, which put a second
+breakpoint about 35 fs from each clock edge, so half of all time points (6266 of
+13347) were steps under 0.5 ps. Writing thirteen digits made it worse, with
+"timestep too small" at a clock edge. The stimulus is now written on a whole
+femtosecond grid with the period on a 4 fs grid. The bench's cost fell from 226
+to 96 CPU seconds at tt, mostly because it now runs 48 cycles instead of 100 and
+checks that every word position holds both a 0 and a 1.
+
+Transmit mux slow at ss and −40 °C
+----------------------------------
+
+With the shared flip-flop placed, the mux bench gives a clock to q of 128.9 ps at
+ss, 1.71 V and −40 °C against the 120 ps budget (119.4 ps at ss). The committed
+mux before the change gave the same figure. The slow path is the clocked mux stage
+and its output inverter, not the flops, because the even data settles half a
+cycle early.
+
+Open. The 120 ps budget holds at the locked corners, and the lane's timing is
+trained on the measured transmit delay, so the miss moves the trained code and
+costs no margin by itself. It stands on the pending list.
+
+Slow interpolator clock edges at the samplers
+---------------------------------------------
+
+In the tt lane ck_d rose in 67 ps and fell in 47 ps (20 to 80%) at the sampler
+pins, and the interpolator bench gave 79 and 52 ps into a sampler, the demux clock
+pins and the spine. The output stage (1.68/0.84 um into 4/2 um) was too small for
+that load. A 3.36/1.68 um stage into 11/4 um gives 41 and 38 ps at tt and 48 and
+47 ps at ss (``python3 -m benches.blocks.pi <corner> <dir> --load data``,
+schematic). An intermediate 2.52 um first-stage PMOS had moved the duty cycle to
+53.9%, and 3.36 um brings it back to 52.2%.
+
+Interpolator INL at ff over the design target
+---------------------------------------------
+
+The two poles after the mixing pairs round the mixed square waves least at ff,
+where poly and MIM are low, and INL was 8.4 degrees against the 7.5 designed.
+Enlarging the third-pole MIM from 1.85 to 2.6 um square gives 6.6 degrees at ff,
+5.1 at tt and 7.8 at ss. The ss figure is uncertain by a few degrees, because a
+code takes up to three periods to settle there and some 4 ns steps end on the
+first edge that carries the new code.
+
+Interpolator idle bench operating point at ff
+---------------------------------------------
+
+The ac-coupled clock chain and the flip-flops have no DC state of their own, and
+at ff the idle bench's operating point failed through gmin and source stepping
+(singular at an inner node of the clock chain). Both interpolator decks now set
+``.nodeset`` values on the self-biased inverters, the clock and the flip-flops.
+The first idle request was also moved to 18 ns, because the gate flip-flop can
+power up shut and then opens only when its counter wraps.
+
+Interpolator loses a clock pulse on a code change at ss
+-------------------------------------------------------
+
+The ss sweep of the data interpolator showed its own clock losing a whole pulse
+(``pi_missing_edges = 1``, worst duty 31.8%). On the step from code 23 to 24, the
+step bits change from 1000 to 0111, and the bench's code source changed so close
+to the code register's clock edge that the bits were captured on two successive
+edges. The decoder held code 0 for one cycle, eight steps away. In the lane the
+codes are static, but in use each slip of ck_d would slip the demux divider and
+shift every later word.
+
+Open. The logic's codes change at a fixed phase of ck_word, which is divided from
+ck_d, so a timed delivery of the codes between register edges, or Gray-coded step
+bits, are the candidate fixes. The bench that steps through every code change with
+skewed code bits stands on the pending list.

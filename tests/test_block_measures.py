@@ -397,52 +397,6 @@ def test_code_figures_wrong_count():
         pi.code_figures(PERIOD, ideal_phases()[:-1])
 
 
-def idle_waves(runt=None, glitch=False):
-    """ck stopping low after the idle set and running again after its clear, ckb its complement."""
-    t = np.arange(0, 40e-9, 2 * PS)
-    rises = [r for r in np.arange(0.25e-9, 40e-9, PERIOD) if r < 13.1e-9 or r > 26e-9]
-    duties = [0.5] * len(rises)
-    if runt:
-        duties[[r < 13.1e-9 for r in rises].index(False) - 1] = runt
-    ck = pwl(t, 0.0, *clock_edges(rises, duties, PERIOD), 20 * PS)
-    ckb = VDD - pwl(t, 0.0, *clock_edges(rises, [0.5] * len(rises), PERIOD), 20 * PS)
-    if glitch:
-        ck = ck + pwl(t, 0.0, [8.85e-9, 8.95e-9], [VDD, 0.0], 20 * PS)
-    return t, ck, ckb
-
-
-def test_idle_clean_stop():
-    assert pi.idle_figures(*idle_waves(), VDD, PERIOD) == {"pi_idle_runts": 0, "pi_idle_ok": 1}
-
-
-def test_idle_truncated_pulse_is_a_runt():
-    assert pi.idle_figures(*idle_waves(runt=0.2), VDD, PERIOD) == {"pi_idle_runts": 1, "pi_idle_ok": 1}
-
-
-def test_idle_glitch_counts():
-    assert pi.idle_figures(*idle_waves(glitch=True), VDD, PERIOD)["pi_idle_runts"] > 0
-
-
-def test_idle_not_stopped():
-    t = np.arange(0, 40e-9, 2 * PS)
-    rises = np.arange(0.25e-9, 40e-9, PERIOD)
-    ck = pwl(t, 0.0, *clock_edges(rises, [0.5] * rises.size, PERIOD), 20 * PS)
-    assert pi.idle_figures(t, ck, VDD - ck, VDD, PERIOD) == {"pi_idle_runts": 0, "pi_idle_ok": 0}
-
-
-def test_idle_parked_mid_rail():
-    t, ck, ckb = idle_waves()
-    quiet = (t > 14e-9) & (t < 25e-9)
-    ck[quiet] = 0.4 * VDD
-    assert pi.idle_figures(t, ck, ckb, VDD, PERIOD) == {"pi_idle_runts": 0, "pi_idle_ok": 0}
-
-
-def test_idle_bad_input():
-    t, ck, ckb = idle_waves()
-    with pytest.raises(ValueError):
-        pi.idle_figures(t, ck[:-1], ckb, VDD, PERIOD)
-
-
 # sampler
 
 def sampler_waves(setup, hold, delay, first_level=0, offsets=None, period=1e-9):

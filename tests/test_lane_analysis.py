@@ -192,3 +192,25 @@ def test_unsettled_word(corner):
     assert np.count_nonzero(unsettled) == stamps.size
     assert np.all(np.nonzero(unsettled)[0] % 8 == 6)
     assert figures(corner, wave, bits)["bit_errors"] == stamps.size
+
+
+def test_model_comparison(corner):
+    wave, bits, _ = lane_wave(corner["vdd"], jitter=(0.0,))
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    model = {
+        "transition_times": TRANSITION + changes * UI + 6 * PS,
+        "transition_directions": np.where(bits[changes] == 1, 1, -1),
+        "margin_clock_ui": 0.5 * 1.1,
+    }
+    result = lane.lane_figures(corner, None, (5, 21), TRANSITION, bits, wave, model=model, codes_from_logic=1)
+    assert result["margin_ui"] == pytest.approx(0.5, abs=1e-3)
+    assert result["margin_error_pct"] == pytest.approx(10, abs=0.3)
+    assert result["model_transition_error_ps"] == pytest.approx(6, abs=0.5)
+    assert result["codes_from_logic"] == 1
+
+
+def test_model_comparison_without_model(corner):
+    wave, bits, _ = lane_wave(corner["vdd"])
+    result = figures(corner, wave, bits)
+    assert result["codes_from_logic"] == 0
+    assert "margin_error_pct" not in result

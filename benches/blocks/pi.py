@@ -1,3 +1,4 @@
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -6,14 +7,30 @@ from thocs import spice
 from thocs.measure import crossings, load_wrdata
 
 BENCHES = Path(__file__).resolve().parent.parent
+CELLS = ["dff", "pi", "sampler"]
 CODES = 64
+PERIOD = 1e-9
 SETTLE = 16e-9
 STEP = 4e-9
-IDLE_SET = 12.3e-9
-IDLE_CLEAR = 24.7e-9
 
-# demux clock pins and wire (estimate until the demux cell exists), or wire alone for the edge clock
-LOADS = {"data": {"c_ck": "20f", "c_ckb": "20f"}, "edge": {"c_ck": "5f", "c_ckb": "5f"}}
+# idle episodes: set at each eighth of the clock period, cleared at each eighth in another order
+IDLE_FIRST = 18e-9
+IDLE_SPACING = 14e-9
+IDLE_HOLD = 4
+IDLE_LONG = 3
+IDLE_LONG_HOLD = 12
+IDLE_EDGE = 100e-12
+
+# the demux's clock-phase inverters and the 70 fF they drive, on the data interpolator only
+DEMUX_PINS = """\
+xdmxpp dmx_clk ckb vdd_samp vdd_samp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xdmxpn dmx_clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xdmxnp dmx_clkb ck vdd_samp vdd_samp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xdmxnn dmx_clkb ck 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+cdmx_clk dmx_clk 0 70f
+cdmx_clkb dmx_clkb 0 70f
+"""
+LOADS = {"data": DEMUX_PINS, "edge": ""}
 
 
 def _period(t, v, vdd):
@@ -73,31 +90,129 @@ def worst_duty_pct(duties):
     return float(duties[np.argmax(np.abs(duties - 0.5))] * 100)
 
 
-def idle_figures(t, ck, ckb, vdd, period, set_time=IDLE_SET, clear_time=IDLE_CLEAR, start=6e-9):
-    """Runt count over both outputs, and whether ck stops low (ckb high) during idle and resumes after it."""
+def missing_edges(t, v, vdd, start, stop, period):
+    """Rising edges of v missing between start and stop, counted from gaps longer than 1.5 periods."""
+    rising = crossings(t, v, vdd / 2, 1)
+    rising = rising[(rising > start) & (rising < stop)]
+    if rising.size < 2:
+        raise ValueError(f"{rising.size} rising edges between start and stop")
+    gaps = np.diff(rising)
+    return int(np.sum(np.round(gaps[gaps > 1.5 * period] / period) - 1))
+
+
+def slowest_edges(t, v, vdd, start):
+    """Slowest 20 to 80% rise and fall of v over the edges after start, in seconds."""
+    result = []
+    for direction in (1, -1):
+        low = crossings(t, v, 0.2 * vdd, direction)
+        high = crossings(t, v, 0.8 * vdd, direction)
+        first, last = (low, high) if direction > 0 else (high, low)
+        middle = crossings(t, v, vdd / 2, direction)
+        middle = middle[middle > start]
+        if middle.size < 2:
+            raise ValueError(f"{middle.size} {'rising' if direction > 0 else 'falling'} edges after start")
+        widths = []
+        for time in middle:
+            begin, end = first[first < time], last[last > time]
+            if begin.size == 0 or end.size == 0:
+                raise ValueError(f"edge at {time:.4e} s does not span 20 to 80%")
+            widths.append(end[0] - begin[-1])
+        result.append(max(widths))
+    return tuple(result)
+
+
+def idle_schedule(period=PERIOD):
+    """Set and clear times of the idle episodes.
+
+    Episode k sets idle k/8 of a period after a clock edge and clears it (5k + 3) mod 8 eighths after one,
+    so both meet every eighth of the period once. One episode holds idle past the first count of 8.
+    """
+    episodes, start = [], IDLE_FIRST
+    for k in range(8):
+        hold = IDLE_LONG_HOLD if k == IDLE_LONG else IDLE_HOLD
+        set_time = start + k / 8 * period
+        clear_time = start + (hold + ((5 * k + 3) % 8) / 8) * period
+        episodes.append((set_time, clear_time))
+        start += IDLE_SPACING + (hold - IDLE_HOLD) * period
+    return episodes
+
+
+def idle_source(episodes, vdd):
+    """The idle pin's source and its 1 kohm, edges of IDLE_EDGE centred on each set and clear."""
+    points = ["0 0"]
+    for set_time, clear_time in episodes:
+        for time, before, after in ((set_time, 0.0, vdd), (clear_time, vdd, 0.0)):
+            points.append(f"{time - IDLE_EDGE / 2:.5e} {before:g}")
+            points.append(f"{time + IDLE_EDGE / 2:.5e} {after:g}")
+    return f"vidle sidle 0 pwl({' '.join(points)})\nridle sidle idle 1k\n"
+
+
+def idle_figures(t, ck, ckb, vdd, period, episodes, start=6e-9):
+    """Runts on both outputs, clean stops and restarts, and the output cycles each episode missed.
+
+    The missed count is taken between the last ck edge before the set and the last one before the next
+    set, so it holds only if ck comes back on its old phase, which is checked. An episode whose count
+    can't be taken leaves pi_idle_ok at 0 and the residue undefined (nan).
+    """
     runts = 0
     for wave in (ck, ckb):
         edges = crossings(t, wave, vdd / 2)
         edges = edges[edges > start]
         runts += int(np.sum(np.diff(edges) < 0.4 * period))
-    latency = 4 * period
-    quiet = (t > set_time + latency) & (t < clear_time)
     rising = crossings(t, ck, vdd / 2, 1)
-    running_before = np.sum((rising > set_time - 4 * period) & (rising < set_time)) >= 3
-    stopped = (np.sum((rising > set_time + latency) & (rising < clear_time)) == 0
-               and ck[quiet].max() < 0.1 * vdd and ckb[quiet].min() > 0.9 * vdd)
-    resumed = np.sum(rising > clear_time + latency) >= 5
-    return {"pi_idle_runts": runts, "pi_idle_ok": int(bool(running_before and stopped and resumed))}
+    if rising.size == 0:
+        raise ValueError("ck never rises")
+    ends = [set_time for set_time, _ in episodes[1:]] + [t[-1]]
+    ok, missed = True, []
+    for (set_time, clear_time), end in zip(episodes, ends):
+        if end <= clear_time:
+            raise ValueError(f"waveform ends before the episode cleared at {clear_time:.4e} s is over")
+        before = rising[(rising > set_time - 3 * period) & (rising <= set_time)]
+        after = rising[(rising > clear_time) & (rising <= end)]
+        if before.size < 2 or after.size < 3:
+            ok = False
+            missed.append(np.nan)
+            continue
+        inside = rising[(rising >= before[-1]) & (rising <= after[-1])]
+        gaps = np.diff(inside)
+        widest = int(np.argmax(gaps))
+        quiet = (t > inside[widest] + period) & (t < inside[widest + 1] - period / 4)
+        cycles = (after[-1] - before[-1]) / period
+        regular = np.all(np.abs(np.diff(before) - period) < 0.1 * period) and np.all(
+            np.abs(np.diff(after[-3:]) - period) < 0.1 * period)
+        stopped = (gaps[widest] > 2.5 * period and quiet.any()
+                   and ck[quiet].max() < 0.1 * vdd and ckb[quiet].min() > 0.9 * vdd)
+        in_phase = abs(cycles - round(cycles)) < 0.1
+        ok = ok and bool(regular and stopped and in_phase)
+        missed.append(round(cycles) + 1 - inside.size)
+    missed = np.array(missed, dtype=float)
+    counted = missed[np.isfinite(missed)]
+    return {
+        "pi_idle_runts": runts,
+        "pi_idle_ok": int(ok),
+        "pi_idle_missed_mod8": float(np.max(missed % 8)) if counted.size == missed.size else float("nan"),
+        "pi_idle_missed_min": float(counted.min()) if counted.size else float("nan"),
+        "pi_idle_missed_max": float(counted.max()) if counted.size else float("nan"),
+    }
+
+
+def _child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def measure(corner, workdir, load="data"):
     if load not in LOADS:
         raise ValueError(f"load is data or edge, not {load!r}")
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     vdd = corner["vdd"]
-    cells = ["pi", "sampler"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    loads = workdir / "loads.spice"
+    loads.write_text(f"* {load} interpolator loads\n" + LOADS[load])
 
-    spice.run_bench(BENCHES / "pi.sp", cells, corner, workdir / "sweep", params=LOADS[load])
+    begin = _child_cpu_seconds()
+    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[loads])
+    sweep_cpu = _child_cpu_seconds() - begin
     wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt", ["v(ck_i)", "v(ck)", "v(ckb)", "i(vpi)"])
     t = wave["time"]
     period, phases, duties = code_phases(t, wave["v(ck_i)"], wave["v(ck)"], vdd)
@@ -106,13 +221,27 @@ def measure(corner, workdir, load="data"):
     figures["pi_supply_ma"] = float(-np.trapezoid(wave["i(vpi)"][window], t[window])
                                     / (t[window][-1] - t[window][0]) * 1e3)
     figures["pi_duty_pct"] = worst_duty_pct(duties)
+    figures["pi_missing_edges"] = missing_edges(t, wave["v(ck)"], vdd, SETTLE, SETTLE + (CODES + 1) * STEP, period)
+    edges = [slowest_edges(t, wave[name], vdd, SETTLE) for name in ("v(ck)", "v(ckb)")]
+    figures["pi_rise_ps"] = max(rise for rise, _ in edges) * 1e12
+    figures["pi_fall_ps"] = max(fall for _, fall in edges) * 1e12
+    figures["pi_sweep_cpu_s"] = sweep_cpu
     table = ["# code delay_ps"] + [f"{code} {delay * 1e12:.2f}" for code, delay in enumerate(delays)]
     (workdir / "pi_delay.txt").write_text("\n".join(table) + "\n")
 
-    spice.run_bench(BENCHES / "pi_idle.sp", cells, corner, workdir / "idle", params=LOADS[load])
+    # the edge interpolator is the same cell, so its idle run would repeat the data one at twice the cost
+    if load != "data":
+        return figures
+    episodes = idle_schedule()
+    idle = workdir / "idle_source.spice"
+    idle.write_text(idle_source(episodes, vdd))
+    begin = _child_cpu_seconds()
+    spice.run_bench(BENCHES / "pi_idle.sp", CELLS, corner, workdir / "idle", includes=[loads, idle])
+    idle_cpu = _child_cpu_seconds() - begin
     wave = load_wrdata(workdir / "idle" / "pi_idle.txt", ["v(ck_i)", "v(ck)", "v(ckb)"])
     period, _ = _period(wave["time"], wave["v(ck_i)"], vdd)
-    figures.update(idle_figures(wave["time"], wave["v(ck)"], wave["v(ckb)"], vdd, period))
+    figures.update(idle_figures(wave["time"], wave["v(ck)"], wave["v(ckb)"], vdd, period, episodes))
+    figures["pi_idle_cpu_s"] = idle_cpu
     return figures
 
 

@@ -9,7 +9,7 @@ from thocs import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
-CELLS = ["tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias"]
+CELLS = ["dff", "tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias"]
 
 UI = 0.5e-9
 FIRST_BIT = 1.5e-9
@@ -168,9 +168,27 @@ def predriver_from_waves(waves, vdd):
     return figures
 
 
+# drain currents of the bridge devices, each positive in its own conduction direction
+BRIDGE_LEGS = {
+    "a": ("@m.xbr.xpa.msky130_fd_pr__pfet_01v8[id]", "@m.xbr.xna.msky130_fd_pr__nfet_01v8[id]"),
+    "b": ("@m.xbr.xpb.msky130_fd_pr__pfet_01v8[id]", "@m.xbr.xnb.msky130_fd_pr__nfet_01v8[id]"),
+}
+RECEIVED = ["v(rx_a)", "v(rx_b)"]
+
+# a lobe counts as a peak above half the pulse peak, and as its own peak
+# only when the dip before it is a tenth of the pulse peak deep
+PEAK_HEIGHT = 0.5
+PEAK_DIP = 0.1
+
+
 def bridge_figures(corner, workdir):
-    names = ["v(ck)", "v(ckb)", "v(q)", "i(vsense)", "i(vmux)", "i(vpre)", "i(vbr)"]
-    return bridge_from_waves(run_deck("tx_hbridge", corner, workdir, names))
+    names = ["v(ck)", "v(ckb)", "v(q)", "i(vsense)", "i(vmux)", "i(vpre)", "i(vbr)"] + RECEIVED
+    names += [name for leg in BRIDGE_LEGS.values() for name in leg]
+    waves = run_deck("tx_hbridge", corner, workdir, names)
+    figures, trace = bridge_from_waves(waves)
+    figures.update(pulse_from_waves(waves))
+    figures.update(through_from_waves(waves))
+    return figures, trace
 
 
 def bridge_from_waves(waves):
@@ -220,6 +238,71 @@ def bridge_from_waves(waves):
         "tx_supply_mux_ma": 1e3 * supply["i(vmux)"],
         "bridge_didt_ma_per_ps": 1e-9 * np.max(np.abs(slope[window])),
     }, (t, current)
+
+
+def zero_crossings(waves):
+    """Zero crossing of the bridge current at each transition, in the transition's direction."""
+    t = waves["time"]
+    current = waves["i(vsense)"]
+    index, directions = transitions(bits_of("tx_hbridge"))
+    launch = launch_times(waves, index)
+    zero = np.array([first_after(wave.crossings(t, current, 0.0, direction), start)
+                     for start, direction in zip(launch, directions)])
+    return zero, directions
+
+
+def count_peaks(v, peak):
+    """Lobes of v that reach PEAK_HEIGHT of peak and rise and fall by PEAK_DIP of peak around them."""
+    count, inside, top, bottom = 0, False, -np.inf, np.inf
+    for value in v:
+        if inside:
+            top = max(top, value)
+            if value <= top - PEAK_DIP * peak:
+                inside, bottom = False, value
+        else:
+            bottom = min(bottom, value)
+            if value >= PEAK_HEIGHT * peak and value >= bottom + PEAK_DIP * peak:
+                count += 1
+                inside, top = True, value
+    return count
+
+
+def pulse_from_waves(waves):
+    """Received pulse at the comparator pins: weakest and strongest peak, and peaks in each pulse."""
+    t = waves["time"]
+    received = waves["v(rx_a)"] - waves["v(rx_b)"]
+    zero, directions = zero_crossings(waves)
+
+    # one window of 1 ui around each reversal
+    peaks, counts, polarities = [], [], []
+    for centre, direction in zip(zero, directions):
+        window = (t >= centre - UI / 2) & (t <= centre + UI / 2)
+        if np.count_nonzero(window) < 10:
+            raise ValueError(f"too few samples around the reversal at {centre:.4g} s")
+        v = received[window]
+        extreme = v[np.argmax(np.abs(v))]
+        polarity = np.sign(extreme) * direction
+        signed = np.sign(extreme) * v
+        peaks.append(abs(extreme))
+        counts.append(count_peaks(signed, abs(extreme)))
+        polarities.append(polarity)
+    if len(set(polarities)) != 1:
+        raise ValueError("received pulse polarity does not follow the data")
+    return {
+        "rx_pulse_peak_mv": 1e3 * min(peaks),
+        "rx_pulse_peak_max_mv": 1e3 * max(peaks),
+        "rx_pulse_peaks": max(counts),
+        "rx_pulse_notched": int(np.count_nonzero(np.array(counts) > 1)),
+    }
+
+
+def through_from_waves(waves):
+    """Largest current through both devices of one leg at once (shoot-through), in mA."""
+    worst = 0.0
+    for high, low in BRIDGE_LEGS.values():
+        both = np.minimum(waves[high], waves[low])
+        worst = max(worst, float(np.max(both)))
+    return {"bridge_through_ma": 1e3 * worst}
 
 
 def measure_corner(corner, workdir):

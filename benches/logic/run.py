@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+RTL = ROOT / "rtl"
+SOURCES = sorted(RTL.glob("*.sv"))
+SIMULATIONS = [
+    ("thocs_logic", "benches.logic.reset_test"),
+    ("thocs_logic", "benches.logic.cases"),
+    ("loop", "benches.logic.loop_test"),
+]
+REQUIRED = ["reset_outputs_known", "training_and_tracking", "ramp_tracking", "untrainable_channels", "dead_channel",
+            "stuck_at_zero", "stuck_at_one", "inverted_data", "loss_of_signal", "idle_and_wake", "reset_during_idle",
+            "register_access", "loop_against_model"]
+LATCH = re.compile(r"^\s*(\d+)\s+\S*(?:dlatch|DLATCH)\S*\s*$", re.MULTILINE)
+CELLS = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def workdir():
+    target = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic")
+    target.mkdir(parents=True, exist_ok=True)
+    return target
+
+
+def require(tool):
+    if shutil.which(tool) is None:
+        raise BenchError(f"{tool} is not installed")
+
+
+def inferred_latches(directory):
+    """Latch cells that yosys infers in thocs_logic; the count is read from its stat report."""
+    require("yosys")
+    report = directory / "synth_stat.txt"
+    report.unlink(missing_ok=True)
+    files = " ".join(str(path) for path in SOURCES)
+    script = f"read_slang {files} --top thocs_logic; synth -top thocs_logic; tee -o {report} stat"
+    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+    (directory / "yosys.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not report.exists():
+        raise BenchError(f"yosys failed, see {directory / 'yosys.log'}")
+    text = report.read_text()
+    if not CELLS.search(text):
+        raise BenchError("yosys stat report has no cell count")
+    return sum(int(count) for count in LATCH.findall(text))
+
+
+def simulate(directory, results):
+    """Builds each top level once in Icarus and runs its cocotb module."""
+    require("iverilog")
+    require("vvp")
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    environment = {"LOGIC_RESULTS": str(results), "PYTHONPATH": str(ROOT)}
+    built = set()
+    for toplevel, module in SIMULATIONS:
+        build = directory / f"sim_{toplevel}"
+        if toplevel not in built:
+            runner.build(sources=SOURCES, hdl_toplevel=toplevel, build_dir=build, always=True,
+                         timescale=("1ps", "1ps"), log_file=directory / f"build_{toplevel}.log")
+            built.add(toplevel)
+        name = module.rsplit(".", 1)[1]
+        runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build, test_dir=directory,
+                    seed=1, extra_env=environment, results_xml=str(directory / f"{name}.xml"),
+                    log_file=directory / f"{name}.log")
+
+
+def parse(results):
+    if not results.exists():
+        raise BenchError("no case results were written")
+    cases = {}
+    for line in results.read_text().splitlines():
+        try:
+            entry = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise BenchError(f"garbled case result {line!r}") from error
+        if not isinstance(entry, dict) or "case" not in entry or "passed" not in entry:
+            raise BenchError(f"case result without name or outcome: {line!r}")
+        cases[entry["case"]] = entry
+    return cases
+
+
+def summarise(cases):
+    """The figures of the bench; a required case that left no result counts as failed."""
+    figures = {}
+    failed = [name for name in REQUIRED if not cases.get(name, {}).get("passed", False)]
+    failed += [name for name, entry in cases.items() if name not in REQUIRED and not entry["passed"]]
+    figures["failed_cases"] = len(failed)
+    figures["cases_run"] = sum(1 for name in cases)
+    dead = cases.get("dead_channel", {})
+    figures["dead_channel_failed_by_timeout"] = int(dead.get("dead_channel_failed_by_timeout", 0))
+    reset = cases.get("reset_outputs_known", {})
+    if "reset_unknown_outputs" not in reset:
+        raise BenchError("the reset test left no count of unknown outputs")
+    figures["reset_unknown_outputs"] = int(reset["reset_unknown_outputs"])
+    return figures, failed
+
+
+def main():
+    started_wall = time.time()
+    directory = workdir()
+    results = directory / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    try:
+        latches = inferred_latches(directory)
+        simulate(directory, results)
+        cases = parse(results)
+        figures, failed = summarise(cases)
+    except (BenchError, OSError, subprocess.SubprocessError) as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
+        return 2
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(entry.ru_utime + entry.ru_stime for entry in usage)
+    sources = sorted({entry["params"] for entry in cases.values() if "params" in entry})
+    print(f"model parameters: {', '.join(sources) or 'none recorded'}")
+    for name in REQUIRED + [name for name in cases if name not in REQUIRED]:
+        entry = cases.get(name, {"passed": False, "detail": "no result"})
+        print(f"case {name}: {'pass' if entry['passed'] else 'FAIL'} ({entry['detail']})")
+    if failed:
+        print("failed: " + ", ".join(failed))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"inferred_latches = {latches}")
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"wall_seconds = {time.time() - started_wall:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1008 @@
+import argparse
+import dataclasses
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+
+from thocs import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+PERIOD = 2 * UI
+CODES = 64
+GRID = 0.5e-12
+PATTERNS = ("prbs7", "zeros", "ones", "inverted", "dead")
+
+# lane stimulus timing, as benches/lane.py writes it
+TX_START = 1.0e-9
+RX_START = 1.0e-9
+CLOCK_EDGE = 60e-12
+
+# the tx bench's clock source starts here; each measured reversal is kept over this window
+TX_CLOCK_START = 0.47e-9
+REVERSAL_BEFORE = 1.2e-9
+REVERSAL_AFTER = 1.8e-9
+
+# the comparator bench's pulses at the pins: 50 ps edges around a 250 ps top
+BENCH_PULSE = (50e-12, 250e-12, 50e-12)
+
+# received pulse kept from this long before the current's zero crossing to this long after
+PULSE_BEFORE = 0.3e-9
+PULSE_AFTER = 2.2e-9
+
+SAMPLER_WINDOW = "sampler_window_ps"
+
+# the comparator is fitted on this many bits of PRBS7 through the coils, on a coarser grid
+CALIBRATION_BITS = 48
+CALIBRATION_GRID = 1e-12
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Params:
+    corner: str
+    tx_delay_rise_ps: float
+    tx_delay_fall_ps: float
+    tx_clock_node_ps: float
+    pulse_step_ps: float
+    pulse_start_ps: float
+    pulse_rise_mv: list
+    pulse_fall_mv: list
+    threshold_pos_mv: float
+    threshold_neg_mv: float
+    comparator_tau_rise_ps: float
+    comparator_tau_fall_ps: float
+    comparator_lag_rise_ps: float
+    comparator_lag_fall_ps: float
+    comparator_fit_ps: float
+    comparator_table_error_ps: float
+    pi_clock_node_ps: float
+    pi_data_ps: list
+    pi_edge_ps: list
+    pi_data_b_ps: list
+    pi_edge_b_ps: list
+    sampler_instant_rise_ps: float
+    sampler_instant_fall_ps: float
+    sampler_window_ps: float
+    sources: dict = dataclasses.field(default_factory=dict)
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.type is float or field.type == "float":
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ParameterError(f"{field.name} must be a finite number, not {value!r}")
+        for name in ("pi_data_ps", "pi_edge_ps", "pi_data_b_ps", "pi_edge_b_ps"):
+            table = np.asarray(getattr(self, name), dtype=float)
+            if table.shape != (CODES,) or not np.all(np.isfinite(table)):
+                raise ParameterError(f"{name} must hold {CODES} finite delays")
+        for name in ("pulse_rise_mv", "pulse_fall_mv"):
+            pulse = np.asarray(getattr(self, name), dtype=float)
+            if pulse.ndim != 1 or pulse.size < 16 or not np.all(np.isfinite(pulse)):
+                raise ParameterError(f"{name} must be a finite pulse of at least 16 samples")
+        if self.pulse_step_ps <= 0:
+            raise ParameterError("pulse_step_ps must be positive")
+        if not self.threshold_neg_mv < self.threshold_pos_mv:
+            raise ParameterError("the falling threshold must lie below the rising one")
+        for name in ("comparator_tau_rise_ps", "comparator_tau_fall_ps"):
+            if getattr(self, name) <= 0:
+                raise ParameterError(f"{name} must be positive")
+        if self.sampler_window_ps < 0:
+            raise ParameterError("sampler_window_ps must not be negative")
+
+    # derived arrays, seconds and volts
+    def pulse(self, direction):
+        values = self.pulse_rise_mv if direction > 0 else self.pulse_fall_mv
+        return np.asarray(values, dtype=float) * 1e-3
+
+    def pulse_time(self):
+        count = len(self.pulse_rise_mv)
+        return (self.pulse_start_ps + self.pulse_step_ps * np.arange(count)) * 1e-12
+
+    def pi_table(self, load):
+        return np.asarray(self.pi_data_ps if load == "data" else self.pi_edge_ps, dtype=float) * 1e-12
+
+    def pi_complement(self, load):
+        """Delay from ck's rising edge to ckb's at each code (s), near half a period."""
+        table = self.pi_data_b_ps if load == "data" else self.pi_edge_b_ps
+        return np.asarray(table, dtype=float) * 1e-12 - self.pi_table(load)
+
+    def instant(self, direction):
+        return (self.sampler_instant_rise_ps if direction > 0 else self.sampler_instant_fall_ps) * 1e-12
+
+    # files
+    def save(self, path, generated_by=None):
+        content = dataclasses.asdict(self)
+        if generated_by:
+            content = {"generated_by": generated_by, **content}
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps(content, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            content = json.loads(Path(path).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ParameterError(f"{path}: {error}") from error
+        if not isinstance(content, dict):
+            raise ParameterError(f"{path}: expected a JSON object")
+        content.pop("generated_by", None)
+        names = {field.name for field in dataclasses.fields(cls)}
+        missing = sorted(names - set(content) - {"sources"})
+        unknown = sorted(set(content) - names)
+        if missing or unknown:
+            raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
+        return cls(**content)
+
+    @classmethod
+    def nominal(cls, corner="tt"):
+        """Figures from the budgets of the plan, for use before the block benches have run."""
+        from model import coil
+
+        figures = coil.link_figures(coil.named_corner(corner))
+        time_axis = np.arange(-REVERSAL_BEFORE, REVERSAL_AFTER, GRID)
+        pulses = {}
+        for direction in (+1, -1):
+            current = direction * coil.reversal(time_axis, 17e-3, 60e-12, 0.0)
+            pulses[direction] = received_pulse(time_axis, current, figures, coil.Loads())
+        # delay against overdrive, assumed until the comparator bench is run
+        table = [{"overdrive_mv": 100, "peak_rise_mv": 100, "delay_rise_ps": 150,
+                  "peak_fall_mv": 100, "delay_fall_ps": 150},
+                 {"overdrive_mv": 200, "peak_rise_mv": 200, "delay_rise_ps": 110,
+                  "peak_fall_mv": 200, "delay_fall_ps": 110},
+                 {"overdrive_mv": 300, "peak_rise_mv": 300, "delay_rise_ps": 95,
+                  "peak_fall_mv": 300, "delay_fall_ps": 95}]
+        comparator = fit_comparator(table, 25.0, -25.0)
+        codes = np.arange(CODES)
+        insertion = 200.0
+        step = PERIOD * 1e12 / CODES
+        inl = 10.0
+        data = insertion + step * codes + inl * np.sin(2 * np.pi * codes / CODES)
+        edge = insertion + step * codes + inl * np.sin(2 * np.pi * codes / CODES + 1.0)
+        return cls(
+            corner=f"{corner} nominal",
+            tx_delay_rise_ps=250.0,
+            tx_delay_fall_ps=250.0,
+            tx_clock_node_ps=CLOCK_EDGE / 2 * 1e12,
+            pulse_step_ps=GRID * 1e12,
+            pulse_start_ps=-PULSE_BEFORE * 1e12,
+            pulse_rise_mv=pulses[+1],
+            pulse_fall_mv=pulses[-1],
+            threshold_pos_mv=25.0,
+            threshold_neg_mv=-25.0,
+            pi_clock_node_ps=CLOCK_EDGE / 2 * 1e12,
+            pi_data_ps=[float(value) for value in data],
+            pi_edge_ps=[float(value) for value in edge],
+            pi_data_b_ps=[float(value) + UI * 1e12 for value in data],
+            pi_edge_b_ps=[float(value) + UI * 1e12 for value in edge],
+            sampler_instant_rise_ps=5.0,
+            sampler_instant_fall_ps=5.0,
+            sampler_window_ps=20.0,
+            comparator_table_error_ps=comparator["comparator_fit_ps"],
+            sources={"all": "nominal figures from the plan's budgets, no block bench"},
+            **comparator,
+        )
+
+    @classmethod
+    def from_figures(cls, figures, workdir, corner=None):
+        """Parameters from the block benches' printed figures and the files they wrote in workdir."""
+        from benches.blocks import tx as tx_bench
+        from model import coil
+
+        workdir = Path(workdir).resolve()
+        corner = corner or spice.corner_from_env("tt")
+        needed = ["tx_delay_rise_ps", "tx_delay_fall_ps", "comparator_threshold_pos_mv",
+                  "comparator_threshold_neg_mv", "sampler_instant_rise_ps", "sampler_instant_fall_ps"]
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise ParameterError(f"block figures lack {', '.join(missing)}")
+        if SAMPLER_WINDOW not in figures:
+            raise ParameterError(f"the sampler bench printed no {SAMPLER_WINDOW} (its decision window); "
+                                 "the model takes no aperture in its place")
+        files = {
+            "bridge": workdir / "tx" / "bridge_current.txt",
+            "tx_clock": workdir / "tx" / "tx_hbridge" / "waves.txt",
+            "comparator": workdir / "rx" / "comparator_delay.txt",
+            "pi_data": workdir / "pi_data" / "pi_delay.txt",
+            "pi_edge": workdir / "pi_edge" / "pi_delay.txt",
+            "pi_clock": workdir / "pi_data" / "sweep" / "pi_sweep.txt",
+            "pi_edge_sweep": workdir / "pi_edge" / "sweep" / "pi_sweep.txt",
+        }
+        absent = [str(path) for path in files.values() if not path.is_file()]
+        if absent:
+            raise ParameterError(f"block bench files missing: {', '.join(absent)}")
+
+        vdd = corner["vdd"]
+        bridge = np.loadtxt(files["bridge"], skiprows=1, ndmin=2)
+        tx_node = tx_clock_node(files["tx_clock"], vdd)
+        chosen = isolated_transitions(tx_bench.PATTERN["tx_hbridge"])
+        first = tx_bench.FIRST_BIT + tx_node
+        zero_rise = first + chosen[+1] * UI + figures["tx_delay_rise_ps"] * 1e-12
+        zero_fall = first + chosen[-1] * UI + figures["tx_delay_fall_ps"] * 1e-12
+        link = coil.link_figures(corner)
+        loads = receive_loads(corner, workdir / "model" / "loads")
+        pulses, shapes = {}, {}
+        for direction, near in ((+1, zero_rise), (-1, zero_fall)):
+            shapes[direction] = reversal_shape(bridge[:, 0], bridge[:, 1], near, direction)
+            pulses[direction] = received_pulse(*shapes[direction], link, loads)
+
+        calibration = comparator_calibration(shapes, corner, workdir / "model" / "comparator")
+        comparator = fit_comparator_waves(*calibration[:4], figures["comparator_threshold_pos_mv"],
+                                          figures["comparator_threshold_neg_mv"], calibration[4])
+        table = read_comparator_table(files["comparator"])
+        pi_node = pi_clock_node(files["pi_clock"], vdd)
+        complements = {load: pi_complement(workdir / f"pi_{load}" / "sweep" / "pi_sweep.txt", vdd)
+                       for load in ("data", "edge")}
+        data_table = pi_delays(files["pi_data"])
+        edge_table = pi_delays(files["pi_edge"])
+        params = cls(
+            corner=corner["name"],
+            tx_delay_rise_ps=float(figures["tx_delay_rise_ps"]),
+            tx_delay_fall_ps=float(figures["tx_delay_fall_ps"]),
+            tx_clock_node_ps=tx_node * 1e12,
+            pulse_step_ps=GRID * 1e12,
+            pulse_start_ps=-PULSE_BEFORE * 1e12,
+            pulse_rise_mv=pulses[+1],
+            pulse_fall_mv=pulses[-1],
+            threshold_pos_mv=float(figures["comparator_threshold_pos_mv"]),
+            threshold_neg_mv=float(figures["comparator_threshold_neg_mv"]),
+            pi_clock_node_ps=pi_node * 1e12,
+            pi_data_ps=[float(value) for value in data_table],
+            pi_edge_ps=[float(value) for value in edge_table],
+            pi_data_b_ps=[float(value) for value in data_table + complements["data"] * 1e12],
+            pi_edge_b_ps=[float(value) for value in edge_table + complements["edge"] * 1e12],
+            sampler_instant_rise_ps=float(figures["sampler_instant_rise_ps"]),
+            sampler_instant_fall_ps=float(figures["sampler_instant_fall_ps"]),
+            sampler_window_ps=float(figures[SAMPLER_WINDOW]),
+            comparator_table_error_ps=0.0,
+            sources={
+                "bridge": f"tx bench current, reversals at bits {chosen[+1]} (rise) and {chosen[-1]} (fall)",
+                "coil": f"model/coil.py misaligned, damping {loads.damping:.4g} ohm and "
+                        f"{loads.gate * 1e15:.3g} fF a pin from an ac run of rx_bias and rx_comparator",
+                "comparator": f"static thresholds from the ramp, pole and lag fitted on {CALIBRATION_BITS} bits "
+                              "of PRBS7 through the coils into the transistor comparator, checked against "
+                              "comparator_delay.txt",
+                "pi": "pi_data and pi_edge delay tables, ckb's rising edge at each code from the same sweeps",
+                "sampler": f"decision instants and {SAMPLER_WINDOW}",
+            },
+            **comparator,
+        )
+        params.comparator_table_error_ps = table_error(params, table)
+        return params
+
+
+# block bench files
+
+def pi_delays(path):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] != CODES or table.shape[1] < 2:
+        raise ParameterError(f"{path}: expected {CODES} rows of code and delay, got {table.shape}")
+    if not np.array_equal(table[:, 0], np.arange(CODES)):
+        raise ParameterError(f"{path}: codes are not 0 to {CODES - 1} in order")
+    return table[:, 1]
+
+
+def read_comparator_table(path):
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split()
+    columns = ["overdrive_mv", "peak_rise_mv", "delay_rise_ps", "peak_fall_mv", "delay_fall_ps"]
+    if any(column not in header for column in columns):
+        raise ParameterError(f"{path}: header lacks one of {columns}")
+    rows = []
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        values = [float(value) for value in line.split()]
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise ParameterError(f"{path}: bad row {line!r}")
+        rows.append(dict(zip(header, values)))
+    if len(rows) < 2:
+        raise ParameterError(f"{path}: fewer than two overdrives")
+    return rows
+
+
+def isolated_transitions(pattern):
+    """Bit index of the rising and of the falling transition with the longest runs on both sides."""
+    bits = np.array([int(bit) for bit in pattern])
+    index, directions = transitions_of(bits)
+    edges = np.concatenate([[0], index, [bits.size]])
+    best = {}
+    for position in range(index.size):
+        quiet = min(edges[position + 1] - edges[position], edges[position + 2] - edges[position + 1])
+        direction = int(directions[position])
+        if quiet > best.get(direction, (0, 0))[0]:
+            best[direction] = (quiet, int(index[position]))
+    if set(best) != {1, -1} or min(quiet for quiet, _ in best.values()) < 3:
+        raise ParameterError("the tx bench pattern lacks a transition of each direction between runs of three")
+    return {direction: position for direction, (quiet, position) in best.items()}
+
+
+def source_crossings(t, v, level, first, period, direction):
+    """Offsets of a waveform's crossings from a source's ideal crossing instants first + k period."""
+    found = measure.crossings(t, v, level, direction)
+    found = found[found > first - period / 4]
+    if found.size < 3:
+        raise ParameterError("too few clock crossings to place the clock node")
+    offsets = (found - first + period / 2) % period - period / 2
+    # a node more than 20 ps behind its source means the bench's clock source has moved
+    if not np.all(np.abs(offsets) < 20e-12):
+        raise ParameterError("clock crossings lie off the source's instants; the bench's clock timing has changed")
+    return float(np.median(offsets))
+
+
+def tx_clock_node(path, vdd):
+    """Delay from the tx source's ideal crossing to ck - ckb = 0 at the mux pins (s)."""
+    wave = measure.load_wrdata(path, ["v(ck)", "v(ckb)"])
+    difference = wave["v(ck)"] - wave["v(ckb)"]
+    return CLOCK_EDGE / 2 + source_crossings(wave["time"], difference, 0.0, TX_CLOCK_START + CLOCK_EDGE / 2,
+                                             UI, 0)
+
+
+def pi_clock_node(path, vdd):
+    """Delay from the pi bench source's start to ck_i at half supply (s); its source starts at 0."""
+    wave = measure.load_wrdata(path, ["v(ck_i)"])
+    return CLOCK_EDGE / 2 + source_crossings(wave["time"], wave["v(ck_i)"], vdd / 2, CLOCK_EDGE / 2, PERIOD, +1)
+
+
+def pi_complement(path, vdd):
+    """Delay from ck's rising edge to ckb's at each code of a pi sweep (s)."""
+    from benches.blocks import pi
+
+    wave = measure.load_wrdata(path, ["v(ck_i)", "v(ck)", "v(ckb)"])
+    try:
+        _, rising = pi.code_phases(wave["time"], wave["v(ck_i)"], wave["v(ck)"], vdd)[:2]
+        _, complement = pi.code_phases(wave["time"], wave["v(ck_i)"], wave["v(ckb)"], vdd)[:2]
+    except ValueError as error:
+        raise ParameterError(f"{path}: {error}") from error
+    offset = wrap(complement[:CODES] - rising[:CODES] - UI) + UI
+    if np.any(np.abs(offset - UI) > 0.2 * UI):
+        raise ParameterError(f"{path}: ckb lies more than 0.2 UI from half a period after ck")
+    return offset
+
+
+def reversal_shape(t, current, near, direction):
+    """One measured reversal on the model's grid, time from its zero crossing, flat outside its window."""
+    zero = measure.crossings(t, current, 0.0, direction)
+    if zero.size == 0:
+        raise ParameterError("bridge current has no zero crossing in that direction")
+    zero = zero[np.argmin(np.abs(zero - near))]
+    if abs(zero - near) > UI / 2:
+        raise ParameterError(f"bridge current crosses zero {1e12 * (zero - near):.0f} ps from where expected")
+    time_axis = np.arange(-REVERSAL_BEFORE - 0.2e-9, REVERSAL_AFTER + 0.4e-9, GRID)
+    inside = np.clip(time_axis, -REVERSAL_BEFORE, REVERSAL_AFTER)
+    if zero - REVERSAL_BEFORE < t[0] or zero + REVERSAL_AFTER > t[-1]:
+        raise ParameterError("reversal window outside the bridge current")
+    return time_axis, np.interp(zero + inside, t, current)
+
+
+def received_pulse(time_axis, current, figures, loads):
+    """V(rx_a - rx_b) in mV on PULSE_BEFORE to PULSE_AFTER around the zero crossing, from model/coil.py.
+
+    The measured bridge current drives the winding, not the terminals, because an ideal current source
+    on the terminals leaves the transmit coil's own resonance undamped and overstates the pulse.
+    """
+    from model import coil
+
+    voltage = coil.pulse(time_axis - time_axis[0], current, figures, "misaligned", loads, "winding")
+    kept = np.arange(-PULSE_BEFORE, PULSE_AFTER, GRID)
+    return [round(float(value) * 1e3, 4) for value in np.interp(kept, time_axis, voltage)]
+
+
+def receive_loads(corner, workdir):
+    """Damping resistance and pin capacitance of rx_bias with rx_comparator, from a small-signal run."""
+    from model import coil
+
+    low, high = 10e6, 3e9
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / "receive_loads.sp"
+    deck.write_text("\n".join([
+        "receive loads of the coil",
+        "xbias ct in_a in_b vdd 0 rx_bias",
+        "xcmp in_a in_b out outb vdd 0 rx_comparator",
+        "* sampler inputs and wire, estimated",
+        "cla out 0 30f",
+        "clb outb 0 30f",
+        "vdd vdd 0 {vdd}",
+        "iin in_b in_a dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {low:.6g} {low:.6g}",
+        "let z_low_re = real(v(in_a) - v(in_b))",
+        "let z_low_im = imag(v(in_a) - v(in_b))",
+        'echo "z_low_re = $&z_low_re"',
+        'echo "z_low_im = $&z_low_im"',
+        f"ac lin 1 {high:.6g} {high:.6g}",
+        "let z_high_re = real(v(in_a) - v(in_b))",
+        "let z_high_im = imag(v(in_a) - v(in_b))",
+        'echo "z_high_re = $&z_high_re"',
+        'echo "z_high_im = $&z_high_im"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    printed = spice.run_bench(deck, ["rx_bias", "rx_comparator"], corner, workdir)
+    names = ("z_low_re", "z_low_im", "z_high_re", "z_high_im")
+    if any(name not in printed for name in names):
+        raise ParameterError("receive loads: the ac run printed no impedance")
+    low_admittance = 1 / complex(printed["z_low_re"], printed["z_low_im"])
+    high_admittance = 1 / complex(printed["z_high_re"], printed["z_high_im"])
+    damping = 1 / (2 * low_admittance.real)
+    # differential admittance is 1/(2 r) + j w c/2 with c on each pin
+    gate = 2 * high_admittance.imag / (2 * math.pi * high)
+    if not (10 < damping < 1e4 and 0 < gate < 1e-12):
+        raise ParameterError(f"receive loads out of range: {damping:.4g} ohm, {gate * 1e15:.4g} fF")
+    return coil.Loads(gate=gate, damping=damping)
+
+
+# comparator: the pins through one pole, a threshold on its output, then a fixed lag
+
+def bench_pulse(amplitude, step=GRID):
+    rise, top, fall = BENCH_PULSE
+    time_axis = np.arange(-100e-12, rise + top + fall + 600e-12, step)
+    shape = np.interp(time_axis, [0.0, rise, rise + top, rise + top + fall], [0.0, 1.0, 1.0, 0.0])
+    return time_axis, amplitude * shape
+
+
+def one_pole(values, tau, step=GRID):
+    decay = math.exp(-step / tau)
+    return signal.lfilter([1 - decay], [1, -decay], values)
+
+
+def pole_crossing(tau, amplitude, threshold):
+    """Time from the bench pulse's half height to the filtered pulse's crossing of threshold (s)."""
+    time_axis, values = bench_pulse(amplitude)
+    filtered = one_pole(values, tau)
+    found = measure.crossings(time_axis, filtered, threshold, +1)
+    if found.size == 0:
+        return math.inf
+    return float(found[0]) - BENCH_PULSE[0] / 2
+
+
+def fit_comparator(table, threshold_pos_mv, threshold_neg_mv):
+    """Pole and lag of each direction that reproduce the bench's delay against overdrive."""
+    result = {}
+    residuals = []
+    for label, threshold in (("rise", threshold_pos_mv), ("fall", -threshold_neg_mv)):
+        peaks = np.array([row[f"peak_{label}_mv"] for row in table]) * 1e-3
+        delays = np.array([row[f"delay_{label}_ps"] for row in table]) * 1e-12
+        if threshold <= 0 or np.any(peaks <= threshold * 1e-3):
+            raise ParameterError(f"comparator {label}: a bench pulse lies under the static threshold")
+
+        def lag_and_error(log_tau):
+            crossing = np.array([pole_crossing(math.exp(log_tau), peak, threshold * 1e-3) for peak in peaks])
+            if not np.all(np.isfinite(crossing)):
+                return 0.0, np.full(peaks.size, 1.0)
+            lag = float(np.mean(delays - crossing))
+            return lag, delays - crossing - lag
+
+        log_tau = minimise_log(lambda value: float(np.sum(lag_and_error(value)[1] ** 2)))
+        lag, error = lag_and_error(log_tau)
+        result[f"comparator_tau_{label}_ps"] = math.exp(log_tau) * 1e12
+        result[f"comparator_lag_{label}_ps"] = lag * 1e12
+        residuals.append(float(np.max(np.abs(error))))
+    result["comparator_fit_ps"] = max(residuals) * 1e12
+    return result
+
+
+def table_error(params, table):
+    """Largest difference (ps) between the model's and the bench's delay against overdrive."""
+    worst = 0.0
+    for label, direction in (("rise", +1), ("fall", -1)):
+        tau = getattr(params, f"comparator_tau_{label}_ps") * 1e-12
+        lag = getattr(params, f"comparator_lag_{label}_ps")
+        threshold = abs(params.threshold_pos_mv if direction > 0 else params.threshold_neg_mv) * 1e-3
+        for row in table:
+            crossing = pole_crossing(tau, row[f"peak_{label}_mv"] * 1e-3, threshold)
+            worst = max(worst, abs(crossing * 1e12 + lag - row[f"delay_{label}_ps"]))
+    return worst
+
+
+def minimise_log(cost, low=2e-12, high=3e-9):
+    """Minimum of cost over the log of a time constant: a coarse scan, then a bounded search."""
+    values = np.log(np.geomspace(low, high, 41))
+    costs = [cost(value) for value in values]
+    best = int(np.argmin(costs))
+    found = optimize.minimize_scalar(cost, bounds=(values[max(best - 1, 0)], values[min(best + 1, values.size - 1)]),
+                                     method="bounded", options={"xatol": 1e-3})
+    return float(found.x) if found.fun <= costs[best] else float(values[best])
+
+
+def latch_crossings(time_axis, pins, tau_rise, tau_fall, threshold_pos, threshold_neg, initial):
+    """Instants at which the comparator's latch flips, with their directions, before the output lag.
+
+    The pins charge one pole towards the threshold of the opposite state. The pole is cleared at
+    each flip and held at zero against drive in the present state's own direction, because the
+    latch holds the inverter outputs at the rail and stores no credit from a pulse it has obeyed.
+    """
+    step = time_axis[1] - time_axis[0]
+    keep_rise, keep_fall = math.exp(-step / tau_rise), math.exp(-step / tau_fall)
+    times, directions = [], []
+    level = initial
+    charge = 0.0
+    start = float(time_axis[0])
+    for index, value in enumerate(np.asarray(pins, dtype=float).tolist()):
+        previous = charge
+        if level == 0:
+            charge = max(0.0, keep_rise * charge + (1 - keep_rise) * value)
+            if charge >= threshold_pos:
+                fraction = (threshold_pos - previous) / (charge - previous)
+                times.append(start + (index - 1 + fraction) * step)
+                directions.append(+1)
+                level, charge = 1, 0.0
+        else:
+            charge = min(0.0, keep_fall * charge + (1 - keep_fall) * value)
+            if charge <= threshold_neg:
+                fraction = (threshold_neg - previous) / (charge - previous)
+                times.append(start + (index - 1 + fraction) * step)
+                directions.append(-1)
+                level, charge = 0, 0.0
+    return np.array(times), np.array(directions, dtype=int)
+
+
+def comparator_output(time_axis, pins, params, initial):
+    """Output transition times and directions of the comparator for the pin voltage on a uniform grid."""
+    times, directions = latch_crossings(time_axis, pins, params.comparator_tau_rise_ps * 1e-12,
+                                        params.comparator_tau_fall_ps * 1e-12, params.threshold_pos_mv * 1e-3,
+                                        params.threshold_neg_mv * 1e-3, initial)
+    lag = np.where(directions > 0, params.comparator_lag_rise_ps, params.comparator_lag_fall_ps) * 1e-12
+    return times + lag, directions
+
+
+def fit_comparator_waves(time_axis, pins, out_times, out_directions, threshold_pos_mv, threshold_neg_mv,
+                         initial, skip=1):
+    """Pole and lag of each direction that place the model's output edges on the transistors' ones.
+
+    The first skip output edges are left out, because the bench's start-up sets them.
+    """
+    out_times = np.asarray(out_times, dtype=float)
+    out_directions = np.asarray(out_directions, dtype=int)
+    if out_times.size < skip + 4:
+        raise ParameterError("too few comparator output edges to fit")
+    taus = {"rise": 100e-12, "fall": 100e-12}
+    thresholds = (threshold_pos_mv * 1e-3, threshold_neg_mv * 1e-3)
+
+    def errors(rise, fall):
+        times, directions = latch_crossings(time_axis, pins, rise, fall, *thresholds, initial)
+        if times.size != out_times.size or np.any(directions != out_directions):
+            return None
+        return (out_times - times)[skip:], directions[skip:]
+
+    def cost(label, log_tau):
+        trial = dict(taus)
+        trial[label] = math.exp(log_tau)
+        found = errors(trial["rise"], trial["fall"])
+        if found is None:
+            return 1.0
+        difference, directions = found
+        chosen = difference[directions == (1 if label == "rise" else -1)]
+        return float(np.var(chosen))
+
+    for _ in range(3):
+        for label in ("rise", "fall"):
+            taus[label] = math.exp(minimise_log(lambda value: cost(label, value)))
+    found = errors(taus["rise"], taus["fall"])
+    if found is None:
+        raise ParameterError("no pole places the model's output edges one for one on the transistors'")
+    difference, directions = found
+    result = {}
+    residual = 0.0
+    for label, sign in (("rise", 1), ("fall", -1)):
+        chosen = difference[directions == sign]
+        if chosen.size < 2:
+            raise ParameterError(f"too few {label} edges to fit")
+        lag = float(np.mean(chosen))
+        result[f"comparator_tau_{label}_ps"] = taus[label] * 1e12
+        result[f"comparator_lag_{label}_ps"] = lag * 1e12
+        residual = max(residual, float(np.max(np.abs(chosen - lag))))
+    result["comparator_fit_ps"] = residual * 1e12
+    return result
+
+
+def calibration_current(shapes, bits, start, step=1e-12):
+    """Bridge current for bits from the measured reversals, bit n's zero crossing at start + n UI."""
+    index, directions = transitions_of(bits)
+    stop = start + (len(bits) + 2) * UI
+    grid = np.arange(0.0, stop, step)
+    levels = {direction: (shape[1][0], shape[1][-1]) for direction, shape in shapes.items()}
+    current = np.full(grid.size, levels[-1][1] if bits[0] == 0 else levels[+1][1])
+    for position, direction in zip(index, directions):
+        time_axis, shape = shapes[direction]
+        zero = start + position * UI
+        current += np.interp(grid - zero, time_axis, shape, left=shape[0], right=shape[-1]) - shape[0]
+    return grid, current
+
+
+def comparator_calibration(shapes, corner, workdir):
+    """Transistor comparator behind rx_bias on the coil model's pulses from the measured bridge current.
+
+    The run is benches/comparator.py's link deck with the stimulus replaced; it returns the pin
+    voltage on the model's grid, the output edges and the comparator's state before the first pulse.
+    """
+    from benches import comparator
+    from model import coil
+
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    bits = measure.prbs7(CALIBRATION_BITS)
+    start = 1e-9
+    grid, current = calibration_current(shapes, bits, start)
+    figures = coil.link_figures(corner)
+    coils = workdir / "coils.spice"
+    coil.write_netlist(coils, corner, figures)
+    stimulus = workdir / "calibration_source.spice"
+    stimulus.write_text(comparator.source_text(grid, current, np.gradient(current, grid), figures))
+    stop = grid[-1]
+    spice.run_bench(comparator.LINK_DECK, ["rx_bias", "rx_comparator"], corner, workdir,
+                    includes=(coils, stimulus), params={"tstop": f"{stop:.4e}"}, name="comparator_calibration")
+    wave = measure.load_wrdata(workdir / "comparator_link.dat", ["v(in_a)", "v(in_b)", "v(out)"])
+    time_axis = np.arange(wave["time"][0], wave["time"][-1], CALIBRATION_GRID)
+    pins = np.interp(time_axis, wave["time"], wave["v(in_a)"] - wave["v(in_b)"])
+    edges, directions = measure.digital_edges(wave["time"], wave["v(out)"], corner["vdd"])
+    initial = int(wave["v(out)"][0] > corner["vdd"] / 2)
+    return time_axis, pins, edges, directions, initial
+
+
+# the bit stream through bridge, coils and comparator
+
+def pin_voltage(params, zero_times, directions, start, stop):
+    """Pin voltage on the model's grid from each current zero crossing's received pulse."""
+    time_axis = np.arange(start, stop, GRID)
+    pins = np.zeros(time_axis.size)
+    pulse_time = params.pulse_time()
+    for direction in (+1, -1):
+        shape = params.pulse(direction)
+        for zero in zero_times[directions == direction]:
+            first = int(np.searchsorted(time_axis, zero + pulse_time[0]))
+            last = int(np.searchsorted(time_axis, zero + pulse_time[-1]))
+            if last <= first:
+                continue
+            pins[first:last] += np.interp(time_axis[first:last] - zero, pulse_time, shape)
+    return time_axis, pins
+
+
+def transitions_of(bits):
+    bits = np.asarray(bits, dtype=int)
+    index = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+    return index, np.where(bits[index] == 1, 1, -1)
+
+
+def zero_crossings(params, bits, tx_origin, unit=UI):
+    """Bridge current zero crossing of each transition: launch on the mux clock, then the tx delay."""
+    index, directions = transitions_of(bits)
+    delay = np.where(directions > 0, params.tx_delay_rise_ps, params.tx_delay_fall_ps) * 1e-12
+    return index, directions, tx_origin + index * unit + delay
+
+
+def comparator_transitions(params, bits, tx_origin):
+    """Comparator output transition of each bit transition: (bit index, direction, time)."""
+    index, directions, zeros = zero_crossings(params, bits, tx_origin)
+    if index.size == 0:
+        return index, directions, np.array([])
+    start = zeros[0] - 1e-9
+    stop = zeros[-1] + 2e-9
+    time_axis, pins = pin_voltage(params, zeros, directions, start, stop)
+    initial = int(np.asarray(bits)[0])
+    times, out_directions = comparator_output(time_axis, pins, params, initial)
+    if times.size != index.size or np.any(out_directions != directions):
+        raise ValueError(f"the comparator made {times.size} transitions for {index.size} bit transitions")
+    return index, directions, times
+
+
+# the lane comparison
+
+def data_clock_edges(params, data_code, rx_origin, start, stop):
+    """Rising edges of ck_d and ck_db at the samplers' clock pins in [start, stop)."""
+    first = rx_origin + params.pi_table("data")[data_code]
+    count = int(math.ceil((stop - first) / PERIOD)) + 2
+    rising = first + PERIOD * np.arange(-2, count)
+    edges = np.sort(np.concatenate([rising, rising + params.pi_complement("data")[data_code]]))
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def lane_margin(params, bits, data_code, edge_code, start_time=TX_START, rx_start=RX_START, window=None):
+    """Comparator transitions and sampling margin of the model for the bits that the transistor lane sends.
+
+    bits[n] is launched on the mux clock crossing n UI after start_time, as write_stimulus places it, and
+    the reference jitter is off. Over the rising edges of ck_d and ck_db inside window (default: the
+    whole run), margin_ui is the smallest distance from a clock edge plus the sampler's decision instant
+    for the data's direction to the nearest transition of that direction, and margin_clock_ui the
+    smallest distance from a clock edge itself to the nearest transition, both in UI.
+    """
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a sequence of at least three 0 and 1")
+    if not (0 <= data_code < CODES and 0 <= edge_code < CODES):
+        raise ValueError(f"codes must lie in 0 to {CODES - 1}")
+    tx_origin = start_time + params.tx_clock_node_ps * 1e-12
+    rx_origin = rx_start + params.pi_clock_node_ps * 1e-12
+    index, directions, times = comparator_transitions(params, bits, tx_origin)
+    if times.size == 0:
+        raise ValueError("the bits hold no transition")
+    if window is None:
+        window = (times[0], times[-1])
+    inside = (times >= window[0]) & (times <= window[1])
+    clock = data_clock_edges(params, data_code, rx_origin, window[0], window[1])
+    if clock.size == 0 or not np.any(inside):
+        raise ValueError("no clock edge or transition inside the window")
+
+    decided = plain = math.inf
+    for direction in (+1, -1):
+        chosen = times[inside & (directions == direction)]
+        if chosen.size == 0:
+            continue
+        decision = clock + params.instant(direction)
+        decided = min(decided, float(np.min(np.abs(decision[:, None] - chosen[None, :]))))
+        plain = min(plain, float(np.min(np.abs(clock[:, None] - chosen[None, :]))))
+    return {
+        "transition_times": times,
+        "transition_bits": index,
+        "transition_directions": directions,
+        "clock_edges": clock,
+        "margin_ui": decided / UI,
+        "margin_clock_ui": plain / UI,
+    }
+
+
+# the bit-by-bit link
+
+def pattern_bits(pattern, count=127):
+    if pattern not in PATTERNS:
+        raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
+    prbs = measure.prbs7(count)
+    if pattern == "prbs7":
+        return prbs
+    if pattern == "inverted":
+        return 1 - prbs
+    if pattern == "ones":
+        return np.ones(count, dtype=int)
+    return np.zeros(count, dtype=int)
+
+
+def wrap(value, span=PERIOD):
+    return (value + span / 2) % span - span / 2
+
+
+class Link:
+    """Transmitter, coils, comparator, interpolators and samplers, one ck_word cycle a call.
+
+    The transmitter and the receiver start their clocks together, as in the lane. Bit n leaves on the
+    n-th mux clock crossing, stretched by ppm, moved by sinusoidal jitter and skew, and reaches the
+    samplers after the path that the repeating pattern gives it through bridge, coils and comparator,
+    intersymbol interference included. Each sampler clock edge carries its own Gaussian reference
+    jitter (rj_ps rms, seeded), and a data edge within half the sampler's decision window of the
+    sampler's decision instant is decided at random.
+    """
+
+    def __init__(self, params, seed=1, ppm=0.0, sj_uipp=0.0, sj_mhz=2.0, rj_ps=0.0, skew_ps=0.0,
+                 pattern="prbs7"):
+        if not isinstance(params, Params):
+            raise TypeError("params must be a Params")
+        self.params = params
+        self.pattern = pattern
+        self.random = np.random.default_rng(seed)
+        self.unit = UI / (1 + ppm * 1e-6)
+        self.sj_amplitude = sj_uipp / 2 * UI
+        self.sj_omega = 2 * math.pi * sj_mhz * 1e6
+        self.sj_phase = 0.0
+        self.rj = rj_ps * 1e-12
+        self.tx_origin = TX_START + params.tx_clock_node_ps * 1e-12 + skew_ps * 1e-12
+        self.rx_origin = RX_START + params.pi_clock_node_ps * 1e-12
+        self.drift = 0.0
+        self.period_bits = pattern_bits(pattern)
+        self.sent_bits = self.period_bits
+        self.dead_level = int(self.random.integers(0, 2)) if pattern == "dead" else None
+        self.path = self._path_delays()
+        self.has_edge = np.isfinite(self.path)
+        self.mean_path = float(self.path[self.has_edge].mean()) if self.has_edge.any() else 0.0
+        self.steps = np.arange(-2, 3)
+        self.eight = np.arange(8)
+        self.no_jitter = np.zeros(16)
+        self.data_table = params.pi_table("data")
+        self.edge_table = params.pi_table("edge")
+        self.data_complement = params.pi_complement("data") - UI
+        self.edge_complement = params.pi_complement("edge") - UI
+        self.odd = np.arange(8) % 2 == 1
+        # indexed by the new bit: falling data decides at instants[0], rising at instants[1]
+        self.instants = np.array([params.instant(-1), params.instant(+1)])
+        self.mean_instant = float(self.instants.mean())
+        self.half_window = params.sampler_window_ps * 1e-12 / 2
+        self.data_code = None
+        self.edge_code = None
+        self.data_phase = 0.0
+        self.edge_phase = 0.0
+        self.cycles = 0
+        self.edges = 0
+        self.received_index = None
+        self.meant = None
+        self.phase_errors = None
+        self.distances = None
+        self.sent_count = 0
+
+    def _path_delays(self):
+        """Launch to comparator transition for each bit of the repeating pattern, ISI included."""
+        bits = self.period_bits
+        size = bits.size
+        path = np.full(size, math.nan)
+        if self.pattern == "dead" or bits.min() == bits.max():
+            return path
+        repeated = np.tile(bits, 3)
+        index, directions, times = comparator_transitions(self.params, repeated, 0.0)
+        middle = (index >= size) & (index < 2 * size)
+        path[index[middle] - size] = times[middle] - index[middle] * UI
+        return path
+
+    @property
+    def sent(self):
+        count = self.sent_count
+        if self.sent_bits.size < count:
+            self.sent_bits = np.tile(self.period_bits, 2 * count // self.period_bits.size + 1)
+        return self.sent_bits[:count]
+
+    def bit(self, index):
+        return self.period_bits[np.asarray(index) % self.period_bits.size]
+
+    def boundary(self, index):
+        """Nominal transmit time of each bit's start, before the comparator path."""
+        launch = self.tx_origin + index * self.unit + self.drift
+        return launch + self.sj_amplitude * np.sin(self.sj_omega * launch + self.sj_phase)
+
+    def _sample(self, clock, jitter, measured=8):
+        """Decided bit at each clock edge, and for the first measured edges the index of the bit meant,
+        the phase error and the distances from the decision instant, jitter left out, to the nearest
+        transition before it (negative) and after it, in seconds.
+        """
+        count = clock.size
+        if self.pattern == "dead":
+            empty = np.full(measured, np.nan)
+            return np.full(count, self.dead_level), np.zeros(measured, dtype=int), empty, (empty, empty)
+        mean_path = self.mean_path
+        guess = np.floor((clock - self.tx_origin - self.drift - mean_path) / self.unit).astype(int)
+        candidates = guess[:, None] + self.steps
+        folded = candidates % self.period_bits.size
+        path = self.path[folded]
+        has_edge = self.has_edge[folded]
+        boundary = self.boundary(candidates)
+        values = self.period_bits[folded]
+        offset = boundary + np.where(has_edge, path, mean_path) - clock[:, None] - self.instants[values]
+        taken = offset < 0
+        if self.half_window:
+            uncertain = has_edge & (np.abs(offset) < self.half_window)
+            if uncertain.any():
+                taken = np.where(uncertain, self.random.random(taken.shape) < 0.5, taken)
+
+        # the latest boundary taken sets the bit; the candidates are in time order
+        if not taken[:, 0].all():
+            raise RuntimeError("a decision instant lies before every candidate bit")
+        chosen = self.steps.size - 1 - np.argmax(taken[:, ::-1], axis=1)
+        rows = np.arange(count)
+        decided = values[rows, chosen]
+
+        # the bit meant is the one whose nominal interval holds the decision instant
+        rows = rows[:measured]
+        decision = clock[:measured] - jitter[:measured] + self.mean_instant
+        nominal = boundary[:measured] + mean_path - decision[:, None]
+        last = np.maximum((nominal < 0).sum(axis=1) - 1, 0)
+        meant = candidates[rows, last]
+        error = -(nominal[rows, last] + self.unit / 2)
+        steady = np.where(has_edge[:measured], offset[:measured] + jitter[:measured, None], np.nan)
+        before = np.where(steady < 0, steady, -np.inf).max(axis=1)
+        after = np.where(steady >= 0, steady, np.inf).min(axis=1)
+        return decided, meant, error, (before, after)
+
+    def _set_codes(self, data_code, edge_code):
+        for code in (data_code, edge_code):
+            if not (isinstance(code, (int, np.integer)) and 0 <= code < CODES):
+                raise ValueError(f"code must be an integer 0 to {CODES - 1}, not {code!r}")
+        if self.data_code is None:
+            self.data_phase = self.data_table[data_code]
+            spacing = wrap(self.edge_table[edge_code] - self.data_table[data_code] - UI / 2)
+            self.edge_phase = self.data_phase + UI / 2 + spacing
+        else:
+            self.data_phase += wrap(self.data_table[data_code] - self.data_table[self.data_code])
+            self.edge_phase += wrap(self.edge_table[edge_code] - self.edge_table[self.edge_code])
+        self.data_code, self.edge_code = int(data_code), int(edge_code)
+
+    def clock_edges(self):
+        """Data and edge sampler clock edges of the coming cycle, jitter left out."""
+        start = self.rx_origin + (self.edges + self.eight) * UI
+        data = start + self.data_phase + np.where(self.odd, self.data_complement[self.data_code], 0.0)
+        edge = start + self.edge_phase + np.where(self.odd, self.edge_complement[self.edge_code], 0.0)
+        return data, edge
+
+    def cycle(self, data_code, edge_code):
+        self._set_codes(data_code, edge_code)
+        data_clock, edge_clock = self.clock_edges()
+        jitter = self.random.normal(0.0, self.rj, 16) if self.rj else self.no_jitter
+        decided, meant, error, distances = self._sample(np.concatenate([data_clock, edge_clock]) + jitter, jitter)
+        data, edge = decided[:8], decided[8:]
+        self.received_index = int(meant[0])
+        self.meant = meant
+        self.phase_errors = error
+        self.distances = distances
+        self.sent_count = max(self.sent_count, int(meant.max()) + 1)
+        self.edges += 8
+        self.cycles += 1
+        return [int(value) for value in data], [int(value) for value in edge]
+
+    def idle(self, cycles, drift_ui):
+        """ck_word stopped for cycles (rounded up to whole 16-bit words) while the transmitter drifts."""
+        cycles = int(cycles)
+        if cycles < 0:
+            raise ValueError("idle cycles must not be negative")
+        cycles += cycles % 2
+        self.edges += 8 * cycles
+        self.drift += drift_ui * UI
+        return cycles
+
+    def errors(self, data):
+        """Bits of the last cycle that differ from the bits meant."""
+        if self.received_index is None:
+            raise RuntimeError("no cycle has run")
+        return int(np.count_nonzero(np.asarray(data) != self.bit(self.meant)))
+
+
+def eye_centre_code(params, pattern="prbs7"):
+    """The data code whose clock lies nearest the centre of the model's eye, jitter off."""
+    link = Link(params, pattern=pattern)
+    path = link.path[np.isfinite(link.path)]
+    centre = link.tx_origin + np.mean(path) + UI / 2 - link.instants.mean() - link.rx_origin
+    distance = np.abs(wrap(params.pi_table("data") - centre, UI))
+    return int(np.argmin(distance))
+
+
+# generator
+
+def run_blocks(corner, workdir):
+    """The block benches the model needs, one after another."""
+    from functools import partial
+
+    from benches import lane
+
+    jobs = [lane._tx, lane._rx, partial(lane._pi, load="data"), partial(lane._pi, load="edge"), lane._sampler]
+    figures = {}
+    for job in jobs:
+        figures.update(job(corner, Path(workdir)))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.link")
+    commands = parser.add_subparsers(dest="command", required=True)
+    generate = commands.add_parser("params", help="run the block benches at a corner and write the parameters")
+    generate.add_argument("--corner", default="tt")
+    generate.add_argument("--out", required=True)
+    generate.add_argument("--workdir", default=None)
+    arguments = parser.parse_args(argv)
+
+    started = time.process_time()
+    corner = spice.corner_from_env(arguments.corner)
+    workdir = Path(arguments.workdir or ROOT / "build" / "run" / f"model_params_{corner['name']}").resolve()
+    figures = run_blocks(corner, workdir)
+    params = Params.from_figures(figures, workdir, corner)
+    command = f"python3 -m model.link params --corner {arguments.corner} --out {arguments.out}"
+    params.save(arguments.out, generated_by=command)
+    print(f"model_sampler_instant_rise_ps = {params.sampler_instant_rise_ps:.4g}")
+    print(f"model_sampler_instant_fall_ps = {params.sampler_instant_fall_ps:.4g}")
+    print(f"model_sampler_window_ps = {params.sampler_window_ps:.4g}")
+    print(f"model_comparator_fit_ps = {params.comparator_fit_ps:.3g}")
+    print(f"model_comparator_table_error_ps = {params.comparator_table_error_ps:.3g}")
+    peak = min(np.max(params.pulse(+1)), np.max(-params.pulse(-1))) * 1e3
+    print(f"model_pulse_peak_mv = {peak:.4g}")
+    if "rx_pulse_peak_mv" in figures:
+        print(f"tx_bench_pulse_peak_mv = {figures['rx_pulse_peak_mv']:.4g}")
+    print(f"model_params_cpu_seconds = {time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,352 @@
+"""Integer twin of the slice logic in rtl/, register for register and cycle for cycle."""
+
+CODES = 64
+EDGE_SPACING = 16
+
+PHASE_FRACTION = 16
+PHASE_BITS = 6 + PHASE_FRACTION
+PHASE_MASK = (1 << PHASE_BITS) - 1
+PROPORTIONAL_SHIFT = 8
+INTEGRATOR_LIMIT = 16777
+
+SETTLE_WORDS = 64
+ACQUIRE_WORDS = 1024
+CHECK_WORDS = 2048
+CHECK_WINDOW = 128
+LOS_WORDS = 64
+WORD_BITS = 16
+COUNT_MAX = 0xFFFF
+
+SETTLE, ACQUIRE, CHECK, TRACK, FAIL = range(5)
+STATE_NAMES = {SETTLE: "SETTLE", ACQUIRE: "ACQUIRE", CHECK: "CHECK", TRACK: "TRACK", FAIL: "FAIL"}
+
+CAUSE_NONE = 0
+CAUSE_NO_VOTES = 1
+CAUSE_ONE_SIDED = 2
+CAUSE_ERRORS = 3
+CAUSE_FEW_TRANSITIONS = 4
+CAUSE_LOSS_OF_SIGNAL = 5
+CAUSE_NAMES = {
+    CAUSE_NONE: "none",
+    CAUSE_NO_VOTES: "no_votes",
+    CAUSE_ONE_SIDED: "one_sided_votes",
+    CAUSE_ERRORS: "check_errors",
+    CAUSE_FEW_TRANSITIONS: "few_transitions",
+    CAUSE_LOSS_OF_SIGNAL: "loss_of_signal",
+}
+
+DEFAULTS = {"kp": 128, "ki": 16, "offset": 0, "initial_code": 0}
+
+
+def _bits(word, name):
+    values = [int(bit) for bit in word]
+    if len(values) != 8 or any(bit not in (0, 1) for bit in values):
+        raise ValueError(f"{name} must be 8 bits of 0 or 1, got {word!r}")
+    return values
+
+
+def votes(data, edge, previous=None):
+    """Alexander votes of one ck_word cycle.
+
+    previous is (data[7], edge[7]) of the cycle before, or None after reset,
+    when the boundary vote is skipped as in rtl/bbpd. An early vote means the
+    edge sample still shows the old bit, so the clocks are early and the code
+    must grow.
+    """
+    data = _bits(data, "data")
+    edge = _bits(edge, "edge")
+    triples = [(data[i], edge[i], data[i + 1]) for i in range(7)]
+    if previous is not None:
+        triples.insert(0, (int(previous[0]), int(previous[1]), data[0]))
+    early = sum(1 for before, sample, after in triples if before != after and sample == before)
+    late = sum(1 for before, sample, after in triples if before != after and sample == after)
+    return early, late
+
+
+class PhaseDetector:
+    """rtl/bbpd: the votes with the previous cycle's data[7] and edge[7], and saturating totals."""
+
+    def __init__(self):
+        self.previous = None
+        self.early_total = 0
+        self.late_total = 0
+
+    def cycle(self, data, edge):
+        early, late = votes(data, edge, self.previous)
+        self.previous = (int(data[7]), int(edge[7]))
+        self.early_total = min(COUNT_MAX, self.early_total + early)
+        self.late_total = min(COUNT_MAX, self.late_total + late)
+        return early, late
+
+
+def _sign(early, late):
+    return (early > late) - (late > early)
+
+
+class Loop:
+    """rtl/loop: bang-bang proportional step, integrator and phase accumulator.
+
+    phase is the raw 22-bit accumulator (6 code bits, 16 fraction bits) and
+    integrator is signed in units of 2^-16 code a cycle (8 fraction bits
+    below the proportional step's 2^-8 code). The votes given to update() are
+    registered first and reach the phase on the next call, so a vote moves
+    the code presented two cycles after the cycle that it was sampled in.
+    """
+
+    def __init__(self, kp=DEFAULTS["kp"], ki=DEFAULTS["ki"], offset=DEFAULTS["offset"],
+                 initial_code=DEFAULTS["initial_code"]):
+        if not 0 <= kp < 256 or not 0 <= ki < 256:
+            raise ValueError("kp and ki are 8-bit register fields")
+        if not -32 <= offset < 32 or not 0 <= initial_code < CODES:
+            raise ValueError("offset is signed 6-bit and initial_code unsigned 6-bit")
+        self.kp = kp
+        self.ki = ki
+        self.offset = offset
+        self.initial_code = initial_code
+        self.phase = initial_code << PHASE_FRACTION
+        self.integrator = 0
+        self.pending = (0, 0, False, False)
+
+    @property
+    def data_code(self):
+        return self.phase >> PHASE_FRACTION
+
+    @property
+    def edge_code(self):
+        return (self.data_code + EDGE_SPACING + self.offset) % CODES
+
+    def reset(self):
+        """The RTL's asynchronous reset, which clears the accumulator to code 0."""
+        self.phase = 0
+        self.integrator = 0
+        self.pending = (0, 0, False, False)
+
+    def update(self, early, late, run=True, restart=False):
+        pending_early, pending_late, pending_run, pending_restart = self.pending
+        if pending_restart:
+            self.phase = self.initial_code << PHASE_FRACTION
+            self.integrator = 0
+        elif pending_run:
+            sign = _sign(pending_early, pending_late)
+            step = sign * (self.kp << PROPORTIONAL_SHIFT)
+            self.phase = (self.phase + step + self.integrator) & PHASE_MASK
+            self.integrator = max(-INTEGRATOR_LIMIT, min(INTEGRATOR_LIMIT, self.integrator + sign * self.ki))
+        self.pending = (int(early), int(late), bool(run), bool(restart))
+
+
+class Prbs7Generator:
+    """rtl/prbs transmitter: x^7 + x^6 + 1, eight bits a ck_word cycle, earliest first."""
+
+    def __init__(self, seed=0x7F):
+        self.state = seed & 0x7F
+
+    def cycle(self):
+        out = []
+        for _ in range(8):
+            bit = ((self.state >> 6) ^ (self.state >> 5)) & 1
+            self.state = ((self.state << 1) | bit) & 0x7F
+            out.append(bit)
+        return out
+
+
+class Prbs7Checker:
+    """rtl/prbs checker: predicts each bit from the 6th and 7th bits before it in the received stream.
+
+    It synchronises on its own input, so seven good bits clear it, and it
+    counts transitions as well, because an all-zero stream has no errors.
+    """
+
+    def __init__(self):
+        self.history = 0
+        self.errors = 0
+
+    def check(self, bits):
+        errors = transitions = 0
+        for bit in bits:
+            bit = int(bit)
+            if bit not in (0, 1):
+                raise ValueError(f"bits must be 0 or 1, got {bits!r}")
+            predicted = ((self.history >> 5) ^ (self.history >> 6)) & 1
+            errors += bit != predicted
+            transitions += bit != (self.history & 1)
+            self.history = ((self.history << 1) | bit) & 0x7F
+        return errors, transitions
+
+    def count(self, errors, tracking):
+        """Saturating count of errors while tracking, cleared in every other state."""
+        self.errors = min(COUNT_MAX, self.errors + errors) if tracking else 0
+
+
+class Training:
+    """rtl/training: SETTLE, ACQUIRE, CHECK, TRACK and FAIL, stepped once a ck_word cycle.
+
+    cycle() takes this cycle's vote counts and, on the cycles that complete
+    a 16-bit word, that word's checker errors and transitions (word=None
+    otherwise). start is the edge of a train request, which restarts at SETTLE.
+    words counts the 16-bit words from reset or start until TRACK or FAIL, and then holds.
+    """
+
+    def __init__(self):
+        self.state = SETTLE
+        self.cause = CAUSE_NONE
+        self.words = 0
+        self.state_words = 0
+        self.seen_early = False
+        self.seen_late = False
+        self.window_words = 0
+        self.window_errors = 0
+        self.window_transitions = 0
+        self.quiet_words = 0
+
+    @property
+    def run(self):
+        return self.state in (ACQUIRE, CHECK, TRACK)
+
+    @property
+    def restart(self):
+        return self.state == SETTLE
+
+    def _enter(self, state, cause=CAUSE_NONE):
+        self.state = state
+        self.cause = cause
+        self.state_words = 0
+        self.window_words = self.window_errors = self.window_transitions = 0
+        self.quiet_words = 0
+
+    def cycle(self, early, late, word=None, start=False):
+        if start:
+            self.__init__()
+            return
+        if word is not None and self.state in (SETTLE, ACQUIRE, CHECK):
+            self.words = min(COUNT_MAX, self.words + 1)
+
+        if self.state == SETTLE:
+            if word is not None:
+                if self.state_words == SETTLE_WORDS - 1:
+                    self._enter(ACQUIRE)
+                    self.seen_early = self.seen_late = False
+                else:
+                    self.state_words += 1
+
+        elif self.state == ACQUIRE:
+            seen_early = self.seen_early or early > 0
+            seen_late = self.seen_late or late > 0
+            self.seen_early, self.seen_late = seen_early, seen_late
+            if seen_early and seen_late:
+                self._enter(CHECK)
+            elif word is not None:
+                if self.state_words == ACQUIRE_WORDS - 1:
+                    cause = CAUSE_ONE_SIDED if (seen_early or seen_late) else CAUSE_NO_VOTES
+                    self._enter(FAIL, cause)
+                else:
+                    self.state_words += 1
+
+        elif self.state == CHECK:
+            if word is not None:
+                errors, transitions = word
+                window_errors = min(COUNT_MAX, self.window_errors + errors)
+                window_transitions = self.window_transitions + transitions
+                if self.window_words == CHECK_WINDOW - 1:
+                    passed = window_errors == 0 and 4 * window_transitions >= CHECK_WINDOW * WORD_BITS
+                    if passed:
+                        self._enter(TRACK)
+                    elif self.state_words == CHECK_WORDS - 1:
+                        self._enter(FAIL, CAUSE_ERRORS if window_errors else CAUSE_FEW_TRANSITIONS)
+                    else:
+                        self.state_words += 1
+                        self.window_words = self.window_errors = self.window_transitions = 0
+                else:
+                    self.state_words += 1
+                    self.window_words += 1
+                    self.window_errors = window_errors
+                    self.window_transitions = window_transitions
+
+        elif self.state == TRACK:
+            if word is not None:
+                transitions = word[1]
+                if transitions:
+                    self.quiet_words = 0
+                elif self.quiet_words == LOS_WORDS - 1:
+                    self._enter(FAIL, CAUSE_LOSS_OF_SIGNAL)
+                else:
+                    self.quiet_words += 1
+
+
+class Slice:
+    """rtl/thocs_slice without its register crossings: demux word in, codes out.
+
+    step() is one ck_word edge with the word that the demux delivered during
+    the cycle before it. data_code and edge_code are then the codes presented
+    during the next cycle. After construction the slice is as the RTL leaves
+    its asynchronous reset: code 0, with the initial code loaded during SETTLE.
+    """
+
+    def __init__(self, **registers):
+        self.loop = Loop(**registers)
+        self.loop.reset()
+        self.registers = {name: getattr(self.loop, name) for name in DEFAULTS}
+        self.settings = [dict.fromkeys(DEFAULTS, 0), dict.fromkeys(DEFAULTS, 0)]
+        self._apply(self.settings[1])
+        self.detector = PhaseDetector()
+        self.checker = Prbs7Checker()
+        self.training = Training()
+        self.generator = Prbs7Generator()
+        self.half = 0
+        self.low = ([0] * 8, [0] * 8)
+        self.word = None
+        self.word_data = [0] * WORD_BITS
+        self.word_edge = [0] * WORD_BITS
+        self.track_words = None
+
+    @property
+    def data_code(self):
+        return self.loop.data_code
+
+    @property
+    def edge_code(self):
+        return self.loop.edge_code
+
+    @property
+    def state(self):
+        return self.training.state
+
+    @property
+    def cause(self):
+        return self.training.cause
+
+    @property
+    def words(self):
+        return self.training.words
+
+    def _apply(self, settings):
+        for name, value in settings.items():
+            setattr(self.loop, name, value)
+
+    def step(self, data, edge, start=False):
+        data = _bits(data, "data")
+        edge = _bits(edge, "edge")
+        early, late = self.detector.cycle(data, edge)
+        self.loop.update(early, late, run=self.training.run and not start,
+                         restart=self.training.restart or start)
+
+        # registers reach the slice through two flops that its reset clears
+        self.settings = [dict(self.registers), self.settings[0]]
+        self._apply(self.settings[1])
+
+        result = self.checker.check(self.word_data) if self.word else None
+        self.checker.count(result[0] if result else 0, self.training.state == TRACK)
+        self.training.cycle(early, late, result, start=start)
+        if start:
+            self.track_words = None
+        if self.training.state == TRACK and self.track_words is None:
+            self.track_words = self.training.words
+
+        if self.half:
+            self.word_data = self.low[0] + data
+            self.word_edge = self.low[1] + edge
+            self.word = True
+        else:
+            self.low = (data, edge)
+            self.word = False
+        self.half ^= 1
+        self.generator.cycle()

@@ -1,0 +1,134 @@
+module regs #(
+    parameter int SLICES = 8
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic [7:0]            addr,
+    input  logic [15:0]           wdata,
+    input  logic                  we,
+    output logic [15:0]           rdata,
+    output logic                  slice_reset,
+    output logic                  train,
+    output logic                  idle,
+    output logic [7:0]            kp,
+    output logic [7:0]            ki,
+    output logic [5:0]            offset,
+    output logic [5:0]            initial_code,
+    input  logic [SLICES*3-1:0]   state,
+    input  logic [SLICES*3-1:0]   cause,
+    output logic [SLICES-1:0]     snapshot_request,
+    input  logic [SLICES-1:0]     snapshot_acknowledge,
+    input  logic [SLICES*92-1:0]  snapshot
+);
+
+    localparam logic [7:0] CONTROL = 8'h00;
+    localparam logic [7:0] GAINS = 8'h01;
+    localparam logic [7:0] OFFSET = 8'h02;
+    localparam logic [7:0] INITIAL = 8'h03;
+    localparam logic [7:0] SLICE_BASE = 8'h10;
+
+    logic rst;
+    logic [2:0] control;
+    logic [SLICES*6-1:0] status_synchronised;
+    logic [SLICES*6-1:0] status_previous;
+    logic [SLICES*6-1:0] status;
+    logic [SLICES-1:0] acknowledge_synchronised;
+    logic [91:0] shadow [SLICES];
+    logic [91:0] copy;
+    logic [2:0] field;
+    logic [2:0] slice_index;
+
+    assign rst = ~rst_n;
+    assign slice_reset = rst | control[0];
+    assign train = control[1];
+
+    // idle leaves unsynchronised for the pi blocks, because ck_word stops during idle and could not carry the wake
+    assign idle = control[2];
+
+    // control and settings
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            control <= 3'd0;
+            kp <= 8'd128;
+            ki <= 8'd16;
+            offset <= 6'd0;
+            initial_code <= 6'd0;
+        end else if (we) begin
+            case (addr)
+                CONTROL: control <= wdata[2:0];
+                GAINS: {ki, kp} <= wdata;
+                OFFSET: offset <= wdata[5:0];
+                INITIAL: initial_code <= wdata[5:0];
+                default: ;
+            endcase
+        end
+    end
+
+    // state and cause from each slice
+    synchroniser #(.WIDTH(SLICES * 6)) status_sync (
+        .clk(clk), .rst(rst), .in({cause, state}), .out(status_synchronised)
+    );
+
+    // bits of one change can cross on different edges, so a value is taken only when two samples agree
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            status_previous <= '0;
+            status <= '0;
+        end else begin
+            status_previous <= status_synchronised;
+            for (int s = 0; s < SLICES * 2; s++) begin
+                if (status_synchronised[s*3 +: 3] == status_previous[s*3 +: 3])
+                    status[s*3 +: 3] <= status_previous[s*3 +: 3];
+            end
+        end
+    end
+
+    // each slice copies its counters on a request toggle, and the copy is taken once acknowledged
+    synchroniser #(.WIDTH(SLICES)) acknowledge_sync (
+        .clk(clk), .rst(rst), .in(snapshot_acknowledge), .out(acknowledge_synchronised)
+    );
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            snapshot_request <= '0;
+            for (int s = 0; s < SLICES; s++) shadow[s] <= '0;
+        end else begin
+            for (int s = 0; s < SLICES; s++) begin
+                if (acknowledge_synchronised[s] == snapshot_request[s]) begin
+                    shadow[s] <= snapshot[s*92 +: 92];
+                    snapshot_request[s] <= ~snapshot_request[s];
+                end
+            end
+        end
+    end
+
+    // read
+    assign field = addr[2:0];
+    assign slice_index = 3'((addr - SLICE_BASE) >> 3);
+    assign copy = shadow[slice_index];
+
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            rdata <= 16'd0;
+        end else begin
+            rdata <= 16'd0;
+            if (addr == CONTROL) rdata <= {13'd0, control};
+            else if (addr == GAINS) rdata <= {ki, kp};
+            else if (addr == OFFSET) rdata <= {10'd0, offset};
+            else if (addr == INITIAL) rdata <= {10'd0, initial_code};
+            else if (addr >= SLICE_BASE && addr < SLICE_BASE + 8'(SLICES * 8)) begin
+                case (field)
+                    3'd0: rdata <= {9'd0, status[SLICES*3 + slice_index*3 +: 3], 1'b0, status[slice_index*3 +: 3]};
+                    3'd1: rdata <= {2'd0, copy[11:6], 2'd0, copy[5:0]};
+                    3'd2: rdata <= copy[27:12];
+                    3'd3: rdata <= copy[43:28];
+                    3'd4: rdata <= copy[59:44];
+                    3'd5: rdata <= copy[75:60];
+                    3'd6: rdata <= copy[91:76];
+                    default: rdata <= 16'd0;
+                endcase
+            end
+        end
+    end
+
+endmodule

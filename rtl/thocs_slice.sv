@@ -1,0 +1,114 @@
+module thocs_slice (
+    input  logic               ck_word,
+    input  logic               rst_in,
+    input  logic               train,
+    input  logic [7:0]         kp,
+    input  logic [7:0]         ki,
+    input  logic [5:0]         offset,
+    input  logic [5:0]         initial_code,
+    input  logic [7:0]         data,
+    input  logic [7:0]         edges,
+    output logic [5:0]         data_code,
+    output logic [5:0]         edge_code,
+    output logic [7:0]         tx_data,
+    output logic [15:0]        word,
+    output logic [15:0]        edge_word,
+    output logic               word_valid,
+    output logic [2:0]         state,
+    output logic [2:0]         cause,
+    input  logic               snapshot_request,
+    output logic               snapshot_acknowledge,
+    output logic [91:0]        snapshot
+);
+
+    logic rst;
+    logic train_synchronised;
+    logic train_previous;
+    logic start;
+    logic [27:0] settings;
+    logic [7:0] kp_synchronised;
+    logic [7:0] ki_synchronised;
+    logic [5:0] offset_synchronised;
+    logic [5:0] initial_synchronised;
+
+    logic [3:0] early;
+    logic [3:0] late;
+    logic [15:0] early_total;
+    logic [15:0] late_total;
+    logic run;
+    logic restart;
+    logic tracking;
+    logic [21:0] phase;
+    logic signed [15:0] integrator;
+    logic [4:0] word_errors;
+    logic [4:0] word_transitions;
+    logic [15:0] errors;
+    logic [15:0] words;
+    logic request_synchronised;
+
+    // control crossing from the register clock
+    reset_synchroniser reset_sync (.clk(ck_word), .rst_in(rst_in), .rst_out(rst));
+    synchroniser #(.WIDTH(1)) train_sync (.clk(ck_word), .rst(rst), .in(train), .out(train_synchronised));
+
+    // settings are static while the slice trains, so each bit crosses alone
+    synchroniser #(.WIDTH(28)) settings_sync (
+        .clk(ck_word), .rst(rst),
+        .in({kp, ki, offset, initial_code}),
+        .out(settings)
+    );
+    assign {kp_synchronised, ki_synchronised, offset_synchronised, initial_synchronised} = settings;
+
+    always_ff @(posedge ck_word or posedge rst) begin
+        if (rst) train_previous <= 1'b0;
+        else train_previous <= train_synchronised;
+    end
+    assign start = train_synchronised & ~train_previous;
+
+    // data path
+    bbpd detector (
+        .clk(ck_word), .rst(rst), .data(data), .edges(edges),
+        .early(early), .late(late), .early_total(early_total), .late_total(late_total)
+    );
+
+    loop phase_loop (
+        .clk(ck_word), .rst(rst), .early(early), .late(late),
+        .run(run & ~start), .restart(restart | start),
+        .kp(kp_synchronised), .ki(ki_synchronised),
+        .offset(offset_synchronised), .initial_code(initial_synchronised),
+        .data_code(data_code), .edge_code(edge_code), .phase(phase), .integrator(integrator)
+    );
+
+    deser pairing (
+        .clk(ck_word), .rst(rst), .data(data), .edges(edges),
+        .word(word), .edge_word(edge_word), .word_valid(word_valid)
+    );
+
+    prbs_checker error_checker (
+        .clk(ck_word), .rst(rst), .word(word), .word_valid(word_valid), .tracking(tracking),
+        .word_errors(word_errors), .word_transitions(word_transitions), .errors(errors)
+    );
+
+    training sequencer (
+        .clk(ck_word), .rst(rst), .start(start), .early(early), .late(late),
+        .word_valid(word_valid), .word_errors(word_errors), .word_transitions(word_transitions),
+        .state(state), .cause(cause), .words(words), .run(run), .restart(restart), .tracking(tracking)
+    );
+
+    prbs_generator generator (.clk(ck_word), .rst(rst), .bits(tx_data));
+
+    // counters cross by a toggle handshake and are copied whole
+    synchroniser #(.WIDTH(1)) request_sync (
+        .clk(ck_word), .rst(rst), .in(snapshot_request), .out(request_synchronised)
+    );
+
+    always_ff @(posedge ck_word or posedge rst) begin
+        if (rst) begin
+            snapshot_acknowledge <= 1'b0;
+            snapshot <= '0;
+        end else if (request_synchronised != snapshot_acknowledge) begin
+            snapshot_acknowledge <= request_synchronised;
+            snapshot <= {late_total, early_total, words, errors, integrator, edge_code, data_code};
+        end
+    end
+
+endmodule

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from benches import comparator
+
+PS = 1e-12
+LEVELS = np.arange(20.0, 110.1, 5.0) * 1e-3
+
+
+def ladder(positive, negative, levels=LEVELS, delay=200 * PS):
+    """A comparator that toggles on every trial at or above its threshold for that sign, and on every
+    preset that finds it in the other state."""
+    times, kinds, signs, targets = comparator.search_plan(levels)
+    pulses = [{"time": time + 30 * PS, "peak": sign * target} for time, sign, target in zip(times, signs, targets)]
+    threshold = {1: positive, -1: negative}
+    edges, directions, before = [], [], []
+    state = -1
+    for time, kind, sign, target in zip(times, kinds, signs, targets):
+        if kind == "trial":
+            before.append(0 if state < 0 else 1)
+            toggles = target >= threshold[sign] - 1e-9
+        else:
+            toggles = state != sign
+        if toggles:
+            edges.append(time + delay)
+            directions.append(sign)
+            state = sign
+    return times, kinds, signs, pulses, np.array(edges), np.array(directions), before
+
+
+def test_search_plan_presets_each_trial_from_the_other_side():
+    times, kinds, signs, targets = comparator.search_plan(LEVELS)
+    assert len(times) == 4 * len(LEVELS)
+    assert kinds[:4] == ["preset", "trial", "preset", "trial"]
+    assert list(signs[:4]) == [-1, 1, 1, -1]
+    assert np.allclose(np.diff(times), comparator.PULSE_PITCH)
+    trials = np.array(kinds) == "trial"
+    assert np.allclose(targets[trials][::2], LEVELS)
+    assert np.allclose(targets[~trials], comparator.SEARCH_PRESET)
+
+
+def test_search_finds_each_sign_and_the_worst_of_both():
+    found = comparator.search_results(*ladder(52e-3, 41e-3))
+    assert found["ignore_pos_mv"] == pytest.approx(50.0)
+    assert found["catch_pos_mv"] == pytest.approx(55.0)
+    assert found["ignore_neg_mv"] == pytest.approx(40.0)
+    assert found["catch_neg_mv"] == pytest.approx(45.0)
+    assert found["ignore_mv"] == pytest.approx(50.0)
+    assert found["catch_mv"] == pytest.approx(45.0)
+    assert found["pulse_threshold_mv"] == pytest.approx(47.5)
+    assert found["pulse_offset_mv"] == pytest.approx(5.0)
+
+
+def test_search_offset_sign_follows_the_weaker_polarity():
+    found = comparator.search_results(*ladder(41e-3, 52e-3))
+    assert (found["ignore_mv"], found["catch_mv"]) == pytest.approx((50.0, 45.0))
+    assert found["pulse_offset_mv"] == pytest.approx(-5.0)
+
+
+def test_search_threshold_scales_with_the_comparator():
+    low = comparator.search_results(*ladder(36e-3, 36e-3))
+    high = comparator.search_results(*ladder(72e-3, 72e-3))
+    assert low["pulse_threshold_mv"] == pytest.approx(37.5)
+    assert high["pulse_threshold_mv"] == pytest.approx(72.5)
+
+
+def test_search_wrong_direction_is_missed_but_toggled():
+    times, kinds, signs, pulses, edges, directions, before = ladder(52e-3, 41e-3)
+    # a spurious falling edge on the 30 mv positive trial
+    trial = [index for index, kind in enumerate(kinds) if kind == "trial"][4]
+    assert signs[trial] == 1 and pulses[trial]["peak"] == pytest.approx(0.03)
+    order = np.searchsorted(edges, times[trial] + 100 * PS)
+    edges = np.insert(edges, order, times[trial] + 100 * PS)
+    directions = np.insert(directions, order, -1)
+    found = comparator.search_results(times, kinds, signs, pulses, edges, directions, before)
+    assert found["catch_mv"] == pytest.approx(30.0)
+    assert found["ignore_pos_mv"] == pytest.approx(50.0)
+
+
+def test_search_bad_input():
+    times, kinds, signs, pulses, edges, directions, before = ladder(52e-3, 41e-3)
+    wrong = list(before)
+    wrong[0] = 1
+    with pytest.raises(ValueError, match="preset left"):
+        comparator.search_results(times, kinds, signs, pulses, edges, directions, wrong)
+    with pytest.raises(ValueError, match="levels ahead"):
+        comparator.search_results(times, kinds, signs, pulses, edges, directions, before[:-1])
+    with pytest.raises(ValueError, match="no positive"):
+        comparator.search_results(*ladder(1.0, 41e-3))
+    with pytest.raises(ValueError, match="every negative"):
+        comparator.search_results(*ladder(52e-3, 1e-3))
+    with pytest.raises(ValueError, match="no trial"):
+        comparator.search_results(times[:1], kinds[:1], signs[:1], pulses[:1], edges, directions, [])

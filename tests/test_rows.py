@@ -1,0 +1,135 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import special
+
+from model import link, rows
+from tests.test_link import simple_params
+
+UI_PS = link.UI * 1e12
+Q_1E12 = math.sqrt(2) * special.erfcinv(2e-12)
+
+
+@pytest.fixture(scope="module")
+def params():
+    return simple_params()
+
+
+# bathtub
+
+def test_bathtub_of_a_clean_eye():
+    count = 1000
+    opening = rows.bathtub_opening(np.full(count, -200e-12), np.full(count, 200e-12), 3e-12, 0.0)
+    assert opening == pytest.approx(2 * (200 - Q_1E12 * 3) / UI_PS, abs=0.002)
+
+
+@pytest.mark.parametrize("left, right", [(150.0, 250.0), (250.0, 150.0)])
+def test_bathtub_of_an_offset_eye(left, right):
+    count = 1000
+    opening = rows.bathtub_opening(np.full(count, -left * 1e-12), np.full(count, right * 1e-12), 3e-12, 20e-12)
+    assert opening == pytest.approx((400 - 20 - 2 * Q_1E12 * 3) / UI_PS, abs=0.002)
+
+
+def test_bathtub_takes_the_worst_samples():
+    before = np.full(1000, -200e-12)
+    after = np.full(1000, 200e-12)
+    before[17] = -100e-12
+    after[503] = 120e-12
+    opening = rows.bathtub_opening(before, after, 3e-12, 0.0)
+    # a single sample in 1000 still sits far above 10^-12 where it crosses the eye
+    assert opening == pytest.approx((220 - 2 * 3 * math.sqrt(2) * special.erfcinv(2e-9)) / UI_PS, abs=0.002)
+
+
+def test_bathtub_of_a_closed_eye():
+    assert rows.bathtub_opening(np.full(10, -10e-12), np.full(10, 10e-12), 3e-12, 0.0) == 0.0
+
+
+def test_bathtub_rejects_bad_input():
+    with pytest.raises(ValueError):
+        rows.bathtub_opening([], [], 3e-12, 0.0)
+    with pytest.raises(ValueError):
+        rows.bathtub_opening([-1e-10], [1e-10, 2e-10], 3e-12, 0.0)
+    with pytest.raises(ValueError):
+        rows.bathtub_opening([-np.inf], [np.inf], 3e-12, 0.0)
+    with pytest.raises(ValueError):
+        rows.bathtub_opening([-1e-10], [1e-10], 0.0, 0.0)
+
+
+# spacing
+
+def spacing_params(data_error_ps, edge_error_ps):
+    data = [100.0 + 15.625 * code for code in range(64)]
+    edge = list(data)
+    data[3] += data_error_ps
+    edge[19] += edge_error_ps
+    data[40] += 10.0
+    return simple_params(pi_data_ps=data, pi_edge_ps=edge)
+
+
+@pytest.mark.parametrize("pairs", [[(3, 19), (40, 56)], [(40, 56), (3, 19)]])
+def test_spacing_error_takes_the_worst_pair(pairs):
+    params = spacing_params(-5.0, 20.0)
+    assert rows.spacing_error(params, pairs) == pytest.approx(25.0 / UI_PS)
+
+
+def test_spacing_error_carries_its_sign_through_abs():
+    params = spacing_params(30.0, 0.0)
+    assert rows.spacing_error(params, [(3, 19)]) == pytest.approx(30.0 / UI_PS)
+
+
+def test_spacing_error_wraps_across_the_period():
+    params = spacing_params(0.0, 0.0)
+    assert rows.spacing_error(params, [(60, 12)]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_spacing_error_without_codes_fails(params):
+    with pytest.raises(ValueError):
+        rows.spacing_error(params, [])
+
+
+# training, tracking and wake on the loop twin
+
+def test_short_tracking_run(params):
+    figures = rows.tracking(params, seed=3, bits=20000)
+    assert figures["model_track_bit_errors"] == 0
+    assert figures["model_track_bits"] == 20000
+    assert 64 < figures["model_training_words"] < 4096
+    assert figures["model_track_worst_phase_error_ui"] < 0.25
+    assert 0.3 < figures["model_margin_1e12_ui"] < 1.0
+
+
+def test_wake_without_drift_is_clean(params):
+    assert rows.wake(params, seed=2, drift_ui=0.0, words=64) == 0
+
+
+def test_wake_half_a_ui_off_needs_the_loop(params):
+    # sampling on the transitions at first, the loop needs 16 codes, which is 32 cycles at half a code
+    first = rows.wake(params, seed=2, drift_ui=0.5, words=256)
+    assert 0 < first < 64
+
+
+def test_dead_link_fails_training(params):
+    from model import loop
+
+    dead = link.Link(params, seed=4, pattern="dead")
+    slice_ = loop.Slice()
+    assert rows.train(dead, slice_) is None
+    assert slice_.state == loop.FAIL
+
+
+def test_figures_of_a_short_run(params, monkeypatch):
+    monkeypatch.setattr(rows, "TRACK_BITS", 8000)
+    monkeypatch.setattr(rows, "WAKE_WORDS", 32)
+    monkeypatch.setattr(rows, "WAKE_SETTLE_CYCLES", 64)
+    figures = rows.figures(params, seed=5)
+    assert figures["model_track_bits"] == 8000
+    assert figures["model_track_ppm"] == 200 and figures["model_track_rj_ps"] == 3
+    assert figures["model_wake_drift_ui"] == 0.25 and figures["model_wake_first_clean_word"] == 0
+    assert figures["model_cpu_seconds"] > 0
+    assert all(math.isfinite(value) for value in figures.values())
+
+
+def test_figures_need_params():
+    with pytest.raises(TypeError):
+        rows.figures({"corner": "tt"})
