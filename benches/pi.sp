@@ -11,8 +11,9 @@ rsrc_q src_q ck_q 50
 rsrc_qb src_qb ck_qb 50
 
 * the register catches a new code within a period and at ss the output takes up to three more to settle,
-* which a 4 ns step only just covers, so only its last edge is taken
-.param settle=16n step=4n
+* and a code change caught on two register edges needs longer, so each code is held for 5 ns and only its
+* last edge is taken
+.param settle=16n step=5n
 
 * binary count through all 64 codes, one code per step, then 0 again
 vcode0 s0 0 pulse(0 {vdd} {settle+1*step} 100p 100p {1*step-100p} {2*step})
@@ -49,20 +50,21 @@ cspine_ckb ckb 0 7.5f
 
 * the clock chain has no dc state of its own behind its coupling caps, and its flops would hold any,
 * so the operating point starts from the self-biased inverters near their trip point, clk low, every flop low
-* and the gate shut, without which it fails at ff
+* but the gate open, as in a running slice, without which it fails at ff; a gate that starts shut opens only
+* when its counter wraps, after the first code step at ss and -40 c
 .nodeset v(xpi.sb_p)=0.85 v(xpi.sb_n)=0.85 v(xpi.se_p)=0.85 v(xpi.se_n)=0.85
 + v(xpi.c2_p)=0 v(xpi.c3_n)=0 v(xpi.xfs0.m)=0 v(xpi.xfs1.m)=0 v(xpi.xfs2.m)=0 v(xpi.xfs3.m)=0
 + v(xpi.xfc4.m)=0 v(xpi.xfc5.m)=0 v(xpi.xfi0.m)=0 v(xpi.xfi1.m)=0 v(xpi.xfc0.m)=0 v(xpi.xfc1.m)=0
-+ v(xpi.xfc2.m)=0 v(xpi.xfg.m)=0 v(xpi.s0)=0 v(xpi.s1)=0 v(xpi.s2)=0 v(xpi.s3)=0
++ v(xpi.xfc2.m)=0 v(xpi.s0)=0 v(xpi.s1)=0 v(xpi.s2)=0 v(xpi.s3)=0
 + v(xpi.c4)=0 v(xpi.c5)=0 v(xpi.i0)=0 v(xpi.idq)=0 v(xpi.c0)=0 v(xpi.c1)=0
-+ v(xpi.c2)=0 v(xpi.g)=0
++ v(xpi.c2)=0 v(xpi.g)=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck_i) v(ck) v(ckb) i(vpi)
-tran 1p 276n 0 20p
+tran 1p 346n 0 20p
 wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi)
 .endc
 .end

@@ -1,15 +1,16 @@
 .subckt rx_comparator in_a in_b out outb vdd vss
-* input inverters, gm 2.2 mS each on 0.21 mA at the replica point, about 21 ff of gate per end
+* input inverters, about 34 ff of gate per end
+* nmos at twice the minimum length, since at 0.15 um its vth mismatch set most of the offset
 * lvt pmos, because the standard pmos at 0.85 v of gate drive is cut off at ss and -40 c
-xmnl nl in_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnl nl in_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpl nl in_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnr nr in_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr nr in_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpr nr in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* diode inverters, a quarter of the input stage, so like devices and not gds set the node conductance
-xmndl nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode inverters, a quarter of the input stage at its lengths, so like devices and not gds set the node conductance
+xmndl nl nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpdl nl nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmndr nr nr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmndr nr nr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpdr nr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch, pmos and nmos pairs in the inverters' n:p ratio, near weak inversion on the starved current
@@ -32,11 +33,12 @@ cw_nr nr vss 1.5f
 cw_head head vss 1f
 cw_tail tail vss 1f
 
-* buffer first stage, near the core's n:p so it trips at the nodes' common mode, fo2.5 into the output stage
-xmn1a nrb nr vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xmp1a nrb nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn1b nlb nl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xmp1b nlb nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* buffer first stage, the diode inverters at 1.5 times their width, so it trips at the nodes' common mode
+* at every corner, since off that point the rising output lagged the falling one by about 300 ps at ss
+xmn1a nrb nr vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp1a nrb nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn1b nlb nl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp1b nlb nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * wire, about 5 um
 cw_nrb nrb vss 0.75f
 cw_nlb nlb vss 0.75f

@@ -63,7 +63,8 @@ nine corners, and every corner catches all 32 pulses of 100 mV and ignores all
 of 22 mV (``CORNER=<c> python3 benches/comparator.py``, schematic). The pulse
 threshold still follows speed, because the ratio of pulse to static threshold
 is about 2.3 at ff, 2.7 at tt and 3.5 at ss, so it spans 35 to 87.5 mV against
-the 45 to 75 mV budget (table in the corners document).
+the 45 to 75 mV budget. The third design below brings it to 35 to 72.5 mV (table
+in the corners document).
 
 Comparator PMOS cut off at ss and −40 °C
 ----------------------------------------
@@ -89,7 +90,7 @@ The comparator block bench (``benches/rx_comparator.sp``) measured 216 ps from t
 input's half height to the output's half swing for a 200 mV pulse at tt, 279 ps at
 ss and 152 ps at ff, against 150 ps at the time and 200 ps at ss in the present
 budget. The latch nodes slew slowly. The second design gives 204 ps at tt, 272 ps
-at ss and 155 ps at ff.
+at ss and 155 ps at ff, and the third 207, 258 and 173 ps.
 
 Open. The delay is absolute and the link model and the trained codes include it,
 so it costs no margin by itself, but it spreads with overdrive and so closes the eye.
@@ -244,7 +245,25 @@ on the pulse scale (mean threshold 54.7 mV), against the 6.7 mV budget. The four
 samples outside the search's 20 to 110 mV range make the true figure larger. The
 main contributors were not identified.
 
-Open, with a third attempt recorded below when it is made.
+Third attempt. A static offset breakdown (one device group's mismatch at a time,
+20 to 40 copies on one slow ramp, seed 1, tt) showed the input NMOS as the main
+source (6.8 mV sigma of 8.9 mV static), ahead of the diode NMOS (3.1), the lvt
+input PMOS (2.7) and the latch (1.8 and 1.2). The input NMOS went from 4/0.15 to
+8/0.3 um, the diode NMOS from 1/0.15 to 2/0.3 um with the replica to match, and the
+first buffer stage was resized to the diode inverters' ratio so that it trips at
+the nodes' common mode. The static offset fell to 3.9 mV sigma, but the longer
+devices slowed the comparator and the ratio of pulse to static threshold rose from
+about 2.0 to 3.3 at tt. With 30 seeds at tt, 3 samples fail (seeds 11, 15 and 20,
+each missing about 16 of the 100 mV pulses and toggling on about 16 of 22 mV), and
+the offset is 14.0 mV sigma on the pulse scale. Every corner and crossed corner
+still catches every 98 mV pulse and ignores every 22 mV pulse, and the pulse
+threshold now spans 35 to 72.5 mV. The input capacitance grew from 21.8 to 34.4 fF
+a coil end. Larger latch NMOS (6/0.3) and larger starving devices were tried on
+the way and raised the ss threshold to 85 to 110 mV.
+
+Open after three attempts. The offset on the pulse scale is about the static
+offset times the pulse to static ratio, so a faster front end is worth as much as
+more area. The two rows stand on the pending list with the third attempt's figure.
 
 Eye closes at ss
 ----------------
@@ -337,3 +356,41 @@ Open. The logic's codes change at a fixed phase of ck_word, which is divided fro
 ck_d, so a timed delivery of the codes between register edges, or Gray-coded step
 bits, are the candidate fixes. The bench that steps through every code change with
 skewed code bits stands on the pending list.
+
+Lane operating point failed at ff with clocks started at mid-supply
+-------------------------------------------------------------------
+
+To shorten the interpolators' settling, the lane's reference clocks were first
+made to rest at mid-supply until their first edge. At ff the operating point then
+failed through gmin and source stepping, singular at a self-biased inverter of the
+edge interpolator, because every CML input sat exactly balanced. The clocks start
+from 0 V again, and the lane deck sets the same start-up node values as the
+interpolator benches, with the clock gates open as in a running slice. The ff
+operating point then converges by gmin stepping.
+
+Model's interpolator reader stopped on a lost clock pulse
+---------------------------------------------------------
+
+The ss lane bench stopped while fitting the model, because the data interpolator's
+sweep lost one pulse of its complement clock on the step from code 23 to 24 and
+the phase reader wanted three edges in each step. The phase of a step needs only
+its last two edges, so the reader now accepts two, and the loss itself is counted
+by ``pi_missing_edges`` and held by the rows ``pi_data_pulses`` and
+``pi_edge_pulses``.
+
+Opposite lobe after each pulse above 20 mV
+------------------------------------------
+
+With the faster bridge, the tt lane (``benches/corners.py``, schematic, second
+comparator design) gives an opposite lobe of 40 to 43 mV about 120 to 140 ps after
+each isolated pulse of 515 mV, against the project's 20 mV row; the first lane,
+with its stalled 91 ps reversal, gave 3.8 mV. The speed-up capacitors across the
+current-setting resistors overshoot the bridge current by 3% at 100 ps after the
+zero crossing, and its return, with the damped coil's own undershoot, makes the
+lobe. The lane made no bit error, and the comparator bench's link pulse gives one
+toggle per transition at every corner, so no toggle follows from it at these
+corners.
+
+Open. A smaller speed-up capacitor or a lower damping resistance would trade
+pulse height, which has more than twice its 200 mV limit, for a smaller lobe. The
+row stands on the pending list with its figure.

@@ -321,8 +321,8 @@ def capacitance(geometry, cap="nom"):
 
 @dataclass
 class Loads:
-    # comparator input and replica on each end, 20 to 23 ff from an ac run at tt
-    gate: float = 23e-15
+    # comparator input on each end, 34 ff from an ac run at tt
+    gate: float = 34e-15
     damping: float = None
     bypass: float = 2e-12
     bridge: float = 0.0

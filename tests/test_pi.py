@@ -224,3 +224,22 @@ def test_missing_edges_dead_clock():
     t = np.arange(0, 20e-9, 2 * PS)
     with pytest.raises(ValueError, match="rising edges"):
         pi.missing_edges(t, np.zeros_like(t), VDD, 2e-9, 17e-9, PERIOD)
+
+
+def test_code_phases_survive_a_lost_pulse():
+    from benches.blocks import pi as pi_bench
+    from waves import pwl
+
+    vdd, period, step, settle = 1.8, 1e-9, 4e-9, 2e-9
+    t = np.arange(0, settle + 2 * step + 2e-9, 2e-12)
+    reference = np.arange(0.3e-9, t[-1] - period, period)
+    ck_i = pwl(t, 0.0, np.ravel(np.column_stack([reference, reference + period / 2])),
+               np.tile([vdd, 0.0], reference.size), 20e-12)
+    # step 0 at 0.85 period, step 1 at 0.9 period with its second pulse lost, two edges left
+    rises = list(settle + 0.3e-9 + 0.85e-9 + period * np.arange(4))
+    rises += [settle + step + 0.3e-9 + 0.9e-9 + period * index for index in (0, 2)]
+    times = np.ravel(np.column_stack([rises, np.array(rises) + period / 2]))
+    ck = pwl(t, 0.0, times, np.tile([vdd, 0.0], len(rises)), 20e-12)
+    _, phases, _ = pi_bench.code_phases(t, ck_i, ck, vdd, settle=settle, step=step, steps=2)
+    assert phases == pytest.approx([0.85e-9, 0.9e-9], abs=1e-13)
+    assert pi_bench.missing_edges(t, ck, vdd, settle, settle + 2 * step, period) == 1

@@ -11,7 +11,7 @@ CELLS = ["dff", "pi", "sampler"]
 CODES = 64
 PERIOD = 1e-9
 SETTLE = 16e-9
-STEP = 4e-9
+STEP = 5e-9
 
 # idle episodes: set at each eighth of the clock period, cleared at each eighth in another order
 IDLE_FIRST = 18e-9
@@ -50,8 +50,9 @@ def code_phases(t, ck_i, ck, vdd, settle=SETTLE, step=STEP, steps=CODES + 1):
         start, stop = settle + k * step, settle + (k + 1) * step
         # the next code reaches the pins at stop and the register later, so every edge before stop has this code
         edges = rising[(rising > start + step / 8) & (rising < stop)]
-        if edges.size < 3:
-            raise ValueError(f"step {k}: {edges.size} rising edges of ck, expected at least 3")
+        # a pulse lost on the code change still leaves two settled edges, and missing_edges counts the loss
+        if edges.size < 2:
+            raise ValueError(f"step {k}: {edges.size} rising edges of ck, expected at least 2")
         last = edges[-1]
         phases.append((last - reference[reference <= last][-1]) % period)
         high = falling[(falling > edges[-2]) & (falling < edges[-1])]
