@@ -225,7 +225,13 @@ With the settling time before the first compared word cut from 12 to 10 ns, the
 tt lane counted 4 errors, all in the first word. That word's bits were sampled
 about 3 to 5 ns into the run, while the interpolators' ac-coupled inputs were
 still settling (ck_d 25 ps off its final phase at 3 ns). The settling time is
-12 ns again. The lane simulates 164 bits, so that at least 128 are compared.
+12 ns again.
+
+At ff, with the third comparator design, the lane counted 2 errors in the first
+compared word again, read at 18.4 ns, while tt and ss were clean. The settling time
+is now 16 ns and the lane simulates 168 bits, so that at least 128 are compared.
+The saved tt, ss and ff waveforms, read again with the 16 ns settling, give no
+error at any corner on 128 bits.
 
 Comparator fails under mismatch at tt
 -------------------------------------
@@ -260,6 +266,10 @@ still catches every 98 mV pulse and ignores every 22 mV pulse, and the pulse
 threshold now spans 35 to 72.5 mV. The input capacitance grew from 21.8 to 34.4 fF
 a coil end. Larger latch NMOS (6/0.3) and larger starving devices were tried on
 the way and raised the ss threshold to 85 to 110 mV.
+
+Under signoff's own 30 mismatch samples at tt (the clean-clone CI run of commit
+8f2f460), 1 sample fails (sample 30, 16 pulses missed and 16 false toggles), and
+the other 29 give 9.5 mV sigma on the pulse scale.
 
 Open after three attempts. The offset on the pulse scale is about the static
 offset times the pulse to static ratio, so a faster front end is worth as much as
@@ -383,11 +393,12 @@ Opposite lobe after each pulse above 20 mV
 
 With the faster bridge, the tt lane (``benches/corners.py``, schematic, second
 comparator design) gives an opposite lobe of 40 to 43 mV about 120 to 140 ps after
-each isolated pulse of 515 mV, against the project's 20 mV row; the first lane,
-with its stalled 91 ps reversal, gave 3.8 mV. The speed-up capacitors across the
+each isolated pulse of 515 mV, against the project's 20 mV row. With the third
+comparator design the lane gives 44.6 mV at tt, 58.8 mV at ss and 14.0 mV at ff.
+The first lane, with its stalled 91 ps reversal, gave 3.8 mV. The speed-up capacitors across the
 current-setting resistors overshoot the bridge current by 3% at 100 ps after the
 zero crossing, and its return, with the damped coil's own undershoot, makes the
-lobe. The lane made no bit error, and the comparator bench's link pulse gives one
+lobe. The lanes made no bit error, and the comparator bench's link pulse gives one
 toggle per transition at every corner, so no toggle follows from it at these
 corners.
 

@@ -6,83 +6,179 @@ thocs is one data bit of a 2 Gb/s inductive-coupling link in SKY130 (1.8 V ±5%,
 diameter, with no pad and no ESD. The transmitter reverses the current in its
 coil at every data transition. The receive coil sees a short pulse whose
 polarity is the new bit, and a hysteresis comparator turns the pulses back into
-NRZ. Two phase interpolators place the half-rate data and edge clocks, and a
-1:8 demux hands 250 MHz words to the logic.
+NRZ. Two phase interpolators place the half-rate data and edge clocks, a 1:8
+demux hands 250 MHz words to the logic, and a bang-bang loop in the logic trains
+and tracks the interpolator codes.
 
 ```
  tx die                                            rx die
  d_even ─┐                                    ┌───────────────┐   ┌ sampler d0 ┐
  d_odd ──┤ tx_mux2 ├─┤ tx_predriver ├─┤ tx_hbridge ├─ coil ≈≈ coil ─┤ rx_comparator ├─┼ sampler d1 ┼─┤ demux ├─ data[7:0] edge[7:0] ck_word
- ck_tx ──┘                                  centre tap │     └───────────────┘   └ sampler e0,e1 ┘
+ ck_tx ──┘                                  centre tap │     └─ out, outb ───┘   └ sampler e0,e1 ┘
                                             rx_bias (replica, MIM bypass, damping)
  ck_i ck_q ─┬─ pi (data) ── ck_d ── d0 (rising), d1 (falling), demux
             └─ pi (edge) ── ck_e ── e0 (rising), e1 (falling)
+ logic, each bit: 1:2 deserialiser, Alexander votes, second-order loop, codes, training, PRBS, registers
 ```
 
 Every block is a hand-written SPICE subcircuit of kit devices in `cells/`, with
 junction areas, estimated wire loads and the reason for each size beside the
 device. The sizes come from gm/ID and delay tables that `design/tables.py` makes
-from the kit's models. `levels/` joins the leaves into the transmit and receive
-slices. The coupled coils are modelled, not drawn, by `model/coil.py`.
+from the kit's models. One static flip-flop (`cells/dff.spice`) is placed in the
+transmit mux, the interpolators and the demux. `levels/` joins the leaves into the
+transmit and receive slices. The coupled coils are modelled, not drawn, by
+`model/coil.py`.
+
+The transmit bridge sets its current with kit poly resistors (17.0 mA at tt,
+13.5 mA at ss) and reverses it in about 50 ps, with a MIM speed-up capacitor
+across each current-setting resistor. The comparator puts an inverter on each
+coil end, diode-connected inverters on their outputs and a starved CMOS latch
+between them, so that its threshold holds over the corners. Its replica in
+rx_bias sets the centre tap on the trip point. Each sampler takes both `out` and
+`outb`. The interpolators register their codes on their own clock, and a 3-bit
+counter on the ungated clock lets an idle remove only whole multiples of eight
+cycles, so the word boundary survives an idle.
 
 ## Results
 
 All figures below are from schematic simulation: kit transistors with junction
-areas and estimated wire loads, the coils from the coil model, no extracted
-layout. They come from one whole `.ci/run` (`make check`, which runs
-`signoff run signoff/lane.toml`) on a clean clone of commit 040d253. The lane
-carries 184 bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm and compares
-160 of them. Its interpolator codes are picked from the measured block delays,
-because the logic that trains them is not built yet. No noise is simulated, so
-160 bits prove no error rate.
+areas and estimated wire loads, the coils from the coil model, and no extracted
+layout. The lane figures come from `benches/lane.py lane` at each corner, run on
+the cells of commit 281ce6d. At each corner the block benches fit the link model,
+the RTL trains one slice on that model in Icarus, and the transistor lane carries
+164 bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the trained
+codes. The saved waveforms were read with the settling time of 16 ns that the
+bench now uses (it simulates 168 bits), which leaves 128 bits compared at each
+corner. No noise is simulated, so these bits prove no error rate.
 
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| bit errors, lane | 0 | 0 of 160 | 0 of 160 | 0 of 160 |
-| pulse peak at the comparator input | ≥ 200 mV | 261 mV | 199 mV (missed) | 372 mV |
-| ring within 1 UI after a pulse | ≤ 20 mV (project row) | 3.8 mV | 6.8 mV | 0.3 mV |
-| eye width at the comparator output | ≥ 0.55 UI | 0.91 UI | 0.45 UI (missed) | 0.96 UI |
-| sampling margin at the chosen codes | | 0.37 UI | 0.063 UI | 0.37 UI |
-| energy per bit | ≤ 25 pJ/b at tt | 16.3 pJ/b | 12.9 pJ/b | 21.0 pJ/b |
-| interpolator INL, data and edge | ≤ 15° | 6.0°, 6.1° | 6.6°, 6.8° | 8.1°, 8.1° |
-| interpolator codes a period, reversals | 64, 0 | 64, 0 | 64, 0 | 64, 0 |
-| coil self-resonance, loaded | > 5 GHz | 9.8 GHz | 9.3 GHz | 10.2 GHz |
-| comparator, 100 mV pulses missed | 0 | 0 | 32 of 32 (missed) | 0 |
-| comparator, toggles on 20 mV pulses | 0 | 0 | 0 | 0 |
+| bit errors, lane | 0 | 0 of 128 | 0 of 128 | 0 of 128 |
+| trained codes, data and edge (training words) | | 49, 1 (320) | 9, 25 (201) | 55, 7 (200) |
+| pulse peak at the comparator input | ≥ 200 mV | 507 mV | 458 mV | 569 mV |
+| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 44.6 mV (missed) | 58.8 mV (missed) | 14.0 mV |
+| eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.86 UI | 0.96 UI |
+| sampling margin, lane and model | | 0.392, 0.395 UI | 0.313, 0.324 UI | 0.425, 0.438 UI |
+| model against lane | ≤ 20% | 0.7% | 3.5% | 3.1% |
+| largest transition-time difference, model and lane | | 5.9 ps | 9.3 ps | 8.6 ps |
+| energy per bit | ≤ 25 pJ/b at tt | 19.8 pJ/b | 15.7 pJ/b | 25.6 pJ/b |
+| interpolator INL, data and edge | ≤ 15° | 5.1°, 5.1° | 7.6°, 7.6° | 6.6°, 6.8° |
 
-With 30 mismatch samples at tt, 7 samples miss 100 mV pulses and 6 toggle on
-20 mV pulses, so both comparator rows with mismatch are missed. The energy at tt
-splits into 13.4 pJ/b in the bridge and predriver, 0.16 in the mux, 0.34 in the
-bias and comparator, 1.64 in the two interpolators and 0.73 in the samplers and
-demux. Every row that is not met stands in `signoff/pending` with its figure and
-reason, and `doc/failures.rst` gives the causes. The whole run took 2780 s on
-8 cores.
+The energy at tt splits into 15.6 pJ/b in the bridge and predriver, 0.16 in the
+mux, 1.44 in the bias and comparator, 1.91 in the two interpolators and 0.75 in
+the samplers and demux. The model's sampling margin is taken with the reference
+jitter off, on the same bits and codes as the lane.
+
+The model's estimates come from `benches/lane.py blocks`, at ss and ff on the
+cells of commit 281ce6d and at tt on the second comparator design, before the
+interpolator sweep went to 5 ns a code. Each tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal
+jitter at 2 MHz with 3 ps rms Gaussian reference jitter, and no bit error was
+found at any corner. Training ends after 199 to 203 words (limit 4096), the slice
+is error-free from the first word after an idle with 0.25 UI of drift (limit 64),
+and the worst phase error while tracking is 0.14 to 0.16 UI. The margin at 10^-12,
+extrapolated from the 3 ps Gaussian tail of the tracked bathtub, is 0.61 UI at tt,
+0.55 at ss and 0.64 at ff (stretch row, 0.3 UI).
+
+The comparator catches every 98 mV pulse and ignores every 22 mV pulse at every
+locked and crossed corner, and its amplitude search puts the pulse threshold at
+52.5 mV at tt, 72.5 at ss and 52.5 at ff. With signoff's 30 mismatch samples at
+tt (the clean-clone CI run of commit 8f2f460), one sample misses 100 mV pulses
+and toggles on 20 mV pulses, and with the bench's own seeds 1 to 30 three do
+(offset 9.5 to 14 mV sigma on the pulse scale against 6.7). Both comparator rows
+with mismatch are therefore missed after three recorded attempts. The logic bench (`make logic`) runs 13 cases with no failure,
+no unknown output after reset and no inferred latch, and its planted fault is
+caught. Every row that is not met stands in `signoff/pending` with its figure and
+reason, and `doc/failures.rst` gives the causes. The crossed corners are in
+`doc/corners.rst`.
 
 `doc/plots/coil_impedance.png` shows the coil model's transfer impedance, aligned
 and misaligned, from `python3 -m model.coil --plot`. `doc/plots/comparator_tt.png`
-shows the comparator input and output in the tt lane, made by `make plots` from a
-run of `make lane CORNER=tt` at commit ef40986 (schematic).
+shows the comparator input and output in the first tt lane, made by `make plots`
+from a run at commit ef40986 (schematic, first comparator design).
+
+## Logic
+
+`rtl/` holds the logic of eight slices and their register block, one
+SystemVerilog module a file. Each slice runs on its own ck_word (250 MHz), pairs
+two 8-bit demux words into 16-bit words, takes Alexander votes on every ck_word
+cycle and closes a second-order bang-bang loop on the two interpolator codes. The
+proportional step is 0.5 code and the integrator carries 16 fraction bits, clamped
+at ±1000 ppm. The codes move two ck_word cycles after the samples that voted for
+them. Training runs through SETTLE (64 words), ACQUIRE (left only after both early
+and late votes, 1024-word time-out), CHECK (128 words with no checker error and at
+least 25% transitions, 2048-word time-out) and TRACK, where 64 words without a
+transition flag loss of signal. A self-synchronising PRBS7 checker counts errors.
+Idle leaves the register block straight for both interpolators, because ck_word
+stops during idle. The codes and the integrator hold by themselves, and the loop
+resumes in TRACK.
+
+The registers sit on a synchronous bus (`addr[7:0]`, `wdata[15:0]`, `we`,
+`rdata[15:0]`) on the 125 MHz system clock. Slice registers lie at 0x10 + 8·s
+for slice s.
+
+| address | register | contents | reset |
+| --- | --- | --- | --- |
+| 0x00 | CONTROL | [0] slice reset, [1] train (a rising edge restarts training), [2] idle | 0 |
+| 0x01 | GAINS | [7:0] proportional step, [15:8] integral step | 0x1080 |
+| 0x02 | OFFSET | [5:0] signed edge-code offset | 0 |
+| 0x03 | INITIAL | [5:0] data code at the start of training | 0 |
+| +0 | STATUS | [2:0] state, [6:4] cause | |
+| +1 | CODES | [5:0] data code, [13:8] edge code | |
+| +2 | INTEGRATOR | signed, 2^-16 code a cycle | |
+| +3 | ERRORS | checker errors while tracking | |
+| +4 | WORDS | words of the last training | |
+| +5, +6 | EARLY, LATE | vote totals | |
+
+| state | value | cause | value |
+| --- | --- | --- | --- |
+| SETTLE | 0 | no votes | 1 |
+| ACQUIRE | 1 | one-sided votes | 2 |
+| CHECK | 2 | checker errors | 3 |
+| TRACK | 3 | too few transitions | 4 |
+| FAIL | 4 | loss of signal | 5 |
+
+## Link model
+
+`model/link.py` is the bit-by-bit link. Every parameter comes from the block
+benches at the corner being run: the transmit delay from ck_tx to the bridge
+current's zero crossing, the received pulse computed by the coil model from the
+measured bridge current, the receive loads from an ac run of rx_bias with the
+comparator, a comparator of one pole per direction and a lag fitted on a
+transistor run through the coil model, the sampler's decision window and
+decision instants, and both interpolator tables with the edges of both clock
+phases. `model/loop.py` is the loop's and the training's integer arithmetic,
+held equal to `rtl/` cycle for cycle by the logic bench. `model/rows.py` runs the
+tracking, wake, training and bathtub estimates. Each estimate assumes 3 ps rms
+Gaussian jitter on the reference and nothing else random. The sinusoidal jitter
+and the frequency offset move the transmitted edges.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make lane CORNER=tt` | runs every block bench, picks the interpolator codes from the measured block delays, and carries PRBS7 through the whole transistor lane at the corner |
+| `make lane CORNER=tt` | runs the block benches that the model needs, fits the link model, trains the RTL on it in Icarus, and carries PRBS7 through the whole transistor lane on the trained codes, then compares the lane's sampling margin with the model's |
+| `make corners` | the lane at tt, ss and ff side by side, with a table in `build/corners.md` |
+| `make blocks CORNER=tt` | every block bench, then the model's tracking, wake, training and bathtub estimates |
+| `make logic` | the cocotb bench of eight slices on the model, the Icarus reset test and the latch check |
+| `make comparator CORNER=tt` | the comparator's pulse bench (32 pulses of 98 mV and 32 of 22 mV through the receive coil, and an amplitude search) |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
-| `make blocks CORNER=tt` | the block benches alone |
-| `make comparator CORNER=tt` | the comparator's pulse bench (32 pulses of 100 mV and 32 of 20 mV through the receive coil) |
 | `make coils CORNER=tt` | writes the coil subcircuits into `build/coils/` and prints their figures |
 | `make tables CORNER=tt` | writes the gm/ID and FO4 tables into `build/tables/` |
 
-`make` installs the Python packages of `requirements.txt` first. CI runs
-`.ci/run`, which installs what it uses and calls `make check`.
+A crossed corner (`ss_cold`, `ff_hot_low`, `ff_rc_high`, `ss_rc_low`, `sf`,
+`fs`, defined in `thocs/spice.py`) is run by setting `CORNER`. `make` installs the
+Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs
+what it uses and calls `make check`. `python3 -m model.link params --corner tt
+--out benches/logic/params_tt.json` regenerates the model parameters that the
+logic bench uses.
 
 ## Tools
 
-The project needs ngspice (45 was used), Python 3.11 with the packages in
-`requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine. `signoff run signoff/lane.toml` runs the
-benches at the typical, slow and fast corners and holds each figure to the
+The project needs ngspice (45 was used), Icarus Verilog (13 was used), yosys with
+its built-in `read_slang`, Python 3.11 with the packages in `requirements.txt`,
+the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
+machine. `signoff run signoff/lane.toml` runs the benches at the typical, slow and
+fast corners, runs the planted faults, and holds each figure to the
 specification. Only a last line of SIGNOFF PASS is signed off. Until then its
 last line is SIGNOFF OPEN, and every row that is not met, and every part that is
 not built, stands with its reason in `signoff/pending`, which CI prints.
@@ -91,12 +187,13 @@ not built, stands with its reason in `signoff/pending`, which CI prints.
 
 | folder | contents |
 | --- | --- |
-| `cells/` | one leaf subcircuit a file |
+| `cells/` | one leaf subcircuit a file, the shared flip-flop among them |
 | `levels/` | tx_slice and rx_slice, which the lane deck includes |
-| `benches/` | plain ngspice decks, one a block, and the bench scripts (`lane.py`, `comparator.py`) |
-| `model/` | the coil model |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `benches/` | plain ngspice decks, one a block, the bench scripts (`lane.py`, `comparator.py`, `corners.py`) and the logic bench (`logic/`) |
+| `model/` | the coil model, the bit-by-bit link model, the loop's arithmetic and the model's estimates |
 | `thocs/` | simulation set-up and the measurements that judge the benches |
 | `design/` | gm/ID and delay tables |
 | `signoff/` | the configuration, the locked limits copied from the specification, and the pending list |
-| `doc/` | the design review table, design failures and plots |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `doc/` | the design review table, design failures, crossed corners and plots |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
