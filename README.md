@@ -69,15 +69,15 @@ mux, 1.44 in the bias and comparator, 1.91 in the two interpolators and 0.75 in
 the samplers and demux. The model's sampling margin is taken with the reference
 jitter off, on the same bits and codes as the lane.
 
-The model's estimates come from `benches/lane.py blocks`, at ss and ff on the
-cells of commit 281ce6d and at tt on the second comparator design, before the
-interpolator sweep went to 5 ns a code. Each tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal
+The model's estimates come from `benches/lane.py blocks` in the clean-clone CI
+run of commit 8f2f460 (tt and ss) and in a run on the cells of commit 281ce6d
+(ff). Each tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal
 jitter at 2 MHz with 3 ps rms Gaussian reference jitter, and no bit error was
-found at any corner. Training ends after 199 to 203 words (limit 4096), the slice
+found at any corner. Training ends after 198 to 205 words (limit 4096), the slice
 is error-free from the first word after an idle with 0.25 UI of drift (limit 64),
 and the worst phase error while tracking is 0.14 to 0.16 UI. The margin at 10^-12,
-extrapolated from the 3 ps Gaussian tail of the tracked bathtub, is 0.61 UI at tt,
-0.55 at ss and 0.64 at ff (stretch row, 0.3 UI).
+extrapolated from the 3 ps Gaussian tail of the tracked bathtub, is 0.64 UI at tt,
+0.54 at ss and 0.64 at ff (stretch row, 0.3 UI).
 
 The comparator catches every 98 mV pulse and ignores every 22 mV pulse at every
 locked and crossed corner, and its amplitude search puts the pulse threshold at
