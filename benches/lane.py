@@ -5,7 +5,8 @@
 prints the figures of the blocks and the model's tracking, wake and training.
 `lane.py lane` runs the block benches that the model needs, trains the RTL on
 the model in Icarus, carries PRBS7 through the whole transistor lane on the
-trained codes and compares the lane's sampling margin with the model's. Under signoff the corner, header and cell netlist come from SIGNOFF_*.
+trained codes and compares the lane's sampling margin with the model's. Under
+signoff the corner, header and cell netlist come from SIGNOFF_*.
 """
 import argparse
 import concurrent.futures
@@ -190,6 +191,11 @@ def received_bits(wave, vdd):
     return bits, unsettled, stamps
 
 
+def compared_window(time_axis):
+    """Span of the run in which edges and the model are compared, after settling."""
+    return SETTLE, time_axis[-1] - 1e-9
+
+
 def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, codes_from_logic=0):
     vdd = corner["vdd"]
     time_axis = wave["time"]
@@ -201,7 +207,7 @@ def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, cod
     expected = bits[:127][(np.arange(received.size) + phase) % 127]
     errors += int(np.count_nonzero(unsettled & (received == expected)))
 
-    window = (SETTLE, t_stop - 1e-9)
+    window = compared_window(time_axis)
     out_edges, out_directions = measure.digital_edges(time_axis, wave["v(xrx.out)"], vdd)
     inside = (out_edges > window[0]) & (out_edges < window[1])
     out_edges, out_directions = out_edges[inside], out_directions[inside]
@@ -270,7 +276,7 @@ def run_lane(corner, workdir, figures):
     names += [f"i(vm_{name})" for name in SUPPLIES] + ["i(vtx)", "i(vrx)", "@l.xcoil.ltx[i]"]
     wave = measure.load_wrdata(lane_dir / "lane.txt", names)
     model = link.lane_margin(params, bits, data_code, edge_code, TX_START, RX_START,
-                             window=(SETTLE, wave["time"][-1] - 1e-9))
+                             window=compared_window(wave["time"]))
     result = lane_figures(corner, workdir, (data_code, edge_code), TX_START, bits[:BITS_SIMULATED], wave,
                           model=model, codes_from_logic=1)
     result["training_words"] = training["training_words"]
