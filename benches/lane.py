@@ -199,7 +199,6 @@ def compared_window(time_axis):
 def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, codes_from_logic=0):
     vdd = corner["vdd"]
     time_axis = wave["time"]
-    t_stop = time_axis[-1]
     received, unsettled, stamps = received_bits(wave, vdd)
     phase, errors, compared = measure.align_periodic(bits[:127], received)
 
