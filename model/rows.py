@@ -23,6 +23,8 @@ BATHTUB_STEP = 0.25e-12
 
 # training ends within 4096 words; the run is bounded at twice that
 TRAINING_CYCLES = 2 * 2 * 4096
+# words printed for a training that never reached TRACK: the whole bounded run, a lower bound
+TRAINING_NOT_ENDED_WORDS = TRAINING_CYCLES // 2
 
 
 def train(link, slice_):
@@ -113,11 +115,18 @@ def tracking(params, seed, bits=None):
     slice_ = loop.Slice()
     words = train(link, slice_)
     if words is None:
-        raise RuntimeError(f"training ended in {loop.STATE_NAMES[slice_.state]} "
-                           f"({loop.CAUSE_NAMES[slice_.cause]}) at word {slice_.words}")
+        # a slice that never tracks has no tracking figures; the training row fails with the bound
+        return {
+            "model_training_words": TRAINING_NOT_ENDED_WORDS,
+            "model_training_failed": 1,
+            "model_training_state": slice_.state,
+            "model_training_cause": slice_.cause,
+            "model_training_stop_word": slice_.words,
+        }
     cycles = -(-bits // 8)
     errors = 0
     worst_phase = 0.0
+    left_track = 0
     pairs = set()
     before = np.empty(8 * cycles)
     after = np.empty(8 * cycles)
@@ -128,8 +137,8 @@ def tracking(params, seed, bits=None):
         worst_phase = max(worst_phase, float(np.max(np.abs(link.phase_errors))))
         before[8 * index:8 * index + 8], after[8 * index:8 * index + 8] = link.distances
         slice_.step(data, edge)
-    if slice_.state != loop.TRACK:
-        raise RuntimeError(f"tracking left TRACK for {loop.STATE_NAMES[slice_.state]}")
+        # a slice that leaves TRACK goes on as the logic would, and its errors count
+        left_track |= slice_.state != loop.TRACK
     opening = bathtub_opening(before, after, TRACK_RJ_PS * 1e-12, params.sampler_window_ps * 1e-12)
     return {
         "model_track_bit_errors": errors,
@@ -141,6 +150,7 @@ def tracking(params, seed, bits=None):
         "model_track_worst_phase_error_ui": worst_phase / UI,
         "model_spacing_error_ui": spacing_error(params, pairs),
         "model_training_words": words,
+        "model_track_left_track": int(left_track),
         "model_margin_1e12_ui": opening,
     }
 
@@ -165,10 +175,9 @@ def wake(params, seed, drift_ui, words=None):
             data, edge = link.cycle(slice_.data_code, slice_.edge_code)
             errors += link.errors(data)
             slice_.step(data, edge)
-        if errors:
+        # a word read while the slice is out of TRACK is not clean
+        if errors or slice_.state != loop.TRACK:
             last_bad = word
-        if slice_.state != loop.TRACK:
-            raise RuntimeError(f"wake left TRACK for {loop.STATE_NAMES[slice_.state]}")
     return last_bad + 1
 
 
@@ -178,6 +187,11 @@ def figures(params, seed=1):
         raise TypeError("params must be a Params")
     started = time.process_time()
     result = tracking(params, seed)
+    if result.get("model_training_failed"):
+        # no wake run without a trained slice; the tracking and wake rows stay unprinted, so they fail too
+        result["model_cpu_seconds"] = time.process_time() - started
+        return result
+    result["model_training_failed"] = 0
     first_clean = max(wake(params, seed, drift) for drift in (WAKE_DRIFT_UI, -WAKE_DRIFT_UI))
     result["model_wake_first_clean_word"] = first_clean
     result["model_wake_drift_ui"] = WAKE_DRIFT_UI

@@ -130,6 +130,52 @@ def test_figures_of_a_short_run(params, monkeypatch):
     assert all(math.isfinite(value) for value in figures.values())
 
 
+@pytest.fixture
+def dead_channel(monkeypatch):
+    """Every link that the rows build carries no signal, so training ends in FAIL for want of votes."""
+    monkeypatch.setattr(rows, "Link", lambda params, **options: link.Link(params, pattern="dead", **options))
+
+
+def backwards_params():
+    """An interpolator whose phase falls as its code rises, as with its quadrature polarity inverted."""
+    return simple_params(pi_data_ps=[1100.0 - 15.625 * code for code in range(64)],
+                         pi_edge_ps=[1100.0 - 15.625 * code for code in range(64)],
+                         pi_data_b_ps=[1600.0 - 15.625 * code for code in range(64)],
+                         pi_edge_b_ps=[1600.0 - 15.625 * code for code in range(64)])
+
+
+def test_failed_training_prints_the_bound(params, dead_channel):
+    figures = rows.tracking(params, seed=3, bits=8000)
+    assert figures["model_training_failed"] == 1
+    assert figures["model_training_words"] == rows.TRAINING_NOT_ENDED_WORDS > 4096
+    assert figures["model_training_stop_word"] < rows.TRAINING_NOT_ENDED_WORDS
+    # no tracking figure is printed for a slice that never tracked
+    assert "model_track_bit_errors" not in figures
+
+
+def test_figures_after_failed_training_print_no_tracking_or_wake_rows(params, dead_channel):
+    figures = rows.figures(params, seed=5)
+    assert figures["model_training_words"] > 4096
+    assert not {"model_track_bits", "model_wake_first_clean_word"} & figures.keys()
+
+
+def test_backwards_interpolator_makes_errors_while_tracking():
+    figures = rows.tracking(backwards_params(), seed=3, bits=40000)
+    assert figures["model_track_bit_errors"] > 100
+
+
+def test_forwards_interpolator_tracks_cleanly(params):
+    figures = rows.tracking(params, seed=3, bits=40000)
+    assert figures["model_track_bit_errors"] == 0 and figures["model_track_left_track"] == 0
+
+
+def test_figures_of_a_trained_slice_say_so(params, monkeypatch):
+    monkeypatch.setattr(rows, "TRACK_BITS", 8000)
+    monkeypatch.setattr(rows, "WAKE_WORDS", 32)
+    monkeypatch.setattr(rows, "WAKE_SETTLE_CYCLES", 64)
+    assert rows.figures(params, seed=5)["model_training_failed"] == 0
+
+
 def test_figures_need_params():
     with pytest.raises(TypeError):
         rows.figures({"corner": "tt"})

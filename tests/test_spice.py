@@ -65,3 +65,26 @@ def test_exit_code_raises():
 def test_operating_point_by_gmin_stepping_passes():
     log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nlane_done = 1\n"
     assert spice.parse_log(log) == {"lane_done": 1.0}
+
+
+class _Done:
+    stdout = "x = 1\n"
+    stderr = ""
+    returncode = 0
+
+
+def test_run_outside_signoff_reads_the_project_start_up_file(monkeypatch, tmp_path):
+    seen = {}
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: seen.update(kwargs) or _Done())
+    assert spice.run("t\n.end\n", tmp_path) == {"x": 1.0}
+    assert seen["env"]["SPICE_USERINIT_DIR"] == str(spice.SPICEINIT)
+    assert "set ngbehavior=hsa" in (spice.SPICEINIT / ".spiceinit").read_text().splitlines()
+
+
+def test_run_under_signoff_keeps_its_start_up_file(monkeypatch, tmp_path):
+    seen = {}
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "given"))
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: seen.update(kwargs) or _Done())
+    spice.run("t\n.end\n", tmp_path)
+    assert seen["env"]["SPICE_USERINIT_DIR"] == str(tmp_path / "given")

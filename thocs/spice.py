@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 CELLS = ROOT / "cells"
+# outside signoff, ngspice reads the start-up settings that signoff gives its runs
+SPICEINIT = ROOT / "benches" / "ngspice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -125,7 +127,9 @@ def run(deck, workdir, name="deck"):
     path.write_text(deck)
     log = workdir / f"{name}.log"
     # no time limit here: signoff's minutes for each bench guard against a hang
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(SPICEINIT))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, env=env)
     log.write_text(result.stdout + result.stderr)
     return parse_log(result.stdout + result.stderr, name, result.returncode)
 

@@ -96,6 +96,13 @@ and misaligned, from `python3 -m model.coil --plot`. `doc/plots/comparator_tt.pn
 shows the comparator input and output in the first tt lane, made by `make plots`
 from a run at commit ef40986 (schematic, first comparator design).
 
+Bench costs, in CPU seconds of one corner: the blocks bench took 774 at ff (a run
+outside CI on this commit's cells, three workers, 376 s wall), of which the data
+interpolator's sweep took 270, its idle run 77 and the edge interpolator's sweep
+261, and the model 16; the lane bench took about 2200 to 2800 a corner in the
+clean-clone CI run of commit 8f2f460; the logic bench about 200. The lane is over
+its 10-minute budget (pending `ci_time`).
+
 ## Logic
 
 `rtl/` holds the logic of eight slices and their register block, one
@@ -150,7 +157,19 @@ phases. `model/loop.py` is the loop's and the training's integer arithmetic,
 held equal to `rtl/` cycle for cycle by the logic bench. `model/rows.py` runs the
 tracking, wake, training and bathtub estimates. Each estimate assumes 3 ps rms
 Gaussian jitter on the reference and nothing else random. The sinusoidal jitter
-and the frequency offset move the transmitted edges.
+and the frequency offset move the transmitted edges. A slice that has not reached
+TRACK after 8192 words, twice the limit, gets that bound as its training figure
+and no tracking or wake figure, so those rows fail; a slice that leaves TRACK
+while tracking goes on as the logic would, and its errors count.
+
+Two faults are planted by signoff in a copy of the project
+(`tests/faults/`, each saying in its first lines that it is a deliberate test
+bug): the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit,
+which the logic bench catches on its dead channel, and the interpolator's
+quadrature polarity taken from the uncomplemented quadrant bit, whose phase then
+falls as its code rises. A transistor sweep of that faulty interpolator at tt
+gives 64 reversals, and on its table the model's training ends in FAIL (checker
+errors) near word 2124, so the row training_words fails.
 
 ## Commands
 
@@ -179,7 +198,9 @@ its built-in `read_slang`, Python 3.11 with the packages in `requirements.txt`,
 the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
 machine. `signoff run signoff/lane.toml` runs the benches at the typical, slow and
 fast corners, runs the planted faults, and holds each figure to the
-specification. Only a last line of SIGNOFF PASS is signed off. Until then its
+specification. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
+the ngspice start-up settings that signoff gives its own runs, so both meet the
+same operating points. Only a last line of SIGNOFF PASS is signed off. Until then its
 last line is SIGNOFF OPEN, and every row that is not met, and every part that is
 not built, stands with its reason in `signoff/pending`, which CI prints.
 
