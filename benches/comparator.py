@@ -170,22 +170,26 @@ def search_results(times, kinds, signs, pulses, edges, directions, before):
             toggled[sign].append(peak)
         if not (found.size == 1 and found[0] == sign):
             missed[sign].append(peak)
+    # a threshold beyond the searched levels, as a large offset gives, is a result and not a fault:
+    # its sign is then not bracketed, and only the figures that the trials give are printed
     results = {}
     for sign, label in ((1, "pos"), (-1, "neg")):
-        if not toggled[sign]:
-            raise ValueError(f"no {'positive' if sign > 0 else 'negative'} trial pulse toggled the comparator")
-        if not missed[sign]:
-            raise ValueError(f"every {'positive' if sign > 0 else 'negative'} trial pulse toggled the comparator")
-        results[f"ignore_{label}_mv"] = max(missed[sign]) * 1e3
-        results[f"catch_{label}_mv"] = min(toggled[sign]) * 1e3
-    results["ignore_mv"] = max(results["ignore_pos_mv"], results["ignore_neg_mv"])
-    results["catch_mv"] = min(results["catch_pos_mv"], results["catch_neg_mv"])
-
-    # pulse threshold and offset, each sign's threshold taken midway between its ignore and catch
-    positive = (results["ignore_pos_mv"] + results["catch_pos_mv"]) / 2
-    negative = (results["ignore_neg_mv"] + results["catch_neg_mv"]) / 2
-    results["pulse_threshold_mv"] = (positive + negative) / 2
-    results["pulse_offset_mv"] = (positive - negative) / 2
+        if missed[sign]:
+            results[f"ignore_{label}_mv"] = max(missed[sign]) * 1e3
+        if toggled[sign]:
+            results[f"catch_{label}_mv"] = min(toggled[sign]) * 1e3
+    bracketed = all(missed[sign] and toggled[sign] for sign in (1, -1))
+    results["search_bracketed"] = int(bracketed)
+    if missed[1] or missed[-1]:
+        results["ignore_mv"] = max(missed[1] + missed[-1]) * 1e3
+    if toggled[1] or toggled[-1]:
+        results["catch_mv"] = min(toggled[1] + toggled[-1]) * 1e3
+    if bracketed:
+        # pulse threshold and offset, each sign's threshold taken midway between its ignore and catch
+        positive = (results["ignore_pos_mv"] + results["catch_pos_mv"]) / 2
+        negative = (results["ignore_neg_mv"] + results["catch_neg_mv"]) / 2
+        results["pulse_threshold_mv"] = (positive + negative) / 2
+        results["pulse_offset_mv"] = (positive - negative) / 2
     return results
 
 

@@ -33,18 +33,7 @@ xrx rx_a rx_ct rx_b ck_i ck_ib ck_q ck_qb
 + data7 data6 data5 data4 data3 data2 data1 data0 edge7 edge6 edge5 edge4 edge3 edge2 edge1 edge0 ck_word
 + vdd_fe vdd_pi vdd_dig 0 rx_slice
 
-* interpolator start-up state, without which the ff operating point fails at the
-* self-biased clock inverters; the gates start open, as in a running slice
-.nodeset v(xrx.xpid.sb_p)=0.85 v(xrx.xpid.sb_n)=0.85 v(xrx.xpid.se_p)=0.85 v(xrx.xpid.se_n)=0.85 v(xrx.xpid.c2_p)=0 v(xrx.xpid.c3_n)=0
-+ v(xrx.xpid.xfs0.m)=0 v(xrx.xpid.xfs1.m)=0 v(xrx.xpid.xfs2.m)=0 v(xrx.xpid.xfs3.m)=0 v(xrx.xpid.xfc4.m)=0 v(xrx.xpid.xfc5.m)=0
-+ v(xrx.xpid.xfi0.m)=0 v(xrx.xpid.xfi1.m)=0 v(xrx.xpid.xfc0.m)=0 v(xrx.xpid.xfc1.m)=0 v(xrx.xpid.xfc2.m)=0
-+ v(xrx.xpid.s0)=0 v(xrx.xpid.s1)=0 v(xrx.xpid.s2)=0 v(xrx.xpid.s3)=0 v(xrx.xpid.c4)=0 v(xrx.xpid.c5)=0
-+ v(xrx.xpid.i0)=0 v(xrx.xpid.idq)=0 v(xrx.xpid.c0)=0 v(xrx.xpid.c1)=0 v(xrx.xpid.c2)=0 v(xrx.xpid.g)=1
-.nodeset v(xrx.xpie.sb_p)=0.85 v(xrx.xpie.sb_n)=0.85 v(xrx.xpie.se_p)=0.85 v(xrx.xpie.se_n)=0.85 v(xrx.xpie.c2_p)=0 v(xrx.xpie.c3_n)=0
-+ v(xrx.xpie.xfs0.m)=0 v(xrx.xpie.xfs1.m)=0 v(xrx.xpie.xfs2.m)=0 v(xrx.xpie.xfs3.m)=0 v(xrx.xpie.xfc4.m)=0 v(xrx.xpie.xfc5.m)=0
-+ v(xrx.xpie.xfi0.m)=0 v(xrx.xpie.xfi1.m)=0 v(xrx.xpie.xfc0.m)=0 v(xrx.xpie.xfc1.m)=0 v(xrx.xpie.xfc2.m)=0
-+ v(xrx.xpie.s0)=0 v(xrx.xpie.s1)=0 v(xrx.xpie.s2)=0 v(xrx.xpie.s3)=0 v(xrx.xpie.c4)=0 v(xrx.xpie.c5)=0
-+ v(xrx.xpie.i0)=0 v(xrx.xpie.idq)=0 v(xrx.xpie.c0)=0 v(xrx.xpie.c1)=0 v(xrx.xpie.c2)=0 v(xrx.xpie.g)=1
+* the interpolators' start-up state follows their codes, so benches/lane.py writes it with the stimulus
 
 * logic inputs, about one standard-cell flop each
 cl_d7 data7 0 3f

@@ -399,6 +399,40 @@ converge by gmin stepping, with clk at 0 V and clkb at the supply. Benches run
 outside signoff now read the same ngspice start-up settings
 (``benches/ngspice/.spiceinit``), so a local run meets what CI meets.
 
+Lane operating point failed at ff on the trained codes
+------------------------------------------------------
+
+The next clean-clone CI run (commit 9377132) stopped the ff lane the same way:
+gmin and source stepping failed and a transient start followed. The lane deck set
+every interpolator register flop to 0 by nodeset, while the codes that the logic
+trained at ff (data 55, edge 7) drive several of those flops' inputs high, so the
+start-up guess fought the circuit. The same deck with those codes failed here
+under signoff's start-up settings, and passed with the codes 49 and 1 of an
+earlier check.
+
+Fixed. ``benches/lane.py`` writes each interpolator's start-up state with the
+stimulus, from its code: the register holds the code (step bits reversed in odd
+quadrants, as ahead of the register), the idle synchroniser and counter hold 0 and
+the gate is open, all by ``.ic``; the self-biased inverters keep their nodesets.
+The lane's operating point at ff with codes 55 and 7, and with 49 and 1, at tt
+with 55 and 7 and at ss with 20 and 36, then converges by gmin stepping with
+ck_d low and ck_db at the supply.
+
+Comparator bench stopped on a mismatch sample beyond its search
+---------------------------------------------------------------
+
+In the same run, signoff's mismatch sample 30 at tt toggled on every negative trial
+pulse of the amplitude search, down to 20 mV, and the bench then stopped after
+printing its counts. A stopped bench gives signoff no figures for that sample,
+so every comparator row reported an error rather than the sample's misses.
+
+Fixed. A threshold beyond the searched levels is a result, not a fault: the
+search prints ``search_bracketed = 0`` and only the ignore and catch figures that
+its trials give, and leaves out the pulse threshold and offset. Rerun here on
+that sample's header: 16 of 32 pulses of 98 mV missed and 16 toggles on 22 mV
+pulses, the largest pulse ignored 70 mV (positive) and the smallest caught
+20 mV (negative), exit 0.
+
 Model's interpolator reader stopped on a lost clock pulse
 ---------------------------------------------------------
 

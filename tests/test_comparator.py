@@ -77,6 +77,30 @@ def test_search_wrong_direction_is_missed_but_toggled():
     assert found["ignore_pos_mv"] == pytest.approx(50.0)
 
 
+def test_search_of_a_bracketed_window_says_so():
+    assert comparator.search_results(*ladder(52e-3, 41e-3))["search_bracketed"] == 1
+
+
+@pytest.mark.parametrize("positive, negative", [(52e-3, 1e-3), (1e-3, 52e-3)])
+def test_search_with_every_trial_of_one_sign_caught(positive, negative):
+    found = comparator.search_results(*ladder(positive, negative))
+    weak, strong = ("pos", "neg") if positive > negative else ("neg", "pos")
+    assert found["search_bracketed"] == 0
+    assert found[f"ignore_{weak}_mv"] == pytest.approx(50.0)
+    assert f"ignore_{strong}_mv" not in found
+    assert found[f"catch_{strong}_mv"] == pytest.approx(20.0)
+    assert (found["ignore_mv"], found["catch_mv"]) == pytest.approx((50.0, 20.0))
+    assert "pulse_threshold_mv" not in found and "pulse_offset_mv" not in found
+
+
+def test_search_with_no_trial_of_one_sign_caught():
+    found = comparator.search_results(*ladder(1.0, 41e-3))
+    assert found["search_bracketed"] == 0
+    assert "catch_pos_mv" not in found
+    assert found["ignore_pos_mv"] == pytest.approx(110.0)
+    assert (found["ignore_mv"], found["catch_mv"]) == pytest.approx((110.0, 45.0))
+
+
 def test_search_bad_input():
     times, kinds, signs, pulses, edges, directions, before = ladder(52e-3, 41e-3)
     wrong = list(before)
@@ -85,9 +109,5 @@ def test_search_bad_input():
         comparator.search_results(times, kinds, signs, pulses, edges, directions, wrong)
     with pytest.raises(ValueError, match="levels ahead"):
         comparator.search_results(times, kinds, signs, pulses, edges, directions, before[:-1])
-    with pytest.raises(ValueError, match="no positive"):
-        comparator.search_results(*ladder(1.0, 41e-3))
-    with pytest.raises(ValueError, match="every negative"):
-        comparator.search_results(*ladder(52e-3, 1e-3))
     with pytest.raises(ValueError, match="no trial"):
         comparator.search_results(times[:1], kinds[:1], signs[:1], pulses[:1], edges, directions, [])

@@ -96,12 +96,12 @@ and misaligned, from `python3 -m model.coil --plot`. `doc/plots/comparator_tt.pn
 shows the comparator input and output in the first tt lane, made by `make plots`
 from a run at commit ef40986 (schematic, first comparator design).
 
-Bench costs, in CPU seconds of one corner: the blocks bench took 774 at ff (a run
-outside CI on this commit's cells, three workers, 376 s wall), of which the data
-interpolator's sweep took 270, its idle run 77 and the edge interpolator's sweep
-261, and the model 16; the lane bench took about 2200 to 2800 a corner in the
-clean-clone CI run of commit 8f2f460; the logic bench about 200. The lane is over
-its 10-minute budget (pending `ci_time`).
+Bench costs, in CPU seconds a corner, from the clean-clone CI run of commit
+9377132 (schematic): the blocks bench 947 at tt, 868 at ss and 1046 at ff, of which
+each interpolator sweep takes about 250 and the model 16; the lane bench 1362 at
+tt and 1295 at ss (its ff run stopped at the operating point, since mended); the
+logic bench 82; the comparator bench about 40 a corner or sample. The blocks and
+lane benches are over their budgets of 12 and 10 CPU minutes (pending `ci_time`).
 
 ## Logic
 
