@@ -43,51 +43,51 @@ cycles, so the word boundary survives an idle.
 
 All figures below are from schematic simulation: kit transistors with junction
 areas and estimated wire loads, the coils from the coil model, and no extracted
-layout. The lane figures come from `benches/lane.py lane` at each corner, run on
-the cells of commit 281ce6d. At each corner the block benches fit the link model,
-the RTL trains one slice on that model in Icarus, and the transistor lane carries
-164 bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the trained
-codes. The saved waveforms were read with the settling time of 16 ns that the
-bench now uses (it simulates 168 bits), which leaves 128 bits compared at each
-corner. No noise is simulated, so these bits prove no error rate.
+layout. They come from the clean-clone CI run of commit 7d42fd0 (`.ci/run`, empty
+HOME, SIGNOFF OPEN, exit 0, 2715 s wall), in which signoff ran `benches/lane.py`
+at each corner. At each corner the block benches fit the link model, the RTL
+trains one slice on that model in Icarus, and the transistor lane carries 168
+bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the trained codes;
+the bits after 16 ns of settling are compared. No noise is simulated, so these
+bits prove no error rate.
 
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| bit errors, lane | 0 | 0 of 128 | 0 of 128 | 0 of 128 |
+| bit errors, lane | 0 | 0 of 128 | 0 of 136 | 0 of 136 |
 | trained codes, data and edge (training words) | | 49, 1 (320) | 9, 25 (201) | 55, 7 (200) |
-| pulse peak at the comparator input | ≥ 200 mV | 507 mV | 458 mV | 569 mV |
-| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 44.6 mV (missed) | 58.8 mV (missed) | 14.0 mV |
-| eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.86 UI | 0.96 UI |
-| sampling margin, lane and model | | 0.392, 0.395 UI | 0.313, 0.324 UI | 0.425, 0.438 UI |
-| model against lane | ≤ 20% | 0.7% | 3.5% | 3.1% |
-| largest transition-time difference, model and lane | | 5.9 ps | 9.3 ps | 8.6 ps |
+| pulse peak at the comparator input | ≥ 200 mV | 521 mV | 464 mV | 566 mV |
+| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 41.5 mV (missed) | 56.5 mV (missed) | 11.3 mV |
+| eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.85 UI | 0.96 UI |
+| sampling margin, lane and model | | 0.387, 0.396 UI | 0.299, 0.319 UI | 0.422, 0.439 UI |
+| model against lane | ≤ 20% | 2.5% | 6.6% | 4.1% |
+| largest transition-time difference, model and lane | | 5.9 ps | 9.9 ps | 8.8 ps |
 | energy per bit | ≤ 25 pJ/b at tt | 19.8 pJ/b | 15.7 pJ/b | 25.6 pJ/b |
-| interpolator INL, data and edge | ≤ 15° | 5.1°, 5.1° | 7.6°, 7.6° | 6.6°, 6.8° |
+| interpolator INL, data and edge | ≤ 15° | 5.1°, 5.1° | 7.6°, 7.6° | 6.6°, 6.7° |
 
 The energy at tt splits into 15.6 pJ/b in the bridge and predriver, 0.16 in the
 mux, 1.44 in the bias and comparator, 1.91 in the two interpolators and 0.75 in
 the samplers and demux. The model's sampling margin is taken with the reference
 jitter off, on the same bits and codes as the lane.
 
-The model's estimates come from `benches/lane.py blocks` in the clean-clone CI
-run of commit 8f2f460 (tt and ss) and in a run on the cells of commit 281ce6d
-(ff). Each tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal
-jitter at 2 MHz with 3 ps rms Gaussian reference jitter, and no bit error was
-found at any corner. Training ends after 198 to 205 words (limit 4096), the slice
-is error-free from the first word after an idle with 0.25 UI of drift (limit 64),
-and the worst phase error while tracking is 0.14 to 0.16 UI. The margin at 10^-12,
-extrapolated from the 3 ps Gaussian tail of the tracked bathtub, is 0.64 UI at tt,
-0.54 at ss and 0.64 at ff (stretch row, 0.3 UI).
+The model's estimates come from `benches/lane.py blocks` in the same CI run. Each
+tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal jitter at
+2 MHz with 3 ps rms Gaussian reference jitter, and no bit error was found at any
+corner. Training ends after 198 to 205 words (limit 4096), the slice is error-free
+from the first word after an idle with 0.25 UI of drift (limit 64), and the worst
+phase error while tracking is 0.14 to 0.17 UI. The margin at 10^-12, extrapolated
+from the 3 ps Gaussian tail of the tracked bathtub, is 0.64 UI at tt, 0.55 at ss
+and 0.64 at ff (stretch row, 0.3 UI).
 
 The comparator catches every 98 mV pulse and ignores every 22 mV pulse at every
 locked and crossed corner, and its amplitude search puts the pulse threshold at
 52.5 mV at tt, 72.5 at ss and 52.5 at ff. With signoff's 30 mismatch samples at
-tt (the clean-clone CI run of commit 8f2f460), one sample misses 100 mV pulses
-and toggles on 20 mV pulses, and with the bench's own seeds 1 to 30 three do
-(offset 9.5 to 14 mV sigma on the pulse scale against 6.7). Both comparator rows
-with mismatch are therefore missed after three recorded attempts. The logic bench (`make logic`) runs 13 cases with no failure,
-no unknown output after reset and no inferred latch, and its planted fault is
-caught. Every row that is not met stands in `signoff/pending` with its figure and
+tt (the same CI run), sample 30 misses 16 of 32 pulses of 98 mV and toggles on 16
+of 32 pulses of 22 mV, and with the bench's own seeds 1 to 30 three samples miss
+pulses or toggle (offset 9.5 to 14 mV sigma on the pulse scale against 6.7). Both
+comparator rows with mismatch are therefore missed after three recorded attempts.
+The logic bench (`make logic`) runs 13 cases with no failure, no unknown output
+after reset and no inferred latch. Both planted faults were caught in that CI
+run (faults, 2 of 2). Every row that is not met stands in `signoff/pending` with its figure and
 reason, and `doc/failures.rst` gives the causes. The crossed corners are in
 `doc/corners.rst`.
 
@@ -96,12 +96,13 @@ and misaligned, from `python3 -m model.coil --plot`. `doc/plots/comparator_tt.pn
 shows the comparator input and output in the first tt lane, made by `make plots`
 from a run at commit ef40986 (schematic, first comparator design).
 
-Bench costs, in CPU seconds a corner, from the clean-clone CI run of commit
-9377132 (schematic): the blocks bench 947 at tt, 868 at ss and 1046 at ff, of which
-each interpolator sweep takes about 250 and the model 16; the lane bench 1362 at
-tt and 1295 at ss (its ff run stopped at the operating point, since mended); the
-logic bench 82; the comparator bench about 40 a corner or sample. The blocks and
-lane benches are over their budgets of 12 and 10 CPU minutes (pending `ci_time`).
+Bench costs, in CPU seconds a corner, from the same CI run, where the benches of
+all three corners shared the 8 cores: the blocks bench 1293 at tt, 1161 at ss and
+1453 at ff, of which the two interpolator sweeps take 400 to 515 each and the
+model 16; the lane bench 1733 at tt, 1600 at ss and 2256 at ff; the logic bench
+96; the comparator bench about 33 a corner or sample. Run alone outside CI, the
+blocks bench took 774 at ff with each sweep about 265. The blocks and lane benches
+are over their budgets of 12 and 10 CPU minutes (pending `ci_time`).
 
 ## Logic
 
