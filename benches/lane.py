@@ -22,6 +22,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from thocs import measure, spice  # noqa: E402
+from benches.blocks import pi  # noqa: E402
 
 ROOT = spice.ROOT
 LEAVES = ["dff", "tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_comparator", "pi", "sampler", "demux"]
@@ -72,7 +73,6 @@ def _rx(corner, workdir):
 
 
 def _pi(corner, workdir, load):
-    from benches.blocks import pi
     figures = pi.measure(corner, workdir / f"pi_{load}", load=load)
     return {name.replace("pi_", f"pi_{load}_", 1): value for name, value in figures.items()}
 
@@ -158,36 +158,6 @@ def code_ties(prefix, code):
     return "\n".join(lines) + "\n"
 
 
-def pi_start(instance, code, vdd):
-    """Start-up state of one interpolator in the lane, as in a running slice holding this code.
-
-    Its clock chain has no dc state behind its coupling caps, so the self-biased inverters start
-    near their trip point (nodeset), and its latches are held while the operating point is found
-    (ic): clk low, the code register holding the code, the idle synchroniser and counter at 0 and the
-    gate open. Held latches that disagree with the code, or mere nodesets, let the ff operating point
-    fail through gmin and source stepping.
-    """
-    if not 0 <= code < 64:
-        raise ValueError(f"code {code} is outside 0 to 63")
-    node = f"v(xrx.{instance}.{{}})"
-    bias = " ".join(f"{node.format(name)}=0.85" for name in ("sb_p", "sb_n", "se_p", "se_n"))
-    quadrant = (code >> 4) & 1
-    held = {"c2_p": 0.0, "c3_n": 0.0}
-    for bit in range(4):
-        # the step bits are reversed in odd quadrants ahead of the register
-        level = vdd * (((code >> bit) & 1) ^ quadrant)
-        held[f"xfs{bit}.m"] = held[f"s{bit}"] = level
-    for bit in (4, 5):
-        held[f"xfc{bit}.m"] = held[f"c{bit}"] = vdd * ((code >> bit) & 1)
-    for name in ("xfi0.m", "i0", "xfi1.m", "idq", "xfc0.m", "c0", "xfc1.m", "c1", "xfc2.m", "c2"):
-        held[name] = 0.0
-    held["xfg.m"] = held["g"] = vdd
-    states = [f"{node.format(name)}={value:g}" for name, value in held.items()]
-    lines = [f".nodeset {bias}"]
-    lines += [(".ic " if index == 0 else "+ ") + " ".join(states[index:index + 6]) for index in range(0, len(states), 6)]
-    return "\n".join(lines) + "\n"
-
-
 def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     vdd = corner["vdd"]
     even, odd = bits[0::2], bits[1::2]
@@ -204,8 +174,8 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     text.append(code_ties("dcode", data_code))
     text.append(code_ties("ecode", edge_code))
     text.append("rtie_idle idle 0 1k\n")
-    text.append(pi_start("xpid", data_code, vdd))
-    text.append(pi_start("xpie", edge_code, vdd))
+    text.append(pi.start_state("xrx.xpid", data_code, vdd))
+    text.append(pi.start_state("xrx.xpie", edge_code, vdd))
     text.append(f".tran 10p {tstop:.4e} 0 20p\n")
     Path(path).write_text("\n".join(text))
 

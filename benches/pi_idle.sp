@@ -34,16 +34,8 @@ xsamp_fall samp_d samp_db ckb samp_q1 samp_qb1 vdd_samp 0 sampler
 cspine_ck ck 0 7.5f
 cspine_ckb ckb 0 7.5f
 
-* the clock chain has no dc state of its own behind its coupling caps, and its flops would hold any,
-* so the self-biased inverters start near their trip point (nodeset) and the latches are held in one state
-* while the operating point is found (ic): clk low, every flop low and the gate shut; as mere nodesets
-* the latches fell to their metastable midpoint at ff (see pi.sp)
-.nodeset v(xpi.sb_p)=0.85 v(xpi.sb_n)=0.85 v(xpi.se_p)=0.85 v(xpi.se_n)=0.85
-.ic v(xpi.c2_p)=0 v(xpi.c3_n)=0 v(xpi.xfs0.m)=0 v(xpi.xfs1.m)=0 v(xpi.xfs2.m)=0 v(xpi.xfs3.m)=0
-+ v(xpi.xfc4.m)=0 v(xpi.xfc5.m)=0 v(xpi.xfi0.m)=0 v(xpi.xfi1.m)=0 v(xpi.xfc0.m)=0 v(xpi.xfc1.m)=0
-+ v(xpi.xfc2.m)=0 v(xpi.xfg.m)=0 v(xpi.s0)=0 v(xpi.s1)=0 v(xpi.s2)=0 v(xpi.s3)=0
-+ v(xpi.c4)=0 v(xpi.c5)=0 v(xpi.i0)=0 v(xpi.idq)=0 v(xpi.c0)=0 v(xpi.c1)=0
-+ v(xpi.c2)=0 v(xpi.g)=0
+* start-up state of the interpolator (self-biased inverters near their trip point, latches held
+* at code 0 with the gate shut): benches/blocks/pi.py writes it, from the one definition that the lane uses
 
 .control
 set num_threads=1

@@ -381,22 +381,23 @@ operating point then converges by gmin stepping.
 Interpolator operating point failed at ff under signoff's settings
 ------------------------------------------------------------------
 
-In a clean-clone CI run the blocks bench stopped at ff: the data interpolator's
-sweep deck reached its operating point only through a transient start ("source
-stepping failed"), which the bench counts as a failed simulation. The latches of
-the clock chain were given only as nodesets, and at ff, 1.89 V and -40 °C the
-operating point fell to their metastable midpoint: c2_p and c2_n at 0.88 V, clk
-and clkb both at 0.79 V, and the gate flop low although set open. Outside signoff,
-where ngspice read no start-up file, gmin stepping still reached that point; with
-the start-up settings that signoff gives its runs (HSPICE-compatible parsing), it
-failed as in CI.
+In the CI run of commit 341f0dc the blocks bench stopped at ff: the data
+interpolator's sweep deck reached its operating point only through a transient
+start ("source stepping failed"), which the bench counts as a failed simulation.
+The latches of the clock chain were given only as nodesets, and at ff, 1.89 V and
+-40 °C the operating point fell to their metastable midpoint: c2_p and c2_n at
+0.88 V, clk and clkb both at 0.79 V, and the gate flop low although set open.
+Outside signoff, where ngspice read no start-up file, gmin stepping still reached
+that point; with the start-up settings that signoff gives its runs (HSPICE-
+compatible parsing), it failed as in CI.
 
 Fixed. The interpolator decks hold the latches in one state of a running slice
 while the operating point is found (``.ic``: clk low, every flop low, the gate
 open or shut as the deck needs, with the gate at the supply instead of 1 V), and
-keep nodesets only for the self-biased inverters. The three decks at ff then
-converge by gmin stepping, with clk at 0 V and clkb at the supply. Benches run
-outside signoff now read the same ngspice start-up settings
+keep nodesets only for the self-biased inverters. That state is now written by
+``start_state`` in ``benches/blocks/pi.py``, which the lane uses too. The three
+decks at ff then converge by gmin stepping, with clk at 0 V and clkb at the
+supply. Benches run outside signoff now read the same ngspice start-up settings
 (``benches/ngspice/.spiceinit``), so a local run meets what CI meets.
 
 Lane operating point failed at ff on the trained codes

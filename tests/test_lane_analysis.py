@@ -215,35 +215,3 @@ def test_model_comparison_without_model(corner):
     assert result["codes_from_logic"] == 0
     assert "margin_error_pct" not in result
 
-
-def _held(text):
-    """Node values that the .ic lines of pi_start hold, by node name inside the interpolator."""
-    held = {}
-    for line in text.splitlines():
-        if line.startswith((".ic", "+")):
-            for item in line.split()[1:]:
-                name, value = item.split("=")
-                held[name[2:-1].split(".", 2)[2]] = float(value)
-    return held
-
-
-@pytest.mark.parametrize("code, steps, quadrant", [(5, [1, 0, 1, 0], [0, 0]), (55, [0, 0, 0, 1], [1, 1]),
-                                                   (40, [0, 0, 0, 1], [0, 1])])
-def test_pi_start_holds_the_code_in_the_register(code, steps, quadrant):
-    held = _held(lane.pi_start("xpid", code, 1.8))
-    assert [held[f"s{bit}"] for bit in range(4)] == [1.8 * level for level in steps]
-    assert [held[f"xfs{bit}.m"] for bit in range(4)] == [1.8 * level for level in steps]
-    assert [held["c4"], held["c5"]] == [1.8 * level for level in quadrant]
-    assert held["g"] == held["xfg.m"] == 1.8 and held["c2_p"] == 0
-
-
-def test_pi_start_names_its_instance_and_keeps_bias_as_nodeset():
-    text = lane.pi_start("xpie", 0, 1.71)
-    assert text.splitlines()[0].startswith(".nodeset v(xrx.xpie.sb_p)=0.85")
-    assert all("xrx.xpie." in item for line in text.splitlines() for item in line.split()[1:])
-
-
-@pytest.mark.parametrize("code", [-1, 64])
-def test_pi_start_rejects_a_code_out_of_range(code):
-    with pytest.raises(ValueError):
-        lane.pi_start("xpid", code, 1.8)

@@ -243,3 +243,42 @@ def test_code_phases_survive_a_lost_pulse():
     _, phases, _ = pi_bench.code_phases(t, ck_i, ck, vdd, settle=settle, step=step, steps=2)
     assert phases == pytest.approx([0.85e-9, 0.9e-9], abs=1e-13)
     assert pi_bench.missing_edges(t, ck, vdd, settle, settle + 2 * step, period) == 1
+
+
+def _held(text, instance):
+    """Node values that the .ic lines of start_state hold, by node name inside the interpolator."""
+    held = {}
+    for line in text.splitlines():
+        if line.startswith((".ic", "+")):
+            for item in line.split()[1:]:
+                name, value = item.split("=")
+                assert name.startswith(f"v({instance}.") and name.endswith(")")
+                held[name[len(instance) + 3:-1]] = float(value)
+    return held
+
+
+@pytest.mark.parametrize("code, steps, quadrant", [(5, [1, 0, 1, 0], [0, 0]), (55, [0, 0, 0, 1], [1, 1]),
+                                                   (40, [0, 0, 0, 1], [0, 1])])
+def test_start_state_holds_the_code_in_the_register(code, steps, quadrant):
+    held = _held(pi.start_state("xrx.xpid", code, 1.8), "xrx.xpid")
+    assert [held[f"s{bit}"] for bit in range(4)] == [1.8 * level for level in steps]
+    assert [held[f"xfs{bit}.m"] for bit in range(4)] == [1.8 * level for level in steps]
+    assert [held["c4"], held["c5"]] == [1.8 * level for level in quadrant]
+    assert held["g"] == held["xfg.m"] == 1.8 and held["c2_p"] == 0
+
+
+def test_start_state_names_its_instance_and_keeps_bias_as_nodeset():
+    text = pi.start_state("xrx.xpie", 0, 1.71)
+    assert text.splitlines()[0].startswith(".nodeset v(xrx.xpie.sb_p)=0.85")
+    assert all("xrx.xpie." in item for line in text.splitlines() for item in line.split()[1:])
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_start_state_rejects_a_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        pi.start_state("xpi", code, 1.8)
+
+
+def test_start_state_with_the_gate_shut():
+    held = _held(pi.start_state("xpi", 0, 1.71, gate_open=False), "xpi")
+    assert held["g"] == held["xfg.m"] == 0 and held["s0"] == 0 and held["c2_p"] == 0

@@ -33,6 +33,37 @@ cdmx_clkb dmx_clkb 0 70f
 LOADS = {"data": DEMUX_PINS, "edge": ""}
 
 
+def start_state(instance, code, vdd, gate_open=True):
+    """Start-up state of one interpolator, as in a running slice holding this code.
+
+    instance is the interpolator's full path in the deck (xpi, xrx.xpid). Its clock chain has no dc
+    state behind its coupling caps, so the self-biased inverters start near their trip point
+    (nodeset), and its latches are held while the operating point is found (ic): clk low, the code
+    register holding the code, the idle synchroniser and counter at 0 and the gate open or shut. As
+    mere nodesets the latches fell to their metastable midpoint at ff (clk and clkb both at 0.79 V),
+    and held latches that disagree with the code let the ff operating point fail as well.
+    """
+    if not 0 <= code < 64:
+        raise ValueError(f"code {code} is outside 0 to 63")
+    node = f"v({instance}.{{}})"
+    bias = " ".join(f"{node.format(name)}=0.85" for name in ("sb_p", "sb_n", "se_p", "se_n"))
+    quadrant = (code >> 4) & 1
+    held = {"c2_p": 0.0, "c3_n": 0.0}
+    for bit in range(4):
+        # the step bits are reversed in odd quadrants ahead of the register
+        level = vdd * (((code >> bit) & 1) ^ quadrant)
+        held[f"xfs{bit}.m"] = held[f"s{bit}"] = level
+    for bit in (4, 5):
+        held[f"xfc{bit}.m"] = held[f"c{bit}"] = vdd * ((code >> bit) & 1)
+    for name in ("xfi0.m", "i0", "xfi1.m", "idq", "xfc0.m", "c0", "xfc1.m", "c1", "xfc2.m", "c2"):
+        held[name] = 0.0
+    held["xfg.m"] = held["g"] = vdd if gate_open else 0.0
+    states = [f"{node.format(name)}={value:g}" for name, value in held.items()]
+    lines = [f".nodeset {bias}"]
+    lines += [(".ic " if index == 0 else "+ ") + " ".join(states[index:index + 6]) for index in range(0, len(states), 6)]
+    return "\n".join(lines) + "\n"
+
+
 def _period(t, v, vdd):
     rising = crossings(t, v, vdd / 2, 1)
     if rising.size < 4:
@@ -210,9 +241,13 @@ def measure(corner, workdir, load="data"):
     workdir.mkdir(parents=True, exist_ok=True)
     loads = workdir / "loads.spice"
     loads.write_text(f"* {load} interpolator loads\n" + LOADS[load])
+    # both decks start from code 0; the sweep with the gate open, as in a running slice (a gate that starts
+    # shut opens only when its counter wraps, after the first code step at ss and -40 c), the idle run shut
+    start_open = workdir / "start_open.spice"
+    start_open.write_text(start_state("xpi", 0, vdd, gate_open=True))
 
     begin = _child_cpu_seconds()
-    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[loads])
+    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[loads, start_open])
     sweep_cpu = _child_cpu_seconds() - begin
     wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt", ["v(ck_i)", "v(ck)", "v(ckb)", "i(vpi)"])
     t = wave["time"]
@@ -236,8 +271,10 @@ def measure(corner, workdir, load="data"):
     episodes = idle_schedule()
     idle = workdir / "idle_source.spice"
     idle.write_text(idle_source(episodes, vdd))
+    start_shut = workdir / "start_shut.spice"
+    start_shut.write_text(start_state("xpi", 0, vdd, gate_open=False))
     begin = _child_cpu_seconds()
-    spice.run_bench(BENCHES / "pi_idle.sp", CELLS, corner, workdir / "idle", includes=[loads, idle])
+    spice.run_bench(BENCHES / "pi_idle.sp", CELLS, corner, workdir / "idle", includes=[loads, idle, start_shut])
     idle_cpu = _child_cpu_seconds() - begin
     wave = load_wrdata(workdir / "idle" / "pi_idle.txt", ["v(ck_i)", "v(ck)", "v(ckb)"])
     period, _ = _period(wave["time"], wave["v(ck_i)"], vdd)
