@@ -86,10 +86,10 @@ of 32 pulses of 22 mV, and with the bench's own seeds 1 to 30 three samples miss
 pulses or toggle (offset 9.5 to 14 mV sigma on the pulse scale against 6.7). Both
 comparator rows with mismatch are therefore missed after three recorded attempts.
 The logic bench (`make logic`) runs 13 cases with no failure, no unknown output
-after reset and no inferred latch. Both planted faults were caught in that CI
-run (faults, 2 of 2). Every row that is not met stands in `signoff/pending` with its figure and
-reason, and `doc/failures.rst` gives the causes. The crossed corners are in
-`doc/corners.rst`.
+after reset and no inferred latch. Both planted faults were caught in that CI run
+(faults, 2 of 2). Every row that is not met stands in `signoff/pending` with its
+figure and reason, and `doc/failures.rst` gives the causes. The crossed corners
+are in `doc/corners.rst`.
 
 `doc/plots/coil_impedance.png` shows the coil model's transfer impedance, aligned
 and misaligned, from `python3 -m model.coil --plot`. `doc/plots/comparator_tt.png`
@@ -168,9 +168,10 @@ Two faults are planted by signoff in a copy of the project
 bug): the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit,
 which the logic bench catches on its dead channel, and the interpolator's
 quadrature polarity taken from the uncomplemented quadrant bit, whose phase then
-falls as its code rises. A transistor sweep of that faulty interpolator at tt
-gives 64 reversals, and on its table the model's training ends in FAIL (checker
-errors) near word 2124, so the row training_words fails.
+falls as its code rises. The blocks bench at tt on the cells, benches and model of
+commit 9377132 with that fault (a run outside CI, schematic) gave 64 interpolator
+reversals and a model training that ends in FAIL (checker errors) at word 2124,
+so the row training_words fails.
 
 ## Commands
 
