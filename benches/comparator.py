@@ -216,9 +216,8 @@ def pulse_bench(corner, workdir, coils, figures):
     # measured train
     data, times, kinds, signs, pulses, printed = run_pulses(corner, workdir, coils, figures, PULSES_EACH,
                                                             large_step, small_step, "comparator_pulses")
-    settled = waves.sample_bits(data["time"], data["v(out)"], corner["vdd"], [PULSE_FIRST - 0.3 * PULSE_PITCH])
-    if settled[0] != 0:
-        raise spice.SimulationError("preset pulse left the comparator high")
+    # a comparator that the preset leaves high or midway is a result: its first large pulse then counts as missed
+    before_first = float(np.interp(PULSE_FIRST - 0.3 * PULSE_PITCH, data["time"], data["v(out)"]))
     edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
     missed, false, delays = pulse_counts(times, kinds, signs, pulses, edges, directions)
     large = [figure for figure, kind in zip(pulses, kinds) if kind == "large"]
@@ -231,6 +230,7 @@ def pulse_bench(corner, workdir, coils, figures):
         "large_fwhm_ps": max(figure["fwhm"] for figure in large) * 1e12,
         "small_fwhm_ps": max(figure["fwhm"] for figure in small) * 1e12,
         "pulses_sent": min(len(large), len(small)),
+        "preset_low": int(before_first < 0.1 * corner["vdd"]),
         # mismatch moves the trip point, and so the delay from the pulse peak to the toggle
         "large_delay_ps": float(np.mean(delays)) * 1e12 if delays else float("nan"),
         "rx_supply_ma": -printed["supply_a"] * 1e3,
@@ -316,6 +316,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--pulses-only", action="store_true",
+                        help="only the 32 + 32 pulse train, with its wrong toggles summed")
     arguments = parser.parse_args()
     wall = time.time()
 
@@ -332,16 +334,19 @@ def main():
     try:
         counted, peak_per_step = pulse_bench(corner, workdir, coils, figures)
         results.update(counted)
-        results.update(link_bench(corner, workdir, coils, figures))
+        results["wrong_toggles"] = counted["missed_pulses"] + counted["false_toggles"]
+        if not arguments.pulses_only:
+            results.update(link_bench(corner, workdir, coils, figures))
     except ValueError as error:
         raise spice.SimulationError(f"comparator waveform: {error}") from error
 
     # a failed search still lets the counts above be printed, then fails the bench
     search_error = None
-    try:
-        results.update(search_bench(corner, workdir, coils, figures, peak_per_step))
-    except ValueError as error:
-        search_error = error
+    if not arguments.pulses_only:
+        try:
+            results.update(search_bench(corner, workdir, coils, figures, peak_per_step))
+        except ValueError as error:
+            search_error = error
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -3,8 +3,8 @@ Design failures
 
 Each failure met while building the slice is kept here with its cause and its
 fix, or with the reason it is still open. Figures name the run that showed them.
-All are from schematic simulation (transistors with junction areas and estimated
-wire loads); nothing here is from an extracted layout.
+Figures are from schematic simulation (transistors with junction areas and
+estimated wire loads) unless a note names the extracted comparator.
 
 Bridge current reversal slower than budgeted
 --------------------------------------------
@@ -461,3 +461,27 @@ corners.
 Open. A smaller speed-up capacitor or a lower damping resistance would trade
 pulse height, which has more than twice its 200 mV limit, for a smaller lobe. The
 row stands on the pending list with its figure.
+
+Drawn comparator without hysteresis
+-----------------------------------
+
+The first layout of the comparator folded its devices into narrow fingers: the
+starving nmos as nine of 0.5 µm, the head pmos as nine of 1 µm, the latch nmos
+as four of 0.75 µm and the diode devices as four of 0.5 µm. It passed DRC and
+LVS, but on its extracted netlist the pulse bench of ``signoff/comparator.toml``
+missed 31 pulses of 98 mV and toggled on all 32 of 22 mV at ff (signoff run in the
+working tree, rx_bias as schematic). A DC sweep of the input difference put the
+hysteresis at 0.2, 0.2 and 0.7 mV at tt, ss and ff, against 9.2, 6.2 and 17.8 mV
+for the schematic. The kit's models are binned by finger width, and the narrow
+fingers are different devices. Folding the schematic one group at a time into the
+drawn fingers showed the cause at ff: the starving devices took the hysteresis
+from 17.5 to 5.5 mV, the diode devices to 10.5 mV and the latch nmos to 13.5 mV.
+
+Fixed. The schematic now names each device's fingers (``w`` a finger, ``m`` the
+count), two wide fingers for the pairs, the starving devices and the output pmos,
+and the replica in rx_bias takes the same finger widths. The layout was drawn
+again to those fingers. The hysteresis is 8.2, 5.7 and 12.8 mV on both the
+schematic and the extracted netlist, and the extracted comparator misses no
+pulse and toggles on none at tt, ss and ff (same bench). The comparator bench of
+``signoff/lane.toml`` puts the extracted comparator's pulse threshold at 57.5 mV
+at tt (``signoff sim``, rx_bias as schematic).

@@ -111,3 +111,22 @@ def test_search_bad_input():
         comparator.search_results(times, kinds, signs, pulses, edges, directions, before[:-1])
     with pytest.raises(ValueError, match="no trial"):
         comparator.search_results(times[:1], kinds[:1], signs[:1], pulses[:1], edges, directions, [])
+
+
+def test_pulses_only_sums_misses_and_false_toggles(monkeypatch, tmp_path, capsys):
+    def not_run(*arguments):
+        raise AssertionError("the pulse train alone was asked for")
+
+    counted = {"missed_pulses": 3, "false_toggles": 2}
+    monkeypatch.setattr(comparator.coil, "write_netlist", lambda path, corner: {})
+    monkeypatch.setattr(comparator, "pulse_bench", lambda *arguments: (dict(counted), 1.0))
+    monkeypatch.setattr(comparator, "link_bench", not_run)
+    monkeypatch.setattr(comparator, "search_bench", not_run)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr("sys.argv", ["comparator.py", "--corner", "tt", "--pulses-only",
+                                     "--workdir", str(tmp_path)])
+    comparator.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["wrong_toggles"]) == 5
+    assert float(printed["missed_pulses"]) == 3
+    assert "link_extra_toggles" not in printed

@@ -1,0 +1,399 @@
+import argparse
+import pathlib
+
+import gdstk
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5)}
+GRID = 0.005
+EDGE = 5.2
+NODE = 1.95
+INPUT = 2.55
+BIAS = -4.58
+
+cell = gdstk.Cell("rx_comparator")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(layer, x0, y0, x1, y1):
+    (x0, x1), (y0, y1) = sorted((x0, x1)), sorted((y0, y1))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+
+
+def square(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def label(text, layer, x, y):
+    number, texttype = TEXT[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+def li(x, y0, y1):
+    box("li", x - 0.085, y0, x + 0.085, y1)
+
+
+def mcon(x, y):
+    square("mcon", x, y, 0.085)
+    box("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def via1(x, y):
+    square("via", x, y, 0.075)
+    box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.1)
+    box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def poly_contact(x, y):
+    square("licon", x, y, 0.085)
+    box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+    square("npc", x, y, 0.185)
+    box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+
+def met1(x0, y0, x1, y1):
+    box("met1", x0, y0, x1, y1)
+
+
+def met2(x0, y0, x1, y1):
+    box("met2", x0 - 0.07, y0, x1 + 0.07, y1)
+
+
+def strip(x0, y0, width, lengths, spaces=None, end=0.265):
+    spaces = spaces or [0.28] * (len(lengths) - 1)
+    gates, x = [], x0 + end
+    for index, length in enumerate(lengths):
+        gates.append((x, x + length))
+        x += length + (spaces[index] if index < len(spaces) else end)
+    columns = [x0 + 0.125] + [(left[1] + right[0]) / 2 for left, right in zip(gates, gates[1:])] + [x - 0.125]
+    box("diff", x0, y0, x, y0 + width)
+    for left, right in gates:
+        box("poly", left, y0 - 0.13, right, y0 + width + 0.13)
+    count = int((width - 0.29) / 0.34 + 1e-6) + 1
+    start = y0 + (width - 0.34 * count + 0.17) / 2
+    for column in columns:
+        for index in range(count):
+            square("licon", column, start + 0.34 * index + 0.085, 0.085)
+        li(column, start - 0.08, start + 0.34 * count - 0.09)
+    return columns, gates
+
+
+def bar(gates, y, edge, reach=None):
+    xs = [x for gate in gates for x in gate] + ([reach] if reach is not None else [])
+    box("poly", min(xs), y, max(xs), y + 0.27)
+    for left, right in gates:
+        box("poly", left, y + 0.135, right, edge)
+
+
+def track(y, columns, end=None):
+    reach = columns + ([end] if end is not None else [])
+    for x in columns:
+        mcon(x, y)
+    met1(min(reach) - 0.145, y - 0.115, max(reach) + 0.145, y + 0.115)
+    if end is not None:
+        via1(end, y)
+
+
+def tap_rail(y, kind):
+    box("tap", -EDGE + 0.2, y, EDGE - 0.2, y + 0.41)
+    box("psdm" if kind == "p" else "nsdm", -EDGE + 0.075, y - 0.125, EDGE - 0.075, y + 0.535)
+    count = int((2 * EDGE - 0.4 - 0.41) / 0.34) + 1
+    for index in range(count):
+        square("licon", (index - (count - 1) / 2) * 0.34, y + 0.205, 0.085)
+    reach = (count - 1) * 0.17 + 0.085
+    box("li", -reach, y + 0.04, reach, y + 0.37)
+    count = int((2 * reach - 0.17) / 0.36) + 1
+    for index in range(count):
+        square("mcon", (index - (count - 1) / 2) * 0.36, y + 0.205, 0.085)
+    met1(-EDGE, y + 0.05, EDGE, y + 0.36)
+
+
+# rows, bottom to top
+# a gate bar is 0.27 um tall and clears the fingers of the other gate by 0.34 um (0.13 endcap, 0.21 space)
+# each matched row is abba, and the device at the row ends swaps between the n and p halves, so neither
+# nl nor nr takes all the end columns
+bottom_tap = 0.0
+starve_n_bar = bottom_tap + 0.61
+starve_n_y = starve_n_bar + 0.41
+latch_n_bar = starve_n_y + 2.59
+latch_n_y = latch_n_bar + 0.61
+diode_n_bar = latch_n_y + 1.84
+diode_n_y = diode_n_bar + 0.61
+diode_n_top_bar = diode_n_y + 1.14
+input_n_bar = diode_n_top_bar + 0.48
+input_n_y = input_n_bar + 0.61
+input_n_top_bar = input_n_y + 4.34
+pwell_tap = input_n_top_bar + 0.47
+well_edge = pwell_tap + 0.54
+nwell_tap = well_edge + 0.18
+input_p_bar = nwell_tap + 0.61
+input_p_y = input_p_bar + 0.61
+input_p_top_bar = input_p_y + 4.34
+diode_p_bar = input_p_top_bar + 0.48
+diode_p_y = diode_p_bar + 0.455
+diode_p_top_bar = diode_p_y + 1.34
+latch_p_y = diode_p_top_bar + 0.61
+latch_p_top_bar = latch_p_y + 3.34
+starve_p_y = latch_p_top_bar + 0.61
+starve_p_bar = starve_p_y + 4.685
+top_tap = starve_p_bar + 0.47
+
+# taps, wells and implants
+# the lvtn edge runs midway between the buffer's standard and lvt pmos gates
+tap_rail(bottom_tap, "p")
+tap_rail(pwell_tap, "p")
+tap_rail(nwell_tap, "n")
+tap_rail(top_tap, "n")
+box("nsdm", -EDGE + 0.075, bottom_tap + 0.535, EDGE - 0.075, pwell_tap - 0.125)
+box("psdm", -EDGE + 0.075, nwell_tap + 0.535, EDGE - 0.075, top_tap - 0.125)
+box("nwell", -EDGE, well_edge, EDGE, top_tap + 0.59)
+box("lvtn", -3.775, input_p_y - 0.3, 3.775, starve_p_y + 4.8)
+met1(-EDGE, bottom_tap + 0.05, -EDGE + 0.3, pwell_tap + 0.36)
+met1(EDGE - 0.3, bottom_tap + 0.05, EDGE, pwell_tap + 0.36)
+met1(-EDGE, nwell_tap + 0.05, -EDGE + 0.3, top_tap + 0.36)
+met1(EDGE - 0.3, nwell_tap + 0.05, EDGE, top_tap + 0.36)
+
+# starving and bias nmos
+# xmt drains sit under the latch's two source columns, which meet only in the met1 strap
+columns, gates = strip(-0.705, starve_n_y, 2.25, [0.15] * 2, [0.43], 0.34)
+replica_columns, replica_gates = strip(-2.0, starve_n_y, 1.0, [0.15])
+bar(replica_gates + gates, starve_n_bar, starve_n_y)
+poly_contact(replica_columns[1], starve_n_bar + 0.135)
+li(replica_columns[1], starve_n_bar + 0.135, starve_n_y + 0.3)
+li(replica_columns[0], bottom_tap + 0.2, starve_n_y + 0.3)
+li(columns[1], bottom_tap + 0.2, starve_n_y + 0.3)
+track(starve_n_y + 1.1, columns[::2])
+track(starve_n_y + 0.5, replica_columns[1:], BIAS)
+
+# latch nmos, xmna outer
+# 0.43 um columns keep the 0.58 um pitch of the diode and input rows, so the drains run up in li
+columns, gates = strip(-1.285, latch_n_y, 1.5, [0.15] * 4, [0.43] * 3, 0.34)
+latch_inner = gates[1:3]
+bar(gates[::3], latch_n_bar, latch_n_y)
+poly_contact(columns[2], latch_n_bar + 0.135)
+li(columns[2], latch_n_bar + 0.135, latch_n_y + 0.3)
+for x in columns[1::2]:
+    li(x, starve_n_y + 2.0, latch_n_y + 0.3)
+for x in columns[::2]:
+    li(x, latch_n_y + 1.2, diode_n_y + 0.2)
+
+# diode nmos, xmndl outer
+# drain columns land on a gate bar of their own net through a poly contact, which ties the diodes and the
+# latch gates without metal
+columns, gates = strip(-1.285, diode_n_y, 1.0, [0.3] * 4)
+bar(gates[::3], diode_n_bar, diode_n_y)
+bar(latch_inner, diode_n_bar, latch_n_y + 1.5)
+bar(gates[1:3], diode_n_top_bar, diode_n_y + 1.0)
+for x in columns[::4]:
+    poly_contact(x, diode_n_bar + 0.135)
+poly_contact(columns[2], diode_n_top_bar + 0.135)
+for x in columns:
+    li(x, diode_n_y + 0.8, input_n_y + 0.2)
+
+# input nmos, xmnl outer
+columns, gates = strip(-1.285, input_n_y, 4.0, [0.3] * 4)
+bar(gates[::3], input_n_bar, input_n_y, reach=-1.535)
+bar(gates[1:3], input_n_top_bar, input_n_y + 4.0, reach=1.535)
+for x in columns[1::2]:
+    li(x, input_n_y + 3.8, pwell_tap + 0.2)
+track(input_n_y + 1.13, columns[::4], -NODE)
+track(input_n_y + 1.58, columns[2:3], NODE)
+for x, y, end in ((-1.535, input_n_bar + 0.135, -INPUT), (1.535, input_n_top_bar + 0.135, INPUT)):
+    poly_contact(x, y)
+    mcon(x, y)
+    met1(x, y - 0.115, end, y + 0.115)
+    via1(end, y)
+
+# input pmos, xmpr outer
+columns, gates = strip(-1.385, input_p_y, 4.0, [0.35] * 4)
+bar(gates[1:3], input_p_bar, input_p_y, reach=-1.635)
+bar(gates[::3], input_p_top_bar, input_p_y + 4.0, reach=1.635)
+for x in columns[1::2]:
+    li(x, nwell_tap + 0.2, input_p_y + 0.2)
+track(input_p_y + 3.025, columns[::4], NODE)
+track(input_p_y + 2.575, columns[2:3], -NODE)
+for x, y, end in ((-1.635, input_p_bar + 0.135, -INPUT), (1.635, input_p_top_bar + 0.135, INPUT)):
+    poly_contact(x, y)
+    mcon(x, y)
+    met1(x, y - 0.115, end, y + 0.115)
+    via1(end, y)
+
+# diode pmos, xmpdr outer
+columns, gates = strip(-1.385, diode_p_y, 1.0, [0.35] * 4)
+bar(gates[1:3], diode_p_bar, diode_p_y)
+bar(gates[::3], diode_p_top_bar, diode_p_y + 1.0)
+poly_contact(columns[2], diode_p_bar + 0.135)
+for x in columns[::4]:
+    poly_contact(x, diode_p_top_bar + 0.135)
+for x in columns:
+    li(x, input_p_y + 3.8, diode_p_y + 0.2)
+for x in columns[::2]:
+    li(x, diode_p_y + 0.8, latch_p_y + 0.2)
+
+# latch pmos, xmlb outer
+columns, gates = strip(-1.385, latch_p_y, 3.0, [0.35] * 4)
+bar(gates[1:3], diode_p_top_bar, latch_p_y)
+bar(gates[::3], latch_p_top_bar, latch_p_y + 3.0)
+poly_contact(columns[2], latch_p_top_bar + 0.135)
+li(columns[2], latch_p_y + 2.8, latch_p_top_bar + 0.135)
+for x in columns[1::2]:
+    li(x, latch_p_y + 2.8, starve_p_y + 0.2)
+
+# head and bias pmos
+columns, gates = strip(-0.755, starve_p_y, 4.5, [0.35] * 2)
+replica_columns, replica_gates = strip(-2.4, starve_p_y + 2.5, 2.0, [0.35])
+bar(replica_gates + gates, starve_p_bar, starve_p_y + 4.5)
+poly_contact(replica_columns[1], starve_p_bar + 0.135)
+li(replica_columns[1], starve_p_y + 4.3, starve_p_bar + 0.135)
+li(replica_columns[0], starve_p_y + 4.3, top_tap + 0.2)
+li(columns[1], starve_p_y + 4.3, top_tap + 0.2)
+track(starve_p_y + 2.0, columns[::2])
+track(starve_p_y + 3.5, replica_columns[1:], BIAS)
+
+
+# buffers
+def buffer(sign, middle, out):
+    def place(x0, y0, lengths, spaces):
+        width = sum(lengths) + sum(spaces) + 0.53
+        if sign > 0:
+            columns, gates = strip(-x0 - width, y0, 3.0, lengths[::-1], spaces[::-1])
+            return columns[::-1], gates[::-1]
+        return strip(x0, y0, 3.0, lengths, spaces)
+
+    def node_contact(y):
+        poly_contact(sign * 2.7, y)
+        mcon(sign * 2.7, y)
+        met1(sign * 2.7, y - 0.115, sign * NODE, y + 0.115)
+        via1(sign * NODE, y)
+
+    columns, gates = place(-4.21, input_n_y + 1.0, [0.15, 0.3], [0.28])
+    bar(gates[:1], input_n_top_bar, input_n_y + 4.0, reach=columns[2])
+    poly_contact(columns[2], input_n_top_bar + 0.135)
+    li(columns[2], input_n_y + 3.8, input_n_top_bar + 0.135)
+    bar(gates[1:], input_n_y + 0.545, input_n_y + 1.0, reach=sign * 2.7)
+    node_contact(input_n_y + 0.68)
+    li(columns[1], input_n_y + 3.8, pwell_tap + 0.2)
+    for x in columns[::2]:
+        mcon(x, input_n_y + 2.0)
+        via1(x, input_n_y + 2.55)
+        met1(x - 0.145, input_n_y + 2.0, x + 0.145, input_n_y + 2.55)
+    drain_out, drain_middle = columns[0], columns[2]
+
+    columns, gates = place(-4.83, input_p_y, [0.15, 0.15, 0.35], [0.28, 0.42])
+    bar(gates[:2], input_p_bar, input_p_y, reach=columns[3])
+    poly_contact(columns[3], input_p_bar + 0.135)
+    li(columns[3], input_p_bar + 0.135, input_p_y + 0.2)
+    bar(gates[2:], input_p_y + 3.34, input_p_y + 3.0, reach=sign * 2.7)
+    node_contact(input_p_y + 3.475)
+    for x in columns[::2]:
+        li(x, nwell_tap + 0.2, input_p_y + 0.2)
+    track(input_p_y + 0.55, columns[1:2], drain_out)
+    mcon(drain_middle, input_p_y + 0.55)
+    via1(drain_middle, input_p_y + 1.1)
+    met1(drain_middle - 0.145, input_p_y + 0.55, drain_middle + 0.145, input_p_y + 1.1)
+    met2(drain_out, input_n_y + 2.55, drain_out, input_p_y + 0.55)
+    met2(drain_middle, input_n_y + 2.55, drain_middle, input_p_y + 1.1)
+    label(out, "met2", drain_out, pwell_tap + 0.6)
+    label(middle, "met2", drain_middle, pwell_tap + 0.6)
+
+
+buffer(-1, "nlb", "outb")
+buffer(1, "nrb", "out")
+
+# node, input and bias verticals
+met2(-NODE, input_n_y + 0.68, -NODE, input_p_y + 3.475)
+met2(NODE, input_n_y + 0.68, NODE, input_p_y + 3.475)
+met2(-INPUT, input_n_bar + 0.135, -INPUT, input_p_bar + 0.135)
+met2(INPUT, input_n_top_bar + 0.135, INPUT, input_p_top_bar + 0.135)
+met2(BIAS, starve_n_y + 0.5, BIAS, starve_p_y + 3.5)
+
+# bias cap
+plate = (-4.0, bottom_tap, 4.0, bottom_tap + 8.0)
+box("capm", *plate)
+box("met3", plate[0] - 0.14, plate[1] - 0.14, plate[2] + 0.14, plate[3] + 0.14)
+box("met4", *plate)
+for column in range(8):
+    for row in range(8):
+        square("via3", plate[0] + 0.5 + column, plate[1] + 0.5 + row, 0.1)
+
+# bottom plate to vss
+box("met3", plate[2], bottom_tap, EDGE, bottom_tap + 0.41)
+via2(4.3, bottom_tap + 0.205)
+box("met2", 4.115, bottom_tap + 0.075, 5.01, bottom_tap + 0.335)
+via1(4.85, bottom_tap + 0.205)
+
+# top plate to bias
+# the met3 landing stays 1.34 um off the cap, which Magic asks of unrelated met3
+box("met4", BIAS - 0.2, plate[3] - 0.4, plate[0] + 0.1, plate[3])
+box("met4", BIAS - 0.2, plate[3] - 0.4, BIAS + 0.2, plate[3] + 2.45)
+square("via3", BIAS, plate[3] + 2.2, 0.1)
+box("met3", BIAS - 0.25, plate[3] + 1.5, BIAS + 0.25, plate[3] + 2.45)
+via2(BIAS, plate[3] + 1.7)
+
+# ports and probes
+label("vss", "met1", 0.0, bottom_tap + 0.205)
+label("vdd", "met1", 0.0, top_tap + 0.205)
+label("in_a", "met2", -INPUT, pwell_tap + 0.6)
+label("in_b", "met2", INPUT, pwell_tap + 0.6)
+label("nl", "met2", -NODE, pwell_tap + 0.6)
+label("nr", "met2", NODE, pwell_tap + 0.6)
+
+
+def plot(path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    from matplotlib.patches import Patch, Polygon
+
+    colours = {
+        "nwell": "#d8d0a0", "diff": "#2e9e3e", "tap": "#7fc97f", "poly": "#d62728", "li": "#8c6bb1",
+        "met1": "#1f77b4", "met2": "#ff7f0e", "met3": "#17becf", "capm": "#e377c2", "met4": "#7f7f7f",
+    }
+    numbers = {LAYERS[name]: name for name in colours}
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = pyplot.subplots(figsize=(5, 1 + 3.4 * (y1 - y0) / (x1 - x0)), dpi=100)
+    for name in colours:
+        for polygon in cell.polygons:
+            if numbers.get((polygon.layer, polygon.datatype)) == name:
+                axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colours[name],
+                                       edgecolor="none", alpha=0.45))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("rx_comparator")
+    axes.legend(handles=[Patch(facecolor=colours[name], alpha=0.45, label=name) for name in colours],
+                loc="upper left", bbox_to_anchor=(1.02, 1), fontsize=7)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+
+
+parser = argparse.ArgumentParser()
+parser.add_argument("--png", type=pathlib.Path)
+arguments = parser.parse_args()
+
+output = pathlib.Path("build/layout/rx_comparator.gds")
+output.parent.mkdir(parents=True, exist_ok=True)
+library = gdstk.Library(unit=1e-6, precision=5e-9)
+library.add(cell)
+library.write_gds(output)
+if arguments.png:
+    plot(arguments.png)
