@@ -131,6 +131,14 @@ def toggles_in(times, directions, start, stop):
     return directions[inside]
 
 
+def held_low(time, wave, vdd, instant):
+    """True where the wave is within 10% of ground at the instant."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.size < 2 or time.shape != wave.shape or not time[0] <= instant <= time[-1]:
+        raise ValueError(f"no waveform around {instant * 1e9:.2f} ns")
+    return bool(np.interp(instant, time, wave) < 0.1 * vdd)
+
+
 def pulse_counts(times, kinds, signs, pulses, edges, directions):
     """Large pulses without exactly one toggle of their sign, toggles on small pulses, and the
     delays from each large pulse's peak to the toggles in its window."""
@@ -217,7 +225,7 @@ def pulse_bench(corner, workdir, coils, figures):
     data, times, kinds, signs, pulses, printed = run_pulses(corner, workdir, coils, figures, PULSES_EACH,
                                                             large_step, small_step, "comparator_pulses")
     # a comparator that the preset leaves high or midway is a result: its first large pulse then counts as missed
-    before_first = float(np.interp(PULSE_FIRST - 0.3 * PULSE_PITCH, data["time"], data["v(out)"]))
+    preset_low = held_low(data["time"], data["v(out)"], corner["vdd"], PULSE_FIRST - 0.3 * PULSE_PITCH)
     edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
     missed, false, delays = pulse_counts(times, kinds, signs, pulses, edges, directions)
     large = [figure for figure, kind in zip(pulses, kinds) if kind == "large"]
@@ -230,7 +238,7 @@ def pulse_bench(corner, workdir, coils, figures):
         "large_fwhm_ps": max(figure["fwhm"] for figure in large) * 1e12,
         "small_fwhm_ps": max(figure["fwhm"] for figure in small) * 1e12,
         "pulses_sent": min(len(large), len(small)),
-        "preset_low": int(before_first < 0.1 * corner["vdd"]),
+        "preset_low": int(preset_low),
         # mismatch moves the trip point, and so the delay from the pulse peak to the toggle
         "large_delay_ps": float(np.mean(delays)) * 1e12 if delays else float("nan"),
         "rx_supply_ma": -printed["supply_a"] * 1e3,

@@ -176,7 +176,9 @@ receive coil model and searches the pulse amplitude in 5 mV steps
 described in the failures document. The current is that of rx_bias and
 rx_comparator together. The delay at 200 mV and the static threshold come from
 the block bench (``python3 benches/blocks/rx.py --corner <corner>``), which was
-run at tt, ss and ff only.
+run at tt, ss and ff only. These runs were made on the comparator's schematic
+with estimated wire loads, before it was drawn, and were not repeated on the
+extracted comparator.
 
 .. list-table::
    :header-rows: 1

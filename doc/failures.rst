@@ -485,3 +485,20 @@ schematic and the extracted netlist, and the extracted comparator misses no
 pulse and toggles on none at tt, ss and ff (same bench). The comparator bench of
 ``signoff/lane.toml`` puts the extracted comparator's pulse threshold at 57.5 mV
 at tt (``signoff sim``, rx_bias as schematic).
+
+Model comparator pole fitted beyond a UI
+----------------------------------------
+
+In the clean-clone CI run of commit 624a37d, the first with the extracted
+comparator, the blocks bench stopped at ss: the link model's comparator made 189
+transitions for 191 bit transitions of its own tracking pattern. The fit on the
+48-bit calibration run had put the rising pole at 1.88 ns and the falling pole at
+1.47 ns. The received pulses there are about 400 mV against a static threshold of
+15 mV, so the output timing hardly depends on the pole, and the search drifted to
+the longest pole that still placed the calibration edges one for one. That pole
+lost pulses on a longer pattern.
+
+Fixed. The pole is searched up to one UI. On the same calibration run the fit
+gives 500 ps rising and 208 ps falling, with the model's edges one for one on the
+tracking pattern. The calibration run is kept in ``tests/cases/`` and a test holds
+the fit to it.

@@ -588,9 +588,11 @@ def fit_comparator_waves(time_axis, pins, out_times, out_directions, threshold_p
         chosen = difference[directions == (1 if label == "rise" else -1)]
         return float(np.var(chosen))
 
+    # a pole longer than a UI would let the model carry a pulse's charge into the next bit, and where
+    # the pulses dwarf the threshold the timing hardly tells such poles apart
     for _ in range(3):
         for label in ("rise", "fall"):
-            taus[label] = math.exp(minimise_log(lambda value: cost(label, value)))
+            taus[label] = math.exp(minimise_log(lambda value: cost(label, value), high=UI))
     found = errors(taus["rise"], taus["fall"])
     if found is None:
         raise ParameterError("no pole places the model's output edges one for one on the transistors'")

@@ -130,3 +130,23 @@ def test_pulses_only_sums_misses_and_false_toggles(monkeypatch, tmp_path, capsys
     assert float(printed["wrong_toggles"]) == 5
     assert float(printed["missed_pulses"]) == 3
     assert "link_extra_toggles" not in printed
+
+
+def test_held_low_reads_the_level_at_the_instant():
+    time = np.linspace(0, 2e-9, 201)
+    falling = np.where(time < 1e-9, 1.8, 0.0)
+    assert comparator.held_low(time, falling, 1.8, 1.5e-9)
+    assert not comparator.held_low(time, falling, 1.8, 0.5e-9)
+    assert not comparator.held_low(time, 1.8 - falling, 1.8, 1.5e-9)
+    # midway is not low
+    assert not comparator.held_low(time, np.full_like(time, 0.9), 1.8, 1.5e-9)
+
+
+@pytest.mark.parametrize("time, wave, instant", [
+    ([], [], 1e-9),
+    ([0.0, 1e-9], [0.0], 0.5e-9),
+    ([0.0, 1e-9], [0.0, 0.0], 2e-9),
+])
+def test_held_low_bad_input(time, wave, instant):
+    with pytest.raises(ValueError):
+        comparator.held_low(time, wave, 1.8, instant)

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,7 @@ from model import link
 from thocs import measure
 
 UI_PS = link.UI * 1e12
+CASES = Path(__file__).parent / "cases"
 
 
 def triangle(sign, peak_mv=200.0, width_ps=200.0):
@@ -474,3 +476,25 @@ def test_pi_complement_of_a_synthetic_sweep(tmp_path):
     offset = link.pi_complement(tmp_path / "pi_sweep.txt", 1.8)
     assert offset.shape == (64,)
     assert np.max(np.abs(offset - 510e-12)) < 0.5e-12
+
+
+def load_calibration_case(path):
+    header = {}
+    with open(path) as source:
+        for line in source:
+            if line.startswith("# ") and len(line.split()) > 2 and line.split()[1] in ("initial", "edges_s", "directions"):
+                header[line.split()[1]] = line.split()[2:]
+    coarse = np.loadtxt(path, comments="#")
+    return (coarse[:, 0], coarse[:, 1], np.array(header["edges_s"], dtype=float),
+            np.array(header["directions"], dtype=int), int(header["initial"][0]))
+
+
+def test_comparator_fit_on_the_drawn_comparator_at_ss_keeps_the_pole_within_a_ui():
+    # on this run the pole was once fitted at 1.9 ns, and the model then lost two pulses of a longer pattern
+    coarse_time, coarse_pins, edges, directions, initial = load_calibration_case(CASES / "comparator_calibration_ss.txt")
+    time_axis = np.arange(coarse_time[0], coarse_time[-1], 1e-12)
+    pins = np.interp(time_axis, coarse_time, coarse_pins)
+    fitted = link.fit_comparator_waves(time_axis, pins, edges, directions, 15.04, -14.85, initial)
+    assert fitted["comparator_tau_rise_ps"] <= link.UI * 1e12 + 1e-6
+    assert fitted["comparator_tau_fall_ps"] <= link.UI * 1e12 + 1e-6
+    assert 250 < fitted["comparator_lag_rise_ps"] < 350

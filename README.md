@@ -23,7 +23,9 @@ and tracks the interpolator codes.
 
 Every block is a hand-written SPICE subcircuit of kit devices in `cells/`, with
 junction areas, estimated wire loads and the reason for each size beside the
-device. The sizes come from gm/ID and delay tables that `design/tables.py` makes
+device. The comparator is drawn (`layout/rx_comparator.py`), and its extracted
+netlist stands in for its schematic in every bench, so its schematic carries no
+wire loads. The sizes come from gm/ID and delay tables that `design/tables.py` makes
 from the kit's models. One static flip-flop (`cells/dff.spice`) is placed in the
 transmit mux, the interpolators and the demux. `levels/` joins the leaves into the
 transmit and receive slices. The coupled coils are modelled, not drawn, by
@@ -104,6 +106,36 @@ model 16; the lane bench 1733 at tt, 1600 at ss and 2256 at ff; the logic bench
 blocks bench took 774 at ff with each sweep about 265. The blocks and lane benches
 are over their budgets of 12 and 10 CPU minutes (pending `ci_time`).
 
+## Comparator layout
+
+`layout/rx_comparator.py` draws rx_comparator with gdstk, layer by layer, since
+the kit's KLayout cells can't be loaded on this machine. Each matched pair (input,
+diode and latch devices, n and p) is one row of four fingers in ABBA order, with
+the nl and nr drains carried up the finger columns in li and two met2 verticals
+of equal length. The starving devices sit under the latch rows, the buffers are
+mirror images on both sides, and the 8 × 8 µm MIM bypass of the local bias lies
+over the nmos rows. Substrate taps (vss) and well taps (vdd) run along the rows,
+and every port and the probe nets nl and nr are labelled in the top cell. The
+cell is 10.40 × 32.71 µm (340.18 µm²). `doc/plots/rx_comparator_layout.png` shows
+it, made by `make plots`.
+
+Each device is drawn in the fingers that its schematic line names (`w` a finger,
+`m` the count), because the kit's models are binned by finger width. A first
+layout with narrow fingers lost the comparator's hysteresis (see
+`doc/failures.rst`). Fingers of 1 µm or more keep it at 8.2, 5.7 and 12.8 mV at
+tt, ss and ff, on the schematic and the extracted netlist alike (a DC sweep of
+the input difference, run outside CI).
+
+`make layout` writes `build/layout/rx_comparator.gds` and runs `signoff run
+signoff/comparator.toml`, whose DRC (Magic's full rules and the kit's KLayout
+deck), LVS (Magic and netgen) and capacitance extraction are signoff's own, then
+`signoff extract` for the flat netlist in `build/extracted/`. The extraction puts
+67.8 fF of wiring on the cell, 8.6 fF of it on nl and 8.5 fF on nr. In
+`signoff/lane.toml` rx_comparator has its layout, so the comparator, blocks and
+lane benches simulate the extracted comparator. rx_bias is not drawn yet, so the
+row drawn_pulses of `signoff/comparator.toml` stays open although the drawn
+comparator meets it.
+
 ## Logic
 
 `rtl/` holds the logic of eight slices and their register block, one
@@ -163,15 +195,23 @@ TRACK after 8192 words, twice the limit, gets that bound as its training figure
 and no tracking or wake figure, so those rows fail; a slice that leaves TRACK
 while tracking goes on as the logic would, and its errors count.
 
-Two faults are planted by signoff in a copy of the project
-(`tests/faults/`, each saying in its first lines that it is a deliberate test
-bug): the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit,
-which the logic bench catches on its dead channel, and the interpolator's
-quadrature polarity taken from the uncomplemented quadrant bit, whose phase then
-falls as its code rises. The blocks bench at tt on the cells, benches and model of
-commit 9377132 with that fault (a run outside CI, schematic) gave 64 interpolator
-reversals and a model training that ends in FAIL (checker errors) at word 2124,
-so the row training_words fails.
+## Planted faults
+
+signoff plants four faults, each a patch in `tests/faults/` whose first lines say
+that it is a deliberate test bug, in a copy of the project, and each must fail a
+check that passes without it. Every one was caught in the clean-clone CI run of
+commit 624a37d.
+
+| fault | slip | caught by | figure in that run |
+| --- | --- | --- | --- |
+| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | |
+| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | training_words, through the model fitted on the faulty interpolator | |
+| bias_replica_pmos | the replica's input pmos in rx_bias is the standard pfet_01v8, not the lvt device of the comparator's inverters | drawn_pulses of `signoff/comparator.toml` | 32 wrong toggles at tt, ss and ff |
+| comparator_open_contact | the poly contact that ties two latch nmos gates to nr is left out of the layout | LVS of the drawn comparator | 14 nets in the layout, 13 in the schematic |
+
+The blocks bench at tt on the cells, benches and model of commit 9377132 with
+pi_quadrature_polarity (a run outside CI, schematic) gave 64 interpolator
+reversals and a model training that ends in FAIL (checker errors) at word 2124.
 
 ## Commands
 
@@ -182,6 +222,8 @@ so the row training_words fails.
 | `make blocks CORNER=tt` | every block bench, then the model's tracking, wake, training and bathtub estimates |
 | `make logic` | the cocotb bench of eight slices on the model, the Icarus reset test and the latch check |
 | `make comparator CORNER=tt` | the comparator's pulse bench (32 pulses of 98 mV and 32 of 22 mV through the receive coil, and an amplitude search) |
+| `make layout` | draws the comparator, runs `signoff run signoff/comparator.toml` (DRC, LVS, extraction, the drawn comparator's pulse bench and its two faults) and writes the extracted netlist |
+| `make plots` | the comparator plot from the first tt lane and the comparator layout plot |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
 | `make coils CORNER=tt` | writes the coil subcircuits into `build/coils/` and prints their figures |
 | `make tables CORNER=tt` | writes the gm/ID and FO4 tables into `build/tables/` |
@@ -198,9 +240,10 @@ logic bench uses.
 The project needs ngspice (45 was used), Icarus Verilog (13 was used), yosys with
 its built-in `read_slang`, Python 3.11 with the packages in `requirements.txt`,
 the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
-machine. `signoff run signoff/lane.toml` runs the benches at the typical, slow and
-fast corners, runs the planted faults, and holds each figure to the
-specification. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
+machine, with the Magic, netgen and KLayout that it runs on the drawn comparator.
+`signoff run signoff/lane.toml` runs the benches at the typical, slow and fast
+corners, runs the planted faults, and holds each figure to the specification.
+`signoff run signoff/comparator.toml` checks the drawn comparator. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
 the ngspice start-up settings that signoff gives its own runs, so both meet the
 same operating points. Only a last line of SIGNOFF PASS is signed off. Until then its
 last line is SIGNOFF OPEN, and every row that is not met, and every part that is
@@ -217,6 +260,7 @@ not built, stands with its reason in `signoff/pending`, which CI prints.
 | `model/` | the coil model, the bit-by-bit link model, the loop's arithmetic and the model's estimates |
 | `thocs/` | simulation set-up and the measurements that judge the benches |
 | `design/` | gm/ID and delay tables |
-| `signoff/` | the configuration, the locked limits copied from the specification, and the pending list |
+| `layout/` | the comparator's layout script |
+| `signoff/` | the configurations, the locked limits copied from the specification, and the pending list |
 | `doc/` | the design review table, design failures, crossed corners and plots |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
