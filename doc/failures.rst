@@ -271,6 +271,11 @@ Under signoff's own 30 mismatch samples at tt (the clean-clone CI run of commit
 8f2f460), 1 sample fails (sample 30, 16 pulses missed and 16 false toggles), and
 the other 29 give 9.5 mV sigma on the pulse scale.
 
+On the drawn comparator, extracted, with the wider fingers described below
+(clean-clone CI run of commit 5ab6bcf), 4 of signoff's 30 samples fail (7, 9, 14
+and 17, each missing 15 or 16 pulses of 98 mV and toggling on 16 of 22 mV), and
+the offset over all 30 is 13.1 mV sigma on the pulse scale.
+
 Open after three attempts. The offset on the pulse scale is about the static
 offset times the pulse to static ratio, so a faster front end is worth as much as
 more area. The two rows stand on the pending list with the third attempt's figure.

@@ -43,55 +43,59 @@ cycles, so the word boundary survives an idle.
 
 ## Results
 
-All figures below are from schematic simulation: kit transistors with junction
-areas and estimated wire loads, the coils from the coil model, and no extracted
-layout. They come from the clean-clone CI run of commit 7d42fd0 (`.ci/run`, empty
-HOME, SIGNOFF OPEN, exit 0, 2715 s wall), in which signoff ran `benches/lane.py`
-at each corner. At each corner the block benches fit the link model, the RTL
-trains one slice on that model in Icarus, and the transistor lane carries 168
-bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the trained codes;
-the bits after 16 ns of settling are compared. No noise is simulated, so these
-bits prove no error rate.
+All figures below come from the clean-clone CI run of commit 5ab6bcf (`.ci/run`,
+empty HOME, SIGNOFF OPEN on both configurations, exit 0, 1950 s wall), in which
+signoff ran `benches/lane.py` at each corner. The comparator is its extracted
+layout (Magic, capacitance only). Every other block is its schematic, with kit
+transistors, junction areas and estimated wire loads, and the coils come from the
+coil model. At each corner the block benches fit the link model, the RTL trains
+one slice on that model in Icarus, and the transistor lane carries 168 bits of
+PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the trained codes; the bits
+after 16 ns of settling are compared. No noise is simulated, so these bits prove
+no error rate.
 
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | bit errors, lane | 0 | 0 of 128 | 0 of 136 | 0 of 136 |
-| trained codes, data and edge (training words) | | 49, 1 (320) | 9, 25 (201) | 55, 7 (200) |
-| pulse peak at the comparator input | ≥ 200 mV | 521 mV | 464 mV | 566 mV |
-| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 41.5 mV (missed) | 56.5 mV (missed) | 11.3 mV |
-| eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.85 UI | 0.96 UI |
-| sampling margin, lane and model | | 0.387, 0.396 UI | 0.299, 0.319 UI | 0.422, 0.439 UI |
-| model against lane | ≤ 20% | 2.5% | 6.6% | 4.1% |
-| largest transition-time difference, model and lane | | 5.9 ps | 9.9 ps | 8.8 ps |
-| energy per bit | ≤ 25 pJ/b at tt | 19.8 pJ/b | 15.7 pJ/b | 25.6 pJ/b |
+| trained codes, data and edge (training words) | | 50, 2 (204) | 14, 30 (203) | 56, 8 (200) |
+| pulse peak at the comparator input | ≥ 200 mV | 519 mV | 464 mV | 574 mV |
+| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 42.1 mV (missed) | 57.2 mV (missed) | 12.2 mV |
+| eye width at the comparator output | ≥ 0.55 UI | 0.94 UI | 0.82 UI | 0.96 UI |
+| sampling margin, lane and model | | 0.371, 0.377 UI | 0.316, 0.353 UI | 0.438, 0.451 UI |
+| model against lane | ≤ 20% | 1.8% | 11.7% | 2.9% |
+| largest transition-time difference, model and lane | | 5.1 ps | 21.6 ps | 7.0 ps |
+| energy per bit | ≤ 25 pJ/b at tt | 19.8 pJ/b | 15.6 pJ/b | 25.5 pJ/b |
 | interpolator INL, data and edge | ≤ 15° | 5.1°, 5.1° | 7.6°, 7.6° | 6.6°, 6.7° |
 
 The energy at tt splits into 15.6 pJ/b in the bridge and predriver, 0.16 in the
-mux, 1.44 in the bias and comparator, 1.91 in the two interpolators and 0.75 in
+mux, 1.39 in the bias and comparator, 1.91 in the two interpolators and 0.74 in
 the samplers and demux. The model's sampling margin is taken with the reference
-jitter off, on the same bits and codes as the lane.
+jitter off, on the same bits and codes as the lane. At ss the extracted
+comparator takes about 300 ps from the pulse peak to rise and 220 ps to fall in
+the model's calibration run. The model's one-pole comparator follows it less
+closely there, and its largest timing difference from the lane grew from 9.9 ps
+on the schematic to 21.6 ps.
 
 The model's estimates come from `benches/lane.py blocks` in the same CI run. Each
 tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal jitter at
 2 MHz with 3 ps rms Gaussian reference jitter, and no bit error was found at any
-corner. Training ends after 198 to 205 words (limit 4096), the slice is error-free
+corner. Training ends after 200 to 206 words (limit 4096), the slice is error-free
 from the first word after an idle with 0.25 UI of drift (limit 64), and the worst
 phase error while tracking is 0.14 to 0.17 UI. The margin at 10^-12, extrapolated
-from the 3 ps Gaussian tail of the tracked bathtub, is 0.64 UI at tt, 0.55 at ss
-and 0.64 at ff (stretch row, 0.3 UI).
+from the 3 ps Gaussian tail of the tracked bathtub, is 0.63 UI at tt, 0.52 at ss
+and 0.63 at ff (stretch row, 0.3 UI).
 
-The comparator catches every 98 mV pulse and ignores every 22 mV pulse at every
-locked and crossed corner, and its amplitude search puts the pulse threshold at
-52.5 mV at tt, 72.5 at ss and 52.5 at ff. With signoff's 30 mismatch samples at
-tt (the same CI run), sample 30 misses 16 of 32 pulses of 98 mV and toggles on 16
-of 32 pulses of 22 mV, and with the bench's own seeds 1 to 30 three samples miss
-pulses or toggle (offset 9.5 to 14 mV sigma on the pulse scale against 6.7). Both
+The extracted comparator catches every 98 mV pulse and ignores every 22 mV pulse
+at tt, ss and ff, and its amplitude search puts the pulse threshold at 57.5 mV at
+tt, 85.0 at ss and 47.4 at ff. With signoff's 30 mismatch samples at tt (the same
+CI run), samples 7, 9, 14 and 17 miss 15 or 16 of 32 pulses of 98 mV and toggle on
+16 of 32 pulses of 22 mV, and the offset on the pulse scale is 13.1 mV sigma. Both
 comparator rows with mismatch are therefore missed after three recorded attempts.
-The logic bench (`make logic`) runs 13 cases with no failure, no unknown output
-after reset and no inferred latch. Both planted faults were caught in that CI run
-(faults, 2 of 2). Every row that is not met stands in `signoff/pending` with its
-figure and reason, and `doc/failures.rst` gives the causes. The crossed corners
-are in `doc/corners.rst`.
+The crossed corners in `doc/corners.rst` were run on the comparator's schematic
+before it was drawn. The logic bench (`make logic`) runs 13 cases with no failure,
+no unknown output after reset and no inferred latch. Every row that is not met
+stands in `signoff/pending` with its figure and reason, and `doc/failures.rst`
+gives the causes.
 
 `doc/plots/coil_impedance.png` shows the coil model's transfer impedance, aligned
 and misaligned, from `python3 -m model.coil --plot`. `doc/plots/comparator_tt.png`
@@ -99,12 +103,12 @@ shows the comparator input and output in the first tt lane, made by `make plots`
 from a run at commit ef40986 (schematic, first comparator design).
 
 Bench costs, in CPU seconds a corner, from the same CI run, where the benches of
-all three corners shared the 8 cores: the blocks bench 1293 at tt, 1161 at ss and
-1453 at ff, of which the two interpolator sweeps take 400 to 515 each and the
-model 16; the lane bench 1733 at tt, 1600 at ss and 2256 at ff; the logic bench
-96; the comparator bench about 33 a corner or sample. Run alone outside CI, the
-blocks bench took 774 at ff with each sweep about 265. The blocks and lane benches
-are over their budgets of 12 and 10 CPU minutes (pending `ci_time`).
+all three corners shared the 8 cores: the blocks bench 879 at tt, 811 at ss and
+982 at ff, of which the two interpolator sweeps take 276 to 349 each and the
+model 16 to 19; the lane bench 1319 at tt, 1205 at ss and 1616 at ff; the logic
+bench 60; the comparator bench about 39 a corner or sample. The blocks and lane
+benches are over their budgets of 12 and 10 CPU minutes, and the whole run over
+the 30 minute aim (pending `ci_time`).
 
 ## Comparator layout
 
@@ -129,12 +133,15 @@ the input difference, run outside CI).
 `make layout` writes `build/layout/rx_comparator.gds` and runs `signoff run
 signoff/comparator.toml`, whose DRC (Magic's full rules and the kit's KLayout
 deck), LVS (Magic and netgen) and capacitance extraction are signoff's own, then
-`signoff extract` for the flat netlist in `build/extracted/`. The extraction puts
-67.8 fF of wiring on the cell, 8.6 fF of it on nl and 8.5 fF on nr. In
+`signoff extract` for the flat netlist in `build/extracted/`. In the clean-clone
+CI run of commit 5ab6bcf DRC found no violation, LVS matched 25 devices and 6
+ports, and the extraction put 67.8 fF of wiring on the cell. Of that, 8.6 fF lies
+on nl and 8.5 fF on nr (`signoff extract` on the same layout, outside CI). In
 `signoff/lane.toml` rx_comparator has its layout, so the comparator, blocks and
 lane benches simulate the extracted comparator. rx_bias is not drawn yet, so the
-row drawn_pulses of `signoff/comparator.toml` stays open although the drawn
-comparator meets it.
+row drawn_pulses of `signoff/comparator.toml` stays open, although in that run
+the drawn comparator, behind the rx_bias schematic, missed no pulse and toggled
+on none at tt, ss and ff.
 
 ## Logic
 
@@ -200,12 +207,12 @@ while tracking goes on as the logic would, and its errors count.
 signoff plants four faults, each a patch in `tests/faults/` whose first lines say
 that it is a deliberate test bug, in a copy of the project, and each must fail a
 check that passes without it. Every one was caught in the clean-clone CI run of
-commit 624a37d.
+commit 5ab6bcf.
 
 | fault | slip | caught by | figure in that run |
 | --- | --- | --- | --- |
-| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | |
-| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | training_words, through the model fitted on the faulty interpolator | |
+| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | no calibration failure reported |
+| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | training_words, through the model fitted on the faulty interpolator | 8192 words (training never ends) at tt, ss and ff |
 | bias_replica_pmos | the replica's input pmos in rx_bias is the standard pfet_01v8, not the lvt device of the comparator's inverters | drawn_pulses of `signoff/comparator.toml` | 32 wrong toggles at tt, ss and ff |
 | comparator_open_contact | the poly contact that ties two latch nmos gates to nr is left out of the layout | LVS of the drawn comparator | 14 nets in the layout, 13 in the schematic |
 
