@@ -66,6 +66,13 @@ def poly_contact(x, y):
     box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
 
+def gate_to_vertical(x, y, end):
+    poly_contact(x, y)
+    mcon(x, y)
+    met1(x, y - 0.115, end, y + 0.115)
+    via1(end, y)
+
+
 def met1(x0, y0, x1, y1):
     box("met1", x0, y0, x1, y1)
 
@@ -214,10 +221,7 @@ for x in columns[1::2]:
 track(input_n_y + 1.13, columns[::4], -NODE)
 track(input_n_y + 1.58, columns[2:3], NODE)
 for x, y, end in ((-1.535, input_n_bar + 0.135, -INPUT), (1.535, input_n_top_bar + 0.135, INPUT)):
-    poly_contact(x, y)
-    mcon(x, y)
-    met1(x, y - 0.115, end, y + 0.115)
-    via1(end, y)
+    gate_to_vertical(x, y, end)
 
 # input pmos, xmpr outer
 columns, gates = strip(-1.385, input_p_y, 4.0, [0.35] * 4)
@@ -228,10 +232,7 @@ for x in columns[1::2]:
 track(input_p_y + 3.025, columns[::4], NODE)
 track(input_p_y + 2.575, columns[2:3], -NODE)
 for x, y, end in ((-1.635, input_p_bar + 0.135, -INPUT), (1.635, input_p_top_bar + 0.135, INPUT)):
-    poly_contact(x, y)
-    mcon(x, y)
-    met1(x, y - 0.115, end, y + 0.115)
-    via1(end, y)
+    gate_to_vertical(x, y, end)
 
 # diode pmos, xmpdr outer
 columns, gates = strip(-1.385, diode_p_y, 1.0, [0.35] * 4)
@@ -275,18 +276,12 @@ def buffer(sign, middle, out):
             return columns[::-1], gates[::-1]
         return strip(x0, y0, 3.0, lengths, spaces)
 
-    def node_contact(y):
-        poly_contact(sign * 2.7, y)
-        mcon(sign * 2.7, y)
-        met1(sign * 2.7, y - 0.115, sign * NODE, y + 0.115)
-        via1(sign * NODE, y)
-
     columns, gates = place(-4.21, input_n_y + 1.0, [0.15, 0.3], [0.28])
     bar(gates[:1], input_n_top_bar, input_n_y + 4.0, reach=columns[2])
     poly_contact(columns[2], input_n_top_bar + 0.135)
     li(columns[2], input_n_y + 3.8, input_n_top_bar + 0.135)
     bar(gates[1:], input_n_y + 0.545, input_n_y + 1.0, reach=sign * 2.7)
-    node_contact(input_n_y + 0.68)
+    gate_to_vertical(sign * 2.7, input_n_y + 0.68, sign * NODE)
     li(columns[1], input_n_y + 3.8, pwell_tap + 0.2)
     for x in columns[::2]:
         mcon(x, input_n_y + 2.0)
@@ -299,7 +294,7 @@ def buffer(sign, middle, out):
     poly_contact(columns[3], input_p_bar + 0.135)
     li(columns[3], input_p_bar + 0.135, input_p_y + 0.2)
     bar(gates[2:], input_p_y + 3.34, input_p_y + 3.0, reach=sign * 2.7)
-    node_contact(input_p_y + 3.475)
+    gate_to_vertical(sign * 2.7, input_p_y + 3.475, sign * NODE)
     for x in columns[::2]:
         li(x, nwell_tap + 0.2, input_p_y + 0.2)
     track(input_p_y + 0.55, columns[1:2], drain_out)

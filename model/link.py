@@ -647,11 +647,16 @@ def comparator_calibration(shapes, corner, workdir):
     stop = grid[-1]
     spice.run_bench(comparator.LINK_DECK, ["rx_bias", "rx_comparator"], corner, workdir,
                     includes=(coils, stimulus), params={"tstop": f"{stop:.4e}"}, name="comparator_calibration")
-    wave = measure.load_wrdata(workdir / "comparator_link.dat", ["v(in_a)", "v(in_b)", "v(out)"])
-    time_axis = np.arange(wave["time"][0], wave["time"][-1], CALIBRATION_GRID)
+    return read_calibration(workdir / "comparator_link.dat", corner["vdd"])
+
+
+def read_calibration(path, vdd, grid=CALIBRATION_GRID):
+    """Pin voltage on a uniform grid, output edges and the starting state of a comparator link run."""
+    wave = measure.load_wrdata(path, ["v(in_a)", "v(in_b)", "v(out)"])
+    time_axis = np.arange(wave["time"][0], wave["time"][-1], grid)
     pins = np.interp(time_axis, wave["time"], wave["v(in_a)"] - wave["v(in_b)"])
-    edges, directions = measure.digital_edges(wave["time"], wave["v(out)"], corner["vdd"])
-    initial = int(wave["v(out)"][0] > corner["vdd"] / 2)
+    edges, directions = measure.digital_edges(wave["time"], wave["v(out)"], vdd)
+    initial = int(wave["v(out)"][0] > vdd / 2)
     return time_axis, pins, edges, directions, initial
 
 

@@ -482,8 +482,9 @@ def load_calibration_case(path):
     header = {}
     with open(path) as source:
         for line in source:
-            if line.startswith("# ") and len(line.split()) > 2 and line.split()[1] in ("initial", "edges_s", "directions"):
-                header[line.split()[1]] = line.split()[2:]
+            words = line.split()
+            if words[:1] == ["#"] and len(words) > 2 and words[1] in ("initial", "edges_s", "directions"):
+                header[words[1]] = words[2:]
     coarse = np.loadtxt(path, comments="#")
     return (coarse[:, 0], coarse[:, 1], np.array(header["edges_s"], dtype=float),
             np.array(header["directions"], dtype=int), int(header["initial"][0]))
