@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_REPORTS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
+RUN ?= the latest signoff run in build/signoff
+EXTRACTED := build/extracted/rx_comparator.spice build/extracted/rx_bias.spice
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: install tables coils blocks lane corners logic comparator layout plots test signoff check clean
+.PHONY: install tables coils blocks lane corners skew logic flow comparator layout plots datasheet test signoff check clean
 
 build/.installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -23,11 +26,19 @@ blocks: install
 lane: install
 	$(PYTHON) benches/lane.py lane --corner $(CORNER)
 
-corners: install
-	$(PYTHON) benches/corners.py tt ss ff
+corners: install $(EXTRACTED)
+	$(PYTHON) benches/corners.py tt ss ff $(addprefix --extracted ,$(EXTRACTED))
+
+skew: install $(EXTRACTED)
+	$(PYTHON) benches/corners.py sf fs --comparator $(addprefix --extracted ,$(EXTRACTED)) --workers 1 --name skew
 
 logic: install
 	$(PYTHON) benches/logic/run.py
+
+# a fresh build each time; the flow bench of a signoff run reads a finished build of the same sources
+flow:
+	rm -f build/flow/status
+	bash flow/run.sh
 
 comparator: install
 	$(PYTHON) benches/comparator.py --corner $(CORNER)
@@ -35,24 +46,50 @@ comparator: install
 build/layout/rx_comparator.gds: layout/rx_comparator.py build/.installed
 	$(PYTHON) layout/rx_comparator.py
 
-layout: build/layout/rx_comparator.gds
-	signoff run signoff/comparator.toml
-	signoff extract signoff/comparator.toml rx_comparator
+build/layout/rx_bias.gds: layout/rx_bias.py layout/rx_comparator.py build/.installed
+	$(PYTHON) layout/rx_bias.py
 
-plots: install
+$(EXTRACTED) &: build/layout/rx_comparator.gds build/layout/rx_bias.gds
+	signoff extract signoff/comparator.toml rx_comparator rx_bias
+
+layout: build/layout/rx_comparator.gds build/layout/rx_bias.gds
+	signoff run signoff/comparator.toml
+	signoff extract signoff/comparator.toml rx_comparator rx_bias
+
+$(SIGNOFF_REPORTS) &:
+	$(MAKE) --no-print-directory signoff
+
+# the eye, bathtub and training plots come from the latest signoff run of signoff/lane.toml
+plots: install $(SIGNOFF_REPORTS)
 	$(PYTHON) design/plots.py
 	$(PYTHON) layout/rx_comparator.py --png doc/plots/rx_comparator_layout.png
+	$(PYTHON) layout/rx_bias.py --png doc/plots/rx_bias_layout.png
+	klayout -zz -r flow/plot.py
+
+datasheet: plots
+	$(PYTHON) design/datasheet.py --run "$(RUN)"
 
 test: install
 	$(PYTHON) -m pytest -q tests
 
-signoff: install build/layout/rx_comparator.gds
-	@for config in $(CONFIGS); do \
+# the configurations run side by side, each printing to its own file, which is shown whole when all have ended
+signoff: install build/layout/rx_comparator.gds build/layout/rx_bias.gds
+	@mkdir -p build/signoff
+	@pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff/$$(basename $$config .toml).out 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/signoff/$$(basename $$config .toml).out; \
+	done; \
+	exit $$status
 
-check: test
+# the routed logic is the longest build, so it starts first, in the background, and signoff's flow bench waits
+# for it
+check: install
+	bash flow/run.sh --background
+	@$(MAKE) --no-print-directory test
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory signoff

@@ -5,14 +5,24 @@
 prints the figures of the blocks and the model's tracking, wake and training.
 `lane.py lane` runs the block benches that the model needs, trains the RTL on
 the model in Icarus, carries PRBS7 through the whole transistor lane on the
-trained codes and compares the lane's sampling margin with the model's. Under
-signoff the corner, header and cell netlist come from SIGNOFF_*.
+trained codes and compares the lane's sampling margin with the model's. Beside
+it, two short lanes run with both codes moved 4 codes early and 4 codes late,
+and their data and edge words go through rtl/bbpd.sv in Icarus, whose votes
+must point back to the trained codes. Under signoff the corner, header and cell
+netlist come from SIGNOFF_*, and the two benches of one run at one corner share
+the block benches that the model is fitted on, and the fit (shared_folder).
 """
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import math
 import os
+import re
 import resource
+import shutil
+import subprocess
 import sys
 import time
 from functools import partial
@@ -37,12 +47,28 @@ RX_START = 1.0e-9
 SOURCE_OHMS = 50
 WORKERS = int(os.environ.get("THOCS_WORKERS", "3"))
 SUPPLIES = ("mux", "drv", "fe", "pi", "dig")
+EDGE_ORDER_SHIFTS = {"early": -4, "late": 4}
+# 72 bits end the run at 37 ns, which holds 16 ns of settling, up to 4 ns to the first ck_word edge and four words
+EDGE_ORDER_WORDS = 4
+EDGE_ORDER_BITS = 72
+VOTE_TESTBENCH = ROOT / "benches" / "bbpd_votes.sv"
+VOTE_LINE = re.compile(r"^(words|early_total|late_total) = (\d+)$")
 
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_figures(figures, started):
+    """The bench's figures as name = value, then its CPU and wall seconds; a figure that is no number stops it."""
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise SystemExit(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    print(f"wall_seconds = {time.time() - started:.1f}")
 
 
 def workdir_for(mode, corner):
@@ -77,6 +103,11 @@ def _pi(corner, workdir, load):
     return {name.replace("pi_", f"pi_{load}_", 1): value for name, value in figures.items()}
 
 
+def _pi_idle(corner, workdir):
+    figures = pi.measure_idle(corner, workdir / "pi_data_idle", load="data")
+    return {name.replace("pi_", "pi_data_", 1): value for name, value in figures.items()}
+
+
 def _sampler(corner, workdir):
     from benches.blocks import rxdigital
     return rxdigital.measure_sampler(corner, workdir / "sampler")
@@ -92,35 +123,114 @@ def _coil(corner, workdir):
     return {"coil_srf_ghz": coil.srf_ghz(corner, workdir / "coil")}
 
 
-# the lane needs what the model is fitted on, not the demux or the coil's resonance
+JOBS = {
+    "pi_data": partial(_pi, load="data"),
+    "pi_edge": partial(_pi, load="edge"),
+    "pi_idle": _pi_idle,
+    "tx": _tx,
+    "rx": _rx,
+    "sampler": _sampler,
+    "demux": _demux,
+    "coil": _coil,
+}
+# the model is fitted on these, so the lane needs them too; the interpolator's idle episodes, the demux and the
+# coil's resonance are the blocks' alone
+FITTED = ("pi_data", "pi_edge", "tx", "rx", "sampler")
+# the code and decks that those runs and the fit are made with
+SOURCES = ("benches", "model", "thocs", "levels")
+# longest first; where the lane bench holds one that the blocks bench wants, that worker waits for its figures
 BENCHES = {
-    "blocks": [partial(_pi, load="data"), partial(_pi, load="edge"), _demux, _tx, _rx, _sampler, _coil],
-    "lane": [partial(_pi, load="data"), partial(_pi, load="edge"), _tx, _rx, _sampler],
+    "blocks": ["pi_data", "pi_edge", "pi_idle", "tx", "rx", "sampler", "demux", "coil"],
+    "lane": list(FITTED),
 }
 
 
+def shared_folder(corner):
+    """Folder where the blocks and lane benches of one signoff run share their fitted block runs at a corner.
+
+    The benches that the model is fitted on run once a corner for both, in the run's own folder, which
+    signoff empties at the start of every run. Outside a signoff run (no SIGNOFF_DIR under a spec folder) there
+    is none. The name holds a hash of the corner, the model header and the cells (comment lines left out) and
+    of the benches, model and levels, so that only runs of the same netlists and code at the same corner
+    meet there, in a copy of the project with a planted fault too.
+    """
+    given = os.environ.get("SIGNOFF_DIR")
+    if not given:
+        return None
+    run = Path(given).resolve()
+    if len(run.parents) < 3 or run.parents[1].name != "spec":
+        return None
+    key = hashlib.sha256(json.dumps(corner, sort_keys=True).encode())
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        text = Path(path).read_text() if path else ""
+        key.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    for path in sorted(path for folder in SOURCES for path in (ROOT / folder).rglob("*")
+                       if path.suffix in (".py", ".sp", ".spice", ".sv")):
+        key.update(str(path.relative_to(ROOT)).encode() + path.read_bytes())
+    return run.parents[2] / "fitted_blocks" / f"{corner['name']}_{key.hexdigest()[:16]}"
+
+
+def run_once(folder, name, compute):
+    """compute() once for all benches that share folder: the first takes a lock and saves its figures, the
+    others wait on the lock and read them. A bench that died left no figures, so the next computes them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        saved = folder / f"{name}.figures.json"
+        if saved.is_file():
+            return json.loads(saved.read_text())
+        figures = {key: float(value) for key, value in compute().items()}
+        partial_file = folder / f"{name}.figures.part"
+        partial_file.write_text(json.dumps(figures))
+        partial_file.replace(saved)
+        return figures
+
+
 def _call(job):
-    function, corner, workdir = job
-    return function(corner, Path(workdir))
+    name, corner, workdir, shared = job
+    if shared and name in FITTED:
+        return run_once(Path(shared), name, lambda: JOBS[name](corner, Path(shared)))
+    return JOBS[name](corner, Path(workdir))
 
 
-def block_figures(corner, workdir, mode="blocks", workers=WORKERS):
-    """Block benches in parallel worker processes, one ngspice thread each."""
-    jobs = [(function, corner, str(workdir)) for function in BENCHES[mode]]
-    figures = {}
+def block_figures(corner, workdir, mode="blocks", workers=WORKERS, shared=None):
+    """Block benches in parallel worker processes, one ngspice thread each.
+
+    Those in FITTED run in shared when it is given, once for every bench that shares it. Returns all the
+    figures and those of FITTED alone, which the model is fitted on.
+    """
+    jobs = [(name, corner, str(workdir), str(shared) if shared else None) for name in BENCHES[mode]]
+    figures, fitted = {}, {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        for result in pool.map(_call, jobs):
+        for name, result in zip(BENCHES[mode], pool.map(_call, jobs)):
             figures.update(result)
-    return figures
+            if name in FITTED:
+                fitted.update(result)
+    return figures, fitted
 
 
-def fitted_params(corner, workdir, figures):
-    """The link model's parameters from this corner's block benches, saved beside them."""
+def fitted_params(corner, workdir, fitted, shared=None):
+    """The link model's parameters from this corner's fitted block benches, saved in workdir as params.json.
+
+    The fit reads the files that those benches wrote, in shared when they ran there, and is then made once
+    for every bench that shares it.
+    """
     from model import link
 
-    params = link.Params.from_figures(figures, workdir, corner)
-    params.save(Path(workdir) / "params.json", generated_by=f"benches/lane.py at {corner['name']}")
-    return params
+    blocks = Path(shared) if shared else Path(workdir)
+
+    def fit():
+        params = link.Params.from_figures(fitted, blocks, corner)
+        params.save(blocks / "params.json", generated_by=f"benches/lane.py at {corner['name']}")
+        return {}
+
+    if shared:
+        run_once(blocks, "params", fit)
+        shutil.copyfile(blocks / "params.json", Path(workdir) / "params.json")
+    else:
+        fit()
+    return link.Params.load(Path(workdir) / "params.json")
 
 
 def trained_codes(workdir):
@@ -151,9 +261,10 @@ def data_source(name, node, bits, first_change, vdd):
 
 
 def code_ties(prefix, code):
+    pins = pi.gray(code)
     lines = []
     for bit in range(6):
-        rail = "vdd_rx" if (code >> bit) & 1 else "0"
+        rail = "vdd_rx" if (pins >> bit) & 1 else "0"
         lines.append(f"rtie_{prefix}{bit} {prefix}{bit} {rail} 1k")
     return "\n".join(lines) + "\n"
 
@@ -259,11 +370,129 @@ def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, cod
     return figures
 
 
-def run_lane(corner, workdir, figures):
+# edge order
+
+class VoteError(RuntimeError):
+    pass
+
+
+def received_words(wave, vdd):
+    """Data and edge words as the logic reads them, one row a ck_word cycle with bit 0 first."""
+    data, unsettled, stamps = received_bits(wave, vdd)
+    columns = [measure.logic_levels(wave["time"], wave[f"v(edge{index})"], vdd, stamps) for index in range(8)]
+    edges = np.stack([column[0] for column in columns], axis=1)
+    unsettled = unsettled.reshape(-1, 8) | np.stack([column[1] for column in columns], axis=1)
+    return data.reshape(-1, 8), edges, unsettled
+
+
+def write_words(path, data, edges):
+    data, edges = np.asarray(data), np.asarray(edges)
+    if data.ndim != 2 or data.shape[1] != 8 or data.shape != edges.shape or data.shape[0] == 0:
+        raise VoteError(f"words must be rows of 8 bits, got {data.shape} and {edges.shape}")
+    if np.any((data != 0) & (data != 1)) or np.any((edges != 0) & (edges != 1)):
+        raise VoteError("words hold values other than 0 and 1")
+    lines = ["".join(str(int(bit)) for bit in data_row[::-1]) + " " + "".join(str(int(bit)) for bit in edge_row[::-1])
+             for data_row, edge_row in zip(data, edges)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def parse_votes(text, words):
+    """Early and late totals from the vote testbench's output, which must have read every word."""
+    found = {}
+    for line in text.splitlines():
+        match = VOTE_LINE.match(line.strip())
+        if match:
+            if match.group(1) in found:
+                raise VoteError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = int(match.group(2))
+    missing = [name for name in ("words", "early_total", "late_total") if name not in found]
+    if missing:
+        raise VoteError(f"vote testbench printed no {', '.join(missing)}")
+    if found["words"] != words:
+        raise VoteError(f"vote testbench read {found['words']} words of {words}")
+    return found["early_total"], found["late_total"]
+
+
+def count_votes(data, edges, workdir):
+    """Alexander votes of rtl/bbpd.sv over these words, summed, from an Icarus run."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    words = workdir / "words.txt"
+    write_words(words, data, edges)
+    program = workdir / "bbpd_votes.vvp"
+    log = workdir / "bbpd_votes.log"
+    try:
+        built = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(VOTE_TESTBENCH),
+                                str(ROOT / "rtl" / "bbpd.sv"), str(ROOT / "rtl" / "saturating_counter.sv")],
+                               capture_output=True, text=True)
+        if built.returncode != 0:
+            log.write_text(built.stdout + built.stderr)
+            raise VoteError(f"iverilog failed, see {log}")
+        run = subprocess.run(["vvp", "-n", str(program), f"+words={words}"], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise VoteError(f"Icarus is not installed: {error}") from error
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise VoteError(f"vote testbench failed, see {log}")
+    return parse_votes(run.stdout, len(np.asarray(data)))
+
+
+def net_votes(shift, early, late):
+    """Votes that point back to the trained codes less those pointing away.
+
+    An early vote asks for a higher code, a later clock, so it points back when the codes were moved down.
+    """
+    if shift < 0:
+        return early - late
+    if shift > 0:
+        return late - early
+    raise ValueError("a shift of no codes has no direction")
+
+
+def edge_order_lane(corner, workdir, params, codes, name):
+    """A short lane with both codes moved together by the same shift, and its votes in rtl/bbpd.sv."""
     from model import link
 
-    params = fitted_params(corner, workdir, figures)
-    data_code, edge_code, training = trained_codes(workdir)
+    shift = EDGE_ORDER_SHIFTS[name]
+    data_code, edge_code = ((code + shift) % 64 for code in codes)
+    run_dir = Path(workdir) / f"edge_order_{name}"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    bits = measure.prbs7(EDGE_ORDER_BITS + 8)
+    stimulus = run_dir / "stimulus.spice"
+    write_stimulus(stimulus, corner, bits, data_code, edge_code, TX_START + EDGE_ORDER_BITS * UI)
+    includes = LEVELS + [coil_netlist(corner, run_dir), stimulus]
+    spice.run_bench(ROOT / "benches" / "lane.sp", LEAVES, corner, run_dir, includes=includes)
+    names = ["v(ck_word)"] + [f"v(data{index})" for index in range(8)] + [f"v(edge{index})" for index in range(8)]
+    wave = measure.load_wrdata(run_dir / "lane.txt", names)
+
+    data, edges, unsettled = received_words(wave, corner["vdd"])
+    if len(data) < EDGE_ORDER_WORDS:
+        raise VoteError(f"{name} shift: {len(data)} words after settling, {EDGE_ORDER_WORDS} needed")
+    data, edges, unsettled = data[:EDGE_ORDER_WORDS], edges[:EDGE_ORDER_WORDS], unsettled[:EDGE_ORDER_WORDS]
+    _, errors, _ = measure.align_periodic(bits[:127], data.reshape(-1))
+    early, late = count_votes(data, edges, run_dir / "votes")
+
+    table = params.pi_table("edge")
+    moved = link.wrap(table[edge_code] - table[codes[1]], PERIOD)
+    prefix = f"edge_order_{name}_shift"
+    return {
+        f"{prefix}_data_code": data_code,
+        f"{prefix}_edge_code": edge_code,
+        f"{prefix}_edge_clock_ps": 1e12 * moved,
+        f"{prefix}_words": len(data),
+        f"{prefix}_bit_errors": errors,
+        f"{prefix}_unsettled_bits": int(np.count_nonzero(unsettled)),
+        f"{prefix}_early_votes": early,
+        f"{prefix}_late_votes": late,
+        f"{prefix}_net_votes": net_votes(shift, early, late),
+    }
+
+
+def main_lane(corner, workdir, params, codes, training):
+    """PRBS7 through the whole lane on the trained codes, with its figures and the model's margin beside it."""
+    from model import link
+
+    data_code, edge_code = codes
     bits = measure.prbs7(BITS_SIMULATED + 8)
     tstop = TX_START + BITS_SIMULATED * UI + 2e-9
     lane_dir = Path(workdir) / "lane"
@@ -278,9 +507,33 @@ def run_lane(corner, workdir, figures):
     wave = measure.load_wrdata(lane_dir / "lane.txt", names)
     model = link.lane_margin(params, bits, data_code, edge_code, TX_START, RX_START,
                              window=compared_window(wave["time"]))
-    result = lane_figures(corner, workdir, (data_code, edge_code), TX_START, bits[:BITS_SIMULATED], wave,
+    result = lane_figures(corner, workdir, codes, TX_START, bits[:BITS_SIMULATED], wave,
                           model=model, codes_from_logic=1)
     result["training_words"] = training["training_words"]
+    return result
+
+
+def shifted_lanes(corner, workdir, params, codes):
+    """The edge-order lanes, one after the other."""
+    result = {}
+    for name in EDGE_ORDER_SHIFTS:
+        result.update(edge_order_lane(corner, workdir, params, codes, name))
+    return result
+
+
+def run_lane(corner, workdir, fitted, shared=None):
+    params = fitted_params(corner, workdir, fitted, shared)
+    data_code, edge_code, training = trained_codes(workdir)
+    codes = (data_code, edge_code)
+
+    # the shifted lanes run one after the other beside the main lane, so that a lane bench holds two lanes at
+    # once: each lane's ngspice holds about 1.8 GB, and lanes of several runs at once have run a 23 GB machine
+    # out of memory
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(main_lane, corner, workdir, params, codes, training)
+        shifted = pool.submit(shifted_lanes, corner, workdir, params, codes)
+        result = whole.result()
+        result.update(shifted.result())
     return result
 
 
@@ -293,18 +546,14 @@ def main():
     corner = spice.corner_from_env(args.corner)
     workdir = workdir_for(args.mode, corner)
 
-    figures = block_figures(corner, workdir, args.mode)
+    shared = shared_folder(corner)
+    figures, fitted = block_figures(corner, workdir, args.mode, shared=shared)
     if args.mode == "lane":
-        figures.update(run_lane(corner, workdir, figures))
+        figures.update(run_lane(corner, workdir, fitted, shared))
     else:
         from model import rows
-        figures.update(rows.figures(fitted_params(corner, workdir, figures), seed=1))
-    for name, value in figures.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            raise SystemExit(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_seconds = {cpu_seconds():.1f}")
-    print(f"wall_seconds = {time.time() - started:.1f}")
+        figures.update(rows.figures(fitted_params(corner, workdir, fitted, shared), seed=1))
+    print_figures(figures, started)
 
 
 if __name__ == "__main__":

@@ -10,17 +10,17 @@ rsrc_ib src_ib ck_ib 50
 rsrc_q src_q ck_q 50
 rsrc_qb src_qb ck_qb 50
 
-* the register catches a new code within a period and at ss the output takes up to three more to settle,
-* and a code change caught on two register edges needs longer, so each code is held for 5 ns and only its
-* last edge is taken
+* the code register takes two cycles to pass a new code and at ss the output takes up to three more to settle,
+* so each code is held for 5 ns and only its last edge is taken
 .param settle=16n step=5n
 
-* binary count through all 64 codes, one code per step, then 0 again
-vcode0 s0 0 pulse(0 {vdd} {settle+1*step} 100p 100p {1*step-100p} {2*step})
-vcode1 s1 0 pulse(0 {vdd} {settle+2*step} 100p 100p {2*step-100p} {4*step})
-vcode2 s2 0 pulse(0 {vdd} {settle+4*step} 100p 100p {4*step-100p} {8*step})
-vcode3 s3 0 pulse(0 {vdd} {settle+8*step} 100p 100p {8*step-100p} {16*step})
-vcode4 s4 0 pulse(0 {vdd} {settle+16*step} 100p 100p {16*step-100p} {32*step})
+* gray count through all 64 codes, one code per step, then 0 again
+* below the top bit, bit k rises at step 2^k and falls at step 3*2^k, with a period of 2^(k+2) steps
+vcode0 s0 0 pulse(0 {vdd} {settle+1*step} 100p 100p {2*step-100p} {4*step})
+vcode1 s1 0 pulse(0 {vdd} {settle+2*step} 100p 100p {4*step-100p} {8*step})
+vcode2 s2 0 pulse(0 {vdd} {settle+4*step} 100p 100p {8*step-100p} {16*step})
+vcode3 s3 0 pulse(0 {vdd} {settle+8*step} 100p 100p {16*step-100p} {32*step})
+vcode4 s4 0 pulse(0 {vdd} {settle+16*step} 100p 100p {32*step-100p} {64*step})
 vcode5 s5 0 pulse(0 {vdd} {settle+32*step} 100p 100p {32*step-100p} {64*step})
 rcode0 s0 code0 1k
 rcode1 s1 code1 1k

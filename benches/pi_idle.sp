@@ -10,12 +10,12 @@ rsrc_ib src_ib ck_ib 50
 rsrc_q src_q ck_q 50
 rsrc_qb src_qb ck_qb 50
 
-* code 37, held
+* code 37, held, gray 110111 on the pins
 vcode5 code5 0 {vdd}
-vcode4 code4 0 0
+vcode4 code4 0 {vdd}
 vcode3 code3 0 0
 vcode2 code2 0 {vdd}
-vcode1 code1 0 0
+vcode1 code1 0 {vdd}
 vcode0 code0 0 {vdd}
 
 * idle comes from the bench module, set and cleared once at each eighth of the clock period

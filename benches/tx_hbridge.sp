@@ -35,9 +35,8 @@ xcoil tx_a coil_b rx_a rx_ct rx_b agg_a agg_b 0 coil_link_misaligned
 * receive side, own supply
 vrx vdd_rx 0 {vdd}
 xbias rx_ct rx_a rx_b vdd_rx 0 rx_bias
-* comparator gates, estimate
-cga rx_a 0 10f
-cgb rx_b 0 10f
+* the comparator as the load, its output free
+xcmp rx_a rx_b cmp_out cmp_outb vdd_rx 0 rx_comparator
 
 * quiet aggressor, shorted
 rgla agg_a 0 1m

@@ -14,10 +14,8 @@ xmt tail ct vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd
 * bypass, 34 x 34 um gives 2.06 pf at cap low
 xcb ct vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
-* damping, 82 ohm at tt, 105 ohm at ss (res high, 125 c) for q 0.7
-xrda in_a ct sky130_fd_pr__res_generic_po w=2 l=3.3
-xrdb in_b ct sky130_fd_pr__res_generic_po w=2 l=3.3
-
-* wire, about 40 um to the coil tap
-cw_ct ct vss 6f
+* damping, body 50 ohm at tt and 64 ohm at ss (res high, 125 c), q about 0.45
+* each in head adds about 16 ohm at tt that neither netlist carries, so the drawn resistor is nearer 66 ohm
+xrda in_a ct sky130_fd_pr__res_generic_po w=2 l=2
+xrdb in_b ct sky130_fd_pr__res_generic_po w=2 l=2
 .ends rx_bias

@@ -16,11 +16,8 @@ xnb leg_b nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=20 ad=1.45 as=1.45 pd=
 xra leg_a coil_a vss sky130_fd_pr__res_high_po w=5.73 l=2.1 m=10
 xrb leg_b coil_b vss sky130_fd_pr__res_high_po w=5.73 l=2.1 m=10
 
-* speed-up, 0.97 pf across each setting resistor
-* it holds the resistor's drop through a reversal, so the coil sees about 2.5 v instead of 1.8 v
-* the current overshoots by 10% at tt and 15% at ss and settles to 2% within 180 ps of its zero crossing
-xsa leg_a coil_a sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xsb leg_b coil_b sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* no speed-up capacitor across the setting resistors
+* one of 0.97 pf raised the received peak by 7% but overshot the current, and its return rang 33 mv at tt
 
 * local decoupling, 11 pf
 xcd vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6

@@ -22,7 +22,8 @@ the item stands on the pending list (``signoff/pending``).
        comparator threshold, so the output toggles back.
      - Blocks the PRBS rows and eye width
      - Kit poly damping resistors from each coil end to the centre tap in
-       rx_bias, for a loaded Q of at most 0.7
+       rx_bias, now about 50 ohm for a loaded Q of about 0.45, and no
+       speed-up capacitor in the bridge
      - The lane prints ``ring_peak_mv`` at every corner, held to 20 mV by the
        project row ``ring``. The comparator bench sends the coil model's link
        pulse and counts extra toggles (row ``comparator_link_pulse``).
@@ -31,7 +32,8 @@ the item stands on the pending list (``signoff/pending``).
      - Blocks the PRBS rows under mismatch
      - Damping budgeted for Q at most 0.7 (lobe about 4%), with the bridge
        current restoring the slow-corner peak
-     - Same ``ring`` row. A mismatch run of the whole lane is not built yet.
+     - Same ``ring`` row. The comparator bench sends the link pulse to each of
+       its 30 mismatch samples (row ``comparator_link_pulse_mismatch``).
    * - The link budget used a mutual inductance that belongs to no coil in the
        table, and the first-order peak overstates a real reversal by about 1.5.
      - Blocks ``pulse_peak``
@@ -92,12 +94,15 @@ the item stands on the pending list (``signoff/pending``).
        degrees away for a moment (31 to 32 seen as 0), putting a false edge on
        the sampling clock and slipping the divider.
      - Shifts every later word by two bits
-     - The six code bits are registered inside the interpolator on its own
-       clock, so the decoder sees one clean change
-     - A bench that steps through all 64 code changes with skewed inputs is not
-       built yet (pending). The interpolator sweep counts lost clock pulses
-       (rows ``pi_data_pulses`` and ``pi_edge_pulses``), and at ss it lost one
-       where the bench's code change met the register edge.
+     - The logic drives the six code pins with a Gray code from flops, so a
+       single step moves one pin. The interpolator registers the pins on its
+       own clock, decodes them and registers the decoded bits again.
+     - ``benches/pi_code_skew.py`` takes all 128 single-step changes with the
+       bits skewed by up to 200 ps and the arrival walking across the register
+       edge (rows ``pi_skew_missing_edges``, ``pi_skew_extra_edges``,
+       ``pi_skew_narrowest_pulse`` and ``pi_skew_code_changes``). The sweeps
+       count lost clock pulses (rows ``pi_data_pulses`` and
+       ``pi_edge_pulses``).
    * - The word boundary need not survive an idle: if ck_d misses a number of
        cycles that is not a multiple of four, the words shift, and the
        self-synchronising checker cannot see it.
@@ -112,27 +117,34 @@ the item stands on the pending list (``signoff/pending``).
      - The loop cannot lock
      - ck_e lags ck_d by 16 codes (0.5 UI), and edge[i] lies between data[i]
        and data[i+1]. The demux is built to this order.
-     - The demux bench checks the order. A lane run that shifts ck_e and checks
-       the votes from transistor outputs is not built yet (pending).
+     - The demux bench checks the order. The lane bench moves both codes 4
+       codes early and 4 codes late on the transistor lane, and the votes of
+       ``rtl/bbpd.sv`` on its words must point back (rows
+       ``edge_order_early`` and ``edge_order_late``). At ss the early shift
+       drew split votes until the link model took the transmitter's and the
+       comparator's dependence on the run before each transition.
    * - The comparator layout was not planned, so the extracted rows could pass
        on the schematic.
      - Binding rows judged on the wrong netlist
      - A configuration of kind analog for the drawn comparator, with its
        extracted netlist used in the comparator and lane benches
-     - None yet. The comparator layout is pending.
+     - ``signoff/comparator.toml`` (DRC, LVS, extraction and row
+       ``drawn_pulses``) on the drawn comparator and rx_bias, whose extracted
+       netlists every lane bench simulates
    * - The three corners never reach the skewed sf and fs, where the
        comparator's ratio of latch PMOS to inverter NMOS is most extreme.
      - Noted
-     - The crossed corners were run once on each block's shortest bench
-       (``doc/corners.rst``). ``make skew`` for the lane is not built yet.
+     - The crossed corners were run once on each block's shortest bench, and
+       ``make skew`` runs the comparator bench and the lane at sf and fs
+       (``doc/corners.rst``).
    * - The comparator's offset on the pulse scale is about five times its
        window: 7 of 30 samples miss 98 mV and 6 toggle on 22 mV at tt, and at
        ss the threshold passes 98 mV.
      - Blocks the comparator rows
      - Pulse threshold budgeted at 45 to 75 mV and offset at 6.7 mV sigma. Diode
        loads set the inverter outputs' conductance, and a starved CMOS latch
-       shifts the threshold, so the corners hold. The offset is still about
-       18 mV sigma (pending).
+       shifts the threshold, so the corners hold. The offset is still
+       about 12 mV sigma on the drawn comparator (pending).
      - The comparator bench prints ``ignore_mv`` and ``catch_mv`` at every
        corner and sample. The crossed corners are in ``doc/corners.rst``.
    * - The bridge stalls halfway through each reversal, and its ss current was

@@ -365,12 +365,52 @@ step bits change from 1000 to 0111, and the bench's code source changed so close
 to the code register's clock edge that the bits were captured on two successive
 edges. The decoder held code 0 for one cycle, eight steps away. In the lane the
 codes are static, but in use each slip of ck_d would slip the demux divider and
-shift every later word.
+shift every later word. The logic's codes reach the pins through its own clock
+tree, so their arrival against the register edge is not fixed by design.
 
-Open. The logic's codes change at a fixed phase of ck_word, which is divided from
-ck_d, so a timed delivery of the codes between register edges, or Gray-coded step
-bits, are the candidate fixes. The bench that steps through every code change with
-skewed code bits stands on the pending list.
+The code-skew bench (``benches/pi_code_skew.py``: all 128 single steps, up and
+down, bits skewed by up to 200 ps, the arrival walking across the register edge)
+lost no edge on that cell but narrowed a clock pulse to 278.6 ps at ss and
+411.5 ps at tt, against about 440 ps for clean steps.
+
+Fix: the logic drives each interpolator with a Gray code from flops that load
+with the loop's next phase, so a step moves one pin. The interpolator registers
+the pins on its own clock, decodes them to its step and quadrant bits and
+registers those again, so a step that meets the edge is taken as the old code or
+the new one. A first decode of chained transmission-gate XORs settled 900 ps
+after the clock edge at ss, so the second rank caught half-decoded codes and the
+ss sweep showed 62 codes per period, 2 reversals and 18.0° INL. Two levels of
+AOI22 gates settle in 560 ps. With them the skew bench gives no missing or extra
+edge and a narrowest pulse of 462.2, 442.7 and 444.1 ps at tt, ss and ff, and the
+ss data sweep loses no pulse (INL 7.8°, 64 codes, no reversal). The insertion
+delay grew by about 18 ps and the supply current by 0.08 mA at ss. In the logic,
+the edge offset first reached the edge code's Gray flops one cycle late after a
+register write. It now crosses in two flops of its own, and the Gray pins equal
+the model twin's codes on every cycle of the logic bench.
+
+Interpolator stops at ss, 1.71 V and −40 °C
+-------------------------------------------
+
+At the crossed corner ss_cold the data interpolator's sweep stops with ck held
+high (``benches/blocks/pi.py ss_cold``, schematic, the cell before the Gray-coded
+register). A run at a fixed code keeps clocking, but after a code change the weak
+cross-coupled pair behind the self-biased inverters latches: the inverters'
+outputs still swing from 0.51 to 1.04 V, which is not enough to flip the pair. The
+mixer delivers only 0.32 V peak to peak there, and the ac coupling leaves about
+0.3 V on the first inverters' gates.
+
+Three attempts, each on the same sweep at ss_cold:
+
+1. Cross-coupled devices at l = 0.3 µm instead of 0.15: the clock stops at the
+   third code step.
+2. Cross-coupled pmos halved to 0.42 µm: the clock stops at the fifth step.
+3. No cross coupling: the clock runs, but its duty cycle is 82%, six pulses are
+   lost and the INL is 17.5°, because the inverter chain has too little gain to
+   square a 0.3 V input at that corner.
+
+Open. The cross coupling hides a gain shortfall of the cml to cmos stage at slow
+devices, low supply and cold. A second self-biased gain stage, or a larger mixer
+swing, is the next step; neither was tried. The locked corners are not affected.
 
 Lane operating point failed at ff with clocks started at mid-supply
 -------------------------------------------------------------------
@@ -463,9 +503,29 @@ lobe. The lanes made no bit error, and the comparator bench's link pulse gives o
 toggle per transition at every corner, so no toggle follows from it at these
 corners.
 
-Open. A smaller speed-up capacitor or a lower damping resistance would trade
-pulse height, which has more than twice its 200 mV limit, for a smaller lobe. The
-row stands on the pending list with its figure.
+Three further attempts were run on the bridge bench with the comparator as its
+load (``benches/tx_hbridge.sp``, tt and ss, schematic), which gives 32.8 mV at tt
+and 52.0 mV at ss for the design above:
+
+1. The speed-up capacitors were shrunk from 22 × 22 µm to 18, 14, 10, 7 and 4 µm
+   and then left out. The lobe fell to 9.7 mV at tt and 13.4 mV at ss with none,
+   while the peak fell only from 539 to 501 mV at tt and from 493 to 456 mV at ss.
+   The reversal stayed between 54 and 62 ps at every corner, with one peak in
+   each pulse, because the legs' overlap and not the capacitors prevents the
+   stall.
+2. Without the capacitors, the damping resistors were shortened from 3.3 to
+   2.6 µm (63 Ω at tt, body only). The lobe fell to 5.1 mV at tt and 9.9 mV at ss
+   on the bridge bench, and the ss lane (``signoff sim`` of the lane bench on the
+   working tree, extracted comparator and rx_bias) gave 12.4 mV with a 391 mV
+   peak, no bit error and an eye of 0.836 UI.
+3. At 2.0 µm (50 Ω at tt) the bridge bench gave 0.2, 5.2 and 0.3 mV at tt, ss
+   and ff with peaks of 396, 365 and 431 mV, and the ss lane gave 7.1 mV with a
+   347 mV peak, no bit error, an eye of 0.833 UI and a model agreement of 9.1%.
+
+The design takes the third: no speed-up capacitor and 2.0 µm resistors. The
+resistor heads add about 16 Ω at tt (a hand estimate from the kit's contact
+resistance) that neither the schematic nor Magic's extraction carries, so the
+drawn damping is about 66 Ω, between the second and third attempts.
 
 Drawn comparator without hysteresis
 -----------------------------------
@@ -507,3 +567,198 @@ Fixed. The pole is searched up to one UI. On the same calibration run the fit
 gives 500 ps rising and 208 ps falling, with the model's edges one for one on the
 tracking pattern. The calibration run is kept in ``tests/cases/`` and a test holds
 the fit to it.
+
+Model training held at the loop's unstable point
+------------------------------------------------
+
+With the 2.0 µm damping resistors, the ss lane bench stopped before its transient:
+the RTL, trained on the model in Icarus, ended in FAIL (checker errors) after 2112
+words. The model was noiseless in that training. From the initial code 0 the
+loop left ACQUIRE at once and then dithered between codes 63 and 0, where the
+data clock sits on the transitions. There the model's votes were 51 early and 50
+late over 50 cycles, against 199 to 0 two codes either side, so the deterministic
+model held the loop on its unstable point until CHECK timed out. The model fitted
+on the earlier design gave 118 early and 27 late at code 0 and escaped.
+
+Fix: the lane's training keeps the reference jitter of the tracking row (3 ps rms)
+on, as the tracking and training estimates already did. Three seeds then trained
+in 321 words on the same parameters, and the ss lane ran on the trained codes.
+A loop that can rest on its unstable point in the absence of noise is worth a
+logic change (a CHECK failure that restarts ACQUIRE half a period away); it is
+not made here.
+
+Bridge bench loaded the comparator pins with 10 fF
+--------------------------------------------------
+
+The bridge bench's receive side carried 10 fF on each coil end as the comparator's
+gates, an estimate from the first comparator. The present comparator's input
+inverters alone hold about 90 fF of gate. The bench now places the comparator
+itself as the load, which raised the ring that it shows from 29.7 to 32.8 mV at
+tt on the old bridge.
+
+
+Logic misses the word clock at the slow corner
+----------------------------------------------
+
+The stock OpenROAD flow (``flow/run.sh``) routes thocs_logic with no violation
+and meets hold at both corners, but the worst setup slack is −10.02 ns at
+ss_100C_1v60 and −0.59 ns at ff_n40C_1v95 with 5% derate. At the slow corner a
+full adder takes about 1.1 ns and a clock to q about 0.8 ns. The PRBS checker's
+16-bit error and transition counts, their window sums and the training state
+change all fall in one 4 ns cycle, about 14.6 ns in all, and the Alexander totals
+and the loop's 22-bit three-operand phase add take 8 to 10 ns. Synthesis without
+the kit's full-adder cells gained only about 1.6 ns, and the committed RTL before
+the Gray-coded pins gave −9.81 ns.
+
+Three attempts followed, each timed at the synthesis level: the flow's synthesis
+of thocs_logic, then OpenSTA at each corner with the SDC, after buffering but
+without placement or wires. On the RTL above, that timing gives −10.96 ns at the
+slow corner, close to the routed figure.
+
+1. The whole slice pipelined. The votes took three register stages (marks,
+   nibble counts, counts), the checker four, the sequencer's last-word compares
+   and the window judgement a cycle each, and the loop registered its vote sign,
+   its increment and then its phase in two 11-bit halves, the upper half a cycle
+   behind with a registered carry. The logic bench passed all 13 cases with the
+   model twin following cycle for cycle, and the worst word-clock path came to
+   −2.6 ns (the integrator's add and clamp) with the phase halves at −2.1 ns. The
+   codes then moved eight cycles after their samples instead of two. On the tt
+   parameters over 200,000 bits (seed 1) the model's worst phase error rose from
+   0.134 to 0.283 UI and its margin at 10^-12 fell from 0.65 to 0.36 UI, the limit
+   cycle that the plan predicts for four words of latency.
+2. Synthesis settings on that RTL. Without the kit's full-adder map (yosys's
+   Kogge-Stone carry tree instead), the phase halves came to −4.8 ns, because ABC
+   maps the tree back to a chain of majority gates. An ABC delay target of 1.5 or
+   0.8 ns in place of 4 ns changed nothing that mattered.
+3. Kogge-Stone adders written out in the RTL for the loop's halves, its
+   integrator and its clamp compares. Synthesis extracted full adders from them
+   again, and the halves stayed at −1.0 ns and the integrator at −3.0 ns.
+
+At the slow corner a flip-flop's clock to q takes about 0.8 ns and an add about
+0.33 ns a bit, so a 4 ns cycle holds about an 8-bit add. The loop that the plan
+asks for (a vote count, a compare and a 22-bit three-operand add within two
+cycles of the samples) cannot meet it, and the loop that meets it halves the
+margin. The committed RTL keeps the two-cycle loop and takes only the parts of
+the first attempt that leave the loop alone: the checker's four count stages, the
+sequencer's registered vote flags, last-word compares and late window judgement,
+the totals in a counter whose upper ten bits take the carry a cycle later, and an
+edge phase beside the phase so that the edge pins need no add after it. With them
+no word-clock path misses at the fast corner in the same timing (0.491 ns of setup
+slack on the flow's clock-treed design of commit 34fb215 with placement
+parasitics), and the slow corner stays at −7.05 ns on the loop. The row ``flow_setup_slow`` stays open with
+the routed figure.
+
+Lane runs killed for lack of memory
+-----------------------------------
+
+The clean-clone CI run of commit 9a01d49 lost its tt and ss lanes: the kernel's
+out-of-memory killer ended their ngspice (exit code −9), so the lane bench failed
+at both corners. Each lane's ngspice holds about 1.8 GB, the lane bench then ran
+its two edge-order lanes beside the main one, and a release reading and a
+``make skew`` run of the same commit shared the 23 GB machine with CI. The ff lane,
+every block bench, the comparator, aggressor, code-skew and logic benches had
+finished.
+
+Fix: the two shifted lanes follow the main lane, so a lane bench holds at most
+two lanes at once, and no other run shares the machine with CI.
+
+The release reading of commit 34fb215 met the same cause as time rather than
+memory. It shared the machine with a ``make skew`` run and then with a CI run,
+and its lane and blocks benches passed their 60 and 30 minute limits at every
+corner. A CI run started beside it reached its own lane benches 43 minutes in
+with their main lanes not yet begun, and was stopped and started again alone.
+
+Edge-order votes at ss after an early shift
+-------------------------------------------
+
+In the clean-clone CI run of commit b3bb49d, the ss lane on the trained codes 15
+and 31 carried its bits with no error, and the short lane with both codes 4 early
+(11 and 27) drew 7 early and 9 late votes from ``rtl/bbpd.sv``, against 16 and 0
+at tt and 15 and 0 at ff. The late shift drew 15 late votes at every corner.
+Near code 15 at ss, four steps of the edge interpolator move its clock only
+30.4 ps, and the model's comparator transitions at ss lay up to 32.9 ps from the
+lane's, so the model-trained point stood about that far from the transistor
+lane's own balance point. An early shift of 30 ps then landed near that balance
+point, where the votes split, rather than on the early side of it.
+
+The 32.9 ps came from the length of the run before each transition, which the
+model ignored. After a one-bit run the bridge current reverses before it reaches
+its level and crosses zero 12.5 ps (rising) and 13.8 ps (falling) sooner than
+after a longer run, and the comparator's output follows its latch flip sooner
+when the flip before was recent. The comparator's pole was not the cause: the
+calibration pulses are all of one height, so the fit cannot tell poles from 2 to
+500 ps apart, and where it lands at its bound does not matter.
+
+Fix (first attempt). The model takes the transmitter's delay after runs of two
+bits or more and how much sooner it is after one bit, both from the tx bench's
+own waves, and a comparator lag shortened by a recovery term times the part of
+the swing that the latch nodes, settling with a fitted time constant, still lack
+from the flip before. At ss the fit gives a settling time of 616 ps and a
+recovery of 73.6 ps (rising) and 55.6 ps (falling), and the worst calibration
+residual fell from 56.2 to 2.7 ps (8.4 to 0.4 ps at tt, where the recovery comes
+out negative). In an ss lane outside CI on the extracted comparator and rx_bias,
+the largest transition-time difference fell to 4.8 ps and the model's margin came
+within 0.2% of the lane's (0.306 against 0.307 UI). Training chose codes 13 and
+29, the early shift to 9 and 25 moved the edge clock 52.2 ps and drew 12 early
+and 4 late votes (net 8), and the late shift drew 15 late votes, all with no bit
+error. The interpolator's steps near code 27 are larger than near code 29, which
+helps the early shift. The model's delay against overdrive (the comparator delay
+table) still differs by up to 95.6 ps at ss, against 118.8 ps before.
+
+A check that outran CI's two hours
+----------------------------------
+
+The landing CI run of commit 917dc7c did not finish in CI's 7,200 seconds. Its
+blocks bench passed its 30-minute limit at two corners, and its flow bench was
+ended at its 90-minute limit while the detailed router was still in its third
+pass, with 873 violations left at 80% of it. Three causes added up:
+
+- The blocks and lane benches each ran the interpolator sweeps, the transmit,
+  receive and sampler benches and the model fit at every corner, on the same
+  netlists. These are about 1,750 CPU seconds a corner, run twice.
+- signoff takes the benches in the order of their rows, and the flow's rows come
+  after those of the lane, the comparator's 30 samples and the blocks. The flow
+  started 23 minutes into the run, on 2 threads, beside about 20 other
+  processes on the 8 cores.
+- After detailed routing the stock flow repairs antennas and routes again, up to
+  five times, and each time repeats pin access. In a run of the flow outside CI
+  (30% utilisation, 4 threads), the first routing took 1,196 s, and each repair
+  pass took about 11 minutes more. The violations went from 25 nets to 9 and
+  then 5, and the run was stopped during the fourth pass.
+
+The lane bench also ran its two shifted lanes after the main one. At tt, outside
+CI, the main lane took 1,220 s of ngspice and the shifted ones 456 and 543 s.
+
+Fix: the two benches share their fitted block runs and the fit, in a folder of
+the signoff run that a hash of the corner, the model header and the cells names
+(``benches/lane.py``); the first to reach a run computes it under a lock, the
+other reads its figures. The interpolator's idle run is a job of its own, which
+only the blocks bench needs. The shifted lanes run one after the other beside
+the main lane, so a lane bench still holds two lanes at once. ``make check``
+starts the flow's build first, in the background under a lock, and the flow
+bench waits for it and reads its figures only if they were made from the same
+sources (``flow/run.sh``). The flow uses 4 threads and one antenna repair pass
+after routing, and prints the antenna violations that remain as a figure, held
+by the project row ``flow_antennas``.
+
+Outside CI on commit 411910d, a lane bench at tt with the flow's build beside it
+took 1,940 s wall and 3,774 CPU seconds, the fitted block runs included, and a
+blocks bench started 30 s after it took 520 CPU seconds of its own, with the
+same figures as the unfinished clean-clone CI run of commit 07f3e4d. The flow's
+build took 3,627 s wall and 10,801 CPU seconds; its one repair left 7 of 29 nets
+over the antenna ratios (pending ``flow_antennas``).
+
+The clean-clone CI run of commit 8d3e40a, with these fixes, ran its lane
+configuration's benches for 90 minutes. The flow's build, started first, ended
+after 73 minutes (4381 s wall, 12,437 CPU seconds), and the blocks benches after
+18 to 20 minutes, waiting on the lane's block runs, with the same figures as
+before. The lane bench took 73 minutes at ss and 79 at tt, but at ff its first
+shifted lane took 42 minutes beside the main lane, and the bench had not finished
+when its 90 minutes ran out, so the lane's rows had no value at ff and the spec
+group ended in ERROR. The lane's fitted block runs had taken 30 to 40 minutes of
+that, against 13 alone, because the benches of all three corners, five
+comparator samples and the flow's four threads shared the 8 cores; in that
+contention the interpolator sweeps took 794 to 1035 CPU seconds against 665 to
+713 beside only the flow. The lane's limit is now 110 minutes. A check still
+needs about 38,000 CPU seconds before its faults, which is over an hour and a
+half of the 8 cores, against the 30 minute aim (pending ``ci_time``).

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import functools
 import json
 import math
 import sys
@@ -72,6 +73,11 @@ class Params:
     sampler_instant_rise_ps: float
     sampler_instant_fall_ps: float
     sampler_window_ps: float
+    tx_quick_rise_ps: float = 0.0
+    tx_quick_fall_ps: float = 0.0
+    comparator_recovery_rise_ps: float = 0.0
+    comparator_recovery_fall_ps: float = 0.0
+    comparator_settle_ps: float = UI * 1e12
     sources: dict = dataclasses.field(default_factory=dict)
 
     def __post_init__(self):
@@ -95,7 +101,7 @@ class Params:
             raise ParameterError("pulse_step_ps must be positive")
         if not self.threshold_neg_mv < self.threshold_pos_mv:
             raise ParameterError("the falling threshold must lie below the rising one")
-        for name in ("comparator_tau_rise_ps", "comparator_tau_fall_ps"):
+        for name in ("comparator_tau_rise_ps", "comparator_tau_fall_ps", "comparator_settle_ps"):
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive")
         if self.sampler_window_ps < 0:
@@ -139,7 +145,10 @@ class Params:
             raise ParameterError(f"{path}: expected a JSON object")
         content.pop("generated_by", None)
         names = {field.name for field in dataclasses.fields(cls)}
-        missing = sorted(names - set(content) - {"sources"})
+        # a file written before the run terms were fitted loads without them
+        required = {field.name for field in dataclasses.fields(cls)
+                    if field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING}
+        missing = sorted(required - set(content))
         unknown = sorted(set(content) - names)
         if missing or unknown:
             raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
@@ -237,6 +246,7 @@ class Params:
             shapes[direction] = reversal_shape(bridge[:, 0], bridge[:, 1], near, direction)
             pulses[direction] = received_pulse(*shapes[direction], link, loads)
 
+        transmitter = fit_tx_delays(*tx_delays_by_run(files["tx_clock"]))
         calibration = comparator_calibration(shapes, corner, workdir / "model" / "comparator")
         comparator = fit_comparator_waves(*calibration[:4], figures["comparator_threshold_pos_mv"],
                                           figures["comparator_threshold_neg_mv"], calibration[4])
@@ -248,8 +258,6 @@ class Params:
         edge_table = pi_delays(files["pi_edge"])
         params = cls(
             corner=corner["name"],
-            tx_delay_rise_ps=float(figures["tx_delay_rise_ps"]),
-            tx_delay_fall_ps=float(figures["tx_delay_fall_ps"]),
             tx_clock_node_ps=tx_node * 1e12,
             pulse_step_ps=GRID * 1e12,
             pulse_start_ps=-PULSE_BEFORE * 1e12,
@@ -267,15 +275,17 @@ class Params:
             sampler_window_ps=float(figures[SAMPLER_WINDOW]),
             comparator_table_error_ps=0.0,
             sources={
-                "bridge": f"tx bench current, reversals at bits {chosen[+1]} (rise) and {chosen[-1]} (fall)",
+                "bridge": f"tx bench current, reversals at bits {chosen[+1]} (rise) and {chosen[-1]} (fall), "
+                          "tx delays after one-bit and longer runs from the same bench",
                 "coil": f"model/coil.py misaligned, damping {loads.damping:.4g} ohm and "
                         f"{loads.gate * 1e15:.3g} fF a pin from an ac run of rx_bias and rx_comparator",
-                "comparator": f"static thresholds from the ramp, pole and lag fitted on {CALIBRATION_BITS} bits "
-                              "of PRBS7 through the coils into the transistor comparator, checked against "
-                              "comparator_delay.txt",
+                "comparator": f"static thresholds from the ramp, pole, lag and recovery fitted on "
+                              f"{CALIBRATION_BITS} bits of PRBS7 through the coils into the transistor "
+                              "comparator, checked against comparator_delay.txt",
                 "pi": "pi_data and pi_edge delay tables, ckb's rising edge at each code from the same sweeps",
                 "sampler": f"decision instants and {SAMPLER_WINDOW}",
             },
+            **transmitter,
             **comparator,
         )
         params.comparator_table_error_ps = table_error(params, table)
@@ -310,6 +320,41 @@ def read_comparator_table(path):
     if len(rows) < 2:
         raise ParameterError(f"{path}: fewer than two overdrives")
     return rows
+
+
+def tx_delays_by_run(path):
+    """Direction, length of the run before and delay from the launching clock crossing to the bridge
+    current's zero crossing (s) of each transition of the tx bench."""
+    from benches.blocks import tx as tx_bench
+
+    waves = measure.load_wrdata(path, ["v(ck)", "v(ckb)", "i(vsense)"])
+    index, directions = tx_bench.transitions(tx_bench.bits_of("tx_hbridge"))
+    try:
+        launch = tx_bench.launch_times(waves, index)
+        zero, _ = tx_bench.zero_crossings(waves)
+    except ValueError as error:
+        raise ParameterError(f"{path}: {error}") from error
+    return directions, np.diff(index, prepend=0), zero - launch
+
+
+def fit_tx_delays(directions, runs, delays):
+    """Tx delay of each direction after runs of two bits or more, and how much sooner it is after one bit.
+
+    After a single bit the bridge current has not reached its level when it reverses again, so it
+    crosses zero sooner. Longer runs settle it.
+    """
+    directions, runs, delays = (np.asarray(values) for values in (directions, runs, delays))
+    if not directions.shape == runs.shape == delays.shape or not np.all(np.isfinite(delays)):
+        raise ParameterError("tx delays, runs and directions must be finite and of one length")
+    result = {}
+    for label, sign in (("rise", 1), ("fall", -1)):
+        settled = delays[(directions == sign) & (runs >= 2)]
+        quick = delays[(directions == sign) & (runs == 1)]
+        if settled.size == 0 or quick.size == 0:
+            raise ParameterError(f"the tx bench has no {label} transition after one bit and after a longer run")
+        result[f"tx_delay_{label}_ps"] = float(np.mean(settled)) * 1e12
+        result[f"tx_quick_{label}_ps"] = float(np.mean(settled) - np.mean(quick)) * 1e12
+    return result
 
 
 def isolated_transitions(pattern):
@@ -550,63 +595,112 @@ def latch_crossings(time_axis, pins, tau_rise, tau_fall, threshold_pos, threshol
     return np.array(times), np.array(directions, dtype=int)
 
 
+def unsettled_part(flips, settle):
+    """Part of the full swing that the latch nodes still lack of their rail at each flip.
+
+    The nodes approach the rail of the present state with the time constant settle, and each flip
+    turns them towards the other rail from where they stand. A flip a time gap after the one before
+    finds unsettled = (1 - unsettled of the flip before) * e^(-gap/settle). The first finds them settled.
+    """
+    gaps = np.diff(np.asarray(flips, dtype=float), prepend=-np.inf)
+    unsettled = np.zeros(gaps.size)
+    before = 0.0
+    for index, gap in enumerate(gaps):
+        before = unsettled[index] = (1.0 - before) * math.exp(-gap / settle)
+    return unsettled
+
+
+def output_lag(flips, directions, lag_rise, lag_fall, recovery_rise, recovery_fall, settle):
+    """Lag from each latch flip to its output edge (s).
+
+    A flip that comes before the latch and buffer nodes have settled from the flip before takes
+    lag = lag_dir - recovery_dir * unsettled. The recovery is positive where nodes short of their rail
+    start nearer the buffer's trip point and reach the output sooner, and the fit also takes a negative
+    one, where a recent flip slows the next.
+    """
+    lag = np.where(directions > 0, lag_rise, lag_fall)
+    recovery = np.where(directions > 0, recovery_rise, recovery_fall)
+    return lag - recovery * unsettled_part(flips, settle)
+
+
 def comparator_output(time_axis, pins, params, initial):
     """Output transition times and directions of the comparator for the pin voltage on a uniform grid."""
-    times, directions = latch_crossings(time_axis, pins, params.comparator_tau_rise_ps * 1e-12,
+    flips, directions = latch_crossings(time_axis, pins, params.comparator_tau_rise_ps * 1e-12,
                                         params.comparator_tau_fall_ps * 1e-12, params.threshold_pos_mv * 1e-3,
                                         params.threshold_neg_mv * 1e-3, initial)
-    lag = np.where(directions > 0, params.comparator_lag_rise_ps, params.comparator_lag_fall_ps) * 1e-12
-    return times + lag, directions
+    lag = output_lag(flips, directions, params.comparator_lag_rise_ps * 1e-12, params.comparator_lag_fall_ps * 1e-12,
+                     params.comparator_recovery_rise_ps * 1e-12, params.comparator_recovery_fall_ps * 1e-12,
+                     params.comparator_settle_ps * 1e-12)
+    return flips + lag, directions
+
+
+def recovery_fit(delays, unsettled):
+    """Lag and recovery of one direction by least squares on delay = lag - recovery * unsettled."""
+    design = np.stack([np.ones(delays.size), -unsettled], axis=1)
+    (lag, recovery), *_ = np.linalg.lstsq(design, delays, rcond=None)
+    return float(lag), float(recovery), delays - design @ np.array([lag, recovery])
 
 
 def fit_comparator_waves(time_axis, pins, out_times, out_directions, threshold_pos_mv, threshold_neg_mv,
-                         initial, skip=1):
-    """Pole and lag of each direction that place the model's output edges on the transistors' ones.
+                         initial, skip=2):
+    """Pole, lag and recovery of each direction, and the settling time, that place the model's output
+    edges on the transistors' ones.
 
-    The first skip output edges are left out, because the bench's start-up sets them.
+    The first skip output edges are left out, because the bench's start-up sets them: the latch starts
+    unsettled, so the first edge comes early and the first of the other direction late.
     """
     out_times = np.asarray(out_times, dtype=float)
     out_directions = np.asarray(out_directions, dtype=int)
-    if out_times.size < skip + 4:
+    if out_times.size < skip + 6:
         raise ParameterError("too few comparator output edges to fit")
-    taus = {"rise": 100e-12, "fall": 100e-12}
+    trial = {"rise": 100e-12, "fall": 100e-12, "settle": UI}
     thresholds = (threshold_pos_mv * 1e-3, threshold_neg_mv * 1e-3)
 
-    def errors(rise, fall):
-        times, directions = latch_crossings(time_axis, pins, rise, fall, *thresholds, initial)
-        if times.size != out_times.size or np.any(directions != out_directions):
-            return None
-        return (out_times - times)[skip:], directions[skip:]
+    # the settling time leaves the latch flips alone, so its search reuses one pass over the waves
+    @functools.lru_cache(maxsize=None)
+    def crossings(rise, fall):
+        return latch_crossings(time_axis, pins, rise, fall, *thresholds, initial)
 
-    def cost(label, log_tau):
-        trial = dict(taus)
-        trial[label] = math.exp(log_tau)
-        found = errors(trial["rise"], trial["fall"])
-        if found is None:
+    def solve(values):
+        flips, directions = crossings(values["rise"], values["fall"])
+        if flips.size != out_times.size or np.any(directions != out_directions):
+            return None
+        delays = (out_times - flips)[skip:]
+        unsettled = unsettled_part(flips, values["settle"])[skip:]
+        directions = directions[skip:]
+        fitted = {}
+        for label, sign in (("rise", 1), ("fall", -1)):
+            chosen = directions == sign
+            if np.count_nonzero(chosen) < 3:
+                return None
+            fitted[label] = recovery_fit(delays[chosen], unsettled[chosen])
+        return fitted
+
+    def cost(label, log_value):
+        values = dict(trial)
+        values[label] = math.exp(log_value)
+        fitted = solve(values)
+        if fitted is None:
             return 1.0
-        difference, directions = found
-        chosen = difference[directions == (1 if label == "rise" else -1)]
-        return float(np.var(chosen))
+        return float(sum(np.sum(residual ** 2) for _, _, residual in fitted.values()))
 
     # a pole longer than a UI would let the model carry a pulse's charge into the next bit, and where
     # the pulses dwarf the threshold the timing hardly tells such poles apart
+    bounds = {"rise": (2e-12, UI), "fall": (2e-12, UI), "settle": (UI / 4, 8 * UI)}
     for _ in range(3):
-        for label in ("rise", "fall"):
-            taus[label] = math.exp(minimise_log(lambda value: cost(label, value), high=UI))
-    found = errors(taus["rise"], taus["fall"])
-    if found is None:
+        for label, (low, high) in bounds.items():
+            trial[label] = math.exp(minimise_log(lambda value: cost(label, value), low, high))
+    fitted = solve(trial)
+    if fitted is None:
         raise ParameterError("no pole places the model's output edges one for one on the transistors'")
-    difference, directions = found
-    result = {}
+    result = {"comparator_settle_ps": trial["settle"] * 1e12}
     residual = 0.0
-    for label, sign in (("rise", 1), ("fall", -1)):
-        chosen = difference[directions == sign]
-        if chosen.size < 2:
-            raise ParameterError(f"too few {label} edges to fit")
-        lag = float(np.mean(chosen))
-        result[f"comparator_tau_{label}_ps"] = taus[label] * 1e12
+    for label in ("rise", "fall"):
+        lag, recovery, error = fitted[label]
+        result[f"comparator_tau_{label}_ps"] = trial[label] * 1e12
         result[f"comparator_lag_{label}_ps"] = lag * 1e12
-        residual = max(residual, float(np.max(np.abs(chosen - lag))))
+        result[f"comparator_recovery_{label}_ps"] = recovery * 1e12
+        residual = max(residual, float(np.max(np.abs(error))))
     result["comparator_fit_ps"] = residual * 1e12
     return result
 
@@ -685,10 +779,13 @@ def transitions_of(bits):
 
 
 def zero_crossings(params, bits, tx_origin, unit=UI):
-    """Bridge current zero crossing of each transition: launch on the mux clock, then the tx delay."""
+    """Bridge current zero crossing of each transition: launch on the mux clock, then the tx delay,
+    shorter after a one-bit run."""
     index, directions = transitions_of(bits)
-    delay = np.where(directions > 0, params.tx_delay_rise_ps, params.tx_delay_fall_ps) * 1e-12
-    return index, directions, tx_origin + index * unit + delay
+    delay = np.where(directions > 0, params.tx_delay_rise_ps, params.tx_delay_fall_ps)
+    quick = np.where(directions > 0, params.tx_quick_rise_ps, params.tx_quick_fall_ps)
+    after_one = np.diff(index, prepend=-1) == 1
+    return index, directions, tx_origin + index * unit + (delay - quick * after_one) * 1e-12
 
 
 def comparator_transitions(params, bits, tx_origin):

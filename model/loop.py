@@ -14,6 +14,7 @@ ACQUIRE_WORDS = 1024
 CHECK_WORDS = 2048
 CHECK_WINDOW = 128
 LOS_WORDS = 64
+COUNT_STAGES = 4
 WORD_BITS = 16
 COUNT_MAX = 0xFFFF
 
@@ -154,6 +155,8 @@ class Prbs7Checker:
 
     It synchronises on its own input, so seven good bits clear it, and it
     counts transitions as well, because an all-zero stream has no errors.
+    The RTL registers the marks, nibble, half and word counts in turn, so a
+    word's counts reach the sequencer COUNT_STAGES cycles after the word.
     """
 
     def __init__(self):
@@ -180,9 +183,12 @@ class Prbs7Checker:
 class Training:
     """rtl/training: SETTLE, ACQUIRE, CHECK, TRACK and FAIL, stepped once a ck_word cycle.
 
-    cycle() takes this cycle's vote counts and, on the cycles that complete
-    a 16-bit word, that word's checker errors and transitions (word=None
-    otherwise). start is the edge of a train request, which restarts at SETTLE.
+    cycle() takes the vote counts and, on the cycles that bring a 16-bit
+    word's checker errors and transitions, those counts (word=None
+    otherwise), as the detector and the checker present them to the
+    sequencer. A window of CHECK is judged in the cycle after its last word,
+    which brings no word. start is the edge of a train request, which
+    restarts at SETTLE.
     words counts the 16-bit words from reset or start until TRACK or FAIL, and then holds.
     """
 
@@ -194,8 +200,9 @@ class Training:
         self.seen_early = False
         self.seen_late = False
         self.window_words = 0
-        self.window_errors = 0
+        self.window_errors = False
         self.window_transitions = 0
+        self.window_full = False
         self.quiet_words = 0
 
     @property
@@ -206,11 +213,15 @@ class Training:
     def restart(self):
         return self.state == SETTLE
 
+    def _clear_window(self):
+        self.window_words = self.window_transitions = 0
+        self.window_errors = self.window_full = False
+
     def _enter(self, state, cause=CAUSE_NONE):
         self.state = state
         self.cause = cause
         self.state_words = 0
-        self.window_words = self.window_errors = self.window_transitions = 0
+        self._clear_window()
         self.quiet_words = 0
 
     def cycle(self, early, late, word=None, start=False):
@@ -242,24 +253,24 @@ class Training:
                     self.state_words += 1
 
         elif self.state == CHECK:
-            if word is not None:
+            if self.window_full:
+                passed = not self.window_errors and 4 * self.window_transitions >= CHECK_WINDOW * WORD_BITS
+                if passed:
+                    self._enter(TRACK)
+                elif self.state_words == CHECK_WORDS - 1:
+                    self._enter(FAIL, CAUSE_ERRORS if self.window_errors else CAUSE_FEW_TRANSITIONS)
+                else:
+                    self.state_words += 1
+                    self._clear_window()
+            elif word is not None:
                 errors, transitions = word
-                window_errors = min(COUNT_MAX, self.window_errors + errors)
-                window_transitions = self.window_transitions + transitions
+                self.window_errors = self.window_errors or errors > 0
+                self.window_transitions += transitions
                 if self.window_words == CHECK_WINDOW - 1:
-                    passed = window_errors == 0 and 4 * window_transitions >= CHECK_WINDOW * WORD_BITS
-                    if passed:
-                        self._enter(TRACK)
-                    elif self.state_words == CHECK_WORDS - 1:
-                        self._enter(FAIL, CAUSE_ERRORS if window_errors else CAUSE_FEW_TRANSITIONS)
-                    else:
-                        self.state_words += 1
-                        self.window_words = self.window_errors = self.window_transitions = 0
+                    self.window_full = True
                 else:
                     self.state_words += 1
                     self.window_words += 1
-                    self.window_errors = window_errors
-                    self.window_transitions = window_transitions
 
         elif self.state == TRACK:
             if word is not None:
@@ -289,6 +300,8 @@ class Slice:
         self._apply(self.settings[1])
         self.detector = PhaseDetector()
         self.checker = Prbs7Checker()
+        self.counts = [None] * COUNT_STAGES
+        self.votes = (0, 0)
         self.training = Training()
         self.generator = Prbs7Generator()
         self.half = 0
@@ -333,9 +346,12 @@ class Slice:
         self.settings = [dict(self.registers), self.settings[0]]
         self._apply(self.settings[1])
 
-        result = self.checker.check(self.word_data) if self.word else None
+        checked = self.checker.check(self.word_data) if self.word else None
+        result = self.counts[-1]
+        self.counts = [checked] + self.counts[:-1]
         self.checker.count(result[0] if result else 0, self.training.state == TRACK)
-        self.training.cycle(early, late, result, start=start)
+        self.training.cycle(*self.votes, result, start=start)
+        self.votes = (early, late)
         if start:
             self.track_words = None
         if self.training.state == TRACK and self.track_words is None:

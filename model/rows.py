@@ -52,8 +52,8 @@ def spacing_error(params, pairs):
     return worst / UI
 
 
-def bathtub_opening(before, after, sigma, window, ber=TARGET_BER):
-    """Width in UI of the sampling offsets at which the bit error ratio stays under ber.
+def bathtub(before, after, sigma, window):
+    """Bit error ratio against the offset of the sampling point from where it was, in seconds.
 
     before and after are each decision instant's distances to the nearest transition on either side
     (before negative), jitter left out. Each distance is shortened by half the sampler's decision
@@ -92,7 +92,12 @@ def bathtub_opening(before, after, sigma, window, ber=TARGET_BER):
                                                                            / (sigma * math.sqrt(2))))
                         + np.sum(right_count[near_right] * 0.5 * special.erfc((right_at[near_right] - offset)
                                                                                / (sigma * math.sqrt(2)))))
-    ratio /= count
+    return offsets, ratio / count
+
+
+def bathtub_opening(before, after, sigma, window, ber=TARGET_BER):
+    """Width in UI of the sampling offsets at which the bathtub's bit error ratio stays under ber."""
+    offsets, ratio = bathtub(before, after, sigma, window)
     good = ratio < ber
     if not good.any():
         return 0.0
@@ -108,8 +113,11 @@ def bathtub_opening(before, after, sigma, window, ber=TARGET_BER):
     return float((offsets[high] - offsets[low] + BATHTUB_STEP) / UI)
 
 
-def tracking(params, seed, bits=None):
-    """Training from reset, then bits of tracking with the ramp and jitter of the specification."""
+def tracking(params, seed, bits=None, distances=None):
+    """Training from reset, then bits of tracking with the ramp and jitter of the specification.
+
+    A dict given as distances receives the decision instants' distances to the transitions.
+    """
     bits = TRACK_BITS if bits is None else bits
     link = Link(params, seed=seed, ppm=TRACK_PPM, sj_uipp=TRACK_SJ_UIPP, sj_mhz=TRACK_SJ_MHZ, rj_ps=TRACK_RJ_PS)
     slice_ = loop.Slice()
@@ -140,6 +148,8 @@ def tracking(params, seed, bits=None):
         # a slice that leaves TRACK goes on as the logic would, and its errors count
         left_track |= slice_.state != loop.TRACK
     opening = bathtub_opening(before, after, TRACK_RJ_PS * 1e-12, params.sampler_window_ps * 1e-12)
+    if distances is not None:
+        distances.update(before=before, after=after, window=params.sampler_window_ps * 1e-12)
     return {
         "model_track_bit_errors": errors,
         "model_track_bits": 8 * cycles,

@@ -5,6 +5,8 @@ module bbpd (
     input  logic [7:0]  edges,
     output logic [3:0]  early,
     output logic [3:0]  late,
+    output logic        any_early,
+    output logic        any_late,
     output logic [15:0] early_total,
     output logic [15:0] late_total
 );
@@ -18,6 +20,8 @@ module bbpd (
     logic [7:0] changed;
     logic [7:0] early_marks;
     logic [7:0] late_marks;
+    logic [3:0] early_held;
+    logic [3:0] late_held;
 
     // alexander votes, the first one across the cycle boundary
     assign stream = {data, previous_data};
@@ -35,20 +39,32 @@ module bbpd (
         end
     end
 
+    // the sequencer and the totals take the counts a cycle later, from registers
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             previous_valid <= 1'b0;
             previous_data <= 1'b0;
             previous_edge <= 1'b0;
-            early_total <= 16'd0;
-            late_total <= 16'd0;
+            early_held <= 4'd0;
+            late_held <= 4'd0;
+            any_early <= 1'b0;
+            any_late <= 1'b0;
         end else begin
             previous_valid <= 1'b1;
             previous_data <= data[7];
             previous_edge <= edges[7];
-            early_total <= (early_total > 16'hFFFF - early) ? 16'hFFFF : early_total + early;
-            late_total <= (late_total > 16'hFFFF - late) ? 16'hFFFF : late_total + late;
+            early_held <= early;
+            late_held <= late;
+            any_early <= early_marks != 8'd0;
+            any_late <= late_marks != 8'd0;
         end
     end
+
+    saturating_counter #(.STEP_WIDTH(4)) early_count (
+        .clk(clk), .rst(rst), .clear(1'b0), .enable(1'b1), .amount(early_held), .count(early_total)
+    );
+    saturating_counter #(.STEP_WIDTH(4)) late_count (
+        .clk(clk), .rst(rst), .clear(1'b0), .enable(1'b1), .amount(late_held), .count(late_total)
+    );
 
 endmodule

@@ -8,10 +8,13 @@ module loop (
     input  logic [7:0]         kp,
     input  logic [7:0]         ki,
     input  logic signed [5:0]  offset,
+    input  logic signed [5:0]  edge_offset,
     input  logic [5:0]         initial_code,
     output logic [5:0]         data_code,
     output logic [5:0]         edge_code,
     output logic [21:0]        phase,
+    output logic [21:0]        phase_next,
+    output logic [5:0]         edge_next,
     output logic signed [15:0] integrator
 );
 
@@ -29,6 +32,8 @@ module loop (
     logic signed [16:0] integrator_sum;
     logic [21:0] integrator_step;
     logic signed [15:0] integrator_next;
+    logic [21:0] edge_phase;
+    logic [21:0] edge_phase_next;
 
     // vote sign and proportional step
     assign up = early_held > late_held;
@@ -43,6 +48,14 @@ module loop (
                            : (integrator_sum < -LIMIT) ? -LIMIT[15:0] : integrator_sum[15:0];
     assign integrator_step = {{6{integrator[15]}}, integrator};
 
+    assign phase_next = restart_held ? {initial_code, 16'd0} : run_held ? phase + step + integrator_step : phase;
+
+    // The edge phase runs the same adds from the phase plus the edge spacing, which the restart loads, so
+    // the edge code is ready as early as the data code. The spacing is static outside reset.
+    assign edge_phase_next = restart_held ? {initial_code + 6'd16 + edge_offset, 16'd0}
+                           : run_held ? edge_phase + step + integrator_step : edge_phase;
+    assign edge_next = edge_phase_next[21:16];
+
     // votes are held one cycle, so a vote reaches the code two cycles after its sample
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -51,19 +64,17 @@ module loop (
             run_held <= 1'b0;
             restart_held <= 1'b0;
             phase <= 22'd0;
+            edge_phase <= {6'd16, 16'd0};
             integrator <= 16'sd0;
         end else begin
             early_held <= early;
             late_held <= late;
             run_held <= run;
             restart_held <= restart;
-            if (restart_held) begin
-                phase <= {initial_code, 16'd0};
-                integrator <= 16'sd0;
-            end else if (run_held) begin
-                phase <= phase + step + integrator_step;
-                integrator <= integrator_next;
-            end
+            phase <= phase_next;
+            edge_phase <= edge_phase_next;
+            if (restart_held) integrator <= 16'sd0;
+            else if (run_held) integrator <= integrator_next;
         end
     end
 

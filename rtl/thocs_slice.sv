@@ -25,21 +25,30 @@ module thocs_slice (
     logic train_synchronised;
     logic train_previous;
     logic start;
-    logic [27:0] settings;
+    logic [21:0] settings;
     logic [7:0] kp_synchronised;
     logic [7:0] ki_synchronised;
+    logic [5:0] offset_first;
     logic [5:0] offset_synchronised;
     logic [5:0] initial_synchronised;
 
     logic [3:0] early;
     logic [3:0] late;
+    logic any_early;
+    logic any_late;
     logic [15:0] early_total;
     logic [15:0] late_total;
     logic run;
     logic restart;
     logic tracking;
     logic [21:0] phase;
+    logic [21:0] phase_next;
+    logic [5:0] data_binary;
+    logic [5:0] edge_binary;
+    logic [5:0] data_next;
+    logic [5:0] edge_next;
     logic signed [15:0] integrator;
+    logic counts_valid;
     logic [4:0] word_errors;
     logic [4:0] word_transitions;
     logic [15:0] errors;
@@ -51,12 +60,25 @@ module thocs_slice (
     synchroniser #(.WIDTH(1)) train_sync (.clk(ck_word), .rst(rst), .in(train), .out(train_synchronised));
 
     // settings are static while the slice trains, so each bit crosses alone
-    synchroniser #(.WIDTH(28)) settings_sync (
+    synchroniser #(.WIDTH(22)) settings_sync (
         .clk(ck_word), .rst(rst),
-        .in({kp, ki, offset, initial_code}),
+        .in({kp, ki, initial_code}),
         .out(settings)
     );
-    assign {kp_synchronised, ki_synchronised, offset_synchronised, initial_synchronised} = settings;
+    assign {kp_synchronised, ki_synchronised, initial_synchronised} = settings;
+
+    // the offset crosses in two flops of its own, because the edge phase loads from the first.
+    // that is safe only because the offset, like every setting, is written while the slice is held in reset,
+    // where both flops are cleared, so the first flop never takes a changing input
+    always_ff @(posedge ck_word or posedge rst) begin
+        if (rst) begin
+            offset_first <= 6'd0;
+            offset_synchronised <= 6'd0;
+        end else begin
+            offset_first <= offset;
+            offset_synchronised <= offset_first;
+        end
+    end
 
     always_ff @(posedge ck_word or posedge rst) begin
         if (rst) train_previous <= 1'b0;
@@ -67,16 +89,33 @@ module thocs_slice (
     // data path
     bbpd detector (
         .clk(ck_word), .rst(rst), .data(data), .edges(edges),
-        .early(early), .late(late), .early_total(early_total), .late_total(late_total)
+        .early(early), .late(late), .any_early(any_early), .any_late(any_late),
+        .early_total(early_total), .late_total(late_total)
     );
 
     loop phase_loop (
         .clk(ck_word), .rst(rst), .early(early), .late(late),
         .run(run & ~start), .restart(restart | start),
         .kp(kp_synchronised), .ki(ki_synchronised),
-        .offset(offset_synchronised), .initial_code(initial_synchronised),
-        .data_code(data_code), .edge_code(edge_code), .phase(phase), .integrator(integrator)
+        .offset(offset_synchronised), .edge_offset(offset_first), .initial_code(initial_synchronised),
+        .data_code(data_binary), .edge_code(edge_binary), .phase(phase), .phase_next(phase_next),
+        .edge_next(edge_next),
+        .integrator(integrator)
     );
+
+    // gray codes for the interpolator pins, so that a step moves one pin
+    // they load from the next phases, so they match the binary codes on every cycle and never glitch
+    assign data_next = phase_next[21:16];
+
+    always_ff @(posedge ck_word or posedge rst) begin
+        if (rst) begin
+            data_code <= 6'd0;
+            edge_code <= 6'b011000;  // code 16
+        end else begin
+            data_code <= data_next ^ (data_next >> 1);
+            edge_code <= edge_next ^ (edge_next >> 1);
+        end
+    end
 
     deser pairing (
         .clk(ck_word), .rst(rst), .data(data), .edges(edges),
@@ -85,12 +124,12 @@ module thocs_slice (
 
     prbs_checker error_checker (
         .clk(ck_word), .rst(rst), .word(word), .word_valid(word_valid), .tracking(tracking),
-        .word_errors(word_errors), .word_transitions(word_transitions), .errors(errors)
+        .counts_valid(counts_valid), .word_errors(word_errors), .word_transitions(word_transitions), .errors(errors)
     );
 
     training sequencer (
-        .clk(ck_word), .rst(rst), .start(start), .early(early), .late(late),
-        .word_valid(word_valid), .word_errors(word_errors), .word_transitions(word_transitions),
+        .clk(ck_word), .rst(rst), .start(start), .any_early(any_early), .any_late(any_late),
+        .counts_valid(counts_valid), .word_errors(word_errors), .word_transitions(word_transitions),
         .state(state), .cause(cause), .words(words), .run(run), .restart(restart), .tracking(tracking)
     );
 
@@ -107,7 +146,7 @@ module thocs_slice (
             snapshot <= '0;
         end else if (request_synchronised != snapshot_acknowledge) begin
             snapshot_acknowledge <= request_synchronised;
-            snapshot <= {late_total, early_total, words, errors, integrator, edge_code, data_code};
+            snapshot <= {late_total, early_total, words, errors, integrator, edge_binary, data_binary};
         end
     end
 

@@ -2,9 +2,9 @@ module training (
     input  logic        clk,
     input  logic        rst,
     input  logic        start,
-    input  logic [3:0]  early,
-    input  logic [3:0]  late,
-    input  logic        word_valid,
+    input  logic        any_early,
+    input  logic        any_late,
+    input  logic        counts_valid,
     input  logic [4:0]  word_errors,
     input  logic [4:0]  word_transitions,
     output logic [2:0]  state,
@@ -34,28 +34,33 @@ module training (
     localparam int CHECK_WINDOW = 128;
     localparam int LOS_WORDS = 64;
 
-    // a window passes with a quarter of its 16-bit words' bits toggling
-    localparam logic [11:0] WINDOW_TRANSITIONS = 12'(CHECK_WINDOW * 16 / 4);
+    // a window passes with a quarter of its 16-bit words' bits toggling, 8 times 64
+    localparam logic [5:0] WINDOW_SIXTY_FOURS = 6'(CHECK_WINDOW * 16 / 4 / 64);
 
     logic [10:0] state_words;
     logic seen_early;
     logic seen_late;
     logic [6:0] window_words;
-    logic [15:0] window_errors;
-    logic [11:0] window_transitions;
+    logic window_errors;
+    logic [5:0] transitions_low;
+    logic transitions_carry;
+    logic [5:0] transitions_high;
+    logic enough_transitions;
+    logic window_full;
     logic [5:0] quiet_words;
     logic training_done;
 
+    logic settle_last;
+    logic acquire_last;
+    logic check_last;
+    logic window_last;
+    logic quiet_last;
+
     logic seen_early_next;
     logic seen_late_next;
-    logic [15:0] window_errors_next;
-    logic [11:0] window_transitions_next;
 
-    assign seen_early_next = seen_early | (early != 4'd0);
-    assign seen_late_next = seen_late | (late != 4'd0);
-    assign window_errors_next = (window_errors > 16'hFFFF - {11'd0, word_errors}) ? 16'hFFFF
-                                : window_errors + {11'd0, word_errors};
-    assign window_transitions_next = window_transitions + {7'd0, word_transitions};
+    assign seen_early_next = seen_early | any_early;
+    assign seen_late_next = seen_late | any_late;
 
     assign run = (state == ACQUIRE) || (state == CHECK) || (state == TRACK);
     assign restart = state == SETTLE;
@@ -64,36 +69,74 @@ module training (
     // words stop counting when training ends, so they read the training time or the time-out
     assign training_done = (state == TRACK) || (state == FAIL);
 
+    saturating_counter #(.STEP_WIDTH(1)) word_counter (
+        .clk(clk), .rst(rst), .clear(start), .enable(counts_valid && !training_done), .amount(1'b1),
+        .count(words)
+    );
+
+    // A window's transitions count in sixty-fours above a 6-bit remainder, whose carry is added with the
+    // next word. The window is judged with the carry that its last word leaves pending.
+    assign enough_transitions = transitions_high >= WINDOW_SIXTY_FOURS
+                                || (transitions_high == WINDOW_SIXTY_FOURS - 6'd1 && transitions_carry);
+
+    // The counters' last values are compared a cycle ahead into registers. A count moves only on a word
+    // or as its state is entered, and words come every other cycle, so a flag is current by the next word.
+    // The window count is also cleared in the cycle that judges a window, so that clear clears its flag.
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            settle_last <= 1'b0;
+            acquire_last <= 1'b0;
+            check_last <= 1'b0;
+            quiet_last <= 1'b0;
+        end else if (start) begin
+            settle_last <= 1'b0;
+            acquire_last <= 1'b0;
+            check_last <= 1'b0;
+            quiet_last <= 1'b0;
+        end else begin
+            settle_last <= state_words == 11'(SETTLE_WORDS - 1);
+            acquire_last <= state_words == 11'(ACQUIRE_WORDS - 1);
+            check_last <= state_words == 11'(CHECK_WORDS - 1);
+            quiet_last <= quiet_words == 6'(LOS_WORDS - 1);
+        end
+    end
+
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             state <= SETTLE;
             cause <= CAUSE_NONE;
-            words <= 16'd0;
             state_words <= 11'd0;
             seen_early <= 1'b0;
             seen_late <= 1'b0;
             window_words <= 7'd0;
-            window_errors <= 16'd0;
-            window_transitions <= 12'd0;
+            window_errors <= 1'b0;
+            transitions_low <= 6'd0;
+            transitions_carry <= 1'b0;
+            transitions_high <= 6'd0;
+            window_full <= 1'b0;
+            window_last <= 1'b0;
             quiet_words <= 6'd0;
         end else if (start) begin
             state <= SETTLE;
             cause <= CAUSE_NONE;
-            words <= 16'd0;
             state_words <= 11'd0;
             seen_early <= 1'b0;
             seen_late <= 1'b0;
             window_words <= 7'd0;
-            window_errors <= 16'd0;
-            window_transitions <= 12'd0;
+            window_errors <= 1'b0;
+            transitions_low <= 6'd0;
+            transitions_carry <= 1'b0;
+            transitions_high <= 6'd0;
+            window_full <= 1'b0;
+            window_last <= 1'b0;
             quiet_words <= 6'd0;
         end else begin
-            if (word_valid && !training_done && words != 16'hFFFF) words <= words + 16'd1;
+            window_last <= window_words == 7'(CHECK_WINDOW - 1);
 
             case (state)
                 SETTLE: begin
-                    if (word_valid) begin
-                        if (state_words == 11'(SETTLE_WORDS - 1)) begin
+                    if (counts_valid) begin
+                        if (settle_last) begin
                             state <= ACQUIRE;
                             state_words <= 11'd0;
                             seen_early <= 1'b0;
@@ -111,10 +154,12 @@ module training (
                         state <= CHECK;
                         state_words <= 11'd0;
                         window_words <= 7'd0;
-                        window_errors <= 16'd0;
-                        window_transitions <= 12'd0;
-                    end else if (word_valid) begin
-                        if (state_words == 11'(ACQUIRE_WORDS - 1)) begin
+                        window_errors <= 1'b0;
+                        transitions_low <= 6'd0;
+                        transitions_carry <= 1'b0;
+                        transitions_high <= 6'd0;
+                    end else if (counts_valid) begin
+                        if (acquire_last) begin
                             state <= FAIL;
                             cause <= (seen_early_next || seen_late_next) ? CAUSE_ONE_SIDED : CAUSE_NO_VOTES;
                             state_words <= 11'd0;
@@ -125,36 +170,44 @@ module training (
                 end
 
                 CHECK: begin
-                    if (word_valid) begin
-                        if (window_words == 7'(CHECK_WINDOW - 1)) begin
-                            window_words <= 7'd0;
-                            window_errors <= 16'd0;
-                            window_transitions <= 12'd0;
-                            if (window_errors_next == 16'd0 && window_transitions_next >= WINDOW_TRANSITIONS) begin
-                                state <= TRACK;
-                                state_words <= 11'd0;
-                                quiet_words <= 6'd0;
-                            end else if (state_words == 11'(CHECK_WORDS - 1)) begin
-                                state <= FAIL;
-                                cause <= (window_errors_next != 16'd0) ? CAUSE_ERRORS : CAUSE_FEW_TRANSITIONS;
-                                state_words <= 11'd0;
-                            end else begin
-                                state_words <= state_words + 11'd1;
-                            end
+                    // a window is judged in the cycle after its last word, which never carries a word
+                    if (window_full) begin
+                        window_full <= 1'b0;
+                        window_last <= 1'b0;
+                        window_words <= 7'd0;
+                        window_errors <= 1'b0;
+                        transitions_low <= 6'd0;
+                        transitions_carry <= 1'b0;
+                        transitions_high <= 6'd0;
+                        if (!window_errors && enough_transitions) begin
+                            state <= TRACK;
+                            state_words <= 11'd0;
+                            quiet_words <= 6'd0;
+                        end else if (check_last) begin
+                            state <= FAIL;
+                            cause <= window_errors ? CAUSE_ERRORS : CAUSE_FEW_TRANSITIONS;
+                            state_words <= 11'd0;
+                        end else begin
+                            state_words <= state_words + 11'd1;
+                        end
+                    end else if (counts_valid) begin
+                        window_errors <= window_errors | (word_errors != 5'd0);
+                        {transitions_carry, transitions_low} <= {1'b0, transitions_low} + {2'd0, word_transitions};
+                        transitions_high <= transitions_high + {5'd0, transitions_carry};
+                        if (window_last) begin
+                            window_full <= 1'b1;
                         end else begin
                             state_words <= state_words + 11'd1;
                             window_words <= window_words + 7'd1;
-                            window_errors <= window_errors_next;
-                            window_transitions <= window_transitions_next;
                         end
                     end
                 end
 
                 TRACK: begin
-                    if (word_valid) begin
+                    if (counts_valid) begin
                         if (word_transitions != 5'd0) begin
                             quiet_words <= 6'd0;
-                        end else if (quiet_words == 6'(LOS_WORDS - 1)) begin
+                        end else if (quiet_last) begin
                             state <= FAIL;
                             cause <= CAUSE_LOSS_OF_SIGNAL;
                             quiet_words <= 6'd0;

@@ -141,10 +141,10 @@ def test_comparator_fit_recovers_a_known_pole():
     assert fitted["comparator_fit_ps"] < 0.2
 
 
-def test_comparator_fit_on_waves_recovers_the_lag():
-    bits = measure.prbs7(40)
+def calibration_waves(count=40):
+    """Pins of PRBS7 through triangle pulses of alternating heights, so that the pole shows in the timing."""
+    bits = measure.prbs7(count)
     index, directions, zeros = link.zero_crossings(simple_params(), bits, 1e-9)
-    # alternate pulse heights, so that the pole shows in the timing
     heights = np.where(np.arange(index.size) % 3 == 0, 1.0, 0.6)
     time_axis = np.arange(0.0, zeros[-1] + 2e-9, 1e-12)
     pins = np.zeros(time_axis.size)
@@ -152,21 +152,83 @@ def test_comparator_fit_on_waves_recovers_the_lag():
         pins += height * np.interp(time_axis - zero, np.arange(0.0, 200e-12, 1e-12) - 0.0,
                                    direction * 0.2 * (1 - np.abs(np.arange(0.0, 200e-12, 1e-12) - 100e-12) / 100e-12),
                                    left=0.0, right=0.0)
+    return time_axis, pins, int(bits[0])
+
+
+def test_comparator_fit_on_waves_recovers_the_lag():
+    time_axis, pins, initial = calibration_waves()
     truth = simple_params(comparator_tau_rise_ps=40.0, comparator_tau_fall_ps=25.0, comparator_lag_rise_ps=90.0,
                           comparator_lag_fall_ps=130.0)
-    edges, out_directions = link.comparator_output(time_axis, pins, truth, int(bits[0]))
-    fitted = link.fit_comparator_waves(time_axis, pins, edges, out_directions, 50.0, -50.0, int(bits[0]))
+    edges, out_directions = link.comparator_output(time_axis, pins, truth, initial)
+    fitted = link.fit_comparator_waves(time_axis, pins, edges, out_directions, 50.0, -50.0, initial)
     assert fitted["comparator_tau_rise_ps"] == pytest.approx(40.0, rel=0.1)
     assert fitted["comparator_tau_fall_ps"] == pytest.approx(25.0, rel=0.1)
     assert fitted["comparator_lag_rise_ps"] == pytest.approx(90.0, abs=1.0)
     assert fitted["comparator_lag_fall_ps"] == pytest.approx(130.0, abs=1.0)
+    assert abs(fitted["comparator_recovery_rise_ps"]) < 1.0
+    assert abs(fitted["comparator_recovery_fall_ps"]) < 1.0
     assert fitted["comparator_fit_ps"] < 1.0
+
+
+def test_output_lag_after_a_recent_flip():
+    # with 500 ps settling, 1 ns leaves e^-2 of the swing unsettled, and the next 0.5 ns leaves e^-1 of the rest
+    flips = np.array([0.0, 1e-9, 1.5e-9])
+    lag = link.output_lag(flips, np.array([1, -1, 1]), 300e-12, 250e-12, 40e-12, 20e-12, 500e-12)
+    unsettled = (1 - math.exp(-2.0)) * math.exp(-1.0)
+    expected = np.array([300.0, 250.0 - 20.0 * math.exp(-2.0), 300.0 - 40.0 * unsettled])
+    assert lag * 1e12 == pytest.approx(expected, abs=0.01)
+
+
+def test_comparator_fit_on_waves_recovers_the_recovery():
+    time_axis, pins, initial = calibration_waves(80)
+    truth = simple_params(comparator_tau_rise_ps=40.0, comparator_tau_fall_ps=25.0, comparator_lag_rise_ps=300.0,
+                          comparator_lag_fall_ps=260.0, comparator_recovery_rise_ps=60.0,
+                          comparator_recovery_fall_ps=30.0, comparator_settle_ps=600.0)
+    edges, out_directions = link.comparator_output(time_axis, pins, truth, initial)
+    fitted = link.fit_comparator_waves(time_axis, pins, edges, out_directions, 50.0, -50.0, initial)
+    assert fitted["comparator_recovery_rise_ps"] == pytest.approx(60.0, rel=0.1)
+    assert fitted["comparator_recovery_fall_ps"] == pytest.approx(30.0, rel=0.1)
+    assert fitted["comparator_settle_ps"] == pytest.approx(600.0, rel=0.1)
+    assert fitted["comparator_lag_rise_ps"] == pytest.approx(300.0, abs=2.0)
+    assert fitted["comparator_lag_fall_ps"] == pytest.approx(260.0, abs=2.0)
+    assert fitted["comparator_fit_ps"] < 1.0
+
+
+def test_comparator_fit_on_waves_rejects_edges_of_the_wrong_sense():
+    time_axis, pins, initial = calibration_waves()
+    edges, out_directions = link.comparator_output(time_axis, pins, simple_params(), initial)
+    with pytest.raises(link.ParameterError):
+        link.fit_comparator_waves(time_axis, pins, edges, -out_directions, 50.0, -50.0, initial)
 
 
 def test_comparator_fit_on_waves_needs_edges():
     time_axis = np.arange(0.0, 5e-9, 1e-12)
     with pytest.raises(link.ParameterError):
         link.fit_comparator_waves(time_axis, np.zeros(time_axis.size), [1e-9, 2e-9], [1, -1], 50.0, -50.0, 0)
+
+
+def test_tx_delays_by_run_length():
+    delays = np.array([390.0, 380.0, 377.0, 392.0, 390.0, 379.0]) * 1e-12
+    fitted = link.fit_tx_delays([1, -1, 1, -1, 1, -1], [6, 1, 1, 2, 3, 1], delays)
+    assert fitted["tx_delay_rise_ps"] == pytest.approx(390.0)
+    assert fitted["tx_quick_rise_ps"] == pytest.approx(13.0)
+    assert fitted["tx_delay_fall_ps"] == pytest.approx(392.0)
+    assert fitted["tx_quick_fall_ps"] == pytest.approx(12.5)
+
+
+def test_tx_delays_need_both_run_lengths():
+    with pytest.raises(link.ParameterError):
+        link.fit_tx_delays([1, -1, 1, -1], [2, 3, 2, 4], np.full(4, 390e-12))
+    with pytest.raises(link.ParameterError):
+        link.fit_tx_delays([1, -1, 1], [1, 2, 2, 1], np.full(4, 390e-12))
+
+
+def test_zero_crossing_after_one_bit_comes_sooner():
+    # the line holds the first bit before the run starts, so the transition at bit 1 follows a long run
+    quick = simple_params(tx_quick_rise_ps=10.0, tx_quick_fall_ps=4.0)
+    index, directions, zeros = link.zero_crossings(quick, [1, 0, 0, 1, 0, 0], 0.0)
+    assert list(index) == [1, 3, 4]
+    assert (zeros - index * link.UI) * 1e12 == pytest.approx([220.0, 200.0, 216.0])
 
 
 def test_latch_ignores_drive_in_its_own_direction():
@@ -351,6 +413,8 @@ def test_garbled_file_fails(tmp_path, params):
     {"pi_data_ps": [1.0] * 63},
     {"threshold_pos_mv": -60.0},
     {"sampler_window_ps": -1.0},
+    {"comparator_settle_ps": 0.0},
+    {"comparator_recovery_rise_ps": None},
 ])
 def test_bad_values_fail(tmp_path, params, change):
     content = dataclasses.asdict(params)
@@ -369,6 +433,16 @@ def test_missing_and_unknown_keys_fail(tmp_path, params):
     path.write_text(json.dumps(content))
     with pytest.raises(link.ParameterError, match="pi_edge_ps"):
         link.Params.load(path)
+
+
+def test_file_without_recovery_loads_with_none(tmp_path, params):
+    content = dataclasses.asdict(params)
+    for name in ("comparator_recovery_rise_ps", "comparator_recovery_fall_ps", "comparator_settle_ps"):
+        del content[name]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(content))
+    loaded = link.Params.load(path)
+    assert loaded.comparator_recovery_rise_ps == loaded.comparator_recovery_fall_ps == 0.0
 
 
 def test_non_finite_value_fails(params):
@@ -499,3 +573,15 @@ def test_comparator_fit_on_the_drawn_comparator_at_ss_keeps_the_pole_within_a_ui
     assert fitted["comparator_tau_rise_ps"] <= link.UI * 1e12 + 1e-6
     assert fitted["comparator_tau_fall_ps"] <= link.UI * 1e12 + 1e-6
     assert 250 < fitted["comparator_lag_rise_ps"] < 350
+
+
+def test_drawn_comparator_at_ss_flips_sooner_after_a_short_run():
+    # with one lag for each direction, edges after a short run came up to 13 ps early on this run
+    coarse_time, coarse_pins, edges, directions, initial = load_calibration_case(CASES / "comparator_calibration_ss.txt")
+    time_axis = np.arange(coarse_time[0], coarse_time[-1], 1e-12)
+    pins = np.interp(time_axis, coarse_time, coarse_pins)
+    fitted = link.fit_comparator_waves(time_axis, pins, edges, directions, 15.04, -14.85, initial)
+    assert fitted["comparator_fit_ps"] < 4.0
+    assert 40.0 < fitted["comparator_recovery_rise_ps"] < 90.0
+    assert 20.0 < fitted["comparator_recovery_fall_ps"] < 60.0
+    assert 400.0 < fitted["comparator_settle_ps"] < 900.0

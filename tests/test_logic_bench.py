@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.logic import run
-from benches.logic.harness import SliceState, TrainingError, circular_mean
+from benches.logic.harness import SliceState, TrainingError, binary, circular_mean
 
 
 # circular mean of codes
@@ -21,6 +21,13 @@ def test_circular_mean_rejects_no_codes_and_no_mean():
         circular_mean([])
     with pytest.raises(TrainingError):
         circular_mean([0, 16, 32, 48])
+
+
+# gray codes at the interpolator pins
+
+def test_binary_undoes_the_gray_code():
+    assert [binary(gray) for gray in (0, 1, 3, 2, 24, 16, 48, 32)] == [0, 1, 2, 3, 16, 31, 32, 63]
+    assert [binary(code ^ (code >> 1)) for code in range(64)] == list(range(64))
 
 
 # word comparison against the bits sent

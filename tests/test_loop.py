@@ -220,6 +220,8 @@ def test_clean_window_reaches_track_then_loss_of_signal():
     training.cycle(0, 1)
     assert training.state == loop.CHECK
     drive(training, 2 * loop.CHECK_WINDOW, word=(0, 4))
+    assert training.state == loop.CHECK
+    training.cycle(0, 0)
     assert training.state == loop.TRACK
     drive(training, 2 * loop.LOS_WORDS - 1, word=(0, 0))
     assert training.state == loop.TRACK
@@ -236,6 +238,8 @@ def test_check_times_out_with_cause(word, cause):
     drive(training, 2 * loop.CHECK_WORDS - 2, word=word)
     assert training.state == loop.CHECK
     drive(training, 2, word=word)
+    assert training.state == loop.CHECK
+    training.cycle(0, 0)
     assert (training.state, training.cause) == (loop.FAIL, cause)
     assert training.words - start == loop.CHECK_WORDS
 

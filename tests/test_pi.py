@@ -107,6 +107,21 @@ def test_decks_match_the_module():
     assert pi.CELLS[0] == "dff"
 
 
+def test_sweep_drives_a_gray_count():
+    sweep = (BENCHES / "pi.sp").read_text()
+    step = pi.STEP
+    for code in range(pi.CODES + 1):
+        time = pi.SETTLE + (code + 0.5) * step
+        pins = 0
+        for bit in range(6):
+            timing = r"{settle\+(\d+)\*step} 100p 100p {(\d+)\*step-100p} {(\d+)\*step}"
+            delay, width, period = re.search(rf"^vcode{bit} s{bit} 0 pulse\(0 {{vdd}} {timing}\)", sweep, re.M).groups()
+            phase = (time - pi.SETTLE - int(delay) * step) % (int(period) * step)
+            if time > pi.SETTLE + int(delay) * step and phase < int(width) * step:
+                pins |= 1 << bit
+        assert pins == pi.gray(code % pi.CODES)
+
+
 # idle figures
 
 def idle_waves(missed, shift=0.0, runt=False, end=None):
@@ -257,10 +272,13 @@ def _held(text, instance):
     return held
 
 
-@pytest.mark.parametrize("code, steps, quadrant", [(5, [1, 0, 1, 0], [0, 0]), (55, [0, 0, 0, 1], [1, 1]),
-                                                   (40, [0, 0, 0, 1], [0, 1])])
-def test_start_state_holds_the_code_in_the_register(code, steps, quadrant):
+@pytest.mark.parametrize("code, pins, steps, quadrant", [(5, [1, 1, 1, 0, 0, 0], [1, 0, 1, 0], [0, 0]),
+                                                         (55, [0, 0, 1, 1, 0, 1], [0, 0, 0, 1], [1, 1]),
+                                                         (40, [0, 0, 1, 1, 1, 1], [0, 0, 0, 1], [0, 1])])
+def test_start_state_holds_the_code_in_the_register(code, pins, steps, quadrant):
     held = _held(pi.start_state("xrx.xpid", code, 1.8), "xrx.xpid")
+    assert [held[f"q{bit}"] for bit in range(6)] == [1.8 * level for level in pins]
+    assert [held[f"xfq{bit}.m"] for bit in range(6)] == [1.8 * level for level in pins]
     assert [held[f"s{bit}"] for bit in range(4)] == [1.8 * level for level in steps]
     assert [held[f"xfs{bit}.m"] for bit in range(4)] == [1.8 * level for level in steps]
     assert [held["c4"], held["c5"]] == [1.8 * level for level in quadrant]

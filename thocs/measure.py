@@ -319,9 +319,8 @@ def pulse_figures(t, v, times, ui):
     return figures
 
 
-def eye_width(times, ui, origin):
-    """Horizontal eye opening in UI: 1 minus the smallest arc of the UI circle that holds
-    every transition time folded about origin."""
+def widest_gap(times, ui, origin):
+    """Start and length, in UI, of the widest gap between transition times folded about origin."""
     times = np.atleast_1d(np.asarray(times, dtype=float))
     if times.size == 0:
         raise ValueError("no transitions")
@@ -331,8 +330,20 @@ def eye_width(times, ui, origin):
         raise ValueError(f"ui must be positive, not {ui}")
     phases = np.sort(np.mod((times - origin) / ui, 1.0))
     gaps = np.diff(np.concatenate([phases, [phases[0] + 1.0]]))
-    spread = 1.0 - float(np.max(gaps))
-    return 1.0 - spread
+    widest = int(np.argmax(gaps))
+    return float(phases[widest]), float(gaps[widest])
+
+
+def eye_width(times, ui, origin):
+    """Horizontal eye opening in UI: 1 minus the smallest arc of the UI circle that holds
+    every transition time folded about origin."""
+    return widest_gap(times, ui, origin)[1]
+
+
+def eye_centre(times, ui, origin):
+    """Time within [origin, origin + ui) at the middle of the widest gap between folded transitions."""
+    start, gap = widest_gap(times, ui, origin)
+    return origin + ui * float(np.mod(start + gap / 2, 1.0))
 
 
 def sampling_margin(clock_edges, transitions, ui):

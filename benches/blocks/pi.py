@@ -33,13 +33,18 @@ cdmx_clkb dmx_clkb 0 70f
 LOADS = {"data": DEMUX_PINS, "edge": ""}
 
 
+def gray(code):
+    """The interpolator's pin code for a code: one pin moves at each step, the wrap included."""
+    return code ^ (code >> 1)
+
+
 def start_state(instance, code, vdd, gate_open=True):
     """Start-up state of one interpolator, as in a running slice holding this code.
 
     instance is the interpolator's full path in the deck (xpi, xrx.xpid). Its clock chain has no dc
     state behind its coupling caps, so the self-biased inverters start near their trip point
-    (nodeset), and its latches are held while the operating point is found (ic): clk low, the code
-    register holding the code, the idle synchroniser and counter at 0 and the gate open or shut. As
+    (nodeset), and its latches are held while the operating point is found (ic): clk low, both ranks of
+    the code register holding the code, the idle synchroniser and counter at 0 and the gate open or shut. As
     mere nodesets the latches fell to their metastable midpoint at ff (clk and clkb both at 0.79 V),
     and held latches that disagree with the code let the ff operating point fail as well.
     """
@@ -49,8 +54,10 @@ def start_state(instance, code, vdd, gate_open=True):
     bias = " ".join(f"{node.format(name)}=0.85" for name in ("sb_p", "sb_n", "se_p", "se_n"))
     quadrant = (code >> 4) & 1
     held = {"c2_p": 0.0, "c3_n": 0.0}
+    for bit in range(6):
+        held[f"xfq{bit}.m"] = held[f"q{bit}"] = vdd * ((gray(code) >> bit) & 1)
     for bit in range(4):
-        # the step bits are reversed in odd quadrants ahead of the register
+        # the second rank holds the step bits reversed in odd quadrants
         level = vdd * (((code >> bit) & 1) ^ quadrant)
         held[f"xfs{bit}.m"] = held[f"s{bit}"] = level
     for bit in (4, 5):
@@ -233,16 +240,22 @@ def _child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(corner, workdir, load="data"):
+def _loads(workdir, load):
     if load not in LOADS:
         raise ValueError(f"load is data or edge, not {load!r}")
+    loads = workdir / "loads.spice"
+    loads.write_text(f"* {load} interpolator loads\n" + LOADS[load])
+    return loads
+
+
+def measure(corner, workdir, load="data"):
+    """The code sweep: delay table, linearity, duty cycle, edges and supply of one interpolator and its loads."""
     workdir = Path(workdir).resolve()
     vdd = corner["vdd"]
     workdir.mkdir(parents=True, exist_ok=True)
-    loads = workdir / "loads.spice"
-    loads.write_text(f"* {load} interpolator loads\n" + LOADS[load])
-    # both decks start from code 0; the sweep with the gate open, as in a running slice (a gate that starts
-    # shut opens only when its counter wraps, after the first code step at ss and -40 c), the idle run shut
+    loads = _loads(workdir, load)
+    # the sweep starts from code 0 with the gate open, as in a running slice (a gate that starts shut opens only
+    # when its counter wraps, after the first code step at ss and -40 c)
     start_open = workdir / "start_open.spice"
     start_open.write_text(start_state("xpi", 0, vdd, gate_open=True))
 
@@ -264,10 +277,19 @@ def measure(corner, workdir, load="data"):
     figures["pi_sweep_cpu_s"] = sweep_cpu
     table = ["# code delay_ps"] + [f"{code} {delay * 1e12:.2f}" for code, delay in enumerate(delays)]
     (workdir / "pi_delay.txt").write_text("\n".join(table) + "\n")
+    return figures
 
-    # the edge interpolator is the same cell, so its idle run would repeat the data one at twice the cost
-    if load != "data":
-        return figures
+
+def measure_idle(corner, workdir, load="data"):
+    """The idle episodes: runts, stops and restarts, and the output cycles missed, from code 0 with the gate shut.
+
+    The benches run it on the data interpolator only: the edge one is the same cell, so its idle run would
+    repeat the data one at twice the cost.
+    """
+    workdir = Path(workdir).resolve()
+    vdd = corner["vdd"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    loads = _loads(workdir, load)
     episodes = idle_schedule()
     idle = workdir / "idle_source.spice"
     idle.write_text(idle_source(episodes, vdd))
@@ -278,7 +300,7 @@ def measure(corner, workdir, load="data"):
     idle_cpu = _child_cpu_seconds() - begin
     wave = load_wrdata(workdir / "idle" / "pi_idle.txt", ["v(ck_i)", "v(ck)", "v(ckb)"])
     period, _ = _period(wave["time"], wave["v(ck_i)"], vdd)
-    figures.update(idle_figures(wave["time"], wave["v(ck)"], wave["v(ckb)"], vdd, period, episodes))
+    figures = idle_figures(wave["time"], wave["v(ck)"], wave["v(ckb)"], vdd, period, episodes)
     figures["pi_idle_cpu_s"] = idle_cpu
     return figures
 
@@ -291,5 +313,9 @@ if __name__ == "__main__":
     parser.add_argument("workdir")
     parser.add_argument("--load", default="data", choices=sorted(LOADS))
     args = parser.parse_args()
-    for name, value in measure(spice.corner_from_env(args.corner), args.workdir, args.load).items():
+    corner = spice.corner_from_env(args.corner)
+    figures = measure(corner, args.workdir, args.load)
+    if args.load == "data":
+        figures.update(measure_idle(corner, args.workdir, args.load))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -9,7 +9,7 @@ from thocs import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
-CELLS = ["dff", "tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias"]
+CELLS = ["dff", "tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_comparator"]
 
 UI = 0.5e-9
 FIRST_BIT = 1.5e-9

@@ -1,5 +1,8 @@
+import json
 import logging
+import os
 import traceback
+from pathlib import Path
 
 import cocotb
 
@@ -51,6 +54,15 @@ def tracking_errors(bench, state):
 
 # training and tracking on eight slices
 
+def write_training_trace(bench):
+    """States and codes of every slice at each ck_word cycle, beside the case results, for the datasheet plot."""
+    path = Path(os.environ["LOGIC_RESULTS"]).with_name("training_trace.json")
+    slices = [{"index": state.index, "states": state.states, "data_codes": [data for data, _ in state.codes],
+               "edge_codes": [edge for _, edge in state.codes]} for state in bench.slices]
+    path.write_text(json.dumps({"word_period_ns": harness.WORD_PERIOD_PS / 1000,
+                                "state_names": loop.STATE_NAMES, "slices": slices}))
+
+
 async def train_track(dut, params):
     links = links_for(params, ["prbs7"] * SLICES, range(1, SLICES + 1), SKEWS_PS)
     bench = Harness(dut, links)
@@ -76,6 +88,7 @@ async def train_track(dut, params):
     if mismatches(bench):
         problems.append(f"model twin differs (cycle, rtl, model): {mismatches(bench)}")
     await bench.stop()
+    write_training_trace(bench)
     figures = {"training_words_max": max(training_words)}
     return trained and not problems, "; ".join(problems) or f"training words {training_words}", figures
 
@@ -248,8 +261,8 @@ async def leave_idle(bench):
 
 
 def port_codes(dut, index):
-    data_code = harness.unsigned(dut.data_code) >> (6 * index) & 0x3F
-    return data_code, harness.unsigned(dut.edge_code) >> (6 * index) & 0x3F
+    data_code = harness.binary(harness.unsigned(dut.data_code) >> (6 * index) & 0x3F)
+    return data_code, harness.binary(harness.unsigned(dut.edge_code) >> (6 * index) & 0x3F)
 
 
 async def idle_wake(dut, params):

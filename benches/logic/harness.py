@@ -65,6 +65,15 @@ def unsigned(handle):
     return int(value) if isinstance(value, Logic) else value.to_unsigned()
 
 
+def binary(gray):
+    """The code that a gray-coded interpolator code stands for."""
+    code = 0
+    while gray:
+        code ^= gray
+        gray >>= 1
+    return code
+
+
 class SliceState:
     """Bench-side state of one slice: link, model twin, clock gate and word comparison."""
 
@@ -226,8 +235,8 @@ class Harness:
         dut = self.dut
         index = state.index
         internal = self.internal[index]
-        data_code = (unsigned(dut.data_code) >> (6 * index)) & 0x3F
-        edge_code = (unsigned(dut.edge_code) >> (6 * index)) & 0x3F
+        data_code = binary((unsigned(dut.data_code) >> (6 * index)) & 0x3F)
+        edge_code = binary((unsigned(dut.edge_code) >> (6 * index)) & 0x3F)
         in_reset = unsigned(internal.rst)
         start = unsigned(internal.start)
         rtl_state = unsigned(internal.state)

@@ -13,10 +13,11 @@ import cocotb  # noqa: E402
 from cocotb.clock import Clock  # noqa: E402
 from cocotb.triggers import FallingEdge  # noqa: E402
 
-from benches.logic.harness import TrainingError, circular_mean  # noqa: E402
+from benches.logic.harness import TrainingError, binary, circular_mean  # noqa: E402
 from model import loop  # noqa: E402
 
 WORD_PERIOD_PS = 4000
+TRAIN_RJ_PS = 3.0
 TRACK_CYCLES = 64
 LIMIT_CYCLES = 2 * 4096
 
@@ -26,7 +27,9 @@ async def train_one_slice(dut):
     from model.link import Link, Params
 
     params = Params.load(os.environ["TRAIN_PARAMS"])
-    link = Link(params, seed=int(os.environ["TRAIN_SEED"]))
+    # the reference jitter of the tracking row stays on, because a noiseless model can hold the loop
+    # on its unstable point, with the data clock on the transitions, until CHECK times out
+    link = Link(params, seed=int(os.environ["TRAIN_SEED"]), rj_ps=TRAIN_RJ_PS)
     dut.rst_in.value = 1
     dut.train.value = 0
     dut.kp.value = loop.DEFAULTS["kp"]
@@ -44,8 +47,8 @@ async def train_one_slice(dut):
     tracked = []
     for _ in range(LIMIT_CYCLES):
         await FallingEdge(dut.ck_word)
-        data_code = int(dut.data_code.value)
-        edge_code = int(dut.edge_code.value)
+        data_code = binary(int(dut.data_code.value))
+        edge_code = binary(int(dut.edge_code.value))
         state = int(dut.state.value)
         if state == loop.TRACK:
             tracked.append((data_code, edge_code))

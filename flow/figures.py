@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("slow", "fast")
+NUMBER = r"(-?\d+(?:\.\d+)?)"
+WORST = {"setup": re.compile(rf"^worst slack max {NUMBER}\s*$", re.MULTILINE),
+         "hold": re.compile(rf"^worst slack min {NUMBER}\s*$", re.MULTILINE)}
+ARRIVAL = re.compile(rf"^\s*{NUMBER}\s+data arrival time\s*$", re.MULTILINE)
+SECTION = re.compile(r"^== (.+?)\s*$", re.MULTILINE)
+CORNER = re.compile(r"^corner (\S+)\s*$", re.MULTILINE)
+VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
+TIMES = re.compile(rf"^{NUMBER} {NUMBER} {NUMBER}\s*$")
+ROUTED = "[INFO DRT-0198] Complete detail routing."
+ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", re.MULTILINE)
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    return path.read_text()
+
+
+def sections(text, source):
+    """The report split at its '== name' lines; a name that appears twice is refused."""
+    found = {}
+    marks = list(SECTION.finditer(text))
+    for index, mark in enumerate(marks):
+        end = marks[index + 1].start() if index + 1 < len(marks) else len(text)
+        name = mark.group(1)
+        if name in found:
+            raise FigureError(f"{source}: section '{name}' appears twice")
+        found[name] = text[mark.end():end]
+    return found
+
+
+def one(pattern, text, what):
+    matches = pattern.findall(text)
+    if len(matches) != 1:
+        raise FigureError(f"{what}: expected one value, found {len(matches)}")
+    return float(matches[0])
+
+
+def arrival(text, what):
+    """The data arrival of one full path report, which states it once as a sum and once negated in the slack."""
+    values = [float(value) for value in ARRIVAL.findall(text)]
+    if not values or len(values) > 2 or (len(values) == 2 and values[1] != -values[0]):
+        raise FigureError(f"{what}: no single data arrival time")
+    return values[0]
+
+
+def derate(parts, source):
+    """Derate in percent, the smaller of the late and early ones, from one path timed with and without it."""
+    late = arrival(parts.get("derated max path", ""), f"{source} derated max path")
+    late_plain = arrival(parts.get("plain max path", ""), f"{source} plain max path")
+    early = arrival(parts.get("derated min path", ""), f"{source} derated min path")
+    early_plain = arrival(parts.get("plain min path", ""), f"{source} plain min path")
+    if late_plain <= 0 or early_plain <= 0:
+        raise FigureError(f"{source}: a register path without a positive arrival cannot show the derate")
+    return min(late / late_plain - 1, 1 - early / early_plain) * 100
+
+
+def timing(path, corner):
+    """Worst setup and hold slack (ns) and the derate (%) from one corner's report."""
+    text = read(path)
+    named = CORNER.findall(text)
+    if named != [corner]:
+        raise FigureError(f"{path}: report is for corner {named or 'none'}, not {corner}")
+    parts = sections(text, path)
+    setup = one(WORST["setup"], parts.get("setup", ""), f"{path} setup")
+    hold = one(WORST["hold"], parts.get("hold", ""), f"{path} hold")
+    return setup, hold, derate(parts, path)
+
+
+def route_violations(path):
+    """Violations in the detailed router's own report, which it writes empty when it leaves none."""
+    text = read(path)
+    count = len(VIOLATION.findall(text))
+    if count == 0 and text.strip():
+        raise FigureError(f"{path}: text without any violation entry")
+    return count
+
+
+def antenna_violations(path):
+    """Nets over the antenna ratios after the last detailed routing, from the antenna checks in the route log.
+
+    No routing follows the last one, so every check after it must give the same count.
+    """
+    text = read(path)
+    if ROUTED not in text:
+        raise FigureError(f"{path}: no completed detailed routing")
+    counts = {int(count) for count in ANTENNA_NETS.findall(text.rsplit(ROUTED, 1)[1])}
+    if len(counts) != 1:
+        raise FigureError(f"{path}: {len(counts)} different antenna counts after the last detailed routing")
+    return counts.pop()
+
+
+def times(path):
+    """Wall and CPU seconds from bash's time with TIMEFORMAT='%R %U %S'."""
+    lines = [line for line in read(path).splitlines() if line.strip()]
+    if not lines or not TIMES.match(lines[-1]):
+        raise FigureError(f"{path}: no timing line")
+    wall, user, system = (float(value) for value in lines[-1].split())
+    return user + system, wall
+
+
+def figures(reports, drc, elapsed, route_log):
+    values = {}
+    derates = []
+    for corner in CORNERS:
+        setup, hold, applied = timing(reports[corner], corner)
+        values[f"setup_slack_{corner}_ns"] = setup
+        values[f"hold_slack_{corner}_ns"] = hold
+        derates.append(applied)
+    values["derate_pct"] = round(min(derates), 1)
+    values["route_violations"] = route_violations(drc)
+    values["antenna_violations"] = antenna_violations(route_log)
+    values["cpu_seconds"], values["wall_seconds"] = times(elapsed)
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--slow", required=True)
+    parser.add_argument("--fast", required=True)
+    parser.add_argument("--drc", required=True)
+    parser.add_argument("--times", required=True)
+    parser.add_argument("--route-log", required=True)
+    arguments = parser.parse_args()
+    try:
+        values = figures({"slow": arguments.slow, "fast": arguments.fast}, arguments.drc, arguments.times,
+                         arguments.route_log)
+    except (FigureError, OSError) as error:
+        print(f"flow figures cannot be read: {error}", file=sys.stderr)
+        return 2
+    for name, value in values.items():
+        print(f"{name} = {value:.1f}" if name.endswith("_seconds") else f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

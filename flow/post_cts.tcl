@@ -1,0 +1,6 @@
+set ::clock_tree_built 1
+read_sdc $::env(THOCS_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

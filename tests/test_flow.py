@@ -1,0 +1,125 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "flow"))
+import figures  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+REPORTS = {"slow": CASES / "flow_timing_slow.rpt", "fast": CASES / "flow_timing_fast.rpt"}
+
+
+# slack and derate at each corner
+
+def test_slow_corner_known_answer():
+    setup, hold, derate = figures.timing(REPORTS["slow"], "slow")
+    assert setup == pytest.approx(0.1234)
+    assert hold == pytest.approx(0.0871)
+    assert derate == pytest.approx(5.0, abs=0.01)
+
+
+def test_fast_corner_keeps_a_negative_hold_slack():
+    setup, hold, derate = figures.timing(REPORTS["fast"], "fast")
+    assert setup == pytest.approx(1.502)
+    assert hold == pytest.approx(-0.02)
+    assert derate == pytest.approx(3.0, abs=0.01)
+
+
+def test_derate_takes_the_smaller_side_in_both_orders():
+    def parts(late, early):
+        path = "\n {:.4f}   {:.4f} ^ x/D (cell)\n          {:.4f}   data arrival time\n"
+        return {"derated max path": path.format(late, late, late), "plain max path": path.format(1, 1, 1),
+                "derated min path": path.format(early, early, early), "plain min path": path.format(1, 1, 1)}
+
+    assert figures.derate(parts(1.02, 0.95), "case") == pytest.approx(2.0)
+    assert figures.derate(parts(1.05, 0.98), "case") == pytest.approx(2.0)
+
+
+def test_arrival_that_disagrees_with_its_slack_summary_is_refused():
+    text = "          3.9094   data arrival time\n         -3.9049   data arrival time\n"
+    with pytest.raises(figures.FigureError):
+        figures.arrival(text, "case")
+    assert figures.arrival(text.replace("3.9049", "3.9094"), "case") == pytest.approx(3.9094)
+
+
+def test_report_for_the_other_corner_is_refused():
+    with pytest.raises(figures.FigureError):
+        figures.timing(REPORTS["slow"], "fast")
+
+
+def test_missing_and_garbled_timing_reports_fail(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.timing(tmp_path / "absent.rpt", "slow")
+    with pytest.raises(figures.FigureError):
+        figures.timing(CASES / "flow_timing_garbled.rpt", "slow")
+    cut = tmp_path / "cut.rpt"
+    cut.write_text(REPORTS["slow"].read_text().split("== derated min path")[0])
+    with pytest.raises(figures.FigureError):
+        figures.timing(cut, "slow")
+
+
+# detailed routing report
+
+def test_route_violations_counted():
+    assert figures.route_violations(CASES / "flow_route_drc_clean.rpt") == 0
+    assert figures.route_violations(CASES / "flow_route_drc_two.rpt") == 2
+
+
+def test_missing_and_garbled_route_reports_fail(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.route_violations(tmp_path / "5_route_drc.rpt")
+    garbled = tmp_path / "garbled.rpt"
+    garbled.write_text("segmentation fault\n")
+    with pytest.raises(figures.FigureError):
+        figures.route_violations(garbled)
+
+
+# antennas after the last detailed routing
+
+def test_antenna_count_after_the_last_routing():
+    assert figures.antenna_violations(CASES / "flow_route.log") == 9
+
+
+def test_antenna_count_before_any_check_or_routing_fails(tmp_path):
+    text = (CASES / "flow_route.log").read_text()
+    unchecked = tmp_path / "unchecked.log"
+    unchecked.write_text(text.rsplit("[INFO ANT-0002]", 2)[0])
+    unrouted = tmp_path / "unrouted.log"
+    unrouted.write_text(text.replace("[INFO DRT-0198] Complete detail routing.", "routing stopped"))
+    for path in (unchecked, unrouted, tmp_path / "absent.log"):
+        with pytest.raises(figures.FigureError):
+            figures.antenna_violations(path)
+
+
+def test_antenna_counts_that_disagree_after_the_last_routing_fail(tmp_path):
+    text = (CASES / "flow_route.log").read_text()
+    disagreeing = tmp_path / "disagreeing.log"
+    before, after = text.rsplit("Found 9 net", 1)
+    disagreeing.write_text(before + "Found 0 net" + after)
+    with pytest.raises(figures.FigureError):
+        figures.antenna_violations(disagreeing)
+
+
+# whole run
+
+def test_figures_from_both_corners():
+    values = figures.figures(REPORTS, CASES / "flow_route_drc_clean.rpt", CASES / "flow_times.txt",
+                             CASES / "flow_route.log")
+    assert values["setup_slack_slow_ns"] == pytest.approx(0.1234)
+    assert values["hold_slack_fast_ns"] == pytest.approx(-0.02)
+    assert values["derate_pct"] == pytest.approx(3.0)
+    assert values["route_violations"] == 0
+    assert values["antenna_violations"] == 9
+    assert values["cpu_seconds"] == pytest.approx(1763.63)
+    assert values["wall_seconds"] == pytest.approx(1840.27)
+
+
+def test_command_fails_without_printing_a_figure(tmp_path):
+    command = [sys.executable, str(Path(figures.__file__)), "--slow", str(REPORTS["slow"]),
+               "--fast", str(tmp_path / "absent.rpt"), "--drc", str(CASES / "flow_route_drc_clean.rpt"),
+               "--times", str(CASES / "flow_times.txt"), "--route-log", str(CASES / "flow_route.log")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
