@@ -86,13 +86,12 @@ signoff: install build/layout/rx_comparator.gds build/layout/rx_bias.gds
 	exit $$status
 
 # the routed logic is the longest build, so it starts first, in the background, and signoff's flow bench waits
-# for it
+# for it; the tests run beside signoff, which prints its reports when it ends
 check: install
 	bash flow/run.sh --background
-	@$(MAKE) --no-print-directory test
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
-	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory -j2 test signoff
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import os
 import sys
 import time
@@ -19,7 +20,7 @@ CELLS = ["dff", "pi", "sampler"]
 CODES = 64
 PERIOD = 1e-9
 SETTLE = 16e-9
-STOP = 540e-9
+STOP = 280e-9
 
 # one change a ck_word cycle, each 62.5 ps later in the period than the last
 # the register's clock moves 15.6 ps a code as well, so the arrival walks across the register edge
@@ -29,6 +30,11 @@ SLIP = 62.5e-12
 CODE_EDGE = 100e-12
 SKEW_UP = (0.0, 40e-12, 80e-12, 120e-12, 160e-12, 200e-12)
 SKEW_DOWN = SKEW_UP[::-1]
+
+# the way up and the way down are two runs side by side, each from code 0 (64 on the way down); 64 changes
+# span 260 ns, a whole number of periods, so each change meets the clocks as it would in one long run
+HALVES = ("up", "down")
+START_CODE = {"up": 0, "down": CODES}
 
 # the pins feed the first register rank, so a change meets the register edge when an edge falls within
 # this of its first or last bit's crossing
@@ -40,13 +46,17 @@ def pin_code(code):
     return pi.gray(code)
 
 
-def code_changes():
-    """Unwrapped code after each change: up from 0 through the wrap to 64, then down through it to 0."""
-    return list(range(1, CODES + 1)) + list(range(CODES - 1, -1, -1))
+def code_changes(half):
+    """Unwrapped code after each change: up from 0 through the wrap to 64, or down from 64 through it to 0."""
+    if half == "up":
+        return list(range(1, CODES + 1))
+    if half == "down":
+        return list(range(CODES - 1, -1, -1))
+    raise ValueError(f"no half {half!r}")
 
 
 def change_times():
-    return SETTLE + np.arange(2 * CODES) * (STEP + SLIP)
+    return SETTLE + np.arange(CODES) * (STEP + SLIP)
 
 
 def bit_times(index, old, new):
@@ -57,11 +67,11 @@ def bit_times(index, old, new):
     return [(bit, skews[bit], start + skews[bit]) for bit in range(6) if (moved >> bit) & 1]
 
 
-def code_sources(vdd):
+def code_sources(vdd, half):
     """PWL source and 1 kohm series resistor for each code pin, starting at code 0."""
     points = {bit: [(0.0, 0.0)] for bit in range(6)}
-    old = 0
-    for index, new in enumerate(code_changes()):
+    old = START_CODE[half]
+    for index, new in enumerate(code_changes(half)):
         level = pin_code(new % CODES)
         for bit, _, middle in bit_times(index, old, new):
             points[bit].append((middle - CODE_EDGE / 2, points[bit][-1][1]))
@@ -112,9 +122,9 @@ def settled_delay(reference, rises, start, stop, period):
     return float(np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi) / (2 * np.pi) * period)
 
 
-def expected_edges(reference, delay, times, codes, period):
-    """Edge times of a clock that moves one step of period/64 at each change, from delay at code 0."""
-    steps = np.concatenate(([0], np.asarray(codes)))
+def expected_edges(reference, delay, times, codes, period, start=0):
+    """Edge times of a clock that moves one step of period/64 at each change, from delay at code start."""
+    steps = np.concatenate(([start], np.asarray(codes))) - start
     index = np.searchsorted(np.asarray(times), reference, side="right")
     return reference + delay + steps[index] * period / CODES
 
@@ -146,9 +156,10 @@ def edges_met(register_edges, bits):
     return bool(np.any((register_edges >= first) & (register_edges <= last)))
 
 
-def figures(wave, vdd, period=PERIOD):
+def figures(wave, vdd, half, period=PERIOD):
+    """Figures of one half: the changes up from code 0, or down from 64."""
     t = wave["time"]
-    times, codes = change_times(), code_changes()
+    times, codes, start_code = change_times(), code_changes(half), START_CODE[half]
     if t[-1] < times[-1] + STEP:
         raise ValueError(f"waveform ends at {t[-1]:.4e} s, before the last change has settled")
     reference = crossings(t, wave["v(ck_i)"], vdd / 2, 1)
@@ -157,7 +168,7 @@ def figures(wave, vdd, period=PERIOD):
     for name in ("v(ck)", "v(ckb)"):
         rises = crossings(t, wave[name], vdd / 2, 1)
         delay = settled_delay(reference, rises, times[0] - 3 * period, times[0], period)
-        expected = expected_edges(reference, delay, times, codes, period)
+        expected = expected_edges(reference, delay, times, codes, period, start_code)
         expected = expected[(expected > start) & (expected < stop)]
         missing, extra = edge_errors(rises, expected)
         result["missing_edges"] += missing
@@ -168,7 +179,7 @@ def figures(wave, vdd, period=PERIOD):
     result["code_changes"] = applied_changes(t, pins, vdd, times, codes)
     register = crossings(t, wave["v(xpi.clk)"], vdd / 2, 1)
     met = {"up": 0, "down": 0}
-    old = 0
+    old = start_code
     for index, new in enumerate(codes):
         if edges_met(register, bit_times(index, old, new)):
             met["up" if new > old else "down"] += 1
@@ -178,19 +189,37 @@ def figures(wave, vdd, period=PERIOD):
     return result
 
 
-def measure(corner, workdir):
-    workdir = Path(workdir).resolve()
+def combined(up, down):
+    """Figures of the whole sweep from those of its two halves."""
+    return {
+        "missing_edges": up["missing_edges"] + down["missing_edges"],
+        "extra_edges": up["extra_edges"] + down["extra_edges"],
+        "narrowest_pulse_ps": min(up["narrowest_pulse_ps"], down["narrowest_pulse_ps"]),
+        "code_changes": up["code_changes"] + down["code_changes"],
+        "edge_met_up": up["edge_met_up"] + down["edge_met_up"],
+        "edge_met_down": up["edge_met_down"] + down["edge_met_down"],
+    }
+
+
+def measure_half(corner, workdir, half):
+    workdir = Path(workdir).resolve() / half
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
     loads = workdir / "loads.spice"
     loads.write_text("* data interpolator loads\n" + pi.LOADS["data"])
     sources = workdir / "code_sources.spice"
-    sources.write_text(code_sources(vdd))
+    sources.write_text(code_sources(vdd, half))
     start = workdir / "start_open.spice"
     start.write_text(pi.start_state("xpi", 0, vdd, gate_open=True))
     spice.run_bench(DECK, CELLS, corner, workdir, includes=[loads, sources, start])
     names = ["v(ck_i)", "v(ck)", "v(ckb)", "v(xpi.clk)"] + [f"v(code{bit})" for bit in range(6)]
-    return figures(load_wrdata(workdir / "pi_code_skew.txt", names), vdd)
+    return figures(load_wrdata(workdir / "pi_code_skew.txt", names), vdd, half)
+
+
+def measure(corner, workdir):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
+        halves = {half: pool.submit(measure_half, corner, workdir, half) for half in HALVES}
+        return combined(halves["up"].result(), halves["down"].result())
 
 
 def main():

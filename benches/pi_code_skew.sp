@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck_i) v(ck) v(ckb) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1p 540n 0 20p
+tran 1p 280n 0 20p
 wrdata pi_code_skew.txt v(ck_i) v(ck) v(ckb) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

@@ -762,3 +762,27 @@ contention the interpolator sweeps took 794 to 1035 CPU seconds against 665 to
 713 beside only the flow. The lane's limit is now 110 minutes. A check still
 needs about 38,000 CPU seconds before its faults, which is over an hour and a
 half of the 8 cores, against the 30 minute aim (pending ``ci_time``).
+
+In that run the comparator bench's 33 runs held five of signoff's eight slots from
+the start, beside the three lane benches and the flow's four threads, so the
+lanes' block runs and lanes shared what the flow left with five more processes.
+The code-skew bench, the last bench in signoff's order, started late and ran its
+540 ns in one ngspice process of about 20 minutes. The faults then reran the
+blocks bench at every corner, whose third worker ran the idle run, the transmit,
+receive, sampler and demux benches one after the other, longer than either sweep.
+
+Fix: the comparator and aggressor benches run at nice 5 (``signoff/lane.toml``),
+so they take the cores that the lanes and the flow leave, and their limits are
+now 60 and 45 minutes. The code-skew bench runs the way up and the way down as
+two runs side by side, each from code 0 (64 on the way down). 64 changes span
+260 ns, a whole number of periods, so each change meets the clocks and the
+register edge as it did in one run. At tt outside CI the two runs gave the same
+figures as the one run (no missing or extra edge, narrowest pulse 462.2 ps, 128
+changes) in 522 s wall and 1,043 CPU seconds. The blocks bench takes a fourth
+worker, and the tests run beside signoff.
+
+A repair with a 30% margin on the antenna ratios after global routing, tried on
+a copy of the flow's build outside CI, added 153 diodes and about 150 jumpers,
+but after detailed routing the flow's own repair still inserted 95 diodes and
+routed again, so it saved no routing pass and was not kept.
+
