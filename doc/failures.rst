@@ -782,7 +782,7 @@ changes) in 522 s wall and 1,043 CPU seconds. The blocks bench takes a fourth
 worker, and the tests run beside signoff.
 
 A repair with a 30% margin on the antenna ratios after global routing, tried on
-a copy of the flow's build outside CI, added 153 diodes and about 150 jumpers,
+a copy of the flow's build outside CI, added 153 diodes and 153 jumpers,
 but after detailed routing the flow's own repair still inserted 95 diodes and
 routed again, so it saved no routing pass and was not kept.
 
