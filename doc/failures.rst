@@ -786,3 +786,23 @@ a copy of the flow's build outside CI, added 153 diodes and 153 jumpers,
 but after detailed routing the flow's own repair still inserted 95 diodes and
 routed again, so it saved no routing pass and was not kept.
 
+The clean-clone CI run of commit d1ae1a4, with these changes, ended SIGNOFF OPEN
+with the same figures, but took 7,483 s, over CI's 7,200. The lanes' block runs
+ended 27 minutes into the run and the tt and ss lane benches after 68 and 60
+minutes, but at ff the main lane ran from minute 27 to minute 94 and its second
+shifted lane, which waits for the first, to minute 102, most of that time beside
+the flow's build, which held four cores at a raised priority until minute 72. The
+spec group took 6,141 s and the faults 1,332 s, most of them the six interpolator
+sweeps of the blocks bench with the planted fault (805 to 994 CPU seconds each).
+Under load each Newton iteration of the lane cost 79 ms at tt and 95 ms at ff,
+against about 37 ms for the tt lane run alone outside CI (1,220 s). Every
+transistor instance of the kit's continuous models carries its own 48 binned
+model cards, so each lane's ngspice holds about 1.8 GB, and the slowdown under
+load is probably the memory traffic of the other runs; this was not measured.
+
+Fix, not yet through a whole check: the lane benches keep the normal priority
+and everything else gives way to them, the flow's build, the blocks, logic and
+code-skew benches at nice 5 and the comparator and aggressor benches at nice 10
+(``flow/run.sh``, ``signoff/lane.toml``); the blocks bench's limit is now 45
+minutes.
+

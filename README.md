@@ -48,11 +48,11 @@ word boundary survives an idle.
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit 35f020b (`.ci/run`,
+All figures below come from the clean-clone CI run of commit d1ae1a4 (`.ci/run`,
 empty HOME), in which signoff ran the benches of `signoff/lane.toml` at each
-corner. Every bench of that run had finished when this was written except the
-flow, which was still routing, and the planted faults, so the run had no verdict
-yet. The comparator and rx_bias are their extracted layouts (Magic,
+corner. That run ended SIGNOFF OPEN for `signoff/lane.toml`, with every failing
+row on the pending list, and SIGNOFF PASS for `signoff/comparator.toml`, but it
+took 7,483 s, over CI's two hours. The comparator and rx_bias are their extracted layouts (Magic,
 capacitance only). Every other block is its schematic, with kit transistors,
 junction areas and estimated wire loads, and the coils come from the coil model.
 At each corner the block benches fit the link model, the RTL trains one slice on
@@ -64,39 +64,33 @@ error rate.
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | bit errors, lane | 0 | 0 of 128 | 0 of 136 | 0 of 136 |
-| trained codes, data and edge (training words) | | 51, 3 (204) | 15, 31 (322) | 56, 8 (200) |
+| trained codes, data and edge (training words) | | 51, 3 (204) | 13, 29 (320) | 56, 8 (201) |
 | pulse peak at the comparator input | ≥ 200 mV | 384 mV | 347 mV | 426 mV |
 | opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.9 mV | 7.1 mV | 0.5 mV |
 | eye width at the comparator output | ≥ 0.55 UI | 0.94 UI | 0.83 UI | 0.97 UI |
-| sampling margin, lane and model | | 0.407, 0.411 UI | 0.328, 0.363 UI | 0.445, 0.452 UI |
-| model against lane | ≤ 20% | 0.9% | 10.5% | 1.6% |
-| largest transition-time difference, model and lane | | 4.6 ps | 32.9 ps | 6.0 ps |
+| sampling margin, lane and model | | 0.407, 0.403 UI | 0.307, 0.306 UI | 0.445, 0.451 UI |
+| model against lane | ≤ 20% | 1.1% | 0.2% | 1.4% |
+| largest transition-time difference, model and lane | | 2.1 ps | 4.8 ps | 6.0 ps |
 | energy per bit | ≤ 25 pJ/b at tt | 19.8 pJ/b | 15.6 pJ/b | 25.5 pJ/b |
-| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 (project rows) | 16, 15 | −2 (missed), 15 | 15, 15 |
+| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 (project rows) | 16, 15 | 8, 15 | 15, 15 |
 | interpolator INL, data and edge | ≤ 15° | 5.4°, 5.3° | 7.8°, 8.0° | 6.6°, 6.5° |
 | code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 462 ps | 0, 0, 443 ps | 0, 0, 444 ps |
 | eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0076 UI | 0.0046 UI | 0.0057 UI |
 
-The tt and ss lane figures are the same in the unfinished CI run of commit
-b3bb49d, and the ff ones in that of 9a01d49, which have the same cells, layouts
-and RTL.
-
 The energy at tt splits into 15.4 pJ/b in the bridge and predriver, 0.16 in the
 mux, 1.38 in the bias and comparator, 2.04 in the two interpolators and 0.76 in
 the samplers and demux. The model's sampling margin is taken with the reference jitter off,
-on the same bits and codes as the lane. At ss the model's one-pole comparator
-follows the extracted comparator least closely (its rising pole sits at the
-one-UI bound of the fit), and its largest timing difference from the lane is
-32.9 ps.
+on the same bits and codes as the lane. Its largest timing difference from the
+lane is 6.0 ps, at ff.
 
 The model's estimates come from `benches/lane.py blocks` in the same CI run. Each
 tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal jitter at
 2 MHz with 3 ps rms Gaussian reference jitter, and no bit error was found at any
-corner. Training ends after 201 to 207 words (limit 4096), the slice is error-free
+corner. Training ends after 202 to 207 words (limit 4096), the slice is error-free
 from the first word after an idle with 0.25 UI of drift (limit 64), and the worst
-phase error while tracking is 0.14 to 0.15 UI. The margin at 10^-12, extrapolated
-from the 3 ps Gaussian tail of the tracked bathtub, is 0.62 UI at tt, 0.58 at ss
-and 0.64 at ff (stretch row, 0.3 UI). The lane's own RTL training keeps the same
+phase error while tracking is 0.14 to 0.16 UI. The margin at 10^-12, extrapolated
+from the 3 ps Gaussian tail of the tracked bathtub, is 0.62 UI at tt, 0.50 at ss
+and 0.63 at ff (stretch row, 0.3 UI). The lane's own RTL training keeps the same
 reference jitter on, because a noiseless model once held the loop on its unstable
 point (`doc/failures.rst`).
 
@@ -116,24 +110,24 @@ run: every row by corner with the netlists that made it, and the plots of
 `doc/plots/` (the coil model's transfer impedance from `python3 -m model.coil
 --plot`, the eye at the comparator output at ss, a bathtub from the model, a
 training trace from the logic bench and the drawn cells, from `make plots`). The
-clean-clone CI run of commit 8d3e40a finished, but its spec group ended in ERROR
-because the lane bench at ff passed its 90 minutes, and a datasheet made from it
-lists the lane's rows as not measured at every corner, so the datasheet is not
-committed yet. The eye at ss, the bathtub, the training trace and the routed logic
-in `doc/plots/` come from that run (`make plots` in its clone).
+committed `doc/datasheet.rst` was made from the clean-clone CI run of commit
+d1ae1a4, and the eye at ss, the bathtub, the training trace and the routed logic
+in `doc/plots/` come from that run (`design/plots.py` and `flow/plot.py` in its
+clone).
 
 Bench costs, in CPU seconds a corner, from the clean-clone CI run of commit
-8d3e40a (the runs of a check share the 8 cores with each other and with the flow's
-build): the lane bench 4862 at tt and 4335 at ss, the fitted block benches that it
-shares with the blocks bench included (the interpolator sweeps take 665 to 713
-each); the blocks bench 535 to 638 of its own; the code-skew bench 1100 to 1327;
-the aggressor bench 294 to 360; the comparator bench about 143 a corner or sample
-(4297 for the 30 samples); the logic bench 197. The flow's build took 12,437 CPU
-seconds and 4381 s wall on 4 threads. In that run the lane bench took 73 and 79
-minutes at ss and tt, and at ff it had not finished when its 90 minutes ran out,
-so its rows had no value there and the spec group ended in ERROR; the lane's
-limit is now 110 minutes. The whole run is far over the 30 minute aim (pending
-`ci_time`).
+d1ae1a4 (the runs of a check share the 8 cores with each other and with the flow's
+build): the lane bench 4885 at tt, 4407 at ss and 8314 at ff, the fitted block
+benches that it shares with the blocks bench included (the interpolator sweeps
+take 805 to 994 each); the blocks bench 525 to 599 of its own; the code-skew
+bench 1280 to 1553 in its two runs; the aggressor bench 279 to 353; the
+comparator bench 5158 for its 33 runs; the logic bench 201. The flow's build took
+12,395 CPU seconds and 4384 s wall on 4 threads. The lane bench took 60 and 68
+minutes at ss and tt and 102 minutes at ff, whose main lane alone ran for
+over an hour; the spec group took 6,141 s and the faults 1,332 s. The whole run
+is far over the 30 minute aim and over CI's two hours (pending `ci_time`).
+After that run the benches' priorities were changed so that the lanes go first
+(`signoff/lane.toml`, `flow/run.sh`); no whole check has been run with them.
 
 ## Aggressor
 
@@ -193,7 +187,7 @@ by `klayout -zz -r flow/plot.py`) shows the routed layout. The flow's `make lvs`
 fails as installed and is not run.
 
 The build is the longest job of a check, so `make check` starts it first, in the
-background under a lock and ahead of the benches in priority, and the flow bench
+background under a lock and at a lower priority than the lanes, and the flow bench
 of `signoff/lane.toml` waits for it and prints its figures only if the build was
 made from the same RTL, SDC, flow settings and scripts (a hash in
 `build/flow/status`); otherwise the bench builds again. The flow runs on 4
