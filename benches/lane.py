@@ -45,9 +45,7 @@ CLOCK_EDGE = 60e-12
 TX_START = 1.0e-9
 RX_START = 1.0e-9
 SOURCE_OHMS = 50
-# the blocks bench has the interpolator's idle run and the demux beside the fitted runs, so it takes a fourth
-# worker, which keeps its longest worker near one interpolator sweep
-WORKERS = {"blocks": 4, "lane": 3}
+WORKERS = int(os.environ.get("THOCS_WORKERS", "3"))
 SUPPLIES = ("mux", "drv", "fe", "pi", "dig")
 EDGE_ORDER_SHIFTS = {"early": -4, "late": 4}
 # 72 bits end the run at 37 ns, which holds 16 ns of settling, up to 4 ns to the first ck_word edge and four words
@@ -196,13 +194,12 @@ def _call(job):
     return JOBS[name](corner, Path(workdir))
 
 
-def block_figures(corner, workdir, mode="blocks", workers=None, shared=None):
+def block_figures(corner, workdir, mode="blocks", workers=WORKERS, shared=None):
     """Block benches in parallel worker processes, one ngspice thread each.
 
     Those in FITTED run in shared when it is given, once for every bench that shares it. Returns all the
     figures and those of FITTED alone, which the model is fitted on.
     """
-    workers = workers or int(os.environ.get("THOCS_WORKERS", WORKERS[mode]))
     jobs = [(name, corner, str(workdir), str(shared) if shared else None) for name in BENCHES[mode]]
     figures, fitted = {}, {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:

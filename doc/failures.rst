@@ -778,8 +778,7 @@ two runs side by side, each from code 0 (64 on the way down). 64 changes span
 260 ns, a whole number of periods, so each change meets the clocks and the
 register edge as it did in one run. At tt outside CI the two runs gave the same
 figures as the one run (no missing or extra edge, narrowest pulse 462.2 ps, 128
-changes) in 522 s wall and 1,043 CPU seconds. The blocks bench takes a fourth
-worker, and the tests run beside signoff.
+changes) in 522 s wall and 1,043 CPU seconds. The tests run beside signoff.
 
 A repair with a 30% margin on the antenna ratios after global routing, tried on
 a copy of the flow's build outside CI, added 153 diodes and 153 jumpers,
@@ -800,9 +799,18 @@ transistor instance of the kit's continuous models carries its own 48 binned
 model cards, so each lane's ngspice holds about 1.8 GB, and the slowdown under
 load is probably the memory traffic of the other runs; this was not measured.
 
-Fix, not yet through a whole check: the lane benches keep the normal priority
-and everything else gives way to them, the flow's build, the blocks, logic and
-code-skew benches at nice 5 and the comparator and aggressor benches at nice 10
-(``flow/run.sh``, ``signoff/lane.toml``); the blocks bench's limit is now 45
-minutes.
+The blocks bench had a fourth worker in that run, which put twelve ngspice runs
+on the 8 cores during the faults, and they took 1,332 s against 1,020 s with three
+workers in the run of commit 8d3e40a, so it has three again.
+
+Fix, not yet through a whole check: the lane benches and the flow's build keep
+the normal priority and every other bench gives way to them, the blocks, logic
+and code-skew benches at nice 5 and the comparator and aggressor benches at nice
+10 (``flow/run.sh``, ``signoff/lane.toml``); the blocks bench's limit is now 45
+minutes. A clean-clone run of commit cfabda1, with the flow's build at nice 5
+as well, ended the lane benches at ss and tt after 39 and 44 minutes (60 and 68
+before), and ff's main lane, with nearly a core to itself, had 45 CPU minutes at
+minute 66. But the build reached detailed routing only at minute 57, late enough
+to become the longest chain, so the build now runs at the lanes' priority. That
+run was still going when this was written.
 

@@ -72,9 +72,6 @@ case ${1:-} in
     --background)
         exec 9> "$lock"
         flock 9
-        # the build gives way to the lanes, whose ff corner is the longest chain of a check, and takes the cores
-        # that they leave
-        renice -n 5 -p $$ > /dev/null
         # the build inherits the locked descriptor, so the lock is held until it ends
         nohup bash "$0" --locked > "$root/build/flow_build.log" 2>&1 < /dev/null &
         echo "flow: building in the background (process $!), log in build/flow_build.log"

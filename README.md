@@ -126,8 +126,9 @@ comparator bench 5158 for its 33 runs; the logic bench 201. The flow's build too
 minutes at ss and tt and 102 minutes at ff, whose main lane alone ran for
 over an hour; the spec group took 6,141 s and the faults 1,332 s. The whole run
 is far over the 30 minute aim and over CI's two hours (pending `ci_time`).
-After that run the benches' priorities were changed so that the lanes go first
-(`signoff/lane.toml`, `flow/run.sh`); no whole check has been run with them.
+After that run the benches' priorities were changed so that the lanes and the
+flow's build go first (`signoff/lane.toml`, `flow/run.sh`), and no whole check
+has finished with them.
 
 ## Aggressor
 
@@ -187,7 +188,7 @@ by `klayout -zz -r flow/plot.py`) shows the routed layout. The flow's `make lvs`
 fails as installed and is not run.
 
 The build is the longest job of a check, so `make check` starts it first, in the
-background under a lock and at a lower priority than the lanes, and the flow bench
+background under a lock and at the lanes' priority, and the flow bench
 of `signoff/lane.toml` waits for it and prints its figures only if the build was
 made from the same RTL, SDC, flow settings and scripts (a hash in
 `build/flow/status`); otherwise the bench builds again. The flow runs on 4
