@@ -23,8 +23,9 @@ coils: install
 blocks: install
 	$(PYTHON) benches/lane.py blocks --corner $(CORNER)
 
-lane: install
-	$(PYTHON) benches/lane.py lane --corner $(CORNER)
+# the drawn comparator and rx_bias stand in by their extracted netlists, and the table names the netlist of each
+lane: install $(EXTRACTED)
+	$(PYTHON) benches/corners.py $(CORNER) $(addprefix --extracted ,$(EXTRACTED)) --name lane_$(CORNER)
 
 corners: install $(EXTRACTED)
 	$(PYTHON) benches/corners.py tt ss ff $(addprefix --extracted ,$(EXTRACTED))
@@ -35,9 +36,7 @@ skew: install $(EXTRACTED)
 logic: install
 	$(PYTHON) benches/logic/run.py
 
-# a fresh build each time; the flow bench of a signoff run reads a finished build of the same sources
 flow:
-	rm -f build/flow/status
 	bash flow/run.sh
 
 comparator: install
@@ -85,10 +84,8 @@ signoff: install build/layout/rx_comparator.gds build/layout/rx_bias.gds
 	done; \
 	exit $$status
 
-# the routed logic is the longest build, so it starts first, in the background, and signoff's flow bench waits
-# for it; the tests run beside signoff, which prints its reports when it ends
+# the tests run beside signoff, which prints its reports when it ends
 check: install
-	bash flow/run.sh --background
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory -j2 test signoff

@@ -9,19 +9,15 @@ trained codes and compares the lane's sampling margin with the model's. Beside
 it, two short lanes run with both codes moved 4 codes early and 4 codes late,
 and their data and edge words go through rtl/bbpd.sv in Icarus, whose votes
 must point back to the trained codes. Under signoff the corner, header and cell
-netlist come from SIGNOFF_*, and the two benches of one run at one corner share
-the block benches that the model is fitted on, and the fit (shared_folder).
+netlist come from SIGNOFF_*. Each bench runs the block benches that it needs in
+its own run folder.
 """
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -136,101 +132,47 @@ JOBS = {
 # the model is fitted on these, so the lane needs them too; the interpolator's idle episodes, the demux and the
 # coil's resonance are the blocks' alone
 FITTED = ("pi_data", "pi_edge", "tx", "rx", "sampler")
-# the code and decks that those runs and the fit are made with
-SOURCES = ("benches", "model", "thocs", "levels")
-# longest first; where the lane bench holds one that the blocks bench wants, that worker waits for its figures
+# longest first
 BENCHES = {
     "blocks": ["pi_data", "pi_edge", "pi_idle", "tx", "rx", "sampler", "demux", "coil"],
     "lane": list(FITTED),
 }
 
 
-def shared_folder(corner):
-    """Folder where the blocks and lane benches of one signoff run share their fitted block runs at a corner.
-
-    The benches that the model is fitted on run once a corner for both, in the run's own folder, which
-    signoff empties at the start of every run. Outside a signoff run (no SIGNOFF_DIR under a spec folder) there
-    is none. The name holds a hash of the corner, the model header and the cells (comment lines left out) and
-    of the benches, model and levels, so that only runs of the same netlists and code at the same corner
-    meet there, in a copy of the project with a planted fault too.
-    """
-    given = os.environ.get("SIGNOFF_DIR")
-    if not given:
-        return None
-    run = Path(given).resolve()
-    if len(run.parents) < 3 or run.parents[1].name != "spec":
-        return None
-    key = hashlib.sha256(json.dumps(corner, sort_keys=True).encode())
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = os.environ.get(name)
-        text = Path(path).read_text() if path else ""
-        key.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
-    for path in sorted(path for folder in SOURCES for path in (ROOT / folder).rglob("*")
-                       if path.suffix in (".py", ".sp", ".spice", ".sv")):
-        key.update(str(path.relative_to(ROOT)).encode() + path.read_bytes())
-    return run.parents[2] / "fitted_blocks" / f"{corner['name']}_{key.hexdigest()[:16]}"
-
-
-def run_once(folder, name, compute):
-    """compute() once for all benches that share folder: the first takes a lock and saves its figures, the
-    others wait on the lock and read them. A bench that died left no figures, so the next computes them."""
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        saved = folder / f"{name}.figures.json"
-        if saved.is_file():
-            return json.loads(saved.read_text())
-        figures = {key: float(value) for key, value in compute().items()}
-        partial_file = folder / f"{name}.figures.part"
-        partial_file.write_text(json.dumps(figures))
-        partial_file.replace(saved)
-        return figures
-
-
 def _call(job):
-    name, corner, workdir, shared = job
-    if shared and name in FITTED:
-        return run_once(Path(shared), name, lambda: JOBS[name](corner, Path(shared)))
+    name, corner, workdir = job
     return JOBS[name](corner, Path(workdir))
 
 
-def block_figures(corner, workdir, mode="blocks", workers=WORKERS, shared=None):
-    """Block benches in parallel worker processes, one ngspice thread each.
+def block_figures(corner, workdir, names, workers=WORKERS):
+    """Block benches in parallel worker processes, one ngspice thread each, all in this run's workdir.
 
-    Those in FITTED run in shared when it is given, once for every bench that shares it. Returns all the
-    figures and those of FITTED alone, which the model is fitted on.
+    Returns all the figures and those of FITTED alone, which the model is fitted on.
     """
-    jobs = [(name, corner, str(workdir), str(shared) if shared else None) for name in BENCHES[mode]]
+    jobs = [(name, corner, str(workdir)) for name in names]
     figures, fitted = {}, {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        for name, result in zip(BENCHES[mode], pool.map(_call, jobs)):
+        for name, result in zip(names, pool.map(_call, jobs)):
             figures.update(result)
             if name in FITTED:
                 fitted.update(result)
     return figures, fitted
 
 
-def fitted_params(corner, workdir, fitted, shared=None):
-    """The link model's parameters from this corner's fitted block benches, saved in workdir as params.json.
-
-    The fit reads the files that those benches wrote, in shared when they ran there, and is then made once
-    for every bench that shares it.
-    """
+def fitted_params(corner, workdir, fitted):
+    """The link model's parameters from this run's fitted block benches, saved in workdir as params.json."""
     from model import link
 
-    blocks = Path(shared) if shared else Path(workdir)
+    workdir = Path(workdir)
+    params = link.Params.from_figures(fitted, workdir, corner)
+    params.save(workdir / "params.json", generated_by=f"benches/lane.py at {corner['name']}")
+    return link.Params.load(workdir / "params.json")
 
-    def fit():
-        params = link.Params.from_figures(fitted, blocks, corner)
-        params.save(blocks / "params.json", generated_by=f"benches/lane.py at {corner['name']}")
-        return {}
 
-    if shared:
-        run_once(blocks, "params", fit)
-        shutil.copyfile(blocks / "params.json", Path(workdir) / "params.json")
-    else:
-        fit()
-    return link.Params.load(Path(workdir) / "params.json")
+def fitted_model(corner, workdir, workers=WORKERS):
+    """Runs the block benches that the model is fitted on in workdir and fits it: (params, their figures)."""
+    _, fitted = block_figures(corner, workdir, list(FITTED), workers)
+    return fitted_params(corner, workdir, fitted), fitted
 
 
 def trained_codes(workdir):
@@ -521,8 +463,8 @@ def shifted_lanes(corner, workdir, params, codes):
     return result
 
 
-def run_lane(corner, workdir, fitted, shared=None):
-    params = fitted_params(corner, workdir, fitted, shared)
+def run_lane(corner, workdir, fitted):
+    params = fitted_params(corner, workdir, fitted)
     data_code, edge_code, training = trained_codes(workdir)
     codes = (data_code, edge_code)
 
@@ -546,13 +488,12 @@ def main():
     corner = spice.corner_from_env(args.corner)
     workdir = workdir_for(args.mode, corner)
 
-    shared = shared_folder(corner)
-    figures, fitted = block_figures(corner, workdir, args.mode, shared=shared)
+    figures, fitted = block_figures(corner, workdir, BENCHES[args.mode])
     if args.mode == "lane":
-        figures.update(run_lane(corner, workdir, fitted, shared))
+        figures.update(run_lane(corner, workdir, fitted))
     else:
         from model import rows
-        figures.update(rows.figures(fitted_params(corner, workdir, fitted, shared), seed=1))
+        figures.update(rows.figures(fitted_params(corner, workdir, fitted), seed=1))
     print_figures(figures, started)
 
 
