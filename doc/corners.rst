@@ -50,7 +50,7 @@ setting ``CORNER`` before a block bench, for example
 ``CORNER=ss_cold python3 -m benches.blocks.tx ss_cold $PWD/build/run/tx_ss_cold``.
 The block figures below are from schematic simulation, made before the
 comparator was drawn, from the runs named with each table. The skewed corners
-sf and fs were also run through the whole lane with the extracted comparator
+sf and fs can also be run through the whole lane with the extracted comparator
 (Skewed corners). None of these runs was made by CI.
 
 Transmit chain
@@ -179,8 +179,8 @@ described in the failures document. The current is that of rx_bias and
 rx_comparator together. The delay at 200 mV and the static threshold come from
 the block bench (``python3 benches/blocks/rx.py --corner <corner>``), which was
 run at tt, ss and ff only. These runs were made on the comparator's schematic
-with estimated wire loads, before it was drawn. Of the crossed corners only sf
-and fs were run again on the extracted comparator, under Skewed corners below.
+with estimated wire loads, before it was drawn. No crossed corner has figures
+on the extracted comparator here.
 
 .. list-table::
    :header-rows: 1
@@ -424,118 +424,11 @@ Magic``). ``make skew`` exits with an error when either bench fails, prints too
 few figures or did not simulate the extracted comparator, after the table has
 been written.
 
-The figures below come from one run of ``make skew`` on a clean clone of commit
-dee6586, outside CI. The comparator and rx_bias were their extracted netlists
-(Magic, capacitance only) and every other block its schematic. That commit has
-the present cells and layouts. Later commits changed the logic's checker and
-sequencer timing and the link model's transmitter and comparator terms, which
-the lane bench's training uses, so the trained codes of the present commit can
-differ from these.
-
-.. list-table::
-   :header-rows: 1
-
-   * - lane figure
-     - limit
-     - sf
-     - fs
-   * - bit errors
-     - 0
-     - 0 of 128
-     - 0 of 136
-   * - trained codes, data and edge (training words)
-     -
-     - 52, 4 (202)
-     - 50, 2 (206)
-   * - pulse peak at the comparator input (mV)
-     - ≥ 200
-     - 365
-     - 400
-   * - opposite lobe within 1 UI after a pulse (mV)
-     - ≤ 20
-     - 7.0
-     - 0.3
-   * - eye width at the comparator output (UI)
-     - ≥ 0.55
-     - 0.919
-     - 0.960
-   * - sampling margin, lane and model (UI)
-     -
-     - 0.379, 0.379
-     - 0.418, 0.425
-   * - model against lane (%)
-     - ≤ 20
-     - 0.1
-     - 1.5
-   * - largest transition-time difference, model and lane (ps)
-     -
-     - 5.6
-     - 5.7
-   * - edge-order votes, net, codes moved 4 early and 4 late
-     - ≥ 1
-     - 18, 15
-     - 16, 15
-   * - energy per bit (pJ/b)
-     - ≤ 25 at tt
-     - 18.4
-     - 20.9
-   * - lane bench, with its two edge-order lanes (CPU s)
-     -
-     - 4772
-     - 4612
-
-Both shifted lanes carried their bits with no error at both corners. The early
-shift moved the edge clock 69.6 ps at sf and 52.4 ps at fs, and the late shift
-76.0 and 72.4 ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - comparator figure
-     - sf
-     - fs
-   * - missed 98 mV pulses, toggles on 22 mV pulses (of 32 each)
-     - 0, 0
-     - 0, 0
-   * - positive pulses, largest ignored and smallest caught (mV)
-     - 60, 65
-     - 50, 55
-   * - negative pulses, largest ignored and smallest caught (mV)
-     - 55, 60
-     - 50, 55
-   * - pulse threshold from the amplitude search (mV)
-     - 60.0
-     - 52.5
-   * - delay from the 98 mV pulse peak to the toggle (ps)
-     - 170.9
-     - 132.4
-   * - delay at 200 mV, block bench (ps)
-     - 266.1
-     - 237.3
-   * - static threshold, rising and falling (mV)
-     - 13.7, −13.4
-     - 12.5, −12.4
-   * - current, rx_bias and rx_comparator (mA)
-     - 1.18
-     - 1.67
-   * - comparator bench (CPU s)
-     - 124
-     - 127
-
-The delay at 200 mV and the static threshold come from the block bench that the
-lane bench runs. The search steps the amplitude by 5 mV. The comparator bench's
-link run holds bridge figures for tt, ss and ff only, and drives the coil with
-those of tt at sf and fs. It missed no transition and added no toggle at either
-corner.
-
-Both corners hold every row that applies at the locked corners, the ring and the
-edge-order rows among them, and the pulse threshold lies within the 45 to 75 mV
-budget. The delay at 200 mV exceeds the 200 ps budget at both corners, as it does
-at tt and ss. An earlier run of ``make skew``, on a working tree that still had
-the bridge's speed-up capacitors and the 3.3 µm damping resistors, missed the
-ring at both corners (59.1 mV at sf and 28.2 mV at fs), and a rerun on commit
-9a01d49 was stopped unfinished when the machine ran out of memory beside a CI
-run (``doc/failures.rst``).
+A run of ``make skew`` on a working tree that still had the bridge's speed-up
+capacitors and the 3.3 µm damping resistors missed the ring at both corners
+(59.1 mV at sf and 28.2 mV at fs). No lane or comparator figures of the present
+design at sf and fs are given here. They wait for a run of ``make skew`` on a
+commit of the main branch.
 
 Failures at the crossed corners
 -------------------------------
@@ -544,6 +437,5 @@ The interpolator stops at ss_cold, which no locked corner shows. The mux misses
 its clock-to-q budget at ss_cold (128.9 ps against 120), the bridge current there
 is 12.8 mA against 13, the comparator's pulse threshold there is 35 mV against a
 budget floor of 45 (it still ignores every 22 mV pulse), and the sampler's two
-decision instants differ by more than 10 ps at sf and ss_cold. In the lane at sf
-and fs the comparator's delay at 200 mV is 266.1 and 237.3 ps against its 200 ps
-budget. Every other block held its rows at every crossed corner run.
+decision instants differ by more than 10 ps at sf and ss_cold. Every other block
+held its rows at every crossed corner run.

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They
-were given the requirements and the plan only, worked concrete cases by hand, and
-reported faults that they could show. A second reading of the plan added five
-cases, and a review of the first transistor lane, made with its measured figures,
-added the last nine. Each case below has its severity, the fix taken into the design, and
+The plan was reviewed against concrete cases before design work began, and each
+fault below is stated with the case that shows it. A second reading of the plan
+added five cases. The first transistor lane was then reviewed with its measured
+figures, which added nine, and the landed slice was reviewed with figures
+measured on it, which added the last ten. Each case has its severity, its fix and
 the test or run that covers it. Where no test exists yet, the table says so and
 the item stands on the pending list (``signoff/pending``).
 
@@ -134,9 +134,12 @@ the item stands on the pending list (``signoff/pending``).
    * - The three corners never reach the skewed sf and fs, where the
        comparator's ratio of latch PMOS to inverter NMOS is most extreme.
      - Noted
-     - The crossed corners were run once on each block's shortest bench, and
-       ``make skew`` runs the comparator bench and the lane at sf and fs
-       (``doc/corners.rst``).
+     - Crossed corners defined for standalone runs (``CROSSED`` in
+       ``thocs/spice.py``), and ``make skew`` for the comparator bench and the
+       lane at sf and fs
+     - Each block's shortest bench was run once at the crossed corners
+       (``doc/corners.rst``). ``make skew`` runs the comparator bench and the
+       lane at sf and fs.
    * - The comparator's offset on the pulse scale is about five times its
        window: 7 of 30 samples miss 98 mV and 6 toggle on 22 mV at tt, and at
        ss the threshold passes 98 mV.
@@ -179,7 +182,8 @@ the item stands on the pending list (``signoff/pending``).
      - ``tests/test_spice.py`` and every bench run
    * - The CI budget is about three times low.
      - Misses the 30-minute aim
-     - Demux bench shortened, lane cut to 164 bits, minutes set on each bench
+     - Demux bench shortened and minutes set on each bench. The lane runs for
+       the lane length set in ``benches/lane.py`` (``BITS_SIMULATED``).
      - Each bench prints ``cpu_seconds``. CI is still over its aim (pending).
    * - A code picked from block delays lands far off the eye centre at ss.
      - Degrades the ss margin
@@ -191,3 +195,139 @@ the item stands on the pending list (``signoff/pending``).
      - A good submission can fail to land
      - No time limit inside a bench. signoff's minutes guard against a hang.
      - The clean-clone CI run
+   * - The comparator holds its state by too little hysteresis. Slow-ramp trip
+       points of the extracted comparator over signoff's 30 mismatch samples at
+       tt give a static offset of 5.2 mV sigma against a static hysteresis of
+       ±7.8 mV (±5.8 mV at ss). Three samples have more offset than hysteresis
+       and fall back to one state after every pulse, which is their bench
+       failure. Three more keep 1.1 mV of margin or less, so a 22 mV pulse can
+       flip them, and two of those pass only because their late flips fall
+       outside the counting window. The pulse threshold is about seven times
+       the static hysteresis, and the delay at 200 mV is longer than the pulse.
+     - Blocks ``comparator_catches``, ``comparator_ignores`` and
+       ``comparator_link_pulse_mismatch``, which no budget on the offset on the
+       pulse scale can close
+     - The pulse window is budgeted with 3 sigma of static offset,
+       T·(1 ± 3σ/H) within 30 to 90 mV at tt for pulse threshold T, static
+       hysteresis H and static offset σ. The offset is to be roughly halved,
+       the hysteresis raised to about ±20 mV and the comparator made two to
+       three times faster.
+     - The comparator bench's static trip points and a project row on the
+       static margin of all 30 samples (pending until the comparator is
+       redesigned)
+   * - The loop's single-cycle update of the 22-bit phase does not close at the
+       slow corner. The routed logic misses setup at ss_100C_1v60 by 5.66 ns,
+       from the held vote count (``late_held``) through the vote compare, the
+       step select, a carry-save layer and the carry chain into the Gray code
+       flops. At synthesis level the best exact restructuring reaches −2.5 ns
+       after sizing, and a bare registered 22-bit add alone misses by 0.74 ns.
+       The vote popcount, mapped as a ripple of full adders, misses by 3.7 ns
+       on its own, and synthesis maps against the typical library.
+     - Blocks ``flow_setup_slow``, and keeps repair_timing busy for most of the
+       flow's 73-minute build
+     - The loop's arithmetic is split by speed. A narrow proportional phase
+       takes ±K in one cycle from candidates computed beside the vote compare,
+       the integral path is pipelined and hands its carry on a cycle later, the
+       popcount is built as 3:2 adder trees cut at the hold register, and
+       synthesis maps against the slow library.
+     - ``flow_setup_slow`` and the hold rows at both corners. The logic bench's
+       cycle-by-cycle case of ``rtl/loop`` against ``model/loop.py``. The model
+       rows at every corner.
+   * - Benches share results, and some rows cannot fail. The blocks and lane
+       benches of one sign-off run share their fitted block runs and the fit
+       through a folder in the run, and the flow bench prints the figures of a
+       build that ``make check`` started before sign-off. The logic bench
+       closes its loops around a committed parameter file and fills its missing
+       fields with defaults without a warning. ``codes_from_logic`` prints a
+       literal 1, the tracking run's ppm, jitter, frequency and drift rows print
+       the values that the run was given, and the comparator bench's link pulse
+       takes its bridge figures from a constant table, with the tt entry at sf
+       and fs.
+     - Rows judged on figures that their run did not make, and ``logic_codes``
+       and five model rows cannot fail
+     - Every bench makes its own figures in its own run. The logic bench fits
+       its tt model in its run and fails on a missing parameter,
+       ``codes_from_logic`` compares the codes tied in the deck with those that
+       the RTL printed, the model's conditions are measured from the link's own
+       edges, and the link pulse takes the corner's bridge bench and fails at an
+       unknown corner.
+     - Each repaired figure has a test with a known answer and a missing or
+       garbled input. No bench reads another bench's results.
+   * - The damping resistors in both netlists are not the drawn ones. Each is
+       one square of kit poly (50 ohm at tt), and its heads add about 16 ohm,
+       estimated from the kit's contact resistance, that neither the
+       schematic nor the extraction carries. Every lane therefore simulates
+       50 ohm against about 66 ohm drawn, close to an earlier 63 ohm attempt
+       whose ring at ss was 12.4 mV against 7.1 mV.
+     - Ring, pulse and eye rows judged on a receiver that is not the drawn one
+     - The drawn resistance, heads included, equals the simulated one within
+       5%, either by a resistor whose heads are a small share of it or by heads
+       that the netlists carry
+     - The ring, pulse and eye rows rerun after the damping is drawn as
+       simulated (pending)
+   * - At ss, 1.71 V and −40 °C, a point inside the specified supply and
+       temperature range, the interpolator's sweep stops with ck high after a
+       code change. Its cross-coupled pair sits behind self-biased inverters
+       whose swing there is too small to flip it.
+     - The slice fails on a slow die when cold, at a point that no locked
+       corner runs
+     - A CML-to-CMOS stage that works at every point of the range
+     - A command bench at ss, 1.71 V and −40 °C with rows on lost pulses,
+       reversals and INL (pending)
+   * - A check takes nearly all of CI's two hours. The clean-clone CI run of
+       commit d1ae1a4 took 7,483 s and the landing CI run of commit b51e8f8
+       6,504 s. The main lane costs about 7 CPU seconds a bit, set by Newton
+       iterations on a 12,231-equation matrix of which the interpolators hold
+       62%, and the two edge-order lanes cost as much again. Each interpolator
+       sweep costs 805 to 994 CPU seconds, the comparator bench steps at 1 ps,
+       and the flow's build takes 73 minutes while repair_timing works on a
+       5 ns miss.
+     - Every submission risks CI's limit, and the rows above cannot be repaired
+       in one try
+     - A CPU budget for each bench, with no shared results. A clean-clone CI
+       run must end within 60 minutes on 8 cores and aims at 30.
+     - Each bench prints its CPU seconds, and the README's bench-cost table
+       comes from a clean-clone CI run.
+   * - ``make lane CORNER=tt`` on a fresh clone reads
+       ``cells/rx_comparator.spice``, which carries no wire loads now that the
+       comparator is drawn. It therefore simulates neither the extracted nor a
+       loaded comparator, and its eye and margin differ from those of the
+       sign-off.
+     - The README's first command reports a receiver that is not the
+       signed-off one
+     - ``make lane`` builds the layouts and their extraction first and runs the
+       extracted netlists, as ``make corners`` does
+     - ``make lane`` builds and extracts the layouts first and prints which
+       netlists it ran.
+   * - Hysteresis of four sigma of static offset does not keep 30 samples
+       inside the pulse window. A sample's pulse thresholds are about
+       T(H ± V)/H for its static offset V. With H at 4 sigma and T at 60 mV, a
+       sample beyond 2.67 sigma fails, which happens in one draw of 30 samples
+       in five. At T of 75 mV every draw misses 100 mV pulses, and at 45 mV
+       half the draws toggle on 20 mV pulses.
+     - Blocks ``comparator_catches`` and ``comparator_ignores``
+     - The pulse window budget with 3 sigma of static offset, as for the
+       comparator's hysteresis above
+     - The comparator bench's static trip points and a project row on the
+       static margin of all 30 samples (pending until the comparator is
+       redesigned)
+   * - A figure-8 coil in the same 120 um footprint (two 59 um loops) couples
+       0.33 to 0.60 nH misaligned along the loops, against 1.10 nH for the
+       square coil, so the ss pulse falls to 69 to 126 mV, and raising the
+       current to reach 200 mV would cost 31 to 52 pJ/b. The bank's deck holds
+       about 9,800 equations, so six decks a corner would cost 9,500 to 15,500
+       CPU seconds of a check.
+     - Blocks ``pulse_peak`` and energy for figure-8 channels, and the CI limit
+     - The coil model sets the figure-8 footprint and current, the figure-8
+       channels are held to the pulse, crosstalk and eye rows there, and the
+       bank is a make target with one short run at tt in a check
+     - The bank bench (not built yet, pending)
+   * - With the whole loop moved to 125 MHz, the worst phase error over 10^6
+       bits with 200 ppm, 0.3 UIpp at 2 MHz and 3 ps rms of jitter is about
+       0.16 UI. Half the 0.55 UI eye at ss, less the spacing error, the sampler
+       window and the jitter, is smaller than that.
+     - Blocks ``track_errors`` and wake, if the whole loop moved
+     - Only the integral path may move to 125 MHz. The proportional path keeps
+       2 cycles of 4 ns from sampler to code.
+     - Only the integral path may move to the 125 MHz word clock. The model
+       rows at every corner.

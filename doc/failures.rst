@@ -229,7 +229,7 @@ still settling (ck_d 25 ps off its final phase at 3 ns). The settling time is
 
 At ff, with the third comparator design, the lane counted 2 errors in the first
 compared word again, read at 18.4 ns, while tt and ss were clean. The settling time
-is now 16 ns and the lane simulates 168 bits, so that at least 128 are compared.
+was raised to 16 ns and the lane to 168 bits, so that at least 128 are compared.
 The saved tt, ss and ff waveforms, read again with the 16 ns settling, give no
 error at any corner on 128 bits.
 
@@ -523,8 +523,8 @@ and 52.0 mV at ss for the design above:
    347 mV peak, no bit error, an eye of 0.833 UI and a model agreement of 9.1%.
 
 The design takes the third: no speed-up capacitor and 2.0 µm resistors. The
-resistor heads add about 16 Ω at tt (a hand estimate from the kit's contact
-resistance) that neither the schematic nor Magic's extraction carries, so the
+resistor heads add about 16 Ω at tt, estimated from the kit's contact
+resistance, that neither the schematic nor Magic's extraction carries, so the
 drawn damping is about 66 Ω, between the second and third attempts.
 
 Drawn comparator without hysteresis
@@ -643,47 +643,44 @@ the first attempt that leave the loop alone: the checker's four count stages, th
 sequencer's registered vote flags, last-word compares and late window judgement,
 the totals in a counter whose upper ten bits take the carry a cycle later, and an
 edge phase beside the phase so that the edge pins need no add after it. With them
-no word-clock path misses at the fast corner in the same timing (0.491 ns of setup
-slack on the flow's clock-treed design of commit 34fb215 with placement
-parasitics), and the slow corner stays at −7.05 ns on the loop. The row ``flow_setup_slow`` stays open with
-the routed figure.
+no word-clock path misses at the fast corner in the same timing, and the slow
+corner stays at −7.05 ns on the loop. In the clean-clone CI run of commit d1ae1a4
+the routed design meets setup at the fast corner by 0.545 ns and misses it at the
+slow corner by 5.66 ns, so the row ``flow_setup_slow`` stays open.
 
 Lane runs killed for lack of memory
 -----------------------------------
 
-The clean-clone CI run of commit 9a01d49 lost its tt and ss lanes: the kernel's
-out-of-memory killer ended their ngspice (exit code −9), so the lane bench failed
-at both corners. Each lane's ngspice holds about 1.8 GB, the lane bench then ran
-its two edge-order lanes beside the main one, and a release reading and a
-``make skew`` run of the same commit shared the 23 GB machine with CI. The ff lane,
-every block bench, the comparator, aggressor, code-skew and logic benches had
-finished.
+A clean-clone CI run lost its tt and ss lanes when the kernel's out-of-memory
+killer ended their ngspice, so the lane bench failed at both corners. A lane's
+ngspice takes a large share of the machine's memory, the lane bench then ran its
+two edge-order lanes beside the main one, and a release reading and a
+``make skew`` run shared the machine with CI.
 
 Fix: the two shifted lanes follow the main lane, so a lane bench holds at most
 two lanes at once, and no other run shares the machine with CI.
 
-The release reading of commit 34fb215 met the same cause as time rather than
-memory. It shared the machine with a ``make skew`` run and then with a CI run,
-and its lane and blocks benches passed their 60 and 30 minute limits at every
-corner. A CI run started beside it reached its own lane benches 43 minutes in
-with their main lanes not yet begun, and was stopped and started again alone.
+A later release reading met the same cause as time rather than memory. It shared
+the machine with a ``make skew`` run and then with a CI run, and its lane and
+blocks benches passed their time limits at every corner. The CI run started
+beside it was stopped and started again alone.
 
 Edge-order votes at ss after an early shift
 -------------------------------------------
 
-In the clean-clone CI run of commit b3bb49d, the ss lane on the trained codes 15
-and 31 carried its bits with no error, and the short lane with both codes 4 early
-(11 and 27) drew 7 early and 9 late votes from ``rtl/bbpd.sv``, against 16 and 0
-at tt and 15 and 0 at ff. The late shift drew 15 late votes at every corner.
-Near code 15 at ss, four steps of the edge interpolator move its clock only
-30.4 ps, and the model's comparator transitions at ss lay up to 32.9 ps from the
+In a clean-clone CI run, the ss lane on its trained codes carried its bits with
+no error, but the short lane with both codes 4 early drew early and late votes
+from ``rtl/bbpd.sv`` in nearly equal numbers, so the row ``edge_order_early`` was
+missed at ss, while tt and ff voted clearly. The late shift voted clearly at every
+corner. Near the trained edge code at ss, four steps of the edge interpolator
+move its clock about as far as the model's comparator transitions lay from the
 lane's, so the model-trained point stood about that far from the transistor
-lane's own balance point. An early shift of 30 ps then landed near that balance
-point, where the votes split, rather than on the early side of it.
+lane's own balance point. The early shift then landed near that balance point,
+where the votes split, rather than on the early side of it.
 
-The 32.9 ps came from the length of the run before each transition, which the
-model ignored. After a one-bit run the bridge current reverses before it reaches
-its level and crosses zero 12.5 ps (rising) and 13.8 ps (falling) sooner than
+The timing difference came from the length of the run before each transition,
+which the model ignored. After a one-bit run the bridge current reverses before
+it reaches its level and crosses zero 12.5 ps (rising) and 13.8 ps (falling) sooner than
 after a longer run, and the comparator's output follows its latch flip sooner
 when the flip before was recent. The comparator's pole was not the cause: the
 calibration pulses are all of one height, so the fit cannot tell poles from 2 to
@@ -708,18 +705,17 @@ table) still differs by up to 95.6 ps at ss, against 118.8 ps before.
 A check that outran CI's two hours
 ----------------------------------
 
-The landing CI run of commit 917dc7c did not finish in CI's 7,200 seconds. Its
-blocks bench passed its 30-minute limit at two corners, and its flow bench was
-ended at its 90-minute limit while the detailed router was still in its third
-pass, with 873 violations left at 80% of it. Three causes added up:
+A landing CI run did not finish within CI's two hours. Its blocks bench passed
+its time limit at two corners, and its flow bench was ended at its limit while
+the detailed router was still repairing violations. Three causes added up:
 
 - The blocks and lane benches each ran the interpolator sweeps, the transmit,
   receive and sampler benches and the model fit at every corner, on the same
-  netlists. These are about 1,750 CPU seconds a corner, run twice.
+  netlists, so that work was done twice.
 - signoff takes the benches in the order of their rows, and the flow's rows come
   after those of the lane, the comparator's 30 samples and the blocks. The flow
-  started 23 minutes into the run, on 2 threads, beside about 20 other
-  processes on the 8 cores.
+  started late in the run, on 2 threads, beside many other processes on the
+  8 cores.
 - After detailed routing the stock flow repairs antennas and routes again, up to
   five times, and each time repeats pin access. In a run of the flow outside CI
   (30% utilisation, 4 threads), the first routing took 1,196 s, and each repair
@@ -741,33 +737,21 @@ sources (``flow/run.sh``). The flow uses 4 threads and one antenna repair pass
 after routing, and prints the antenna violations that remain as a figure, held
 by the project row ``flow_antennas``.
 
-Outside CI on commit 411910d, a lane bench at tt with the flow's build beside it
-took 1,940 s wall and 3,774 CPU seconds, the fitted block runs included, and a
-blocks bench started 30 s after it took 520 CPU seconds of its own, with the
-same figures as the unfinished clean-clone CI run of commit 07f3e4d. The flow's
-build took 3,627 s wall and 10,801 CPU seconds; its one repair left 7 of 29 nets
-over the antenna ratios (pending ``flow_antennas``).
+A clean-clone CI run with these fixes ran out the lane bench's time limit at ff.
+The flow's build, started first, and the blocks benches finished, and so did the
+lane bench at tt and ss, but at ff the first shifted lane ran beside the main
+lane, and the bench had not finished when its limit ran out. The lane's rows had
+no value at ff and the spec group ended in ERROR. The lane's fitted block runs
+took far longer than alone, because the benches of all three corners, the
+comparator samples and the flow's four threads shared the 8 cores. The lane's
+limit is now 110 minutes. A check still needs far more CPU time than the 30
+minute aim allows (pending ``ci_time``).
 
-The clean-clone CI run of commit 8d3e40a, with these fixes, ran its lane
-configuration's benches for 90 minutes. The flow's build, started first, ended
-after 73 minutes (4381 s wall, 12,437 CPU seconds), and the blocks benches after
-18 to 20 minutes, waiting on the lane's block runs, with the same figures as
-before. The lane bench took 73 minutes at ss and 79 at tt, but at ff its first
-shifted lane took 42 minutes beside the main lane, and the bench had not finished
-when its 90 minutes ran out, so the lane's rows had no value at ff and the spec
-group ended in ERROR. The lane's fitted block runs had taken 30 to 40 minutes of
-that, against 13 alone, because the benches of all three corners, five
-comparator samples and the flow's four threads shared the 8 cores; in that
-contention the interpolator sweeps took 794 to 1035 CPU seconds against 665 to
-713 beside only the flow. The lane's limit is now 110 minutes. A check still
-needs about 38,000 CPU seconds before its faults, which is over an hour and a
-half of the 8 cores, against the 30 minute aim (pending ``ci_time``).
-
-In that run the comparator bench's 33 runs held five of signoff's eight slots from
+In that run the comparator bench's 33 runs held most of signoff's eight slots from
 the start, beside the three lane benches and the flow's four threads, so the
-lanes' block runs and lanes shared what the flow left with five more processes.
-The code-skew bench, the last bench in signoff's order, started late and ran its
-540 ns in one ngspice process of about 20 minutes. The faults then reran the
+lanes' block runs and lanes shared what the flow left with several more
+processes. The code-skew bench, the last bench in signoff's order, started late
+and ran its 540 ns in one long ngspice process. The faults then reran the
 blocks bench at every corner, whose third worker ran the idle run, the transmit,
 receive, sampler and demux benches one after the other, longer than either sweep.
 
@@ -785,8 +769,9 @@ a copy of the flow's build outside CI, added 153 diodes and 153 jumpers,
 but after detailed routing the flow's own repair still inserted 95 diodes and
 routed again, so it saved no routing pass and was not kept.
 
-The clean-clone CI run of commit d1ae1a4, with these changes, ended SIGNOFF OPEN
-with the same figures, but took 7,483 s, over CI's 7,200. The lanes' block runs
+The clean-clone CI run of commit d1ae1a4, with these changes, ended SIGNOFF OPEN,
+with 7 nets over the antenna ratios after the flow's one repair (pending
+``flow_antennas``), but took 7,483 s, over CI's 7,200. The lanes' block runs
 ended 27 minutes into the run and the tt and ss lane benches after 68 and 60
 minutes, but at ff the main lane ran from minute 27 to minute 94 and its second
 shifted lane, which waits for the first, to minute 102, most of that time beside
@@ -800,8 +785,8 @@ model cards, so each lane's ngspice holds about 1.8 GB, and the slowdown under
 load is probably the memory traffic of the other runs; this was not measured.
 
 The blocks bench had a fourth worker in that run, which put twelve ngspice runs
-on the 8 cores during the faults, and they took 1,332 s against 1,020 s with three
-workers in the run of commit 8d3e40a, so it has three again.
+on the 8 cores during the faults, and they took 1,332 s, longer than with three
+workers in the earlier run, so it has three again.
 
 Fix, not yet through a whole check: the lane benches and the flow's build keep
 the normal priority and every other bench gives way to them, the blocks, logic
