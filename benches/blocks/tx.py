@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,19 +25,18 @@ NFET_ON_V = 0.6
 PFET_ON_BELOW_VDD_V = 0.7
 
 
-def coil_netlist(corner):
-    path = ROOT / "build" / "coils" / f"coils_{corner['name']}.spice"
-    if not path.is_file():
-        subprocess.run([sys.executable, "-m", "model.coil", "--corner", corner["name"]], cwd=ROOT, check=True,
-                       capture_output=True)
-    if not path.is_file():
-        raise spice.SimulationError(f"coil netlist {path} was not written")
+def coil_netlist(corner, folder):
+    from model import coil
+
+    path = Path(folder) / "coils.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    coil.write_netlist(path, corner)
     return path
 
 
 def run_deck(name, corner, workdir, names):
     folder = Path(workdir) / name
-    spice.run_bench(BENCHES / f"{name}.sp", CELLS, corner, folder, includes=[coil_netlist(corner)])
+    spice.run_bench(BENCHES / f"{name}.sp", CELLS, corner, folder, includes=[coil_netlist(corner, folder)])
     return wave.load_wrdata(folder / "waves.txt", names)
 
 
