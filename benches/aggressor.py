@@ -27,6 +27,13 @@ AGGRESSOR_LEAD = 75e-12
 # rising ck_d after rising ck_tx, near the centre of the tt eye at the comparator output
 DATA_CLOCK_DELAY = 775e-12
 
+# the victims start from a plain operating point and are compared from SETTLE on, over 128 bit periods,
+# so that wherever the eye's centre falls at least one prbs7 period of bits is read
+SETTLE = 8e-9
+COMPARED_PERIODS = 128
+RUN_TAIL = 2e-9
+WINDOW_END = 1e-9
+
 
 def workdir_for(corner):
     given = os.environ.get("SIGNOFF_DIR")
@@ -35,8 +42,27 @@ def workdir_for(corner):
     return path
 
 
-def aggressor_bits(count):
-    return measure.prbs7(count + AGGRESSOR_SHIFT)[AGGRESSOR_SHIFT:]
+def bits_simulated(settle):
+    """Bits launched so that the compared window, from settle to WINDOW_END before the end, spans
+    COMPARED_PERIODS bit periods."""
+    span = settle + COMPARED_PERIODS * UI + WINDOW_END - RUN_TAIL - lane.TX_START
+    return math.ceil(span / UI - 1e-6)
+
+
+def victim_bits(count, settle):
+    """PRBS7 started so that the bit launched at settle is the sequence's first; a rerun with longer
+    settling then compares the same bits."""
+    lead = round((settle - lane.TX_START) / UI)
+    return measure.prbs7(127)[(np.arange(count) - lead) % 127]
+
+
+def aggressor_bits(count, settle):
+    """The victims' sequence AGGRESSOR_SHIFT bits further on."""
+    return victim_bits(count + AGGRESSOR_SHIFT, settle)[AGGRESSOR_SHIFT:]
+
+
+def compared_window(time_axis, settle):
+    return settle, time_axis[-1] - WINDOW_END
 
 
 def write_stimulus(path, corner, bits, other_bits, tstop):
@@ -85,9 +111,9 @@ def comparator_errors(time_axis, out, vdd, sample_times, bits):
     return errors, compared
 
 
-def figures(wave, vdd, bits):
+def figures(wave, vdd, bits, settle=SETTLE):
     time_axis = wave["time"]
-    window = lane.compared_window(time_axis)
+    window = compared_window(time_axis, settle)
 
     # eyes, as the lane measures them
     edges, eyes = {}, {}
@@ -131,10 +157,11 @@ def figures(wave, vdd, bits):
     }
 
 
-def run(corner, workdir):
-    bits = measure.prbs7(lane.BITS_SIMULATED + 8)
-    other = aggressor_bits(lane.BITS_SIMULATED + 8)
-    tstop = lane.TX_START + lane.BITS_SIMULATED * UI + 2e-9
+def run(corner, workdir, settle=SETTLE):
+    count = bits_simulated(settle)
+    bits = victim_bits(count + 8, settle)
+    other = aggressor_bits(count + 8, settle)
+    tstop = lane.TX_START + count * UI + RUN_TAIL
     stimulus = Path(workdir) / "stimulus.spice"
     write_stimulus(stimulus, corner, bits, other, tstop)
     includes = [ROOT / "levels" / "tx_slice.spice", lane.coil_netlist(corner, workdir), stimulus]
@@ -142,16 +169,18 @@ def run(corner, workdir):
     names = [f"v(x{copy}.{node})" for copy in COPIES for node in ("out", "rx_a", "rx_b")]
     names += ["v(agg_a_driven)", "v(agg_b_driven)", "@l.xdriven.xcoil.lagg[i]"]
     wave = measure.load_wrdata(Path(workdir) / "aggressor.txt", names)
-    return figures(wave, corner["vdd"], bits[:lane.BITS_SIMULATED])
+    return figures(wave, corner["vdd"], bits[:count], settle)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--settle-ns", type=float, default=SETTLE * 1e9,
+                        help="settling ahead of the compared window, to check SETTLE by a longer rerun")
     args = parser.parse_args()
     started = time.time()
     corner = spice.corner_from_env(args.corner)
-    result = run(corner, workdir_for(corner))
+    result = run(corner, workdir_for(corner), args.settle_ns * 1e-9)
     lane.print_figures(result, started)
 
 

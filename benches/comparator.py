@@ -1,17 +1,18 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
-from scipy import special
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.blocks import tx  # noqa: E402
 from model import coil  # noqa: E402
 from thocs import measure as waves  # noqa: E402
 from thocs import spice  # noqa: E402
@@ -20,7 +21,12 @@ CELLS = ["rx_bias", "rx_comparator"]
 PULSE_DECK = ROOT / "benches" / "comparator_pulses.sp"
 LINK_DECK = ROOT / "benches" / "comparator_link.sp"
 SOURCE_RESISTANCE = 100.0
-STEP = 5e-12
+
+# stimulus grid and each deck's largest time step; --half-step halves them all
+GRID = 5e-12
+PULSE_STEP = 15e-12
+LINK_STEP = 5e-12
+BRIDGE_STEP = 5e-12
 
 # pulse train
 PULSE_PITCH = 1e-9
@@ -36,11 +42,16 @@ PULSE_FLAT = 150e-12
 SEARCH_LEVELS = np.arange(20.0, 110.1, 5.0) * 1e-3
 SEARCH_PRESET = 0.2
 
+# transmit bench, run past its first reversals with two quiet bits on each side; the current settles to
+# within 0.02 mA 0.3 ns after a reversal at tt, so each reversal is kept over this window
+BRIDGE_STOP = 9.2e-9
+REVERSAL_BEFORE = 0.4e-9
+REVERSAL_AFTER = 0.9e-9
+
 # link
 UI = 500e-12
 LINK_START = 1e-9
 RUNS = [1, 2, 1, 3, 1, 4, 2, 2, 3, 2, 4, 3, 3, 4, 4, 1, 1, 2, 3, 4, 1, 3]
-BRIDGE = {"tt": (15e-3, 50e-12), "ss": (12e-3, 65e-12), "ff": (17e-3, 40e-12)}
 RING_WINDOW = 500e-12
 NEXT_PULSE_GUARD = 120e-12
 TOGGLE_LAG = 50e-12
@@ -68,13 +79,43 @@ def source_text(grid, current, slope, figures):
     """Source voltage that forces the current through the 100 ohm and the transmit coil."""
     voltage = (SOURCE_RESISTANCE + figures["r"]) * current + figures["l"] * slope
     keep = np.concatenate([[True], np.abs(np.diff(voltage, 2)) > 1e-6, [True]])
-    points = " ".join(f"{t:.5e} {v:.6f}" for t, v in zip(grid[keep], voltage[keep]))
-    lines = ["vtx src 0 pwl("]
-    words = points.split()
-    for start in range(0, len(words), 8):
-        lines.append("+ " + " ".join(words[start:start + 8]))
+    # a behavioural source, since a pwl source breaks the time step at every point of its table, which
+    # doubled the pulse train's CPU
+    pairs = [f"{t:.5e}, {v:.6f}" for t, v in zip(grid[keep], voltage[keep])]
+    lines = ["btx src 0 v=pwl(time,"]
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + ", ".join(pairs[start:start + 6]) + ("," if start + 6 < len(pairs) else ""))
     lines.append("+ )")
     return "\n".join(lines) + "\n"
+
+
+def deck_params(stop, step):
+    return {"tstop": f"{stop:.4e}", "tmax": f"{step:.4e}"}
+
+
+def vertex(t, v, index):
+    """Top of the parabola through the sample at index and its neighbours, or the sample if it is no top."""
+    if index <= 0 or index >= len(t) - 1:
+        return float(v[index])
+    x = (np.asarray(t[index - 1:index + 2], dtype=float) - t[index]) * 1e12
+    y = np.asarray(v[index - 1:index + 2], dtype=float)
+    if not x[0] < 0 < x[2] or y[1] < max(y[0], y[2]):
+        return float(v[index])
+    curve, slope, level = np.polyfit(x, y, 2)
+    if curve >= 0:
+        return float(v[index])
+    return float(np.polyval([curve, slope, level], np.clip(-slope / (2 * curve), x[0], x[2])))
+
+
+def half_height_centre(t, v, peak_time, peak):
+    """Midpoint of the half-height crossings on either side of a pulse's peak."""
+    folded = np.sign(peak) * np.asarray(v, dtype=float)
+    rising = waves.crossings(t, folded, abs(peak) / 2, 1)
+    falling = waves.crossings(t, folded, abs(peak) / 2, -1)
+    rising, falling = rising[rising <= peak_time], falling[falling >= peak_time]
+    if rising.size == 0 or falling.size == 0:
+        raise ValueError(f"pulse at {peak_time * 1e9:.3f} ns has no half-height crossing on one side")
+    return float(rising[-1] + falling[0]) / 2
 
 
 def pulse_plan(count):
@@ -101,28 +142,32 @@ def search_plan(levels):
     return np.array(times), kinds, np.array(signs), np.array(targets)
 
 
-def run_train(corner, workdir, coils, figures, times, signs, steps, name):
+def run_train(corner, workdir, coils, figures, times, signs, steps, name, divisor):
     steps = np.asarray(signs) * np.asarray(steps)
     stop = times[-1] + 2 * PULSE_PITCH
-    grid = np.arange(0, stop + STEP / 2, STEP)
+    grid = np.arange(0, stop + GRID / divisor / 2, GRID / divisor)
     current, slope = current_from_steps(grid, times, steps, pulse_shape)
     stimulus = Path(workdir) / f"{name}_source.spice"
     stimulus.write_text(source_text(grid, current, slope, figures))
     printed = spice.run_bench(PULSE_DECK, CELLS, corner, Path(workdir), includes=(coils, stimulus),
-                              params={"tstop": f"{stop:.4e}"}, name=name)
-    data = waves.load_wrdata(Path(workdir) / "comparator_pulses.dat", ["v(in_a)", "v(in_b)", "v(out)"])
+                              params=deck_params(stop, PULSE_STEP / divisor), name=name)
+    waveform = (Path(workdir) / "comparator_train.dat").replace(Path(workdir) / f"{name}.dat")
+    data = waves.load_wrdata(waveform, ["v(in_a)", "v(in_b)", "v(out)"])
     pins = data["v(in_a)"] - data["v(in_b)"]
     pulses = waves.pulse_figures(data["time"], pins, times, PULSE_PITCH)
     for figure, sign in zip(pulses, signs):
         if np.sign(figure["peak"]) != sign:
             raise spice.SimulationError(f"pulse at {figure['time'] * 1e9:.2f} ns has the wrong sign")
+        # a pulse is timed at its centre, because its flat top leaves the sample of its peak several ps
+        # off at the time steps used here
+        figure["time"] = half_height_centre(data["time"], pins, figure["time"], figure["peak"])
     return data, pulses, printed
 
 
-def run_pulses(corner, workdir, coils, figures, count, large_step, small_step, name):
+def run_pulses(corner, workdir, coils, figures, count, large_step, small_step, name, divisor):
     times, kinds, signs = pulse_plan(count)
     steps = [small_step if kind == "small" else large_step for kind in kinds]
-    data, pulses, printed = run_train(corner, workdir, coils, figures, times, signs, steps, name)
+    data, pulses, printed = run_train(corner, workdir, coils, figures, times, signs, steps, name, divisor)
     return data, times, kinds, signs, pulses, printed
 
 
@@ -141,7 +186,7 @@ def held_low(time, wave, vdd, instant):
 
 def pulse_counts(times, kinds, signs, pulses, edges, directions):
     """Large pulses without exactly one toggle of their sign, toggles on small pulses, and the
-    delays from each large pulse's peak to the toggles in its window."""
+    delays from each large pulse's centre to the toggles in its window."""
     missed = false = 0
     delays = []
     for centre, kind, sign, figure in zip(times, kinds, signs, pulses):
@@ -201,29 +246,30 @@ def search_results(times, kinds, signs, pulses, edges, directions, before):
     return results
 
 
-def search_bench(corner, workdir, coils, figures, peak_per_step):
+def search_bench(corner, workdir, coils, figures, peak_per_step, divisor):
     times, kinds, signs, targets = search_plan(SEARCH_LEVELS)
     data, pulses, _ = run_train(corner, workdir, coils, figures, times, signs, targets / peak_per_step,
-                                "comparator_search")
+                                "comparator_search", divisor)
     trials = np.array([kind == "trial" for kind in kinds])
     before = waves.sample_bits(data["time"], data["v(out)"], corner["vdd"], times[trials] - 0.3 * PULSE_PITCH)
     edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
     return search_results(times, kinds, signs, pulses, edges, directions, before)
 
 
-def pulse_bench(corner, workdir, coils, figures):
+def pulse_bench(corner, workdir, coils, figures, divisor):
     mutual = figures["m_misaligned"]
     guess = (PULSE_FLAT + PULSE_EDGE) / mutual
 
     # calibration, one pair
     _, _, kinds, _, pulses, _ = run_pulses(corner, workdir, coils, figures, 1, LARGE_TARGET * guess,
-                                           SMALL_TARGET * guess, "comparator_calibrate")
+                                           SMALL_TARGET * guess, "comparator_calibrate", divisor)
     large_step = LARGE_TARGET * guess * LARGE_TARGET / abs(pulses[kinds.index("large")]["peak"])
     small_step = SMALL_TARGET * guess * SMALL_TARGET / abs(pulses[kinds.index("small")]["peak"])
 
     # measured train
     data, times, kinds, signs, pulses, printed = run_pulses(corner, workdir, coils, figures, PULSES_EACH,
-                                                            large_step, small_step, "comparator_pulses")
+                                                            large_step, small_step, "comparator_pulses",
+                                                            divisor)
     # a comparator that the preset leaves high or midway is a result: its first large pulse then counts as missed
     preset_low = held_low(data["time"], data["v(out)"], corner["vdd"], PULSE_FIRST - 0.3 * PULSE_PITCH)
     edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
@@ -239,7 +285,7 @@ def pulse_bench(corner, workdir, coils, figures):
         "small_fwhm_ps": max(figure["fwhm"] for figure in small) * 1e12,
         "pulses_sent": min(len(large), len(small)),
         "preset_low": int(preset_low),
-        # mismatch moves the trip point, and so the delay from the pulse peak to the toggle
+        # mismatch moves the trip point, and so the delay from the pulse centre to the toggle
         "large_delay_ps": float(np.mean(delays)) * 1e12 if delays else float("nan"),
         "rx_supply_ma": -printed["supply_a"] * 1e3,
     }, float(np.mean([abs(figure["peak"]) for figure in large])) / large_step
@@ -253,28 +299,116 @@ def link_bits():
     return np.array(bits)
 
 
-def link_bench(corner, workdir, coils, figures):
-    amplitude, rise = BRIDGE.get(corner["name"], BRIDGE["tt"])
+def bridge_bench(corner, workdir, coils, divisor):
+    """The corner's transmit bench, bridge into the coils, its current written to tx/bridge_current.txt."""
+    folder = Path(workdir) / "tx"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = spice.header_path(corner, folder)
+    netlist = spice.netlist_path(tx.CELLS, folder)
+    text = spice.compose(tx.BENCHES / "tx_hbridge.sp", header, netlist, includes=[coils])
+    # the bench's own tran line is replaced, since its 20.7 ns at 2 ps cost 37 CPU s at tt and the link
+    # needs only its first reversals with two quiet bits on each side
+    step = BRIDGE_STEP / divisor
+    tran = f"tran {step:.4e} {BRIDGE_STOP:.4e} 0 {step:.4e}"
+    text, count = re.subn(r"^tran\s.*$", tran, text, flags=re.M | re.I)
+    if count != 1:
+        raise spice.SimulationError(f"tx_hbridge.sp holds {count} tran lines, not one")
+    spice.run(text, folder, "tx_hbridge")
+    wave = waves.load_wrdata(folder / "waves.txt", ["i(vsense)"])
+    path = folder / "bridge_current.txt"
+    np.savetxt(path, np.column_stack([wave["time"], wave["i(vsense)"]]), header="time current", comments="")
+    return path
+
+
+def read_bridge(path):
+    """Amplitude, slowest 20-80 % reversal and one rising and one falling reversal of a bridge current file.
+
+    Each reversal is the one with the longest quiet time on both sides among those whose window, from
+    REVERSAL_BEFORE ahead of the zero crossing to REVERSAL_AFTER behind it, holds no other reversal.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"bridge current {path} not found")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split() != ["time", "current"]:
+        raise spice.SimulationError(f"{path}: no 'time current' header")
+    rows = [line for line in lines[1:] if line.strip()]
+    if len(rows) < 10:
+        raise spice.SimulationError(f"{path}: {len(rows)} rows of time and current")
+    try:
+        table = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from error
+    if table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise spice.SimulationError(f"{path}: expected rows of finite time and current, got {table.shape}")
+    t, current = table[:, 0], table[:, 1]
+    if np.any(np.diff(t) <= 0):
+        raise spice.SimulationError(f"{path}: time does not increase")
+
+    found = {direction: waves.crossings(t, current, 0.0, direction) for direction in (1, -1)}
+    every = np.sort(np.concatenate(list(found.values())))
+    gaps = np.diff(np.concatenate([[t[0]], every, [t[-1]]]))
+    before, after = gaps[:-1], gaps[1:]
+    shapes, swings, reversals = {}, {}, []
+    for direction, zeros in found.items():
+        index = np.searchsorted(every, zeros)
+        index = index[(before[index] > REVERSAL_BEFORE) & (after[index] > REVERSAL_AFTER)]
+        if index.size == 0:
+            raise spice.SimulationError(f"{path}: no {'rising' if direction > 0 else 'falling'} reversal "
+                                        f"with {REVERSAL_BEFORE * 1e9:.1f} ns ahead and "
+                                        f"{REVERSAL_AFTER * 1e9:.1f} ns behind it quiet")
+        zero = every[index[np.argmax(np.minimum(before[index], after[index]))]]
+        inside = (t > zero - REVERSAL_BEFORE) & (t < zero + REVERSAL_AFTER)
+        axis = np.concatenate([[-REVERSAL_BEFORE], t[inside] - zero, [REVERSAL_AFTER]])
+        shape = np.interp(axis + zero, t, current)
+        swing = shape[-1] - shape[0]
+        if direction * swing <= 0:
+            raise spice.SimulationError(f"{path}: the reversal at {zero * 1e9:.3f} ns ends where it began")
+        low = waves.crossings(axis, direction * shape, direction * shape[0] + 0.2 * abs(swing), 1)
+        high = waves.crossings(axis, direction * shape, direction * shape[0] + 0.8 * abs(swing), 1)
+        if low.size:
+            high = high[high >= low[0]]
+        if low.size == 0 or high.size == 0:
+            raise spice.SimulationError(f"{path}: the reversal at {zero * 1e9:.3f} ns has no 20-80 % edge")
+        shapes[direction], swings[direction] = (axis, shape), swing
+        reversals.append(high[0] - low[0])
+    return {"amplitude": (swings[1] - swings[-1]) / 4, "reversal": max(reversals), "shapes": shapes}
+
+
+def link_current(grid, transitions, rising, start_high, bridge):
+    """Transmit current and its slope: the measured reversals laid at each transition.
+
+    Each reversal is scaled to a swing of twice the amplitude, so that the level does not creep
+    when the rising and falling swings differ.
+    """
+    amplitude = bridge["amplitude"]
+    current = np.full_like(grid, amplitude if start_high else -amplitude)
+    slope = np.zeros_like(grid)
+    for centre, up in zip(transitions, rising):
+        direction = 1 if up else -1
+        axis, shape = bridge["shapes"][direction]
+        scale = 2 * amplitude / abs(shape[-1] - shape[0])
+        current += scale * (np.interp(grid - centre, axis, shape) - shape[0])
+        slope += scale * np.interp(grid - centre, axis, np.gradient(shape, axis), left=0.0, right=0.0)
+    return current, slope
+
+
+def link_bench(corner, workdir, coils, figures, divisor):
+    bridge = read_bridge(bridge_bench(corner, workdir, coils, divisor))
+    amplitude, rise = bridge["amplitude"], bridge["reversal"]
     bits = link_bits()
     boundaries = LINK_START + UI * np.arange(1, len(bits))
     changes = np.nonzero(np.diff(bits))[0]
     transitions = boundaries[changes]
     rising = bits[changes + 1] == 1
     stop = LINK_START + UI * (len(bits) + 2)
-    grid = np.arange(0, stop + STEP / 2, STEP)
+    grid = np.arange(0, stop + GRID / divisor / 2, GRID / divisor)
 
-    # erf reversals of the bridge current
-    sigma = rise / (2 * special.ndtri(0.8))
-    current = np.full_like(grid, amplitude if bits[0] else -amplitude)
-    slope = np.zeros_like(grid)
-    for centre, up in zip(transitions, rising):
-        sign = 1 if up else -1
-        current += sign * amplitude * (1 + special.erf((grid - centre) / (sigma * math.sqrt(2))))
-        slope += sign * 2 * amplitude * np.exp(-0.5 * ((grid - centre) / sigma) ** 2) / (sigma * math.sqrt(2 * math.pi))
+    current, slope = link_current(grid, transitions, rising, bits[0] == 1, bridge)
     stimulus = Path(workdir) / "comparator_link_source.spice"
     stimulus.write_text(source_text(grid, current, slope, figures))
     spice.run_bench(LINK_DECK, CELLS, corner, Path(workdir), includes=(coils, stimulus),
-                    params={"tstop": f"{stop:.4e}"}, name="comparator_link")
+                    params=deck_params(stop, LINK_STEP / divisor), name="comparator_link")
 
     data = waves.load_wrdata(Path(workdir) / "comparator_link.dat", ["v(in_a)", "v(in_b)", "v(out)", "i(l.xcoil.ltx)"])
     t = data["time"]
@@ -297,9 +431,12 @@ def link_bench(corner, workdir, coils, figures):
         sign = 1 if up else -1
         around = (t >= centre - 100e-12) & (t <= centre + 150e-12)
         index = np.nonzero(around)[0][np.argmax(sign * pins[around])]
-        peaks.append(sign * pins[index])
-        after = (t > t[index]) & (t <= min(t[index] + RING_WINDOW, following - NEXT_PULSE_GUARD))
-        rings.append(max(0.0, float(np.max(-sign * pins[after]))) if np.any(after) else 0.0)
+        peaks.append(vertex(t, sign * pins, index))
+        after = np.nonzero((t > t[index]) & (t <= min(t[index] + RING_WINDOW, following - NEXT_PULSE_GUARD)))[0]
+        if after.size:
+            rings.append(max(0.0, vertex(t, -sign * pins, after[np.argmax(-sign * pins[after])])))
+        else:
+            rings.append(0.0)
 
     # one toggle per transition; the first transition sets the state
     edges, directions = waves.digital_edges(t, data["v(out)"], corner["vdd"])
@@ -316,6 +453,8 @@ def link_bench(corner, workdir, coils, figures):
         "link_peak_mv": min(peaks) * 1e3,
         "link_transitions": len(transitions) - 1,
         "link_reversal_ps": reversal * 1e12,
+        "link_bridge_current_ma": amplitude * 1e3,
+        "link_bridge_reversal_ps": rise * 1e12,
     }
 
 
@@ -326,25 +465,32 @@ def main():
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--pulses-only", action="store_true",
                         help="only the 32 + 32 pulse train, with its wrong toggles summed")
+    parser.add_argument("--half-step", action="store_true",
+                        help="every deck at half its time step and stimulus grid, to check the step")
     arguments = parser.parse_args()
     wall = time.time()
 
     corner = spice.corner_from_env(arguments.corner or "tt")
+    unset = [key for key in ("process", "vdd", "temp") if corner.get(key) is None]
+    if unset:
+        raise spice.SimulationError(f"corner {corner['name']!r} has no {', '.join(unset)}")
+    divisor = 2 if arguments.half_step else 1
     if arguments.seed is not None and not os.environ.get("SIGNOFF_HEADER"):
         corner["seed"] = arguments.seed
     label = corner["name"] + (f"_seed{corner['seed']}" if corner.get("seed") else "")
     workdir = Path(arguments.workdir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "comparator" / label)
+    workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
     coils = workdir / "coils.spice"
     figures = coil.write_netlist(coils, corner)
     results = {}
     try:
-        counted, peak_per_step = pulse_bench(corner, workdir, coils, figures)
+        counted, peak_per_step = pulse_bench(corner, workdir, coils, figures, divisor)
         results.update(counted)
         results["wrong_toggles"] = counted["missed_pulses"] + counted["false_toggles"]
         if not arguments.pulses_only:
-            results.update(link_bench(corner, workdir, coils, figures))
+            results.update(link_bench(corner, workdir, coils, figures, divisor))
     except ValueError as error:
         raise spice.SimulationError(f"comparator waveform: {error}") from error
 
@@ -352,7 +498,7 @@ def main():
     search_error = None
     if not arguments.pulses_only:
         try:
-            results.update(search_bench(corner, workdir, coils, figures, peak_per_step))
+            results.update(search_bench(corner, workdir, coils, figures, peak_per_step, divisor))
         except ValueError as error:
             search_error = error
 

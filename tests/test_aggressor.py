@@ -9,7 +9,9 @@ PS = 1e-12
 UI = lane.UI
 VDD = 1.8
 STEP = 5 * PS
-T_STOP = lane.TX_START + lane.BITS_SIMULATED * UI + 2e-9
+SETTLE = aggressor.SETTLE
+COUNT = aggressor.bits_simulated(SETTLE)
+T_STOP = lane.TX_START + COUNT * UI + aggressor.RUN_TAIL
 TRANSITION = 1.2e-9
 CROSSTALK = 3e-3
 
@@ -29,14 +31,16 @@ def comparator_out(t, bits, jitter, flip=None):
 
 def pair_wave(quiet_jitter=(5 * PS, -5 * PS), driven_jitter=(15 * PS, -15 * PS), flip=None, current=True):
     """Both victims and the driven aggressor, built from their answers."""
-    bits = measure.prbs7(lane.BITS_SIMULATED + 8)[:lane.BITS_SIMULATED]
-    other = aggressor.aggressor_bits(lane.BITS_SIMULATED)
+    # the victims' sources carry 8 bits beyond the run, as in the bench
+    sent = aggressor.victim_bits(COUNT + 8, SETTLE)
+    bits = sent[:COUNT]
+    other = aggressor.aggressor_bits(COUNT, SETTLE)
     t = np.arange(0, T_STOP + STEP / 2, STEP)
     wave = {"time": t}
 
     # comparator outputs
-    wave["v(xquiet.out)"] = comparator_out(t, bits, quiet_jitter)
-    wave["v(xdriven.out)"] = comparator_out(t, bits, driven_jitter, flip)
+    wave["v(xquiet.out)"] = comparator_out(t, sent, quiet_jitter)
+    wave["v(xdriven.out)"] = comparator_out(t, sent, driven_jitter, flip)
 
     # aggressor current reversals, and the pulse each couples into the driven victim
     changes = np.nonzero(np.diff(other))[0] + 1
@@ -79,10 +83,26 @@ def test_eye_centre_without_transitions():
 
 
 def test_aggressor_sends_another_phase_of_prbs7():
-    victim = measure.prbs7(lane.BITS_SIMULATED)
-    other = aggressor.aggressor_bits(lane.BITS_SIMULATED)
+    victim = aggressor.victim_bits(COUNT, SETTLE)
+    other = aggressor.aggressor_bits(COUNT, SETTLE)
     assert np.array_equal(other[:60], victim[64:124])
     assert abs(np.mean(np.where(victim == other, 1, -1))) < 0.1
+
+
+def test_run_length_holds_the_compared_window():
+    assert aggressor.bits_simulated(8e-9) == 140
+    assert aggressor.bits_simulated(16e-9) == 156
+    for settle in (8e-9, 16e-9):
+        stop = lane.TX_START + aggressor.bits_simulated(settle) * UI + aggressor.RUN_TAIL
+        assert stop - aggressor.WINDOW_END - settle == pytest.approx(128 * UI)
+
+
+def test_longer_settling_compares_the_same_bits():
+    short = aggressor.victim_bits(aggressor.bits_simulated(8e-9) + 8, 8e-9)
+    long = aggressor.victim_bits(aggressor.bits_simulated(16e-9) + 8, 16e-9)
+    assert np.array_equal(short[14:14 + 127], measure.prbs7(127))
+    assert np.array_equal(long[30:30 + 127], measure.prbs7(127))
+    assert np.array_equal(aggressor.aggressor_bits(160, 8e-9)[14:100], aggressor.aggressor_bits(180, 16e-9)[30:116])
 
 
 def test_known_figures():
@@ -92,10 +112,10 @@ def test_known_figures():
     assert result["eye_width_aggressor_ui"] == pytest.approx(1 - 30 / 500, abs=1e-9)
     assert result["eye_loss_ui"] == pytest.approx(20 / 500, abs=1e-9)
     assert result["bit_errors_quiet"] == result["bit_errors_aggressor"] == 0
-    assert result["bits_compared"] == 140
+    assert result["bits_compared"] == 128
     assert result["crosstalk_peak_mv"] == pytest.approx(3, abs=0.05)
     assert result["aggressor_current_ma"] == pytest.approx(17, abs=1e-6)
-    window = lane.compared_window(wave["time"])
+    window = aggressor.compared_window(wave["time"], SETTLE)
     assert result["aggressor_reversals"] == np.count_nonzero((zeros > window[0]) & (zeros < window[1]))
     assert result["aggressor_coil_peak_v"] == pytest.approx(0.8)
 

@@ -150,3 +150,173 @@ def test_held_low_reads_the_level_at_the_instant():
 def test_held_low_bad_input(time, wave, instant):
     with pytest.raises(ValueError):
         comparator.held_low(time, wave, 1.8, instant)
+
+
+# bridge current
+
+MA = 1e-3
+
+
+def erf_reversals(t, crossings, amplitude, edges, start_high=False):
+    """Current between +-amplitude reversing at each crossing with the 20-80 % time given for it."""
+    from scipy import special
+
+    current = np.full_like(t, amplitude if start_high else -amplitude)
+    direction = -1 if start_high else 1
+    for centre, edge in zip(crossings, edges):
+        sigma = edge / (2 * special.ndtri(0.8))
+        current += direction * amplitude * (1 + special.erf((t - centre) / (sigma * np.sqrt(2))))
+        direction = -direction
+    return current
+
+
+def bridge_file(path, scale=1.0, edges=(40 * PS, 50 * PS, 40 * PS, 50 * PS, 60 * PS)):
+    """Reversals at 1, 1.5, 2, 3 and 4 ns; only the falling one at 3 ns and the rising one at 4 ns have
+    two quiet bits on each side."""
+    t = np.arange(0, 5.5e-9, 1 * PS)
+    current = scale * erf_reversals(t, [1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9], 15 * MA, edges)
+    np.savetxt(path, np.column_stack([t, current]), header="time current", comments="")
+    return path
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_bridge_reading_takes_the_quiet_reversals(tmp_path, scale):
+    bridge = comparator.read_bridge(bridge_file(tmp_path / "bridge_current.txt", scale))
+    assert bridge["amplitude"] == pytest.approx(15 * MA * scale, rel=2e-3)
+    # the rising reversal at 4 ns takes 60 ps, the one at 2 ns 40 ps
+    assert bridge["reversal"] == pytest.approx(60 * PS, abs=1 * PS)
+    axis, rising = bridge["shapes"][1]
+    assert rising[0] == pytest.approx(-15 * MA * scale, rel=2e-3)
+    assert rising[-1] == pytest.approx(15 * MA * scale, rel=2e-3)
+    assert np.interp(0.0, axis, rising) == pytest.approx(0.0, abs=0.01 * MA)
+    axis, falling = bridge["shapes"][-1]
+    assert falling[0] > 0 > falling[-1]
+    assert axis[0] == pytest.approx(-comparator.REVERSAL_BEFORE)
+    assert axis[-1] == pytest.approx(comparator.REVERSAL_AFTER)
+
+
+def test_bridge_reading_of_a_reversed_current_keeps_each_direction(tmp_path):
+    path = bridge_file(tmp_path / "bridge_current.txt", -1.0)
+    bridge = comparator.read_bridge(path)
+    assert bridge["amplitude"] == pytest.approx(15 * MA, rel=2e-3)
+    assert bridge["shapes"][1][1][0] < 0 < bridge["shapes"][1][1][-1]
+    assert bridge["shapes"][-1][1][0] > 0 > bridge["shapes"][-1][1][-1]
+
+
+def write_table(path, text):
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 0\n1e-9 1e-3\n", "header"),
+    ("time current\n", "rows"),
+    ("time current\n" + "".join(f"{k}e-10 1e-3\n" for k in range(20)) + "0.5e-9 oops\n", "convert"),
+    ("time current\n" + "".join(f"{k}e-10\n" for k in range(20)), "rows"),
+    ("time current\n" + "".join(f"{k}e-10 nan\n" for k in range(20)), "rows"),
+    ("time current\n" + "".join(f"{20 - k}e-10 1e-3\n" for k in range(20)), "increase"),
+    ("time current\n" + "".join(f"{k}e-10 1e-3\n" for k in range(20)), "no rising"),
+])
+def test_bridge_reading_bad_input(tmp_path, text, message):
+    with pytest.raises(comparator.spice.SimulationError, match=message):
+        comparator.read_bridge(write_table(tmp_path / "bridge_current.txt", text))
+
+
+def test_bridge_reading_without_a_quiet_reversal(tmp_path):
+    t = np.arange(0, 4e-9, 1 * PS)
+    current = erf_reversals(t, [1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9], 15 * MA, [50 * PS] * 5)
+    np.savetxt(tmp_path / "bridge_current.txt", np.column_stack([t, current]), header="time current", comments="")
+    with pytest.raises(comparator.spice.SimulationError, match="quiet"):
+        comparator.read_bridge(tmp_path / "bridge_current.txt")
+
+
+def test_bridge_reading_of_a_missing_file(tmp_path):
+    with pytest.raises(comparator.spice.SimulationError, match="not found"):
+        comparator.read_bridge(tmp_path / "bridge_current.txt")
+
+
+def test_link_current_lays_each_reversal_at_its_transition(tmp_path):
+    bridge = comparator.read_bridge(bridge_file(tmp_path / "bridge_current.txt"))
+    grid = np.arange(0, 6e-9, 1 * PS)
+    current, slope = comparator.link_current(grid, np.array([2e-9, 3.5e-9]), np.array([True, False]), False, bridge)
+    assert np.interp([1.5e-9, 3e-9, 5e-9], grid, current) == pytest.approx([-15 * MA, 15 * MA, -15 * MA], rel=3e-3)
+    rising = comparator.waves.crossings(grid, current, 0.0, 1)
+    falling = comparator.waves.crossings(grid, current, 0.0, -1)
+    assert rising == pytest.approx([2e-9], abs=0.5 * PS)
+    assert falling == pytest.approx([3.5e-9], abs=0.5 * PS)
+    low = comparator.waves.crossings(grid, current, -9 * MA, 1)
+    high = comparator.waves.crossings(grid, current, 9 * MA, 1)
+    assert high[0] - low[0] == pytest.approx(60 * PS, abs=1 * PS)
+    # the slope is the derivative of the current
+    assert np.trapezoid(slope[grid < 3e-9], grid[grid < 3e-9]) == pytest.approx(30 * MA, rel=3e-3)
+
+
+def test_link_current_does_not_creep_when_the_swings_differ(tmp_path):
+    bridge = comparator.read_bridge(bridge_file(tmp_path / "bridge_current.txt"))
+    axis, shape = bridge["shapes"][1]
+    bridge["shapes"][1] = (axis, 1.1 * shape + 2 * MA)
+    transitions = 1e-9 + 1e-9 * np.arange(20)
+    rising = np.arange(20) % 2 == 0
+    grid = np.arange(0, 22e-9, 1 * PS)
+    current, _ = comparator.link_current(grid, transitions, rising, False, bridge)
+    assert current[-1] == pytest.approx(-bridge["amplitude"], rel=1e-6)
+    assert np.interp(19.5e-9, grid, current) == pytest.approx(bridge["amplitude"], rel=3e-3)
+
+
+def test_bridge_bench_needs_one_tran_line(tmp_path, monkeypatch):
+    (tmp_path / "tx_hbridge.sp").write_text("tx_hbridge block bench\nvdd vdd 0 {vdd}\n.end\n")
+    monkeypatch.setattr(comparator.tx, "BENCHES", tmp_path)
+    monkeypatch.setattr(comparator.spice, "run", lambda *arguments: pytest.fail("a deck without its tran ran"))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    corner = comparator.spice.corner_from_env("tt")
+    with pytest.raises(comparator.spice.SimulationError, match="tran lines"):
+        comparator.bridge_bench(corner, tmp_path / "run", tmp_path / "coils.spice", 1)
+
+
+# corners
+
+def no_run(*arguments):
+    raise AssertionError("a simulation ran")
+
+
+def test_unknown_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(comparator, "pulse_bench", no_run)
+    for name in ("SIGNOFF_CORNER", "CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr("sys.argv", ["comparator.py", "--corner", "xx", "--workdir", str(tmp_path)])
+    with pytest.raises(comparator.spice.SimulationError, match="unknown corner"):
+        comparator.main()
+
+
+def test_corner_without_supply_or_temperature_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(comparator, "pulse_bench", no_run)
+    monkeypatch.setenv("SIGNOFF_CORNER", "xx")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr("sys.argv", ["comparator.py", "--workdir", str(tmp_path)])
+    with pytest.raises(comparator.spice.SimulationError, match="has no vdd, temp"):
+        comparator.main()
+
+
+# pulse timing
+
+def test_vertex_reads_a_sampled_peak_between_samples():
+    t = np.arange(0, 1e-9, 10 * PS)
+    v = 0.3 * np.exp(-0.5 * ((t - 505 * PS) / (40 * PS)) ** 2)
+    index = int(np.argmax(v))
+    assert v[index] < 0.3 * 0.995
+    assert comparator.vertex(t, v, index) == pytest.approx(0.3, rel=5e-4)
+    assert comparator.vertex(t, -v, index) == pytest.approx(-v[index])
+    assert comparator.vertex(t, v, 0) == pytest.approx(v[0])
+
+
+def test_half_height_centre_of_a_skewed_pulse():
+    t = np.arange(0, 2e-9, 1 * PS)
+    # rises over 100 ps to its peak at 1 ns, falls over 300 ps
+    v = -0.1 * np.interp(t, [0.9e-9, 1.0e-9, 1.3e-9], [0.0, 1.0, 0.0])
+    centre = comparator.half_height_centre(t, v, 1.0e-9, -0.1)
+    assert centre == pytest.approx((0.95e-9 + 1.15e-9) / 2, abs=0.5 * PS)
+    with pytest.raises(ValueError, match="half-height"):
+        comparator.half_height_centre(t, np.where(t < 1e-9, -0.1, v), 1.0e-9, -0.1)
