@@ -38,7 +38,7 @@ COMPARATOR_ROWS = [
     ("catch_mv", "smallest pulse caught (mV)", "{:.1f}"),
     ("pulse_threshold_mv", "pulse threshold (mV)", "{:.1f}"),
     ("pulse_offset_mv", "pulse offset (mV)", "{:.1f}"),
-    ("large_delay_ps", "delay, pulse peak to toggle (ps)", "{:.1f}"),
+    ("large_delay_ps", "delay, pulse centre to toggle (ps)", "{:.1f}"),
     ("link_missed", "link transitions missed", "{:.0f}"),
     ("link_extra_toggles", "link extra toggles", "{:.0f}"),
     ("rx_supply_ma", "current, rx_bias and comparator (mA)", "{:.2f}"),

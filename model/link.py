@@ -41,6 +41,7 @@ SAMPLER_WINDOW = "sampler_window_ps"
 # the comparator is fitted on this many bits of PRBS7 through the coils, on a coarser grid
 CALIBRATION_BITS = 48
 CALIBRATION_GRID = 1e-12
+CALIBRATION_STEP = 1e-12
 
 
 class ParameterError(ValueError):
@@ -73,12 +74,12 @@ class Params:
     sampler_instant_rise_ps: float
     sampler_instant_fall_ps: float
     sampler_window_ps: float
-    tx_quick_rise_ps: float = 0.0
-    tx_quick_fall_ps: float = 0.0
-    comparator_recovery_rise_ps: float = 0.0
-    comparator_recovery_fall_ps: float = 0.0
-    comparator_settle_ps: float = UI * 1e12
-    sources: dict = dataclasses.field(default_factory=dict)
+    tx_quick_rise_ps: float
+    tx_quick_fall_ps: float
+    comparator_recovery_rise_ps: float
+    comparator_recovery_fall_ps: float
+    comparator_settle_ps: float
+    sources: dict
 
     def __post_init__(self):
         self.check()
@@ -106,6 +107,8 @@ class Params:
                 raise ParameterError(f"{name} must be positive")
         if self.sampler_window_ps < 0:
             raise ParameterError("sampler_window_ps must not be negative")
+        if not isinstance(self.sources, dict) or not all(isinstance(text, str) for text in self.sources.values()):
+            raise ParameterError("sources must map each part of the model to where it came from")
 
     # derived arrays, seconds and volts
     def pulse(self, direction):
@@ -145,10 +148,7 @@ class Params:
             raise ParameterError(f"{path}: expected a JSON object")
         content.pop("generated_by", None)
         names = {field.name for field in dataclasses.fields(cls)}
-        # a file written before the run terms were fitted loads without them
-        required = {field.name for field in dataclasses.fields(cls)
-                    if field.default is dataclasses.MISSING and field.default_factory is dataclasses.MISSING}
-        missing = sorted(required - set(content))
+        missing = sorted(names - set(content))
         unknown = sorted(set(content) - names)
         if missing or unknown:
             raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
@@ -198,6 +198,11 @@ class Params:
             sampler_instant_rise_ps=5.0,
             sampler_instant_fall_ps=5.0,
             sampler_window_ps=20.0,
+            tx_quick_rise_ps=0.0,
+            tx_quick_fall_ps=0.0,
+            comparator_recovery_rise_ps=0.0,
+            comparator_recovery_fall_ps=0.0,
+            comparator_settle_ps=UI * 1e12,
             comparator_table_error_ps=comparator["comparator_fit_ps"],
             sources={"all": "nominal figures from the plan's budgets, no block bench"},
             **comparator,
@@ -740,7 +745,8 @@ def comparator_calibration(shapes, corner, workdir):
     stimulus.write_text(comparator.source_text(grid, current, np.gradient(current, grid), figures))
     stop = grid[-1]
     spice.run_bench(comparator.LINK_DECK, ["rx_bias", "rx_comparator"], corner, workdir,
-                    includes=(coils, stimulus), params={"tstop": f"{stop:.4e}"}, name="comparator_calibration")
+                    includes=(coils, stimulus), params={"tstop": f"{stop:.4e}", "tmax": f"{CALIBRATION_STEP:.4e}"},
+                    name="comparator_calibration")
     return read_calibration(workdir / "comparator_link.dat", corner["vdd"])
 
 
@@ -877,6 +883,65 @@ def wrap(value, span=PERIOD):
     return (value + span / 2) % span - span / 2
 
 
+class RunningMoments:
+    """Count, mean and rms about the mean of values added a block at a time, none of them kept."""
+
+    def __init__(self, scale=1.0):
+        self.scale = scale
+        self.count = 0
+        self.total = 0.0
+        self.squares = 0.0
+
+    def add(self, values):
+        values = np.asarray(values, dtype=float).ravel() / self.scale
+        if not np.all(np.isfinite(values)):
+            raise ValueError("a value to be added is not finite")
+        self.count += values.size
+        self.total += float(values.sum())
+        self.squares += float(values @ values)
+
+    def rms(self, minimum=100):
+        """Rms about the mean, in the units of the values added."""
+        if self.count < minimum:
+            raise ValueError(f"{self.count} values are too few for an rms, at least {minimum} are needed")
+        mean = self.total / self.count
+        return math.sqrt(max(self.squares / self.count - mean * mean, 0.0)) * self.scale
+
+
+class EdgeRecord:
+    """Transmit times of the bit boundaries whose bit number is a multiple of every, the first bit recorded
+    after each idle, and the moments of each sampler clock edge's distance from its jitter-free time."""
+
+    def __init__(self, first_bit, every=16):
+        if every < 1:
+            raise ValueError("every must be at least 1")
+        self.every = int(every)
+        self.next_bit = -(-int(first_bit) // self.every) * self.every
+        self.bits = []
+        self.times = []
+        self.resumed = []
+        self.resume = False
+        self.jitter = RunningMoments(scale=1e-12)
+
+    def add(self, link, meant):
+        meant = np.asarray(meant)
+        if self.resume:
+            # the bits sent while ck_word was stopped were not seen, and the drift is already in boundary()
+            self.next_bit = max(self.next_bit, -(-int(meant.min()) // self.every) * self.every)
+            self.resumed.append(self.next_bit)
+            self.resume = False
+        last = int(meant.max())
+        if last < self.next_bit:
+            return
+        bits = np.arange(self.next_bit, last + 1, self.every)
+        self.bits.extend(bits.tolist())
+        self.times.extend(np.asarray(link.boundary(bits), dtype=float).tolist())
+        self.next_bit = int(bits[-1]) + self.every
+
+    def edges(self):
+        return np.array(self.bits, dtype=float), np.array(self.times, dtype=float)
+
+
 class Link:
     """Transmitter, coils, comparator, interpolators and samplers, one ck_word cycle a call.
 
@@ -932,6 +997,7 @@ class Link:
         self.phase_errors = None
         self.distances = None
         self.sent_count = 0
+        self.record = None
 
     def _path_delays(self):
         """Launch to comparator transition for each bit of the repeating pattern, ISI included."""
@@ -960,6 +1026,11 @@ class Link:
         """Nominal transmit time of each bit's start, before the comparator path."""
         launch = self.tx_origin + index * self.unit + self.drift
         return launch + self.sj_amplitude * np.sin(self.sj_omega * launch + self.sj_phase)
+
+    def start_record(self, every=16):
+        """Records the transmitted bit boundaries and reference jitter from the next cycle on."""
+        self.record = EdgeRecord(self.sent_count, every)
+        return self.record
 
     def _sample(self, clock, jitter, measured=8):
         """Decided bit at each clock edge, and for the first measured edges the index of the bit meant,
@@ -1028,7 +1099,12 @@ class Link:
         self._set_codes(data_code, edge_code)
         data_clock, edge_clock = self.clock_edges()
         jitter = self.random.normal(0.0, self.rj, 16) if self.rj else self.no_jitter
-        decided, meant, error, distances = self._sample(np.concatenate([data_clock, edge_clock]) + jitter, jitter)
+        clean = np.concatenate([data_clock, edge_clock])
+        clock = clean + jitter
+        decided, meant, error, distances = self._sample(clock, jitter)
+        if self.record is not None:
+            self.record.jitter.add(clock - clean)
+            self.record.add(self, meant)
         data, edge = decided[:8], decided[8:]
         self.received_index = int(meant[0])
         self.meant = meant
@@ -1047,6 +1123,8 @@ class Link:
         cycles += cycles % 2
         self.edges += 8 * cycles
         self.drift += drift_ui * UI
+        if self.record is not None:
+            self.record.resume = True
         return cycles
 
     def errors(self, data):

@@ -1,9 +1,10 @@
 import argparse
 import math
+import sys
 import time
 
 import numpy as np
-from scipy import special
+from scipy import optimize, special
 
 from model import loop
 from model.link import UI, Link, Params, wrap
@@ -12,7 +13,9 @@ TRACK_BITS = 1_000_000
 TRACK_PPM = 200.0
 TRACK_SJ_UIPP = 0.3
 TRACK_SJ_MHZ = 2.0
-TRACK_RJ_PS = 3.0
+# drawn 0.3% above the specified 3 ps, because the rms measured on the 2e6 clock edges of a run scatters by
+# 0.05% about the drawn value and must not fall under the specification
+TRACK_RJ_PS = 3.01
 WAKE_DRIFT_UI = 0.25
 WAKE_IDLE_CYCLES = 1000
 WAKE_SETTLE_CYCLES = 512
@@ -20,6 +23,14 @@ WAKE_WORDS = 1024
 TARGET_BER = 1e-12
 BATHTUB_BIN = 0.1e-12
 BATHTUB_STEP = 0.25e-12
+
+# measured conditions
+RECORD_EVERY = 16
+EDGES_MINIMUM = 64
+SJ_PERIODS_MINIMUM = 3
+SJ_PADDING = 8
+IDLE_SIDE_MINIMUM = 16
+JITTER_EDGES_MINIMUM = 1000
 
 # training ends within 4096 words; the run is bounded at twice that
 TRAINING_CYCLES = 2 * 2 * 4096
@@ -113,6 +124,107 @@ def bathtub_opening(before, after, sigma, window, ber=TARGET_BER):
     return float((offsets[high] - offsets[low] + BATHTUB_STEP) / UI)
 
 
+# conditions measured on the link's own edges
+
+def checked_edges(bits, times, minimum=EDGES_MINIMUM):
+    """Bit numbers and transmit times as float arrays, checked for length, order and finite values."""
+    bits = np.asarray(bits, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if bits.ndim != 1 or bits.shape != times.shape:
+        raise ValueError("bit numbers and edge times must be one-dimensional arrays of one length")
+    if bits.size < minimum:
+        raise ValueError(f"{bits.size} edges are too few, at least {minimum} are needed")
+    if not (np.all(np.isfinite(bits)) and np.all(np.isfinite(times))):
+        raise ValueError("edge bit numbers and times must be finite")
+    if np.any(np.diff(bits) <= 0) or np.any(np.diff(times) <= 0):
+        raise ValueError("edges must rise in bit number and in time")
+    return bits, times
+
+
+def ramp_and_sinusoid(bits, times, unit=UI):
+    """Frequency offset (ppm), sinusoid's peak-to-peak amplitude (UI) and its frequency (Hz) of evenly spaced
+    transmitted bit boundaries.
+
+    A straight line removes the ramp, the largest peak of the residual's windowed spectrum gives a first
+    frequency, and one least-squares fit of line and sinusoid together refines it. The offset comes from
+    that fit's slope and is positive when the bits are shorter than unit.
+    """
+    bits, times = checked_edges(bits, times)
+    steps = np.diff(bits)
+    if np.any(steps != steps[0]):
+        raise ValueError("the edges must be evenly spaced in bits")
+    count = bits.size
+    position = np.arange(count) - (count - 1) / 2
+    shifted = times - times.mean()
+
+    def fit(omega):
+        columns = [np.ones(count), position]
+        if omega is not None:
+            columns += [np.sin(omega * position), np.cos(omega * position)]
+        design = np.stack(columns, axis=1)
+        coefficients = np.linalg.lstsq(design, shifted, rcond=None)[0]
+        return coefficients, shifted - design @ coefficients
+
+    _, residual = fit(None)
+    size = 1 << int(math.ceil(math.log2(SJ_PADDING * count)))
+    spectrum = np.abs(np.fft.rfft(residual * np.hanning(count), size))
+    # fewer than SJ_PERIODS_MINIMUM periods across the record would not tell a sinusoid from the ramp
+    lowest = int(math.ceil(SJ_PERIODS_MINIMUM * size / count))
+    peak = lowest + int(np.argmax(spectrum[lowest:]))
+    bin_width = 2 * math.pi / size
+    found = optimize.minimize_scalar(lambda omega: float(np.sum(fit(omega)[1] ** 2)),
+                                     bounds=((peak - 1.5) * bin_width, (peak + 1.5) * bin_width),
+                                     method="bounded", options={"xatol": 1e-12})
+    omega = float(found.x)
+    coefficients, left = fit(omega)
+    amplitude = math.hypot(coefficients[2], coefficients[3])
+    if omega * count / (2 * math.pi) < SJ_PERIODS_MINIMUM:
+        raise ValueError("the record holds fewer than three periods of the sinusoid")
+    if not amplitude > 3 * math.sqrt(np.mean(left ** 2)):
+        raise ValueError("the edges hold no sinusoid above what the fit leaves")
+    seconds_per_sample = float(coefficients[1])
+    bit_time = seconds_per_sample / steps[0]
+    return {"ppm": float(unit / bit_time - 1) * 1e6, "uipp": 2 * amplitude / unit,
+            "hz": omega / (2 * math.pi * seconds_per_sample)}
+
+
+def idle_drift_ui(bits, times, resume_bit, unit=UI):
+    """Step in the transmitted bit boundaries at resume_bit, the first bit recorded after an idle, in UI.
+
+    One line with a step is fitted to the boundaries on both sides, so the step is the phase that the
+    transmitter moved by during the idle, positive when its bits come later.
+    """
+    bits, times = checked_edges(bits, times, 2 * IDLE_SIDE_MINIMUM)
+    after = bits >= resume_bit
+    if min(np.count_nonzero(after), np.count_nonzero(~after)) < IDLE_SIDE_MINIMUM:
+        raise ValueError(f"fewer than {IDLE_SIDE_MINIMUM} edges on one side of the idle")
+    design = np.stack([np.ones(bits.size), bits - bits.mean(), after.astype(float)], axis=1)
+    coefficients = np.linalg.lstsq(design, times - times.mean(), rcond=None)[0]
+    return float(coefficients[2]) / unit
+
+
+def measured(figures, name, estimate):
+    """Adds estimate() under name; a condition that can't be measured stays unprinted, so its row fails."""
+    try:
+        figures[name] = estimate()
+    except ValueError as error:
+        print(f"{name} not measured: {error}", file=sys.stderr)
+
+
+def track_conditions(record):
+    """Frequency offset, sinusoidal and reference jitter of the tracking run, from its recorded edges."""
+    result = {}
+    try:
+        found = ramp_and_sinusoid(*record.edges())
+    except ValueError as error:
+        print(f"frequency offset and sinusoidal jitter not measured: {error}", file=sys.stderr)
+    else:
+        result.update(model_track_ppm=found["ppm"], model_track_sj_uipp=found["uipp"],
+                      model_track_sj_mhz=found["hz"] * 1e-6)
+    measured(result, "model_track_rj_ps", lambda: record.jitter.rms(JITTER_EDGES_MINIMUM) * 1e12)
+    return result
+
+
 def tracking(params, seed, bits=None, distances=None):
     """Training from reset, then bits of tracking with the ramp and jitter of the specification.
 
@@ -132,6 +244,7 @@ def tracking(params, seed, bits=None, distances=None):
             "model_training_stop_word": slice_.words,
         }
     cycles = -(-bits // 8)
+    record = link.start_record(RECORD_EVERY)
     errors = 0
     worst_phase = 0.0
     left_track = 0
@@ -147,31 +260,37 @@ def tracking(params, seed, bits=None, distances=None):
         slice_.step(data, edge)
         # a slice that leaves TRACK goes on as the logic would, and its errors count
         left_track |= slice_.state != loop.TRACK
-    opening = bathtub_opening(before, after, TRACK_RJ_PS * 1e-12, params.sampler_window_ps * 1e-12)
-    if distances is not None:
-        distances.update(before=before, after=after, window=params.sampler_window_ps * 1e-12)
-    return {
+    result = {
         "model_track_bit_errors": errors,
         "model_track_bits": 8 * cycles,
-        "model_track_ppm": TRACK_PPM,
-        "model_track_sj_uipp": TRACK_SJ_UIPP,
-        "model_track_sj_mhz": TRACK_SJ_MHZ,
-        "model_track_rj_ps": TRACK_RJ_PS,
+        **track_conditions(record),
         "model_track_worst_phase_error_ui": worst_phase / UI,
         "model_spacing_error_ui": spacing_error(params, pairs),
         "model_training_words": words,
         "model_track_left_track": int(left_track),
-        "model_margin_1e12_ui": opening,
     }
+
+    # the bathtub extrapolates the reference jitter that the run measured
+    if "model_track_rj_ps" in result:
+        sigma = result["model_track_rj_ps"] * 1e-12
+        window = params.sampler_window_ps * 1e-12
+        measured(result, "model_margin_1e12_ui", lambda: bathtub_opening(before, after, sigma, window))
+        if "model_margin_1e12_ui" in result:
+            result["model_margin_rj_ps"] = result["model_track_rj_ps"]
+            if distances is not None:
+                distances.update(before=before, after=after, window=window, sigma=sigma)
+    return result
 
 
 def wake(params, seed, drift_ui, words=None):
-    """First word after an idle with drift_ui of phase drift from which every word is error-free."""
+    """First word after an idle with drift_ui of phase drift from which every word is error-free, and the
+    drift measured across the idle on the transmitted edges (absent where it can't be measured)."""
     words = WAKE_WORDS if words is None else words
     link = Link(params, seed=seed, rj_ps=TRACK_RJ_PS)
     slice_ = loop.Slice()
     if train(link, slice_) is None:
         raise RuntimeError("training failed before the wake run")
+    record = link.start_record(RECORD_EVERY)
     for _ in range(WAKE_SETTLE_CYCLES):
         data, edge = link.cycle(slice_.data_code, slice_.edge_code)
         slice_.step(data, edge)
@@ -188,7 +307,16 @@ def wake(params, seed, drift_ui, words=None):
         # a word read while the slice is out of TRACK is not clean
         if errors or slice_.state != loop.TRACK:
             last_bad = word
-    return last_bad + 1
+    result = {"first_clean_word": last_bad + 1}
+
+    def drift():
+        if len(record.resumed) != 1:
+            raise ValueError(f"the record holds {len(record.resumed)} idles, not one")
+        return idle_drift_ui(*record.edges(), record.resumed[0])
+
+    measured(result, "drift_ui", drift)
+    measured(result, "rj_ps", lambda: record.jitter.rms(JITTER_EDGES_MINIMUM) * 1e12)
+    return result
 
 
 def figures(params, seed=1):
@@ -202,11 +330,14 @@ def figures(params, seed=1):
         result["model_cpu_seconds"] = time.process_time() - started
         return result
     result["model_training_failed"] = 0
-    first_clean = max(wake(params, seed, drift) for drift in (WAKE_DRIFT_UI, -WAKE_DRIFT_UI))
-    result["model_wake_first_clean_word"] = first_clean
-    result["model_wake_drift_ui"] = WAKE_DRIFT_UI
-    result["model_wake_rj_ps"] = TRACK_RJ_PS
-    result["model_margin_rj_ps"] = TRACK_RJ_PS
+    later, earlier = (wake(params, seed, drift) for drift in (WAKE_DRIFT_UI, -WAKE_DRIFT_UI))
+    result["model_wake_first_clean_word"] = max(later["first_clean_word"], earlier["first_clean_word"])
+
+    # each run's drift counts in the direction that it was given, so a drift of the wrong sign fails
+    if "drift_ui" in later and "drift_ui" in earlier:
+        result["model_wake_drift_ui"] = min(later["drift_ui"], -earlier["drift_ui"])
+    if "rj_ps" in later and "rj_ps" in earlier:
+        result["model_wake_rj_ps"] = min(later["rj_ps"], earlier["rj_ps"])
     result["model_cpu_seconds"] = time.process_time() - started
     return result
 

@@ -52,6 +52,12 @@ def simple_params(**changes):
         sampler_instant_rise_ps=5.0,
         sampler_instant_fall_ps=-3.0,
         sampler_window_ps=0.0,
+        tx_quick_rise_ps=0.0,
+        tx_quick_fall_ps=0.0,
+        comparator_recovery_rise_ps=0.0,
+        comparator_recovery_fall_ps=0.0,
+        comparator_settle_ps=UI_PS,
+        sources={"all": "delays worked out by hand"},
     )
     values.update(changes)
     return link.Params(**values)
@@ -385,6 +391,61 @@ def test_decision_window_makes_errors(params):
     assert run(wide, code, 30) > 10
 
 
+# edge record
+
+def test_record_keeps_every_sixteenth_boundary(params):
+    link_ = link.Link(params, seed=7, ppm=100.0, sj_uipp=0.2, sj_mhz=3.0, rj_ps=2.0)
+    code = centre_code(params)
+    run(link_, code, 5)
+    record = link_.start_record(16)
+    run(link_, code, 200)
+    bits, times = record.edges()
+    assert bits[0] % 16 == 0 and np.all(np.diff(bits) == 16)
+    assert bits[0] >= 40 and bits[-1] > 1500
+    assert np.array_equal(times, link_.boundary(bits.astype(int)))
+    assert record.jitter.count == 200 * 16
+    assert record.jitter.rms() == pytest.approx(2e-12, rel=0.05)
+    assert record.resumed == []
+
+
+def test_record_marks_the_idle_and_skips_its_bits(params):
+    link_ = link.Link(params, seed=7)
+    code = centre_code(params)
+    record = link_.start_record(16)
+    run(link_, code, 20)
+    before = record.edges()[0][-1]
+    link_.idle(100, 0.25)
+    run(link_, code, 20)
+    bits, times = record.edges()
+    assert len(record.resumed) == 1
+    resume = record.resumed[0]
+    assert resume - before > 700 and resume in bits
+    after = bits >= resume
+    assert np.array_equal(times[after], link_.boundary(bits[after].astype(int)))
+    assert np.all(times[after] - (link_.tx_origin + bits[after] * link.UI) == pytest.approx(0.25 * link.UI))
+
+
+def test_running_moments_of_known_values():
+    values = np.random.default_rng(5).normal(4e-12, 3e-12, 100000)
+    moments = link.RunningMoments(scale=1e-12)
+    for block in np.split(values, 100):
+        moments.add(block)
+    assert moments.count == values.size
+    assert moments.rms() == pytest.approx(3e-12, rel=0.01)
+    doubled = link.RunningMoments(scale=1e-12)
+    doubled.add(2 * values)
+    assert doubled.rms() == pytest.approx(6e-12, rel=0.01)
+
+
+def test_running_moments_reject_few_and_garbled_values():
+    moments = link.RunningMoments()
+    moments.add(np.ones(50))
+    with pytest.raises(ValueError):
+        moments.rms()
+    with pytest.raises(ValueError):
+        moments.add([1.0, math.nan])
+
+
 # parameter files
 
 def test_parameters_survive_a_file(tmp_path, params):
@@ -425,24 +486,47 @@ def test_bad_values_fail(tmp_path, params, change):
         link.Params.load(path)
 
 
-def test_missing_and_unknown_keys_fail(tmp_path, params):
+@pytest.mark.parametrize("name", ["pi_edge_ps", "tx_quick_rise_ps", "comparator_recovery_fall_ps",
+                                  "comparator_settle_ps", "sources"])
+def test_missing_field_fails(tmp_path, params, name):
     content = dataclasses.asdict(params)
-    del content["pi_edge_ps"]
-    content["pi_extra"] = 1
+    del content[name]
     path = tmp_path / "params.json"
     path.write_text(json.dumps(content))
-    with pytest.raises(link.ParameterError, match="pi_edge_ps"):
+    with pytest.raises(link.ParameterError, match=f"missing \\['{name}'\\], unknown \\[\\]"):
         link.Params.load(path)
 
 
-def test_file_without_recovery_loads_with_none(tmp_path, params):
+def test_unknown_field_fails(tmp_path, params):
     content = dataclasses.asdict(params)
-    for name in ("comparator_recovery_rise_ps", "comparator_recovery_fall_ps", "comparator_settle_ps"):
-        del content[name]
+    content["pi_extra_ps"] = 1.0
     path = tmp_path / "params.json"
     path.write_text(json.dumps(content))
-    loaded = link.Params.load(path)
-    assert loaded.comparator_recovery_rise_ps == loaded.comparator_recovery_fall_ps == 0.0
+    with pytest.raises(link.ParameterError, match=r"missing \[\], unknown \['pi_extra_ps'\]"):
+        link.Params.load(path)
+
+
+def test_file_of_the_earlier_fit_fails(tmp_path, params):
+    content = dataclasses.asdict(params)
+    for name in ("tx_quick_rise_ps", "tx_quick_fall_ps", "comparator_recovery_rise_ps",
+                 "comparator_recovery_fall_ps", "comparator_settle_ps"):
+        del content[name]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"generated_by": "an earlier fit", **content}))
+    with pytest.raises(link.ParameterError, match="comparator_settle_ps"):
+        link.Params.load(path)
+
+
+def test_parameters_without_a_field_cannot_be_made(params):
+    content = dataclasses.asdict(params)
+    del content["comparator_settle_ps"]
+    with pytest.raises(TypeError):
+        link.Params(**content)
+
+
+def test_sources_must_name_where_figures_came_from():
+    with pytest.raises(link.ParameterError):
+        simple_params(sources=["bridge"])
 
 
 def test_non_finite_value_fails(params):

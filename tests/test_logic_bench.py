@@ -130,3 +130,47 @@ def test_summary_refuses_garbled_or_missing_results(tmp_path):
     write_results(results, [entry for entry in all_passing() if entry["case"] != "reset_outputs_known"])
     with pytest.raises(run.BenchError):
         run.summarise(run.parse(results))
+
+
+# the parameters that the cases ran on
+
+def test_cases_ran_on_the_fitted_file(tmp_path):
+    params = tmp_path / "model" / "params.json"
+    fitted = str(params.resolve())
+    cases = {"training_and_tracking": {"params": fitted}, "dead_channel": {"passed": False}}
+    assert run.ran_on(cases, params) == fitted
+
+
+@pytest.mark.parametrize("sources", [["/elsewhere/params_tt.json"], [None], []])
+def test_cases_on_other_or_no_parameters_fail(tmp_path, sources):
+    params = tmp_path / "model" / "params.json"
+    cases = {"ramp_tracking": {"params": str(params.resolve())}} if sources and sources[0] else {}
+    cases.update({f"case_{index}": {"params": source} for index, source in enumerate(sources)})
+    with pytest.raises(run.BenchError):
+        run.ran_on(cases, params)
+
+
+def test_the_model_is_fitted_at_tt_only(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(run.BenchError, match="tt"):
+        run.fit_model(tmp_path)
+
+
+def test_cases_need_the_fitted_parameters(monkeypatch, tmp_path):
+    from benches.logic import harness
+    from model import link
+    from tests.test_link import simple_params
+
+    monkeypatch.delenv(harness.PARAMS_VARIABLE, raising=False)
+    with pytest.raises(RuntimeError, match=harness.PARAMS_VARIABLE):
+        harness.load_params()
+    path = tmp_path / "params.json"
+    simple_params().save(path)
+    monkeypatch.setenv(harness.PARAMS_VARIABLE, str(path))
+    params, source = harness.load_params()
+    assert params == simple_params() and source == str(path.resolve())
+    content = json.loads(path.read_text())
+    del content["comparator_settle_ps"]
+    path.write_text(json.dumps(content))
+    with pytest.raises(link.ParameterError, match="comparator_settle_ps"):
+        harness.load_params()

@@ -88,6 +88,72 @@ def test_spacing_error_without_codes_fails(params):
         rows.spacing_error(params, [])
 
 
+# conditions measured on the edges
+
+def boundaries(ppm=0.0, uipp=0.0, mhz=2.0, count=4000, every=16, first=1008, phase=0.3):
+    bits = first + every * np.arange(count)
+    launch = 2e-9 + bits * link.UI / (1 + ppm * 1e-6)
+    return bits, launch + uipp / 2 * link.UI * np.sin(2 * np.pi * mhz * 1e6 * launch + phase)
+
+
+@pytest.mark.parametrize("ppm, uipp, mhz", [(200.0, 0.3, 2.0), (-150.0, 0.1, 5.0), (0.0, 0.6, 1.0)])
+def test_ramp_and_sinusoid_of_known_edges(ppm, uipp, mhz):
+    found = rows.ramp_and_sinusoid(*boundaries(ppm, uipp, mhz))
+    assert found["ppm"] == pytest.approx(ppm, abs=1e-4)
+    assert found["uipp"] == pytest.approx(uipp, rel=1e-6)
+    assert found["hz"] == pytest.approx(mhz * 1e6, rel=1e-6)
+
+
+def garbled(kind):
+    bits, times = boundaries(200.0, 0.3, 2.0)
+    if kind == "uneven":
+        return np.delete(bits, 100), np.delete(times, 100)
+    if kind == "nan":
+        times[7] = math.nan
+        return bits, times
+    if kind == "order":
+        times[[10, 11]] = times[[11, 10]]
+        return bits, times
+    if kind == "lengths":
+        return bits, times[:-1]
+    if kind == "few":
+        return bits[:40], times[:40]
+    if kind == "short":
+        return boundaries(200.0, 0.3, 0.2, count=200)
+    return boundaries(200.0, 0.0, 2.0)
+
+
+@pytest.mark.parametrize("kind", ["uneven", "nan", "order", "lengths", "few", "short", "flat"])
+def test_ramp_and_sinusoid_rejects_garbled_edges(kind):
+    with pytest.raises(ValueError):
+        rows.ramp_and_sinusoid(*garbled(kind))
+
+
+def idle_boundaries(drift_ui, ppm=0.0, before=200, after=300, gap=8000):
+    bits = np.concatenate([16 * np.arange(before), 16 * before + gap + 16 * np.arange(after)])
+    resume = 16 * before + gap
+    times = 1e-9 + bits * link.UI / (1 + ppm * 1e-6) + np.where(bits >= resume, drift_ui * link.UI, 0.0)
+    return bits, times, resume
+
+
+@pytest.mark.parametrize("drift_ui, ppm", [(0.25, 0.0), (-0.25, 0.0), (0.6, 200.0), (-0.1, -300.0)])
+def test_idle_drift_of_known_edges(drift_ui, ppm):
+    assert rows.idle_drift_ui(*idle_boundaries(drift_ui, ppm)) == pytest.approx(drift_ui, abs=1e-6)
+
+
+def test_idle_drift_rejects_one_sided_and_garbled_edges():
+    bits, times, resume = idle_boundaries(0.25)
+    with pytest.raises(ValueError):
+        rows.idle_drift_ui(bits, times, bits[-1] + 16)
+    with pytest.raises(ValueError):
+        rows.idle_drift_ui(*idle_boundaries(0.25, after=10))
+    with pytest.raises(ValueError):
+        rows.idle_drift_ui(bits[:20], times[:20], resume)
+    times[5] = math.inf
+    with pytest.raises(ValueError):
+        rows.idle_drift_ui(bits, times, resume)
+
+
 # training, tracking and wake on the loop twin
 
 def test_short_tracking_run(params):
@@ -100,13 +166,22 @@ def test_short_tracking_run(params):
 
 
 def test_wake_without_drift_is_clean(params):
-    assert rows.wake(params, seed=2, drift_ui=0.0, words=64) == 0
+    result = rows.wake(params, seed=2, drift_ui=0.0, words=64)
+    assert result["first_clean_word"] == 0
+    assert result["drift_ui"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_wake_half_a_ui_off_needs_the_loop(params):
     # sampling on the transitions at first, the loop needs 16 codes, which is 32 cycles at half a code
-    first = rows.wake(params, seed=2, drift_ui=0.5, words=256)
-    assert 0 < first < 64
+    result = rows.wake(params, seed=2, drift_ui=0.5, words=256)
+    assert 0 < result["first_clean_word"] < 64
+
+
+@pytest.mark.parametrize("drift_ui", [0.25, -0.1])
+def test_wake_measures_the_drift_it_was_given(params, drift_ui):
+    result = rows.wake(params, seed=2, drift_ui=drift_ui, words=64)
+    assert result["drift_ui"] == pytest.approx(drift_ui, abs=1e-6)
+    assert result["rj_ps"] == pytest.approx(rows.TRACK_RJ_PS, rel=0.05)
 
 
 def test_dead_link_fails_training(params):
@@ -118,16 +193,70 @@ def test_dead_link_fails_training(params):
     assert slice_.state == loop.FAIL
 
 
-def test_figures_of_a_short_run(params, monkeypatch):
+@pytest.fixture
+def short_runs(monkeypatch):
     monkeypatch.setattr(rows, "TRACK_BITS", 8000)
     monkeypatch.setattr(rows, "WAKE_WORDS", 32)
     monkeypatch.setattr(rows, "WAKE_SETTLE_CYCLES", 64)
+
+
+def test_figures_of_a_short_run(params, short_runs):
     figures = rows.figures(params, seed=5)
     assert figures["model_track_bits"] == 8000
-    assert figures["model_track_ppm"] == 200 and figures["model_track_rj_ps"] == 3
-    assert figures["model_wake_drift_ui"] == 0.25 and figures["model_wake_first_clean_word"] == 0
+    assert figures["model_track_ppm"] == pytest.approx(rows.TRACK_PPM, abs=1e-3)
+    assert figures["model_track_sj_uipp"] == pytest.approx(rows.TRACK_SJ_UIPP, rel=1e-6)
+    assert figures["model_track_sj_mhz"] == pytest.approx(rows.TRACK_SJ_MHZ, rel=1e-6)
+    # 16,000 clock edges measure the rms to about 0.6%
+    assert figures["model_track_rj_ps"] == pytest.approx(rows.TRACK_RJ_PS, rel=0.03)
+    assert figures["model_margin_rj_ps"] == figures["model_track_rj_ps"]
+    assert figures["model_wake_drift_ui"] == pytest.approx(rows.WAKE_DRIFT_UI, abs=1e-6)
+    assert figures["model_wake_first_clean_word"] == 0
     assert figures["model_cpu_seconds"] > 0
     assert all(math.isfinite(value) for value in figures.values())
+
+
+def test_conditions_come_from_the_links_edges(params, short_runs, monkeypatch):
+    monkeypatch.setattr(rows, "TRACK_PPM", -150.0)
+    monkeypatch.setattr(rows, "TRACK_SJ_UIPP", 0.15)
+    monkeypatch.setattr(rows, "TRACK_SJ_MHZ", 4.0)
+    monkeypatch.setattr(rows, "TRACK_RJ_PS", 1.5)
+    monkeypatch.setattr(rows, "WAKE_DRIFT_UI", 0.1)
+    figures = rows.figures(params, seed=5)
+    assert figures["model_track_ppm"] == pytest.approx(-150.0, abs=1e-3)
+    assert figures["model_track_sj_uipp"] == pytest.approx(0.15, rel=1e-6)
+    assert figures["model_track_sj_mhz"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["model_track_rj_ps"] == pytest.approx(1.5, rel=0.03)
+    assert figures["model_wake_drift_ui"] == pytest.approx(0.1, abs=1e-6)
+
+
+original_idle = link.Link.idle
+
+
+def test_a_drift_of_the_wrong_sign_fails_the_row(params, short_runs, monkeypatch):
+    monkeypatch.setattr(link.Link, "idle", lambda self, cycles, drift_ui: original_idle(self, cycles, -drift_ui))
+    figures = rows.figures(params, seed=5)
+    assert figures["model_wake_drift_ui"] == pytest.approx(-rows.WAKE_DRIFT_UI, abs=1e-6)
+
+
+def test_drift_over_two_idles_is_not_measured(params, monkeypatch, capsys):
+    def twice(self, cycles, drift_ui):
+        original_idle(self, cycles, drift_ui / 2)
+        self.cycle(self.data_code, self.edge_code)
+        return original_idle(self, cycles, drift_ui / 2)
+
+    monkeypatch.setattr(link.Link, "idle", twice)
+    result = rows.wake(params, seed=2, drift_ui=0.25, words=32)
+    assert "drift_ui" not in result
+    assert "2 idles, not one" in capsys.readouterr().err
+
+
+def test_unmeasured_conditions_stay_unprinted(params, short_runs, monkeypatch, capsys):
+    monkeypatch.setattr(rows, "TRACK_SJ_UIPP", 0.0)
+    monkeypatch.setattr(rows, "TRACK_RJ_PS", 0.0)
+    figures = rows.figures(params, seed=5)
+    assert not {"model_track_ppm", "model_track_sj_uipp", "model_track_sj_mhz", "model_margin_1e12_ui"} & figures.keys()
+    assert figures["model_track_rj_ps"] == figures["model_wake_rj_ps"] == 0.0
+    assert "no sinusoid" in capsys.readouterr().err
 
 
 @pytest.fixture

@@ -14,8 +14,7 @@ from cocotb.types import Logic
 from model import loop
 from model.link import Link, Params
 
-ROOT = Path(__file__).resolve().parents[2]
-PARAMS = ROOT / "benches" / "logic" / "params_tt.json"
+PARAMS_VARIABLE = "LOGIC_PARAMS"
 SLICES = 8
 WORD_PERIOD_PS = 4000
 STEP_PS = WORD_PERIOD_PS // SLICES
@@ -43,12 +42,12 @@ def circular_mean(codes):
     return round(math.atan2(angle.imag, angle.real) * loop.CODES / (2 * math.pi)) % loop.CODES
 
 
-def load_params(path=None):
-    """The committed tt parameters when they exist, else the plan's nominal figures."""
-    path = Path(path) if path else PARAMS
-    if path.exists():
-        return Params.load(path), str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
-    return Params.nominal(), "nominal"
+def load_params():
+    """The model parameters that the logic bench fitted in its own run, from the file named by LOGIC_PARAMS."""
+    given = os.environ.get(PARAMS_VARIABLE)
+    if not given:
+        raise RuntimeError(f"{PARAMS_VARIABLE} is not set; the cases run only on the model fitted in the bench's run")
+    return Params.load(given), str(Path(given).resolve())
 
 
 def record(result):

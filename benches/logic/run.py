@@ -36,6 +36,26 @@ def workdir():
     return target
 
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(entry.ru_utime + entry.ru_stime for entry in usage)
+
+
+def fit_model(directory):
+    """Runs the block benches that the link model is fitted on at tt in this run's folder and fits the model
+    there; returns the parameter file that every case reads."""
+    from benches import lane
+    from thocs import spice
+
+    corner = spice.corner_from_env("tt")
+    if corner["name"] != "tt":
+        raise BenchError(f"the logic is judged on the model fitted at tt, not at {corner['name']}")
+    model = directory / "model"
+    shutil.rmtree(model, ignore_errors=True)
+    lane.fitted_model(corner, model, workers=lane.WORKERS)
+    return model / "params.json"
+
+
 def require(tool):
     if shutil.which(tool) is None:
         raise BenchError(f"{tool} is not installed")
@@ -58,14 +78,14 @@ def inferred_latches(directory):
     return sum(int(count) for count in LATCH.findall(text))
 
 
-def simulate(directory, results):
-    """Builds each top level once in Icarus and runs its cocotb module."""
+def simulate(directory, results, params):
+    """Builds each top level once in Icarus and runs its cocotb module on the model parameters in params."""
     require("iverilog")
     require("vvp")
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    environment = {"LOGIC_RESULTS": str(results), "PYTHONPATH": str(ROOT)}
+    environment = {"LOGIC_RESULTS": str(results), "LOGIC_PARAMS": str(params), "PYTHONPATH": str(ROOT)}
     built = set()
     for toplevel, module in SIMULATIONS:
         build = directory / f"sim_{toplevel}"
@@ -110,24 +130,35 @@ def summarise(cases):
     return figures, failed
 
 
+def ran_on(cases, params):
+    """Checks that every case that read parameters read the file fitted in this run."""
+    fitted = str(Path(params).resolve())
+    others = sorted({entry["params"] for entry in cases.values() if entry.get("params")} - {fitted})
+    if others:
+        raise BenchError(f"cases ran on {', '.join(others)}, not on {fitted}")
+    if not any(entry.get("params") == fitted for entry in cases.values()):
+        raise BenchError(f"no case recorded that it ran on {fitted}")
+    return fitted
+
+
 def main():
     started_wall = time.time()
     directory = workdir()
     results = directory / "cases.jsonl"
     results.unlink(missing_ok=True)
     try:
+        params = fit_model(directory)
+        fit_cpu = cpu_seconds()
         latches = inferred_latches(directory)
-        simulate(directory, results)
+        simulate(directory, results, params)
         cases = parse(results)
+        fitted = ran_on(cases, params)
         figures, failed = summarise(cases)
-    except (BenchError, OSError, subprocess.SubprocessError) as error:
+    except (BenchError, OSError, ValueError, RuntimeError, subprocess.SubprocessError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 2
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    cpu = sum(entry.ru_utime + entry.ru_stime for entry in usage)
-    sources = sorted({entry["params"] for entry in cases.values() if "params" in entry})
-    print(f"model parameters: {', '.join(sources) or 'none recorded'}")
+    print(f"model parameters: {fitted}")
     for name in REQUIRED + [name for name in cases if name not in REQUIRED]:
         entry = cases.get(name, {"passed": False, "detail": "no result"})
         print(f"case {name}: {'pass' if entry['passed'] else 'FAIL'} ({entry['detail']})")
@@ -136,7 +167,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"inferred_latches = {latches}")
-    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"fit_cpu_seconds = {fit_cpu:.1f}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
     print(f"wall_seconds = {time.time() - started_wall:.1f}")
     return 0
 
