@@ -20,19 +20,21 @@ CELLS = ["dff", "pi", "sampler"]
 CODES = 64
 PERIOD = 1e-9
 SETTLE = 16e-9
-STOP = 280e-9
 
-# one change a ck_word cycle, each 62.5 ps later in the period than the last
-# the register's clock moves 15.6 ps a code as well, so the arrival walks across the register edge
-# 3 times on the way up and 5 times on the way down
-STEP = 4e-9
-SLIP = 62.5e-12
+# One change every period and nine sixteenths. Each pin then holds every code for more than a register period
+# after the skew and the edge, so the register passes single steps only. The register's clock moves 15.6 ps
+# a code, so in each half the arrival meets it once at every 64th of the period.
+STEP = PERIOD
+SLIP = 9 * PERIOD / 16
+# the register passes a change in two periods and the output settles in up to three more
+AFTER = 5e-9
+STOP = SETTLE + (CODES - 1) * (STEP + SLIP) + AFTER + PERIOD
 CODE_EDGE = 100e-12
 SKEW_UP = (0.0, 40e-12, 80e-12, 120e-12, 160e-12, 200e-12)
 SKEW_DOWN = SKEW_UP[::-1]
 
 # the way up and the way down are two runs side by side, each from code 0 (64 on the way down); 64 changes
-# span 260 ns, a whole number of periods, so each change meets the clocks as it would in one long run
+# span 100 ns, a whole number of periods, so each change meets the clocks as it would in one long run
 HALVES = ("up", "down")
 START_CODE = {"up": 0, "down": CODES}
 
@@ -160,7 +162,7 @@ def figures(wave, vdd, half, period=PERIOD):
     """Figures of one half: the changes up from code 0, or down from 64."""
     t = wave["time"]
     times, codes, start_code = change_times(), code_changes(half), START_CODE[half]
-    if t[-1] < times[-1] + STEP:
+    if t[-1] < times[-1] + AFTER:
         raise ValueError(f"waveform ends at {t[-1]:.4e} s, before the last change has settled")
     reference = crossings(t, wave["v(ck_i)"], vdd / 2, 1)
     start, stop = times[0] - 2 * period, t[-1] - period
@@ -211,7 +213,8 @@ def measure_half(corner, workdir, half):
     sources.write_text(code_sources(vdd, half))
     start = workdir / "start_open.spice"
     start.write_text(pi.start_state("xpi", 0, vdd, gate_open=True))
-    spice.run_bench(DECK, CELLS, corner, workdir, includes=[loads, sources, start])
+    timing = {"tstop": f"{STOP:.6g}"}
+    spice.run_bench(DECK, CELLS, corner, workdir, includes=[loads, sources, start], params=timing)
     names = ["v(ck_i)", "v(ck)", "v(ckb)", "v(xpi.clk)"] + [f"v(code{bit})" for bit in range(6)]
     return figures(load_wrdata(workdir / "pi_code_skew.txt", names), vdd, half)
 

@@ -33,12 +33,15 @@ cspine_ckb ckb 0 7.5f
 
 * start-up state at code 0 with the gate open, written by the bench module
 
+* tstop comes from the bench module
+.csparam tstop={tstop}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck_i) v(ck) v(ckb) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1p 280n 0 20p
+tran 1p $&tstop 0 20p
 wrdata pi_code_skew.txt v(ck_i) v(ck) v(ckb) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

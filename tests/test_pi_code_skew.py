@@ -48,6 +48,13 @@ def test_arrival_walks_across_the_period_both_ways():
         assert turns >= 3
         bins = np.histogram(offsets, bins=8, range=(0, PERIOD))[0]
         assert bins.min() >= 4
+        assert len(set(np.round(offsets / LSB).astype(int) % skew.CODES)) == skew.CODES
+
+
+def test_pins_hold_each_code_for_a_register_period():
+    # the register's period is one code longer on the way up
+    held = skew.STEP + skew.SLIP - max(skew.SKEW_UP) - skew.CODE_EDGE
+    assert held > PERIOD + LSB + 100 * PS
 
 
 def source_levels(text, time):
@@ -83,9 +90,10 @@ def test_skew_order_reverses_on_the_way_down():
 
 def test_deck_runs_past_the_last_change():
     deck = (Path(skew.__file__).parent / "pi_code_skew.sp").read_text()
-    stop = float(re.search(r"^tran \S+ ([\d.]+)n", deck, re.M).group(1)) * 1e-9
-    assert stop == pytest.approx(skew.STOP)
-    assert stop >= skew.change_times()[-1] + skew.STEP + PERIOD
+    assert re.search(r"^\.csparam tstop=\{tstop\}$", deck, re.M)
+    assert re.search(r"^tran \S+ \$&tstop 0 20p$", deck, re.M)
+    assert skew.STOP >= skew.change_times()[-1] + skew.AFTER + PERIOD
+    assert skew.AFTER >= 5 * PERIOD
     assert "v(xpi.clk)" in deck and "vcode0" not in deck
 
 
@@ -170,21 +178,21 @@ def test_halves_combine():
 
 def test_a_lost_pulse_is_missing_on_both_outputs():
     # ck loses a rise, and ckb, its complement, the rise at the lost fall
-    result = skew.figures(run_wave("down", drop=(200,)), VDD, "down")
+    result = skew.figures(run_wave("down", drop=(100,)), VDD, "down")
     assert (result["missing_edges"], result["extra_edges"]) == (2, 0)
     assert result["narrowest_pulse_ps"] == pytest.approx(500 - LSB / PS, abs=0.5)
 
 
 def test_a_false_pulse_is_extra_and_narrow():
-    result = skew.figures(run_wave(extra=(150,)), VDD, "up")
+    result = skew.figures(run_wave(extra=(90,)), VDD, "up")
     assert (result["missing_edges"], result["extra_edges"]) == (0, 2)
     assert result["narrowest_pulse_ps"] == pytest.approx(100, abs=0.5)
 
 
 def test_narrowest_pulse_known_width():
-    result = skew.figures(run_wave(squeeze=(150, 180 * PS)), VDD, "up")
+    result = skew.figures(run_wave(squeeze=(90, 180 * PS)), VDD, "up")
     assert result["narrowest_pulse_ps"] == pytest.approx(180, abs=0.5)
-    result = skew.figures(run_wave("down", squeeze=(150, 800 * PS)), VDD, "down")
+    result = skew.figures(run_wave("down", squeeze=(90, 800 * PS)), VDD, "down")
     assert result["narrowest_pulse_ps"] == pytest.approx(200, abs=0.5)
 
 
@@ -259,7 +267,7 @@ def test_stuck_pin_loses_changes():
 
 def test_missing_or_short_input_fails(tmp_path):
     wave = run_wave()
-    short = {name: values[wave["time"] < 200e-9] for name, values in wave.items()}
+    short = {name: values[wave["time"] < skew.change_times()[-1] + skew.AFTER / 2] for name, values in wave.items()}
     with pytest.raises(ValueError, match="before the last change"):
         skew.figures(short, VDD, "up")
     dead = dict(wave, **{"v(ck)": np.zeros_like(wave["time"])})
