@@ -9,11 +9,13 @@ trained codes and compares the lane's sampling margin with the model's. Beside
 it, two short lanes run with both codes moved 4 codes early and 4 codes late,
 and their data and edge words go through rtl/bbpd.sv in Icarus, whose votes
 must point back to the trained codes. Under signoff the corner, header and cell
-netlist come from SIGNOFF_*. Each bench runs the block benches that it needs in
-its own run folder.
+netlist come from SIGNOFF_*. Outside it, --extracted puts extracted netlists in
+place of their cells' schematics. Each bench runs the block benches that it
+needs in its own run folder.
 """
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import re
@@ -35,8 +37,14 @@ LEAVES = ["dff", "tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_compara
 LEVELS = [ROOT / "levels" / "tx_slice.spice", ROOT / "levels" / "rx_slice.spice"]
 UI = 500e-12
 PERIOD = 2 * UI
-BITS_SIMULATED = 168
+WORD_PERIOD = 8 * UI
+# the aggressor bench reads these two and keeps its run of 168 bits with 16 ns of settling
 SETTLE = 16e-9
+BITS_SIMULATED = 168
+# the receive clocks run from t = 0, and by 12 ns the data clock is within 1.5 ps of its running phase at ss and
+# 0.1 ps at tt. The edge-order lanes vote with edge clocks 40 ps and more off the transitions, so 8 ns will do.
+LANE_SETTLE = 12e-9
+EDGE_ORDER_SETTLE = 8e-9
 CLOCK_EDGE = 60e-12
 TX_START = 1.0e-9
 RX_START = 1.0e-9
@@ -44,11 +52,36 @@ SOURCE_OHMS = 50
 WORKERS = int(os.environ.get("THOCS_WORKERS", "3"))
 SUPPLIES = ("mux", "drv", "fe", "pi", "dig")
 EDGE_ORDER_SHIFTS = {"early": -4, "late": 4}
-# 72 bits end the run at 37 ns, which holds 16 ns of settling, up to 4 ns to the first ck_word edge and four words
 EDGE_ORDER_WORDS = 4
-EDGE_ORDER_BITS = 72
 VOTE_TESTBENCH = ROOT / "benches" / "bbpd_votes.sv"
 VOTE_LINE = re.compile(r"^(words|early_total|late_total) = (\d+)$")
+# 16 words hold 128 bits, one more than a PRBS7 period
+COMPARED_WORDS = 16
+TIE_LINE = re.compile(r"^rtie_(dcode|ecode)([0-5])\s+(\S+)\s+(\S+)\s+\S+\s*$")
+CHECKED_CELLS = ("rx_comparator", "rx_bias")
+
+
+def bits_until(words, settle):
+    """Bits launched, in whole clock periods, before a lane has read this many words after settling.
+
+    The first rising edge of ck_word after settling comes up to one word period late, and each word is read
+    just before the edge that follows it, so words + 1 word periods must pass, and 0.2 ns for the read.
+    """
+    return 2 * math.ceil((settle + (words + 1) * WORD_PERIOD + 0.2e-9 - TX_START) / PERIOD)
+
+
+# the main lane ends 2 ns after its last bit is launched
+LANE_BITS = bits_until(COMPARED_WORDS, LANE_SETTLE) - 4
+EDGE_ORDER_BITS = bits_until(EDGE_ORDER_WORDS, EDGE_ORDER_SETTLE)
+
+
+def lane_bits(count):
+    """PRBS7 bits to launch, started so that the bit launched at LANE_SETTLE is the sequence's first.
+
+    A rerun with other settling then compares the same bits.
+    """
+    lead = round((LANE_SETTLE - TX_START) / UI)
+    return measure.prbs7(127)[(np.arange(count) - lead) % 127]
 
 
 def cpu_seconds():
@@ -191,6 +224,22 @@ def clock_source(name, node, first_rise, vdd):
             f" {high:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
 
 
+def running_clock(name, node, first_edge, vdd, inverted=False):
+    """A receive clock that runs from t = 0 and stands at half the supply in the operating point.
+
+    The interpolators' CML outputs reach their CMOS stages through coupling caps, which keep the charge of the
+    operating point for about 11 ns. With all four clocks at half the supply, each CML half carries half its
+    tail, as it does on average while running, so the caps start with their running charge. An inverted clock
+    starts high and has its falling edge at first_edge.
+    """
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    width = PERIOD / 2 - CLOCK_EDGE
+    return (f"v{name} {node}_src {node}_start pulse({low} {high} {first_edge:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+            f" {width:.4e} {PERIOD:.4e})\n"
+            f"v{name}_start {node}_start 0 pwl(0 {vdd / 2 - low:.4f} {CLOCK_EDGE:.3e} 0)\n"
+            f"r{name} {node}_src {node} {SOURCE_OHMS}\n")
+
+
 def data_source(name, node, bits, first_change, vdd):
     points = [(0.0, vdd * bits[0])]
     for index in range(1, len(bits)):
@@ -211,6 +260,66 @@ def code_ties(prefix, code):
     return "\n".join(lines) + "\n"
 
 
+class CodeError(RuntimeError):
+    pass
+
+
+def binary(pins):
+    code = 0
+    while pins:
+        code ^= pins
+        pins >>= 1
+    return code
+
+
+def tied_codes(text):
+    """Data and edge codes that a written stimulus ties to the interpolators' Gray-coded pins."""
+    pins = {"dcode": {}, "ecode": {}}
+    for line in text.splitlines():
+        if not line.startswith(("rtie_dcode", "rtie_ecode")):
+            continue
+        match = TIE_LINE.match(line)
+        if not match:
+            raise CodeError(f"unreadable code tie: {line!r}")
+        prefix, bit, node, rail = match.groups()
+        if node != f"{prefix}{bit}" or rail not in ("vdd_rx", "0"):
+            raise CodeError(f"code tie to an unexpected node or rail: {line!r}")
+        if int(bit) in pins[prefix]:
+            raise CodeError(f"{prefix}{bit} is tied twice")
+        pins[prefix][int(bit)] = int(rail == "vdd_rx")
+    codes = []
+    for prefix in ("dcode", "ecode"):
+        missing = [str(bit) for bit in range(6) if bit not in pins[prefix]]
+        if missing:
+            raise CodeError(f"no tie for {prefix} bits {', '.join(missing)}")
+        codes.append(binary(sum(level << bit for bit, level in pins[prefix].items())))
+    return tuple(codes)
+
+
+def logic_codes(path):
+    """Data and edge codes that the RTL's training run wrote into its result file."""
+    try:
+        result = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CodeError(f"no readable training result in {path}: {error}") from error
+    codes = []
+    for name in ("data_code", "edge_code"):
+        value = result.get(name) if isinstance(result, dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 64:
+            raise CodeError(f"{path} holds no {name} from 0 to 63")
+        codes.append(value)
+    return tuple(codes)
+
+
+def codes_agree(stimulus, result):
+    """1 when the codes tied in a lane's stimulus are those that the training run wrote, else 0."""
+    try:
+        tied = tied_codes(Path(stimulus).read_text())
+    except OSError as error:
+        raise CodeError(f"no readable stimulus: {error}") from error
+    return int(tied == logic_codes(result))
+
+
 def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     vdd = corner["vdd"]
     even, odd = bits[0::2], bits[1::2]
@@ -220,10 +329,12 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     # tx_mux2 samples both inputs on the falling edge, so the data changes on the rising edge
     text.append(data_source("deven", "d_even", even, TX_START - PERIOD, vdd))
     text.append(data_source("dodd", "d_odd", odd, TX_START - PERIOD, vdd))
-    text.append(clock_source("cki", "ck_i", RX_START, vdd))
-    text.append(clock_source("ckib", "ck_ib", RX_START + PERIOD / 2, vdd))
-    text.append(clock_source("ckq", "ck_q", RX_START + PERIOD / 4, vdd))
-    text.append(clock_source("ckqb", "ck_qb", RX_START + 3 * PERIOD / 4, vdd))
+    # the receive clocks run from t = 0, one period before RX_START, so the interpolators start at once
+    first = RX_START - PERIOD
+    text.append(running_clock("cki", "ck_i", first, vdd))
+    text.append(running_clock("ckib", "ck_ib", first, vdd, inverted=True))
+    text.append(running_clock("ckq", "ck_q", first + PERIOD / 4, vdd))
+    text.append(running_clock("ckqb", "ck_qb", first + PERIOD / 4, vdd, inverted=True))
     text.append(code_ties("dcode", data_code))
     text.append(code_ties("ecode", edge_code))
     text.append("rtie_idle idle 0 1k\n")
@@ -233,9 +344,10 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     Path(path).write_text("\n".join(text))
 
 
-def received_bits(wave, vdd):
+def received_bits(wave, vdd, settle=None):
+    settle = LANE_SETTLE if settle is None else settle
     rises = measure.crossings(wave["time"], wave["v(ck_word)"], vdd / 2, +1)
-    rises = rises[(rises > SETTLE) & (rises < wave["time"][-1] - 0.1e-9)]
+    rises = rises[(rises > settle) & (rises < wave["time"][-1] - 0.1e-9)]
     if len(rises) < 2:
         raise ValueError("ck_word has too few rising edges in the compared window")
     # each word is read just before the next rising edge, as the logic would
@@ -246,9 +358,9 @@ def received_bits(wave, vdd):
     return bits, unsettled, stamps
 
 
-def compared_window(time_axis):
-    """Span of the run in which edges and the model are compared, after settling."""
-    return SETTLE, time_axis[-1] - 1e-9
+def compared_window(time_axis, settle=None):
+    """Span of the run in which edges and the model are compared, after settling (SETTLE unless given)."""
+    return SETTLE if settle is None else settle, time_axis[-1] - 1e-9
 
 
 def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, codes_from_logic=0):
@@ -261,7 +373,7 @@ def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, cod
     expected = bits[:127][(np.arange(received.size) + phase) % 127]
     errors += int(np.count_nonzero(unsettled & (received == expected)))
 
-    window = compared_window(time_axis)
+    window = compared_window(time_axis, LANE_SETTLE)
     out_edges, out_directions = measure.digital_edges(time_axis, wave["v(xrx.out)"], vdd)
     inside = (out_edges > window[0]) & (out_edges < window[1])
     out_edges, out_directions = out_edges[inside], out_directions[inside]
@@ -318,9 +430,9 @@ class VoteError(RuntimeError):
     pass
 
 
-def received_words(wave, vdd):
+def received_words(wave, vdd, settle=None):
     """Data and edge words as the logic reads them, one row a ck_word cycle with bit 0 first."""
-    data, unsettled, stamps = received_bits(wave, vdd)
+    data, unsettled, stamps = received_bits(wave, vdd, settle)
     columns = [measure.logic_levels(wave["time"], wave[f"v(edge{index})"], vdd, stamps) for index in range(8)]
     edges = np.stack([column[0] for column in columns], axis=1)
     unsettled = unsettled.reshape(-1, 8) | np.stack([column[1] for column in columns], axis=1)
@@ -395,11 +507,12 @@ def edge_order_lane(corner, workdir, params, codes, name):
     """A short lane with both codes moved together by the same shift, and its votes in rtl/bbpd.sv."""
     from model import link
 
+    started = cpu_seconds()
     shift = EDGE_ORDER_SHIFTS[name]
     data_code, edge_code = ((code + shift) % 64 for code in codes)
     run_dir = Path(workdir) / f"edge_order_{name}"
     run_dir.mkdir(parents=True, exist_ok=True)
-    bits = measure.prbs7(EDGE_ORDER_BITS + 8)
+    bits = lane_bits(EDGE_ORDER_BITS + 8)
     stimulus = run_dir / "stimulus.spice"
     write_stimulus(stimulus, corner, bits, data_code, edge_code, TX_START + EDGE_ORDER_BITS * UI)
     includes = LEVELS + [coil_netlist(corner, run_dir), stimulus]
@@ -407,11 +520,11 @@ def edge_order_lane(corner, workdir, params, codes, name):
     names = ["v(ck_word)"] + [f"v(data{index})" for index in range(8)] + [f"v(edge{index})" for index in range(8)]
     wave = measure.load_wrdata(run_dir / "lane.txt", names)
 
-    data, edges, unsettled = received_words(wave, corner["vdd"])
+    data, edges, unsettled = received_words(wave, corner["vdd"], EDGE_ORDER_SETTLE)
     if len(data) < EDGE_ORDER_WORDS:
         raise VoteError(f"{name} shift: {len(data)} words after settling, {EDGE_ORDER_WORDS} needed")
     data, edges, unsettled = data[:EDGE_ORDER_WORDS], edges[:EDGE_ORDER_WORDS], unsettled[:EDGE_ORDER_WORDS]
-    _, errors, _ = measure.align_periodic(bits[:127], data.reshape(-1))
+    _, errors, _ = measure.align_periodic(lane_bits(127), data.reshape(-1))
     early, late = count_votes(data, edges, run_dir / "votes")
 
     table = params.pi_table("edge")
@@ -427,6 +540,7 @@ def edge_order_lane(corner, workdir, params, codes, name):
         f"{prefix}_early_votes": early,
         f"{prefix}_late_votes": late,
         f"{prefix}_net_votes": net_votes(shift, early, late),
+        f"{prefix}_cpu_seconds": cpu_seconds() - started,
     }
 
 
@@ -434,9 +548,10 @@ def main_lane(corner, workdir, params, codes, training):
     """PRBS7 through the whole lane on the trained codes, with its figures and the model's margin beside it."""
     from model import link
 
+    started = cpu_seconds()
     data_code, edge_code = codes
-    bits = measure.prbs7(BITS_SIMULATED + 8)
-    tstop = TX_START + BITS_SIMULATED * UI + 2e-9
+    bits = lane_bits(LANE_BITS + 8)
+    tstop = TX_START + LANE_BITS * UI + 2e-9
     lane_dir = Path(workdir) / "lane"
     lane_dir.mkdir(parents=True, exist_ok=True)
     stimulus = lane_dir / "stimulus.spice"
@@ -448,10 +563,12 @@ def main_lane(corner, workdir, params, codes, training):
     names += [f"i(vm_{name})" for name in SUPPLIES] + ["i(vtx)", "i(vrx)", "@l.xcoil.ltx[i]"]
     wave = measure.load_wrdata(lane_dir / "lane.txt", names)
     model = link.lane_margin(params, bits, data_code, edge_code, TX_START, RX_START,
-                             window=compared_window(wave["time"]))
-    result = lane_figures(corner, workdir, codes, TX_START, bits[:BITS_SIMULATED], wave,
-                          model=model, codes_from_logic=1)
+                             window=compared_window(wave["time"], LANE_SETTLE))
+    agreed = codes_agree(stimulus, Path(workdir) / "train" / "train_result.json")
+    result = lane_figures(corner, workdir, codes, TX_START, bits[:LANE_BITS], wave,
+                          model=model, codes_from_logic=agreed)
     result["training_words"] = training["training_words"]
+    result["main_lane_cpu_seconds"] = cpu_seconds() - started
     return result
 
 
@@ -460,37 +577,100 @@ def shifted_lanes(corner, workdir, params, codes):
     result = {}
     for name in EDGE_ORDER_SHIFTS:
         result.update(edge_order_lane(corner, workdir, params, codes, name))
+    result["shifted_lanes_cpu_seconds"] = sum(result[f"edge_order_{name}_shift_cpu_seconds"]
+                                              for name in EDGE_ORDER_SHIFTS)
     return result
+
+
+def netlist_sources(deck, cells=CHECKED_CELLS):
+    """Where a composed deck takes each cell from: (kind, file, the comment line above its definition).
+
+    kind is 'extracted' when that comment is the header of signoff's extraction, else 'schematic'.
+    """
+    from benches.corners import INCLUDE, extracted_header
+
+    deck = Path(deck)
+    sources = {}
+    for cell in cells:
+        found = []
+        for name in INCLUDE.findall(deck.read_text()):
+            path = Path(name.strip("\"'"))
+            path = path if path.is_absolute() else deck.parent / path
+            text = path.read_text()
+            for match in re.finditer(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
+                above = text[:match.start()].rstrip("\n").rsplit("\n", 1)[-1].strip()
+                kind = "extracted" if extracted_header(above, cell) else "schematic"
+                found.append((kind, path, above if above.startswith("*") else ""))
+        if len(found) != 1:
+            raise spice.SimulationError(f"{deck} defines {cell} {len(found)} times through its includes")
+        sources[cell] = found[0]
+    return sources
 
 
 def run_lane(corner, workdir, fitted):
     params = fitted_params(corner, workdir, fitted)
+    started = cpu_seconds()
     data_code, edge_code, training = trained_codes(workdir)
     codes = (data_code, edge_code)
+    result = {"training_cpu_seconds": cpu_seconds() - started}
 
     # the shifted lanes run one after the other beside the main lane, so that a lane bench holds two lanes at
     # once: each lane's ngspice holds about 1.8 GB, and lanes of several runs at once have run a 23 GB machine
-    # out of memory
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # out of memory. Each runs in a process of its own, so that the CPU of its children is counted apart.
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(main_lane, corner, workdir, params, codes, training)
         shifted = pool.submit(shifted_lanes, corner, workdir, params, codes)
-        result = whole.result()
+        result.update(whole.result())
         result.update(shifted.result())
     return result
+
+
+def extracted_netlist(extracted, workdir):
+    """Joins these extracted cells and the other cells' schematics into the cell netlist that every run takes.
+
+    Returns the extracted files by cell.
+    """
+    from benches.corners import extracted_cell, joined_netlist
+
+    if os.environ.get("SIGNOFF_NETLIST"):
+        raise SystemExit("--extracted is for runs outside signoff, whose SIGNOFF_NETLIST already names the cells")
+    path = Path(workdir) / "cells_extracted.spice"
+    joined_netlist(extracted, LEAVES, path)
+    os.environ["SIGNOFF_NETLIST"] = str(path)
+    return {extracted_cell(source): Path(source) for source in extracted}
+
+
+def print_netlists(workdir, extracted):
+    """Prints where the main lane took each checked cell from, and stops when a given extracted one was not used."""
+    sources = netlist_sources(Path(workdir) / "lane" / "lane.sp")
+    for cell, (kind, path, comment) in sources.items():
+        origin = f", joined from {extracted[cell]}" if cell in extracted else ""
+        label = f" ({comment.lstrip('* ')})" if comment else ""
+        print(f"{cell} netlist: {kind}, {path}{origin}{label}")
+    wrong = [cell for cell in extracted if sources.get(cell, ("schematic",))[0] != "extracted"]
+    if wrong:
+        raise SystemExit(f"{', '.join(wrong)} ran from the schematic, not from the extracted netlist given")
+    return {f"{cell}_extracted": int(kind == "extracted") for cell, (kind, _, _) in sources.items()}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("blocks", "lane"))
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--extracted", type=Path, action="append", default=[],
+                        help="extracted netlist that stands in for its cell's schematic, repeatable")
     args = parser.parse_args()
     started = time.time()
     corner = spice.corner_from_env(args.corner)
     workdir = workdir_for(args.mode, corner)
+    extracted = extracted_netlist(args.extracted, workdir) if args.extracted else {}
 
+    blocks_started = cpu_seconds()
     figures, fitted = block_figures(corner, workdir, BENCHES[args.mode])
     if args.mode == "lane":
+        figures["fitted_blocks_cpu_seconds"] = cpu_seconds() - blocks_started
         figures.update(run_lane(corner, workdir, fitted))
+        figures.update(print_netlists(workdir, extracted))
     else:
         from model import rows
         figures.update(rows.figures(fitted_params(corner, workdir, fitted), seed=1))

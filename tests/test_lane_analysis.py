@@ -8,8 +8,8 @@ from waves import pwl
 PS = 1e-12
 UI = lane.UI
 STEP = 5 * PS
-T_STOP = lane.TX_START + lane.BITS_SIMULATED * UI + 2e-9
-WORD_EDGES = int((T_STOP - 1e-9 - lane.SETTLE - 0.5e-9) // (8 * UI)) + 1
+T_STOP = lane.TX_START + lane.LANE_BITS * UI + 2e-9
+WORD_EDGES = int((T_STOP - 1e-9 - lane.LANE_SETTLE - 0.5e-9) // (8 * UI)) + 1
 RECEIVED = 8 * (WORD_EDGES - 1)
 TRANSITION = 1.2e-9
 PHASE = 37
@@ -37,12 +37,12 @@ def lane_wave(vdd, flip=None, invert=False, jitter=(15 * PS, -25 * PS), peaks=No
     edge's UI. peaks and rings map a transition number to that pulse's peak or ring (V); the
     others are 250 mV and 8 mV.
     """
-    bits = measure.prbs7(lane.BITS_SIMULATED + 8)[:lane.BITS_SIMULATED]
+    bits = measure.prbs7(lane.LANE_BITS + 8)[:lane.LANE_BITS]
     t = np.arange(0, T_STOP + STEP / 2, STEP)
     wave = {"time": t}
 
     # words read before each ck_word rising edge
-    rising = lane.SETTLE + 0.5e-9 + 8 * UI * np.arange(WORD_EDGES)
+    rising = lane.LANE_SETTLE + 0.5e-9 + 8 * UI * np.arange(WORD_EDGES)
     wave["v(ck_word)"] = pwl(t, 0.0, np.ravel(np.column_stack([rising, rising + 4 * UI])),
                              np.tile([vdd, 0.0], rising.size), 50 * PS)
     received = bits[(np.arange(8 * (rising.size - 1)) + PHASE) % 127]
@@ -61,7 +61,7 @@ def lane_wave(vdd, flip=None, invert=False, jitter=(15 * PS, -25 * PS), peaks=No
     else:
         offsets = np.resize(np.array(jitter), changes.size)
     wave["v(xrx.out)"] = pwl(t, vdd * bits[0], TRANSITION + changes * UI + offsets, vdd * bits[changes], 30 * PS)
-    clocks = TRANSITION + UI / 2 + 2 * UI * np.arange(lane.BITS_SIMULATED // 2)
+    clocks = TRANSITION + UI / 2 + 2 * UI * np.arange(lane.LANE_BITS // 2)
     high = np.tile([vdd, 0.0], clocks.size)
     wave["v(xrx.ck_d)"] = pwl(t, 0.0, np.ravel(np.column_stack([clocks, clocks + UI])), high, 30 * PS)
     wave["v(xrx.ck_db)"] = pwl(t, 0.0, np.ravel(np.column_stack([clocks + UI, clocks + 2 * UI])), high, 30 * PS)
@@ -89,7 +89,7 @@ def figures(corner, wave, bits):
 
 
 def in_window(zeros):
-    return zeros[(zeros > lane.SETTLE) & (zeros < T_STOP - 1e-9 - UI)]
+    return zeros[(zeros > lane.LANE_SETTLE) & (zeros < T_STOP - 1e-9 - UI)]
 
 
 def test_corner_supply(corner):
@@ -102,7 +102,7 @@ def test_received_bits_read_each_word_before_the_next_edge(corner):
     assert not np.any(unsettled)
     assert received.size == RECEIVED >= 127
     assert np.array_equal(received, bits[(np.arange(RECEIVED) + PHASE) % 127])
-    assert stamps[0] == pytest.approx(lane.SETTLE + 0.5e-9 + 8 * UI - 50 * PS, abs=1e-15)
+    assert stamps[0] == pytest.approx(lane.LANE_SETTLE + 0.5e-9 + 8 * UI - 50 * PS, abs=1e-15)
 
 
 def test_clean_lane(corner):
@@ -110,7 +110,7 @@ def test_clean_lane(corner):
     result = figures(corner, wave, bits)
     assert result["bit_errors"] == 0
     assert result["bits_compared"] == RECEIVED
-    assert result["bits_simulated"] == lane.BITS_SIMULATED
+    assert result["bits_simulated"] == lane.LANE_BITS
     assert (result["data_code"], result["edge_code"]) == (5, 21)
     assert result["pulse_count"] == in_window(zeros).size
     assert result["pulse_peak_mv"] == pytest.approx(250, abs=0.01)
@@ -131,14 +131,14 @@ def test_inverted_stream(corner):
 
 def test_pulse_peak_is_the_smallest(corner):
     wave, bits, zeros = lane_wave(corner["vdd"])
-    inside = np.nonzero((zeros > lane.SETTLE) & (zeros < T_STOP - 1e-9 - UI))[0]
+    inside = np.nonzero((zeros > lane.LANE_SETTLE) & (zeros < T_STOP - 1e-9 - UI))[0]
     wave, bits, _ = lane_wave(corner["vdd"], peaks={inside[3]: 0.21, inside[10]: 0.32})
     assert figures(corner, wave, bits)["pulse_peak_mv"] == pytest.approx(210, abs=0.01)
 
 
 def test_ring_peak_counts_isolated_pulses_only(corner):
     _, bits, zeros = lane_wave(corner["vdd"])
-    inside = np.nonzero((zeros > lane.SETTLE) & (zeros < T_STOP - 1e-9 - UI))[0]
+    inside = np.nonzero((zeros > lane.LANE_SETTLE) & (zeros < T_STOP - 1e-9 - UI))[0]
     gaps = np.diff(np.append(zeros, np.inf))
     isolated = [number for number in inside if gaps[number] > 1.5 * UI]
     crowded = [number for number in inside if gaps[number] < 1.5 * UI]
