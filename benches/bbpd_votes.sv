@@ -25,8 +25,8 @@ module bbpd_votes;
         .rst(rst),
         .data(data),
         .edges(edges),
-        .early(early),
-        .late(late),
+        .early_marks(early_marks),
+        .late_marks(late_marks),
         .early_total(early_total),
         .late_total(late_total)
     );

@@ -11,7 +11,24 @@ export SDC_FILE = $(FLOW_DIR)/thocs_logic.sdc
 export THOCS_SDC = $(SDC_FILE)
 
 export SYNTH_HDL_FRONTEND = slang
+# The vote's last select and the code's neighbours stay modules of their own, so that synthesis cannot share
+# one add behind a select and put the late vote or the step's carry ahead of a carry chain. The frontend names
+# each instance's module after its path.
+export SYNTH_SLANG_ARGS = --best-effort-hierarchy
+SLICE_LOOPS = $(foreach slice,0 1 2 3 4 5 6 7,thocs_logic.slices[$(slice)].bit_slice.phase_loop)
+export SYNTH_KEEP_MODULES = $(foreach loop,$(SLICE_LOOPS),vote_select$$$(loop).select \
+    code_neighbours$$$(loop).code_steps code_neighbours$$$(loop).edge_steps)
+# Synthesis maps against the slow corner, which the platform's typical library would hide. The platform sets
+# LIB_FILES after this file is read, so the override keeps it. ABC then sizes the adders and the popcount
+# itself, so the full adder cells (a carry of about 0.9 ns at ss) are not extracted first.
+override export LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export ADDER_MAP_FILE =
+# synth's own generic ABC pass would fold the Kogge-Stone carries back into ripples before the liberty mapping
 export SYNTH_ARGS = -noabc
+# At ss a majority gate costs about 0.7 ns and a four-way mux over 1 ns, and ABC chains the former into ripple
+# carries.
+export DONT_USE_CELLS = sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4 \
+    sky130_fd_sc_hd__mux4_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__mux4_4
 
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -21,6 +38,10 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
+
+# The routed design gets no second repair: on a design that misses it churned for minutes and gained nothing.
+# Placement stays timing-driven, without which the clock tree's repair starts 4 ns further behind.
+export SKIP_INCREMENTAL_REPAIR = 1
 
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05

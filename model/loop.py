@@ -4,9 +4,8 @@ CODES = 64
 EDGE_SPACING = 16
 
 PHASE_FRACTION = 16
-PHASE_BITS = 6 + PHASE_FRACTION
-PHASE_MASK = (1 << PHASE_BITS) - 1
-PROPORTIONAL_SHIFT = 8
+NARROW_FRACTION_BITS = 3
+PROPORTIONAL_LOW_BITS = 5
 INTEGRATOR_LIMIT = 16777
 
 SETTLE_WORDS = 64
@@ -85,13 +84,18 @@ def _sign(early, late):
 
 
 class Loop:
-    """rtl/loop: bang-bang proportional step, integrator and phase accumulator.
+    """rtl/loop: bang-bang proportional step, integrator and phase accumulator, register for register.
 
-    phase is the raw 22-bit accumulator (6 code bits, 16 fraction bits) and
-    integrator is signed in units of 2^-16 code a cycle (8 fraction bits
-    below the proportional step's 2^-8 code). The votes given to update() are
-    registered first and reach the phase on the next call, so a vote moves
-    the code presented two cycles after the cycle that it was sampled in.
+    phase is the 22-bit accumulator as the RTL shows it: the narrow phase (6
+    code bits and the 3 fraction bits that kp[7:5] reaches) above the 13-bit
+    fraction, whose low byte and high five bits add a cycle apart. The votes
+    given to update() are registered first and reach the code on the next
+    call, so a vote moves the code presented two cycles after the cycle that
+    it was sampled in. kp[7:5] steps the narrow phase at once, while kp[4:0]
+    and the integrator (in units of 2^-16 code a cycle) pass the integral
+    pipeline, and the integrator takes each vote a cycle after the phase.
+    Every running cycle moves each stage one step on, and a held loop holds
+    them all.
     """
 
     def __init__(self, kp=DEFAULTS["kp"], ki=DEFAULTS["ki"], offset=DEFAULTS["offset"],
@@ -104,13 +108,22 @@ class Loop:
         self.ki = ki
         self.offset = offset
         self.initial_code = initial_code
-        self.phase = initial_code << PHASE_FRACTION
-        self.integrator = 0
-        self.pending = (0, 0, False, False)
+        self.reset()
+        self.code = initial_code
+        self.step_up = kp >> PROPORTIONAL_LOW_BITS
+        self.step_down = -(kp >> PROPORTIONAL_LOW_BITS)
+        self.ki_held = ki
+        self.ceiling_after_step = INTEGRATOR_LIMIT - 2 * ki
+        self.floor_after_step = -INTEGRATOR_LIMIT + 2 * ki
+
+    @property
+    def phase(self):
+        return ((self.code << 16) | (self.narrow_fraction << 13) | (self.fraction_high << 8)
+                | self.fraction_low)
 
     @property
     def data_code(self):
-        return self.phase >> PHASE_FRACTION
+        return self.code
 
     @property
     def edge_code(self):
@@ -118,20 +131,86 @@ class Loop:
 
     def reset(self):
         """The RTL's asynchronous reset, which clears the accumulator to code 0."""
-        self.phase = 0
+        self.code = 0
+        self.narrow_fraction = 0
+        self.proportional_low = 0
+        self.contribution = 0
+        self.fraction_low = 0
+        self.fraction_high = 0
+        self.fraction_carry = 0
+        self.carry = 0
+        self.step_tie = self.step_up = self.step_down = 0
+        self.ceiling_after_step = INTEGRATOR_LIMIT
+        self.floor_after_step = -INTEGRATOR_LIMIT
+        self.at_ceiling = self.at_floor = False
+        self.ki_held = 0
         self.integrator = 0
+        self.vote_held = 0
         self.pending = (0, 0, False, False)
 
     def update(self, early, late, run=True, restart=False):
         pending_early, pending_late, pending_run, pending_restart = self.pending
+        moving = pending_run and not pending_restart
+        sign = _sign(pending_early, pending_late)
+        low_bits = self.kp & ((1 << PROPORTIONAL_LOW_BITS) - 1)
+
+        # narrow phase and the proportional step's low bits
+        if moving:
+            step = {1: self.step_up, -1: self.step_down, 0: self.step_tie}[sign]
+            narrow = (self.code << NARROW_FRACTION_BITS) + self.narrow_fraction + step
+            code = (narrow >> NARROW_FRACTION_BITS) % CODES
+            narrow_fraction = narrow & ((1 << NARROW_FRACTION_BITS) - 1)
+            proportional_low = sign * low_bits
+        elif pending_restart:
+            code, narrow_fraction, proportional_low = self.initial_code, 0, 0
+        else:
+            code, narrow_fraction, proportional_low = self.code, self.narrow_fraction, self.proportional_low
+
+        # integral pipeline
+        contribution = self.contribution
+        fraction_low, fraction_high = self.fraction_low, self.fraction_high
+        fraction_carry, carry = self.fraction_carry, self.carry
         if pending_restart:
-            self.phase = self.initial_code << PHASE_FRACTION
-            self.integrator = 0
-        elif pending_run:
-            sign = _sign(pending_early, pending_late)
-            step = sign * (self.kp << PROPORTIONAL_SHIFT)
-            self.phase = (self.phase + step + self.integrator) & PHASE_MASK
-            self.integrator = max(-INTEGRATOR_LIMIT, min(INTEGRATOR_LIMIT, self.integrator + sign * self.ki))
+            contribution = fraction_low = fraction_high = fraction_carry = carry = 0
+            integrator = 0
+            at_ceiling = at_floor = False
+            carry_source = 0
+        else:
+            if moving:
+                contribution = self.integrator + (self.proportional_low << 8)
+                low = self.fraction_low + (self.contribution & 0xFF)
+                high = self.fraction_high + (self.contribution >> 8) + self.fraction_carry
+                fraction_low, fraction_carry = low & 0xFF, low >> 8
+                fraction_high, carry = high & 0x1F, high >> 5
+                carry_source = self.carry
+            else:
+                carry_source = self.step_tie
+            # the clamp flags say whether one more step of ki would pass the limit
+            at_ceiling, at_floor = self.at_ceiling, self.at_floor
+            if self.vote_held > 0:
+                integrator = INTEGRATOR_LIMIT if self.at_ceiling else self.integrator + self.ki_held
+                at_ceiling = self.ki_held != 0 if self.at_ceiling else self.integrator > self.ceiling_after_step
+                at_floor = False
+            elif self.vote_held < 0:
+                integrator = -INTEGRATOR_LIMIT if self.at_floor else self.integrator - self.ki_held
+                at_floor = self.ki_held != 0 if self.at_floor else self.integrator < self.floor_after_step
+                at_ceiling = False
+            else:
+                integrator = self.integrator
+
+        self.code, self.narrow_fraction, self.proportional_low = code, narrow_fraction, proportional_low
+        self.contribution = contribution
+        self.fraction_low, self.fraction_high = fraction_low, fraction_high
+        self.fraction_carry, self.carry = fraction_carry, carry
+        self.integrator = integrator
+        self.at_ceiling, self.at_floor = at_ceiling, at_floor
+        self.step_tie = carry_source
+        self.step_up = carry_source + (self.kp >> PROPORTIONAL_LOW_BITS)
+        self.step_down = carry_source - (self.kp >> PROPORTIONAL_LOW_BITS)
+        self.ki_held = self.ki
+        self.ceiling_after_step = INTEGRATOR_LIMIT - 2 * self.ki
+        self.floor_after_step = -INTEGRATOR_LIMIT + 2 * self.ki
+        self.vote_held = sign if moving else 0
         self.pending = (int(early), int(late), bool(run), bool(restart))
 
 

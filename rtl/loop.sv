@@ -1,8 +1,8 @@
 module loop (
     input  logic               clk,
     input  logic               rst,
-    input  logic [3:0]         early,
-    input  logic [3:0]         late,
+    input  logic [7:0]         early_marks,
+    input  logic [7:0]         late_marks,
     input  logic               run,
     input  logic               restart,
     input  logic [7:0]         kp,
@@ -12,73 +12,240 @@ module loop (
     input  logic [5:0]         initial_code,
     output logic [5:0]         data_code,
     output logic [5:0]         edge_code,
+    output logic [5:0]         data_gray_next,
+    output logic [5:0]         edge_gray_next,
     output logic [21:0]        phase,
-    output logic [21:0]        phase_next,
-    output logic [5:0]         edge_next,
     output logic signed [15:0] integrator
 );
 
     localparam logic signed [16:0] LIMIT = 17'sd16777;
 
-    logic [3:0] early_held;
-    logic [3:0] late_held;
-    logic run_held;
-    logic restart_held;
-
+    logic [5:0] early_partial;
+    logic [5:0] late_partial;
+    logic [5:0] early_held;
+    logic [5:0] late_held;
+    logic [3:0] early_count;
+    logic [3:0] late_count;
     logic up;
     logic down;
-    logic [21:0] step;
-    logic signed [16:0] integrator_wide;
-    logic signed [16:0] integrator_sum;
-    logic [21:0] integrator_step;
+    logic run_held;
+    logic restart_held;
+    logic moving;
+    logic up_held;
+    logic down_held;
+
+    // narrow phase: the code and the three fraction bits that kp[7:5] reaches
+    logic [5:0] code;
+    logic [2:0] narrow_fraction;
+    logic [5:0] edge_position;
+
+    // integral path: kp[4:0] and the integrator enter the 13-bit fraction below the narrow phase
+    logic signed [5:0] proportional_low;
+    logic signed [8:0] contribution_high;
+    logic [7:0] contribution_low;
+    logic [7:0] fraction_low;
+    logic [4:0] fraction_high;
+    logic fraction_carry;
+    logic signed [3:0] carry;
+    logic signed [4:0] step_tie;
+    logic signed [4:0] step_up;
+    logic signed [4:0] step_down;
+
+    logic [8:0] low_sum;
+    logic signed [9:0] high_sum;
+    logic signed [3:0] carry_source;
+    logic signed [4:0] step_source;
+
+    // integrator and its clamp
+    logic signed [16:0] ceiling_after_step;
+    logic signed [16:0] floor_after_step;
+    logic [7:0] ki_held;
+    logic at_ceiling;
+    logic at_floor;
+    logic [8:0] raised_low;
+    logic [8:0] lowered_low;
+    logic [7:0] high_plus;
+    logic [7:0] high_minus;
+    logic signed [15:0] integrator_up;
+    logic signed [15:0] integrator_down;
     logic signed [15:0] integrator_next;
-    logic [21:0] edge_phase;
-    logic [21:0] edge_phase_next;
+    logic at_ceiling_next;
+    logic at_floor_next;
 
-    // vote sign and proportional step
-    assign up = early_held > late_held;
-    assign down = late_held > early_held;
-    assign step = up ? {6'd0, kp, 8'd0} : down ? -{6'd0, kp, 8'd0} : 22'd0;
+    logic [5:0] code_held;
+    logic [5:0] edge_held;
+    logic [2:0] narrow_fraction_held;
+    logic [29:0] code_moved;
+    logic [29:0] code_moved_gray;
+    logic [29:0] edge_moved;
+    logic [29:0] edge_moved_gray;
+    logic [26:0] if_up;
+    logic [26:0] if_down;
+    logic [26:0] if_tie;
+    logic [26:0] chosen;
+    logic [5:0] code_next;
+    logic [2:0] narrow_fraction_next;
+    logic [5:0] edge_next;
 
-    // integrator clamped at 1000 ppm
-    assign integrator_wide = {integrator[15], integrator};
-    assign integrator_sum = up ? integrator_wide + $signed({9'd0, ki})
-                          : down ? integrator_wide - $signed({9'd0, ki}) : integrator_wide;
-    assign integrator_next = (integrator_sum > LIMIT) ? LIMIT[15:0]
-                           : (integrator_sum < -LIMIT) ? -LIMIT[15:0] : integrator_sum[15:0];
-    assign integrator_step = {{6{integrator[15]}}, integrator};
+    function automatic logic [5:0] gray(input logic [5:0] value);
+        return value ^ (value >> 1);
+    endfunction
 
-    assign phase_next = restart_held ? {initial_code, 16'd0} : run_held ? phase + step + integrator_step : phase;
+    // One candidate step of the narrow phase. A step moves the code by -2 to +2, so the code is picked from
+    // five neighbours that are ready early: the step's high bits choose two of them, and the carry of the three
+    // fraction bits chooses between those.
+    function automatic logic [26:0] stepped(input logic [29:0] codes, input logic [29:0] codes_gray,
+                                            input logic [29:0] edges, input logic [29:0] edges_gray,
+                                            input logic [2:0] fraction, input logic signed [4:0] step);
+        logic [3:0] low;
+        logic [2:0] plain;
+        logic [2:0] carried;
+        logic [23:0] plain_codes;
+        logic [23:0] carried_codes;
+        low = {1'b0, fraction} + {1'b0, step[2:0]};
+        plain = {1'b0, ~step[4], step[3]};
+        carried = plain + 3'd1;
+        plain_codes = {codes_gray[plain*6 +: 6], edges_gray[plain*6 +: 6], edges[plain*6 +: 6],
+                       codes[plain*6 +: 6]};
+        carried_codes = {codes_gray[carried*6 +: 6], edges_gray[carried*6 +: 6], edges[carried*6 +: 6],
+                         codes[carried*6 +: 6]};
+        return {low[3] ? carried_codes : plain_codes, low[2:0]};
+    endfunction
 
-    // The edge phase runs the same adds from the phase plus the edge spacing, which the restart loads, so
-    // the edge code is ready as early as the data code. The spacing is static outside reset.
-    assign edge_phase_next = restart_held ? {initial_code + 6'd16 + edge_offset, 16'd0}
-                           : run_held ? edge_phase + step + integrator_step : edge_phase;
-    assign edge_next = edge_phase_next[21:16];
+    // popcount, cut at the hold register
+    vote_tree early_tree (.marks(early_marks), .partial(early_partial));
+    vote_tree late_tree (.marks(late_marks), .partial(late_partial));
+    vote_count early_counter (.partial(early_held), .count(early_count));
+    vote_count late_counter (.partial(late_held), .count(late_count));
+    assign up = early_count > late_count;
+    assign down = late_count > early_count;
+    assign moving = run_held && !restart_held;
+
+    // integral path
+    // Each running cycle moves every stage one step on and a held loop holds them all, so each contribution
+    // reaches the narrow phase exactly once. The low byte's carry enters the high part a cycle later.
+    assign low_sum = {1'b0, fraction_low} + {1'b0, contribution_low};
+    assign high_sum = $signed({5'd0, fraction_high}) + 10'(contribution_high) + $signed({9'd0, fraction_carry});
+    assign carry_source = restart_held ? 4'sd0 : moving ? carry : step_tie[3:0];
+    assign step_source = 5'(carry_source);
+
+    // integrator
+    // It takes each vote a cycle after the phase, and ki from a register of its own beside it. Its clamp flags
+    // are registered: each says whether one more step of ki would pass the limit, and is updated from compares
+    // with limits that hold ki twice.
+    assign raised_low = {1'b0, integrator[7:0]} + {1'b0, ki_held};
+    assign lowered_low = {1'b0, integrator[7:0]} - {1'b0, ki_held};
+    assign high_plus = integrator[15:8] + 8'd1;
+    assign high_minus = integrator[15:8] - 8'd1;
+    assign integrator_up = at_ceiling ? LIMIT[15:0] : {raised_low[8] ? high_plus : integrator[15:8], raised_low[7:0]};
+    assign integrator_down = at_floor ? -LIMIT[15:0]
+                           : {lowered_low[8] ? high_minus : integrator[15:8], lowered_low[7:0]};
+    assign integrator_next = up_held ? integrator_up : down_held ? integrator_down : integrator;
+    assign at_ceiling_next = up_held ? (at_ceiling ? ki_held != 8'd0 : 17'(integrator) > ceiling_after_step)
+                           : !down_held && at_ceiling;
+    assign at_floor_next = down_held ? (at_floor ? ki_held != 8'd0 : 17'(integrator) < floor_after_step)
+                         : !up_held && at_floor;
+
+    // narrow phase candidates beside the vote compare
+    assign code_held = restart_held ? initial_code : code;
+    assign edge_held = restart_held ? initial_code + 6'd16 + edge_offset : edge_position;
+    assign narrow_fraction_held = restart_held ? 3'd0 : narrow_fraction;
+    code_neighbours code_steps (.code(code), .binary(code_moved), .gray(code_moved_gray));
+    code_neighbours edge_steps (.code(edge_position), .binary(edge_moved), .gray(edge_moved_gray));
+    assign if_up = moving ? stepped(code_moved, code_moved_gray, edge_moved, edge_moved_gray, narrow_fraction,
+                                    step_up)
+                          : {gray(code_held), gray(edge_held), edge_held, code_held, narrow_fraction_held};
+    assign if_down = moving ? stepped(code_moved, code_moved_gray, edge_moved, edge_moved_gray, narrow_fraction,
+                                      step_down)
+                            : {gray(code_held), gray(edge_held), edge_held, code_held, narrow_fraction_held};
+    assign if_tie = moving ? stepped(code_moved, code_moved_gray, edge_moved, edge_moved_gray, narrow_fraction,
+                                     step_tie)
+                           : {gray(code_held), gray(edge_held), edge_held, code_held, narrow_fraction_held};
+
+    // the vote picks last, in a module of its own so that synthesis cannot move it ahead of the adds
+    vote_select select (.up(up), .down(down), .if_up(if_up), .if_down(if_down), .if_tie(if_tie), .chosen(chosen));
+    assign {data_gray_next, edge_gray_next, edge_next, code_next, narrow_fraction_next} = chosen;
 
     // votes are held one cycle, so a vote reaches the code two cycles after its sample
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            early_held <= 4'd0;
-            late_held <= 4'd0;
+            early_held <= 6'd0;
+            late_held <= 6'd0;
             run_held <= 1'b0;
             restart_held <= 1'b0;
-            phase <= 22'd0;
-            edge_phase <= {6'd16, 16'd0};
-            integrator <= 16'sd0;
+            up_held <= 1'b0;
+            down_held <= 1'b0;
+            code <= 6'd0;
+            narrow_fraction <= 3'd0;
+            edge_position <= 6'd16;
+            proportional_low <= 6'sd0;
         end else begin
-            early_held <= early;
-            late_held <= late;
+            early_held <= early_partial;
+            late_held <= late_partial;
             run_held <= run;
             restart_held <= restart;
-            phase <= phase_next;
-            edge_phase <= edge_phase_next;
-            if (restart_held) integrator <= 16'sd0;
-            else if (run_held) integrator <= integrator_next;
+            up_held <= up && moving;
+            down_held <= down && moving;
+            code <= code_next;
+            narrow_fraction <= narrow_fraction_next;
+            edge_position <= edge_next;
+            if (moving) proportional_low <= up ? $signed({1'b0, kp[4:0]}) : down ? -$signed({1'b0, kp[4:0]}) : 6'sd0;
+            else if (restart_held) proportional_low <= 6'sd0;
         end
     end
 
-    assign data_code = phase[21:16];
-    assign edge_code = phase[21:16] + 6'd16 + offset;
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            contribution_high <= 9'sd0;
+            contribution_low <= 8'd0;
+            fraction_low <= 8'd0;
+            fraction_high <= 5'd0;
+            fraction_carry <= 1'b0;
+            carry <= 4'sd0;
+            step_tie <= 5'sd0;
+            step_up <= 5'sd0;
+            step_down <= 5'sd0;
+            integrator <= 16'sd0;
+            at_ceiling <= 1'b0;
+            at_floor <= 1'b0;
+            ki_held <= 8'd0;
+            ceiling_after_step <= LIMIT;
+            floor_after_step <= -LIMIT;
+        end else begin
+            if (restart_held) begin
+                contribution_high <= 9'sd0;
+                contribution_low <= 8'd0;
+                fraction_low <= 8'd0;
+                fraction_high <= 5'd0;
+                fraction_carry <= 1'b0;
+                carry <= 4'sd0;
+                integrator <= 16'sd0;
+                at_ceiling <= 1'b0;
+                at_floor <= 1'b0;
+            end else begin
+                if (moving) begin
+                    contribution_high <= 9'($signed(integrator[15:8])) + 9'(proportional_low);
+                    contribution_low <= integrator[7:0];
+                    fraction_low <= low_sum[7:0];
+                    fraction_carry <= low_sum[8];
+                    fraction_high <= high_sum[4:0];
+                    carry <= 4'(high_sum >>> 5);
+                end
+                integrator <= integrator_next;
+                at_ceiling <= at_ceiling_next;
+                at_floor <= at_floor_next;
+            end
+            step_tie <= step_source;
+            step_up <= step_source + $signed({2'd0, kp[7:5]});
+            step_down <= step_source - $signed({2'd0, kp[7:5]});
+            ki_held <= ki;
+            ceiling_after_step <= LIMIT - $signed({8'd0, ki, 1'b0});
+            floor_after_step <= -LIMIT + $signed({8'd0, ki, 1'b0});
+        end
+    end
+
+    assign phase = {code, narrow_fraction, fraction_high, fraction_low};
+    assign data_code = code;
+    assign edge_code = code + 6'd16 + offset;
 
 endmodule

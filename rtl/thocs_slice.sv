@@ -32,8 +32,8 @@ module thocs_slice (
     logic [5:0] offset_synchronised;
     logic [5:0] initial_synchronised;
 
-    logic [3:0] early;
-    logic [3:0] late;
+    logic [7:0] early_marks;
+    logic [7:0] late_marks;
     logic any_early;
     logic any_late;
     logic [15:0] early_total;
@@ -42,11 +42,10 @@ module thocs_slice (
     logic restart;
     logic tracking;
     logic [21:0] phase;
-    logic [21:0] phase_next;
     logic [5:0] data_binary;
     logic [5:0] edge_binary;
-    logic [5:0] data_next;
-    logic [5:0] edge_next;
+    logic [5:0] data_gray_next;
+    logic [5:0] edge_gray_next;
     logic signed [15:0] integrator;
     logic counts_valid;
     logic [4:0] word_errors;
@@ -89,31 +88,29 @@ module thocs_slice (
     // data path
     bbpd detector (
         .clk(ck_word), .rst(rst), .data(data), .edges(edges),
-        .early(early), .late(late), .any_early(any_early), .any_late(any_late),
+        .early_marks(early_marks), .late_marks(late_marks), .any_early(any_early), .any_late(any_late),
         .early_total(early_total), .late_total(late_total)
     );
 
     loop phase_loop (
-        .clk(ck_word), .rst(rst), .early(early), .late(late),
+        .clk(ck_word), .rst(rst), .early_marks(early_marks), .late_marks(late_marks),
         .run(run & ~start), .restart(restart | start),
         .kp(kp_synchronised), .ki(ki_synchronised),
         .offset(offset_synchronised), .edge_offset(offset_first), .initial_code(initial_synchronised),
-        .data_code(data_binary), .edge_code(edge_binary), .phase(phase), .phase_next(phase_next),
-        .edge_next(edge_next),
+        .data_code(data_binary), .edge_code(edge_binary),
+        .data_gray_next(data_gray_next), .edge_gray_next(edge_gray_next), .phase(phase),
         .integrator(integrator)
     );
 
     // gray codes for the interpolator pins, so that a step moves one pin
     // they load from the next phases, so they match the binary codes on every cycle and never glitch
-    assign data_next = phase_next[21:16];
-
     always_ff @(posedge ck_word or posedge rst) begin
         if (rst) begin
             data_code <= 6'd0;
             edge_code <= 6'b011000;  // code 16
         end else begin
-            data_code <= data_next ^ (data_next >> 1);
-            edge_code <= edge_next ^ (edge_next >> 1);
+            data_code <= data_gray_next;
+            edge_code <= edge_gray_next;
         end
     end
 

@@ -1,3 +1,4 @@
+import json
 import subprocess
 from pathlib import Path
 
@@ -19,22 +20,30 @@ module loop_direction;
     logic rst = 1'b1;
     logic restart = 1'b0;
     logic run = 1'b0;
-    logic [3:0] early;
-    logic [3:0] late;
+    logic [7:0] early_marks;
+    logic [7:0] late_marks;
+    integer early;
+    integer late;
     logic [5:0] data_code;
     logic [5:0] edge_code;
+    logic [5:0] data_gray_next;
+    logic [5:0] edge_gray_next;
     logic [21:0] phase;
     logic signed [15:0] integrator;
 
-    loop dut (.clk(clk), .rst(rst), .early(early), .late(late), .run(run), .restart(restart),
-              .kp(8'd128), .ki(8'd0), .offset(6'sd0), .initial_code(6'd32),
-              .data_code(data_code), .edge_code(edge_code), .phase(phase), .integrator(integrator));
+    loop dut (.clk(clk), .rst(rst), .early_marks(early_marks), .late_marks(late_marks), .run(run),
+              .restart(restart), .kp(8'd128), .ki(8'd0), .offset(6'sd0), .edge_offset(6'sd0),
+              .initial_code(6'd32), .data_code(data_code), .edge_code(edge_code),
+              .data_gray_next(data_gray_next), .edge_gray_next(edge_gray_next), .phase(phase),
+              .integrator(integrator));
 
     always #1 clk = ~clk;
 
     initial begin
         if (!$value$plusargs("early=%d", early) || !$value$plusargs("late=%d", late))
             $fatal(1, "no votes given");
+        early_marks = 8'((1 << early) - 1);
+        late_marks = 8'((1 << late) - 1);
         @(negedge clk);
         rst = 1'b0;
         restart = 1'b1;
@@ -103,7 +112,8 @@ def test_early_votes_raise_the_codes_in_rtl_loop(tmp_path, early, late, directio
     testbench = tmp_path / "loop_direction.sv"
     testbench.write_text(LOOP_TESTBENCH)
     program = tmp_path / "loop_direction.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(testbench), str(lane.ROOT / "rtl" / "loop.sv")],
+    sources = [str(path) for path in sorted((lane.ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_direction", "-o", str(program), str(testbench)] + sources,
                    check=True)
     output = subprocess.run(["vvp", "-n", str(program), f"+early={early}", f"+late={late}"],
                             check=True, capture_output=True, text=True).stdout
@@ -112,9 +122,10 @@ def test_early_votes_raise_the_codes_in_rtl_loop(tmp_path, early, late, directio
 
 
 def test_a_higher_code_is_a_later_clock_at_tt():
-    params = link.Params.load(lane.ROOT / "benches" / "logic" / "params_tt.json")
+    tables = json.loads((CASES / "pi_tables_tt.json").read_text())
     for load in ("data", "edge"):
-        table = params.pi_table(load)
+        table = np.asarray(tables[f"pi_{load}_ps"]) * PS
+        assert table.shape == (link.CODES,)
         moved = link.wrap(np.roll(table, -lane.EDGE_ORDER_SHIFTS["late"]) - table, lane.PERIOD)
         assert np.all(moved > 30 * PS) and np.all(moved < 100 * PS)
 
@@ -191,7 +202,7 @@ def test_data_and_edge_words_are_read_before_each_word_clock_edge():
     vdd = 1.8
     step = 5 * PS
     t = np.arange(0, 40e-9, step)
-    rising = lane.SETTLE + 1e-9 + 8 * UI * np.arange(5)
+    rising = lane.LANE_SETTLE + 1e-9 + 8 * UI * np.arange(5)
     wave = {"time": t, "v(ck_word)": pwl(t, 0.0, np.ravel(np.column_stack([rising, rising + 4 * UI])),
                                          np.tile([vdd, 0.0], rising.size), 50 * PS)}
     data = measure.prbs7(32).reshape(4, 8)

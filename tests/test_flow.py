@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -121,5 +122,50 @@ def test_command_fails_without_printing_a_figure(tmp_path):
                "--fast", str(tmp_path / "absent.rpt"), "--drc", str(CASES / "flow_route_drc_clean.rpt"),
                "--times", str(CASES / "flow_times.txt"), "--route-log", str(CASES / "flow_route.log")]
     result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+# the bench script
+
+RUN = Path(__file__).resolve().parents[1] / "flow" / "run.sh"
+
+
+def fake_flow(folder, recipe):
+    """A stand-in for OpenROAD-flow-scripts whose Makefile runs the given recipe in the build folder."""
+    folder.mkdir()
+    (folder / "Makefile").write_text(f"all:\n\t{recipe}\n")
+    return folder
+
+
+def run_bench(tmp_path, flow_home, *options):
+    build = tmp_path / "run"
+    environment = {**os.environ, "FLOW_HOME": str(flow_home), "SIGNOFF_DIR": str(build)}
+    result = subprocess.run(["bash", str(RUN), *options], capture_output=True, text=True, env=environment)
+    return result, build
+
+
+def test_bench_takes_no_options(tmp_path):
+    result, _ = run_bench(tmp_path, fake_flow(tmp_path / "orfs", "true"), "--background")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_bench_builds_in_its_own_folder_and_clears_an_earlier_run(tmp_path):
+    build = tmp_path / "run"
+    (build / "reports").mkdir(parents=True)
+    (build / "timing_slow.rpt").write_text((CASES / "flow_timing_slow.rpt").read_text())
+    (build / "times.txt").write_text((CASES / "flow_times.txt").read_text())
+    result, build = run_bench(tmp_path, fake_flow(tmp_path / "orfs", "touch $(WORK_HOME)/built; false"))
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert (build / "built").exists()
+    assert not (build / "timing_slow.rpt").exists()
+    assert not (build / "reports").exists()
+
+
+def test_bench_without_reports_prints_no_figure(tmp_path):
+    result, build = run_bench(tmp_path, fake_flow(tmp_path / "orfs", "touch $(WORK_HOME)/built"))
+    assert (build / "built").exists()
     assert result.returncode != 0
     assert " = " not in result.stdout

@@ -79,11 +79,53 @@ def test_loop_two_cycles_from_votes_to_code():
     assert model.phase == 10 << 16
     model.update(0, 0)
     assert model.phase == (10 << 16) + (128 << 8)
-    assert model.integrator == 16
+    assert model.integrator == 0
+
+
+def test_integral_path_trails_the_step():
+    model = Loop(initial_code=10)
+    model.update(8, 0)
     model.update(0, 0)
-    assert model.phase == (10 << 16) + (128 << 8) + 16
+    step = (10 << 16) + (128 << 8)
     model.update(0, 0)
-    assert model.phase == (10 << 16) + (128 << 8) + 32
+    assert model.integrator == 16 and model.phase == step
+    model.update(0, 0)
+    assert model.phase == step
+    model.update(0, 0)
+    assert model.phase == step + 16
+    model.update(0, 0)
+    assert model.phase == step + 32
+
+
+def test_low_bits_of_kp_reach_the_phase_two_cycles_after_its_high_bits():
+    model = Loop(initial_code=10, kp=37, ki=0)
+    model.update(8, 0)
+    model.update(0, 0)
+    assert model.phase == (10 << 16) + (32 << 8)
+    model.update(0, 0)
+    assert model.phase == (10 << 16) + (32 << 8)
+    model.update(0, 0)
+    assert model.phase == (10 << 16) + (37 << 8)
+
+
+def in_flight(model):
+    """What the integral pipeline holds for the phase but has not added to it, in units of 2^-16 code."""
+    return model.contribution + (model.fraction_carry << 8) + ((model.carry + model.step_tie) << 13)
+
+
+def test_integral_pipeline_neither_loses_nor_repeats_a_carry():
+    model = Loop(initial_code=10, kp=0, ki=255)
+    model.update(8, 0)
+    model.update(0, 0)
+    model.update(0, 0)
+    assert model.integrator == 255
+    captured = 0
+    for cycle in range(2000):
+        captured += model.pending[2]
+        model.update(0, 0, run=not 700 <= cycle < 750)
+    assert model.phase + in_flight(model) == (10 << 16) + 255 * captured
+    assert model.data_code == 10 + (255 * captured - in_flight(model)) // (1 << 16)
+    assert model.data_code == 17
 
 
 def test_loop_late_votes_lower_the_code_and_wrap():
@@ -91,7 +133,7 @@ def test_loop_late_votes_lower_the_code_and_wrap():
     for _ in range(3):
         model.update(1, 3)
     assert model.data_code == 62
-    assert model.integrator == -32
+    assert model.integrator == -16
 
 
 def test_loop_tie_holds_and_run_low_freezes():

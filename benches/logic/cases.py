@@ -23,8 +23,9 @@ DRIFT_TOLERANCE_CODES = 3
 
 async def run_case(dut, name, body):
     """Runs one case and records it; an exception is a failed case with its reason."""
-    params, source = load_params()
+    source = None
     try:
+        params, source = load_params()
         passed, detail, figures = await body(dut, params)
     except Exception as error:
         passed, detail, figures = False, f"{type(error).__name__}: {error}", {}

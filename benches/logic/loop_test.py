@@ -17,8 +17,8 @@ def signed16(value):
 
 async def reset(dut, kp, ki, offset, initial_code):
     dut.rst.value = 1
-    dut.early.value = 0
-    dut.late.value = 0
+    dut.early_marks.value = 0
+    dut.late_marks.value = 0
     dut.run.value = 0
     dut.restart.value = 0
     dut.kp.value = kp
@@ -36,10 +36,10 @@ async def latency(dut):
     dut.run.value = 1
     await FallingEdge(dut.clk)
     start = dut.phase.value.to_unsigned()
-    dut.early.value = 5
+    dut.early_marks.value = 0b00011111
     for cycles in range(1, 6):
         await FallingEdge(dut.clk)
-        dut.early.value = 0
+        dut.early_marks.value = 0
         if dut.phase.value.to_unsigned() != start:
             return cycles
     return None
@@ -64,6 +64,9 @@ async def loop_against_model(dut):
             count = generator.randint(0, 8)
             early = sum(generator.random() < bias for _ in range(count))
             late = count - early
+            positions = generator.sample(range(8), count)
+            early_marks = sum(1 << position for position in positions[:early])
+            late_marks = sum(1 << position for position in positions[early:])
             run = generator.random() > 0.05
             restart = generator.random() < 0.01
             rtl = (dut.phase.value.to_unsigned(), signed16(dut.integrator.value.to_unsigned()),
@@ -72,8 +75,8 @@ async def loop_against_model(dut):
             compared += 1
             if rtl != expected and len(problems) < 5:
                 problems.append(f"kp {kp} ki {ki} cycle {cycle}: rtl {rtl}, model {expected}")
-            dut.early.value = early
-            dut.late.value = late
+            dut.early_marks.value = early_marks
+            dut.late_marks.value = late_marks
             dut.run.value = run
             dut.restart.value = restart
             model.update(early, late, run=run, restart=restart)
