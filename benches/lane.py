@@ -38,9 +38,6 @@ LEVELS = [ROOT / "levels" / "tx_slice.spice", ROOT / "levels" / "rx_slice.spice"
 UI = 500e-12
 PERIOD = 2 * UI
 WORD_PERIOD = 8 * UI
-# the aggressor bench reads these two and keeps its run of 168 bits with 16 ns of settling
-SETTLE = 16e-9
-BITS_SIMULATED = 168
 # the receive clocks run from t = 0, and by 12 ns the data clock is within 1.5 ps of its running phase at ss and
 # 0.1 ps at tt. The edge-order lanes vote with edge clocks 40 ps and more off the transitions, so 8 ns will do.
 LANE_SETTLE = 12e-9
@@ -358,9 +355,9 @@ def received_bits(wave, vdd, settle=None):
     return bits, unsettled, stamps
 
 
-def compared_window(time_axis, settle=None):
-    """Span of the run in which edges and the model are compared, after settling (SETTLE unless given)."""
-    return SETTLE if settle is None else settle, time_axis[-1] - 1e-9
+def compared_window(time_axis, settle):
+    """Span of the run in which edges and the model are compared, after settling."""
+    return settle, time_axis[-1] - 1e-9
 
 
 def lane_figures(corner, workdir, codes, transition, bits, wave, model=None, codes_from_logic=0):

@@ -16,12 +16,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import lane  # noqa: E402
 from thocs import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 TX_START = 1.0e-9
-SETTLE = 16e-9
 CYCLES_SHOWN = 900
 STATE_COLOURS = {"SETTLE": "0.85", "ACQUIRE": "tab:orange", "CHECK": "tab:olive", "TRACK": "tab:green",
                  "FAIL": "tab:red"}
@@ -51,11 +51,11 @@ def eye_plot(wave_path, out_path, label, vdd):
     wave = measure.load_wrdata(wave_path, ["v(xrx.out)"])
     time, output = wave["time"], wave["v(xrx.out)"]
     edges, _ = measure.digital_edges(time, output, vdd)
-    edges = edges[(edges > SETTLE) & (edges < time[-1] - 1e-9)]
+    edges = edges[(edges > lane.LANE_SETTLE) & (edges < time[-1] - 1e-9)]
     width = measure.eye_width(edges, UI, TX_START)
 
     centre = measure.eye_centre(edges, UI, TX_START)
-    axis, traces = eye_traces(time, output, centre - UI, SETTLE, time[-1] - 1e-9)
+    axis, traces = eye_traces(time, output, centre - UI, lane.LANE_SETTLE, time[-1] - 1e-9)
 
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
     for trace in traces:
@@ -79,7 +79,7 @@ def bathtub_plot(params_path, out_path, label, bits=None):
     result = rows.tracking(Params.load(params_path), seed=1, bits=bits, distances=distances)
     if "model_margin_1e12_ui" not in result:
         raise ValueError(f"the model did not train on {params_path}")
-    offsets, ratio = rows.bathtub(distances["before"], distances["after"], rows.TRACK_RJ_PS * 1e-12,
+    offsets, ratio = rows.bathtub(distances["before"], distances["after"], distances["sigma"],
                                   distances["window"])
     floor = 1e-18
     figure, axes = plt.subplots(figsize=(5.5, 3.4))

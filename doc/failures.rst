@@ -799,3 +799,92 @@ minute 66. But the build reached detailed routing only at minute 57, late enough
 to become the longest chain, so the build now runs at the lanes' priority. That
 run was still going when this was written.
 
+
+Loop split by speed still misses the word clock at ss
+-----------------------------------------------------
+
+The loop's arithmetic was split by speed (a narrow phase on precomputed
+candidates, the integral carry pipelined, the popcount as 3:2 trees cut at the
+hold register), and synthesis now maps against the ss Liberty. Three structures
+were tried, each timed outside CI with OpenSTA at ss_100C_1v60 with 5% derate on
+an uncommitted work tree.
+
+1. A 14-bit narrow phase (the code and all eight fraction bits that kp reaches)
+   with three candidate adds and a one-cycle integral carry missed by 2.1 ns at
+   synthesis level for one slice: each candidate's 8-bit carry, the vote select
+   and the integrator's 17-bit add and clamp stayed in one cycle.
+2. With synthesis's own generic ABC pass the fast carries came back as ripples
+   of majority gates, and with the platform's adder map every carry is a full
+   adder cell (about 0.9 ns at ss). ABC folded the late vote select into the
+   candidate adds, and yosys shared the neighbour adds behind the select, which
+   put the vote ahead of a carry chain again. One compare copy inside each select
+   module, to split the vote's fanout, made the vote path worse (−1.27 against
+   −0.60 ns for one slice).
+3. The structure of commit 4f1d878: a narrow phase of the code and three
+   fraction bits (kp[7:5]), the next code picked from the five neighbours of the
+   present one and then by the vote, kp[4:0] and the integrator in a 13-bit
+   fraction whose carry reaches the code two to three cycles later, the clamp
+   decided by registered flags. vote_select and code_neighbours are kept as
+   modules, ABC runs only in the Liberty mapping, and maj3 and mux4 cells are not
+   used. One slice reached −0.60 ns at synthesis level, the whole design −2.1 ns,
+   and −2.43 ns after the clock tree in a flow build outside CI, whose detailed
+   routing was stopped unfinished. The placed design is about 1.5 ns slower than
+   the synthesis estimate (clock to q of 0.8 to 0.94 ns, placement buffers,
+   skew), and repair_timing recovered 0.1 ns in 6 minutes.
+
+The paths that still miss after the clock tree are the vote path into the code
+registers, the integrator and the fraction, rst_n into the reset synchronisers
+(a 2 ns input delay into a 4 ns maximum delay), the training counters and the
+register read path. A cycle at ss holds about five gates, so the logic depth
+itself must fall further. The row flow_setup_slow stays pending with the routed
+figure of the clean-clone CI run.
+
+Global placement without timing drive saved 4 minutes, but the clock tree's
+repair then started 4 ns further behind, so placement stays timing-driven. The
+incremental repair after global routing churned for over 8 minutes without gain
+and is skipped, and the repair after the clock tree is bounded at 50 passes.
+
+Interpolator sweeps that cannot dwell less on a code
+----------------------------------------------------
+
+The interpolator sweep (64 codes at 5 ns) costs 640 to 990 CPU seconds, twice
+in every bench that fits the model. Shorter dwells were tried outside CI on the
+schematic, each checked against a sweep at twice the dwell: a code every 2 ns, a
+code every 3 ns and a code every 4 ns, each a whole number of periods plus one
+code so that every change meets the register at the same phase. At ss none
+held. At 4 ns, ck and ckb read up to 3.5 ps and the ckb complement 6.7 ps off
+the 8 ns sweep, and at 3 ns up to 6.1 and 10.8 ps. The committed 5 ns sweep
+itself reads up to 5.9 ps (ck and ckb) and 9.5 ps (complement) off an 8 ns
+sweep at ss, partly because at ss its codes 53 to 64 are read on the first
+output edge after the change. The cause is the interpolator's CML-to-CMOS stage.
+It is AC coupled into self-biased inverters (250 kΩ on about 40 fF, about 11 ns
+to settle), and while the codes walk, the bias holds an offset that grows with
+the speed of the walk. The sweep stays at 5 ns a code until that stage is
+redesigned. A TMAX of 40 ps widened the measured 20 to 80% edges by 7 to
+10 ps, so the interpolator's benches keep 20 ps.
+
+Lane settling set by the reference clocks' staggered start
+----------------------------------------------------------
+
+The lane compared its bits after 16 ns of settling. Waveforms of a tt lane showed
+that only the interpolators needed it. The receive clocks stood at 0 V until
+1 ns and then started one after another, which kicked the AC-coupled CML-to-CMOS
+inputs by up to 160 mV, and these re-centred through their 250 kΩ feedback in
+about 3 ns at tt and 5 ns at ss. The bias, the transmitter and the comparator
+were settled within about 2 ns. Fix: the receive clocks run from t = 0 with
+their running phase, each at half the supply in the operating point. The main
+lane compares after 12 ns, because at ss 8 ns left ck_e 4.7 ps off, and the
+edge-order lanes after 8 ns.
+
+Comparator bench held at 5 ps by its drive
+------------------------------------------
+
+A pwl drive with a point every 5 ps sets a breakpoint at each point, which held
+the comparator bench's time step near 5 ps through every pulse whatever the cap.
+Fix: a behavioural source on the same table. The largest sample of a
+flat-topped pulse then moved by 5 to 7 ps with the time step, so a delay taken
+from it failed the half-step check. Fix: the delay is timed from the pulse's
+centre at half height, about 50 ps later than the peak sample. The link pulse
+came from a constant table of bridge figures, with the tt entry taken at sf and
+fs. Fix: the corner's own bridge bench in the same run, and a corner without a
+process, supply or temperature fails.
