@@ -183,7 +183,8 @@ the item stands on the pending list (``signoff/pending``).
    * - The CI budget is about three times low.
      - Misses the 30-minute aim
      - Demux bench shortened and minutes set on each bench. The lane runs for
-       the lane length set in ``benches/lane.py`` (``BITS_SIMULATED``).
+       the length set in ``benches/lane.py`` (``LANE_BITS``, 156 bits with
+       128 compared after 12 ns of settling).
      - Each bench prints ``cpu_seconds``. CI is still over its aim (pending).
    * - A code picked from block delays lands far off the eye centre at ss.
      - Degrades the ss margin

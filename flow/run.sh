@@ -24,8 +24,10 @@ done
 [[ -f $FLOW_HOME/Makefile ]] || fail "no OpenROAD-flow-scripts Makefile in $FLOW_HOME"
 
 run_flow() {
-    # yosys-abc hangs with a long TMPDIR
-    ( cd "$build" && TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" \
+    # yosys-abc hangs with a long TMPDIR. The flow's Makefile is not safe in parallel, and under make check the
+    # outer make's -j2 and job server would reach it through MAKEFLAGS, so those are cleared.
+    ( cd "$build" && unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES \
+        && TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" \
         WORK_HOME="$build" > "$build/flow.log" 2>&1 ) || { echo "flow: the flow stopped, see $build/flow.log" >&2; return 1; }
 
     for corner in slow fast; do
