@@ -34,10 +34,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION = 40
+# at 40% the split loop's netlist left 15,426 violations after the first detailed routing pass
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.45
 
 # The routed design gets no second repair: on a design that misses it churned for minutes and gained nothing.
 # Placement stays timing-driven, without which the clock tree's repair starts 4 ns further behind.
