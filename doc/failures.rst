@@ -896,7 +896,7 @@ The first clean-clone CI run of the flow bench in its own run folder stopped in
 its first second with no rule for ``2_1_floorplan.sdc``. ``make check`` runs the
 tests and signoff under ``make -j2``, and the flow's own make inherited that job
 server through MAKEFLAGS and ran its steps in parallel, which its Makefile does
-not support. The build had run cleanly when ``flow/run.sh`` was started by hand.
+not support. The build had run cleanly when ``flow/run.sh`` was started alone from a shell.
 Fix: ``flow/run.sh`` clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before
 it calls the flow.
 
@@ -907,7 +907,7 @@ Once the flow bench built in its own run folder, the clean-clone CI run of commi
 413a411 started it at ss and ff as well as at tt, because the project row
 ``flow_antennas`` named no corner and so was held at every corner, while the
 flow's locked rows are held at tt alone. Before, the bench read one finished build,
-so the two extra runs had cost nothing. The two extra builds were stopped by hand
+so the two extra runs had cost nothing. The two extra builds were stopped
 in that run to let the rest of the check finish, so its verdict is a failure of
 those two runs. Fix: ``flow_antennas`` is held at tt, as the flow's other rows
 are, since one build serves both timing corners.

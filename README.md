@@ -31,9 +31,10 @@ transmit mux, the interpolators and the demux. `levels/` joins the leaves into t
 transmit and receive slices. The coupled coils are modelled, not drawn, by
 `model/coil.py`.
 
-The transmit bridge sets its current with kit poly resistors (17.0 mA at tt,
-13.5 mA at ss) and reverses it in about 55 ps, its legs switched together with
-a short overlap. The receive coil is damped by about 50 ohm of kit poly from
+The transmit bridge sets its current with kit poly resistors and reverses it
+with its legs switched together with a short overlap. In the CI run of the results
+below its bridge bench gave 17.0 mA at tt and 13.5 mA at ss, reversed in 55 ps
+and 53 ps (20 to 80%). The receive coil is damped by about 50 ohm of kit poly from
 each end to the centre tap, for a loaded Q of about 0.45. The comparator puts an inverter on each
 coil end, diode-connected inverters on their outputs and a starved CMOS latch
 between them, so that its threshold holds over the corners. Its replica in
@@ -48,87 +49,120 @@ word boundary survives an idle.
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit d1ae1a4 (`.ci/run`,
+All figures below come from the clean-clone CI run of commit 413a411 (`.ci/run`,
 empty HOME), in which signoff ran the benches of `signoff/lane.toml` at each
-corner. That run ended SIGNOFF OPEN for `signoff/lane.toml`, with every failing
-row on the pending list, and SIGNOFF PASS for `signoff/comparator.toml`, but it
-took 7,483 s, over CI's two hours. The comparator and rx_bias are their extracted layouts (Magic,
-capacitance only). Every other block is its schematic, with kit transistors,
-junction areas and estimated wire loads, and the coils come from the coil model.
-At each corner the block benches fit the link model, the RTL trains one slice on
-that model in Icarus, and the transistor lane carries 168 bits of PRBS7 at
-2 Gb/s through coils misaligned by 10 µm on the trained codes; the bits after
-16 ns of settling are compared. No noise is simulated, so these bits prove no
-error rate.
+corner. That run did not end. The blocks bench at tt and ff and the logic bench
+reached their 45-minute limits beside two extra flow builds that a project row
+had started, and the flow bench, still in detailed routing after an hour, was
+stopped, so the faults of `signoff/lane.toml` did not run (`doc/failures.rst`).
+`signoff/comparator.toml` ended SIGNOFF PASS in the same run. The comparator and rx_bias are their extracted layouts
+(Magic, capacitance only). Every other block is its schematic, with kit
+transistors, junction areas and estimated wire loads, and the coils come from the
+coil model. At each corner the block benches fit the link model, the RTL trains
+one slice on that model in Icarus, and the transistor lane carries 156 bits of
+PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the trained codes. The 128
+bits read after 12 ns of settling are compared with those sent. No noise is
+simulated, so these bits prove no error rate.
 
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| bit errors, lane | 0 | 0 of 128 | 0 of 136 | 0 of 136 |
+| bit errors, lane | 0 | 0 of 128 | 0 of 128 | 0 of 128 |
 | trained codes, data and edge (training words) | | 51, 3 (204) | 13, 29 (320) | 56, 8 (201) |
+| codes read back from the deck equal the RTL's | 1 | 1 | 1 | 1 |
 | pulse peak at the comparator input | ≥ 200 mV | 384 mV | 347 mV | 426 mV |
 | opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.9 mV | 7.1 mV | 0.5 mV |
 | eye width at the comparator output | ≥ 0.55 UI | 0.94 UI | 0.83 UI | 0.97 UI |
-| sampling margin, lane and model | | 0.407, 0.403 UI | 0.307, 0.306 UI | 0.445, 0.451 UI |
-| model against lane | ≤ 20% | 1.1% | 0.2% | 1.4% |
-| largest transition-time difference, model and lane | | 2.1 ps | 4.8 ps | 6.0 ps |
+| sampling margin, lane and model |  | 0.407, 0.403 UI | 0.309, 0.306 UI | 0.445, 0.451 UI |
+| model against lane | ≤ 20% | 0.9% | 0.8% | 1.4% |
+| largest transition-time difference, model and lane |  | 1.9 ps | 5.1 ps | 6.0 ps |
 | energy per bit | ≤ 25 pJ/b at tt | 19.8 pJ/b | 15.6 pJ/b | 25.5 pJ/b |
-| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 (project rows) | 16, 15 | 8, 15 | 15, 15 |
-| interpolator INL, data and edge | ≤ 15° | 5.4°, 5.3° | 7.8°, 8.0° | 6.6°, 6.5° |
-| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 462 ps | 0, 0, 443 ps | 0, 0, 444 ps |
+| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 (project rows) | 13, 13 | 1, 13 | 13, 13 |
+| interpolator INL, data and edge | ≤ 15° | not finished | 7.8°, 8.0° | not finished |
+| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 465 ps | 0, 0, 438 ps | 0, 0, 448 ps |
 | eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0076 UI | 0.0046 UI | 0.0057 UI |
 
-The energy at tt splits into 15.4 pJ/b in the bridge and predriver, 0.16 in the
-mux, 1.38 in the bias and comparator, 2.04 in the two interpolators and 0.76 in
-the samplers and demux. The model's sampling margin is taken with the reference jitter off,
-on the same bits and codes as the lane. Its largest timing difference from the
-lane is 6.0 ps, at ff.
+The energy at tt splits into 15.4 pJ/b in the bridge and predriver, 0.15 in the
+mux, 1.38 in the bias and comparator, 2.04 in the two interpolators and 0.75 in
+the samplers and demux. The model's sampling margin is taken with the reference jitter
+off, on the same bits and codes as the lane.
 
-The model's estimates come from `benches/lane.py blocks` in the same CI run. Each
-tracks 10^6 bits through a 200 ppm ramp and 0.3 UIpp of sinusoidal jitter at
-2 MHz with 3 ps rms Gaussian reference jitter, and no bit error was found at any
-corner. Training ends after 202 to 207 words (limit 4096), the slice is error-free
-from the first word after an idle with 0.25 UI of drift (limit 64), and the worst
-phase error while tracking is 0.14 to 0.16 UI. The margin at 10^-12, extrapolated
-from the 3 ps Gaussian tail of the tracked bathtub, is 0.62 UI at tt, 0.50 at ss
-and 0.63 at ff (stretch row, 0.3 UI). The lane's own RTL training keeps the same
-reference jitter on, because a noiseless model once held the loop on its unstable
-point (`doc/failures.rst`).
+The model's estimates come from the blocks bench at ss, the one blocks run of
+that CI run that finished. It tracked 10^6 bits with no bit error, with the
+conditions measured on the Link's own edges: 200 ppm, 0.3 UIpp of sinusoidal
+jitter at 2 MHz and 3.007 ps rms of reference jitter. Training ended after 202
+words (limit 4096), the slice was error-free from the first word after an idle
+with 0.25 UI of drift (limit 64), and the worst phase error while tracking was
+0.16 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of the
+tracked bathtub, is 0.51 UI (stretch row, 0.3 UI). The lane's own RTL training
+keeps the same reference jitter on, because a noiseless model once held the loop
+on its unstable point (`doc/failures.rst`).
 
 The extracted comparator catches every 98 mV pulse and ignores every 22 mV pulse
 at tt, ss and ff, and its amplitude search puts the pulse threshold at 57.5 mV at
 tt, 85.0 at ss and 47.5 at ff. With signoff's 30 mismatch samples at tt, samples
 18, 19, 21 and 24 miss 15 or 16 of 32 pulses of 98 mV and toggle on 16 of 32
-pulses of 22 mV, and sample 18 also toggles 5 extra times on the coil model's
-link pulse. The offset on the pulse scale is 12.2 mV sigma, so the comparator
-rows with mismatch stay missed after three recorded attempts. The logic bench (`make logic`) runs 13 cases with no failure, no
-unknown output after reset and no inferred latch. Every row that is not met
-stands in `signoff/pending` with its figure and reason, and `doc/failures.rst`
-gives the causes.
+pulses of 22 mV, and sample 18 also toggles 4 extra times and misses 7
+transitions on the coil model's link pulse. The offset on the pulse scale is
+11.9 mV sigma over the 29 samples that the search brackets, so the comparator
+rows with mismatch stay missed after three recorded attempts. The link pulse is
+driven by the bridge current of the comparator bench's own transmit run at each
+corner (17.0 mA at tt, 13.5 at ss, 21.4 at ff).
+
+The logic bench did not finish in that run, so no logic figure of the split loop
+is given here. Every row that is not met stands in `signoff/pending` with its
+figure and reason, and `doc/failures.rst` gives the causes.
 
 `make datasheet` writes `doc/datasheet.rst` from the tables of the latest signoff
 run: every row by corner with the netlists that made it, and the plots of
 `doc/plots/` (the coil model's transfer impedance from `python3 -m model.coil
 --plot`, the eye at the comparator output at ss, a bathtub from the model, a
-training trace from the logic bench and the drawn cells, from `make plots`). The
-committed `doc/datasheet.rst` was made from the clean-clone CI run of commit
-d1ae1a4, and the eye at ss, the bathtub, the training trace and the routed logic
-in `doc/plots/` come from that run (`design/plots.py` and `flow/plot.py` in its
-clone).
+training trace from the logic bench and the drawn cells, from `make plots`).
+The committed `doc/datasheet.rst` was made from the clean-clone CI run of commit
+d1ae1a4, before the split loop and the present bench costs, and its open items
+were written again from the present `signoff/pending`.
 
-Bench costs, in CPU seconds a corner, from the clean-clone CI run of commit
-d1ae1a4 (the runs of a check share the 8 cores with each other and with the flow's
-build): the lane bench 4885 at tt, 4407 at ss and 8314 at ff, the fitted block
-benches that it shares with the blocks bench included (the interpolator sweeps
-take 805 to 994 each); the blocks bench 525 to 599 of its own; the code-skew
-bench 1280 to 1553 in its two runs; the aggressor bench 279 to 353; the
-comparator bench 5158 for its 33 runs; the logic bench 201. The flow's build took
-12,395 CPU seconds and 4384 s wall on 4 threads. The lane bench took 60 and 68
-minutes at ss and tt and 102 minutes at ff, whose main lane alone ran for
-over an hour; the spec group took 6,141 s and the faults 1,332 s. The whole run
-is far over the 30 minute aim and over CI's two hours (pending `ci_time`).
-After that run the benches' priorities were changed so that the lanes and the
-flow's build go first (`signoff/lane.toml`, `flow/run.sh`), and no whole check
-has finished with them.
+### Bench costs
+
+Each bench prints its CPU seconds, its own and those of the simulators that it
+runs. The budgets are those of a whole check of about 17,000 CPU seconds with its
+faults. The figures come from the same CI run, in which the runs of a check shared
+the 8 cores, so a figure under load is larger than the same run alone.
+
+| bench, each corner | CPU s in that run (tt, ss, ff) | wall s | budget, CPU s |
+| --- | --- | --- | --- |
+| lane (its fitted block benches, RTL training, the main lane and the two edge-order lanes) | 3638, 3385, 5835 | 2376, 2217, 3408 | 1800 |
+| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | stopped at its limit, 1870, stopped at its limit | 2587 at ss | 800 |
+| comparator (33 runs, 30 of them mismatch samples at tt) | 18 to 33 a run, 797 in all | 140 to 246 at the corners | 25 a run |
+| code skew | 571, 476, 589 | 547 to 662 | 300 |
+| aggressor | 219, 191, 222 | 835 to 1436 | 300 |
+| logic (one corner, with its own tt fitted benches) | stopped at its limit | | 700 |
+| flow (one corner, 4 threads) | stopped unfinished | | 3600, 15 min wall |
+
+The benches that finished used 17,794 CPU seconds. The lane bench splits at tt
+into 1634 CPU seconds of fitted block benches (the two interpolator sweeps 738 and
+764), 3 of RTL training, 1089 for the main lane of 156 bits and 895 for the two
+edge-order lanes. The interpolator sweeps, which run twice in
+every bench that fits the model, and the lanes' own cost set these figures, and
+the budgets are not met (pending `budget_bench_cpu` and `ci_time`).
+
+Three cuts were checked by a rerun outside CI, on the work tree that became the
+commit named. The comparator bench steps at 15 ps in its pulse decks and 5 ps in
+its link and bridge decks, behind a behavioural drive (commit 0c5e71c). At half
+those steps every count was the same at tt, ss, ff and sample 21, peaks agreed
+within 0.1 mV or 1% and widths and times within 2 ps. Only the link's ring at ss
+moved by 0.15 mV (6.26 against 6.11 mV), which no row judges. The code-skew bench
+changes its code every 1 ns and 9/16 of a code (commit 14b31d2). At twice that
+spacing it gave the same counts at tt, ss and ff, and its narrowest pulse moved
+by 1.8, 4.6 and 2.8 ps (465.2 against 463.4 ps at tt). The lane starts its receive
+clocks at t = 0 and compares after 12 ns (commit 2c15d3d). At tt, 8 ns of
+settling against the old start with 16 ns moved the compared transition times by
+at most 0.32 ps, the clock edges by 1.22 ps and the margin by 0.09%. At ss, 12 ns
+against 16 ns moved them by 0.07 and 1.24 ps and the margin by 0.04%, and 8 ns
+left a clock edge 4.7 ps off, which is why the main lane takes 12 ns. The
+aggressor bench settles for 8 ns (commit 0c5e71c), and at ss a rerun with 16 ns
+gave the same eye widths and an eye loss of 0.004634 against 0.004635 UI. No cut
+of the interpolator sweep held its check at ss (`doc/failures.rst`), so it still
+dwells 5 ns on each code.
 
 ## Aggressor
 
@@ -142,78 +176,57 @@ tried at tt, this one lost the most eye. In the other copy the aggressor bridge
 rests with both low sides on. The samplers are clocked from bench sources through
 50 Ω at a fixed phase, and the interpolators and demux are left out, because the
 eye at the comparator output does not depend on the codes. Both eyes are measured
-as in the lane, after 16 ns of settling, and each comparator output is compared
-with the PRBS7 over 140 bits. Both copies are solved on one time grid, which
-follows every edge in the deck, so the quiet eye alone moved by up to 0.0016 UI
-when only the aggressor's phase changed. The figures are in the results table
-above. The coupled pulse at the victim's comparator input is 4.6 mV at tt and
-4.3 mV at ss (a `signoff sim` run of the bench outside CI), and neither copy made a
-bit error at any corner.
+as in the lane, after 8 ns of settling and over 128 bit periods, and each
+comparator output is compared with the PRBS7. Both copies are solved on one time
+grid, which follows every edge in the deck, so the quiet eye alone moves a little
+when only the aggressor's phase changes. The figures are in the results table
+above.
 
 ## Skewed corners
 
 `make skew` runs the comparator bench and the lane at sf and fs side by side, on
 the extracted comparator and rx_bias behind the other blocks' schematics, and
-writes `build/skew.md`. On a clean clone of commit dee6586, which has the present
-cells and layouts, both corners carried PRBS7 with no bit error (0 of 128 at sf,
-0 of 136 at fs), the ring was 7.0 and 0.3 mV, the eye 0.919 and 0.960 UI, the
-model's margin within 1.5% of the lane's, and the edge-order lanes drew net votes
-of 18 and 15 at sf and 16 and 15 at fs. The comparator missed no 98 mV pulse and
-toggled on no 22 mV pulse (pulse thresholds 60.0 mV at sf and 52.5 at fs). The
-later logic and model changes came after that run. `doc/corners.rst` has the
-tables.
+writes `build/skew.md`. It is a make target because it would outgrow a check.
+No run of it on a commit of the present history is recorded, so no sf or fs
+figure is given here, and `doc/corners.rst` keeps the crossed-corner runs of the
+single blocks.
 
 ## Logic flow
 
 `flow/run.sh` (`make flow`, and the bench flow of `signoff/lane.toml`) takes
 thocs_logic from `rtl/` through the stock OpenROAD flow on sky130hd, reading the
-SystemVerilog with yosys's `read_slang`. The SDC gives each slice's ck_word at 4
-ns and the register clock at 8 ns, port delays against each clock's mean
-arrival, and the crossings bounded to 4 ns with hold cut. The flow repairs at
-both corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin of 0.1 ns. The
-routed design is then timed with one corner loaded at a time, on the flow's own
-parasitics, with a 5% derate on cells and nets. A run of `flow/run.sh` outside
-CI on commit 411910d (the present RTL, beside a lane bench) routed the design
-with no violation, met hold at both corners (0.174 ns at ss_100C_1v60, 0.124 ns
-at ff_n40C_1v95) and setup at the fast corner (0.545 ns), and missed setup at
-the slow corner by 5.66 ns, on the loop's three-operand phase add. It took 3,627
-s wall and 10,801 CPU seconds on 4 threads. Before the checker's counts, the
-vote flags and the totals took registers, an earlier run gave −10.02 and −0.59
-ns. Pipelining the loop to meet the slow corner costs six cycles of latency,
-which the model shows halving the margin, so the slow corner stays open
-(`doc/failures.rst`, pending). The clock tree builder names its buffers with raw
-brackets, which the SPEF reader does not find, so `flow/timing.tcl` escapes
-those names before it reads the parasitics. `doc/plots/logic_routed.png` (made
-by `klayout -zz -r flow/plot.py`) shows the routed layout. The flow's `make lvs`
-fails as installed and is not run.
+SystemVerilog with yosys's `read_slang`. Every run builds afresh in its own
+folder (the signoff run's folder, or `build/flow` for `make flow`) and reads
+nothing that an earlier run left. Synthesis maps against the ss_100C_1v60
+Liberty, so that it sees the slow corner's depth, with ABC only in the Liberty
+mapping and no majority or four-way mux cells, which cost 0.7 and 1.1 ns there.
+The SDC gives each slice's ck_word at 4 ns and the register clock at 8 ns, port
+delays against each clock's mean arrival, and the crossings bounded to 4 ns with
+hold cut. The flow repairs at both corners, ss_100C_1v60 and ff_n40C_1v95, with a
+hold margin of 0.1 ns, after the clock tree for at most 50 passes and not again
+after global routing. The routed design is then timed with one corner loaded at a
+time, on the flow's own parasitics, with a 5% derate on cells and nets. The clock
+tree builder names its buffers with raw brackets, which the SPEF reader does not
+find, so `flow/timing.tcl` escapes those names before it reads the parasitics.
+The flow runs on 4 threads and repairs antennas once after detailed routing. The
+nets still over the antenna ratios are printed as `antenna_violations` and held
+by the project row `flow_antennas`. `doc/plots/logic_routed.png` (made by
+`klayout -zz -r flow/plot.py` from a `make flow` build) shows the routed layout.
+The flow's `make lvs` fails as installed and is not run.
 
-The build is the longest job of a check, so `make check` starts it first, in the
-background under a lock and at the lanes' priority, and the flow bench
-of `signoff/lane.toml` waits for it and prints its figures only if the build was
-made from the same RTL, SDC, flow settings and scripts (a hash in
-`build/flow/status`); otherwise the bench builds again. The flow runs on 4
-threads and repairs antennas once after detailed routing, where the stock flow
-does so up to five times, each time repeating pin access and routing. The nets
-still over the antenna ratios are printed as `antenna_violations` and held by the
-project row `flow_antennas`: 7 nets in the run above, 29 before the repair
-(pending).
+A build of the split loop outside CI, with the RTL and flow settings of commit
+4f1d878 at 40% utilisation, reached −2.43 ns of setup slack at ss_100C_1v60 and
++0.43 ns at ff_n40C_1v95 after the clock tree, with hold met at both (+0.27 and
++0.12 ns). Its detailed routing left 15,426 violations after the first pass and
+was stopped, and so was the flow bench of the clean-clone CI run of commit
+413a411, still routing after an hour. The flow now places at 30% utilisation.
+The slow corner stays open (pending `flow_setup_slow`). FLOW_TEST
 
 ## Release reading
 
-`signoff run signoff/comparator.toml --release` on a clean clone of commit
-9a01d49 ended SIGNOFF PASS: DRC, LVS, extraction, the drawn cells' pulse bench at
-tt, ss and ff and both faults passed, with nothing open. The comparator and
-rx_bias layouts of later commits are the same polygon for polygon. The release
-reading of `signoff/lane.toml` has no verdict. On clean clones of commits 9a01d49
-and b3bb49d it was stopped unfinished, the first when the machine ran out of
-memory beside a CI run and the second to leave the machine to CI. On a clean
-clone of commit 34fb215 it ran beside a `make skew` run and then beside a CI run:
-its lane bench (60-minute limit) and blocks bench (30-minute limit) did not
-finish at any corner on the shared machine, and its flow bench had not finished
-either, so its spec group ended FAIL with 15 of 54 items passed. It was stopped
-during its fault runs, so that the CI run beside it could finish, and printed no
-last line. Under the release bars every item of `signoff/pending` is an open item
-and fails, so that configuration is not released while the list holds rows.
+`signoff run --release` holds every item of `signoff/pending` as open and fails
+it, so neither configuration is released while the list holds rows. No release
+reading has been made on a commit of the present history.
 
 ## Comparator layout
 
@@ -246,14 +259,19 @@ bypass covers the whole cell, its bottom plate tied to vss along the lower edge
 and its top plate reaching the ct rail through a via stack. The cell is
 36.20 × 35.02 µm (1267.5 µm²), shown in `doc/plots/rx_bias_layout.png`. Magic
 extracts the marked poly body alone, so each damping resistor comes out as in the
-schematic (about 50 Ω at tt). The heads are in neither netlist: a hand estimate
+schematic (about 50 Ω at tt). The heads are in neither netlist: an estimate
 from the kit's contact resistance puts each near 16 Ω at tt, so the drawn
 damping is about a third above the simulated value.
 
 `make layout` writes both GDS files and runs `signoff run signoff/comparator.toml`,
 whose DRC (Magic's full rules and the kit's KLayout deck), LVS (Magic and netgen)
 and capacitance extraction are signoff's own, then `signoff extract` for the flat
-netlists in `build/extracted/`. In the clean-clone CI run of commit 35f020b, `signoff/comparator.toml` ended SIGNOFF PASS: DRC found no violation in either cell, LVS matched 25 devices and 6 ports of rx_comparator and 11 devices and 5 ports of rx_bias, the extraction put 67.8 fF of wiring on the comparator and 162.3 fF on rx_bias (121.8 fF of it on ct, from `signoff extract` outside CI), drawn_pulses missed no pulse and toggled on none at tt, ss and ff, and both faults were caught. In `signoff/lane.toml` both cells
+netlists in `build/extracted/`. In the clean-clone CI run of commit 413a411,
+`signoff/comparator.toml` ended SIGNOFF PASS: DRC found no violation in either
+cell, LVS matched 25 devices and 6 ports of rx_comparator and 11 devices and 5
+ports of rx_bias, the extraction put 67.8 fF of wiring on the comparator and
+162.3 fF on rx_bias, drawn_pulses missed no pulse and toggled on none at tt, ss
+and ff, and both faults were caught. In `signoff/lane.toml` both cells
 have their layouts, so the comparator, blocks, lane, aggressor and skewed-corner
 runs simulate the extracted comparator and rx_bias.
 
@@ -265,7 +283,20 @@ two 8-bit demux words into 16-bit words, takes Alexander votes on every ck_word
 cycle and closes a second-order bang-bang loop on the two interpolator codes. The
 proportional step is 0.5 code and the integrator carries 16 fraction bits, clamped
 at ±1000 ppm. The codes move two ck_word cycles after the samples that voted for
-them. The sequencer takes the vote flags a cycle later than the loop, and each
+them.
+
+The loop splits its arithmetic by speed, because a single-cycle 22-bit update
+does not fit the 4 ns ck_word cycle at ss_100C_1v60. The popcount of the eight
+votes is a 3:2 adder tree cut at the hold register that the votes already pass.
+A narrow phase of the code and the three fraction bits that kp[7:5] reaches takes
+one of three steps prepared a cycle ahead (the pending integral carry plus
+kp[7:5], minus it, or alone). A step moves the code by at most two, so the next
+code is picked from the present code's five neighbours, and the held vote picks
+last. kp[4:0] and the integrator enter a 13-bit fraction below the narrow phase,
+whose low byte and high part add a cycle apart, so their carry reaches the code
+two to three cycles later. The integrator takes each vote a cycle after the
+phase, and its clamp is decided by registered flags. `model/loop.py` follows this
+register for register. The sequencer takes the vote flags a cycle later than the loop, and each
 word's checker counts four cycles after the word, through a register for each
 stage of the count. Training runs through SETTLE (64 words), ACQUIRE (left only after both early
 and late votes, 1024-word time-out), CHECK (128 words with no checker error and at
@@ -315,9 +346,17 @@ transistor run through the coil model, the sampler's decision window and
 decision instants, and both interpolator tables with the edges of both clock
 phases. `model/loop.py` is the loop's and the training's integer arithmetic,
 held equal to `rtl/` cycle for cycle by the logic bench. `model/rows.py` runs the
-tracking, wake, training and bathtub estimates. Each estimate assumes 3 ps rms
-Gaussian jitter on the reference and nothing else random. The sinusoidal jitter
-and the frequency offset move the transmitted edges. A slice that has not reached
+tracking, wake, training and bathtub estimates. Each estimate assumes Gaussian
+jitter on the reference, drawn at 3.01 ps rms, and nothing else random. The
+sinusoidal jitter and the frequency offset move the transmitted edges. The
+conditions that the tracking and wake rows print are measured on the Link's own
+edges in the run that is judged. A least-squares fit of a line and a sinusoid to
+the transmitted edge times gives the frequency offset, the jitter's amplitude and
+its frequency. The rms of every sampler clock edge's distance from its
+jitter-free time gives the reference jitter, which is drawn at 3.01 ps so that
+the rms of 2·10^6 edges stays above 3 ps. A line with a step at the idle, fitted
+to the transmitted bit boundaries, gives the drift across the idle. A condition
+that cannot be measured is not printed, so its row fails. A slice that has not reached
 TRACK after 8192 words, twice the limit, gets that bound as its training figure
 and no tracking or wake figure, so those rows fail; a slice that leaves TRACK
 while tracking goes on as the logic would, and its errors count.
@@ -327,45 +366,45 @@ while tracking goes on as the logic would, and its errors count.
 signoff plants four faults, each a patch in `tests/faults/` whose first lines say
 that it is a deliberate test bug, in a copy of the project, and each must fail a
 check that passes without it. The two faults of `signoff/comparator.toml` were
-caught in the clean-clone CI run of commit 35f020b. The two of `signoff/lane.toml`
-were last seen caught in the clean-clone CI run of commit 8ec1996; in the run of
-35f020b they had not yet run when this was written.
+caught in the clean-clone CI run of commit 413a411. The faults of
+`signoff/lane.toml` did not run in that run, which did not end.
 
 | fault | slip | caught by | figure in that run |
 | --- | --- | --- | --- |
-| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | no calibration failure reported |
-| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | training_words, through the model fitted on the faulty interpolator | 8192 words (training never ends) at tt, ss and ff |
+| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | not run in that run |
+| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | the logic bench (logic_bench), whose slices train on the model that it fits to the faulty interpolator at tt | not run in that run |
 | bias_replica_pmos | the replica's input pmos in rx_bias is the standard pfet_01v8, not the lvt device of the comparator's inverters, in the schematic and in the layout (no lvtn box), so LVS still matches | drawn_pulses of `signoff/comparator.toml`, on the extracted rx_bias | 32 wrong toggles at tt, ss and ff |
 | comparator_open_contact | the poly contact that ties two latch nmos gates to nr is left out of the layout | LVS of the drawn comparator | 14 nets in the layout, 13 in the schematic |
 
-The blocks bench at tt on the cells, benches and model of commit 9377132 with
-pi_quadrature_polarity (a run outside CI, schematic) gave 64 interpolator
-reversals and a model training that ends in FAIL (checker errors) at word 2124.
+The interpolator fault was aimed at the blocks bench's training row before. The
+logic bench fits its own model on the interpolator sweeps at tt, so the same slip
+is caught by one run where the blocks bench took three. On a copy of commit
+14b31d2 with the fault applied and the logic bench given its cells as in the
+next commits (`signoff sim` of the logic bench at tt, outside CI, extracted
+comparator and rx_bias), 7 of 13 cases failed because no slice reached TRACK.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make lane CORNER=tt` | runs the block benches that the model needs, fits the link model, trains the RTL on it in Icarus, and carries PRBS7 through the whole transistor lane on the trained codes, then compares the lane's sampling margin with the model's |
+| `make lane CORNER=tt` | draws and extracts the comparator and rx_bias, then runs the block benches that the model needs on those extracted netlists, fits the link model, trains the RTL on it in Icarus, carries PRBS7 through the whole transistor lane on the trained codes and compares the lane's sampling margin with the model's; its table in `build/lane_tt.md` names the netlist of each drawn cell |
 | `make corners` | the lane at tt, ss and ff side by side, with a table in `build/corners.md` |
 | `make blocks CORNER=tt` | every block bench, then the model's tracking, wake, training and bathtub estimates |
-| `make logic` | the cocotb bench of eight slices on the model, the Icarus reset test and the latch check |
+| `make logic` | the tt block benches that the model is fitted on, then the cocotb bench of eight slices on that model, the Icarus reset test and the latch check |
 | `make comparator CORNER=tt` | the comparator's pulse bench (32 pulses of 98 mV and 32 of 22 mV through the receive coil, and an amplitude search) |
 | `make layout` | draws the comparator and rx_bias, runs `signoff run signoff/comparator.toml` (DRC, LVS, extraction, the drawn cells' pulse bench and their two faults) and writes the extracted netlists |
 | `make skew` | the comparator bench and the lane at sf and fs side by side, on the extracted comparator and rx_bias, with a table in `build/skew.md` |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed routed at the slow and fast corners with 5% derate (`flow/run.sh`) |
 | `make plots` | the eye, bathtub and training plots from the latest signoff run of `signoff/lane.toml` (run first if absent), and the layout plots |
 | `make datasheet` | `make plots`, then `doc/datasheet.rst` from signoff's tables (`RUN="..."` names the run) |
-| `make check` | the test command: the flow's build in the background, pytest, then `signoff run` on the configurations in `signoff/`, side by side |
+| `make check` | the test command: pytest beside `signoff run` on the configurations in `signoff/`, which run side by side |
 | `make coils CORNER=tt` | writes the coil subcircuits into `build/coils/` and prints their figures |
 | `make tables CORNER=tt` | writes the gm/ID and FO4 tables into `build/tables/` |
 
 A crossed corner (`ss_cold`, `ff_hot_low`, `ff_rc_high`, `ss_rc_low`, `sf`,
 `fs`, defined in `thocs/spice.py`) is run by setting `CORNER`. `make` installs the
 Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs
-what it uses and calls `make check`. `python3 -m model.link params --corner tt
---out benches/logic/params_tt.json` regenerates the model parameters that the
-logic bench uses.
+what it uses and calls `make check`.
 
 ## Tools
 
