@@ -222,9 +222,10 @@ was stopped, and so was the flow bench of the clean-clone CI run of commit
 413a411, still routing after an hour. The flow now places at 30% utilisation.
 The slow corner stays open (pending `flow_setup_slow`). A build of commit
 1f2d0b2 at 30% utilisation, alone on the machine on 4 threads and outside CI,
-reached detailed routing after 21 minutes and had 2,576 violations at 40% of the
-first pass, where the build at 40% utilisation had 8,483 at 80%. It had not
-finished when this was written, so no routed figure of the split loop is given.
+reached detailed routing after 21 minutes and still had 14,219 violations after
+the first pass (15,426 at 40% utilisation), so the lower utilisation does not
+remove the congestion. It had not finished when this was written, so no routed
+figure of the split loop is given.
 
 ## Release reading
 
