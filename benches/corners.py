@@ -90,19 +90,30 @@ def joined_netlist(extracted, cells, path):
     return list(sources)
 
 
-def simulated_netlist(deck, cell):
-    """'extracted' or 'schematic', from the comment line just above the cell's one definition in the deck's includes."""
+def cell_definitions(deck, cell):
+    """Each definition of cell in the deck's includes: (kind, file, the comment line above it).
+
+    kind is 'extracted' when that comment is the header of signoff's extraction, else 'schematic'.
+    """
     deck = Path(deck)
-    kinds = []
+    found = []
     for name in INCLUDE.findall(deck.read_text()):
         path = Path(name.strip("\"'"))
-        text = (path if path.is_absolute() else deck.parent / path).read_text()
+        path = path if path.is_absolute() else deck.parent / path
+        text = path.read_text()
         for match in re.finditer(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
-            above = text[:match.start()].rstrip("\n").rsplit("\n", 1)[-1]
-            kinds.append("extracted" if extracted_header(above, cell) else "schematic")
-    if len(kinds) != 1:
-        raise ValueError(f"{deck} defines {cell} {len(kinds)} times through its includes")
-    return kinds[0]
+            above = text[:match.start()].rstrip("\n").rsplit("\n", 1)[-1].strip()
+            kind = "extracted" if extracted_header(above, cell) else "schematic"
+            found.append((kind, path, above if above.startswith("*") else ""))
+    return found
+
+
+def simulated_netlist(deck, cell):
+    """'extracted' or 'schematic', from the comment line just above the cell's one definition in the deck's includes."""
+    found = cell_definitions(deck, cell)
+    if len(found) != 1:
+        raise ValueError(f"{deck} defines {cell} {len(found)} times through its includes")
+    return found[0][0]
 
 
 def printed_figures(text):

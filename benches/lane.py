@@ -580,24 +580,12 @@ def shifted_lanes(corner, workdir, params, codes):
 
 
 def netlist_sources(deck, cells=CHECKED_CELLS):
-    """Where a composed deck takes each cell from: (kind, file, the comment line above its definition).
+    """Where a composed deck takes each cell from: (kind, file, the comment line above its definition)."""
+    from benches.corners import cell_definitions
 
-    kind is 'extracted' when that comment is the header of signoff's extraction, else 'schematic'.
-    """
-    from benches.corners import INCLUDE, extracted_header
-
-    deck = Path(deck)
     sources = {}
     for cell in cells:
-        found = []
-        for name in INCLUDE.findall(deck.read_text()):
-            path = Path(name.strip("\"'"))
-            path = path if path.is_absolute() else deck.parent / path
-            text = path.read_text()
-            for match in re.finditer(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
-                above = text[:match.start()].rstrip("\n").rsplit("\n", 1)[-1].strip()
-                kind = "extracted" if extracted_header(above, cell) else "schematic"
-                found.append((kind, path, above if above.startswith("*") else ""))
+        found = cell_definitions(deck, cell)
         if len(found) != 1:
             raise spice.SimulationError(f"{deck} defines {cell} {len(found)} times through its includes")
         sources[cell] = found[0]
