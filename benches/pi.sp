@@ -10,24 +10,8 @@ rsrc_ib src_ib ck_ib 50
 rsrc_q src_q ck_q 50
 rsrc_qb src_qb ck_qb 50
 
-* the code register takes two cycles to pass a new code and at ss the output takes up to three more to settle,
-* so each code is held for 5 ns and only its last edge is taken
-.param settle=16n step=5n
-
-* gray count through all 64 codes, one code per step, then 0 again
-* below the top bit, bit k rises at step 2^k and falls at step 3*2^k, with a period of 2^(k+2) steps
-vcode0 s0 0 pulse(0 {vdd} {settle+1*step} 100p 100p {2*step-100p} {4*step})
-vcode1 s1 0 pulse(0 {vdd} {settle+2*step} 100p 100p {4*step-100p} {8*step})
-vcode2 s2 0 pulse(0 {vdd} {settle+4*step} 100p 100p {8*step-100p} {16*step})
-vcode3 s3 0 pulse(0 {vdd} {settle+8*step} 100p 100p {16*step-100p} {32*step})
-vcode4 s4 0 pulse(0 {vdd} {settle+16*step} 100p 100p {32*step-100p} {64*step})
-vcode5 s5 0 pulse(0 {vdd} {settle+32*step} 100p 100p {32*step-100p} {64*step})
-rcode0 s0 code0 1k
-rcode1 s1 code1 1k
-rcode2 s2 code2 1k
-rcode3 s3 code3 1k
-rcode4 s4 code4 1k
-rcode5 s5 code5 1k
+* the code pins come from a counter on ck that the bench module writes: it moves them just after every fourth
+* rising edge of ck, far from the register's edge, in a gray count through all 64 codes and on to 0 again
 
 * idle held low, as in the lane
 vidle sidle 0 0
@@ -48,15 +32,15 @@ xsamp_fall samp_d samp_db ckb samp_q1 samp_qb1 vdd_samp 0 sampler
 cspine_ck ck 0 7.5f
 cspine_ckb ckb 0 7.5f
 
-* start-up state of the interpolator (self-biased inverters near their trip point, latches held
-* at code 0 with the gate open): benches/blocks/pi.py writes it, from the one definition that the lane uses
+* start-up state of the interpolator (latches held at the counter's first code with the gate open):
+* benches/blocks/pi.py writes it, from the one definition that the lane uses
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ck_i) v(ck) v(ckb) i(vpi)
-tran 1p 346n 0 20p
-wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi)
+save v(ck_i) v(ck) v(ckb) i(vpi) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 1p 276n 0 20p
+wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

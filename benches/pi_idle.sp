@@ -34,8 +34,8 @@ xsamp_fall samp_d samp_db ckb samp_q1 samp_qb1 vdd_samp 0 sampler
 cspine_ck ck 0 7.5f
 cspine_ckb ckb 0 7.5f
 
-* start-up state of the interpolator (self-biased inverters near their trip point, latches held
-* at code 0 with the gate shut): benches/blocks/pi.py writes it, from the one definition that the lane uses
+* start-up state of the interpolator (latches held at code 0 with the gate shut): benches/blocks/pi.py
+* writes it, from the one definition that the lane uses
 
 .control
 set num_threads=1

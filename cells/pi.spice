@@ -483,28 +483,38 @@ xr2n mx_n fl_n vss sky130_fd_pr__res_high_po w=0.35 l=7.05
 xc2p fl_p vdd sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xc2n fl_n vdd sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
-* cml to cmos, ac coupled into self-biased inverters
-* the feedback resistor centres each inverter on its own trip point, so duty cycle holds over corners
-* 40 fF coupling, ten times the inverter gate
-xcap fl_p sb_p sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-xcan fl_n sb_n sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-* 250 kohm feedback, bias settles in about 11 ns
-xrfp sb_p se_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrfn sb_n se_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-* about 25 ua at the trip point, 30 ua/um at vgs 0.85, gm/id table
-xcv1pp se_p sb_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcv1pn se_p sb_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcv1np se_n sb_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcv1nn se_n sb_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcv2pp c2_p se_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcv2pn c2_p se_p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcv2np c2_n se_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcv2nn c2_n se_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* weak cross coupling keeps both sides complementary
-xxcpp c2_n c2_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xxcpn c2_n c2_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xxcnp c2_p c2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xxcnn c2_p c2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cml to cmos, a symmetric amplifier dc coupled to the mixer
+* each output is pulled up by a copy of one input current and down by a copy of the other, so it swings
+* nearly rail to rail, turns where the inputs cross whatever the trip point behind it, and slews alike both ways
+* 60 ua tail, four unit sources
+xat ta nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* inputs, gm/id about 12 at 30 ua, 18 ua/um, gm/id table
+xaip mp fl_p ta vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xain mn fl_n ta vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* pmos loads and their copies, gm/id about 8 at 30 ua, 9 ua/um, which keeps the inputs in saturation at
+* ss, 1.71 v and -40 c
+xadp mp mp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xadn mn mn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xaup se_p mn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xaun se_n mp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xacp kp mp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xacn kn mn vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* nmos mirrors for the pull-downs, gm/id about 11 at 30 ua
+xakp kp kp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xakn kn kn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xadwp se_p kp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xadwn se_n kn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* inverters with pmos three times the nmos, so that they trip near the middle of the amplifier's swing,
+* which stops short of the supply at ss and -40 c
+xcv2pp c2_p se_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcv2pn c2_p se_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcv2np c2_n se_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcv2nn c2_n se_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak cross coupling, about a third of the inverters' drive, averages the edges of the two sides
+xxcpp c2_n c2_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxcpn c2_n c2_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxcnp c2_p c2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxcnn c2_p c2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clock drivers for both register ranks, synchroniser, counter and gate, eighteen flops
 * the last stage is half as wide again as it was for twelve, so the register edge keeps its place
 xcv3pp c3_p c2_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -520,6 +530,12 @@ cw_fl_p fl_p vss 1.5f
 cw_fl_n fl_n vss 1.5f
 cw_se_p se_p vss 1.5f
 cw_se_n se_n vss 1.5f
+* wire, about 5 um each
+cw_ta ta vss 0.75f
+cw_mp mp vss 0.75f
+cw_mn mn vss 0.75f
+cw_kp kp vss 0.75f
+cw_kn kn vss 0.75f
 * wire, about 15 um each
 cw_c2_p c2_p vss 2.25f
 cw_c2_n c2_n vss 2.25f

@@ -285,20 +285,21 @@ def clock_edges(rises, duties, period):
 
 
 def test_code_phases_and_duty():
-    period, step, settle = 1e-9, 10e-9, 2e-9
+    period, hold, warm = 1e-9, 2, 1
     phases = np.array([0.1, 0.35, 0.6, 0.85, 0.05]) * period
     duties = np.array([0.5, 0.46, 0.53, 0.5, 0.49])
-    t = np.arange(0, settle + 5 * step + 2e-9, 2 * PS)
+    last = pi.reading_edge(phases.size - 1, hold, warm) + 2
+    t = np.arange(0, (last + 2) * period, 2 * PS)
     reference = np.arange(0.3e-9, t[-1] - period, period)
     ck_i = pwl(t, 0.0, *clock_edges(reference, np.full(reference.size, 0.5), period), 20 * PS)
     rises, duty = [], []
-    for k in range(phases.size):
-        count = int(step / period)
-        start = settle + k * step + 0.3e-9 + phases[k]
-        rises += list(start + period * np.arange(count - 1))
-        duty += [duties[k]] * (count - 1)
+    for number in range(1, last + 1):
+        # the step whose reading edge is the first at or after this edge
+        step = min(max(int(np.ceil((number - pi.reading_edge(0, hold, warm)) / hold)), 0), phases.size - 1)
+        rises.append(number * period + 0.3e-9 + phases[step])
+        duty.append(duties[step])
     ck = pwl(t, 0.0, *clock_edges(rises, duty, period), 20 * PS)
-    found_period, found_phases, found_duties = pi.code_phases(t, ck_i, ck, VDD, settle=settle, step=step,
+    found_period, found_phases, found_duties = pi.code_phases(t, ck_i, ck, VDD, hold=hold, warm=warm,
                                                               steps=phases.size)
     assert found_period == pytest.approx(period, rel=1e-9)
     assert found_phases == pytest.approx(phases, abs=1e-15)
@@ -314,10 +315,10 @@ def test_worst_duty_either_side(duties, expected):
 def test_code_phases_missing_edges():
     t = np.arange(0, 20e-9, 2 * PS)
     ck_i = pwl(t, 0.0, *clock_edges(np.arange(0.3e-9, 19e-9, 1e-9), np.full(19, 0.5), 1e-9), 20 * PS)
-    with pytest.raises(ValueError, match="rising edges"):
-        pi.code_phases(t, ck_i, np.zeros_like(t), VDD, settle=2e-9, step=4e-9, steps=3)
+    with pytest.raises(ValueError, match="counting edges"):
+        pi.code_phases(t, ck_i, np.zeros_like(t), VDD, hold=2, warm=1, steps=3)
     with pytest.raises(ValueError, match="too few"):
-        pi.code_phases(t, np.zeros_like(t), ck_i, VDD, settle=2e-9, step=4e-9, steps=3)
+        pi.code_phases(t, np.zeros_like(t), ck_i, VDD, hold=2, warm=1, steps=3)
 
 
 PERIOD = 1e-9

@@ -617,17 +617,17 @@ def test_pi_complement_of_a_synthetic_sweep(tmp_path):
     from tests.waves import pwl
 
     step = 2e-12
-    stop = pi.SETTLE + (pi.CODES + 1.5) * pi.STEP
+    last = pi.reading_edge(pi.CODES) + 2
+    stop = (last + 1) * 1e-9
     t = np.arange(0.0, stop, step)
     rises, falls = [], []
-    for period in range(int(stop / 1e-9) + 1):
-        start = period * 1e-9
-        code = int(np.clip((start - pi.SETTLE) // pi.STEP, 0, pi.CODES)) % pi.CODES
-        rise = start + 100e-12 + 15.625e-12 * code
+    for number in range(1, last + 1):
+        # the code whose reading edge is the first at or after this edge
+        code = int(np.clip(np.ceil((number - pi.reading_edge(0)) / pi.HOLD), 0, pi.CODES)) % pi.CODES
+        rise = number * 1e-9 + 100e-12 + 15.625e-12 * code
         rises.append(rise)
         falls.append(rise + 510e-12)
     edges = sorted([(time, 1.8) for time in rises] + [(time, 0.0) for time in falls])
-    edges = [(time, level) for time, level in edges if 30e-12 < time < stop - 30e-12]
     ck = pwl(t, 0.0, [time for time, _ in edges], [level for _, level in edges], 60e-12)
     ck_i = clock_wave(t, 0.0, 1e-9, 60e-12, 1.8, 0.0)
     write_columns(tmp_path / "pi_sweep.txt", t, {"v(ck_i)": ck_i, "v(ck)": ck, "v(ckb)": 1.8 - ck})

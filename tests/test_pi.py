@@ -1,10 +1,12 @@
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches.blocks import pi
+from thocs.measure import crossings, load_wrdata
 from waves import pwl
 
 VDD = 1.8
@@ -95,11 +97,11 @@ def test_source_follows_schedule():
 
 def test_decks_match_the_module():
     sweep = (BENCHES / "pi.sp").read_text()
-    params = dict(re.findall(r"(\w+)=([\d.]+)n", re.search(r"^\.param settle=.*$", sweep, re.M).group(0)))
-    assert float(params["settle"]) * 1e-9 == pytest.approx(pi.SETTLE)
-    assert float(params["step"]) * 1e-9 == pytest.approx(pi.STEP)
     stop = float(re.search(r"^tran \S+ ([\d.]+)n", sweep, re.M).group(1)) * 1e-9
-    assert stop >= pi.SETTLE + (pi.CODES + 1) * pi.STEP
+    assert stop >= pi.sweep_stop()
+    assert "vcode" not in sweep and "pulse" not in sweep.split("* idle held low")[1]
+    saved = re.search(r"^wrdata pi_sweep.txt (.*)$", sweep, re.M).group(1).split()
+    assert saved[:3] == ["v(ck_i)", "v(ck)", "v(ckb)"] and all(f"v(code{bit})" in saved for bit in range(6))
     idle = (BENCHES / "pi_idle.sp").read_text()
     stop = float(re.search(r"^tran \S+ ([\d.]+)n", idle, re.M).group(1)) * 1e-9
     assert stop >= pi.idle_schedule()[-1][1] + 10 * PERIOD
@@ -107,19 +109,135 @@ def test_decks_match_the_module():
     assert pi.CELLS[0] == "dff"
 
 
-def test_sweep_drives_a_gray_count():
-    sweep = (BENCHES / "pi.sp").read_text()
-    step = pi.STEP
-    for code in range(pi.CODES + 1):
-        time = pi.SETTLE + (code + 0.5) * step
-        pins = 0
-        for bit in range(6):
-            timing = r"{settle\+(\d+)\*step} 100p 100p {(\d+)\*step-100p} {(\d+)\*step}"
-            delay, width, period = re.search(rf"^vcode{bit} s{bit} 0 pulse\(0 {{vdd}} {timing}\)", sweep, re.M).groups()
-            phase = (time - pi.SETTLE - int(delay) * step) % (int(period) * step)
-            if time > pi.SETTLE + int(delay) * step and phase < int(width) * step:
-                pins |= 1 << bit
-        assert pins == pi.gray(code % pi.CODES)
+def test_reading_edges():
+    assert pi.reading_edge(0, hold=2, warm=3) == 10
+    assert pi.reading_edge(64, hold=2, warm=3) == 138
+    assert pi.reading_edge(1, hold=4, warm=3) - pi.reading_edge(0, hold=4, warm=3) == 4
+    assert pi.sweep_stop(hold=2, warm=3) == pytest.approx(140e-9)
+    assert pi.sweep_stop(hold=3, warm=3) == pytest.approx(208e-9)
+    assert pi.sweep_stop() == pytest.approx(276e-9)
+
+
+@pytest.mark.parametrize("hold, warm", [(0, 3), (-1, 3), (2, 0), (2, 64)])
+def test_counter_rejects_a_bad_schedule(hold, warm):
+    with pytest.raises(ValueError):
+        pi.code_counter(VDD, hold, warm)
+
+
+def _counter_run(tmp_path, hold, warm, stop):
+    deck = ["counter", "vck ck 0 pulse(0 1.8 0.3n 40p 40p 460p 1n)", pi.code_counter(VDD, hold, warm)]
+    deck += [f"cpin{bit} code{bit} 0 1f" for bit in range(6)]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e9:g}n 0 20p",
+             "wrdata pins.txt v(ck) " + " ".join(f"v(code{bit})" for bit in range(6)), ".endc", ".end"]
+    (tmp_path / "counter.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "counter.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    wave = load_wrdata(tmp_path / "pins.txt", ["v(ck)"] + [f"v(code{bit})" for bit in range(6)])
+    return wave["time"], [wave[f"v(code{bit})"] for bit in range(6)], wave["v(ck)"]
+
+
+@pytest.mark.parametrize("hold", [1, 2, 3])
+def test_counter_drives_a_gray_count(tmp_path, hold):
+    t, pins, ck = _counter_run(tmp_path, hold, 3, pi.sweep_stop(hold, 3))
+    pi.check_pins(t, pins, ck, VDD, hold=hold, warm=3)
+    # one pin moves at a time, just after a counting edge
+    changes = np.sort(np.concatenate([crossings(t, pin, VDD / 2) for pin in pins]))
+    assert changes.size >= pi.CODES + 3
+    assert np.diff(changes) == pytest.approx(hold * PERIOD, abs=2 * PS)
+    assert np.all((changes - 0.3e-9) % PERIOD < 0.1e-9)
+    with pytest.raises(ValueError, match="pins hold"):
+        pi.check_pins(t, pins, ck, VDD, hold=hold, warm=2)
+    with pytest.raises(ValueError, match="pins hold"):
+        pi.check_pins(t, pins[::-1], ck, VDD, hold=hold, warm=3)
+
+
+def test_counter_with_a_longer_hold(tmp_path):
+    t, pins, ck = _counter_run(tmp_path, 4, 2, 30e-9)
+    pi.check_pins(t, pins, ck, VDD, hold=4, warm=2, steps=5)
+    with pytest.raises(ValueError, match="counting edges"):
+        pi.check_pins(t, pins, ck, VDD, hold=4, warm=2, steps=8)
+
+
+# code phases
+
+def sweep_waves(phases, hold=pi.HOLD, warm=pi.WARM, high=0.5, lost=None, early=0.0):
+    """ck_i, and ck whose hold edges up to each step's reading edge lie at that step's phase after ck_i.
+
+    The edges other than the reading edges lie early by the given time.
+    """
+    # unwrapped, as the interpolator turns: a step that wraps lengthens one period instead of losing an edge
+    steps = (np.diff(phases) + PERIOD / 2) % PERIOD - PERIOD / 2
+    phases = phases[0] + np.concatenate(([0.0], np.cumsum(steps)))
+    edges = []
+    for step, phase in enumerate(phases):
+        last = pi.reading_edge(step, hold, warm)
+        first = last - hold + 1 if step else 1
+        edges += [(number, phase - early * (number != last)) for number in range(first, last + 1)]
+    edges += [(edges[-1][0] + extra, edges[-1][1]) for extra in (1, 2)]
+    t = np.arange(0, (edges[-1][0] + 4) * PERIOD, 2 * PS)
+    reference = np.arange(0, t[-1], PERIOD)
+    ck_i = pwl(t, 0.0, np.ravel(np.column_stack([reference, reference + PERIOD / 2])),
+               np.tile([VDD, 0.0], reference.size), 20 * PS)
+    rises = np.array([number * PERIOD + phase for number, phase in edges])
+    widths = np.full(rises.size, high * PERIOD)
+    if lost is not None:
+        rises, widths = np.delete(rises, lost), np.delete(widths, lost)
+    times = np.ravel(np.column_stack([rises, rises + widths]))
+    ck = pwl(t, 0.0, times, np.tile([VDD, 0.0], rises.size), 20 * PS)
+    return t, ck_i, ck
+
+
+def test_code_phases_known_answer():
+    phases = 0.2e-9 + np.arange(pi.CODES + 1) * PERIOD / pi.CODES
+    phases[7] += 6 * PS
+    phases = phases % PERIOD
+    t, ck_i, ck = sweep_waves(phases, high=0.47)
+    period, found, duties = pi.code_phases(t, ck_i, ck, VDD)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert found == pytest.approx(phases, abs=0.2 * PS)
+    assert duties == pytest.approx(0.47, abs=1e-3)
+    # ckb starts high, counts on its falling edges and is read half a period earlier
+    _, complement, _ = pi.code_phases(t, ck_i, VDD - ck, VDD)
+    assert complement == pytest.approx((phases + 0.47 * PERIOD) % PERIOD, abs=0.2 * PS)
+
+
+def test_code_phases_take_the_reading_edge_not_a_neighbour():
+    phases = (0.5e-9 + np.arange(pi.CODES + 1) * PERIOD / pi.CODES) % PERIOD
+    t, ck_i, ck = sweep_waves(phases, hold=4, warm=2, early=30 * PS)
+    _, found, _ = pi.code_phases(t, ck_i, ck, VDD, hold=4, warm=2)
+    assert found == pytest.approx(phases, abs=0.2 * PS)
+    _, shifted, _ = pi.code_phases(t, ck_i, ck, VDD, hold=4, warm=1)
+    assert not np.allclose(shifted, phases, atol=1 * PS)
+
+
+def test_code_phases_garbled():
+    phases = np.full(pi.CODES + 1, 0.3e-9)
+    t, ck_i, ck = sweep_waves(phases)
+    short = t < 100e-9
+    with pytest.raises(ValueError, match="counting edges"):
+        pi.code_phases(t[short], ck_i[short], ck[short], VDD)
+    with pytest.raises(ValueError, match="too few"):
+        pi.code_phases(t, np.zeros_like(t), ck, VDD)
+    with pytest.raises(ValueError):
+        pi.code_phases(t, ck_i, ck[:-1], VDD)
+
+
+def test_a_lost_pulse_is_counted_as_missing():
+    # the counter loses the pulse too, so the readings go on one edge later
+    phases = np.full(pi.CODES + 1, 0.3e-9)
+    t, ck_i, ck = sweep_waves(phases, lost=40)
+    assert pi.missing_edges(t, ck, VDD, 5e-9, 130e-9, PERIOD) == 1
+    _, found, _ = pi.code_phases(t, ck_i, ck, VDD)
+    assert found == pytest.approx(phases, abs=0.2 * PS)
+
+
+def test_a_clock_that_stops_fails_the_reading():
+    phases = np.full(pi.CODES + 1, 0.3e-9)
+    t, ck_i, ck = sweep_waves(phases)
+    ck[t > 60e-9] = VDD
+    with pytest.raises(ValueError, match="counting edges"):
+        pi.code_phases(t, ck_i, ck, VDD)
+    with pytest.raises(ValueError, match="counting edges"):
+        pi.code_phases(t, ck_i, VDD - ck, VDD)
 
 
 # idle figures
@@ -241,24 +359,8 @@ def test_missing_edges_dead_clock():
         pi.missing_edges(t, np.zeros_like(t), VDD, 2e-9, 17e-9, PERIOD)
 
 
-def test_code_phases_survive_a_lost_pulse():
-    from benches.blocks import pi as pi_bench
-    from waves import pwl
 
-    vdd, period, step, settle = 1.8, 1e-9, 4e-9, 2e-9
-    t = np.arange(0, settle + 2 * step + 2e-9, 2e-12)
-    reference = np.arange(0.3e-9, t[-1] - period, period)
-    ck_i = pwl(t, 0.0, np.ravel(np.column_stack([reference, reference + period / 2])),
-               np.tile([vdd, 0.0], reference.size), 20e-12)
-    # step 0 at 0.85 period, step 1 at 0.9 period with its second pulse lost, two edges left
-    rises = list(settle + 0.3e-9 + 0.85e-9 + period * np.arange(4))
-    rises += [settle + step + 0.3e-9 + 0.9e-9 + period * index for index in (0, 2)]
-    times = np.ravel(np.column_stack([rises, np.array(rises) + period / 2]))
-    ck = pwl(t, 0.0, times, np.tile([vdd, 0.0], len(rises)), 20e-12)
-    _, phases, _ = pi_bench.code_phases(t, ck_i, ck, vdd, settle=settle, step=step, steps=2)
-    assert phases == pytest.approx([0.85e-9, 0.9e-9], abs=1e-13)
-    assert pi_bench.missing_edges(t, ck, vdd, settle, settle + 2 * step, period) == 1
-
+# start-up state
 
 def _held(text, instance):
     """Node values that the .ic lines of start_state hold, by node name inside the interpolator."""
@@ -285,9 +387,9 @@ def test_start_state_holds_the_code_in_the_register(code, pins, steps, quadrant)
     assert held["g"] == held["xfg.m"] == 1.8 and held["c2_p"] == 0
 
 
-def test_start_state_names_its_instance_and_keeps_bias_as_nodeset():
+def test_start_state_names_its_instance_and_holds_only_latches():
     text = pi.start_state("xrx.xpie", 0, 1.71)
-    assert text.splitlines()[0].startswith(".nodeset v(xrx.xpie.sb_p)=0.85")
+    assert text.startswith(".ic ") and ".nodeset" not in text
     assert all("xrx.xpie." in item for line in text.splitlines() for item in line.split()[1:])
 
 

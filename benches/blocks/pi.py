@@ -10,8 +10,10 @@ BENCHES = Path(__file__).resolve().parent.parent
 CELLS = ["dff", "pi", "sampler"]
 CODES = 64
 PERIOD = 1e-9
-SETTLE = 16e-9
-STEP = 5e-9
+# the counter holds each code for HOLD periods of ck and begins WARM codes ahead of code 0
+HOLD = 4
+WARM = 3
+COUNTER_EDGE = 100e-12
 
 # idle episodes: set at each eighth of the clock period, cleared at each eighth in another order
 IDLE_FIRST = 18e-9
@@ -41,17 +43,15 @@ def gray(code):
 def start_state(instance, code, vdd, gate_open=True):
     """Start-up state of one interpolator, as in a running slice holding this code.
 
-    instance is the interpolator's full path in the deck (xpi, xrx.xpid). Its clock chain has no dc
-    state behind its coupling caps, so the self-biased inverters start near their trip point
-    (nodeset), and its latches are held while the operating point is found (ic): clk low, both ranks of
-    the code register holding the code, the idle synchroniser and counter at 0 and the gate open or shut. As
-    mere nodesets the latches fell to their metastable midpoint at ff (clk and clkb both at 0.79 V),
-    and held latches that disagree with the code let the ff operating point fail as well.
+    instance is the interpolator's full path in the deck (xpi, xrx.xpid). Its latches are held while the
+    operating point is found (ic): clk low, both ranks of the code register holding the code, the idle
+    synchroniser and counter at 0 and the gate open or shut. As mere nodesets the latches fell to their
+    metastable midpoint at ff (clk and clkb both at 0.79 V), and held latches that disagree with the code let
+    the ff operating point fail as well.
     """
     if not 0 <= code < 64:
         raise ValueError(f"code {code} is outside 0 to 63")
     node = f"v({instance}.{{}})"
-    bias = " ".join(f"{node.format(name)}=0.85" for name in ("sb_p", "sb_n", "se_p", "se_n"))
     quadrant = (code >> 4) & 1
     held = {"c2_p": 0.0, "c3_n": 0.0}
     for bit in range(6):
@@ -66,9 +66,70 @@ def start_state(instance, code, vdd, gate_open=True):
         held[name] = 0.0
     held["xfg.m"] = held["g"] = vdd if gate_open else 0.0
     states = [f"{node.format(name)}={value:g}" for name, value in held.items()]
-    lines = [f".nodeset {bias}"]
-    lines += [(".ic " if index == 0 else "+ ") + " ".join(states[index:index + 6]) for index in range(0, len(states), 6)]
+    lines = [(".ic " if index == 0 else "+ ") + " ".join(states[index:index + 6]) for index in range(0, len(states), 6)]
     return "\n".join(lines) + "\n"
+
+
+def code_counter(vdd, hold=HOLD, warm=WARM):
+    """The sweep's code pins: a gray count on the rising edges of ck, one code every hold edges.
+
+    A one-hot ring of hold flops enables a six-bit binary counter once in hold edges, in XSPICE gates of
+    1 ps, and the gray code of the count reaches the pins through 100 ps ramps and 1 kohm. The count starts
+    warm codes ahead of code 0, so that it reaches code 0 on edge hold * warm.
+    """
+    if hold < 1:
+        raise ValueError(f"hold {hold} is under one edge")
+    if not 0 < warm < CODES:
+        raise ValueError(f"warm {warm} is outside 1 to {CODES - 1}")
+    start = CODES - warm
+    delays = "rise_delay=1p fall_delay=1p"
+    flop = "clk_delay=1p set_delay=1p reset_delay=1p " + delays
+    lines = [
+        "aclock [ck] [count_ck] counter_in",
+        f".model counter_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} {delays})",
+        f".model counter_flop d_dff({flop} ic=0)",
+        f".model counter_flop_set d_dff({flop} ic=1)",
+        f".model counter_and d_and({delays})",
+        f".model counter_xor d_xor({delays})",
+        f".model counter_buffer d_buffer({delays})",
+        f".model counter_out dac_bridge(out_low=0 out_high={vdd:g} t_rise={COUNTER_EDGE:g} t_fall={COUNTER_EDGE:g})",
+    ]
+    # ring, with the enable on its last flop
+    for stage in range(hold):
+        model = "counter_flop_set" if stage == 0 else "counter_flop"
+        lines.append(f"aring{stage} ring{(stage - 1) % hold} count_ck nul nul ring{stage} ring_b{stage} {model}")
+    lines.append(f"acarry0 ring{hold - 1} carry0 counter_buffer")
+    # binary count
+    for bit in range(6):
+        model = "counter_flop_set" if (start >> bit) & 1 else "counter_flop"
+        lines.append(f"acount{bit} next{bit} count_ck nul nul count{bit} count_b{bit} {model}")
+        lines.append(f"anext{bit} [count{bit} carry{bit}] next{bit} counter_xor")
+        if bit < 5:
+            lines.append(f"acarry{bit + 1} [carry{bit} count{bit}] carry{bit + 1} counter_and")
+    # gray code on the pins
+    for pin in range(5):
+        lines.append(f"agray{pin} [count{pin} count{pin + 1}] gray{pin} counter_xor")
+    gray = " ".join([f"gray{pin}" for pin in range(5)] + ["count5"])
+    lines.append(f"apins [{gray}] [{' '.join(f'spin{pin}' for pin in range(6))}] counter_out")
+    lines += [f"rcode{pin} spin{pin} code{pin} 1k" for pin in range(6)]
+    return "\n".join(lines) + "\n"
+
+
+def reading_edge(step, hold=HOLD, warm=WARM):
+    """Number of the counting edge (from 1) that reads code step, step 64 being code 0 after the wrap.
+
+    The counter moves to a code after edge m = hold * (warm + step), the register takes it on the next edge
+    and the weights follow on the one after. At ss they move 410 ps after a mixer crossing, and the output
+    follows slowly: edge m + 3 has barely moved, m + 4 is about four fifths of the way, and m + 5 and the ckb
+    edge half a period after it are settled. The next code cannot reach edge m + hold + 2 or the ckb edge
+    before it.
+    """
+    return hold * (warm + step) + hold + 2
+
+
+def sweep_stop(hold=HOLD, warm=WARM):
+    """Simulated time that holds the reading edge of the last step with a period to spare."""
+    return PERIOD * (reading_edge(CODES, hold, warm) + 2)
 
 
 def _period(t, v, vdd):
@@ -78,26 +139,54 @@ def _period(t, v, vdd):
     return float(np.mean(np.diff(rising))), rising
 
 
-def code_phases(t, ck_i, ck, vdd, settle=SETTLE, step=STEP, steps=CODES + 1):
-    """Phase of ck against ck_i (0 to one period) and ck duty cycle at the end of each code step."""
+def counting_edges(t, wave, vdd):
+    """Rising and falling edges of ck or ckb, and the edges on which the sweep's counter moves.
+
+    The counter counts the rising edges of ck from the start. ck starts low and ckb high, and the falling edges
+    of ckb are taken as ck's rising ones.
+    """
+    rising = crossings(t, wave, vdd / 2, 1)
+    falling = crossings(t, wave, vdd / 2, -1)
+    return rising, falling, falling if wave[0] > vdd / 2 else rising
+
+
+def code_phases(t, ck_i, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1):
+    """Phase against ck_i (0 to one period) and duty cycle of ck or ckb at each code step of the sweep.
+
+    Each step is read on the last rising edge up to its reading edge, which for ckb is the one half a period
+    earlier. The duty cycle is taken from the low time just before that edge, whose falling edge is settled too.
+    """
     period, reference = _period(t, ck_i, vdd)
-    rising = crossings(t, ck, vdd / 2, 1)
-    falling = crossings(t, ck, vdd / 2, -1)
+    rising, falling, counting = counting_edges(t, wave, vdd)
     phases, duties = [], []
-    for k in range(steps):
-        start, stop = settle + k * step, settle + (k + 1) * step
-        # the next code reaches the pins at stop and the register later, so every edge before stop has this code
-        edges = rising[(rising > start + step / 8) & (rising < stop)]
-        # a pulse lost on the code change still leaves two settled edges, and missing_edges counts the loss
-        if edges.size < 2:
-            raise ValueError(f"step {k}: {edges.size} rising edges of ck, expected at least 2")
-        last = edges[-1]
-        phases.append((last - reference[reference <= last][-1]) % period)
-        high = falling[(falling > edges[-2]) & (falling < edges[-1])]
-        if high.size != 1:
-            raise ValueError(f"step {k}: {high.size} falling edges of ck in one period")
-        duties.append((high[0] - edges[-2]) / (edges[-1] - edges[-2]))
+    for step in range(steps):
+        number = reading_edge(step, hold, warm)
+        if counting.size < number:
+            raise ValueError(f"step {step}: {counting.size} counting edges, the reading edge is number {number}")
+        end, before = counting[number - 1], counting[number - 2]
+        read = rising[(rising > before) & (rising <= end)]
+        if read.size != 1:
+            raise ValueError(f"step {step}: {read.size} rising edges in the counting period before the reading edge")
+        low = falling[(falling < read[0]) & (falling >= before)]
+        if low.size != 1:
+            raise ValueError(f"step {step}: {low.size} falling edges in the counting period before the reading edge")
+        phases.append((read[0] - reference[reference <= read[0]][-1]) % period)
+        duties.append(1.0 - (read[0] - low[0]) / period)
     return period, np.array(phases), np.array(duties)
+
+
+def check_pins(t, pins, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1):
+    """Raises unless the pins hold each step's gray code just after the counting edge that starts it."""
+    _, _, counting = counting_edges(t, wave, vdd)
+    for step in range(steps):
+        number = hold * (warm + step)
+        if counting.size < number + 1:
+            raise ValueError(f"step {step}: {counting.size} counting edges, {number + 1} needed")
+        middle = (counting[number - 1] + counting[number]) / 2
+        code = sum(int(np.interp(middle, t, pins[bit]) > vdd / 2) << bit for bit in range(6))
+        if code != gray(step % CODES):
+            raise ValueError(f"step {step}: pins hold {code:06b} after counting edge {number}, "
+                             f"expected {gray(step % CODES):06b}")
 
 
 def code_figures(period, phases):
@@ -254,24 +343,30 @@ def measure(corner, workdir, load="data"):
     vdd = corner["vdd"]
     workdir.mkdir(parents=True, exist_ok=True)
     loads = _loads(workdir, load)
-    # the sweep starts from code 0 with the gate open, as in a running slice (a gate that starts shut opens only
-    # when its counter wraps, after the first code step at ss and -40 c)
+    counter = workdir / "code_counter.spice"
+    counter.write_text(code_counter(vdd))
+    # the sweep starts on the counter's first code with the gate open, as in a running slice (a gate that starts
+    # shut opens only when its counter wraps)
     start_open = workdir / "start_open.spice"
-    start_open.write_text(start_state("xpi", 0, vdd, gate_open=True))
+    start_open.write_text(start_state("xpi", CODES - WARM, vdd, gate_open=True))
 
     begin = _child_cpu_seconds()
-    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[loads, start_open])
+    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[loads, counter, start_open])
     sweep_cpu = _child_cpu_seconds() - begin
-    wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt", ["v(ck_i)", "v(ck)", "v(ckb)", "i(vpi)"])
+    pins = [f"v(code{bit})" for bit in range(6)]
+    wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt", ["v(ck_i)", "v(ck)", "v(ckb)", "i(vpi)"] + pins)
     t = wave["time"]
+    check_pins(t, [wave[pin] for pin in pins], wave["v(ck)"], vdd)
     period, phases, duties = code_phases(t, wave["v(ck_i)"], wave["v(ck)"], vdd)
     delays, figures = code_figures(period, phases)
-    window = (t >= SETTLE) & (t <= SETTLE + (CODES + 1) * STEP)
+    _, _, counting = counting_edges(t, wave["v(ck)"], vdd)
+    start, stop = counting[HOLD * WARM - 1], counting[reading_edge(CODES) - 1]
+    window = (t >= start) & (t <= stop)
     figures["pi_supply_ma"] = float(-np.trapezoid(wave["i(vpi)"][window], t[window])
                                     / (t[window][-1] - t[window][0]) * 1e3)
     figures["pi_duty_pct"] = worst_duty_pct(duties)
-    figures["pi_missing_edges"] = missing_edges(t, wave["v(ck)"], vdd, SETTLE, SETTLE + (CODES + 1) * STEP, period)
-    edges = [slowest_edges(t, wave[name], vdd, SETTLE) for name in ("v(ck)", "v(ckb)")]
+    figures["pi_missing_edges"] = missing_edges(t, wave["v(ck)"], vdd, start, stop, period)
+    edges = [slowest_edges(t, wave[name], vdd, start) for name in ("v(ck)", "v(ckb)")]
     figures["pi_rise_ps"] = max(rise for rise, _ in edges) * 1e12
     figures["pi_fall_ps"] = max(fall for _, fall in edges) * 1e12
     figures["pi_sweep_cpu_s"] = sweep_cpu
