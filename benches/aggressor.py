@@ -72,22 +72,23 @@ def write_stimulus(path, corner, bits, other_bits, tstop):
     # victims, one set of sources each
     for copy in COPIES:
         text.append(lane.clock_source(f"cktx_{copy}", f"ck_tx_{copy}", lane.TX_START, vdd))
-        text.append(lane.clock_source(f"cktxb_{copy}", f"ck_txb_{copy}", lane.TX_START + PERIOD / 2, vdd))
+        text.append(lane.clock_source(f"cktxb_{copy}", f"ck_txb_{copy}", lane.TX_START, vdd, inverted=True))
         text.append(lane.data_source(f"deven_{copy}", f"d_even_{copy}", bits[0::2], lane.TX_START - PERIOD, vdd))
         text.append(lane.data_source(f"dodd_{copy}", f"d_odd_{copy}", bits[1::2], lane.TX_START - PERIOD, vdd))
         data_rise = lane.RX_START + DATA_CLOCK_DELAY
         text.append(lane.clock_source(f"ckd_{copy}", f"ck_d_{copy}", data_rise, vdd))
-        text.append(lane.clock_source(f"ckdb_{copy}", f"ck_db_{copy}", data_rise + PERIOD / 2, vdd))
+        text.append(lane.clock_source(f"ckdb_{copy}", f"ck_db_{copy}", data_rise, vdd, inverted=True))
         text.append(lane.clock_source(f"cke_{copy}", f"ck_e_{copy}", data_rise + UI / 2, vdd))
-        text.append(lane.clock_source(f"ckeb_{copy}", f"ck_eb_{copy}", data_rise + UI / 2 + PERIOD / 2, vdd))
+        text.append(lane.clock_source(f"ckeb_{copy}", f"ck_eb_{copy}", data_rise + UI / 2, vdd, inverted=True))
 
     # aggressor
     start = lane.TX_START - AGGRESSOR_LEAD
     text.append(lane.clock_source("ckagg", "ck_agg", start, vdd))
-    text.append(lane.clock_source("ckaggb", "ck_aggb", start + PERIOD / 2, vdd))
+    text.append(lane.clock_source("ckaggb", "ck_aggb", start, vdd, inverted=True))
     text.append(lane.data_source("deagg", "d_even_agg", other_bits[0::2], start - PERIOD, vdd))
     text.append(lane.data_source("doagg", "d_odd_agg", other_bits[1::2], start - PERIOD, vdd))
 
+    text.append(lane.OPERATING_POINT)
     text.append(f".tran 10p {tstop:.4e} 0 20p\n")
     Path(path).write_text("\n".join(text))
 

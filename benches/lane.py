@@ -56,6 +56,9 @@ VOTE_LINE = re.compile(r"^(words|early_total|late_total) = (\d+)$")
 COMPARED_WORDS = 16
 TIE_LINE = re.compile(r"^rtie_(dcode|ecode)([0-5])\s+(\S+)\s+(\S+)\s+\S+\s*$")
 CHECKED_CELLS = ("rx_comparator", "rx_bias")
+# Newton's direct solve of a whole lane's operating point did not converge at tt or ff in its 100 iterations, each
+# of which costs about 0.45 CPU s with every device evaluated, so gmin stepping starts at once
+OPERATING_POINT = ".option noopiter\n"
 
 
 def bits_until(words, settle):
@@ -215,10 +218,15 @@ def trained_codes(workdir):
 
 # lane
 
-def clock_source(name, node, first_rise, vdd):
-    high = PERIOD / 2 - CLOCK_EDGE
-    return (f"v{name} {node}_src 0 pulse(0 {vdd} {first_rise:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
-            f" {high:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
+def clock_source(name, node, first_edge, vdd, inverted=False):
+    """A clock behind the source resistance. An inverted clock starts high and falls at first_edge, so that a pair
+    is complementary in the operating point too: with both halves low there, every flop of the transmit mux saw
+    both of its clocks in one state.
+    """
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    width = PERIOD / 2 - CLOCK_EDGE
+    return (f"v{name} {node}_src 0 pulse({low} {high} {first_edge:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+            f" {width:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
 
 
 def running_clock(name, node, first_edge, vdd, inverted=False):
@@ -322,7 +330,7 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     even, odd = bits[0::2], bits[1::2]
     text = ["* written by benches/lane.py for one run"]
     text.append(clock_source("cktx", "ck_tx", TX_START, vdd))
-    text.append(clock_source("cktxb", "ck_txb", TX_START + PERIOD / 2, vdd))
+    text.append(clock_source("cktxb", "ck_txb", TX_START, vdd, inverted=True))
     # tx_mux2 samples both inputs on the falling edge, so the data changes on the rising edge
     text.append(data_source("deven", "d_even", even, TX_START - PERIOD, vdd))
     text.append(data_source("dodd", "d_odd", odd, TX_START - PERIOD, vdd))
@@ -337,6 +345,7 @@ def write_stimulus(path, corner, bits, data_code, edge_code, tstop):
     text.append("rtie_idle idle 0 1k\n")
     text.append(pi.start_state("xrx.xpid", data_code, vdd))
     text.append(pi.start_state("xrx.xpie", edge_code, vdd))
+    text.append(OPERATING_POINT)
     text.append(f".tran 10p {tstop:.4e} 0 20p\n")
     Path(path).write_text("\n".join(text))
 

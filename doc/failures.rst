@@ -408,9 +408,27 @@ Three attempts, each on the same sweep at ss_cold:
    lost and the INL is 17.5°, because the inverter chain has too little gain to
    square a 0.3 V input at that corner.
 
-Open. The cross coupling hides a gain shortfall of the cml to cmos stage at slow
-devices, low supply and cold. A second self-biased gain stage, or a larger mixer
-swing, is the next step; neither was tried. The locked corners are not affected.
+The cross coupling hid a gain shortfall of the cml to cmos stage at slow
+devices, low supply and cold. Fixed in the fourth design. The stage is now a
+symmetric amplifier dc coupled to the mixer (README, Interpolator), whose
+outputs swing 0.17 to 1.59 V at ss_cold from the mixer's 0.43 V peak to peak.
+The data sweep at ss_cold runs all 65 codes with INL 4.79°, no reversal, no
+missing pulse and a worst duty cycle of 52.0% (``benches/blocks/pi.py ss_cold``,
+schematic, outside CI, on the work tree that became commit b35af2d).
+
+Two tries on the way to it, at a fixed code at tt, ss_cold and ff:
+
+1. One five-transistor amplifier (nmos pair, pmos mirror) for each polarity gave
+   a duty cycle of 58 to 60% at all three. Its gain was about 5, and its balance
+   point, the mirror's diode voltage (0.9 V at tt), sat above the trip point of
+   the inverter behind it, so each edge turned about 60 mV of input away from
+   the crossing. Fix: the symmetric amplifier, whose outputs turn where the
+   inputs cross.
+2. The symmetric amplifier behind minimum inverters gave 52.6% at tt but 58.5% at
+   ss_cold, where its outputs stop short of the rails and the nmos mirror's pull-down is
+   the slower. Fix: inverter pmos three times the nmos and a weak cross-coupled
+   pair that averages the two sides' edges (50.4, 51.6 and 49.6% at tt, ss_cold
+   and ff).
 
 Lane operating point failed at ff with clocks started at mid-supply
 -------------------------------------------------------------------
@@ -863,6 +881,19 @@ the speed of the walk. The sweep stays at 5 ns a code until that stage is
 redesigned. A TMAX of 40 ps widened the measured 20 to 80% edges by 7 to
 10 ps, so the interpolator's benches keep 20 ps.
 
+With the dc-coupled stage no bias settles, and the sweep's code pins now come
+from a counter on the interpolator's own clock, which moves them half a period
+away from the register's edge every fourth period (276 ns a sweep). The dwell is
+then set by the interpolator's own settling from weights to output. At ss the
+weights move 410 ps after a mixer crossing and the output takes two more edges
+to settle, and on the steps 7 to 8 and 39 to 40 the first moved edge lands about
+57 ps late. Two periods a code gave 3 reversals, 61 codes a period and 11.2° INL at
+ss, and three periods left ckb up to 6.4 ps off. Four periods a code read within
+0.71 ps (ck) and 1.27 ps (ckb) of a sweep at eight, with INL 6.62° against 6.54°
+(ss, data load, schematic, outside CI). The readings are settled, but a sweep
+still costs 626 to 1183 CPU seconds, about what the 5 ns sweep cost, so the
+blocks bench's budget stays unmet.
+
 Lane settling set by the reference clocks' staggered start
 ----------------------------------------------------------
 
@@ -911,3 +942,25 @@ so the two extra runs had cost nothing. The two extra builds were stopped
 in that run to let the rest of the check finish, so its verdict is a failure of
 those two runs. Fix: ``flow_antennas`` is held at tt, as the flow's other rows
 are, since one build serves both timing corners.
+
+Lane operating point solved by gmin stepping
+--------------------------------------------
+
+At ff the lane's operating point took about 1,500 Newton iterations of dynamic
+gmin stepping, 635 CPU s of a run that then simulated 0.2 ns, and each lane of
+the ff lane bench pays it. Every device is evaluated in each of those
+iterations, about 0.45 CPU s for the whole lane, against about 16 ms for a
+transient iteration in which most devices are bypassed. Newton's direct solve
+failed at tt as well, and at ff −40 °C it did not converge within 1,000
+iterations even for the predriver alone, an inverter chain with no other
+circuit. Part of the work was the transmit mux: ck_txb started low, so both
+halves of the transmit clock were low in the operating point and every flop of
+the mux saw both clocks in one state. The complement now starts high and falls
+as ck_tx first rises, the same waveform from then on, in the lane and aggressor
+benches, and ``.option noopiter`` starts gmin stepping at once. Measured on the
+ff lane deck written by ``benches/lane.py`` (codes 56 and 8, 0.2 ns, outside
+CI, one thread): 1,043 iterations and 521 CPU s, against about 1,510 and 635. At
+tt ``noopiter`` alone took the operating point from 226 to 125 iterations (107
+to 70 CPU s). A start from the supplies without an operating point (``uic``),
+which would save the rest, was not tried on the present interpolator.
+

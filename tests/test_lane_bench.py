@@ -140,3 +140,35 @@ def test_receive_clocks_start_at_half_supply_and_keep_their_phases(tmp_path, mon
         rises = measure.crossings(wave["time"], wave[f"v({node})"], 0.9, +1)
         expected = lane.RX_START + (phase - 1 + np.arange(3)) * lane.PERIOD + half
         assert rises[rises > 0.1e-9] == pytest.approx(expected[expected > 0.1e-9], abs=2e-12)
+
+
+def test_transmit_clocks_are_complementary_from_the_operating_point(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_CORNER", "CORNER", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_SEED"):
+        monkeypatch.delenv(name, raising=False)
+    corner = spice.corner_from_env("tt")
+    stimulus = tmp_path / "stimulus.spice"
+    lane.write_stimulus(stimulus, corner, [0, 1] * 8, 5, 21, 3e-9)
+    text = stimulus.read_text()
+    assert lane.OPERATING_POINT in text
+    clocks = [line for line in text.splitlines() if line.split(" ", 1)[0] in ("vcktx", "vcktxb", "rcktx", "rcktxb")]
+    assert len(clocks) == 4
+    nodes = ["ck_tx", "ck_txb"]
+    deck = ["transmit clocks"] + clocks + [f"c{node} {node} 0 1f" for node in nodes] + [
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+        "print " + " ".join(f"v({node})" for node in nodes),
+        "tran 1p 4n", "wrdata clocks.txt " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
+    (tmp_path / "clocks.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "clocks.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    levels = [float(run.stdout.split(f"v({node}) = ")[1].split()[0]) for node in nodes]
+    assert levels == [pytest.approx(0.0, abs=1e-3), pytest.approx(1.8, abs=1e-3)]
+
+    # from the first edge on, the complement rises half a period after the clock, as before
+    wave = measure.load_wrdata(tmp_path / "clocks.txt", [f"v({node})" for node in nodes])
+    half = lane.CLOCK_EDGE / 2
+    for node, phase in zip(nodes, (0.0, 0.5)):
+        rises = measure.crossings(wave["time"], wave[f"v({node})"], 0.9, +1)
+        expected = lane.TX_START + (phase + np.arange(3)) * lane.PERIOD + half
+        assert rises == pytest.approx(expected, abs=2e-12)
+    falls = measure.crossings(wave["time"], wave["v(ck_txb)"], 0.9, -1)
+    assert falls[0] == pytest.approx(lane.TX_START + half, abs=2e-12)
