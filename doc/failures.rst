@@ -410,8 +410,8 @@ Three attempts, each on the same sweep at ss_cold:
 
 The cross coupling hid a gain shortfall of the cml to cmos stage at slow
 devices, low supply and cold. Fixed in the fourth design. The stage is now a
-symmetric amplifier dc coupled to the mixer (README, Interpolator), whose
-outputs swing 0.17 to 1.59 V at ss_cold from the mixer's 0.43 V peak to peak.
+symmetric amplifier dc coupled to the mixer, in which copies of the pair's
+currents pull each output up and down, and whose outputs swing 0.17 to 1.59 V at ss_cold from the mixer's 0.43 V peak to peak.
 The data sweep at ss_cold runs all 65 codes with INL 4.79°, no reversal, no
 missing pulse and a worst duty cycle of 52.0% (``benches/blocks/pi.py ss_cold``,
 schematic, outside CI, on the work tree that became commit b35af2d).

@@ -47,6 +47,17 @@ the old code or the new one, however the pins are skewed. A 3-bit counter on the
 ungated clock lets an idle remove only whole multiples of eight cycles, so the
 word boundary survives an idle.
 
+Each interpolator mixes its quadrature inputs in a current-steered CML core,
+rounds the mixed square waves with two poles and turns them to CMOS in a
+symmetric amplifier dc coupled to the mixer. Its nmos pair feeds pmos diode
+loads, and copies of one side's current pull each output up while a mirrored
+copy of the other side's pulls it down, so the outputs swing nearly rail to rail
+and turn where the inputs cross. Inverters with the pmos three times the nmos
+and a weak cross-coupled pair square them. No bias has to settle, so a code step
+settles in the mixer and the register alone, and the stage runs at ss, 1.71 V and
+−40 °C, where the mixer gives 0.43 V peak to peak. An interpolator draws 1.30 mA
+at tt (its sweep on the schematic of commit b35af2d, outside CI).
+
 ## Results
 
 All figures below come from the clean-clone CI run of commit 413a411 (`.ci/run`,
