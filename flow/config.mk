@@ -34,8 +34,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(STANDARD_CELLS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# at 40% the split loop's netlist left 15,426 violations after the first detailed routing pass
+# The first detailed routing pass left about as many violations at 40% as at 30% (15,426 and 14,219), so density
+# was not their cause. Global routing's layer capacities are set in fastroute.tcl.
 export CORE_UTILIZATION = 30
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.45
@@ -53,7 +55,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-export ABC_CLOCK_PERIOD_IN_PS = 4000
+# ABC takes the period as the budget of the logic alone, and at ss a flop's clock to Q, setup and the
+# uncertainty leave about 2.5 ns of the 4 ns cycle
+export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 export OR_SEED = 1
 # the flow runs beside the other benches of a check, which it outlasts

@@ -63,3 +63,8 @@ for {set s 0} {$s < $slices} {incr s} {
     set_false_path -hold -from [get_clocks clk] -to [get_clocks ck_word$s]
     set_false_path -hold -from [get_clocks ck_word$s] -to [get_clocks clk]
 }
+
+# reset crossing
+# Each slice's reset synchroniser takes the register clock's reset on its set pins only and releases it by its own
+# word clock, the second flop with its input still high, so the path into those pins is a crossing without a check.
+set_false_path -from [get_clocks clk] -to [get_pins -hierarchical {*reset_sync.first*/SET_B *reset_sync.rst_out*/SET_B}]

@@ -88,7 +88,7 @@ class Loop:
 
     phase is the 22-bit accumulator as the RTL shows it: the narrow phase (6
     code bits and the 3 fraction bits that kp[7:5] reaches) above the 13-bit
-    fraction, whose low byte and high five bits add a cycle apart. The votes
+    fraction, whose low and high nibbles and high five bits add a cycle apart. The votes
     given to update() are registered first and reach the code on the next
     call, so a vote moves the code presented two cycles after the cycle that
     it was sampled in. kp[7:5] steps the narrow phase at once, while kp[4:0]
@@ -137,6 +137,7 @@ class Loop:
         self.contribution = 0
         self.fraction_low = 0
         self.fraction_high = 0
+        self.nibble_carry = 0
         self.fraction_carry = 0
         self.carry = 0
         self.step_tie = self.step_up = self.step_down = 0
@@ -169,18 +170,20 @@ class Loop:
         # integral pipeline
         contribution = self.contribution
         fraction_low, fraction_high = self.fraction_low, self.fraction_high
-        fraction_carry, carry = self.fraction_carry, self.carry
+        nibble_carry, fraction_carry, carry = self.nibble_carry, self.fraction_carry, self.carry
         if pending_restart:
-            contribution = fraction_low = fraction_high = fraction_carry = carry = 0
+            contribution = fraction_low = fraction_high = nibble_carry = fraction_carry = carry = 0
             integrator = 0
             at_ceiling = at_floor = False
             carry_source = 0
         else:
             if moving:
                 contribution = self.integrator + (self.proportional_low << 8)
-                low = self.fraction_low + (self.contribution & 0xFF)
+                low = (self.fraction_low & 0xF) + (self.contribution & 0xF)
+                middle = (self.fraction_low >> 4) + ((self.contribution >> 4) & 0xF) + self.nibble_carry
                 high = self.fraction_high + (self.contribution >> 8) + self.fraction_carry
-                fraction_low, fraction_carry = low & 0xFF, low >> 8
+                fraction_low = ((middle & 0xF) << 4) | (low & 0xF)
+                nibble_carry, fraction_carry = low >> 4, middle >> 4
                 fraction_high, carry = high & 0x1F, high >> 5
                 carry_source = self.carry
             else:
@@ -201,7 +204,7 @@ class Loop:
         self.code, self.narrow_fraction, self.proportional_low = code, narrow_fraction, proportional_low
         self.contribution = contribution
         self.fraction_low, self.fraction_high = fraction_low, fraction_high
-        self.fraction_carry, self.carry = fraction_carry, carry
+        self.nibble_carry, self.fraction_carry, self.carry = nibble_carry, fraction_carry, carry
         self.integrator = integrator
         self.at_ceiling, self.at_floor = at_ceiling, at_floor
         self.step_tie = carry_source

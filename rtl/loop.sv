@@ -8,10 +8,11 @@ module loop (
     input  logic [7:0]         kp,
     input  logic [7:0]         ki,
     input  logic signed [5:0]  offset,
-    input  logic signed [5:0]  edge_offset,
+    input  logic [5:0]         edge_start,
     input  logic [5:0]         initial_code,
     output logic [5:0]         data_code,
     output logic [5:0]         edge_code,
+    output logic [5:0]         edge_position,
     output logic [5:0]         data_gray_next,
     output logic [5:0]         edge_gray_next,
     output logic [21:0]        phase,
@@ -20,12 +21,11 @@ module loop (
 
     localparam logic signed [16:0] LIMIT = 17'sd16777;
 
-    logic [5:0] early_partial;
-    logic [5:0] late_partial;
-    logic [5:0] early_held;
-    logic [5:0] late_held;
-    logic [3:0] early_count;
-    logic [3:0] late_count;
+    logic [15:0] halves;
+    logic [15:0] halves_held;
+    logic [15:0] halves_held_inverted;
+    logic up_copy;
+    logic down_copy;
     logic up;
     logic down;
     logic run_held;
@@ -37,7 +37,6 @@ module loop (
     // narrow phase: the code and the three fraction bits that kp[7:5] reaches
     logic [5:0] code;
     logic [2:0] narrow_fraction;
-    logic [5:0] edge_position;
 
     // integral path: kp[4:0] and the integrator enter the 13-bit fraction below the narrow phase
     logic signed [5:0] proportional_low;
@@ -45,14 +44,18 @@ module loop (
     logic [7:0] contribution_low;
     logic [7:0] fraction_low;
     logic [4:0] fraction_high;
+    logic nibble_carry;
     logic fraction_carry;
+    logic signed [3:0] carry_high;
+    logic carry_low;
     logic signed [3:0] carry;
     logic signed [4:0] step_tie;
     logic signed [4:0] step_up;
     logic signed [4:0] step_down;
 
-    logic [8:0] low_sum;
-    logic signed [9:0] high_sum;
+    logic [4:0] low_nibble_sum;
+    logic [4:0] high_nibble_sum;
+    logic [5:0] high_sum;
     logic signed [3:0] carry_source;
     logic signed [4:0] step_source;
 
@@ -112,20 +115,24 @@ module loop (
         return {low[3] ? carried_codes : plain_codes, low[2:0]};
     endfunction
 
-    // popcount, cut at the hold register
-    vote_tree early_tree (.marks(early_marks), .partial(early_partial));
-    vote_tree late_tree (.marks(late_marks), .partial(late_partial));
-    vote_count early_counter (.partial(early_held), .count(early_count));
-    vote_count late_counter (.partial(late_held), .count(late_count));
-    assign up = early_count > late_count;
-    assign down = late_count > early_count;
+    // vote sign, split at the hold register
+    vote_tree half_votes (.early_marks(early_marks), .late_marks(late_marks), .halves(halves));
+    vote_count sign (.halves(halves_held), .up(up), .down(down));
+
+    // The select's fanout is split between two copies of the held votes. The second copy is held inverted,
+    // because synthesis merges flops that hold the same value.
+    vote_count sign_copy (.halves(~halves_held_inverted), .up(up_copy), .down(down_copy));
     assign moving = run_held && !restart_held;
 
     // integral path
     // Each running cycle moves every stage one step on and a held loop holds them all, so each contribution
-    // reaches the narrow phase exactly once. The low byte's carry enters the high part a cycle later.
-    assign low_sum = {1'b0, fraction_low} + {1'b0, contribution_low};
-    assign high_sum = $signed({5'd0, fraction_high}) + 10'(contribution_high) + $signed({9'd0, fraction_carry});
+    // reaches the narrow phase exactly once. The low byte adds in two nibbles, and each carry enters the part
+    // above it a cycle later. The carry into the narrow phase is kept as the contribution's top bits and the
+    // carry of its low five bits, and summed where it is used.
+    assign low_nibble_sum = {1'b0, fraction_low[3:0]} + {1'b0, contribution_low[3:0]};
+    assign high_nibble_sum = {1'b0, fraction_low[7:4]} + {1'b0, contribution_low[7:4]} + {4'd0, nibble_carry};
+    assign high_sum = {1'b0, fraction_high} + {1'b0, contribution_high[4:0]} + {5'd0, fraction_carry};
+    assign carry = carry_high + $signed({3'd0, carry_low});
     assign carry_source = restart_held ? 4'sd0 : moving ? carry : step_tie[3:0];
     assign step_source = 5'(carry_source);
 
@@ -148,7 +155,7 @@ module loop (
 
     // narrow phase candidates beside the vote compare
     assign code_held = restart_held ? initial_code : code;
-    assign edge_held = restart_held ? initial_code + 6'd16 + edge_offset : edge_position;
+    assign edge_held = restart_held ? edge_start : edge_position;
     assign narrow_fraction_held = restart_held ? 3'd0 : narrow_fraction;
     code_neighbours code_steps (.code(code), .binary(code_moved), .gray(code_moved_gray));
     code_neighbours edge_steps (.code(edge_position), .binary(edge_moved), .gray(edge_moved_gray));
@@ -163,14 +170,15 @@ module loop (
                            : {gray(code_held), gray(edge_held), edge_held, code_held, narrow_fraction_held};
 
     // the vote picks last, in a module of its own so that synthesis cannot move it ahead of the adds
-    vote_select select (.up(up), .down(down), .if_up(if_up), .if_down(if_down), .if_tie(if_tie), .chosen(chosen));
+    vote_select select (.up({up_copy, up}), .down({down_copy, down}), .if_up(if_up), .if_down(if_down),
+                        .if_tie(if_tie), .chosen(chosen));
     assign {data_gray_next, edge_gray_next, edge_next, code_next, narrow_fraction_next} = chosen;
 
     // votes are held one cycle, so a vote reaches the code two cycles after its sample
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
-            early_held <= 6'd0;
-            late_held <= 6'd0;
+            halves_held <= 16'h0F0F;
+            halves_held_inverted <= 16'hF0F0;
             run_held <= 1'b0;
             restart_held <= 1'b0;
             up_held <= 1'b0;
@@ -180,8 +188,8 @@ module loop (
             edge_position <= 6'd16;
             proportional_low <= 6'sd0;
         end else begin
-            early_held <= early_partial;
-            late_held <= late_partial;
+            halves_held <= halves;
+            halves_held_inverted <= ~halves;
             run_held <= run;
             restart_held <= restart;
             up_held <= up && moving;
@@ -200,8 +208,10 @@ module loop (
             contribution_low <= 8'd0;
             fraction_low <= 8'd0;
             fraction_high <= 5'd0;
+            nibble_carry <= 1'b0;
             fraction_carry <= 1'b0;
-            carry <= 4'sd0;
+            carry_high <= 4'sd0;
+            carry_low <= 1'b0;
             step_tie <= 5'sd0;
             step_up <= 5'sd0;
             step_down <= 5'sd0;
@@ -217,8 +227,10 @@ module loop (
                 contribution_low <= 8'd0;
                 fraction_low <= 8'd0;
                 fraction_high <= 5'd0;
+                nibble_carry <= 1'b0;
                 fraction_carry <= 1'b0;
-                carry <= 4'sd0;
+                carry_high <= 4'sd0;
+                carry_low <= 1'b0;
                 integrator <= 16'sd0;
                 at_ceiling <= 1'b0;
                 at_floor <= 1'b0;
@@ -226,10 +238,12 @@ module loop (
                 if (moving) begin
                     contribution_high <= 9'($signed(integrator[15:8])) + 9'(proportional_low);
                     contribution_low <= integrator[7:0];
-                    fraction_low <= low_sum[7:0];
-                    fraction_carry <= low_sum[8];
+                    fraction_low <= {high_nibble_sum[3:0], low_nibble_sum[3:0]};
+                    nibble_carry <= low_nibble_sum[4];
+                    fraction_carry <= high_nibble_sum[4];
                     fraction_high <= high_sum[4:0];
-                    carry <= 4'(high_sum >>> 5);
+                    carry_high <= contribution_high[8:5];
+                    carry_low <= high_sum[5];
                 end
                 integrator <= integrator_next;
                 at_ceiling <= at_ceiling_next;

@@ -7,6 +7,8 @@ module prbs_checker (
     output logic        counts_valid,
     output logic [4:0]  word_errors,
     output logic [4:0]  word_transitions,
+    output logic        any_errors,
+    output logic        any_transitions,
     output logic [15:0] errors
 );
 
@@ -39,6 +41,8 @@ module prbs_checker (
             transition_halves <= 8'd0;
             word_errors <= 5'd0;
             word_transitions <= 5'd0;
+            any_errors <= 1'b0;
+            any_transitions <= 1'b0;
             valid <= 3'd0;
             counts_valid <= 1'b0;
         end else begin
@@ -60,6 +64,9 @@ module prbs_checker (
             end
             word_errors <= {1'b0, error_halves[3:0]} + {1'b0, error_halves[7:4]};
             word_transitions <= {1'b0, transition_halves[3:0]} + {1'b0, transition_halves[7:4]};
+            // whether a word's count is zero, beside the count, so that the sequencer compares nothing
+            any_errors <= error_halves != 8'd0;
+            any_transitions <= transition_halves != 8'd0;
             valid <= {valid[1:0], word_valid};
             counts_valid <= valid[2];
         end

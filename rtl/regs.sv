@@ -34,9 +34,7 @@ module regs #(
     logic [SLICES*6-1:0] status;
     logic [SLICES-1:0] acknowledge_synchronised;
     logic [91:0] shadow [SLICES];
-    logic [91:0] copy;
-    logic [2:0] field;
-    logic [2:0] slice_index;
+    logic [15:0] slice_read;
 
     assign rst = ~rst_n;
     assign slice_reset = rst | control[0];
@@ -103,31 +101,40 @@ module regs #(
     end
 
     // read
-    assign field = addr[2:0];
-    assign slice_index = 3'((addr - SLICE_BASE) >> 3);
-    assign copy = shadow[slice_index];
+    // each slice's window is decoded from addr[7:3] on its own, so no subtract of the base comes before the selects
+    function automatic logic [15:0] slice_field(input logic [91:0] copy, input logic [2:0] state,
+                                                input logic [2:0] cause, input logic [2:0] field);
+        case (field)
+            3'd0: return {9'd0, cause, 1'b0, state};
+            3'd1: return {2'd0, copy[11:6], 2'd0, copy[5:0]};
+            3'd2: return copy[27:12];
+            3'd3: return copy[43:28];
+            3'd4: return copy[59:44];
+            3'd5: return copy[75:60];
+            3'd6: return copy[91:76];
+            default: return 16'd0;
+        endcase
+    endfunction
+
+    always_comb begin
+        slice_read = 16'd0;
+        for (int s = 0; s < SLICES; s++) begin
+            if (addr[7:3] == 5'(SLICE_BASE[7:3] + s))
+                slice_read |= slice_field(shadow[s], status[s*3 +: 3], status[SLICES*3 + s*3 +: 3], addr[2:0]);
+        end
+    end
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             rdata <= 16'd0;
         end else begin
-            rdata <= 16'd0;
-            if (addr == CONTROL) rdata <= {13'd0, control};
-            else if (addr == GAINS) rdata <= {ki, kp};
-            else if (addr == OFFSET) rdata <= {10'd0, offset};
-            else if (addr == INITIAL) rdata <= {10'd0, initial_code};
-            else if (addr >= SLICE_BASE && addr < SLICE_BASE + 8'(SLICES * 8)) begin
-                case (field)
-                    3'd0: rdata <= {9'd0, status[SLICES*3 + slice_index*3 +: 3], 1'b0, status[slice_index*3 +: 3]};
-                    3'd1: rdata <= {2'd0, copy[11:6], 2'd0, copy[5:0]};
-                    3'd2: rdata <= copy[27:12];
-                    3'd3: rdata <= copy[43:28];
-                    3'd4: rdata <= copy[59:44];
-                    3'd5: rdata <= copy[75:60];
-                    3'd6: rdata <= copy[91:76];
-                    default: rdata <= 16'd0;
-                endcase
-            end
+            case (addr)
+                CONTROL: rdata <= {13'd0, control};
+                GAINS: rdata <= {ki, kp};
+                OFFSET: rdata <= {10'd0, offset};
+                INITIAL: rdata <= {10'd0, initial_code};
+                default: rdata <= slice_read;
+            endcase
         end
     end
 

@@ -25,12 +25,14 @@ module thocs_slice (
     logic train_synchronised;
     logic train_previous;
     logic start;
-    logic [21:0] settings;
+    logic [15:0] settings;
     logic [7:0] kp_synchronised;
     logic [7:0] ki_synchronised;
     logic [5:0] offset_first;
     logic [5:0] offset_synchronised;
+    logic [5:0] initial_first;
     logic [5:0] initial_synchronised;
+    logic [5:0] edge_start;
 
     logic [7:0] early_marks;
     logic [7:0] late_marks;
@@ -43,13 +45,15 @@ module thocs_slice (
     logic tracking;
     logic [21:0] phase;
     logic [5:0] data_binary;
-    logic [5:0] edge_binary;
+    logic [5:0] edge_position;
     logic [5:0] data_gray_next;
     logic [5:0] edge_gray_next;
     logic signed [15:0] integrator;
     logic counts_valid;
     logic [4:0] word_errors;
     logic [4:0] word_transitions;
+    logic any_errors;
+    logic any_transitions;
     logic [15:0] errors;
     logic [15:0] words;
     logic request_synchronised;
@@ -59,23 +63,30 @@ module thocs_slice (
     synchroniser #(.WIDTH(1)) train_sync (.clk(ck_word), .rst(rst), .in(train), .out(train_synchronised));
 
     // settings are static while the slice trains, so each bit crosses alone
-    synchroniser #(.WIDTH(22)) settings_sync (
+    synchroniser #(.WIDTH(16)) settings_sync (
         .clk(ck_word), .rst(rst),
-        .in({kp, ki, initial_code}),
+        .in({kp, ki}),
         .out(settings)
     );
-    assign {kp_synchronised, ki_synchronised, initial_synchronised} = settings;
+    assign {kp_synchronised, ki_synchronised} = settings;
 
-    // the offset crosses in two flops of its own, because the edge phase loads from the first.
-    // that is safe only because the offset, like every setting, is written while the slice is held in reset,
-    // where both flops are cleared, so the first flop never takes a changing input
+    // The offset and the initial code cross in flops of their own. edge_start adds their first flops' inputs, so
+    // it always equals initial_synchronised + 16 + offset_first and the loop's restart path has no add.
+    // that is safe only because the settings are written while the slice is held in reset, where all these
+    // flops are cleared, so none of them takes a changing input
     always_ff @(posedge ck_word or posedge rst) begin
         if (rst) begin
             offset_first <= 6'd0;
             offset_synchronised <= 6'd0;
+            initial_first <= 6'd0;
+            initial_synchronised <= 6'd0;
+            edge_start <= 6'd16;
         end else begin
             offset_first <= offset;
             offset_synchronised <= offset_first;
+            initial_first <= initial_code;
+            initial_synchronised <= initial_first;
+            edge_start <= initial_first + 6'd16 + offset;
         end
     end
 
@@ -96,8 +107,8 @@ module thocs_slice (
         .clk(ck_word), .rst(rst), .early_marks(early_marks), .late_marks(late_marks),
         .run(run & ~start), .restart(restart | start),
         .kp(kp_synchronised), .ki(ki_synchronised),
-        .offset(offset_synchronised), .edge_offset(offset_first), .initial_code(initial_synchronised),
-        .data_code(data_binary), .edge_code(edge_binary),
+        .offset(offset_synchronised), .edge_start(edge_start), .initial_code(initial_synchronised),
+        .data_code(data_binary), .edge_code(), .edge_position(edge_position),
         .data_gray_next(data_gray_next), .edge_gray_next(edge_gray_next), .phase(phase),
         .integrator(integrator)
     );
@@ -121,18 +132,21 @@ module thocs_slice (
 
     prbs_checker error_checker (
         .clk(ck_word), .rst(rst), .word(word), .word_valid(word_valid), .tracking(tracking),
-        .counts_valid(counts_valid), .word_errors(word_errors), .word_transitions(word_transitions), .errors(errors)
+        .counts_valid(counts_valid), .word_errors(word_errors), .word_transitions(word_transitions),
+        .any_errors(any_errors), .any_transitions(any_transitions), .errors(errors)
     );
 
     training sequencer (
         .clk(ck_word), .rst(rst), .start(start), .any_early(any_early), .any_late(any_late),
-        .counts_valid(counts_valid), .word_errors(word_errors), .word_transitions(word_transitions),
-        .state(state), .cause(cause), .words(words), .run(run), .restart(restart), .tracking(tracking)
+        .counts_valid(counts_valid), .word_transitions(word_transitions), .any_errors(any_errors),
+        .any_transitions(any_transitions), .state(state), .cause(cause), .words(words), .run(run),
+        .restart(restart), .tracking(tracking)
     );
 
     prbs_generator generator (.clk(ck_word), .rst(rst), .bits(tx_data));
 
-    // counters cross by a toggle handshake and are copied whole
+    // Counters cross by a toggle handshake and are copied whole. The edge code is copied from the edge phase,
+    // which equals the data code plus 16 and the offset from the first restart on, so no add comes before the copy.
     synchroniser #(.WIDTH(1)) request_sync (
         .clk(ck_word), .rst(rst), .in(snapshot_request), .out(request_synchronised)
     );
@@ -143,7 +157,7 @@ module thocs_slice (
             snapshot <= '0;
         end else if (request_synchronised != snapshot_acknowledge) begin
             snapshot_acknowledge <= request_synchronised;
-            snapshot <= {late_total, early_total, words, errors, integrator, edge_binary, data_binary};
+            snapshot <= {late_total, early_total, words, errors, integrator, edge_position, data_binary};
         end
     end
 

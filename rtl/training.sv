@@ -5,8 +5,9 @@ module training (
     input  logic        any_early,
     input  logic        any_late,
     input  logic        counts_valid,
-    input  logic [4:0]  word_errors,
     input  logic [4:0]  word_transitions,
+    input  logic        any_errors,
+    input  logic        any_transitions,
     output logic [2:0]  state,
     output logic [2:0]  cause,
     output logic [15:0] words,
@@ -37,6 +38,9 @@ module training (
     // a window passes with a quarter of its 16-bit words' bits toggling, 8 times 64
     localparam logic [5:0] WINDOW_SIXTY_FOURS = 6'(CHECK_WINDOW * 16 / 4 / 64);
 
+    // one flag a state beside the encoded state, so that no decode comes ahead of the counters' enables
+    logic [4:0] in_state;
+
     logic [10:0] state_words;
     logic seen_early;
     logic seen_late;
@@ -62,12 +66,12 @@ module training (
     assign seen_early_next = seen_early | any_early;
     assign seen_late_next = seen_late | any_late;
 
-    assign run = (state == ACQUIRE) || (state == CHECK) || (state == TRACK);
-    assign restart = state == SETTLE;
-    assign tracking = state == TRACK;
+    assign run = in_state[ACQUIRE] || in_state[CHECK] || in_state[TRACK];
+    assign restart = in_state[SETTLE];
+    assign tracking = in_state[TRACK];
 
     // words stop counting when training ends, so they read the training time or the time-out
-    assign training_done = (state == TRACK) || (state == FAIL);
+    assign training_done = in_state[TRACK] || in_state[FAIL];
 
     saturating_counter #(.STEP_WIDTH(1)) word_counter (
         .clk(clk), .rst(rst), .clear(start), .enable(counts_valid && !training_done), .amount(1'b1),
@@ -104,6 +108,7 @@ module training (
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             state <= SETTLE;
+            in_state <= 5'(1) << SETTLE;
             cause <= CAUSE_NONE;
             state_words <= 11'd0;
             seen_early <= 1'b0;
@@ -118,6 +123,7 @@ module training (
             quiet_words <= 6'd0;
         end else if (start) begin
             state <= SETTLE;
+            in_state <= 5'(1) << SETTLE;
             cause <= CAUSE_NONE;
             state_words <= 11'd0;
             seen_early <= 1'b0;
@@ -133,11 +139,12 @@ module training (
         end else begin
             window_last <= window_words == 7'(CHECK_WINDOW - 1);
 
-            case (state)
-                SETTLE: begin
+            unique case (1'b1)
+                in_state[SETTLE]: begin
                     if (counts_valid) begin
                         if (settle_last) begin
                             state <= ACQUIRE;
+                            in_state <= 5'(1) << ACQUIRE;
                             state_words <= 11'd0;
                             seen_early <= 1'b0;
                             seen_late <= 1'b0;
@@ -147,11 +154,12 @@ module training (
                     end
                 end
 
-                ACQUIRE: begin
+                in_state[ACQUIRE]: begin
                     seen_early <= seen_early_next;
                     seen_late <= seen_late_next;
                     if (seen_early_next && seen_late_next) begin
                         state <= CHECK;
+                        in_state <= 5'(1) << CHECK;
                         state_words <= 11'd0;
                         window_words <= 7'd0;
                         window_errors <= 1'b0;
@@ -161,6 +169,7 @@ module training (
                     end else if (counts_valid) begin
                         if (acquire_last) begin
                             state <= FAIL;
+                            in_state <= 5'(1) << FAIL;
                             cause <= (seen_early_next || seen_late_next) ? CAUSE_ONE_SIDED : CAUSE_NO_VOTES;
                             state_words <= 11'd0;
                         end else begin
@@ -169,7 +178,7 @@ module training (
                     end
                 end
 
-                CHECK: begin
+                in_state[CHECK]: begin
                     // a window is judged in the cycle after its last word, which never carries a word
                     if (window_full) begin
                         window_full <= 1'b0;
@@ -181,17 +190,19 @@ module training (
                         transitions_high <= 6'd0;
                         if (!window_errors && enough_transitions) begin
                             state <= TRACK;
+                            in_state <= 5'(1) << TRACK;
                             state_words <= 11'd0;
                             quiet_words <= 6'd0;
                         end else if (check_last) begin
                             state <= FAIL;
+                            in_state <= 5'(1) << FAIL;
                             cause <= window_errors ? CAUSE_ERRORS : CAUSE_FEW_TRANSITIONS;
                             state_words <= 11'd0;
                         end else begin
                             state_words <= state_words + 11'd1;
                         end
                     end else if (counts_valid) begin
-                        window_errors <= window_errors | (word_errors != 5'd0);
+                        window_errors <= window_errors | any_errors;
                         {transitions_carry, transitions_low} <= {1'b0, transitions_low} + {2'd0, word_transitions};
                         transitions_high <= transitions_high + {5'd0, transitions_carry};
                         if (window_last) begin
@@ -203,12 +214,13 @@ module training (
                     end
                 end
 
-                TRACK: begin
+                in_state[TRACK]: begin
                     if (counts_valid) begin
-                        if (word_transitions != 5'd0) begin
+                        if (any_transitions) begin
                             quiet_words <= 6'd0;
                         end else if (quiet_last) begin
                             state <= FAIL;
+                            in_state <= 5'(1) << FAIL;
                             cause <= CAUSE_LOSS_OF_SIGNAL;
                             quiet_words <= 6'd0;
                         end else begin

@@ -1,15 +1,23 @@
 module vote_count (
-    input  logic [5:0] partial,
-    output logic [3:0] count
+    input  logic [15:0] halves,
+    output logic        up,
+    output logic        down
 );
 
-    logic sum;
-    logic carry;
+    function automatic logic half_at_least(input logic [7:0] thermometer, input int level);
+        if (level <= -4) return 1'b1;
+        if (level >= 5) return 1'b0;
+        return thermometer[level + 3];
+    endfunction
 
-    // second carry-save layer, then one short add
-    assign sum = partial[0] ^ partial[1] ^ partial[2];
-    assign carry = (partial[0] & partial[1]) | (partial[2] & (partial[0] ^ partial[1]));
-    assign count = {3'd0, sum} + {3'd0, partial[3]} + {2'd0, carry, 1'b0} + {2'd0, partial[4], 1'b0}
-                 + {2'd0, partial[5], 1'b0};
+    // the sign of the two halves' sum, without a carry
+    always_comb begin
+        up = 1'b0;
+        down = 1'b1;
+        for (int split = -4; split <= 4; split++) begin
+            up |= half_at_least(halves[7:0], split) & half_at_least(halves[15:8], 1 - split);
+            down &= !(half_at_least(halves[7:0], split) & half_at_least(halves[15:8], -split));
+        end
+    end
 
 endmodule

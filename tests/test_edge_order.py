@@ -32,7 +32,7 @@ module loop_direction;
     logic signed [15:0] integrator;
 
     loop dut (.clk(clk), .rst(rst), .early_marks(early_marks), .late_marks(late_marks), .run(run),
-              .restart(restart), .kp(8'd128), .ki(8'd0), .offset(6'sd0), .edge_offset(6'sd0),
+              .restart(restart), .kp(8'd128), .ki(8'd0), .offset(6'sd0), .edge_start(6'd48),
               .initial_code(6'd32), .data_code(data_code), .edge_code(edge_code),
               .data_gray_next(data_gray_next), .edge_gray_next(edge_gray_next), .phase(phase),
               .integrator(integrator));

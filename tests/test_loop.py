@@ -110,7 +110,8 @@ def test_low_bits_of_kp_reach_the_phase_two_cycles_after_its_high_bits():
 
 def in_flight(model):
     """What the integral pipeline holds for the phase but has not added to it, in units of 2^-16 code."""
-    return model.contribution + (model.fraction_carry << 8) + ((model.carry + model.step_tie) << 13)
+    return (model.contribution + (model.nibble_carry << 4) + (model.fraction_carry << 8)
+            + ((model.carry + model.step_tie) << 13))
 
 
 def test_integral_pipeline_neither_loses_nor_repeats_a_carry():

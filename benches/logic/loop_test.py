@@ -25,6 +25,7 @@ async def reset(dut, kp, ki, offset, initial_code):
     dut.ki.value = ki
     dut.offset.value = offset & 0x3F
     dut.initial_code.value = initial_code
+    dut.edge_start.value = (initial_code + 16 + offset) & 0x3F
     await RisingEdge(dut.clk)
     await FallingEdge(dut.clk)
     dut.rst.value = 0
