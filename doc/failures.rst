@@ -862,6 +862,51 @@ repair then started 4 ns further behind, so placement stays timing-driven. The
 incremental repair after global routing churned for over 8 minutes without gain
 and is skipped, and the repair after the clock tree is bounded at 50 passes.
 
+4. The structure of commit e8fde40 took the paths that the clock tree's timing
+   named, one by one. The vote's sign was a compare of two 4-bit popcounts after
+   the hold register, with one up and one down signal steering all 27 select
+   bits, 2.5 ns over. The hold register now holds two half-cycle votes as
+   thermometers, so the sign is one AND-OR level without a carry, and a second,
+   inverted copy of the held votes steers half of the select (an equal copy is
+   merged by synthesis). ABC had the 4 ns period as its delay target and mapped
+   for area, with chains of or3 gates at 0.75 ns each at ss; it now has 2.5 ns.
+   The edge's restart value was an add in the loop's restart path and the
+   snapshot's edge code an adder output, 1.4 to 1.8 ns over; the start is
+   registered from the synchronisers' first flops, and the snapshot copies the
+   edge phase register. The sequencer decoded its state and compared the
+   checker's counts with zero ahead of every counter enable, up to 1.2 ns over;
+   it keeps a one-hot copy of its state, and the checker registers non-zero
+   flags. The register read subtracted the slice base from the address ahead of
+   the 92-bit selects; it decodes each slice's window. The register clock's reset
+   reached the synchronisers' set pins through a 4 ns maximum delay, 1.4 to
+   1.9 ns over, and that crossing is now not timed. The integral fraction's low
+   byte adds in two nibbles with a registered carry between them. One adder for
+   both integrator votes made synthesis 1.4 ns worse and was dropped, and leaving
+   out or3, or4 and nor4 cells gave no clear gain. A build of the work tree that
+   became commit e8fde40, outside CI, routed with no violation and ended at
+   −1.371 ns of setup slack at ss (−1.32 ns after the clock tree, against −2.54
+   for commit 9b464c8), with hold and the fast corner met. The paths still over
+   are the integrator and its clamp flags, whose high byte needs a registered
+   carry and with it a clamp that allows for the pending carry, the code and
+   edge neighbour adds in the select's cycle, and the sampled votes into the
+   held halves, which now sit behind the 1 ns input delay.
+
+Detailed routing slow on met1
+-----------------------------
+
+The split loop's first detailed routing pass left 15,426 violations at 40%
+utilisation and 14,219 at 30%, so density was not the cause. Global routing had
+no overflow but put half of all wire on met1, with met3 and met4 at about 5%,
+because the platform gives every layer the same 0.2 adjustment, and 85% of the
+first pass's violations were on met1, mostly shorts. Fix: global routing keeps
+half of met1 for the pins (``flow/fastroute.tcl``). The first pass then left
+12,157 violations, 23% faster, and routing converged in seven passes. Pin access,
+run once in global routing and again in detailed routing, still takes about
+15 minutes of every build at 6,303 flops, 1,472 of them the two 92-bit copies of
+each slice's counters (the slice's snapshot and the register block's shadow). The
+one antenna repair left 2 nets over the ratios (``ki[0]`` and one internal net,
+side area), where ki and kp run from the register block to all eight slices.
+
 Interpolator sweeps that cannot dwell less on a code
 ----------------------------------------------------
 

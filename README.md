@@ -210,33 +210,45 @@ SystemVerilog with yosys's `read_slang`. Every run builds afresh in its own
 folder (the signoff run's folder, or `build/flow` for `make flow`) and reads
 nothing that an earlier run left. Synthesis maps against the ss_100C_1v60
 Liberty, so that it sees the slow corner's depth, with ABC only in the Liberty
-mapping and no majority or four-way mux cells, which cost 0.7 and 1.1 ns there.
-The SDC gives each slice's ck_word at 4 ns and the register clock at 8 ns, port
-delays against each clock's mean arrival, and the crossings bounded to 4 ns with
-hold cut. The flow repairs at both corners, ss_100C_1v60 and ff_n40C_1v95, with a
-hold margin of 0.1 ns, after the clock tree for at most 50 passes and not again
-after global routing. The routed design is then timed with one corner loaded at a
-time, on the flow's own parasitics, with a 5% derate on cells and nets. The clock
-tree builder names its buffers with raw brackets, which the SPEF reader does not
-find, so `flow/timing.tcl` escapes those names before it reads the parasitics.
-The flow runs on 4 threads and repairs antennas once after detailed routing. The
-nets still over the antenna ratios are printed as `antenna_violations` and held
-by the project row `flow_antennas`. `doc/plots/logic_routed.png` (made by
+mapping, a delay target of 2.5 ns (what a 4 ns cycle leaves after clock to Q,
+setup and uncertainty at ss) and no majority or four-way mux cells, which cost
+0.7 and 1.1 ns there. The SDC gives each slice's ck_word at 4 ns and the register
+clock at 8 ns, port delays against each clock's mean arrival, and the crossings
+bounded to 4 ns with hold cut. The register clock's reset reaches each slice's
+reset synchroniser only on its set pins, and that crossing is not timed. The
+flow repairs at both corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin
+of 0.1 ns, after the clock tree for at most 50 passes and not again after global
+routing. Global routing keeps half of met1's capacity for the cells' pins
+(`flow/fastroute.tcl`), since with the platform's even adjustment it put half of
+all wire on met1 and met1 took most of the first detailed pass's violations.
+The routed design is then timed with one corner loaded at a time, on the flow's
+own parasitics, with a 5% derate on cells and nets. The clock tree builder names
+its buffers with raw brackets, which the SPEF reader does not find, so
+`flow/timing.tcl` escapes those names before it reads the parasitics. The flow
+runs on 4 threads and repairs antennas once after detailed routing. The nets
+still over the antenna ratios are printed as `antenna_violations` and held by
+the project row `flow_antennas`. `doc/plots/logic_routed.png` (made by
 `klayout -zz -r flow/plot.py` from a `make flow` build) shows the routed layout.
 The flow's `make lvs` fails as installed and is not run.
 
-A build of the split loop outside CI, with the RTL and flow settings of commit
-4f1d878 at 40% utilisation, reached −2.43 ns of setup slack at ss_100C_1v60 and
-+0.43 ns at ff_n40C_1v95 after the clock tree, with hold met at both (+0.27 and
-+0.12 ns). Its detailed routing left 15,426 violations after the first pass and
-was stopped, and so was the flow bench of the clean-clone CI run of commit
-413a411, still routing after an hour. The flow now places at 30% utilisation.
-The slow corner stays open (pending `flow_setup_slow`). A build of commit
-1f2d0b2 at 30% utilisation, alone on the machine on 4 threads and outside CI,
-reached detailed routing after 21 minutes and still had 14,219 violations after
-the first pass (15,426 at 40% utilisation), so the lower utilisation does not
-remove the congestion. It had not finished when this was written, so no routed
-figure of the split loop is given.
+| figure | limit | build of commit e8fde40 |
+| --- | --- | --- |
+| setup slack, ss_100C_1v60, 5% derate | ≥ 0 | −1.371 ns |
+| hold slack, ss_100C_1v60 | ≥ 0 | +0.335 ns |
+| setup slack, ff_n40C_1v95 | ≥ 0 | +1.489 ns |
+| hold slack, ff_n40C_1v95 | ≥ 0 | +0.113 ns |
+| routing violations | 0 | 0 |
+| nets over the antenna ratios | 0 (project row) | 2 |
+| cells, flops | | 320,609 µm², 6,303 |
+| wall, CPU | 15 min on 4 threads (budget) | 73.9 min, 12,529 CPU s |
+
+The build in the table ran `flow/run.sh` alone on the work tree that became
+commit e8fde40, outside CI, on a machine loaded to about 7 of its 8 cores. The
+ss paths still over are the integrator and its clamp flags, the code and edge
+neighbours ahead of the select, and the sampled votes into the held halves
+(pending `flow_setup_slow`). Pin access runs once in global routing and again in
+detailed routing, about 15 minutes of each build at this instance count, which
+keeps the build far from 15 minutes.
 
 ## Release reading
 
@@ -302,19 +314,26 @@ at ±1000 ppm. The codes move two ck_word cycles after the samples that voted fo
 them.
 
 The loop splits its arithmetic by speed, because a single-cycle 22-bit update
-does not fit the 4 ns ck_word cycle at ss_100C_1v60. The popcount of the eight
-votes is a 3:2 adder tree cut at the hold register that the votes already pass.
+does not fit the 4 ns ck_word cycle at ss_100C_1v60. The vote's sign is split
+at the hold register that the votes already pass. In the sampling cycle each
+pair of bit positions forms its vote (early minus late) and each half cycle of
+four positions a vote of −4 to +4, held as an 8-bit thermometer. After the
+register the sign of the two halves' sum is one level of AND terms and one OR,
+with no carry. The held halves are kept twice, the second copy inverted so that
+synthesis keeps both, and each copy steers half of the final select.
 A narrow phase of the code and the three fraction bits that kp[7:5] reaches takes
 one of three steps prepared a cycle ahead (the pending integral carry plus
 kp[7:5], minus it, or alone). A step moves the code by at most two, so the next
 code is picked from the present code's five neighbours, and the held vote picks
 last. kp[4:0] and the integrator enter a 13-bit fraction below the narrow phase,
-whose low byte and high part add a cycle apart, so their carry reaches the code
-two to three cycles later. The integrator takes each vote a cycle after the
+which adds in three parts (the low byte's two nibbles and the high five bits),
+each part's carry entering the part above it a cycle later, so the integral
+carry reaches the code two to four cycles later. The integrator takes each vote a cycle after the
 phase, and its clamp is decided by registered flags. `model/loop.py` follows this
-register for register. The sequencer takes the vote flags a cycle later than the loop, and each
-word's checker counts four cycles after the word, through a register for each
-stage of the count. Training runs through SETTLE (64 words), ACQUIRE (left only after both early
+register for register. The sequencer takes the vote flags a cycle later than the loop and keeps a
+one-hot copy of its state, and each word's checker counts four cycles after the
+word, through a register for each stage of the count, with registered flags for
+a word with any error or any transition. Training runs through SETTLE (64 words), ACQUIRE (left only after both early
 and late votes, 1024-word time-out), CHECK (128 words with no checker error and at
 least 25% transitions, 2048-word time-out) and TRACK, where 64 words without a
 transition flag loss of signal. A CHECK window is judged in the cycle after its
