@@ -114,12 +114,18 @@ def test_shifted_lanes_cpu_is_the_sum_of_both(monkeypatch):
 
 # receive clocks
 
-def test_receive_clocks_start_at_half_supply_and_keep_their_phases(tmp_path, monkeypatch):
+@pytest.fixture
+def tt_stimulus(tmp_path, monkeypatch):
+    """A short lane stimulus at tt, written as the lane bench writes it."""
     for name in ("SIGNOFF_CORNER", "CORNER", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_SEED"):
         monkeypatch.delenv(name, raising=False)
-    corner = spice.corner_from_env("tt")
     stimulus = tmp_path / "stimulus.spice"
-    lane.write_stimulus(stimulus, corner, [0, 1] * 8, 5, 21, 3e-9)
+    lane.write_stimulus(stimulus, spice.corner_from_env("tt"), [0, 1] * 8, 5, 21, 3e-9)
+    return stimulus
+
+
+def test_receive_clocks_start_at_half_supply_and_keep_their_phases(tmp_path, tt_stimulus):
+    stimulus = tt_stimulus
     clocks = [line for line in stimulus.read_text().splitlines()
               if line.split(" ", 1)[0] in ("vcki", "vckib", "vckq", "vckqb", "vcki_start", "vckib_start",
                                            "vckq_start", "vckqb_start", "rcki", "rckib", "rckq", "rckqb")]
@@ -142,12 +148,8 @@ def test_receive_clocks_start_at_half_supply_and_keep_their_phases(tmp_path, mon
         assert rises[rises > 0.1e-9] == pytest.approx(expected[expected > 0.1e-9], abs=2e-12)
 
 
-def test_transmit_clocks_are_complementary_from_the_operating_point(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_CORNER", "CORNER", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_SEED"):
-        monkeypatch.delenv(name, raising=False)
-    corner = spice.corner_from_env("tt")
-    stimulus = tmp_path / "stimulus.spice"
-    lane.write_stimulus(stimulus, corner, [0, 1] * 8, 5, 21, 3e-9)
+def test_transmit_clocks_are_complementary_from_the_operating_point(tmp_path, tt_stimulus):
+    stimulus = tt_stimulus
     text = stimulus.read_text()
     assert lane.OPERATING_POINT in text
     clocks = [line for line in text.splitlines() if line.split(" ", 1)[0] in ("vcktx", "vcktxb", "rcktx", "rcktxb")]
