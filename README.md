@@ -60,103 +60,102 @@ at tt (its sweep on the schematic of commit b35af2d, outside CI).
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit 413a411 (`.ci/run`,
+All figures below come from the clean-clone CI run of commit e8fde40 (`.ci/run`,
 empty HOME), in which signoff ran the benches of `signoff/lane.toml` at each
-corner. That run did not end. The blocks bench at tt and ff and the logic bench
-reached their 45-minute limits beside two extra flow builds that a project row
-had started, and the flow bench, still in detailed routing after an hour, was
-stopped, so the faults of `signoff/lane.toml` did not run (`doc/failures.rst`).
-`signoff/comparator.toml` ended SIGNOFF PASS in the same run. The comparator and rx_bias are their extracted layouts
-(Magic, capacitance only). Every other block is its schematic, with kit
-transistors, junction areas and estimated wire loads, and the coils come from the
-coil model. At each corner the block benches fit the link model, the RTL trains
-one slice on that model in Icarus, and the transistor lane carries 156 bits of
-PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the trained codes. The 128
-bits read after 12 ns of settling are compared with those sent. No noise is
-simulated, so these bits prove no error rate.
+corner. `signoff/lane.toml` ended its spec group with 50 of 55 rows met, the five
+others being on the pending list, after 5,753 s. The comparator and rx_bias are
+their extracted layouts (Magic, capacitance only). Every other block is its
+schematic, with kit transistors, junction areas and estimated wire loads, and the
+coils come from the coil model. At each corner the block benches fit the link
+model, the RTL trains one slice on that model in Icarus, and the transistor lane
+carries 156 bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the
+trained codes. The 128 bits read after 12 ns of settling are compared with those
+sent. No noise is simulated, so these bits prove no error rate.
 
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | bit errors, lane | 0 | 0 of 128 | 0 of 128 | 0 of 128 |
-| trained codes, data and edge (training words) | | 51, 3 (204) | 13, 29 (320) | 56, 8 (201) |
+| trained codes, data and edge (training words) | | 11, 27 (203) | 5, 21 (196) | 51, 3 (204) |
 | codes read back from the deck equal the RTL's | 1 | 1 | 1 | 1 |
-| pulse peak at the comparator input | ≥ 200 mV | 384 mV | 347 mV | 426 mV |
+| pulse peak at the comparator input | ≥ 200 mV | 383 mV | 347 mV | 425 mV |
 | opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.9 mV | 7.1 mV | 0.5 mV |
-| eye width at the comparator output | ≥ 0.55 UI | 0.94 UI | 0.83 UI | 0.97 UI |
-| sampling margin, lane and model |  | 0.407, 0.403 UI | 0.309, 0.306 UI | 0.445, 0.451 UI |
-| model against lane | ≤ 20% | 0.9% | 0.8% | 1.4% |
-| largest transition-time difference, model and lane |  | 1.9 ps | 5.1 ps | 6.0 ps |
-| energy per bit | ≤ 25 pJ/b at tt | 19.8 pJ/b | 15.6 pJ/b | 25.5 pJ/b |
-| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 (project rows) | 13, 13 | 1, 13 | 13, 13 |
-| interpolator INL, data and edge | ≤ 15° | not finished | 7.8°, 8.0° | not finished |
-| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 465 ps | 0, 0, 438 ps | 0, 0, 448 ps |
+| eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.83 UI | 0.97 UI |
+| sampling margin, lane and model |  | 0.402, 0.394 UI | 0.316, 0.307 UI | 0.414, 0.418 UI |
+| model against lane | ≤ 20% | 2.0% | 2.8% | 0.9% |
+| largest transition-time difference, model and lane |  | 2.1 ps | 5.3 ps | 6.0 ps |
+| energy per bit | ≤ 25 pJ/b at tt | 20.0 pJ/b | 15.7 pJ/b | 25.8 pJ/b |
+| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 (project rows) | 13, 13 | 13, 13 | 13, 13 |
+| interpolator INL, data and edge | ≤ 15° | 4.9°, 4.9° | 6.6°, 6.5° | 6.2°, 6.1° |
+| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 447 ps | 0, 0, 364 ps | 0, 0, 446 ps |
 | eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0076 UI | 0.0046 UI | 0.0057 UI |
 
 The energy at tt splits into 15.4 pJ/b in the bridge and predriver, 0.15 in the
-mux, 1.38 in the bias and comparator, 2.04 in the two interpolators and 0.75 in
+mux, 1.38 in the bias and comparator, 2.25 in the two interpolators and 0.75 in
 the samplers and demux. The model's sampling margin is taken with the reference jitter
 off, on the same bits and codes as the lane.
 
-The model's estimates come from the blocks bench at ss, the one blocks run of
-that CI run that finished. It tracked 10^6 bits with no bit error, with the
-conditions measured on the Link's own edges: 200 ppm, 0.3 UIpp of sinusoidal
-jitter at 2 MHz and 3.007 ps rms of reference jitter. Training ended after 202
-words (limit 4096), the slice was error-free from the first word after an idle
-with 0.25 UI of drift (limit 64), and the worst phase error while tracking was
-0.16 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of the
-tracked bathtub, is 0.51 UI (stretch row, 0.3 UI). The lane's own RTL training
-keeps the same reference jitter on, because a noiseless model once held the loop
-on its unstable point (`doc/failures.rst`).
+The model's estimates come from the blocks bench at each corner. It tracked
+10^6 bits with no bit error at tt, ss and ff, with the conditions measured on the
+Link's own edges: 200 ppm, 0.3 UIpp of sinusoidal jitter at 2 MHz and 3.01 ps
+rms of reference jitter. Training ended after 201, 192 and 323 words (limit
+4096), the slice was error-free from the first word after an idle with 0.25 UI
+of drift (limit 64), and the worst phase error while tracking was 0.14, 0.17 and
+0.13 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of
+the tracked bathtub, is 0.62, 0.51 and 0.64 UI (stretch row, 0.3 UI). The lane's
+own RTL training keeps the same reference jitter on, because a noiseless model
+once held the loop on its unstable point (`doc/failures.rst`).
 
 The extracted comparator catches every 98 mV pulse and ignores every 22 mV pulse
 at tt, ss and ff, and its amplitude search puts the pulse threshold at 57.5 mV at
 tt, 85.0 at ss and 47.5 at ff. With signoff's 30 mismatch samples at tt, samples
 18, 19, 21 and 24 miss 15 or 16 of 32 pulses of 98 mV and toggle on 16 of 32
-pulses of 22 mV, and sample 18 also toggles 4 extra times and misses 7
-transitions on the coil model's link pulse. The offset on the pulse scale is
-11.9 mV sigma over the 29 samples that the search brackets, so the comparator
-rows with mismatch stay missed after three recorded attempts. The link pulse is
-driven by the bridge current of the comparator bench's own transmit run at each
-corner (17.0 mA at tt, 13.5 at ss, 21.4 at ff).
+pulses of 22 mV, and sample 18 also toggles 4 extra times on the coil model's
+link pulse, so the comparator rows with mismatch stay missed after three
+recorded attempts. The link pulse is driven by the bridge current of the
+comparator bench's own transmit run at each corner (17.0 mA at tt, 13.5 at ss,
+21.4 at ff).
 
-The logic bench did not finish in that run, so no logic figure of the split loop
-is given here. Every row that is not met stands in `signoff/pending` with its
-figure and reason, and `doc/failures.rst` gives the causes.
+The logic bench ran its 13 cases on the model fitted at tt with none failed, the
+reset test with no unknown output, and no latch in synthesis. The flow bench's
+routed figures are in the Logic flow section. Every row that is not met stands
+in `signoff/pending` with its figure and reason, and `doc/failures.rst` gives the
+causes.
 
 `make datasheet` writes `doc/datasheet.rst` from the tables of the latest signoff
 run: every row by corner with the netlists that made it, and the plots of
 `doc/plots/` (the coil model's transfer impedance from `python3 -m model.coil
 --plot`, the eye at the comparator output at ss, a bathtub from the model, a
 training trace from the logic bench and the drawn cells, from `make plots`).
-The committed `doc/datasheet.rst` was made from the clean-clone CI run of commit
-d1ae1a4, before the split loop and the present bench costs, and its open items
-were written again from the present `signoff/pending`.
+The committed `doc/datasheet.rst` was made from the same CI run.
 
 ### Bench costs
 
 Each bench prints its CPU seconds, its own and those of the simulators that it
 runs. The budgets are those of a whole check of about 17,000 CPU seconds with its
-faults. The figures come from the same CI run, in which the runs of a check shared
-the 8 cores, so a figure under load is larger than the same run alone.
+faults. The figures come from the same CI run, in which the benches' worker
+pools together kept a load of 13 to 19 on the 8 cores, so a figure under load is
+larger than the same run alone.
 
 | bench, each corner | CPU s in that run (tt, ss, ff) | wall s | budget, CPU s |
 | --- | --- | --- | --- |
-| lane (its fitted block benches, RTL training, the main lane and the two edge-order lanes) | 3638, 3385, 5835 | 2376, 2217, 3408 | 1800 |
-| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | stopped at its limit, 1870, stopped at its limit | 2587 at ss | 800 |
-| comparator (33 runs, 30 of them mismatch samples at tt) | 18 to 33 a run, 797 in all | 140 to 246 at the corners | 25 a run |
-| code skew | 571, 476, 589 | 547 to 662 | 300 |
-| aggressor | 219, 191, 222 | 835 to 1436 | 300 |
-| logic (one corner, with its own tt fitted benches) | stopped at its limit | | 700 |
-| flow (one corner, 4 threads) | stopped unfinished | | 3600, 15 min wall |
+| lane (its fitted block benches, RTL training, the main lane and the two edge-order lanes) | 4099, 3501, 6474 | 2791, 2219, 4057 | 1800 |
+| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 2571, 2024, 2945 | 3521, 2858, 3688 | 800 |
+| comparator (33 runs, 30 of them mismatch samples at tt) | 20 to 22 a run, 716 in all | 151 to 182 at the corners | 25 a run |
+| code skew | 564, 489, 624 | 550, 466, 524 | 300 |
+| aggressor | 214, 194, 233 | 1743, 1312, 1114 | 300 |
+| logic (one corner, with its own tt fitted benches) | 2342 | 3878 | 700 |
+| flow (one corner, 4 threads) | 12,861 | 4981 | 3600, 15 min wall |
 
-The benches that finished used 17,794 CPU seconds. The lane bench splits at tt
-into 1634 CPU seconds of fitted block benches (the two interpolator sweeps 738 and
-764), 3 of RTL training, 1089 for the main lane of 156 bits and 895 for the two
-edge-order lanes. The interpolator sweeps, which run twice in
-every bench that fits the model, and the lanes' own cost set these figures, and
-the budgets are not met (pending `budget_bench_cpu` and `ci_time`).
+The spec group used 39,900 CPU seconds, and the whole `.ci/run` took 8,296 s of
+wall time, over CI's 7,200. The interpolator sweeps (688 to 1141
+CPU seconds each, two in every bench that fits the model, nine benches in all)
+take about 16,000 of them, and the flow build 12,861. At ff each lane's operating
+point still takes about 1,000 gmin-stepping iterations, which is most of the
+difference between the ff edge-order lanes (1,072 and 1,112 CPU seconds) and
+those at tt (380 and 436). The budgets are not met (pending `budget_bench_cpu`
+and `ci_time`).
 
-Three cuts were checked by a rerun outside CI, on the work tree that became the
+Four cuts were checked by a rerun outside CI, on the work tree that became the
 commit named. The comparator bench steps at 15 ps in its pulse decks and 5 ps in
 its link and bridge decks, behind a behavioural drive (commit 0c5e71c). At half
 those steps every count was the same at tt, ss, ff and sample 21, peaks agreed
@@ -171,9 +170,11 @@ at most 0.32 ps, the clock edges by 1.22 ps and the margin by 0.09%. At ss, 12 n
 against 16 ns moved them by 0.07 and 1.24 ps and the margin by 0.04%, and 8 ns
 left a clock edge 4.7 ps off, which is why the main lane takes 12 ns. The
 aggressor bench settles for 8 ns (commit 0c5e71c), and at ss a rerun with 16 ns
-gave the same eye widths and an eye loss of 0.004634 against 0.004635 UI. No cut
-of the interpolator sweep held its check at ss (`doc/failures.rst`), so it still
-dwells 5 ns on each code.
+gave the same eye widths and an eye loss of 0.004634 against 0.004635 UI. The
+interpolator sweep dwells four periods on each code (commit b35af2d), and at ss
+a sweep at eight read every ck edge within 0.71 ps and every ckb edge within
+1.27 ps, with INL 6.62° against 6.54°. The sweep is 276 ns long against 346,
+but its cost per code was not cut.
 
 ## Aggressor
 
@@ -294,7 +295,7 @@ damping is about a third above the simulated value.
 `make layout` writes both GDS files and runs `signoff run signoff/comparator.toml`,
 whose DRC (Magic's full rules and the kit's KLayout deck), LVS (Magic and netgen)
 and capacitance extraction are signoff's own, then `signoff extract` for the flat
-netlists in `build/extracted/`. In the clean-clone CI run of commit 413a411,
+netlists in `build/extracted/`. In the clean-clone CI run of commit e8fde40,
 `signoff/comparator.toml` ended SIGNOFF PASS: DRC found no violation in either
 cell, LVS matched 25 devices and 6 ports of rx_comparator and 11 devices and 5
 ports of rx_bias, the extraction put 67.8 fF of wiring on the comparator and
@@ -401,13 +402,13 @@ while tracking goes on as the logic would, and its errors count.
 signoff plants four faults, each a patch in `tests/faults/` whose first lines say
 that it is a deliberate test bug, in a copy of the project, and each must fail a
 check that passes without it. The two faults of `signoff/comparator.toml` were
-caught in the clean-clone CI run of commit 413a411. The faults of
-`signoff/lane.toml` did not run in that run, which did not end.
+caught in the clean-clone CI run of commit e8fde40, and so were the two of
+`signoff/lane.toml` (2 of 2 in 2,501 s).
 
 | fault | slip | caught by | figure in that run |
 | --- | --- | --- | --- |
-| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | not run in that run |
-| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | the logic bench (logic_bench), whose slices train on the model that it fits to the faulty interpolator at tt | not run in that run |
+| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | logic_unreachable_calibration failed |
+| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | the logic bench (logic_bench), whose slices train on the model that it fits to the faulty interpolator at tt | logic_bench failed |
 | bias_replica_pmos | the replica's input pmos in rx_bias is the standard pfet_01v8, not the lvt device of the comparator's inverters, in the schematic and in the layout (no lvtn box), so LVS still matches | drawn_pulses of `signoff/comparator.toml`, on the extracted rx_bias | 32 wrong toggles at tt, ss and ff |
 | comparator_open_contact | the poly contact that ties two latch nmos gates to nr is left out of the layout | LVS of the drawn comparator | 14 nets in the layout, 13 in the schematic |
 
