@@ -218,31 +218,33 @@ def trained_codes(workdir):
 
 # lane
 
-def clock_source(name, node, first_edge, vdd, inverted=False):
-    """A clock behind the source resistance. An inverted clock starts high and falls at first_edge, so that a pair
-    is complementary in the operating point too: with both halves low there, every flop of the transmit mux saw
-    both of its clocks in one state.
-    """
+def clock_pulse(name, plus, minus, first_edge, vdd, inverted=False):
+    """The pulse source of a clock. An inverted clock starts high and falls at first_edge."""
     low, high = (vdd, 0.0) if inverted else (0.0, vdd)
     width = PERIOD / 2 - CLOCK_EDGE
-    return (f"v{name} {node}_src 0 pulse({low} {high} {first_edge:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
-            f" {width:.4e} {PERIOD:.4e})\nr{name} {node}_src {node} {SOURCE_OHMS}\n")
+    return (f"v{name} {plus} {minus} pulse({low} {high} {first_edge:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
+            f" {width:.4e} {PERIOD:.4e})\n")
+
+
+def clock_source(name, node, first_edge, vdd, inverted=False):
+    """A clock behind the source resistance. A pair is complementary in the operating point too: with both
+    halves low there, every flop of the transmit mux saw both of its clocks in one state.
+    """
+    return (clock_pulse(name, f"{node}_src", "0", first_edge, vdd, inverted)
+            + f"r{name} {node}_src {node} {SOURCE_OHMS}\n")
 
 
 def running_clock(name, node, first_edge, vdd, inverted=False):
     """A receive clock that runs from t = 0 and stands at half the supply in the operating point.
 
-    The interpolators' CML outputs reach their CMOS stages through coupling caps, which keep the charge of the
-    operating point for about 11 ns. With all four clocks at half the supply, each CML half carries half its
-    tail, as it does on average while running, so the caps start with their running charge. An inverted clock
-    starts high and has its falling edge at first_edge.
+    With all four clocks at half the supply, each CML half carries half its tail, as it does on average while
+    running. This start was chosen for the ac-coupled stage that the interpolators had before; with the
+    dc-coupled stage the mixer then sits balanced, and start_state holds the stage's first CMOS nodes.
     """
-    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-    width = PERIOD / 2 - CLOCK_EDGE
-    return (f"v{name} {node}_src {node}_start pulse({low} {high} {first_edge:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e}"
-            f" {width:.4e} {PERIOD:.4e})\n"
-            f"v{name}_start {node}_start 0 pwl(0 {vdd / 2 - low:.4f} {CLOCK_EDGE:.3e} 0)\n"
-            f"r{name} {node}_src {node} {SOURCE_OHMS}\n")
+    low = vdd if inverted else 0.0
+    return (clock_pulse(name, f"{node}_src", f"{node}_start", first_edge, vdd, inverted)
+            + f"v{name}_start {node}_start 0 pwl(0 {vdd / 2 - low:.4f} {CLOCK_EDGE:.3e} 0)\n"
+            + f"r{name} {node}_src {node} {SOURCE_OHMS}\n")
 
 
 def data_source(name, node, bits, first_change, vdd):
