@@ -14,11 +14,20 @@ sys.path.insert(0, str(ROOT))
 
 RTL = ROOT / "rtl"
 SOURCES = sorted(RTL.glob("*.sv"))
+# each entry is one Icarus run: a top level, a cocotb module and the cases that it runs (None: all of them);
+# the longest first, since they run side by side. The cases module's cases run one a simulator, each from its
+# own reset, so that no case waits behind another.
 SIMULATIONS = [
-    ("thocs_logic", "benches.logic.reset_test"),
-    ("thocs_logic", "benches.logic.cases"),
-    ("loop", "benches.logic.loop_test"),
+    ("thocs_logic", "benches.logic.cases", "register_access"),
+    ("thocs_logic", "benches.logic.cases", "ramp_tracking"),
+    ("thocs_logic", "benches.logic.cases", "training_and_tracking"),
+    ("thocs_logic", "benches.logic.cases", "idle_and_wake"),
+    ("thocs_logic", "benches.logic.cases", "reset_during_idle"),
+    ("thocs_logic", "benches.logic.cases", "untrainable_channels"),
+    ("thocs_logic", "benches.logic.reset_test", None),
+    ("loop", "benches.logic.loop_test", None),
 ]
+SIMULATORS = int(os.environ.get("THOCS_LOGIC_SIMULATORS", "4"))
 REQUIRED = ["reset_outputs_known", "training_and_tracking", "ramp_tracking", "untrainable_channels", "dead_channel",
             "stuck_at_zero", "stuck_at_one", "inverted_data", "loss_of_signal", "idle_and_wake", "reset_during_idle",
             "register_access", "loop_against_model"]
@@ -79,24 +88,28 @@ def inferred_latches(directory):
 
 
 def simulate(directory, results, params):
-    """Builds each top level once in Icarus and runs its cocotb module on the model parameters in params."""
+    """Builds each top level once in Icarus, then runs the cocotb modules on the model parameters in params,
+    SIMULATORS at a time. Every case appends its own line to results."""
     require("iverilog")
     require("vvp")
+    from concurrent.futures import ThreadPoolExecutor
     from cocotb_tools.runner import get_runner
 
-    runner = get_runner("icarus")
     environment = {"LOGIC_RESULTS": str(results), "LOGIC_PARAMS": str(params), "PYTHONPATH": str(ROOT)}
-    built = set()
-    for toplevel, module in SIMULATIONS:
-        build = directory / f"sim_{toplevel}"
-        if toplevel not in built:
-            runner.build(sources=SOURCES, hdl_toplevel=toplevel, build_dir=build, always=True,
-                         timescale=("1ps", "1ps"), log_file=directory / f"build_{toplevel}.log")
-            built.add(toplevel)
-        name = module.rsplit(".", 1)[1]
-        runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=build, test_dir=directory,
-                    seed=1, extra_env=environment, results_xml=str(directory / f"{name}.xml"),
-                    log_file=directory / f"{name}.log")
+    for toplevel in dict.fromkeys(toplevel for toplevel, _, _ in SIMULATIONS):
+        get_runner("icarus").build(sources=SOURCES, hdl_toplevel=toplevel, build_dir=directory / f"sim_{toplevel}",
+                                   always=True, timescale=("1ps", "1ps"), log_file=directory / f"build_{toplevel}.log")
+
+    def run(entry):
+        toplevel, module, case = entry
+        name = case or module.rsplit(".", 1)[1]
+        get_runner("icarus").test(test_module=module, hdl_toplevel=toplevel, build_dir=directory / f"sim_{toplevel}",
+                                  test_dir=directory, testcase=case, hdl_toplevel_lang="verilog", seed=1, extra_env=environment,
+                                  results_xml=str(directory / f"{name}.xml"), log_file=directory / f"{name}.log")
+
+    with ThreadPoolExecutor(max(1, SIMULATORS)) as pool:
+        for finished in [pool.submit(run, entry) for entry in SIMULATIONS]:
+            finished.result()
 
 
 def parse(results):
