@@ -1009,3 +1009,33 @@ tt ``noopiter`` alone took the operating point from 226 to 125 iterations (107
 to 70 CPU s). A start from the supplies without an operating point (``uic``),
 which would save the rest, was not tried on the present interpolator.
 
+
+Interpolator sweep stepped at its clock sources' corners
+---------------------------------------------------------
+
+Each quadrature clock of the interpolator benches was a pulse source with 60 ps
+ramps, and ngspice sets a breakpoint at every corner of a ramp: sixteen a
+nanosecond from the four clocks, each followed by a cut step. A 40 ns stretch of
+the tt data sweep took 4,292 time points and 106 CPU s whether the step was
+capped at 20 ps or 60 ps (outside CI, one thread each, the sweep deck of the
+clean-clone CI run of commit e8fde40), so the cap was not what set the step. Fix:
+each clock is a limited sine, vdd/2 (1 + tanh(k sin 2πft)), with k = 7.285 so that
+its 10–90% edge takes 48 ps as the ramp's did; it sets no breakpoint. The same
+stretch then took 3,295 points and 71 CPU s. The whole ss data sweep took 282 CPU
+s alone; its INL was 6.57° against 6.62°, its DNL 3.61° against 3.37°, 64 codes
+a period and no reversal in both, and the code delays moved by −1.65 ps on
+average, each within 1.9 ps of that shift (schematic, outside CI, read with the
+bench's own functions from the two waveform files). The code-skew and idle
+benches take the same sources.
+
+Logic cases queued behind one another
+-------------------------------------
+
+The logic bench ran its six cocotb cases of the eight slices in one Icarus run:
+632 s of wall time in the clean-clone CI run of commit e8fde40, and 1,385 s in
+the run of the planted interpolator fault, where every case runs to its time-out;
+that fault's run was the last 42 minutes of the check. Fix: each case runs in a
+simulator of its own from its own reset, four side by side, the longest first.
+On the parameters fitted in that CI run the 13 cases gave the same details as
+there (training words 203, 323, 203, 199, 196, 193, 197, 200) in 98 s of wall
+time and 325 CPU s (outside CI, alone on the machine).

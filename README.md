@@ -226,7 +226,8 @@ The routed design is then timed with one corner loaded at a time, on the flow's
 own parasitics, with a 5% derate on cells and nets. The clock tree builder names
 its buffers with raw brackets, which the SPEF reader does not find, so
 `flow/timing.tcl` escapes those names before it reads the parasitics. The flow
-runs on 4 threads and repairs antennas once after detailed routing. The nets
+runs on 8 threads (4 in the builds recorded here) and repairs antennas once
+after detailed routing. The nets
 still over the antenna ratios are printed as `antenna_violations` and held by
 the project row `flow_antennas`. `doc/plots/logic_routed.png` (made by
 `klayout -zz -r flow/plot.py` from a `make flow` build) shows the routed layout.
