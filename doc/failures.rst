@@ -1026,7 +1026,10 @@ s alone; its INL was 6.57° against 6.62°, its DNL 3.61° against 3.37°, 64 co
 a period and no reversal in both, and the code delays moved by −1.65 ps on
 average, each within 1.9 ps of that shift (schematic, outside CI, read with the
 bench's own functions from the two waveform files). The code-skew and idle
-benches take the same sources.
+benches take the same sources; the code-skew bench at tt then gave 0 missing and
+0 extra edges, a narrowest pulse of 445.9 ps against 446.9 and 128 code changes,
+in 249 CPU s (``benches/pi_code_skew.py --corner tt``, schematic, outside CI,
+alone; 564 CPU s beside the other benches in that CI run).
 
 Logic cases queued behind one another
 -------------------------------------
