@@ -1024,7 +1024,7 @@ its 10–90% edge takes 48 ps as the ramp's did; it sets no breakpoint. The same
 stretch then took 3,295 points and 71 CPU s. The whole ss data sweep took 282 CPU
 s alone; its INL was 6.57° against 6.62°, its DNL 3.61° against 3.37°, 64 codes
 a period and no reversal in both, and the code delays moved by −1.65 ps on
-average, each within 1.9 ps of that shift (schematic, outside CI, read with the
+average, each within 2.24 ps of that shift (schematic, outside CI, read with the
 bench's own functions from the two waveform files). The code-skew and idle
 benches take the same sources; the code-skew bench at tt then gave 0 missing and
 0 extra edges, a narrowest pulse of 445.9 ps against 446.9 and 128 code changes,

@@ -104,7 +104,8 @@ def simulate(directory, results, params):
         toplevel, module, case = entry
         name = case or module.rsplit(".", 1)[1]
         get_runner("icarus").test(test_module=module, hdl_toplevel=toplevel, build_dir=directory / f"sim_{toplevel}",
-                                  test_dir=directory, testcase=case, hdl_toplevel_lang="verilog", seed=1, extra_env=environment,
+                                  test_dir=directory, testcase=case, hdl_toplevel_lang="verilog", seed=1,
+                                  extra_env=environment,
                                   results_xml=str(directory / f"{name}.xml"), log_file=directory / f"{name}.log")
 
     with ThreadPoolExecutor(max(1, SIMULATORS)) as pool:
