@@ -31,7 +31,7 @@ corners: install $(EXTRACTED)
 	$(PYTHON) benches/corners.py tt ss ff $(addprefix --extracted ,$(EXTRACTED))
 
 skew: install $(EXTRACTED)
-	$(PYTHON) benches/corners.py sf fs --comparator $(addprefix --extracted ,$(EXTRACTED)) --workers 1 --name skew
+	$(PYTHON) benches/corners.py sf fs --comparator $(addprefix --extracted ,$(EXTRACTED)) --name skew
 
 logic: install
 	$(PYTHON) benches/logic/run.py
@@ -69,13 +69,16 @@ datasheet: plots
 	$(PYTHON) design/datasheet.py --run "$(RUN)"
 
 test: install
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m thocs.cores --priority 3 -- $(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each printing to its own file, which is shown whole when all have ended
+# The configurations run side by side, each printing to its own file, which is shown whole when all have ended.
+# The benches pace themselves on the machine's core tokens, so signoff starts every bench run of a check at
+# once. The comparator's drawn checks run signoff's own tools, which hold no token, two at a time.
 signoff: install build/layout/rx_comparator.gds build/layout/rx_bias.gds
 	@mkdir -p build/signoff
 	@pids=""; for config in $(CONFIGS); do \
-		signoff run $$config > build/signoff/$$(basename $$config .toml).out 2>&1 & pids="$$pids $$!"; \
+		case $$config in */comparator.toml) jobs=2 ;; *) jobs=64 ;; esac; \
+		signoff run -j $$jobs $$config > build/signoff/$$(basename $$config .toml).out 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import lane  # noqa: E402
-from thocs import measure, spice  # noqa: E402
+from thocs import cores, measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 LEAVES = ["dff", "tx_mux2", "tx_predriver", "tx_hbridge", "rx_bias", "rx_comparator", "sampler"]
@@ -179,10 +179,11 @@ def main():
     parser.add_argument("--settle-ns", type=float, default=SETTLE * 1e9,
                         help="settling ahead of the compared window, to check SETTLE by a longer rerun")
     args = parser.parse_args()
-    started = time.time()
+    started, load = time.time(), cores.Load()
     corner = spice.corner_from_env(args.corner)
-    result = run(corner, workdir_for(corner), args.settle_ns * 1e-9)
-    lane.print_figures(result, started)
+    with cores.hold():
+        result = run(corner, workdir_for(corner), args.settle_ns * 1e-9)
+    lane.print_figures(result, started, load)
 
 
 if __name__ == "__main__":

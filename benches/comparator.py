@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from benches.blocks import tx  # noqa: E402
 from model import coil  # noqa: E402
 from thocs import measure as waves  # noqa: E402
-from thocs import spice  # noqa: E402
+from thocs import cores, spice  # noqa: E402
 
 CELLS = ["rx_bias", "rx_comparator"]
 PULSE_DECK = ROOT / "benches" / "comparator_pulses.sp"
@@ -468,8 +468,12 @@ def main():
     parser.add_argument("--half-step", action="store_true",
                         help="every deck at half its time step and stimulus grid, to check the step")
     arguments = parser.parse_args()
-    wall = time.time()
+    wall, load = time.time(), cores.Load()
+    with cores.hold():
+        run(arguments, wall, load)
 
+
+def run(arguments, wall, load):
     corner = spice.corner_from_env(arguments.corner or "tt")
     unset = [key for key in ("process", "vdd", "temp") if corner.get(key) is None]
     if unset:
@@ -506,6 +510,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_seconds"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     results["wall_seconds"] = time.time() - wall
+    results.update(load.figures())
     print(f"* comparator bench, corner {corner['name']}, seed {corner.get('seed')}, run folder {workdir}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

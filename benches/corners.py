@@ -125,10 +125,10 @@ def printed_figures(text):
     return figures
 
 
-def environment(corner, folder, workers, netlist=None):
+def environment(corner, folder, netlist=None):
     # every SIGNOFF_ setting is dropped, since any left over would override the corner or the cells
     settings = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    settings.update(CORNER=corner, SIGNOFF_DIR=str(folder), THOCS_WORKERS=str(workers), PYTHONPATH=str(ROOT))
+    settings.update(CORNER=corner, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
     if netlist:
         settings["SIGNOFF_NETLIST"] = str(netlist)
     return settings
@@ -160,21 +160,21 @@ def checked_cells(extracted):
     return [COMPARATOR] + [cell for cell in extracted if cell != COMPARATOR]
 
 
-def run_bench(bench, corner, folder, workers, netlist=None, extracted=()):
+def run_bench(bench, corner, folder, netlist=None, extracted=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable] + [str(ROOT / BENCHES[bench]["command"][0])] + BENCHES[bench]["command"][1:]
     command += ["--corner", corner]
-    result = subprocess.run(command, cwd=ROOT, env=environment(corner, folder, workers, netlist),
+    result = subprocess.run(command, cwd=ROOT, env=environment(corner, folder, netlist),
                             capture_output=True, text=True)
     (folder / f"{bench}_bench.log").write_text(result.stdout + result.stderr)
     return judge(bench, folder, result.returncode, result.stdout, result.stderr, extracted)
 
 
-def run_corner(corner, benches, folder, workers, netlist=None, extracted=()):
+def run_corner(corner, benches, folder, netlist=None, extracted=()):
     results = {}
     for bench in benches:
-        results[bench] = run_bench(bench, corner, Path(folder) / corner / bench, workers, netlist, extracted)
+        results[bench] = run_bench(bench, corner, Path(folder) / corner / bench, netlist, extracted)
     return corner, results
 
 
@@ -205,7 +205,6 @@ def main():
     parser.add_argument("--comparator", action="store_true", help="run the comparator bench before each lane")
     parser.add_argument("--extracted", type=Path, action="append", default=[],
                         help="extracted netlist that stands in for its cell's schematic in every run, repeatable")
-    parser.add_argument("--workers", type=int, default=2, help="block bench workers for each lane")
     parser.add_argument("--name", default="corners", help="run folder build/run/NAME and table build/NAME.md")
     arguments = parser.parse_args()
 
@@ -222,7 +221,7 @@ def main():
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(arguments.corners)) as pool:
-        jobs = [pool.submit(run_corner, corner, benches, folder, arguments.workers, netlist, extracted)
+        jobs = [pool.submit(run_corner, corner, benches, folder, netlist, extracted)
                 for corner in arguments.corners]
         for job in jobs:
             corner, outcome = job.result()

@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from thocs import measure, spice  # noqa: E402
+from thocs import cores, measure, spice  # noqa: E402
 from benches.blocks import pi  # noqa: E402
 
 ROOT = spice.ROOT
@@ -46,9 +46,10 @@ CLOCK_EDGE = 60e-12
 TX_START = 1.0e-9
 RX_START = 1.0e-9
 SOURCE_OHMS = 50
-WORKERS = int(os.environ.get("THOCS_WORKERS", "3"))
 SUPPLIES = ("mux", "drv", "fe", "pi", "dig")
+# the vote's polarity is set by wiring, not by the corner, so the edge-order lanes run at tt alone
 EDGE_ORDER_SHIFTS = {"early": -4, "late": 4}
+EDGE_ORDER_CORNERS = ("tt",)
 EDGE_ORDER_WORDS = 4
 VOTE_TESTBENCH = ROOT / "benches" / "bbpd_votes.sv"
 VOTE_LINE = re.compile(r"^(words|early_total|late_total) = (\d+)$")
@@ -92,14 +93,19 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def print_figures(figures, started):
-    """The bench's figures as name = value, then its CPU and wall seconds; a figure that is no number stops it."""
+def print_figures(figures, started, load):
+    """The bench's figures as name = value, then its CPU and wall seconds and the load that it ran under.
+
+    A figure that is no number stops it.
+    """
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
             raise SystemExit(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
     print(f"cpu_seconds = {cpu_seconds():.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
+    for name, value in load.figures().items():
+        print(f"{name} = {value:.2f}")
 
 
 def workdir_for(mode, corner):
@@ -176,17 +182,19 @@ BENCHES = {
 
 def _call(job):
     name, corner, workdir = job
-    return JOBS[name](corner, Path(workdir))
+    with cores.hold():
+        return JOBS[name](corner, Path(workdir))
 
 
-def block_figures(corner, workdir, names, workers=WORKERS):
+def block_figures(corner, workdir, names):
     """Block benches in parallel worker processes, one ngspice thread each, all in this run's workdir.
 
-    Returns all the figures and those of FITTED alone, which the model is fitted on.
+    Each worker waits for a core token, so the pool is as wide as the benches, and this process lends its own
+    token while it waits. Returns all the figures and those of FITTED alone, which the model is fitted on.
     """
     jobs = [(name, corner, str(workdir)) for name in names]
     figures, fitted = {}, {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+    with cores.lent(), concurrent.futures.ProcessPoolExecutor(max_workers=len(jobs)) as pool:
         for name, result in zip(names, pool.map(_call, jobs)):
             figures.update(result)
             if name in FITTED:
@@ -204,9 +212,9 @@ def fitted_params(corner, workdir, fitted):
     return link.Params.load(workdir / "params.json")
 
 
-def fitted_model(corner, workdir, workers=WORKERS):
+def fitted_model(corner, workdir):
     """Runs the block benches that the model is fitted on in workdir and fits it: (params, their figures)."""
-    _, fitted = block_figures(corner, workdir, list(FITTED), workers)
+    _, fitted = block_figures(corner, workdir, list(FITTED))
     return fitted_params(corner, workdir, fitted), fitted
 
 
@@ -629,12 +637,16 @@ def run_lane(corner, workdir, fitted):
     codes = (data_code, edge_code)
     result = {"training_cpu_seconds": cpu_seconds() - started}
 
+    if corner["name"] not in EDGE_ORDER_CORNERS:
+        result.update(main_lane(corner, workdir, params, codes, training))
+        return result
+
     # the shifted lanes run one after the other beside the main lane, so that a lane bench holds two lanes at
     # once: each lane's ngspice holds about 1.8 GB, and lanes of several runs at once have run a 23 GB machine
     # out of memory. Each runs in a process of its own, so that the CPU of its children is counted apart.
-    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
-        whole = pool.submit(main_lane, corner, workdir, params, codes, training)
-        shifted = pool.submit(shifted_lanes, corner, workdir, params, codes)
+    with cores.lent(), concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(cores.held, main_lane, corner, workdir, params, codes, training)
+        shifted = pool.submit(cores.held, shifted_lanes, corner, workdir, params, codes)
         result.update(whole.result())
         result.update(shifted.result())
     return result
@@ -675,21 +687,22 @@ def main():
     parser.add_argument("--extracted", type=Path, action="append", default=[],
                         help="extracted netlist that stands in for its cell's schematic, repeatable")
     args = parser.parse_args()
-    started = time.time()
+    started, load = time.time(), cores.Load()
     corner = spice.corner_from_env(args.corner)
     workdir = workdir_for(args.mode, corner)
     extracted = extracted_netlist(args.extracted, workdir) if args.extracted else {}
 
-    blocks_started = cpu_seconds()
-    figures, fitted = block_figures(corner, workdir, BENCHES[args.mode])
-    if args.mode == "lane":
-        figures["fitted_blocks_cpu_seconds"] = cpu_seconds() - blocks_started
-        figures.update(run_lane(corner, workdir, fitted))
-        figures.update(print_netlists(workdir, extracted))
-    else:
-        from model import rows
-        figures.update(rows.figures(fitted_params(corner, workdir, fitted), seed=1))
-    print_figures(figures, started)
+    with cores.hold():
+        blocks_started = cpu_seconds()
+        figures, fitted = block_figures(corner, workdir, BENCHES[args.mode])
+        if args.mode == "lane":
+            figures["fitted_blocks_cpu_seconds"] = cpu_seconds() - blocks_started
+            figures.update(run_lane(corner, workdir, fitted))
+            figures.update(print_netlists(workdir, extracted))
+        else:
+            from model import rows
+            figures.update(rows.figures(fitted_params(corner, workdir, fitted), seed=1))
+    print_figures(figures, started, load)
 
 
 if __name__ == "__main__":

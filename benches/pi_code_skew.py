@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import lane  # noqa: E402
 from benches.blocks import pi  # noqa: E402
-from thocs import spice  # noqa: E402
+from thocs import cores, spice  # noqa: E402
 from thocs.measure import crossings, load_wrdata, logic_levels  # noqa: E402
 
 ROOT = spice.ROOT
@@ -214,9 +214,10 @@ def measure_half(corner, workdir, half):
     start = workdir / "start_open.spice"
     start.write_text(pi.start_state("xpi", 0, vdd, gate_open=True))
     timing = {"tstop": f"{STOP:.6g}"}
-    spice.run_bench(DECK, CELLS, corner, workdir, includes=[pi.CLOCKS, loads, sources, start], params=timing)
-    names = ["v(ck_i)", "v(ck)", "v(ckb)", "v(xpi.clk)"] + [f"v(code{bit})" for bit in range(6)]
-    return figures(load_wrdata(workdir / "pi_code_skew.txt", names), vdd, half)
+    with cores.hold():
+        spice.run_bench(DECK, CELLS, corner, workdir, includes=[pi.CLOCKS, loads, sources, start], params=timing)
+        names = ["v(ck_i)", "v(ck)", "v(ckb)", "v(xpi.clk)"] + [f"v(code{bit})" for bit in range(6)]
+        return figures(load_wrdata(workdir / "pi_code_skew.txt", names), vdd, half)
 
 
 def measure(corner, workdir):
@@ -230,13 +231,15 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--workdir")
     args = parser.parse_args()
-    started = time.time()
+    started, load = time.time(), cores.Load()
     corner = spice.corner_from_env(args.corner)
     workdir = os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / "run" / f"pi_code_skew_{corner['name']}"
     for name, value in measure(corner, workdir).items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_seconds = {lane.cpu_seconds():.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
+    for name, value in load.figures().items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -64,4 +64,4 @@ export OR_SEED = 1
 # the flow is the longest chain of a check: it starts beside the lanes and blocks benches and ends alone, where
 # four threads left half the machine idle through detailed routing (routing about 55 of its 83 minutes in the
 # clean-clone CI run of commit e8fde40); a fixed count keeps the build the same on every machine
-export NUM_CORES = 8
+export NUM_CORES = 4

@@ -129,11 +129,11 @@ def test_environment_drops_signoff_settings(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "/elsewhere/header.spice")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("CORNER", "ss")
-    settings = corners.environment("sf", tmp_path, 1, tmp_path / "cells.spice")
+    settings = corners.environment("sf", tmp_path, tmp_path / "cells.spice")
     assert "SIGNOFF_HEADER" not in settings and "SIGNOFF_CORNER" not in settings
-    assert settings["CORNER"] == "sf" and settings["THOCS_WORKERS"] == "1"
+    assert settings["CORNER"] == "sf"
     assert settings["SIGNOFF_NETLIST"] == str(tmp_path / "cells.spice")
-    assert "SIGNOFF_NETLIST" not in corners.environment("fs", tmp_path, 1)
+    assert "SIGNOFF_NETLIST" not in corners.environment("fs", tmp_path)
 
 
 def test_table_and_exit_in_corner_order():

@@ -4,6 +4,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from thocs import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
@@ -129,7 +131,8 @@ def run(deck, workdir, name="deck"):
     # no time limit here: signoff's minutes for each bench guard against a hang
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(SPICEINIT))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, env=env)
+    with cores.hold():
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True, env=env)
     log.write_text(result.stdout + result.stderr)
     return parse_log(result.stdout + result.stderr, name, result.returncode)
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+from thocs import cores  # noqa: E402
 
 RTL = ROOT / "rtl"
 SOURCES = sorted(RTL.glob("*.sv"))
@@ -27,7 +28,6 @@ SIMULATIONS = [
     ("thocs_logic", "benches.logic.reset_test", None),
     ("loop", "benches.logic.loop_test", None),
 ]
-SIMULATORS = int(os.environ.get("THOCS_LOGIC_SIMULATORS", "4"))
 REQUIRED = ["reset_outputs_known", "training_and_tracking", "ramp_tracking", "untrainable_channels", "dead_channel",
             "stuck_at_zero", "stuck_at_one", "inverted_data", "loss_of_signal", "idle_and_wake", "reset_during_idle",
             "register_access", "loop_against_model"]
@@ -61,7 +61,7 @@ def fit_model(directory):
         raise BenchError(f"the logic is judged on the model fitted at tt, not at {corner['name']}")
     model = directory / "model"
     shutil.rmtree(model, ignore_errors=True)
-    lane.fitted_model(corner, model, workers=lane.WORKERS)
+    lane.fitted_model(corner, model)
     return model / "params.json"
 
 
@@ -88,8 +88,8 @@ def inferred_latches(directory):
 
 
 def simulate(directory, results, params):
-    """Builds each top level once in Icarus, then runs the cocotb modules on the model parameters in params,
-    SIMULATORS at a time. Every case appends its own line to results."""
+    """Builds each top level once in Icarus, then runs the cocotb modules on the model parameters in params, each
+    once it holds a core token. Every case appends its own line to results."""
     require("iverilog")
     require("vvp")
     from concurrent.futures import ThreadPoolExecutor
@@ -103,12 +103,13 @@ def simulate(directory, results, params):
     def run(entry):
         toplevel, module, case = entry
         name = case or module.rsplit(".", 1)[1]
-        get_runner("icarus").test(test_module=module, hdl_toplevel=toplevel, build_dir=directory / f"sim_{toplevel}",
-                                  test_dir=directory, testcase=case, hdl_toplevel_lang="verilog", seed=1,
-                                  extra_env=environment,
-                                  results_xml=str(directory / f"{name}.xml"), log_file=directory / f"{name}.log")
+        with cores.hold():
+            get_runner("icarus").test(test_module=module, hdl_toplevel=toplevel, build_dir=directory / f"sim_{toplevel}",
+                                      test_dir=directory, testcase=case, hdl_toplevel_lang="verilog", seed=1,
+                                      extra_env=environment, results_xml=str(directory / f"{name}.xml"),
+                                      log_file=directory / f"{name}.log")
 
-    with ThreadPoolExecutor(max(1, SIMULATORS)) as pool:
+    with cores.lent(), ThreadPoolExecutor(len(SIMULATIONS)) as pool:
         for finished in [pool.submit(run, entry) for entry in SIMULATIONS]:
             finished.result()
 
@@ -156,18 +157,19 @@ def ran_on(cases, params):
 
 
 def main():
-    started_wall = time.time()
+    started_wall, load = time.time(), cores.Load()
     directory = workdir()
     results = directory / "cases.jsonl"
     results.unlink(missing_ok=True)
     try:
-        params = fit_model(directory)
-        fit_cpu = cpu_seconds()
-        latches = inferred_latches(directory)
-        simulate(directory, results, params)
-        cases = parse(results)
-        fitted = ran_on(cases, params)
-        figures, failed = summarise(cases)
+        with cores.hold():
+            params = fit_model(directory)
+            fit_cpu = cpu_seconds()
+            latches = inferred_latches(directory)
+            simulate(directory, results, params)
+            cases = parse(results)
+            fitted = ran_on(cases, params)
+            figures, failed = summarise(cases)
     except (BenchError, OSError, ValueError, RuntimeError, subprocess.SubprocessError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 2
@@ -184,6 +186,8 @@ def main():
     print(f"fit_cpu_seconds = {fit_cpu:.1f}")
     print(f"cpu_seconds = {cpu_seconds():.1f}")
     print(f"wall_seconds = {time.time() - started_wall:.1f}")
+    for name, value in load.figures().items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 
