@@ -196,10 +196,11 @@ def block_figures(corner, workdir, names, workers=WORKERS):
 
 def fitted_params(corner, workdir, fitted):
     """The link model's parameters from this run's fitted block benches, saved in workdir as params.json."""
+    from benches.blocks import fit
     from model import link
 
     workdir = Path(workdir)
-    params = link.Params.from_figures(fitted, workdir, corner)
+    params = fit.params_from_figures(fitted, workdir, corner)
     params.save(workdir / "params.json", generated_by=f"benches/lane.py at {corner['name']}")
     return link.Params.load(workdir / "params.json")
 

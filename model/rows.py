@@ -344,7 +344,7 @@ def figures(params, seed=1):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model.rows")
-    parser.add_argument("params", help="parameter file written by python3 -m model.link params")
+    parser.add_argument("params", help="parameter file, the params.json of a benches/lane.py run folder")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
     for name, value in figures(Params.load(arguments.params), arguments.seed).items():

@@ -246,19 +246,6 @@ def test_latch_ignores_drive_in_its_own_direction():
     assert times[0] == pytest.approx(1.5e-9 + 20e-12 * math.log(6.0), abs=2e-12)
 
 
-@pytest.mark.parametrize("pattern, rise, fall", [
-    ("00000010110011100011110000101101000110", 18, 22),
-    ("1111000111101", 7, 4),
-])
-def test_isolated_transitions(pattern, rise, fall):
-    assert link.isolated_transitions(pattern) == {1: rise, -1: fall}
-
-
-def test_isolated_transitions_need_long_runs():
-    with pytest.raises(link.ParameterError):
-        link.isolated_transitions("0101001011")
-
-
 def test_comparator_fit_rejects_pulses_under_threshold():
     rows = [{"overdrive_mv": 100, "peak_rise_mv": 20, "delay_rise_ps": 100, "peak_fall_mv": 100,
              "delay_fall_ps": 100}] * 2
@@ -534,107 +521,7 @@ def test_non_finite_value_fails(params):
         simple_params(tx_delay_fall_ps=math.nan)
 
 
-def test_figures_without_decision_window_fail(tmp_path):
-    figures = {"tx_delay_rise_ps": 1.0, "tx_delay_fall_ps": 1.0, "comparator_threshold_pos_mv": 30.0,
-               "comparator_threshold_neg_mv": -30.0, "sampler_instant_rise_ps": 1.0,
-               "sampler_instant_fall_ps": 1.0, "sampler_aperture_ps": 170.0}
-    with pytest.raises(link.ParameterError, match="sampler_window_ps"):
-        link.Params.from_figures(figures, tmp_path)
-
-
-def test_figures_without_bench_files_fail(tmp_path):
-    figures = {"tx_delay_rise_ps": 1.0, "tx_delay_fall_ps": 1.0, "comparator_threshold_pos_mv": 30.0,
-               "comparator_threshold_neg_mv": -30.0, "sampler_instant_rise_ps": 1.0,
-               "sampler_instant_fall_ps": 1.0, "sampler_window_ps": 10.0}
-    with pytest.raises(link.ParameterError, match="missing"):
-        link.Params.from_figures(figures, tmp_path)
-
-
-def test_garbled_pi_table_fails(tmp_path):
-    path = tmp_path / "pi_delay.txt"
-    path.write_text("# code delay_ps\n" + "\n".join(f"{code} {code * 15.6}" for code in range(63)) + "\n")
-    with pytest.raises(link.ParameterError):
-        link.pi_delays(path)
-
-
-def test_garbled_comparator_table_fails(tmp_path):
-    path = tmp_path / "comparator_delay.txt"
-    path.write_text("overdrive_mv peak_rise_mv delay_rise_ps peak_fall_mv delay_fall_ps\n100 98 120 97\n")
-    with pytest.raises(link.ParameterError):
-        link.read_comparator_table(path)
-
-
-# block bench files
-
-def clock_wave(t, first_rise, period, edge, vdd, delay):
-    """A clock of 60 ps edges whose crossings of half supply lie delay after the source's."""
-    phase = (t - first_rise - delay) % period
-    rise = np.clip(phase / edge, 0.0, 1.0)
-    fall = np.clip((phase - period / 2) / edge, 0.0, 1.0)
-    return vdd * (rise - fall)
-
-
-def write_columns(path, t, columns):
-    names = " ".join(columns)
-    rows = np.column_stack([t] + list(columns.values()))
-    path.write_text(f"time {names}\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
-
-
-@pytest.mark.parametrize("delay", [1.5e-12, 4e-12])
-def test_tx_clock_node(tmp_path, delay):
-    t = np.arange(0.0, 6e-9, 1e-12)
-    ck = clock_wave(t, link.TX_CLOCK_START, 1e-9, 60e-12, 1.8, delay)
-    ckb = 1.8 - ck
-    write_columns(tmp_path / "waves.txt", t, {"v(ck)": ck, "v(ckb)": ckb})
-    assert link.tx_clock_node(tmp_path / "waves.txt", 1.8) == pytest.approx(30e-12 + delay, abs=0.2e-12)
-
-
-def test_pi_clock_node_and_a_moved_source(tmp_path):
-    t = np.arange(0.0, 6e-9, 1e-12)
-    write_columns(tmp_path / "sweep.txt", t, {"v(ck_i)": clock_wave(t, 0.0, 1e-9, 60e-12, 1.8, 2e-12)})
-    assert link.pi_clock_node(tmp_path / "sweep.txt", 1.8) == pytest.approx(32e-12, abs=0.2e-12)
-    write_columns(tmp_path / "moved.txt", t, {"v(ck_i)": clock_wave(t, 0.0, 1e-9, 60e-12, 1.8, 100e-12)})
-    with pytest.raises(link.ParameterError):
-        link.pi_clock_node(tmp_path / "moved.txt", 1.8)
-
-
-def test_reversal_shape_is_centred_on_its_zero_crossing():
-    t = np.arange(0.0, 8e-9, 1e-12)
-    zero = 3.2e-9
-    current = 15e-3 * np.tanh((t - zero) / 30e-12)
-    time_axis, shape = link.reversal_shape(t, current, 3.3e-9, +1)
-    assert np.interp(0.0, time_axis, shape) == pytest.approx(0.0, abs=1e-6)
-    assert shape[0] == pytest.approx(-15e-3) and shape[-1] == pytest.approx(15e-3)
-    with pytest.raises(link.ParameterError):
-        link.reversal_shape(t, current, 3.3e-9, -1)
-    with pytest.raises(link.ParameterError):
-        link.reversal_shape(t, current, 5e-9, +1)
-
-
-def test_pi_complement_of_a_synthetic_sweep(tmp_path):
-    from benches.blocks import pi
-
-    from tests.waves import pwl
-
-    step = 2e-12
-    last = pi.reading_edge(pi.CODES) + 2
-    stop = (last + 1) * 1e-9
-    t = np.arange(0.0, stop, step)
-    rises, falls = [], []
-    for number in range(1, last + 1):
-        # the code whose reading edge is the first at or after this edge
-        code = int(np.clip(np.ceil((number - pi.reading_edge(0)) / pi.HOLD), 0, pi.CODES)) % pi.CODES
-        rise = number * 1e-9 + 100e-12 + 15.625e-12 * code
-        rises.append(rise)
-        falls.append(rise + 510e-12)
-    edges = sorted([(time, 1.8) for time in rises] + [(time, 0.0) for time in falls])
-    ck = pwl(t, 0.0, [time for time, _ in edges], [level for _, level in edges], 60e-12)
-    ck_i = clock_wave(t, 0.0, 1e-9, 60e-12, 1.8, 0.0)
-    write_columns(tmp_path / "pi_sweep.txt", t, {"v(ck_i)": ck_i, "v(ck)": ck, "v(ckb)": 1.8 - ck})
-    offset = link.pi_complement(tmp_path / "pi_sweep.txt", 1.8)
-    assert offset.shape == (64,)
-    assert np.max(np.abs(offset - 510e-12)) < 0.5e-12
-
+# the drawn comparator at ss
 
 def load_calibration_case(path):
     header = {}

@@ -101,7 +101,7 @@ def train(params_path, workdir, seed=1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="model parameters, as written by python3 -m model.link params")
+    parser.add_argument("params", help="model parameters, the params.json of a benches/lane.py run folder")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "run" / "logic_train"))
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
