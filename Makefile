@@ -72,13 +72,17 @@ test: install
 	$(PYTHON) -m thocs.cores --priority 3 -- $(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each printing to its own file, which is shown whole when all have ended.
-# The benches pace themselves on the machine's core tokens, so signoff starts every bench run of a check at
-# once. The comparator's drawn checks run signoff's own tools, which hold no token, two at a time.
+# The benches pace themselves on the machine's core tokens (thocs/cores.py), so signoff starts every bench run
+# of the lane's check at once. The comparator's drawn checks run signoff's own tools two at a time, under two
+# tokens that its signoff holds.
 signoff: install build/layout/rx_comparator.gds build/layout/rx_bias.gds
 	@mkdir -p build/signoff
 	@pids=""; for config in $(CONFIGS); do \
-		case $$config in */comparator.toml) jobs=2 ;; *) jobs=64 ;; esac; \
-		signoff run -j $$jobs $$config > build/signoff/$$(basename $$config .toml).out 2>&1 & pids="$$pids $$!"; \
+		case $$config in \
+			*/comparator.toml) run="$(PYTHON) -m thocs.cores --count 2 --priority 0 -- signoff run -j 2" ;; \
+			*) run="signoff run -j 64" ;; \
+		esac; \
+		$$run $$config > build/signoff/$$(basename $$config .toml).out 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

@@ -221,7 +221,7 @@ def measure_half(corner, workdir, half):
 
 
 def measure(corner, workdir):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
+    with cores.lent(), concurrent.futures.ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
         halves = {half: pool.submit(measure_half, corner, workdir, half) for half in HALVES}
         return combined(halves["up"].result(), halves["down"].result())
 

@@ -64,7 +64,7 @@ def eye_plot(wave_path, out_path, label, vdd):
     axes.set_ylabel("out (V)")
     axes.set_xlim(-1.0, 1.0)
     axes.grid(alpha=0.3)
-    axes.set_title(f"comparator output, {label}, eye width {width:.2f} UI", fontsize=9)
+    axes.set_title(f"comparator output, {label}\neye width {width:.2f} UI", fontsize=9)
     figure.tight_layout()
     figure.savefig(out_path, dpi=90)
     plt.close(figure)
@@ -81,21 +81,26 @@ def bathtub_plot(params_path, out_path, label, bits=None):
         raise ValueError(f"the model did not train on {params_path}")
     offsets, ratio = rows.bathtub(distances["before"], distances["after"], distances["sigma"],
                                   distances["window"])
+    title = (f"bathtub, {label}\n{result['model_track_bits']:.0f} bits tracked, "
+             f"{result['model_margin_1e12_ui']:.2f} UI at 1e-12")
+    draw_bathtub(offsets, ratio, rows.TARGET_BER, title, out_path)
+    return result["model_margin_1e12_ui"]
+
+
+def draw_bathtub(offsets, ratio, target, title, out_path):
     floor = 1e-18
     figure, axes = plt.subplots(figsize=(5.5, 3.4))
     axes.semilogy(offsets / UI, np.maximum(ratio, floor), color="tab:blue")
-    axes.axhline(rows.TARGET_BER, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.axhline(target, color="tab:red", linewidth=0.8, linestyle="--")
     axes.set_ylim(floor, 1.0)
     axes.set_xlim(-0.6, 0.6)
     axes.set_xlabel("offset of the sampling point (UI)")
     axes.set_ylabel("bit error ratio")
     axes.grid(alpha=0.3, which="both")
-    axes.set_title(f"bathtub, {label}, {result['model_track_bits']:.0f} bits tracked, "
-                   f"{result['model_margin_1e12_ui']:.2f} UI at 1e-12", fontsize=9)
+    axes.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(out_path, dpi=90)
     plt.close(figure)
-    return result["model_margin_1e12_ui"]
 
 
 def training_plot(trace_path, out_path, label):
@@ -125,7 +130,7 @@ def training_plot(trace_path, out_path, label):
     states.set_xlabel("ck_word cycle (4 ns)")
     handles = [plt.Rectangle((0, 0), 1, 1, color=colour) for colour in STATE_COLOURS.values()]
     states.legend(handles, list(STATE_COLOURS), fontsize=6, ncol=5, loc="upper center",
-                  bbox_to_anchor=(0.5, -0.55))
+                  bbox_to_anchor=(0.5, -0.75))
     figure.suptitle(f"training of eight slices, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out_path, dpi=90)

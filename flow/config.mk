@@ -61,7 +61,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 export OR_SEED = 1
-# the flow is the longest chain of a check: it starts beside the lanes and blocks benches and ends alone, where
-# four threads left half the machine idle through detailed routing (routing about 55 of its 83 minutes in the
-# clean-clone CI run of commit e8fde40); a fixed count keeps the build the same on every machine
+# The flow bench holds a core token of the check for each thread (flow/run.sh). Pin access and detailed routing
+# scale with the threads, but the other benches of a check need about as many cores as the build leaves them
+# at four.
 export NUM_CORES = 4

@@ -13,6 +13,7 @@ SECTION = re.compile(r"^== (.+?)\s*$", re.MULTILINE)
 CORNER = re.compile(r"^corner (\S+)\s*$", re.MULTILINE)
 VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
 TIMES = re.compile(rf"^{NUMBER} {NUMBER} {NUMBER}\s*$")
+LOAD = re.compile(rf"^{NUMBER}\s*$")
 ROUTED = "[INFO DRT-0198] Complete detail routing."
 ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", re.MULTILINE)
 
@@ -111,7 +112,19 @@ def times(path):
     return user + system, wall
 
 
-def figures(reports, drc, elapsed, route_log):
+def load(path):
+    """Mean and peak of the one-minute load averages read from /proc/loadavg while the build ran, one a line."""
+    lines = [line for line in read(path).splitlines() if line.strip()]
+    if not lines:
+        raise FigureError(f"{path}: no load reading")
+    garbled = [line for line in lines if not LOAD.match(line)]
+    if garbled:
+        raise FigureError(f"{path}: unreadable load line {garbled[0]!r}")
+    readings = [float(line) for line in lines]
+    return sum(readings) / len(readings), max(readings)
+
+
+def figures(reports, drc, elapsed, route_log, loads):
     values = {}
     derates = []
     for corner in CORNERS:
@@ -123,6 +136,7 @@ def figures(reports, drc, elapsed, route_log):
     values["route_violations"] = route_violations(drc)
     values["antenna_violations"] = antenna_violations(route_log)
     values["cpu_seconds"], values["wall_seconds"] = times(elapsed)
+    values["load_average"], values["load_peak"] = load(loads)
     return values
 
 
@@ -133,15 +147,17 @@ def main():
     parser.add_argument("--drc", required=True)
     parser.add_argument("--times", required=True)
     parser.add_argument("--route-log", required=True)
+    parser.add_argument("--load", required=True)
     arguments = parser.parse_args()
     try:
         values = figures({"slow": arguments.slow, "fast": arguments.fast}, arguments.drc, arguments.times,
-                         arguments.route_log)
+                         arguments.route_log, arguments.load)
     except (FigureError, OSError) as error:
         print(f"flow figures cannot be read: {error}", file=sys.stderr)
         return 2
     for name, value in values.items():
-        print(f"{name} = {value:.1f}" if name.endswith("_seconds") else f"{name} = {value:g}")
+        print(f"{name} = {value:.1f}" if name.endswith("_seconds") else
+              f"{name} = {value:.2f}" if name.startswith("load_") else f"{name} = {value:g}")
     return 0
 
 

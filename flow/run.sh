@@ -6,6 +6,16 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 flow=$root/flow
+
+# The bench holds as many of the machine's core tokens as the build has threads, from start to end: the build
+# is the longest chain of a check, and a threaded step that queued for tokens behind the lanes' long runs would
+# leave the tokens that it had already taken idle.
+threads=$(sed -n 's/^export NUM_CORES = \([0-9]*\)$/\1/p' "$flow/config.mk")
+[[ -n $threads ]] || { echo "flow: no NUM_CORES in $flow/config.mk" >&2; exit 1; }
+if [[ -z ${FLOW_TOKENS_HELD:-} ]]; then
+    FLOW_TOKENS_HELD=$threads exec python3 "$root/thocs/cores.py" --count "$threads" -- bash "${BASH_SOURCE[0]}" "$@"
+fi
+
 build=${SIGNOFF_DIR:-$root/build/flow}
 results=$build/results/sky130hd/thocs_logic/base
 reports=$build/reports/sky130hd/thocs_logic/base
@@ -44,12 +54,21 @@ run_flow() {
 
 # a stale report must never stand in for this run's, so the folder starts empty
 rm -rf "$build/results" "$build/reports" "$build/logs" "$build/objects" "$build"/timing_* "$build/times.txt" \
-    "$build/flow.log"
+    "$build/flow.log" "$build/load.txt"
 mkdir -p "$build"
+
+# the one-minute load average every 10 s while the build runs
+cut -d ' ' -f 1 /proc/loadavg > "$build/load.txt"
+while sleep 10; do cut -d ' ' -f 1 /proc/loadavg; done >> "$build/load.txt" 2> /dev/null &
+sampler=$!
 TIMEFORMAT='%R %U %S'
-{ time run_flow 2>&3; } 3>&2 2> "$build/times.txt" \
-    || fail "the build failed, see $build/flow.log and the timing logs beside it"
+built=0
+{ time run_flow 2>&3; } 3>&2 2> "$build/times.txt" || built=$?
+kill "$sampler"
+wait "$sampler" 2> /dev/null || true
+cut -d ' ' -f 1 /proc/loadavg >> "$build/load.txt"
+((built == 0)) || fail "the build failed, see $build/flow.log and the timing logs beside it"
 
 python3 "$flow/figures.py" --slow "$build/timing_slow.rpt" --fast "$build/timing_fast.rpt" \
     --drc "$reports/5_route_drc.rpt" --times "$build/times.txt" \
-    --route-log "$build/logs/sky130hd/thocs_logic/base/5_2_route.log"
+    --route-log "$build/logs/sky130hd/thocs_logic/base/5_2_route.log" --load "$build/load.txt"

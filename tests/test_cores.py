@@ -18,6 +18,8 @@ def pool(tmp_path, monkeypatch):
     monkeypatch.setattr(cores, "FOLDER", tmp_path)
     monkeypatch.setattr(cores, "COUNT", 2)
     monkeypatch.setattr(cores, "POLL", 0.01)
+    # under make test, pytest itself holds a token that it took over from the command line
+    monkeypatch.setattr(cores, "_state", threading.local())
     return tmp_path
 
 
@@ -42,7 +44,7 @@ def queued(pool, count):
 
 def test_tokens_bound_the_holders(pool):
     first = cores.acquire(2)
-    assert cores._free_tokens(pool, 2) == 0
+    assert cores.free(pool, 2) == 0
     order, ready = [], threading.Event()
     thread = waiter(order, "third", 5, ready)
     queued(pool, 1)
@@ -51,7 +53,7 @@ def test_tokens_bound_the_holders(pool):
     assert ready.wait(GUARD) and order == ["third"]
     thread.join(GUARD)
     cores.release(first[1:])
-    assert cores._free_tokens(pool, 2) == 2
+    assert cores.free(pool, 2) == 2
 
 
 @pytest.mark.parametrize("priorities", [(5, 1), (1, 5)])
@@ -96,23 +98,23 @@ def test_a_dead_waiter_is_passed_over(pool, monkeypatch):
 def test_hold_is_taken_once_a_thread_and_apart_in_others(pool):
     with cores.hold():
         with cores.hold():
-            assert cores._free_tokens(pool, 2) == 1
-        other = threading.Thread(target=lambda: cores.held(lambda: seen.append(cores._free_tokens(pool, 2))))
+            assert cores.free(pool, 2) == 1
+        other = threading.Thread(target=lambda: cores.held(lambda: seen.append(cores.free(pool, 2))))
         seen = []
         other.start()
         other.join(GUARD)
         assert seen == [0]
-        assert cores._free_tokens(pool, 2) == 1
-    assert cores._free_tokens(pool, 2) == 2
+        assert cores.free(pool, 2) == 1
+    assert cores.free(pool, 2) == 2
 
 
 def test_lent_frees_and_takes_back(pool):
     with cores.hold(2):
-        assert cores._free_tokens(pool, 2) == 0
+        assert cores.free(pool, 2) == 0
         with cores.lent():
-            assert cores._free_tokens(pool, 2) == 2
-        assert cores._free_tokens(pool, 2) == 0
-    assert cores._free_tokens(pool, 2) == 2
+            assert cores.free(pool, 2) == 2
+        assert cores.free(pool, 2) == 0
+    assert cores.free(pool, 2) == 2
 
 
 def _child_waits(started, event):
@@ -128,7 +130,7 @@ def test_a_forked_child_keeps_none_of_its_parents_tokens(pool):
         child.start()
     try:
         assert started.wait(GUARD)
-        assert cores._free_tokens(pool, 2) == 2
+        assert cores.free(pool, 2) == 2
     finally:
         event.set()
         child.join(GUARD)
@@ -154,11 +156,11 @@ def test_command_line_holds_its_tokens_for_the_command(pool):
                 break
             time.sleep(0.01)
         assert started.exists()
-        assert cores._free_tokens(pool, 2) == 0
+        assert cores.free(pool, 2) == 0
     finally:
         stop.write_text("")
         assert process.wait(GUARD) == 0
-    assert cores._free_tokens(pool, 2) == 2
+    assert cores.free(pool, 2) == 2
 
 
 def test_command_line_without_a_command_or_with_a_missing_one_fails(pool):
@@ -180,3 +182,17 @@ def test_load_average_and_peak(monkeypatch):
     load = cores.Load(period=3600)
     load.samples.append(1.0)
     assert load.figures() == {"load_average": 4.0, "load_peak": 9.0}
+
+
+def test_a_python_command_takes_over_the_tokens_of_the_command_line(pool):
+    environment = dict(os.environ, THOCS_CORES_DIR=str(pool), THOCS_CORES="2", PYTHONPATH=ROOT)
+    script = ("from thocs import cores\n"
+              "with cores.hold():\n"
+              "    print(cores.free())\n"
+              "with cores.lent():\n"
+              "    print(cores.free())\n"
+              "print(cores.free())\n")
+    result = subprocess.run([sys.executable, "-m", "thocs.cores", "--", sys.executable, "-c", script],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["1", "2", "1"]

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -107,7 +108,7 @@ def test_antenna_counts_that_disagree_after_the_last_routing_fail(tmp_path):
 
 def test_figures_from_both_corners():
     values = figures.figures(REPORTS, CASES / "flow_route_drc_clean.rpt", CASES / "flow_times.txt",
-                             CASES / "flow_route.log")
+                             CASES / "flow_route.log", CASES / "flow_load.txt")
     assert values["setup_slack_slow_ns"] == pytest.approx(0.1234)
     assert values["hold_slack_fast_ns"] == pytest.approx(-0.02)
     assert values["derate_pct"] == pytest.approx(3.0)
@@ -115,12 +116,32 @@ def test_figures_from_both_corners():
     assert values["antenna_violations"] == 9
     assert values["cpu_seconds"] == pytest.approx(1763.63)
     assert values["wall_seconds"] == pytest.approx(1840.27)
+    assert values["load_average"] == pytest.approx(5.0)
+    assert values["load_peak"] == pytest.approx(7.5)
+
+
+def test_load_mean_and_peak_in_both_orders(tmp_path):
+    for text, peak in (("9.0\n1.0\n2.0\n", 9.0), ("1.0\n2.0\n9.0\n", 9.0)):
+        path = tmp_path / "load.txt"
+        path.write_text(text)
+        assert figures.load(path) == (pytest.approx(4.0), peak)
+
+
+def test_missing_empty_and_garbled_load_fail(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.load(tmp_path / "absent.txt")
+    for text in ("", "3.1 2.0 1.0\n", "4.0\nload\n"):
+        path = tmp_path / "load.txt"
+        path.write_text(text)
+        with pytest.raises(figures.FigureError):
+            figures.load(path)
 
 
 def test_command_fails_without_printing_a_figure(tmp_path):
     command = [sys.executable, str(Path(figures.__file__)), "--slow", str(REPORTS["slow"]),
                "--fast", str(tmp_path / "absent.rpt"), "--drc", str(CASES / "flow_route_drc_clean.rpt"),
-               "--times", str(CASES / "flow_times.txt"), "--route-log", str(CASES / "flow_route.log")]
+               "--times", str(CASES / "flow_times.txt"), "--route-log", str(CASES / "flow_route.log"),
+               "--load", str(CASES / "flow_load.txt")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
@@ -128,7 +149,8 @@ def test_command_fails_without_printing_a_figure(tmp_path):
 
 # the bench script
 
-RUN = Path(__file__).resolve().parents[1] / "flow" / "run.sh"
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "flow" / "run.sh"
 
 
 def fake_flow(folder, recipe):
@@ -140,7 +162,8 @@ def fake_flow(folder, recipe):
 
 def run_bench(tmp_path, flow_home, *options):
     build = tmp_path / "run"
-    environment = {**os.environ, "FLOW_HOME": str(flow_home), "SIGNOFF_DIR": str(build)}
+    environment = {**os.environ, "FLOW_HOME": str(flow_home), "SIGNOFF_DIR": str(build),
+                   "THOCS_CORES_DIR": str(tmp_path / "cores"), "THOCS_CORES": "8", "PYTHONPATH": str(ROOT)}
     result = subprocess.run(["bash", str(RUN), *options], capture_output=True, text=True, env=environment)
     return result, build
 
@@ -169,3 +192,12 @@ def test_bench_without_reports_prints_no_figure(tmp_path):
     assert (build / "built").exists()
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+
+def test_bench_holds_a_token_for_each_thread_of_the_build(tmp_path):
+    threads = int(re.search(r"^export NUM_CORES = (\d+)$", (ROOT / "flow" / "config.mk").read_text(), re.M)[1])
+    probe = f"{sys.executable} -c 'from thocs import cores; print(cores.free())' > $(WORK_HOME)/free; false"
+    result, build = run_bench(tmp_path, fake_flow(tmp_path / "orfs", probe))
+    assert result.returncode != 0
+    assert int((build / "free").read_text()) == 8 - threads

@@ -114,6 +114,28 @@ def test_shifted_lanes_cpu_is_the_sum_of_both(monkeypatch):
     assert result["edge_order_early_shift_cpu_seconds"] == 41.5
 
 
+def fake_main_lane(corner, workdir, params, codes, training):
+    return {"bit_errors": 0}
+
+
+def fake_shifted_lanes(corner, workdir, params, codes):
+    return {"shifted_lanes_cpu_seconds": 1}
+
+
+@pytest.mark.parametrize("name, shifted", [("tt", True), ("ss", False), ("ff", False)])
+def test_edge_order_lanes_run_at_tt_alone(monkeypatch, tmp_path, name, shifted):
+    from thocs import cores
+
+    monkeypatch.setattr(cores, "FOLDER", tmp_path / "cores")
+    monkeypatch.setattr(lane, "fitted_params", lambda corner, workdir, fitted: "params")
+    monkeypatch.setattr(lane, "trained_codes", lambda workdir: (11, 27, {"training_words": 203}))
+    monkeypatch.setattr(lane, "main_lane", fake_main_lane)
+    monkeypatch.setattr(lane, "shifted_lanes", fake_shifted_lanes)
+    result = lane.run_lane({"name": name}, tmp_path, {})
+    assert result["bit_errors"] == 0
+    assert ("shifted_lanes_cpu_seconds" in result) == shifted
+
+
 # receive clocks
 
 @pytest.fixture

@@ -41,6 +41,21 @@ def _held():
     return _state
 
 
+def _adopt():
+    """Takes over the tokens that the command line held for this process before it became the command."""
+    if os.environ.get("THOCS_CORES_PID") != str(os.getpid()):
+        return
+    handles = [int(word) for word in os.environ.get("THOCS_CORES_FDS", "").split(",") if word]
+    _every_handle.update(handles)
+    state = _held()
+    state.depth, state.handles = 1, handles
+    for name in ("THOCS_CORES_PID", "THOCS_CORES_FDS"):
+        os.environ.pop(name, None)
+
+
+_adopt()
+
+
 def _lock(path):
     handle = os.open(path, os.O_RDWR | os.O_CREAT | os.O_CLOEXEC, 0o666)
     try:
@@ -57,7 +72,10 @@ def _unlock(handle):
     os.close(handle)
 
 
-def _free_tokens(folder, count):
+def free(folder=None, count=None):
+    """Tokens that no process holds."""
+    folder, count = Path(folder or FOLDER), count or COUNT
+    folder.mkdir(parents=True, exist_ok=True)
     free = 0
     for index in range(count):
         handle = _lock(folder / f"core{index}")
@@ -118,7 +136,7 @@ def acquire(count=1, priority=None, folder=None, total=None):
     try:
         while len(taken) < count:
             ahead = _queue_ahead(queue, mine)
-            if len(ahead) < _free_tokens(folder, total):
+            if len(ahead) < free(folder, total):
                 handle = _grab(folder, total)
                 if handle is not None:
                     taken.append(handle)
@@ -213,10 +231,12 @@ def main(argv=None):
     if not command:
         parser.error("no command given")
     handles = acquire(arguments.count, arguments.priority)
-    # the locks pass to the command, which holds them until it and every child that it starts have exited
+    # the locks pass to the command, which holds them until it and every child that it starts have exited; a
+    # Python command that imports this module takes them over as its own
     for handle in handles:
         os.set_inheritable(handle, True)
-    os.environ["THOCS_CORES_HELD"] = str(len(handles))
+    os.environ["THOCS_CORES_PID"] = str(os.getpid())
+    os.environ["THOCS_CORES_FDS"] = ",".join(map(str, handles))
     try:
         os.execvp(command[0], command)
     except OSError as error:
