@@ -2,8 +2,8 @@ pi code sweep
 
 * the quadrature clocks come from benches/quadrature_clocks.spice
 
-* the code pins come from a counter on ck that the bench module writes: it moves them just after every fourth
-* rising edge of ck, far from the register's edge, in a gray count through all 64 codes and on to 0 again
+* code pins from the bench module: pwl behind 1k, one gray step every fourth period through all 64 codes and on
+* to 0 again, each step about half a period from the register edge as placed at tt and checked against xpi.clk
 
 * idle held low, as in the lane
 vidle sidle 0 0
@@ -24,15 +24,17 @@ xsamp_fall samp_d samp_db ckb samp_q1 samp_qb1 vdd_samp 0 sampler
 cspine_ck ck 0 7.5f
 cspine_ckb ckb 0 7.5f
 
-* start-up state of the interpolator (latches held at the counter's first code with the gate open):
+* start-up state of the interpolator (latches held at the sweep's first code with the gate open):
 * benches/blocks/pi.py writes it, from the one definition that the lane uses
 
+* 12.5 ps steps: with no xspice element trtol stays at its default, and 20 ps steps then moved the edges by up
+* to 4.3 ps against 10 ps
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ck_i) v(ck) v(ckb) i(vpi) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1p 276n 0 20p
-wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(ck_i) v(ck) v(ckb) i(vpi) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 1p 276n 0 12.5p
+wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

@@ -102,6 +102,7 @@ def test_decks_match_the_module():
     assert "vcode" not in sweep and "pulse" not in sweep.split("* idle held low")[1]
     saved = re.search(r"^wrdata pi_sweep.txt (.*)$", sweep, re.M).group(1).split()
     assert saved[:3] == ["v(ck_i)", "v(ck)", "v(ckb)"] and all(f"v(code{bit})" in saved for bit in range(6))
+    assert "v(xpi.clk)" in saved
     idle = (BENCHES / "pi_idle.sp").read_text()
     stop = float(re.search(r"^tran \S+ ([\d.]+)n", idle, re.M).group(1)) * 1e-9
     assert stop >= pi.idle_schedule()[-1][1] + 10 * PERIOD
@@ -119,42 +120,116 @@ def test_reading_edges():
 
 
 @pytest.mark.parametrize("hold, warm", [(0, 3), (-1, 3), (2, 0), (2, 64)])
-def test_counter_rejects_a_bad_schedule(hold, warm):
+def test_source_rejects_a_bad_schedule(hold, warm):
     with pytest.raises(ValueError):
-        pi.code_counter(VDD, hold, warm)
+        pi.code_source(VDD, hold, warm)
 
 
-def _counter_run(tmp_path, hold, warm, stop):
-    deck = ["counter", "vck ck 0 pulse(0 1.8 0.3n 40p 40p 460p 1n)", pi.code_counter(VDD, hold, warm)]
-    deck += [f"cpin{bit} code{bit} 0 1f" for bit in range(6)]
+def test_changes_known_answer():
+    changes = pi.code_changes()
+    times = np.array([time for time, _ in changes])
+    assert [code for _, code in changes[:5]] == [62, 63, 0, 1, 2]
+    assert [code for _, code in changes[-3:]] == [63, 0, 1]
+    assert len(changes) == 68
+    # count 3 (code 0) comes after edge 12, which runs at code 63, one lsb ahead of code 0
+    assert times[2] - pi.REGISTER_EDGE - pi.PIN_OFFSET == pytest.approx(11e-9 - 15.625 * PS, abs=0.01 * PS)
+    assert np.diff(times) == pytest.approx(4 * PERIOD + PERIOD / 64, abs=0.01 * PS)
+    assert times[-1] < pi.sweep_stop()
+    short = pi.code_changes(hold=2, warm=3, stop=20e-9)
+    assert len(short) == 9 and short[1][1] == 63
+    assert short[1][0] - short[0][0] == pytest.approx(2 * PERIOD + PERIOD / 64, abs=0.01 * PS)
+
+
+def test_changes_sit_near_half_a_period_from_the_register_edges():
+    numbers = np.arange(1, 300)
+    for count, (time, _) in enumerate(pi.code_changes(), start=1):
+        edges = pi.REGISTER_EDGE + (numbers - 1) * PERIOD + (count - 1 - pi.WARM) * PERIOD / pi.CODES
+        before, after = time - edges[edges < time][-1], edges[edges > time][0] - time
+        assert before == pytest.approx(PERIOD / 2 + 100 * PS, abs=0.01 * PS)
+        assert after == pytest.approx(PERIOD / 2 - 100 * PS, abs=0.01 * PS)
+        assert np.searchsorted(edges, time) == pi.HOLD * count
+
+
+def _source_points(text):
+    points = {}
+    for name, body in re.findall(r"^vcode(\d) \S+ 0 pwl\(((?:\n\+[^\n]*)*)", text, re.M):
+        values = np.array(body.replace("+", " ").replace(")", " ").replace("n", "e-9").split(), dtype=float)
+        points[int(name)] = (values[0::2], values[1::2])
+    return points
+
+
+def test_source_moves_one_pin_a_change():
+    text = pi.code_source(VDD)
+    assert all(f"rcode{bit} scode{bit} code{bit} 1k" in text for bit in range(6))
+    points = _source_points(text)
+    assert sorted(points) == list(range(6))
+    changes = pi.code_changes()
+    times = np.array([time for time, _ in changes])
+    for time, code in [(0.0, pi.CODES - pi.WARM)] + changes:
+        after = time + pi.PIN_EDGE / 2 + 1 * PS
+        level = sum(int(np.interp(after, *points[bit]) > VDD / 2) << bit for bit in range(6))
+        assert level == pi.gray(code)
+    for bit in range(6):
+        xs, ys = points[bit]
+        assert np.all(np.diff(xs) > 0)
+        ramps = np.nonzero(np.diff(ys))[0]
+        assert np.diff(xs)[ramps] == pytest.approx(pi.PIN_EDGE, abs=0.01 * PS)
+        middles = (xs[ramps] + xs[ramps + 1]) / 2
+        assert np.min(np.abs(middles[:, None] - times[None, :]), axis=1) == pytest.approx(0, abs=0.01 * PS)
+    moved = sum(np.count_nonzero(np.diff(points[bit][1])) for bit in range(6))
+    assert moved == len(changes)
+
+
+def register_clock(t, hold=pi.HOLD, warm=pi.WARM, shift=0.0):
+    """Register clock with its rising edges where code_changes expects them, each count moving it two edges on."""
+    numbers = np.arange(1, int(t[-1] / PERIOD) + 1)
+    steps = np.maximum((numbers - 3) // hold, 0) - warm
+    rises = pi.REGISTER_EDGE + shift + (numbers - 1) * PERIOD + steps * PERIOD / pi.CODES
+    rises = rises[rises + PERIOD < t[-1]]
+    return pwl(t, 0.0, np.ravel(np.column_stack([rises, rises + PERIOD / 2])), np.tile([VDD, 0.0], rises.size),
+               40 * PS)
+
+
+def _source_run(tmp_path, hold, warm, stop):
+    deck = ["code source", pi.code_source(VDD, hold, warm, stop)]
+    deck += [f"cpin{bit} code{bit} 0 2f" for bit in range(6)]
     deck += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop * 1e9:g}n 0 20p",
-             "wrdata pins.txt v(ck) " + " ".join(f"v(code{bit})" for bit in range(6)), ".endc", ".end"]
-    (tmp_path / "counter.sp").write_text("\n".join(deck) + "\n")
-    subprocess.run(["ngspice", "-b", "counter.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
-    wave = load_wrdata(tmp_path / "pins.txt", ["v(ck)"] + [f"v(code{bit})" for bit in range(6)])
-    return wave["time"], [wave[f"v(code{bit})"] for bit in range(6)], wave["v(ck)"]
+             "wrdata pins.txt " + " ".join(f"v(code{bit})" for bit in range(6)), ".endc", ".end"]
+    (tmp_path / "source.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "source.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    wave = load_wrdata(tmp_path / "pins.txt", [f"v(code{bit})" for bit in range(6)])
+    return wave["time"], [wave[f"v(code{bit})"] for bit in range(6)]
 
 
-@pytest.mark.parametrize("hold", [1, 2, 3])
-def test_counter_drives_a_gray_count(tmp_path, hold):
-    t, pins, ck = _counter_run(tmp_path, hold, 3, pi.sweep_stop(hold, 3))
+@pytest.mark.parametrize("hold", [2, 4])
+def test_source_drives_a_gray_count(tmp_path, hold):
+    t, pins = _source_run(tmp_path, hold, 3, pi.sweep_stop(hold, 3))
+    ck = register_clock(t, hold, 3)
     pi.check_pins(t, pins, ck, VDD, hold=hold, warm=3)
-    # one pin moves at a time, just after a counting edge
+    # one pin moves at a time, through its 100 ps ramp behind 1 kohm and 2 ff
     changes = np.sort(np.concatenate([crossings(t, pin, VDD / 2) for pin in pins]))
-    assert changes.size >= pi.CODES + 3
-    assert np.diff(changes) == pytest.approx(hold * PERIOD, abs=2 * PS)
-    assert np.all((changes - 0.3e-9) % PERIOD < 0.1e-9)
+    assert changes.size == len(pi.code_changes(hold, 3))
+    assert np.diff(changes) == pytest.approx(hold * PERIOD + PERIOD / pi.CODES, abs=1 * PS)
+    rise = crossings(t, pins[0], 0.8 * VDD, 1)[0] - crossings(t, pins[0], 0.2 * VDD, 1)[0]
+    assert rise == pytest.approx(0.6 * pi.PIN_EDGE, abs=3 * PS)
     with pytest.raises(ValueError, match="pins hold"):
         pi.check_pins(t, pins, ck, VDD, hold=hold, warm=2)
     with pytest.raises(ValueError, match="pins hold"):
         pi.check_pins(t, pins[::-1], ck, VDD, hold=hold, warm=3)
 
 
-def test_counter_with_a_longer_hold(tmp_path):
-    t, pins, ck = _counter_run(tmp_path, 4, 2, 30e-9)
-    pi.check_pins(t, pins, ck, VDD, hold=4, warm=2, steps=5)
+def test_pins_near_an_edge_fail(tmp_path):
+    t, pins = _source_run(tmp_path, 4, 3, 40e-9)
+    pi.check_pins(t, pins, register_clock(t), VDD, hold=4, warm=3, steps=5)
+    # ck late by all but half a guard, so that each change comes just after an edge
+    late = pi.PIN_OFFSET - 0.5 * pi.PIN_GUARD
+    with pytest.raises(ValueError, match="changes"):
+        pi.check_pins(t, pins, register_clock(t, shift=late), VDD, hold=4, warm=3, steps=5)
     with pytest.raises(ValueError, match="counting edges"):
-        pi.check_pins(t, pins, ck, VDD, hold=4, warm=2, steps=8)
+        pi.check_pins(t, pins, register_clock(t), VDD, hold=4, warm=3, steps=8)
+    halfway = [0.5 * pin for pin in pins]
+    with pytest.raises(ValueError, match="between levels"):
+        pi.check_pins(t, halfway, register_clock(t), VDD, hold=4, warm=3, steps=5)
 
 
 # code phases

@@ -4,17 +4,25 @@ from pathlib import Path
 import numpy as np
 
 from thocs import spice
-from thocs.measure import crossings, load_wrdata
+from thocs.measure import crossings, load_wrdata, logic_levels
 
 BENCHES = Path(__file__).resolve().parent.parent
 CLOCKS = BENCHES / "quadrature_clocks.spice"
 CELLS = ["dff", "pi", "sampler"]
 CODES = 64
 PERIOD = 1e-9
-# the counter holds each code for HOLD periods of ck and begins WARM codes ahead of code 0
+# the sweep holds each code for HOLD periods of ck and begins WARM codes ahead of code 0
 HOLD = 4
 WARM = 3
-COUNTER_EDGE = 100e-12
+PIN_EDGE = 100e-12
+
+# code pin schedule, from the sweep at tt: the register's clock (clk in the cell, 164 ps ahead of ck) has its
+# edge n near REGISTER_EDGE + (n - 1) PERIOD + step PERIOD / CODES, step being the code step that it runs at
+REGISTER_EDGE = 887e-12
+# The pins change 100 ps past the middle of the register period, because ss is expected to move the edge later
+# by about twice as much as ff moves it earlier. A change within PIN_GUARD of a register edge fails the sweep.
+PIN_OFFSET = PERIOD / 2 + 100e-12
+PIN_GUARD = 100e-12
 
 # idle episodes: set at each eighth of the clock period, cleared at each eighth in another order
 IDLE_FIRST = 18e-9
@@ -78,56 +86,54 @@ def start_state(instance, code, vdd, gate_open=True):
     return "\n".join(lines) + "\n"
 
 
-def code_counter(vdd, hold=HOLD, warm=WARM):
-    """The sweep's code pins: a gray count on the rising edges of ck, one code every hold edges.
+def code_changes(hold=HOLD, warm=WARM, stop=None):
+    """Time and code of each change of the sweep's code pins, in a gray count of one code every hold periods.
 
-    A one-hot ring of hold flops enables a six-bit binary counter once in hold edges, in XSPICE gates of
-    1 ps, and the gray code of the count reaches the pins through 100 ps ramps and 1 kohm. The count starts
-    warm codes ahead of code 0, so that it reaches code 0 on edge hold * warm.
+    Count j (from 1) moves to code j - warm PIN_OFFSET after the nominal time of the register's edge hold * j,
+    which still runs at the phase of count j - 1. The count starts warm codes ahead of code 0 and runs until
+    stop (the end of the sweep).
     """
     if hold < 1:
-        raise ValueError(f"hold {hold} is under one edge")
+        raise ValueError(f"hold {hold} is under one period")
     if not 0 < warm < CODES:
         raise ValueError(f"warm {warm} is outside 1 to {CODES - 1}")
-    start = CODES - warm
-    delays = "rise_delay=1p fall_delay=1p"
-    flop = "clk_delay=1p set_delay=1p reset_delay=1p " + delays
-    lines = [
-        "aclock [ck] [count_ck] counter_in",
-        f".model counter_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} {delays})",
-        f".model counter_flop d_dff({flop} ic=0)",
-        f".model counter_flop_set d_dff({flop} ic=1)",
-        f".model counter_and d_and({delays})",
-        f".model counter_xor d_xor({delays})",
-        f".model counter_buffer d_buffer({delays})",
-        f".model counter_out dac_bridge(out_low=0 out_high={vdd:g} t_rise={COUNTER_EDGE:g} t_fall={COUNTER_EDGE:g})",
-    ]
-    # ring, with the enable on its last flop
-    for stage in range(hold):
-        model = "counter_flop_set" if stage == 0 else "counter_flop"
-        lines.append(f"aring{stage} ring{(stage - 1) % hold} count_ck nul nul ring{stage} ring_b{stage} {model}")
-    lines.append(f"acarry0 ring{hold - 1} carry0 counter_buffer")
-    # binary count
+    stop = sweep_stop(hold, warm) if stop is None else stop
+    changes = []
+    for count in range(1, int(stop / PERIOD) + 1):
+        edge = REGISTER_EDGE + (hold * count - 1) * PERIOD + (count - 1 - warm) * PERIOD / CODES
+        time = edge + PIN_OFFSET
+        if time + PIN_EDGE / 2 >= stop:
+            break
+        changes.append((time, (count - warm) % CODES))
+    return changes
+
+
+def code_source(vdd, hold=HOLD, warm=WARM, stop=None):
+    """PWL source and 1 kohm for each code pin: the gray code of each change, in ramps of PIN_EDGE."""
+    changes = code_changes(hold, warm, stop)
+    levels = {bit: vdd * ((gray(CODES - warm) >> bit) & 1) for bit in range(6)}
+    points = {bit: [(0.0, levels[bit])] for bit in range(6)}
+    for time, code in changes:
+        for bit in range(6):
+            level = vdd * ((gray(code) >> bit) & 1)
+            if level != levels[bit]:
+                points[bit] += [(time - PIN_EDGE / 2, levels[bit]), (time + PIN_EDGE / 2, level)]
+                levels[bit] = level
+    lines = []
     for bit in range(6):
-        model = "counter_flop_set" if (start >> bit) & 1 else "counter_flop"
-        lines.append(f"acount{bit} next{bit} count_ck nul nul count{bit} count_b{bit} {model}")
-        lines.append(f"anext{bit} [count{bit} carry{bit}] next{bit} counter_xor")
-        if bit < 5:
-            lines.append(f"acarry{bit + 1} [carry{bit} count{bit}] carry{bit + 1} counter_and")
-    # gray code on the pins
-    for pin in range(5):
-        lines.append(f"agray{pin} [count{pin} count{pin + 1}] gray{pin} counter_xor")
-    gray = " ".join([f"gray{pin}" for pin in range(5)] + ["count5"])
-    lines.append(f"apins [{gray}] [{' '.join(f'spin{pin}' for pin in range(6))}] counter_out")
-    lines += [f"rcode{pin} spin{pin} code{pin} 1k" for pin in range(6)]
+        pairs = [f"{time * 1e9:.6f}n {level:g}" for time, level in points[bit]]
+        lines.append(f"vcode{bit} scode{bit} 0 pwl(")
+        lines += ["+ " + " ".join(pairs[first:first + 8]) for first in range(0, len(pairs), 8)]
+        lines.append("+ )")
+        lines.append(f"rcode{bit} scode{bit} code{bit} 1k")
     return "\n".join(lines) + "\n"
 
 
 def reading_edge(step, hold=HOLD, warm=WARM):
     """Number of the counting edge (from 1) that reads code step, step 64 being code 0 after the wrap.
 
-    The counter moves to a code after edge m = hold * (warm + step), the register takes it on the next edge
-    and the weights follow on the one after. At ss they move 410 ps after a mixer crossing, and the output
+    The pins move to a code between edges m = hold * (warm + step) and m + 1, the register takes it on edge
+    m + 1 and the weights follow on the one after. At ss they move 410 ps after a mixer crossing, and the output
     follows slowly: edge m + 3 has barely moved, m + 4 is about four fifths of the way, and m + 5 and the ckb
     edge half a period after it are settled. The next code cannot reach edge m + hold + 2 or the ckb edge
     before it.
@@ -148,9 +154,9 @@ def _period(t, v, vdd):
 
 
 def counting_edges(t, wave, vdd):
-    """Rising and falling edges of ck or ckb, and the edges on which the sweep's counter moves.
+    """Rising and falling edges of ck or ckb, and the edges that the sweep counts.
 
-    The counter counts the rising edges of ck from the start. ck starts low and ckb high, and the falling edges
+    The sweep counts the rising edges of ck from the start. ck starts low and ckb high, and the falling edges
     of ckb are taken as ck's rising ones.
     """
     rising = crossings(t, wave, vdd / 2, 1)
@@ -183,18 +189,36 @@ def code_phases(t, ck_i, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1):
     return period, np.array(phases), np.array(duties)
 
 
-def check_pins(t, pins, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1):
-    """Raises unless the pins hold each step's gray code just after the counting edge that starts it."""
+def check_pins(t, pins, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1, guard=PIN_GUARD):
+    """Raises unless the pins hold the scheduled gray code at every counting edge up to the last reading edge
+    and no pin crosses mid-supply within guard of one of those edges.
+
+    wave is the register's clock. The pins follow time, not the clock, so a clock pulse lost by the interpolator
+    fails the check.
+    """
     _, _, counting = counting_edges(t, wave, vdd)
-    for step in range(steps):
-        number = hold * (warm + step)
-        if counting.size < number + 1:
-            raise ValueError(f"step {step}: {counting.size} counting edges, {number + 1} needed")
-        middle = (counting[number - 1] + counting[number]) / 2
-        code = sum(int(np.interp(middle, t, pins[bit]) > vdd / 2) << bit for bit in range(6))
-        if code != gray(step % CODES):
-            raise ValueError(f"step {step}: pins hold {code:06b} after counting edge {number}, "
-                             f"expected {gray(step % CODES):06b}")
+    last = reading_edge(steps - 1, hold, warm)
+    if counting.size < last:
+        raise ValueError(f"{counting.size} counting edges, {last} needed")
+    edges = counting[:last]
+    found = np.zeros(last, dtype=int)
+    for bit in range(6):
+        levels, unsettled = logic_levels(t, pins[bit], vdd, edges)
+        if np.any(unsettled):
+            raise ValueError(f"code{bit} is between levels at counting edge {np.argmax(unsettled) + 1}")
+        found |= levels << bit
+        changes = crossings(t, pins[bit], vdd / 2)
+        changes = changes[changes < edges[-1] + guard]
+        if changes.size:
+            nearest = np.abs(changes[:, None] - edges[None, :])
+            closest = np.unravel_index(np.argmin(nearest), nearest.shape)
+            if nearest[closest] < guard:
+                raise ValueError(f"code{bit} changes {nearest[closest] * 1e12:.0f} ps from counting edge "
+                                 f"{closest[1] + 1}, within the guard of {guard * 1e12:.0f} ps")
+    for number, code in enumerate(found, start=1):
+        expected = gray((CODES - warm + (number - 1) // hold) % CODES)
+        if code != expected:
+            raise ValueError(f"pins hold {code:06b} at counting edge {number}, expected {expected:06b}")
 
 
 def code_figures(period, phases):
@@ -351,20 +375,21 @@ def measure(corner, workdir, load="data"):
     vdd = corner["vdd"]
     workdir.mkdir(parents=True, exist_ok=True)
     loads = _loads(workdir, load)
-    counter = workdir / "code_counter.spice"
-    counter.write_text(code_counter(vdd))
-    # the sweep starts on the counter's first code with the gate open, as in a running slice (a gate that starts
-    # shut opens only when its counter wraps)
+    source = workdir / "code_source.spice"
+    source.write_text(code_source(vdd))
+    # the sweep starts on its first code with the gate open, as in a running slice (a gate that starts shut opens
+    # only when its counter wraps)
     start_open = workdir / "start_open.spice"
     start_open.write_text(start_state("xpi", CODES - WARM, vdd, gate_open=True))
 
     begin = _child_cpu_seconds()
-    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[CLOCKS, loads, counter, start_open])
+    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[CLOCKS, loads, source, start_open])
     sweep_cpu = _child_cpu_seconds() - begin
     pins = [f"v(code{bit})" for bit in range(6)]
-    wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt", ["v(ck_i)", "v(ck)", "v(ckb)", "i(vpi)"] + pins)
+    wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt",
+                       ["v(ck_i)", "v(ck)", "v(ckb)", "i(vpi)", "v(xpi.clk)"] + pins)
     t = wave["time"]
-    check_pins(t, [wave[pin] for pin in pins], wave["v(ck)"], vdd)
+    check_pins(t, [wave[pin] for pin in pins], wave["v(xpi.clk)"], vdd)
     period, phases, duties = code_phases(t, wave["v(ck_i)"], wave["v(ck)"], vdd)
     delays, figures = code_figures(period, phases)
     _, _, counting = counting_edges(t, wave["v(ck)"], vdd)
