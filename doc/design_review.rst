@@ -5,7 +5,8 @@ The plan was reviewed against concrete cases before design work began, and each
 fault below is stated with the case that shows it. A second reading of the plan
 added five cases. The first transistor lane was then reviewed with its measured
 figures, which added nine, and the landed slice was reviewed with figures
-measured on it, which added the last ten. Each case has its severity, its fix and
+measured on it, which added ten more. A review of the check's use of the cores
+added the last four. Each case has its severity, its fix and
 the test or run that covers it. Where no test exists yet, the table says so and
 the item stands on the pending list (``signoff/pending``).
 
@@ -332,3 +333,40 @@ the item stands on the pending list (``signoff/pending``).
        2 cycles of 4 ns from sampler to code.
      - Only the integral path may move to the 125 MHz word clock. The model
        rows at every corner.
+   * - The check kept a load of 15 to 22 on 8 cores. signoff ran up to 8 bench
+       runs at once, the blocks, lane and logic benches each started their own
+       pool of workers, the flow ran 8 threads, and both configurations and
+       pytest ran side by side. One demux deck took 31.0 CPU s alone and 46.1
+       with 16 copies at once.
+     - About half of the check's CPU was contention, and its time neared CI's
+       limit
+     - Every simulation holds one of the machine's core tokens
+       (``thocs/cores.py``), queued by priority with the flow first. signoff
+       starts every bench run at once, a bench lends its token while its
+       workers run, and the flow holds a token for each of its 4 threads.
+     - Every bench prints ``cpu_seconds`` and ``load_average``; the README's
+       cost table comes from CIRUN.
+   * - signoff runs the faults after the spec group, and both faults of
+       ``signoff/lane.toml`` rerun the logic bench, whose two workers left six
+       cores idle.
+     - A long fault phase after the spec group
+     - A bench's pool is as wide as its work and takes the tokens that are
+       free, so the two fault runs share the whole machine. The interpolator
+       sweep takes 27% fewer Newton iterations on precomputed code pins.
+     - The README's cost table gives the spec group's and the fault phase's
+       wall time from CIRUN.
+   * - 18,500 CPU seconds on 2 cores take about 150 minutes, beyond CI's 120.
+     - Nothing would land on a 2-core machine
+     - None within the check. The project runs on 8 cores and cuts CPU where
+       it can, the interpolator sweep first.
+     - The whole check's CPU seconds, summed from every bench that CIRUN
+       printed, in the README's cost table.
+   * - Per-corner budgets set at tt miss at tt and ff: the lane at tt repeats
+       both sweeps, the main lane and the edge-order lanes, and ff costs 1.22
+       to 1.27 times tt.
+     - ``budget_bench_cpu`` misses by design
+     - Each budget is set at its worst corner, and the edge-order lanes run at
+       tt alone, since the vote's polarity is set by wiring, not by the corner
+       (their rows hold ``corners = ["tt"]``).
+     - Every bench prints its CPU seconds and load. ``budget_bench_cpu`` in
+       ``signoff/pending`` gives each bench's worst corner from CIRUN.

@@ -1094,3 +1094,31 @@ met 16 nets, its one repair left 5, and setup slack at ss was −1.491 ns, in
 12,861 CPU s on 4 threads in the run of commit e8fde40). The second repair is
 kept (``flow/post_grt.tcl``), on this one build of each. A build at 50% utilisation cost more in
 routing (9,829 against 8,011 CPU s).
+
+Interpolator sweep on precomputed code pins at 20 ps steps
+----------------------------------------------------------
+
+The sweep's code pins came from an XSPICE counter on ck, which makes ngspice set
+trtol to 1. On pwl sources behind the same 1 kΩ the sweep at tt took 14,236
+accepted time points and 65,514 Newton iterations against 22,624 and 125,171,
+but its ck and ckb edges moved by up to 3.81 and 4.33 ps against a run at half
+the step (10 ps), where the limit for a cut is 2 ps. The pwl pins with trtol 1 at
+20 ps matched the counter within 0.85 ps in the same iterations, so the error
+came from the step that the default trtol allowed, not from the pins. Fix: the
+sweep steps at 12.5 ps. It then took 22,483 time points and 91,558 iterations,
+and against a run at 6.25 ps every edge lay within 1.34 ps, INL within 0.044°
+(4.719° against 4.763°), with the same codes, reversals and missing edges.
+Against the counter at 20 ps every edge lay within 1.10 ps and INL within
+0.056°. Default trtol at 15 ps (2.27 ps against 7.5 ps) and trtol 2 or 3 at
+20 ps (up to 3.6 ps) failed the same test. All runs were of the data
+interpolator at tt on the schematic, outside CI, beside other runs, so their
+CPU seconds are not compared.
+
+The pins no longer follow ck, so they change at times placed from the
+register clock inside the cell (``xpi.clk``), which rises 158 to 166 ps ahead of
+ck at tt. The first placement, 100 ps past the middle of the register period,
+left 200 ps before the next register edge at ff in a 40 ns sweep, since the
+edge came about 190 ps earlier there and about 225 ps later at ss. The pins now
+change 20 ps past the middle, which leaves about 280 ps at both corners, and
+``check_pins`` fails the sweep if a pin crosses mid-supply within 100 ps of a
+register edge or holds the wrong code at one.

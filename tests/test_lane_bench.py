@@ -124,9 +124,12 @@ def fake_shifted_lanes(corner, workdir, params, codes):
 
 @pytest.mark.parametrize("name, shifted", [("tt", True), ("ss", False), ("ff", False)])
 def test_edge_order_lanes_run_at_tt_alone(monkeypatch, tmp_path, name, shifted):
+    import threading
+
     from thocs import cores
 
     monkeypatch.setattr(cores, "FOLDER", tmp_path / "cores")
+    monkeypatch.setattr(cores, "_state", threading.local())
     monkeypatch.setattr(lane, "fitted_params", lambda corner, workdir, fitted: "params")
     monkeypatch.setattr(lane, "trained_codes", lambda workdir: (11, 27, {"training_words": 203}))
     monkeypatch.setattr(lane, "main_lane", fake_main_lane)

@@ -145,8 +145,8 @@ def test_changes_sit_near_half_a_period_from_the_register_edges():
     for count, (time, _) in enumerate(pi.code_changes(), start=1):
         edges = pi.REGISTER_EDGE + (numbers - 1) * PERIOD + (count - 1 - pi.WARM) * PERIOD / pi.CODES
         before, after = time - edges[edges < time][-1], edges[edges > time][0] - time
-        assert before == pytest.approx(PERIOD / 2 + 100 * PS, abs=0.01 * PS)
-        assert after == pytest.approx(PERIOD / 2 - 100 * PS, abs=0.01 * PS)
+        assert before == pytest.approx(PERIOD / 2 + 20 * PS, abs=0.01 * PS)
+        assert after == pytest.approx(PERIOD / 2 - 20 * PS, abs=0.01 * PS)
         assert np.searchsorted(edges, time) == pi.HOLD * count
 
 

@@ -231,6 +231,8 @@ def main(argv=None):
     if not command:
         parser.error("no command given")
     handles = acquire(arguments.count, arguments.priority)
+    if arguments.priority is not None:
+        os.environ["THOCS_PRIORITY"] = str(arguments.priority)
     # the locks pass to the command, which holds them until it and every child that it starts have exited; a
     # Python command that imports this module takes them over as its own
     for handle in handles:

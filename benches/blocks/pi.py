@@ -19,9 +19,9 @@ PIN_EDGE = 100e-12
 # code pin schedule, from the sweep at tt: the register's clock (clk in the cell, 164 ps ahead of ck) has its
 # edge n near REGISTER_EDGE + (n - 1) PERIOD + step PERIOD / CODES, step being the code step that it runs at
 REGISTER_EDGE = 887e-12
-# The pins change 100 ps past the middle of the register period, because ss is expected to move the edge later
-# by about twice as much as ff moves it earlier. A change within PIN_GUARD of a register edge fails the sweep.
-PIN_OFFSET = PERIOD / 2 + 100e-12
+# The register edge came about 225 ps later at ss and 190 ps earlier at ff than this, so the pins change 20 ps past
+# the middle of the register period. A change within PIN_GUARD of a register edge fails the sweep.
+PIN_OFFSET = PERIOD / 2 + 20e-12
 PIN_GUARD = 100e-12
 
 # idle episodes: set at each eighth of the clock period, cleared at each eighth in another order

@@ -231,7 +231,8 @@ The routed design is then timed with one corner loaded at a time, on the flow's
 own parasitics, with a 5% derate on cells and nets. The clock tree builder names
 its buffers with raw brackets, which the SPEF reader does not find, so
 `flow/timing.tcl` escapes those names before it reads the parasitics. The flow
-runs on 8 threads. It repairs antennas twice after global routing, the second
+runs on 4 threads, and its bench holds one of the check's core tokens for each.
+It repairs antennas twice after global routing, the second
 time against a 30% margin (`flow/post_grt.tcl`), and once after detailed
 routing. The nets
 still over the antenna ratios are printed as `antenna_violations` and held by
@@ -384,8 +385,11 @@ interpolator pins carry Gray codes, and CODES reads them back in binary.
 
 ## Link model
 
-`model/link.py` is the bit-by-bit link. Every parameter comes from the block
-benches at the corner being run: the transmit delay from ck_tx to the bridge
+`model/link.py` is the bit-by-bit link. Its functions take plain parameters,
+and `model/` imports nothing from the benches: `benches/blocks/fit.py` turns the
+block benches' figures and waveform files into the parameter set and runs the
+comparator's calibration deck. Every parameter comes from the block benches at
+the corner being run: the transmit delay from ck_tx to the bridge
 current's zero crossing, the received pulse computed by the coil model from the
 measured bridge current, the receive loads from an ac run of rx_bias with the
 comparator, a comparator of one pole per direction and a lag fitted on a
@@ -444,7 +448,7 @@ comparator and rx_bias), 7 of 13 cases failed because no slice reached TRACK.
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed routed at the slow and fast corners with 5% derate (`flow/run.sh`) |
 | `make plots` | the eye, bathtub and training plots from the latest signoff run of `signoff/lane.toml` (run first if absent), and the layout plots |
 | `make datasheet` | `make plots`, then `doc/datasheet.rst` from signoff's tables (`RUN="..."` names the run) |
-| `make check` | the test command: pytest beside `signoff run` on the configurations in `signoff/`, which run side by side |
+| `make check` | the test command: pytest beside `signoff run` on the configurations in `signoff/`, which run side by side and pace themselves on the machine's core tokens |
 | `make coils CORNER=tt` | writes the coil subcircuits into `build/coils/` and prints their figures |
 | `make tables CORNER=tt` | writes the gm/ID and FO4 tables into `build/tables/` |
 
@@ -475,9 +479,9 @@ not built, stands with its reason in `signoff/pending`, which CI prints.
 | `cells/` | one leaf subcircuit a file, the shared flip-flop among them |
 | `levels/` | tx_slice and rx_slice, which the lane deck includes |
 | `rtl/` | the logic, one SystemVerilog module a file |
-| `benches/` | plain ngspice decks, one a block, the bench scripts (`lane.py`, `comparator.py`, `corners.py`) and the logic bench (`logic/`) |
+| `benches/` | plain ngspice decks, one a block, the bench scripts (`lane.py`, `comparator.py`, `corners.py`), the block benches and the model fit (`blocks/`) and the logic bench (`logic/`) |
 | `model/` | the coil model, the bit-by-bit link model, the loop's arithmetic and the model's estimates |
-| `thocs/` | simulation set-up and the measurements that judge the benches |
+| `thocs/` | simulation set-up, the machine's core tokens and the measurements that judge the benches |
 | `design/` | gm/ID and delay tables, the plots and the datasheet generator |
 | `layout/` | the layout scripts of the comparator and rx_bias |
 | `flow/` | the logic's OpenROAD flow script, its constraints, timing and figures |
