@@ -10,20 +10,19 @@ UI = link.UI
 
 # figures and files of the block benches
 
+BLOCK_FIGURES = {"tx_delay_rise_ps": 1.0, "tx_delay_fall_ps": 1.0, "comparator_threshold_pos_mv": 30.0,
+                 "comparator_threshold_neg_mv": -30.0, "sampler_instant_rise_ps": 1.0,
+                 "sampler_instant_fall_ps": 1.0}
+
+
 def test_figures_without_decision_window_fail(tmp_path):
-    figures = {"tx_delay_rise_ps": 1.0, "tx_delay_fall_ps": 1.0, "comparator_threshold_pos_mv": 30.0,
-               "comparator_threshold_neg_mv": -30.0, "sampler_instant_rise_ps": 1.0,
-               "sampler_instant_fall_ps": 1.0, "sampler_aperture_ps": 170.0}
     with pytest.raises(link.ParameterError, match="sampler_window_ps"):
-        fit.params_from_figures(figures, tmp_path)
+        fit.params_from_figures(BLOCK_FIGURES | {"sampler_aperture_ps": 170.0}, tmp_path)
 
 
 def test_figures_without_bench_files_fail(tmp_path):
-    figures = {"tx_delay_rise_ps": 1.0, "tx_delay_fall_ps": 1.0, "comparator_threshold_pos_mv": 30.0,
-               "comparator_threshold_neg_mv": -30.0, "sampler_instant_rise_ps": 1.0,
-               "sampler_instant_fall_ps": 1.0, "sampler_window_ps": 10.0}
     with pytest.raises(link.ParameterError, match="missing"):
-        fit.params_from_figures(figures, tmp_path)
+        fit.params_from_figures(BLOCK_FIGURES | {"sampler_window_ps": 10.0}, tmp_path)
 
 
 def test_figures_without_tx_delays_fail(tmp_path):
