@@ -16,7 +16,8 @@ from pathlib import Path
 FOLDER = Path(os.environ.get("THOCS_CORES_DIR", "/tmp/thocs-cores"))
 COUNT = int(os.environ.get("THOCS_CORES", "0")) or os.cpu_count() or 1
 PRIORITY = int(os.environ.get("THOCS_PRIORITY", "5"))
-POLL = 0.25
+# every waiter polls the queue, and the 40 or more of a check polled a third of a core at 0.25 s
+POLL = 2.0
 LOAD_SAMPLE = 10.0
 
 _state = threading.local()
