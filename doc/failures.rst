@@ -1119,6 +1119,14 @@ register clock inside the cell (``xpi.clk``), which rises 158 to 166 ps ahead of
 ck at tt. The first placement, 100 ps past the middle of the register period,
 left 200 ps before the next register edge at ff in a 40 ns sweep, since the
 edge came about 190 ps earlier there and about 225 ps later at ss. The pins now
-change 20 ps past the middle, which leaves about 280 ps at both corners, and
-``check_pins`` fails the sweep if a pin crosses mid-supply within 100 ps of a
-register edge or holds the wrong code at one.
+change 20 ps past the middle, which leaves about 280 ps at both corners.
+
+A check of the pins that stopped the sweep whenever a pin crossed mid-supply
+within 100 ps of a register edge, or held another code than scheduled, broke the
+planted interpolator fault in a clean-clone CI run of commit 2daad00. With the
+quadrant bit uncomplemented the phase falls as the code rises, so the register
+edges drift away from the schedule, the sweep of the faulty interpolator stopped
+with an error, and the logic bench could not run where it had to fail. Fix: the
+sweep counts those register edges as ``pi_pin_conflicts`` and goes on, and the
+project rows ``pi_data_pins_clear`` and ``pi_edge_pins_clear`` hold the count to
+0 at every corner.

@@ -205,31 +205,32 @@ def _source_run(tmp_path, hold, warm, stop):
 def test_source_drives_a_gray_count(tmp_path, hold):
     t, pins = _source_run(tmp_path, hold, 3, pi.sweep_stop(hold, 3))
     ck = register_clock(t, hold, 3)
-    pi.check_pins(t, pins, ck, VDD, hold=hold, warm=3)
+    assert pi.pin_conflicts(t, pins, ck, VDD, hold=hold, warm=3) == 0
     # one pin moves at a time, through its 100 ps ramp behind 1 kohm and 2 ff
     changes = np.sort(np.concatenate([crossings(t, pin, VDD / 2) for pin in pins]))
     assert changes.size == len(pi.code_changes(hold, 3))
     assert np.diff(changes) == pytest.approx(hold * PERIOD + PERIOD / pi.CODES, abs=1 * PS)
     rise = crossings(t, pins[0], 0.8 * VDD, 1)[0] - crossings(t, pins[0], 0.2 * VDD, 1)[0]
     assert rise == pytest.approx(0.6 * pi.PIN_EDGE, abs=3 * PS)
-    with pytest.raises(ValueError, match="pins hold"):
-        pi.check_pins(t, pins, ck, VDD, hold=hold, warm=2)
-    with pytest.raises(ValueError, match="pins hold"):
-        pi.check_pins(t, pins[::-1], ck, VDD, hold=hold, warm=3)
+    # a schedule one code off misreads every edge but those of the codes that the two share
+    assert pi.pin_conflicts(t, pins, ck, VDD, hold=hold, warm=2) > 0
+    assert pi.pin_conflicts(t, pins[::-1], ck, VDD, hold=hold, warm=3) > 0
 
 
-def test_pins_near_an_edge_fail(tmp_path):
+def test_pins_near_an_edge_are_counted(tmp_path):
     t, pins = _source_run(tmp_path, 4, 3, 40e-9)
-    pi.check_pins(t, pins, register_clock(t), VDD, hold=4, warm=3, steps=5)
-    # ck late by all but half a guard, so that each change comes just after an edge
+    clean = pi.pin_conflicts(t, pins, register_clock(t), VDD, hold=4, warm=3, steps=5)
+    assert clean == 0
+    # ck late by all but half a guard, so that each of the 8 changes up to the last reading edge (edge 34)
+    # comes half a guard after an edge
     late = pi.PIN_OFFSET - 0.5 * pi.PIN_GUARD
-    with pytest.raises(ValueError, match="changes"):
-        pi.check_pins(t, pins, register_clock(t, shift=late), VDD, hold=4, warm=3, steps=5)
+    assert pi.reading_edge(4, 4, 3) == 34
+    assert pi.pin_conflicts(t, pins, register_clock(t, shift=late), VDD, hold=4, warm=3, steps=5) == 8
     with pytest.raises(ValueError, match="counting edges"):
-        pi.check_pins(t, pins, register_clock(t), VDD, hold=4, warm=3, steps=8)
+        pi.pin_conflicts(t, pins, register_clock(t), VDD, hold=4, warm=3, steps=8)
+    # pins at half their swing: every edge but the four of code 0, whose pins are all low
     halfway = [0.5 * pin for pin in pins]
-    with pytest.raises(ValueError, match="between levels"):
-        pi.check_pins(t, halfway, register_clock(t), VDD, hold=4, warm=3, steps=5)
+    assert pi.pin_conflicts(t, halfway, register_clock(t), VDD, hold=4, warm=3, steps=5) == 34 - 4
 
 
 # code phases

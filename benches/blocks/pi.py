@@ -189,12 +189,13 @@ def code_phases(t, ck_i, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1):
     return period, np.array(phases), np.array(duties)
 
 
-def check_pins(t, pins, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1, guard=PIN_GUARD):
-    """Raises unless the pins hold the scheduled gray code at every counting edge up to the last reading edge
-    and no pin crosses mid-supply within guard of one of those edges.
+def pin_conflicts(t, pins, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1, guard=PIN_GUARD):
+    """Counting edges up to the last reading edge at which a pin is between levels, a pin crosses mid-supply
+    within guard, or the pins hold another code than the schedule's.
 
-    wave is the register's clock. The pins follow time, not the clock, so a clock pulse lost by the interpolator
-    fails the check.
+    wave is the register's clock. The pins follow time, not the clock, so an interpolator whose phase does not
+    follow its code, or that loses a pulse, meets its pin changes at its register edges and is counted here.
+    Raises only when the clock has too few edges to read.
     """
     _, _, counting = counting_edges(t, wave, vdd)
     last = reading_edge(steps - 1, hold, warm)
@@ -202,23 +203,17 @@ def check_pins(t, pins, wave, vdd, hold=HOLD, warm=WARM, steps=CODES + 1, guard=
         raise ValueError(f"{counting.size} counting edges, {last} needed")
     edges = counting[:last]
     found = np.zeros(last, dtype=int)
+    wrong = np.zeros(last, dtype=bool)
     for bit in range(6):
         levels, unsettled = logic_levels(t, pins[bit], vdd, edges)
-        if np.any(unsettled):
-            raise ValueError(f"code{bit} is between levels at counting edge {np.argmax(unsettled) + 1}")
+        wrong |= unsettled
         found |= levels << bit
         changes = crossings(t, pins[bit], vdd / 2)
-        changes = changes[changes < edges[-1] + guard]
         if changes.size:
-            nearest = np.abs(changes[:, None] - edges[None, :])
-            closest = np.unravel_index(np.argmin(nearest), nearest.shape)
-            if nearest[closest] < guard:
-                raise ValueError(f"code{bit} changes {nearest[closest] * 1e12:.0f} ps from counting edge "
-                                 f"{closest[1] + 1}, within the guard of {guard * 1e12:.0f} ps")
-    for number, code in enumerate(found, start=1):
-        expected = gray((CODES - warm + (number - 1) // hold) % CODES)
-        if code != expected:
-            raise ValueError(f"pins hold {code:06b} at counting edge {number}, expected {expected:06b}")
+            wrong |= np.min(np.abs(changes[:, None] - edges[None, :]), axis=0) < guard
+    expected = np.array([gray((CODES - warm + number // hold) % CODES) for number in range(last)])
+    wrong |= found != expected
+    return int(np.count_nonzero(wrong))
 
 
 def code_figures(period, phases):
@@ -389,7 +384,7 @@ def measure(corner, workdir, load="data"):
     wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt",
                        ["v(ck_i)", "v(ck)", "v(ckb)", "i(vpi)", "v(xpi.clk)"] + pins)
     t = wave["time"]
-    check_pins(t, [wave[pin] for pin in pins], wave["v(xpi.clk)"], vdd)
+    conflicts = pin_conflicts(t, [wave[pin] for pin in pins], wave["v(xpi.clk)"], vdd)
     period, phases, duties = code_phases(t, wave["v(ck_i)"], wave["v(ck)"], vdd)
     delays, figures = code_figures(period, phases)
     _, _, counting = counting_edges(t, wave["v(ck)"], vdd)
@@ -399,6 +394,7 @@ def measure(corner, workdir, load="data"):
                                     / (t[window][-1] - t[window][0]) * 1e3)
     figures["pi_duty_pct"] = worst_duty_pct(duties)
     figures["pi_missing_edges"] = missing_edges(t, wave["v(ck)"], vdd, start, stop, period)
+    figures["pi_pin_conflicts"] = conflicts
     edges = [slowest_edges(t, wave[name], vdd, start) for name in ("v(ck)", "v(ckb)")]
     figures["pi_rise_ps"] = max(rise for rise, _ in edges) * 1e12
     figures["pi_fall_ps"] = max(fall for _, fall in edges) * 1e12
