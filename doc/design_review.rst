@@ -345,7 +345,7 @@ the item stands on the pending list (``signoff/pending``).
        starts every bench run at once, a bench lends its token while its
        workers run, and the flow holds a token for each of its 4 threads.
      - Every bench prints ``cpu_seconds`` and ``load_average``; the README's
-       cost table comes from CIRUN.
+       cost table comes from the clean-clone CI run of commit 2daad00.
    * - signoff runs the faults after the spec group, and both faults of
        ``signoff/lane.toml`` rerun the logic bench, whose two workers left six
        cores idle.
@@ -354,12 +354,12 @@ the item stands on the pending list (``signoff/pending``).
        free, so the two fault runs share the whole machine. The interpolator
        sweep takes 27% fewer Newton iterations on precomputed code pins.
      - The README's cost table gives the spec group's and the fault phase's
-       wall time from CIRUN.
+       wall time from the clean-clone CI run of commit 2daad00.
    * - 18,500 CPU seconds on 2 cores take about 150 minutes, beyond CI's 120.
      - Nothing would land on a 2-core machine
      - None within the check. The project runs on 8 cores and cuts CPU where
        it can, the interpolator sweep first.
-     - The whole check's CPU seconds, summed from every bench that CIRUN
+     - The whole check's CPU seconds, summed from every bench that the clean-clone CI run of commit 2daad00
        printed, in the README's cost table.
    * - Per-corner budgets set at tt miss at tt and ff: the lane at tt repeats
        both sweeps, the main lane and the edge-order lanes, and ff costs 1.22
@@ -369,4 +369,4 @@ the item stands on the pending list (``signoff/pending``).
        tt alone, since the vote's polarity is set by wiring, not by the corner
        (their rows hold ``corners = ["tt"]``).
      - Every bench prints its CPU seconds and load. ``budget_bench_cpu`` in
-       ``signoff/pending`` gives each bench's worst corner from CIRUN.
+       ``signoff/pending`` gives each bench's worst corner from the clean-clone CI run of commit 2daad00.

@@ -1130,3 +1130,24 @@ with an error, and the logic bench could not run where it had to fail. Fix: the
 sweep counts those register edges as ``pi_pin_conflicts`` and goes on, and the
 project rows ``pi_data_pins_clear`` and ``pi_edge_pins_clear`` hold the count to
 0 at every corner.
+
+A check that oversubscribed its cores
+-------------------------------------
+
+signoff ran up to 8 bench runs at once, the blocks, lane and logic benches each
+started their own pool of workers, the flow ran 8 threads, and the two
+configurations and pytest ran side by side. The clean-clone CI run of commit
+24bd4f2 kept a load of 15 to 22 on the 8 cores and took 6,795 s, and the flow,
+whose rows follow those of the lanes, the comparator's 30 samples and the blocks
+in signoff's order, started late. Fix: every simulation holds one of the
+machine's core tokens (``thocs/cores.py``), queued by priority with the flow
+first. signoff starts every bench run at once, a bench lends its token while its
+own workers run, and the flow holds a token for each of its 4 threads. The
+clean-clone CI run of commit 2daad00 kept every bench's mean load at 8.04 or less
+and took 4,521 s, bound by the flow's build of 58.4 minutes.
+
+Two things were found on the way. The waiters first polled the queue every
+0.25 s, and some 45 of them then took a third of a core and pushed the load to
+9.2 in a first run of the check, which was stopped; they now poll every 2 s. A
+bench that queued for its token could not count on the minutes that signoff gave
+it, so every bench of ``signoff/lane.toml`` now has 110.

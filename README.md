@@ -60,10 +60,10 @@ at tt (its sweep on the schematic of commit b35af2d, outside CI).
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit e8fde40 (`.ci/run`,
+All figures below come from the clean-clone CI run of commit 2daad00 (`.ci/run`,
 empty HOME), in which signoff ran the benches of `signoff/lane.toml` at each
 corner. `signoff/lane.toml` ended its spec group with 50 of 55 rows met, the five
-others being on the pending list, after 5,753 s. The comparator and rx_bias are
+others being on the pending list, after 3,813 s. The comparator and rx_bias are
 their extracted layouts (Magic, capacitance only). Every other block is its
 schematic, with kit transistors, junction areas and estimated wire loads, and the
 coils come from the coil model. At each corner the block benches fit the link
@@ -80,13 +80,13 @@ sent. No noise is simulated, so these bits prove no error rate.
 | pulse peak at the comparator input | ≥ 200 mV | 383 mV | 347 mV | 425 mV |
 | opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.9 mV | 7.1 mV | 0.5 mV |
 | eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.83 UI | 0.97 UI |
-| sampling margin, lane and model |  | 0.402, 0.394 UI | 0.316, 0.307 UI | 0.414, 0.418 UI |
-| model against lane | ≤ 20% | 2.0% | 2.8% | 0.9% |
+| sampling margin, lane and model |  | 0.402, 0.395 UI | 0.316, 0.309 UI | 0.414, 0.421 UI |
+| model against lane | ≤ 20% | 1.7% | 2.2% | 1.6% |
 | largest transition-time difference, model and lane |  | 2.1 ps | 5.3 ps | 6.0 ps |
 | energy per bit | ≤ 25 pJ/b at tt | 20.0 pJ/b | 15.7 pJ/b | 25.8 pJ/b |
-| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 (project rows) | 13, 13 | 13, 13 | 13, 13 |
-| interpolator INL, data and edge | ≤ 15° | 4.9°, 4.9° | 6.6°, 6.5° | 6.2°, 6.1° |
-| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 447 ps | 0, 0, 364 ps | 0, 0, 446 ps |
+| edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 at tt (project rows) | 13, 13 | not run | not run |
+| interpolator INL, data and edge | ≤ 15° | 4.8°, 4.8° | 6.3°, 6.3° | 6.3°, 6.3° |
+| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 446 ps | 0, 0, 362 ps | 0, 0, 445 ps |
 | eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0076 UI | 0.0046 UI | 0.0057 UI |
 
 The energy at tt splits into 15.4 pJ/b in the bridge and predriver, 0.15 in the
@@ -99,9 +99,9 @@ The model's estimates come from the blocks bench at each corner. It tracked
 Link's own edges: 200 ppm, 0.3 UIpp of sinusoidal jitter at 2 MHz and 3.01 ps
 rms of reference jitter. Training ended after 201, 192 and 323 words (limit
 4096), the slice was error-free from the first word after an idle with 0.25 UI
-of drift (limit 64), and the worst phase error while tracking was 0.14, 0.17 and
+of drift (limit 64), and the worst phase error while tracking was 0.15, 0.16 and
 0.13 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of
-the tracked bathtub, is 0.62, 0.51 and 0.64 UI (stretch row, 0.3 UI). The lane's
+the tracked bathtub, is 0.62, 0.52 and 0.65 UI (stretch row, 0.3 UI). The lane's
 own RTL training keeps the same reference jitter on, because a noiseless model
 once held the loop on its unstable point (`doc/failures.rst`).
 
@@ -130,35 +130,75 @@ The committed `doc/datasheet.rst` was made from the same CI run.
 
 ### Bench costs
 
-Each bench prints its CPU seconds, its own and those of the simulators that it
-runs. The budgets are those of a whole check of about 17,000 CPU seconds with its
-faults. The figures come from the clean-clone CI run of commit 24bd4f2, in which
-the benches' worker pools together kept a load of 15 to 22 on the 8 cores. A
-figure under such load is larger than the same run alone: the tt data sweep of
-commit 33ceed2 took 957 CPU s beside two flow builds (`benches/blocks/pi.py`,
-outside CI), where 40 ns of the same sweep took 71 CPU s alone, about 490 for
-its 276 ns.
+The check paces itself on the machine's eight cores. Every simulation, Icarus
+run and build step runs under one of the machine's core tokens
+(`thocs/cores.py`), an flock lock on a file in `/tmp/thocs-cores` that the
+kernel frees when its holder exits, so the benches of a check never run more
+simulators than there are cores. signoff starts every bench run of
+`signoff/lane.toml` at once (`-j 64` in `make check`), and each run waits for its
+token in a queue served by priority and then by arrival: the flow (0), the lanes
+(1), the blocks and logic benches (2), the code-skew and aggressor benches and
+pytest (3), and the 33 comparator runs (4), which are short and fill the cores at
+the end. A bench holds its token while it runs and lends it while it waits for
+its own workers, each of which takes a token of its own, so a bench's pool is as
+wide as its work and the two logic benches of the fault phase share the whole
+machine. The flow holds four tokens from start to end and builds on four
+threads, and `signoff/comparator.toml` runs beside it under two. Every bench
+prints `cpu_seconds`, `wall_seconds`, and the mean and the largest one-minute load
+average sampled every 10 s while it ran (`load_average`, `load_peak`). A bench's
+wall time counts from its first token, and lent tokens are waited for again.
 
-| bench, each corner | CPU s in that run (tt, ss, ff) | wall s | budget, CPU s |
-| --- | --- | --- | --- |
-| lane (its fitted block benches, RTL training, the main lane and the two edge-order lanes) | 3944, 3388, 5019 | 2811, 2272, 3449 | 1800 |
-| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 2608, 2093, 3169 | 3968, 3228, 4155 | 800 |
-| comparator (33 runs, 30 of them mismatch samples at tt) | 20 to 30 a run, 781 in all | 178 to 190 at the corners | 25 a run |
-| code skew | 499, 441, 552 | 714, 324, 341 | 300 |
-| aggressor | 224, 214, 267 | 2167, 1819, 1394 | 300 |
-| logic (one corner, with its own tt fitted benches) | 2705 | 4050 | 700 |
-| flow (one corner, 8 threads) | 12,474 | 4002 | 3600, 15 min wall |
+The table comes from the clean-clone CI run of commit 2daad00. The budgets are
+those of each bench at its worst corner, about 18,500 CPU seconds for a whole
+check.
 
-The spec group used 38,376 CPU seconds in 4,919 s, and the two faults, each a
-logic bench with its own fitted benches, 7,973 more in 1,866 s. The whole
-`.ci/run` took 6,795 s of wall time, within CI's 7,200 but over the 3,600
-required (8,296 s in the run of commit e8fde40). The twelve interpolator
-sweeps of the lane and blocks benches took 671 to 1,248 CPU seconds each under
-that load, 11,167 in all, and the flow build 12,474. The logic bench and each
-fault run two more sweeps in their fits, whose times were not read apart. The edge-order lanes at ff took 1,154 CPU seconds together,
-against 2,185 in the run of commit e8fde40, now that their operating points no
-longer pay for the interpolators' held latches (`doc/failures.rst`). The budgets
-are not met (pending `budget_bench_cpu` and `ci_time`).
+| bench, each corner | CPU s (tt, ss, ff) | wall s | load, mean (largest) | budget, CPU s |
+| --- | --- | --- | --- | --- |
+| lane (its fitted block benches, RTL training, the main lane, and at tt the two edge-order lanes beside it) | 2978, 2074, 2588 | 1843, 2088, 2036 | 6.8 to 7.0 (8.45) | 2600 at tt, 2200 at ss and ff |
+| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 1459, 1360, 1518 | 1334, 1342, 1404 | 8.0 (8.38) | 950 |
+| comparator (33 runs, 30 of them mismatch samples at tt) | 18 to 31 a run, 785 in all | 16 to 27 a run | up to 8.0 (8.11) | 25 a run |
+| code skew (its two halves side by side) | 311, 366, 497 | 3505, 3693, 591 | 6.9 to 7.2 (9.07) | 300 |
+| aggressor | 151, 153, 199 | 149, 151, 198 | 5.5 to 6.6 (7.85) | 300 |
+| logic (one corner, with its own tt fitted benches) | 1661 | 1912 | 7.7 (8.36) | 900 |
+| flow (one corner, 4 threads) | 10,286 | 3505 | 7.2 (8.67) | 3600, 15 min wall |
+
+The spec group took 3,813 s and its benches 26,385 CPU seconds, and the fault
+phase 702 s, in which the logic bench of the ACQUIRE time-out fault took 1,719
+CPU seconds. The whole `.ci/run` took 4,521 s of wall time (6,795 s in the run
+of commit 24bd4f2, under a load of 15 to 22). The flow's build was the longest
+chain: it started at once and ended 58.4 minutes in, with detailed routing and
+its pin access the larger part. A build of the logic of commit a731a8e on four
+threads beside interpolator runs, outside CI, took 56.3 minutes and 10,558 CPU
+seconds (detailed routing 31.0 minutes at 380%, global routing 11.2 at 342%). The
+lanes ended 31 to 36 minutes in, and the blocks, logic, code-skew, aggressor and
+comparator runs filled the cores after them. Each interpolator sweep took 458 to
+574 CPU seconds under that load, 6,051 in all for the twelve of the lane and
+blocks benches. The code-skew runs of tt and ss took their tokens in the first
+second and lent them while their halves queued, so their wall time is mostly
+queue, and the largest load that the ss run saw (9.07) came in its first seconds,
+while the load of a stopped earlier run on the machine still decayed. Every mean
+load was 8.04 or less. The budgets are not met (pending `budget_bench_cpu` and
+`ci_time`), and that run ended SIGNOFF FAIL on its faults, as the Planted faults
+section says.
+
+The interpolator sweep takes its code pins from pwl sources behind 1 kΩ, placed
+half a period from the register edge at every code, in place of an XSPICE
+counter on ck that made ngspice hold trtol at 1. It steps at 12.5 ps. Runs of
+the data interpolator's sweep at tt on the schematic, outside CI, read these time
+points and Newton iterations from ngspice's `rusage`, on the work tree of commit
+87177a3:
+
+| sweep | accepted time points | iterations | INL | largest ck, ckb edge move |
+| --- | --- | --- | --- | --- |
+| XSPICE counter, 20 ps | 22,624 of 32,234 | 125,171 | 4.775° | |
+| pwl, 20 ps | 14,236 of 14,303 | 65,514 | 4.853° | 3.81, 4.33 ps against pwl at 10 ps |
+| pwl, 12.5 ps (kept) | 22,483 | 91,558 | 4.719° | 0.98, 1.10 ps against the counter |
+| pwl, 6.25 ps | 45,326 | 153,821 | 4.763° | 1.31, 1.34 ps against pwl at 12.5 ps |
+
+At 12.5 ps the codes per period, reversals and missing edges were those of the
+half-step run, so the cut is kept. The sweeps at ss and ff on the work tree of
+commit 88909f5 (outside CI) gave INL 6.29° and 6.26° with no reversal and no pin
+within 100 ps of a register edge.
 
 Four cuts were checked by a rerun outside CI, on the work tree that became the
 commit named. The comparator bench steps at 15 ps in its pulse decks and 5 ps in
@@ -240,7 +280,7 @@ the project row `flow_antennas`. `doc/plots/logic_routed.png` (made by
 `klayout -zz -r flow/plot.py` from a `make flow` build) shows the routed layout.
 The flow's `make lvs` fails as installed and is not run.
 
-| figure | limit | build outside CI, present flow settings |
+| figure | limit | clean-clone CI run of commit 2daad00 |
 | --- | --- | --- |
 | setup slack, ss_100C_1v60, 5% derate | ≥ 0 | −1.455 ns |
 | hold slack, ss_100C_1v60 | ≥ 0 | +0.281 ns |
@@ -248,20 +288,16 @@ The flow's `make lvs` fails as installed and is not run.
 | hold slack, ff_n40C_1v95 | ≥ 0 | +0.121 ns |
 | routing violations | 0 | 0 |
 | nets over the antenna ratios | 0 (project row) | 2 |
-| wall, CPU | 15 min on 4 threads (budget) | 77.3 min, 13,068 CPU s |
+| wall, CPU | 15 min (budget) | 58.4 min, 10,286 CPU s on 4 threads |
 
-The build in the table ran `flow/run.sh` outside CI on the work tree of commit
-2d4f572 (rtl/ as committed there) with the settings of the present flow, beside a second build and
-interpolator runs that kept about 16 processes busy on the 8 cores, so its times
-are longer than a build alone. The
-clean-clone CI run of commit 24bd4f2, whose flow lacked only the second antenna
-repair after global routing, built in 4,002 s and 12,474 CPU s with setup slack
-−1.491 ns at ss and 5 nets over the antenna ratios. The ss paths still over are
-the integrator and its clamp flags, the code and edge neighbours ahead of the
-select, and the sampled votes into the held halves (pending `flow_setup_slow`).
-Pin access runs in global routing, in detailed routing and again after the
-antenna repair, 27 to 34 CPU minutes each time at this instance count, which
-keeps the build far from 15 minutes.
+The build of the work tree of commit 2d4f572 outside CI, with the same flow
+settings on 8 threads, gave the same slacks and antenna count. The ss paths
+still over are the integrator and its clamp flags, the code and edge neighbours
+ahead of the select, and the sampled votes into the held halves (pending
+`flow_setup_slow`). Pin access runs in global routing, in detailed routing and
+again after the antenna repair, about 24 CPU minutes and 6 minutes of wall time
+on 4 threads each time at this instance count (52,150 instances with fill and
+taps), which keeps the build far from 15 minutes.
 
 ## Release reading
 
@@ -416,9 +452,15 @@ while tracking goes on as the logic would, and its errors count.
 
 signoff plants four faults, each a patch in `tests/faults/` whose first lines say
 that it is a deliberate test bug, in a copy of the project, and each must fail a
-check that passes without it. The two faults of `signoff/comparator.toml` were
-caught in the clean-clone CI run of commit e8fde40, and so were the two of
-`signoff/lane.toml` (2 of 2 in 2,501 s).
+check that passes without it. In the clean-clone CI run of commit 2daad00 the
+two faults of `signoff/comparator.toml` were caught, and of the two of
+`signoff/lane.toml` only logic_acquire_timeout was (1 of 2 in 702 s): the
+interpolator fault's sweep stopped with an error, because that commit's sweep
+stopped whenever a code pin changed near a register edge, and a crash is no
+catch (`doc/failures.rst`). The sweep now counts those edges as a figure and
+measures on. On a copy of commit 7ee8b72 with the fault applied, `signoff sim`
+of the logic bench at tt (outside CI) ran its sweeps and failed 7 of 13 cases,
+so logic_bench fails as it must. No whole check has run on that commit.
 
 | fault | slip | caught by | figure in that run |
 | --- | --- | --- | --- |
