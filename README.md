@@ -219,7 +219,7 @@ gave the same eye widths and an eye loss of 0.004634 against 0.004635 UI. The
 interpolator sweep dwells four periods on each code (commit b35af2d), and at ss
 a sweep at eight read every ck edge within 0.71 ps and every ckb edge within
 1.27 ps, with INL 6.62° against 6.54°. The sweep is 276 ns long against 346,
-but its cost per code was not cut.
+and its cost per code fell with the precomputed code pins above.
 
 ## Aggressor
 
