@@ -1,5 +1,6 @@
 module regs #(
-    parameter int SLICES = 8
+    parameter int SLICES = 8,
+    parameter int COUNTER_BITS = 92
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -18,13 +19,14 @@ module regs #(
     input  logic [SLICES*3-1:0]   cause,
     output logic [SLICES-1:0]     snapshot_request,
     input  logic [SLICES-1:0]     snapshot_acknowledge,
-    input  logic [SLICES*92-1:0]  snapshot
+    input  logic [SLICES*COUNTER_BITS-1:0] snapshot
 );
 
     localparam logic [7:0] CONTROL = 8'h00;
     localparam logic [7:0] GAINS = 8'h01;
     localparam logic [7:0] OFFSET = 8'h02;
     localparam logic [7:0] INITIAL = 8'h03;
+    localparam logic [7:0] CAPTURE = 8'h04;
     localparam logic [7:0] SLICE_BASE = 8'h10;
 
     logic rst;
@@ -33,7 +35,7 @@ module regs #(
     logic [SLICES*6-1:0] status_previous;
     logic [SLICES*6-1:0] status;
     logic [SLICES-1:0] acknowledge_synchronised;
-    logic [91:0] shadow [SLICES];
+    logic [SLICES-1:0] captured;
     logic [15:0] slice_read;
 
     assign rst = ~rst_n;
@@ -81,28 +83,30 @@ module regs #(
         end
     end
 
-    // each slice copies its counters on a request toggle, and the copy is taken once acknowledged
+    // capture
+    // A written capture bit toggles the slice's request, and the slice copies its counters once and toggles its
+    // acknowledge. A bit written while that slice's capture is pending is ignored, so a request never overtakes
+    // its acknowledge. The slice's reset clears its acknowledge, so the request is cleared with it.
     synchroniser #(.WIDTH(SLICES)) acknowledge_sync (
         .clk(clk), .rst(rst), .in(snapshot_acknowledge), .out(acknowledge_synchronised)
     );
+    assign captured = ~(snapshot_request ^ acknowledge_synchronised);
 
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
             snapshot_request <= '0;
-            for (int s = 0; s < SLICES; s++) shadow[s] <= '0;
-        end else begin
-            for (int s = 0; s < SLICES; s++) begin
-                if (acknowledge_synchronised[s] == snapshot_request[s]) begin
-                    shadow[s] <= snapshot[s*92 +: 92];
-                    snapshot_request[s] <= ~snapshot_request[s];
-                end
-            end
+        end else if (control[0]) begin
+            snapshot_request <= '0;
+        end else if (we && addr == CAPTURE) begin
+            snapshot_request <= snapshot_request ^ (wdata[SLICES-1:0] & captured);
         end
     end
 
     // read
     // each slice's window is decoded from addr[7:3] on its own, so no subtract of the base comes before the selects
-    function automatic logic [15:0] slice_field(input logic [91:0] copy, input logic [2:0] state,
+    // The slices' copies are read on the register clock with no shadow. That is safe only because a copy changes
+    // on a capture alone, and software reads it after the capture's done bit.
+    function automatic logic [15:0] slice_field(input logic [COUNTER_BITS-1:0] copy, input logic [2:0] state,
                                                 input logic [2:0] cause, input logic [2:0] field);
         case (field)
             3'd0: return {9'd0, cause, 1'b0, state};
@@ -120,7 +124,8 @@ module regs #(
         slice_read = 16'd0;
         for (int s = 0; s < SLICES; s++) begin
             if (addr[7:3] == 5'(SLICE_BASE[7:3] + s))
-                slice_read |= slice_field(shadow[s], status[s*3 +: 3], status[SLICES*3 + s*3 +: 3], addr[2:0]);
+                slice_read |= slice_field(snapshot[s*COUNTER_BITS +: COUNTER_BITS], status[s*3 +: 3],
+                                          status[SLICES*3 + s*3 +: 3], addr[2:0]);
         end
     end
 
@@ -133,6 +138,7 @@ module regs #(
                 GAINS: rdata <= {ki, kp};
                 OFFSET: rdata <= {10'd0, offset};
                 INITIAL: rdata <= {10'd0, initial_code};
+                CAPTURE: rdata <= 16'(captured);
                 default: rdata <= slice_read;
             endcase
         end

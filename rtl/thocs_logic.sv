@@ -18,6 +18,7 @@ module thocs_logic (
 );
 
     localparam int SLICES = 8;
+    localparam int COUNTER_BITS = 92;
 
     logic slice_reset;
     logic train;
@@ -29,9 +30,9 @@ module thocs_logic (
     logic [SLICES*3-1:0] cause;
     logic [SLICES-1:0] snapshot_request;
     logic [SLICES-1:0] snapshot_acknowledge;
-    logic [SLICES*92-1:0] snapshot;
+    logic [SLICES*COUNTER_BITS-1:0] snapshot;
 
-    regs #(.SLICES(SLICES)) registers (
+    regs #(.SLICES(SLICES), .COUNTER_BITS(COUNTER_BITS)) registers (
         .clk(clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .slice_reset(slice_reset), .train(train), .idle(idle),
         .kp(kp), .ki(ki), .offset(offset), .initial_code(initial_code),
@@ -41,7 +42,7 @@ module thocs_logic (
     );
 
     for (genvar s = 0; s < SLICES; s++) begin : slices
-        thocs_slice bit_slice (
+        thocs_slice #(.COUNTER_BITS(COUNTER_BITS)) bit_slice (
             .ck_word(ck_word[s]), .rst_in(slice_reset), .train(train),
             .kp(kp), .ki(ki), .offset(offset), .initial_code(initial_code),
             .data(data[s*8 +: 8]), .edges(edges[s*8 +: 8]),
@@ -50,7 +51,7 @@ module thocs_logic (
             .word(word[s*16 +: 16]), .edge_word(edge_word[s*16 +: 16]), .word_valid(word_valid[s]),
             .state(state[s*3 +: 3]), .cause(cause[s*3 +: 3]),
             .snapshot_request(snapshot_request[s]), .snapshot_acknowledge(snapshot_acknowledge[s]),
-            .snapshot(snapshot[s*92 +: 92])
+            .snapshot(snapshot[s*COUNTER_BITS +: COUNTER_BITS])
         );
     end
 

@@ -1,4 +1,6 @@
-module thocs_slice (
+module thocs_slice #(
+    parameter int COUNTER_BITS = 92
+) (
     input  logic               ck_word,
     input  logic               rst_in,
     input  logic               train,
@@ -18,7 +20,7 @@ module thocs_slice (
     output logic [2:0]         cause,
     input  logic               snapshot_request,
     output logic               snapshot_acknowledge,
-    output logic [91:0]        snapshot
+    output logic [COUNTER_BITS-1:0] snapshot
 );
 
     logic rst;
@@ -145,8 +147,10 @@ module thocs_slice (
 
     prbs_generator generator (.clk(ck_word), .rst(rst), .bits(tx_data));
 
-    // Counters cross by a toggle handshake and are copied whole. The edge code is copied from the edge phase,
-    // which equals the data code plus 16 and the offset from the first restart on, so no add comes before the copy.
+    // Counters cross by a toggle handshake and are copied whole, only when software captures, and held until
+    // the next capture, since regs reads the copy on its own clock. During idle ck_word is stopped and a capture
+    // waits for the wake. The edge code is copied from the edge phase, which equals the data code plus 16 and
+    // the offset from the first restart on, so no add comes before the copy.
     synchroniser #(.WIDTH(1)) request_sync (
         .clk(ck_word), .rst(rst), .in(snapshot_request), .out(request_synchronised)
     );

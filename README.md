@@ -398,12 +398,22 @@ in reset (CONTROL bit 0), because each bit crosses into the slice alone and the
 edge phase loads from the offset's first synchroniser stage. The
 interpolator pins carry Gray codes, and CODES reads them back in binary.
 
+A slice's counter fields (+1 to +6) read one copy of its counters, which the
+slice takes on its own ck_word when its CAPTURE bit is written and holds until
+the next capture. The register clock and ck_word come from different sources,
+so software writes the bit, polls CAPTURE until the slice's done bit is set,
+and only then reads. A capture bit written while that slice's capture is
+pending is ignored, and a slice reset clears the copy and the pending capture.
+During idle ck_word is stopped, so a capture is answered only after wake.
+STATUS crosses by its own synchronisers and needs no capture.
+
 | address | register | contents | reset |
 | --- | --- | --- | --- |
 | 0x00 | CONTROL | [0] slice reset, [1] train (a rising edge restarts training), [2] idle | 0 |
 | 0x01 | GAINS | [7:0] proportional step, [15:8] integral step | 0x1080 |
 | 0x02 | OFFSET | [5:0] signed edge-code offset | 0 |
 | 0x03 | INITIAL | [5:0] data code at the start of training | 0 |
+| 0x04 | CAPTURE | write: [7:0] capture of slice s at bit s; read: [7:0] last capture of slice s done | 0x00FF |
 | +0 | STATUS | [2:0] state, [6:4] cause | |
 | +1 | CODES | [5:0] data code, [13:8] edge code | |
 | +2 | INTEGRATOR | signed, 2^-16 code a cycle | |
