@@ -391,7 +391,10 @@ async def registers(dut, params):
     await bench.write(CONTROL, 0)
     await bench.run_cycles(16)
     await bench.settle_registers()
-    codes = [await bench.read_slice(index, harness.CODES) for index in range(SLICES)]
+
+    # every slice captured at once, within SETTLE
+    await bench.capture((1 << SLICES) - 1)
+    codes = [await bench.read_held(index, harness.CODES) for index in range(SLICES)]
     if any(code != (25 << 8) | 12 for code in codes):
         problems.append(f"codes in SETTLE read {[hex(code) for code in codes]}, not data 12 and edge 25")
 
@@ -435,3 +438,79 @@ async def registers(dut, params):
 async def register_access(dut):
     await run_case(dut, "register_access", registers)
 
+
+
+# counters held between captures
+
+HELD_SLICE = 3
+NEIGHBOUR_SLICE = 5
+HOLD_ROUNDS = 8
+HOLD_CYCLES = 64
+COUNTER_FIELDS = {"codes": harness.CODES, "integrator": harness.INTEGRATOR, "errors": ERRORS, "words": WORDS,
+                  "early": harness.EARLY, "late": harness.LATE}
+
+
+async def held_counters(bench, index):
+    return {name: await bench.read_held(index, field) for name, field in COUNTER_FIELDS.items()}
+
+
+def live_votes(bench, index):
+    internal = bench.internal[index]
+    return harness.unsigned(internal.early_total) + harness.unsigned(internal.late_total)
+
+
+async def captures(dut, params):
+    links = links_for(params, ["prbs7"] * SLICES, range(51, 51 + SLICES), SKEWS_PS)
+    bench = Harness(dut, links)
+    await bench.start()
+    every = (1 << SLICES) - 1
+    problems = []
+    if (done := await bench.read(harness.CAPTURE)) != every:
+        problems.append(f"done bits {done:#04x} after reset")
+    if not await train_all(bench):
+        raise RuntimeError("slices did not reach TRACK before the captures")
+
+    # a capture is pending until the slice has answered
+    await bench.write(harness.CAPTURE, 1 << HELD_SLICE)
+    if (done := await bench.read(harness.CAPTURE)) != every & ~(1 << HELD_SLICE):
+        problems.append(f"done bits {done:#04x} just after the capture of slice {HELD_SLICE}")
+    await bench.captured(1 << HELD_SLICE)
+    first = await held_counters(bench, HELD_SLICE)
+
+    # the copy holds while the counters run and a neighbour is captured
+    votes_before = live_votes(bench, HELD_SLICE)
+    changed = []
+    for _ in range(HOLD_ROUNDS):
+        await bench.run_cycles(HOLD_CYCLES)
+        await bench.capture(1 << NEIGHBOUR_SLICE)
+        read = await held_counters(bench, HELD_SLICE)
+        changed += [f"{name} {first[name]:#06x} to {read[name]:#06x}" for name in read if read[name] != first[name]]
+    votes_after = live_votes(bench, HELD_SLICE)
+    if changed:
+        problems.append(f"slice {HELD_SLICE} copy changed without a capture: {', '.join(changed[:4])}")
+    if votes_after <= votes_before:
+        problems.append(f"slice {HELD_SLICE} votes did not run during the hold ({votes_before} to {votes_after})")
+
+    # a second capture of every slice takes the counters of now
+    await bench.capture(every)
+    second = await held_counters(bench, HELD_SLICE)
+    if second["early"] + second["late"] <= first["early"] + first["late"]:
+        problems.append(f"slice {HELD_SLICE} vote totals did not grow between captures "
+                        f"({first['early']}, {first['late']} to {second['early']}, {second['late']})")
+    if second["words"] != first["words"]:
+        problems.append(f"slice {HELD_SLICE} training words moved in TRACK ({first['words']} to {second['words']})")
+    if (done := await bench.read(harness.CAPTURE)) != every:
+        problems.append(f"done bits {done:#04x} after the capture of every slice")
+    if mismatches(bench):
+        problems.append(f"model twin differs: {mismatches(bench)}")
+    await bench.stop()
+    reads = (HOLD_ROUNDS + 1) * len(COUNTER_FIELDS)
+    detail = "; ".join(problems) or (
+        f"{reads} reads held over {HOLD_ROUNDS * HOLD_CYCLES} ck_word cycles, vote totals "
+        f"{first['early'] + first['late']} then {second['early'] + second['late']}")
+    return not problems, detail, {}
+
+
+@cocotb.test()
+async def counter_capture(dut):
+    await run_case(dut, "counter_capture", captures)

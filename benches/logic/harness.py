@@ -20,14 +20,19 @@ WORD_PERIOD_PS = 4000
 STEP_PS = WORD_PERIOD_PS // SLICES
 SYSTEM_PERIOD_NS = 8
 
-CONTROL, GAINS, OFFSET, INITIAL = 0x00, 0x01, 0x02, 0x03
+CONTROL, GAINS, OFFSET, INITIAL, CAPTURE = 0x00, 0x01, 0x02, 0x03, 0x04
 SLICE_BASE = 0x10
 STATUS, CODES, INTEGRATOR, ERRORS, WORDS, EARLY, LATE = range(7)
 RESET_BIT, TRAIN_BIT, IDLE_BIT = 1, 2, 4
 IDLE_SYNC_CYCLES = 2
+CAPTURE_POLLS = 16
 
 
 class TrainingError(RuntimeError):
+    pass
+
+
+class CaptureError(RuntimeError):
     pass
 
 
@@ -174,7 +179,26 @@ class Harness:
         await FallingEdge(dut.clk)
         return unsigned(dut.rdata)
 
+    async def capture(self, slices):
+        """Writes the capture bits of the slices in a mask and waits for their done bits."""
+        await self.write(CAPTURE, slices)
+        await self.captured(slices)
+
+    async def captured(self, slices):
+        """Polls the done bits of the slices in a mask until all are set, bounded by count."""
+        for _ in range(CAPTURE_POLLS):
+            if await self.read(CAPTURE) & slices == slices:
+                return
+        raise CaptureError(f"captures {slices:#04x} not answered in {CAPTURE_POLLS} polls")
+
     async def read_slice(self, index, field):
+        """A slice field; a counter field is captured first, so it reads the counters of now."""
+        if field != STATUS:
+            await self.capture(1 << index)
+        return await self.read_held(index, field)
+
+    async def read_held(self, index, field):
+        """A slice field as the last capture left it."""
         return await self.read(SLICE_BASE + 8 * index + field)
 
     async def status(self, index):
@@ -182,7 +206,7 @@ class Harness:
         return value & 0x7, (value >> 4) & 0x7
 
     async def settle_registers(self):
-        """Waits long enough for a status change and a counter snapshot to reach the registers."""
+        """Waits long enough for a status change to reach the registers."""
         await Timer(20 * SYSTEM_PERIOD_NS, unit="ns")
 
     # ck_word of every slice, one rising and one falling edge each step

@@ -5,7 +5,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from benches.logic.harness import SLICES, SYSTEM_PERIOD_NS, WORD_PERIOD_PS, record
 
 OUTPUTS = ["rdata", "idle", "data_code", "edge_code", "tx_data", "word", "edge_word", "word_valid"]
-ADDRESSES = list(range(0x04)) + list(range(0x10, 0x10 + 8 * SLICES))
+ADDRESSES = list(range(0x05)) + list(range(0x10, 0x10 + 8 * SLICES))
 
 
 def unknown_bits(value):

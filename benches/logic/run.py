@@ -23,6 +23,7 @@ SIMULATIONS = [
     ("thocs_logic", "benches.logic.cases", "ramp_tracking"),
     ("thocs_logic", "benches.logic.cases", "training_and_tracking"),
     ("thocs_logic", "benches.logic.cases", "idle_and_wake"),
+    ("thocs_logic", "benches.logic.cases", "counter_capture"),
     ("thocs_logic", "benches.logic.cases", "reset_during_idle"),
     ("thocs_logic", "benches.logic.cases", "untrainable_channels"),
     ("thocs_logic", "benches.logic.reset_test", None),
@@ -30,7 +31,7 @@ SIMULATIONS = [
 ]
 REQUIRED = ["reset_outputs_known", "training_and_tracking", "ramp_tracking", "untrainable_channels", "dead_channel",
             "stuck_at_zero", "stuck_at_one", "inverted_data", "loss_of_signal", "idle_and_wake", "reset_during_idle",
-            "register_access", "loop_against_model"]
+            "register_access", "counter_capture", "loop_against_model"]
 LATCH = re.compile(r"^\s*(\d+)\s+\S*(?:dlatch|DLATCH)\S*\s*$", re.MULTILINE)
 CELLS = re.compile(r"^\s*(\d+)\s+cells\s*$", re.MULTILINE)
 
