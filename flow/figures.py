@@ -16,6 +16,11 @@ TIMES = re.compile(rf"^{NUMBER} {NUMBER} {NUMBER}\s*$")
 LOAD = re.compile(rf"^{NUMBER}\s*$")
 ROUTED = "[INFO DRT-0198] Complete detail routing."
 ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$", re.MULTILINE)
+MODULE = re.compile(r"^=== (.+?) ===\s*$", re.MULTILINE)
+INCLUDING = "Count including submodules."
+CELL_TOTAL = re.compile(r"^\s*(\d+)\s+\S+\s+cells\s*$", re.MULTILINE)
+CELL_TYPE = re.compile(r"^\s*(\d+)\s+\S+\s+(sky130_fd_sc_hd__\w+)\s*$", re.MULTILINE)
+FLOP = re.compile(r"sky130_fd_sc_hd__s?e?df")
 
 
 class FigureError(RuntimeError):
@@ -103,6 +108,33 @@ def antenna_violations(path):
     return counts.pop()
 
 
+def flop_count(path):
+    """Flip-flops of the synthesised design, from the synthesis report's cell list of the whole hierarchy.
+
+    The cell types must add up to the report's cell total, so a cut or garbled list is refused.
+    """
+    text = read(path)
+    marks = list(MODULE.finditer(text))
+    names = [mark.group(1) for mark in marks]
+    if "design hierarchy" in names:
+        start = marks[names.index("design hierarchy")].end()
+        part = text[start:]
+        if INCLUDING not in part:
+            raise FigureError(f"{path}: design hierarchy without a count including submodules")
+        part = part.rsplit(INCLUDING, 1)[1]
+    elif len(marks) == 1:
+        part = text[marks[0].end():]
+    else:
+        raise FigureError(f"{path}: {len(marks)} modules and no design hierarchy")
+    totals = CELL_TOTAL.findall(part)
+    if len(totals) != 1:
+        raise FigureError(f"{path}: expected one cell total, found {len(totals)}")
+    types = CELL_TYPE.findall(part)
+    if sum(int(count) for count, _ in types) != int(totals[0]):
+        raise FigureError(f"{path}: cell types do not add up to the {totals[0]} cells")
+    return sum(int(count) for count, name in types if FLOP.match(name))
+
+
 def times(path):
     """Wall and CPU seconds from bash's time with TIMEFORMAT='%R %U %S'."""
     lines = [line for line in read(path).splitlines() if line.strip()]
@@ -124,7 +156,7 @@ def load(path):
     return sum(readings) / len(readings), max(readings)
 
 
-def figures(reports, drc, elapsed, route_log, loads):
+def figures(reports, drc, elapsed, route_log, loads, synthesis):
     values = {}
     derates = []
     for corner in CORNERS:
@@ -135,6 +167,7 @@ def figures(reports, drc, elapsed, route_log, loads):
     values["derate_pct"] = round(min(derates), 1)
     values["route_violations"] = route_violations(drc)
     values["antenna_violations"] = antenna_violations(route_log)
+    values["flop_count"] = flop_count(synthesis)
     values["cpu_seconds"], values["wall_seconds"] = times(elapsed)
     values["load_average"], values["load_peak"] = load(loads)
     return values
@@ -148,10 +181,11 @@ def main():
     parser.add_argument("--times", required=True)
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--load", required=True)
+    parser.add_argument("--synthesis", required=True)
     arguments = parser.parse_args()
     try:
         values = figures({"slow": arguments.slow, "fast": arguments.fast}, arguments.drc, arguments.times,
-                         arguments.route_log, arguments.load)
+                         arguments.route_log, arguments.load, arguments.synthesis)
     except (FigureError, OSError) as error:
         print(f"flow figures cannot be read: {error}", file=sys.stderr)
         return 2

@@ -71,4 +71,5 @@ cut -d ' ' -f 1 /proc/loadavg >> "$build/load.txt"
 
 python3 "$flow/figures.py" --slow "$build/timing_slow.rpt" --fast "$build/timing_fast.rpt" \
     --drc "$reports/5_route_drc.rpt" --times "$build/times.txt" \
-    --route-log "$build/logs/sky130hd/thocs_logic/base/5_2_route.log" --load "$build/load.txt"
+    --route-log "$build/logs/sky130hd/thocs_logic/base/5_2_route.log" --load "$build/load.txt" \
+    --synthesis "$reports/synth_stat.txt"

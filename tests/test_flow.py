@@ -11,6 +11,7 @@ import figures  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 REPORTS = {"slow": CASES / "flow_timing_slow.rpt", "fast": CASES / "flow_timing_fast.rpt"}
+SYNTHESIS = CASES / "flow_synth_stat.txt"
 
 
 # slack and derate at each corner
@@ -104,16 +105,42 @@ def test_antenna_counts_that_disagree_after_the_last_routing_fail(tmp_path):
         figures.antenna_violations(disagreeing)
 
 
+# flip-flops of the synthesised design
+
+def test_flop_count_over_the_whole_hierarchy():
+    assert figures.flop_count(SYNTHESIS) == 13
+
+
+def test_flop_count_of_a_report_without_submodules(tmp_path):
+    flat = tmp_path / "synth_stat.txt"
+    flat.write_text(SYNTHESIS.read_text().split("=== top ===")[0])
+    assert figures.flop_count(flat) == 5
+
+
+def test_missing_and_garbled_synthesis_reports_fail(tmp_path):
+    text = SYNTHESIS.read_text()
+    cut = tmp_path / "cut.txt"
+    cut.write_text(text.replace("       10  250.240   sky130_fd_sc_hd__dfrtp_1\n", ""))
+    no_hierarchy = tmp_path / "no_hierarchy.txt"
+    no_hierarchy.write_text(text.split("=== design hierarchy ===")[0])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("ERROR: ABC failed\n")
+    for path in (tmp_path / "absent.txt", cut, no_hierarchy, garbled):
+        with pytest.raises(figures.FigureError):
+            figures.flop_count(path)
+
+
 # whole run
 
 def test_figures_from_both_corners():
     values = figures.figures(REPORTS, CASES / "flow_route_drc_clean.rpt", CASES / "flow_times.txt",
-                             CASES / "flow_route.log", CASES / "flow_load.txt")
+                             CASES / "flow_route.log", CASES / "flow_load.txt", SYNTHESIS)
     assert values["setup_slack_slow_ns"] == pytest.approx(0.1234)
     assert values["hold_slack_fast_ns"] == pytest.approx(-0.02)
     assert values["derate_pct"] == pytest.approx(3.0)
     assert values["route_violations"] == 0
     assert values["antenna_violations"] == 9
+    assert values["flop_count"] == 13
     assert values["cpu_seconds"] == pytest.approx(1763.63)
     assert values["wall_seconds"] == pytest.approx(1840.27)
     assert values["load_average"] == pytest.approx(5.0)
@@ -141,7 +168,7 @@ def test_command_fails_without_printing_a_figure(tmp_path):
     command = [sys.executable, str(Path(figures.__file__)), "--slow", str(REPORTS["slow"]),
                "--fast", str(tmp_path / "absent.rpt"), "--drc", str(CASES / "flow_route_drc_clean.rpt"),
                "--times", str(CASES / "flow_times.txt"), "--route-log", str(CASES / "flow_route.log"),
-               "--load", str(CASES / "flow_load.txt")]
+               "--load", str(CASES / "flow_load.txt"), "--synthesis", str(SYNTHESIS)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
