@@ -11,13 +11,6 @@ export SDC_FILE = $(FLOW_DIR)/thocs_logic.sdc
 export THOCS_SDC = $(SDC_FILE)
 
 export SYNTH_HDL_FRONTEND = slang
-# The vote's last select and the code's neighbours stay modules of their own, so that synthesis cannot share
-# one add behind a select and put the late vote or the step's carry ahead of a carry chain. The frontend names
-# each instance's module after its path.
-export SYNTH_SLANG_ARGS = --best-effort-hierarchy
-SLICE_LOOPS = $(foreach slice,0 1 2 3 4 5 6 7,thocs_logic.slices[$(slice)].bit_slice.phase_loop)
-export SYNTH_KEEP_MODULES = $(foreach loop,$(SLICE_LOOPS),vote_select$$$(loop).select \
-    code_neighbours$$$(loop).code_steps code_neighbours$$$(loop).edge_steps)
 # Synthesis maps against the slow corner, which the platform's typical library would hide. The platform sets
 # LIB_FILES after this file is read, so the override keeps it. ABC then sizes the adders and the popcount
 # itself, so the full adder cells (a carry of about 0.9 ns at ss) are not extracted first.

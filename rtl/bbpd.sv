@@ -1,77 +1,78 @@
 module bbpd (
     input  logic        clk,
     input  logic        rst,
-    input  logic [7:0]  data,
-    input  logic [7:0]  edges,
-    output logic [7:0]  early_marks,
-    output logic [7:0]  late_marks,
+    input  logic        word_load,
+    input  logic [15:0] word,
+    input  logic [15:0] edge_word,
+    output logic [3:0]  early_low,
+    output logic [3:0]  early_high,
+    output logic [3:0]  late_low,
+    output logic [3:0]  late_high,
     output logic        any_early,
     output logic        any_late,
     output logic [15:0] early_total,
     output logic [15:0] late_total
 );
 
+    logic word_seen;
     logic previous_valid;
     logic previous_data;
     logic previous_edge;
 
-    logic [8:0] stream;
-    logic [7:0] samples;
-    logic [7:0] changed;
-    logic [7:0] early_held;
-    logic [7:0] late_held;
-    logic [3:0] early_tally;
-    logic [3:0] late_tally;
-    logic [3:0] early_amount;
-    logic [3:0] late_amount;
+    logic [16:0] stream;
+    logic [15:0] samples;
+    logic [15:0] changed;
+    logic [15:0] early_marks;
+    logic [15:0] late_marks;
 
-    // alexander votes, the first one across the cycle boundary
-    assign stream = {data, previous_data};
-    assign samples = {edges[6:0], previous_edge};
-    assign changed = (stream[8:1] ^ stream[7:0]) & {7'h7F, previous_valid};
-    assign early_marks = changed & ~(samples ^ stream[7:0]);
-    assign late_marks = changed & (samples ^ stream[7:0]);
+    // alexander votes, the first one across the boundary with the word before
+    assign stream = {word, previous_data};
+    assign samples = {edge_word[14:0], previous_edge};
+    assign changed = (stream[16:1] ^ stream[15:0]) & {15'h7FFF, previous_valid};
+    assign early_marks = changed & ~(samples ^ stream[15:0]);
+    assign late_marks = changed & (samples ^ stream[15:0]);
 
-    // the totals count the held marks, so no add follows the input path
-    always_comb begin
-        early_tally = 4'd0;
-        late_tally = 4'd0;
-        for (int i = 0; i < 8; i++) begin
-            early_tally = early_tally + {3'd0, early_held[i]};
-            late_tally = late_tally + {3'd0, late_held[i]};
-        end
-    end
-
-    // the sequencer takes its flags a cycle later and the totals their counts two cycles later, from registers
+    // The word register holds its reset value on the first load after reset, so the boundary vote waits for
+    // the second word that it holds.
     always_ff @(posedge clk or posedge rst) begin
         if (rst) begin
+            word_seen <= 1'b0;
             previous_valid <= 1'b0;
             previous_data <= 1'b0;
             previous_edge <= 1'b0;
-            early_held <= 8'd0;
-            late_held <= 8'd0;
-            early_amount <= 4'd0;
-            late_amount <= 4'd0;
-            any_early <= 1'b0;
-            any_late <= 1'b0;
-        end else begin
-            previous_valid <= 1'b1;
-            previous_data <= data[7];
-            previous_edge <= edges[7];
-            early_held <= early_marks;
-            late_held <= late_marks;
-            early_amount <= early_tally;
-            late_amount <= late_tally;
-            any_early <= early_marks != 8'd0;
-            any_late <= late_marks != 8'd0;
+            early_low <= 4'd0;
+            early_high <= 4'd0;
+            late_low <= 4'd0;
+            late_high <= 4'd0;
+        end else if (word_load) begin
+            word_seen <= 1'b1;
+            previous_valid <= word_seen;
+            previous_data <= word[15];
+            previous_edge <= edge_word[15];
+            early_low <= ones(early_marks[7:0]);
+            early_high <= ones(early_marks[15:8]);
+            late_low <= ones(late_marks[7:0]);
+            late_high <= ones(late_marks[15:8]);
         end
     end
 
-    saturating_counter #(.STEP_WIDTH(4)) early_count (
-        .clk(clk), .rst(rst), .clear(1'b0), .enable(1'b1), .amount(early_amount), .count(early_total)
+    assign any_early = (early_low | early_high) != 4'd0;
+    assign any_late = (late_low | late_high) != 4'd0;
+
+    saturating_counter #(.STEP_WIDTH(5)) early_count (
+        .clk(clk), .rst(rst), .word_load(word_load), .clear(1'b0),
+        .amount({1'b0, early_low} + {1'b0, early_high}), .count(early_total)
     );
-    saturating_counter #(.STEP_WIDTH(4)) late_count (
-        .clk(clk), .rst(rst), .clear(1'b0), .enable(1'b1), .amount(late_amount), .count(late_total)
+    saturating_counter #(.STEP_WIDTH(5)) late_count (
+        .clk(clk), .rst(rst), .word_load(word_load), .clear(1'b0),
+        .amount({1'b0, late_low} + {1'b0, late_high}), .count(late_total)
     );
+
+    function automatic logic [3:0] ones(input logic [7:0] bits);
+        logic [3:0] total;
+        total = 4'd0;
+        for (int i = 0; i < 8; i++) total = total + {3'd0, bits[i]};
+        return total;
+    endfunction
 
 endmodule

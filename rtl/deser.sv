@@ -5,12 +5,16 @@ module deser (
     input  logic [7:0]  edges,
     output logic [15:0] word,
     output logic [15:0] edge_word,
-    output logic        word_valid
+    output logic        word_valid,
+    output logic        word_load
 );
 
     logic half;
     logic [7:0] data_low;
     logic [7:0] edges_low;
+
+    // every word-rate flop loads on the edge that loads the word register
+    assign word_load = half;
 
     // the earlier cycle goes in the low byte, so bit 0 is the earliest bit
     always_ff @(posedge clk or posedge rst) begin

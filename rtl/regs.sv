@@ -18,7 +18,7 @@ module regs #(
     input  logic [SLICES*3-1:0]   cause,
     output logic [SLICES-1:0]     snapshot_request,
     input  logic [SLICES-1:0]     snapshot_acknowledge,
-    input  logic [SLICES*92-1:0]  snapshot
+    input  logic [SLICES*93-1:0]  snapshot
 );
 
     localparam logic [7:0] CONTROL = 8'h00;
@@ -33,7 +33,7 @@ module regs #(
     logic [SLICES*6-1:0] status_previous;
     logic [SLICES*6-1:0] status;
     logic [SLICES-1:0] acknowledge_synchronised;
-    logic [91:0] shadow [SLICES];
+    logic [92:0] shadow [SLICES];
     logic [15:0] slice_read;
 
     assign rst = ~rst_n;
@@ -48,7 +48,7 @@ module regs #(
         if (rst) begin
             control <= 3'd0;
             kp <= 8'd128;
-            ki <= 8'd16;
+            ki <= 8'd64;
             offset <= 6'd0;
             initial_code <= 6'd0;
         end else if (we) begin
@@ -93,7 +93,7 @@ module regs #(
         end else begin
             for (int s = 0; s < SLICES; s++) begin
                 if (acknowledge_synchronised[s] == snapshot_request[s]) begin
-                    shadow[s] <= snapshot[s*92 +: 92];
+                    shadow[s] <= snapshot[s*93 +: 93];
                     snapshot_request[s] <= ~snapshot_request[s];
                 end
             end
@@ -102,17 +102,17 @@ module regs #(
 
     // read
     // each slice's window is decoded from addr[7:3] on its own, so no subtract of the base comes before the selects
-    function automatic logic [15:0] slice_field(input logic [91:0] copy, input logic [2:0] state,
+    function automatic logic [15:0] slice_field(input logic [92:0] copy, input logic [2:0] state,
                                                 input logic [2:0] cause, input logic [2:0] field);
         case (field)
             3'd0: return {9'd0, cause, 1'b0, state};
             3'd1: return {2'd0, copy[11:6], 2'd0, copy[5:0]};
             3'd2: return copy[27:12];
-            3'd3: return copy[43:28];
-            3'd4: return copy[59:44];
-            3'd5: return copy[75:60];
-            3'd6: return copy[91:76];
-            default: return 16'd0;
+            3'd3: return copy[44:29];
+            3'd4: return copy[60:45];
+            3'd5: return copy[76:61];
+            3'd6: return copy[92:77];
+            3'd7: return {16{copy[28]}};
         endcase
     endfunction
 

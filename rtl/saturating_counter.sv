@@ -3,42 +3,19 @@ module saturating_counter #(
 ) (
     input  logic                  clk,
     input  logic                  rst,
+    input  logic                  word_load,
     input  logic                  clear,
-    input  logic                  enable,
     input  logic [STEP_WIDTH-1:0] amount,
     output logic [15:0]           count
 );
 
-    logic [5:0] low;
-    logic carry;
-    logic [9:0] high;
-    logic [5:0] low_seen;
-    logic full;
+    logic [16:0] sum;
 
-    // The upper ten bits take the lower six bits' carry a cycle later, so no add runs longer than six
-    // bits in a cycle at the slow corner. count shows the total of the cycle before, both parts of it.
+    assign sum = {1'b0, count} + 17'(amount);
+
     always_ff @(posedge clk or posedge rst) begin
-        if (rst) begin
-            low <= 6'd0;
-            carry <= 1'b0;
-            high <= 10'd0;
-            low_seen <= 6'd0;
-            full <= 1'b0;
-        end else if (clear) begin
-            low <= 6'd0;
-            carry <= 1'b0;
-            high <= 10'd0;
-            low_seen <= 6'd0;
-            full <= 1'b0;
-        end else begin
-            if (enable) {carry, low} <= {1'b0, low} + 7'(amount);
-            else carry <= 1'b0;
-            high <= high + {9'd0, carry};
-            low_seen <= low;
-            full <= full | (carry && high == 10'h3FF);
-        end
+        if (rst) count <= 16'd0;
+        else if (word_load) count <= clear ? 16'd0 : sum[16] ? 16'hFFFF : sum[15:0];
     end
-
-    assign count = full ? 16'hFFFF : {high, low_seen};
 
 endmodule

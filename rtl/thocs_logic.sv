@@ -29,7 +29,7 @@ module thocs_logic (
     logic [SLICES*3-1:0] cause;
     logic [SLICES-1:0] snapshot_request;
     logic [SLICES-1:0] snapshot_acknowledge;
-    logic [SLICES*92-1:0] snapshot;
+    logic [SLICES*93-1:0] snapshot;
 
     regs #(.SLICES(SLICES)) registers (
         .clk(clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
@@ -50,7 +50,7 @@ module thocs_logic (
             .word(word[s*16 +: 16]), .edge_word(edge_word[s*16 +: 16]), .word_valid(word_valid[s]),
             .state(state[s*3 +: 3]), .cause(cause[s*3 +: 3]),
             .snapshot_request(snapshot_request[s]), .snapshot_acknowledge(snapshot_acknowledge[s]),
-            .snapshot(snapshot[s*92 +: 92])
+            .snapshot(snapshot[s*93 +: 93])
         );
     end
 

@@ -1,0 +1,67 @@
+module word_logic (
+    input  logic               clk,
+    input  logic               rst,
+    input  logic               word_load,
+    input  logic [15:0]        word,
+    input  logic [15:0]        edge_word,
+    input  logic               start,
+    input  logic [7:0]         kp,
+    input  logic [7:0]         ki,
+    input  logic [5:0]         edge_start,
+    input  logic [5:0]         initial_code,
+    output logic [5:0]         data_code,
+    output logic [5:0]         edge_code,
+    output logic [2:0]         state,
+    output logic [2:0]         cause,
+    output logic [5:0]         data_binary,
+    output logic [5:0]         edge_position,
+    output logic signed [16:0] integrator,
+    output logic [15:0]        errors,
+    output logic [15:0]        words,
+    output logic [15:0]        early_total,
+    output logic [15:0]        late_total
+);
+
+    logic [3:0] early_low;
+    logic [3:0] early_high;
+    logic [3:0] late_low;
+    logic [3:0] late_high;
+    logic any_early;
+    logic any_late;
+    logic run;
+    logic restart;
+    logic tracking;
+    logic [21:0] phase;
+    logic [4:0] word_errors;
+    logic [4:0] word_transitions;
+    logic any_errors;
+    logic any_transitions;
+
+    bbpd detector (
+        .clk(clk), .rst(rst), .word_load(word_load), .word(word), .edge_word(edge_word),
+        .early_low(early_low), .early_high(early_high), .late_low(late_low), .late_high(late_high),
+        .any_early(any_early), .any_late(any_late), .early_total(early_total), .late_total(late_total)
+    );
+
+    loop phase_loop (
+        .clk(clk), .rst(rst), .word_load(word_load),
+        .early_low(early_low), .early_high(early_high), .late_low(late_low), .late_high(late_high),
+        .run(run && !start), .restart(restart || start), .kp(kp), .ki(ki),
+        .edge_start(edge_start), .initial_code(initial_code),
+        .code(data_binary), .edge_position(edge_position), .data_gray(data_code), .edge_gray(edge_code),
+        .phase(phase), .integrator(integrator)
+    );
+
+    prbs_checker error_checker (
+        .clk(clk), .rst(rst), .word_load(word_load), .word(word), .tracking(tracking),
+        .word_errors(word_errors), .word_transitions(word_transitions), .any_errors(any_errors),
+        .any_transitions(any_transitions), .errors(errors)
+    );
+
+    training sequencer (
+        .clk(clk), .rst(rst), .word_load(word_load), .start(start), .any_early(any_early), .any_late(any_late),
+        .word_transitions(word_transitions), .any_errors(any_errors), .any_transitions(any_transitions),
+        .state(state), .cause(cause), .words(words), .run(run), .restart(restart), .tracking(tracking)
+    );
+
+endmodule
