@@ -5,15 +5,15 @@ EDGE_SPACING = 16
 
 PHASE_FRACTION = 16
 NARROW_FRACTION_BITS = 3
+WIDE_FRACTION_BITS = PHASE_FRACTION - NARROW_FRACTION_BITS
 PROPORTIONAL_LOW_BITS = 5
-INTEGRATOR_LIMIT = 16777
+INTEGRATOR_LIMIT = 33554
 
 SETTLE_WORDS = 64
 ACQUIRE_WORDS = 1024
 CHECK_WORDS = 2048
 CHECK_WINDOW = 128
 LOS_WORDS = 64
-COUNT_STAGES = 4
 WORD_BITS = 16
 COUNT_MAX = 0xFFFF
 
@@ -35,27 +35,28 @@ CAUSE_NAMES = {
     CAUSE_LOSS_OF_SIGNAL: "loss_of_signal",
 }
 
-DEFAULTS = {"kp": 128, "ki": 16, "offset": 0, "initial_code": 0}
+DEFAULTS = {"kp": 128, "ki": 64, "offset": 0, "initial_code": 0}
 
 
-def _bits(word, name):
+def _bits(word, name, count=8):
     values = [int(bit) for bit in word]
-    if len(values) != 8 or any(bit not in (0, 1) for bit in values):
-        raise ValueError(f"{name} must be 8 bits of 0 or 1, got {word!r}")
+    if len(values) != count or any(bit not in (0, 1) for bit in values):
+        raise ValueError(f"{name} must be {count} bits of 0 or 1, got {word!r}")
     return values
 
 
 def votes(data, edge, previous=None):
-    """Alexander votes of one ck_word cycle.
+    """Alexander votes over one word of bits, earliest first, and its boundary with the word before.
 
-    previous is (data[7], edge[7]) of the cycle before, or None after reset,
-    when the boundary vote is skipped as in rtl/bbpd. An early vote means the
-    edge sample still shows the old bit, so the clocks are early and the code
-    must grow.
+    previous is the last (data, edge) pair of the word before, or None after
+    reset, when the boundary vote is skipped as in rtl/bbpd. An early vote
+    means the edge sample still shows the old bit, so the clocks are early
+    and the code must grow.
     """
-    data = _bits(data, "data")
-    edge = _bits(edge, "edge")
-    triples = [(data[i], edge[i], data[i + 1]) for i in range(7)]
+    count = WORD_BITS if len(data) == WORD_BITS else 8
+    data = _bits(data, "data", count)
+    edge = _bits(edge, "edge", count)
+    triples = [(data[i], edge[i], data[i + 1]) for i in range(len(data) - 1)]
     if previous is not None:
         triples.insert(0, (int(previous[0]), int(previous[1]), data[0]))
     early = sum(1 for before, sample, after in triples if before != after and sample == before)
@@ -64,19 +65,28 @@ def votes(data, edge, previous=None):
 
 
 class PhaseDetector:
-    """rtl/bbpd: the votes with the previous cycle's data[7] and edge[7], and saturating totals."""
+    """rtl/bbpd: the votes of the word register, registered once a word, and saturating totals.
+
+    The boundary vote waits for the second word after reset, because the
+    word register still holds its reset value on the first load.
+    """
 
     def __init__(self):
+        self.word_seen = False
         self.previous = None
+        self.early = 0
+        self.late = 0
         self.early_total = 0
         self.late_total = 0
 
-    def cycle(self, data, edge):
-        early, late = votes(data, edge, self.previous)
-        self.previous = (int(data[7]), int(edge[7]))
-        self.early_total = min(COUNT_MAX, self.early_total + early)
-        self.late_total = min(COUNT_MAX, self.late_total + late)
-        return early, late
+    def word(self, data, edge):
+        """One word_load edge with the word register's 16 data and edge bits; returns the vote register."""
+        self.early_total = min(COUNT_MAX, self.early_total + self.early)
+        self.late_total = min(COUNT_MAX, self.late_total + self.late)
+        self.early, self.late = votes(data, edge, self.previous)
+        self.previous = (int(data[-1]), int(edge[-1])) if self.word_seen else None
+        self.word_seen = True
+        return self.early, self.late
 
 
 def _sign(early, late):
@@ -84,18 +94,19 @@ def _sign(early, late):
 
 
 class Loop:
-    """rtl/loop: bang-bang proportional step, integrator and phase accumulator, register for register.
+    """rtl/loop: bang-bang proportional step, integrator and phase accumulator, updated once a word.
 
-    phase is the 22-bit accumulator as the RTL shows it: the narrow phase (6
-    code bits and the 3 fraction bits that kp[7:5] reaches) above the 13-bit
-    fraction, whose low and high nibbles and high five bits add a cycle apart. The votes
-    given to update() are registered first and reach the code on the next
-    call, so a vote moves the code presented two cycles after the cycle that
-    it was sampled in. kp[7:5] steps the narrow phase at once, while kp[4:0]
-    and the integrator (in units of 2^-16 code a cycle) pass the integral
-    pipeline, and the integrator takes each vote a cycle after the phase.
-    Every running cycle moves each stage one step on, and a held loop holds
-    them all.
+    update() is one word_load edge with the vote register's early and late
+    counts, so a vote moves the code on that edge. The phase is split: the
+    narrow phase (6 code bits and the 3 fraction bits that kp[7:5] reaches)
+    takes the proportional step and the wide fraction's carry in one short
+    add, and the edge code has its own narrow add with the same step. The
+    13-bit wide fraction (units of 2^-16 code) adds the integrator and the
+    previous update's kp[4:0] step and hands its carry to the narrow phase
+    on the next update. The integrator takes the previous update's vote
+    times ki, clamped to INTEGRATOR_LIMIT by flags that say whether one more
+    step would pass it. restart loads the initial code and edge_start and
+    clears the rest, and a loop that does not run holds.
     """
 
     def __init__(self, kp=DEFAULTS["kp"], ki=DEFAULTS["ki"], offset=DEFAULTS["offset"],
@@ -108,18 +119,16 @@ class Loop:
         self.ki = ki
         self.offset = offset
         self.initial_code = initial_code
+        self.edge_start = (initial_code + EDGE_SPACING + offset) % CODES
         self.reset()
         self.code = initial_code
-        self.step_up = kp >> PROPORTIONAL_LOW_BITS
-        self.step_down = -(kp >> PROPORTIONAL_LOW_BITS)
-        self.ki_held = ki
+        self.edge_position = self.edge_start
         self.ceiling_after_step = INTEGRATOR_LIMIT - 2 * ki
         self.floor_after_step = -INTEGRATOR_LIMIT + 2 * ki
 
     @property
     def phase(self):
-        return ((self.code << 16) | (self.narrow_fraction << 13) | (self.fraction_high << 8)
-                | self.fraction_low)
+        return (self.code << PHASE_FRACTION) | (self.narrow_fraction << WIDE_FRACTION_BITS) | self.fraction
 
     @property
     def data_code(self):
@@ -127,94 +136,53 @@ class Loop:
 
     @property
     def edge_code(self):
-        return (self.data_code + EDGE_SPACING + self.offset) % CODES
+        return self.edge_position
 
     def reset(self):
-        """The RTL's asynchronous reset, which clears the accumulator to code 0."""
+        """The RTL's asynchronous reset: code 0 and edge code 16."""
         self.code = 0
+        self.edge_position = EDGE_SPACING
         self.narrow_fraction = 0
-        self.proportional_low = 0
-        self.contribution = 0
-        self.fraction_low = 0
-        self.fraction_high = 0
-        self.nibble_carry = 0
-        self.fraction_carry = 0
+        self.fraction = 0
         self.carry = 0
-        self.step_tie = self.step_up = self.step_down = 0
+        self.proportional_low = 0
+        self.vote_held = 0
+        self.integrator = 0
+        self.at_ceiling = self.at_floor = False
         self.ceiling_after_step = INTEGRATOR_LIMIT
         self.floor_after_step = -INTEGRATOR_LIMIT
-        self.at_ceiling = self.at_floor = False
-        self.ki_held = 0
-        self.integrator = 0
-        self.vote_held = 0
-        self.pending = (0, 0, False, False)
 
     def update(self, early, late, run=True, restart=False):
-        pending_early, pending_late, pending_run, pending_restart = self.pending
-        moving = pending_run and not pending_restart
-        sign = _sign(pending_early, pending_late)
-        low_bits = self.kp & ((1 << PROPORTIONAL_LOW_BITS) - 1)
+        sign = _sign(early, late)
+        low_mask = (1 << WIDE_FRACTION_BITS) - 1
+        ceiling_after_step = INTEGRATOR_LIMIT - 2 * self.ki
+        floor_after_step = -INTEGRATOR_LIMIT + 2 * self.ki
 
-        # narrow phase and the proportional step's low bits
-        if moving:
-            step = {1: self.step_up, -1: self.step_down, 0: self.step_tie}[sign]
+        if restart:
+            self.reset()
+            self.code, self.edge_position = self.initial_code, self.edge_start
+        elif run:
+            step = sign * (self.kp >> PROPORTIONAL_LOW_BITS) + self.carry
             narrow = (self.code << NARROW_FRACTION_BITS) + self.narrow_fraction + step
-            code = (narrow >> NARROW_FRACTION_BITS) % CODES
-            narrow_fraction = narrow & ((1 << NARROW_FRACTION_BITS) - 1)
-            proportional_low = sign * low_bits
-        elif pending_restart:
-            code, narrow_fraction, proportional_low = self.initial_code, 0, 0
-        else:
-            code, narrow_fraction, proportional_low = self.code, self.narrow_fraction, self.proportional_low
+            edge = (self.edge_position << NARROW_FRACTION_BITS) + self.narrow_fraction + step
+            self.code = (narrow >> NARROW_FRACTION_BITS) % CODES
+            self.edge_position = (edge >> NARROW_FRACTION_BITS) % CODES
+            self.narrow_fraction = narrow & ((1 << NARROW_FRACTION_BITS) - 1)
 
-        # integral pipeline
-        contribution = self.contribution
-        fraction_low, fraction_high = self.fraction_low, self.fraction_high
-        nibble_carry, fraction_carry, carry = self.nibble_carry, self.fraction_carry, self.carry
-        if pending_restart:
-            contribution = fraction_low = fraction_high = nibble_carry = fraction_carry = carry = 0
-            integrator = 0
-            at_ceiling = at_floor = False
-            carry_source = 0
-        else:
-            if moving:
-                contribution = self.integrator + (self.proportional_low << 8)
-                low = (self.fraction_low & 0xF) + (self.contribution & 0xF)
-                middle = (self.fraction_low >> 4) + ((self.contribution >> 4) & 0xF) + self.nibble_carry
-                high = self.fraction_high + (self.contribution >> 8) + self.fraction_carry
-                fraction_low = ((middle & 0xF) << 4) | (low & 0xF)
-                nibble_carry, fraction_carry = low >> 4, middle >> 4
-                fraction_high, carry = high & 0x1F, high >> 5
-                carry_source = self.carry
-            else:
-                carry_source = self.step_tie
-            # the clamp flags say whether one more step of ki would pass the limit
-            at_ceiling, at_floor = self.at_ceiling, self.at_floor
+            wide = self.fraction + self.integrator + (self.proportional_low << 8)
+            self.carry, self.fraction = wide >> WIDE_FRACTION_BITS, wide & low_mask
+            self.proportional_low = sign * (self.kp & ((1 << PROPORTIONAL_LOW_BITS) - 1))
+
             if self.vote_held > 0:
-                integrator = INTEGRATOR_LIMIT if self.at_ceiling else self.integrator + self.ki_held
-                at_ceiling = self.ki_held != 0 if self.at_ceiling else self.integrator > self.ceiling_after_step
-                at_floor = False
+                self.at_ceiling, self.at_floor, self.integrator = (
+                    self.ki != 0 if self.at_ceiling else self.integrator > self.ceiling_after_step, False,
+                    INTEGRATOR_LIMIT if self.at_ceiling else self.integrator + self.ki)
             elif self.vote_held < 0:
-                integrator = -INTEGRATOR_LIMIT if self.at_floor else self.integrator - self.ki_held
-                at_floor = self.ki_held != 0 if self.at_floor else self.integrator < self.floor_after_step
-                at_ceiling = False
-            else:
-                integrator = self.integrator
-
-        self.code, self.narrow_fraction, self.proportional_low = code, narrow_fraction, proportional_low
-        self.contribution = contribution
-        self.fraction_low, self.fraction_high = fraction_low, fraction_high
-        self.nibble_carry, self.fraction_carry, self.carry = nibble_carry, fraction_carry, carry
-        self.integrator = integrator
-        self.at_ceiling, self.at_floor = at_ceiling, at_floor
-        self.step_tie = carry_source
-        self.step_up = carry_source + (self.kp >> PROPORTIONAL_LOW_BITS)
-        self.step_down = carry_source - (self.kp >> PROPORTIONAL_LOW_BITS)
-        self.ki_held = self.ki
-        self.ceiling_after_step = INTEGRATOR_LIMIT - 2 * self.ki
-        self.floor_after_step = -INTEGRATOR_LIMIT + 2 * self.ki
-        self.vote_held = sign if moving else 0
-        self.pending = (int(early), int(late), bool(run), bool(restart))
+                self.at_ceiling, self.at_floor, self.integrator = (
+                    False, self.ki != 0 if self.at_floor else self.integrator < self.floor_after_step,
+                    -INTEGRATOR_LIMIT if self.at_floor else self.integrator - self.ki)
+            self.vote_held = sign
+        self.ceiling_after_step, self.floor_after_step = ceiling_after_step, floor_after_step
 
 
 class Prbs7Generator:
@@ -237,13 +205,16 @@ class Prbs7Checker:
 
     It synchronises on its own input, so seven good bits clear it, and it
     counts transitions as well, because an all-zero stream has no errors.
-    The RTL registers the marks, nibble, half and word counts in turn, so a
-    word's counts reach the sequencer COUNT_STAGES cycles after the word.
+    The RTL registers a word's marks and then its counts, so the sequencer
+    and the error count take a word's counts two words after the word
+    register holds it.
     """
 
     def __init__(self):
         self.history = 0
         self.errors = 0
+        self.marks = (0, 0)
+        self.counts = (0, 0)
 
     def check(self, bits):
         errors = transitions = 0
@@ -261,17 +232,21 @@ class Prbs7Checker:
         """Saturating count of errors while tracking, cleared in every other state."""
         self.errors = min(COUNT_MAX, self.errors + errors) if tracking else 0
 
+    def word(self, bits, tracking):
+        """One word_load edge with the word register's bits."""
+        self.count(self.counts[0], tracking)
+        self.counts = self.marks
+        self.marks = self.check(bits)
+
 
 class Training:
-    """rtl/training: SETTLE, ACQUIRE, CHECK, TRACK and FAIL, stepped once a ck_word cycle.
+    """rtl/training: SETTLE, ACQUIRE, CHECK, TRACK and FAIL, stepped once a word.
 
-    cycle() takes the vote counts and, on the cycles that bring a 16-bit
-    word's checker errors and transitions, those counts (word=None
-    otherwise), as the detector and the checker present them to the
-    sequencer. A window of CHECK is judged in the cycle after its last word,
-    which brings no word. start is the edge of a train request, which
-    restarts at SETTLE.
-    words counts the 16-bit words from reset or start until TRACK or FAIL, and then holds.
+    word() takes the vote register's early and late counts and the
+    checker's counts of a word, as the sequencer sees them on a word_load
+    edge. A window of CHECK is judged on its last word, and CHECK times out
+    after its 16th window. start is a train request, which restarts at SETTLE.
+    words counts the words from reset or start until TRACK or FAIL, and then holds.
     """
 
     def __init__(self):
@@ -282,9 +257,9 @@ class Training:
         self.seen_early = False
         self.seen_late = False
         self.window_words = 0
+        self.windows = 0
         self.window_errors = False
         self.window_transitions = 0
-        self.window_full = False
         self.quiet_words = 0
 
     @property
@@ -295,83 +270,71 @@ class Training:
     def restart(self):
         return self.state == SETTLE
 
-    def _clear_window(self):
-        self.window_words = self.window_transitions = 0
-        self.window_errors = self.window_full = False
-
     def _enter(self, state, cause=CAUSE_NONE):
         self.state = state
         self.cause = cause
         self.state_words = 0
-        self._clear_window()
-        self.quiet_words = 0
 
-    def cycle(self, early, late, word=None, start=False):
+    def word(self, early, late, errors, transitions, start=False):
         if start:
             self.__init__()
             return
-        if word is not None and self.state in (SETTLE, ACQUIRE, CHECK):
+        if self.state not in (TRACK, FAIL):
             self.words = min(COUNT_MAX, self.words + 1)
 
         if self.state == SETTLE:
-            if word is not None:
-                if self.state_words == SETTLE_WORDS - 1:
-                    self._enter(ACQUIRE)
-                    self.seen_early = self.seen_late = False
-                else:
-                    self.state_words += 1
+            if self.state_words == SETTLE_WORDS - 1:
+                self._enter(ACQUIRE)
+            else:
+                self.state_words += 1
 
         elif self.state == ACQUIRE:
-            seen_early = self.seen_early or early > 0
-            seen_late = self.seen_late or late > 0
-            self.seen_early, self.seen_late = seen_early, seen_late
-            if seen_early and seen_late:
+            self.seen_early = self.seen_early or early > 0
+            self.seen_late = self.seen_late or late > 0
+            if self.seen_early and self.seen_late:
                 self._enter(CHECK)
-            elif word is not None:
-                if self.state_words == ACQUIRE_WORDS - 1:
-                    cause = CAUSE_ONE_SIDED if (seen_early or seen_late) else CAUSE_NO_VOTES
-                    self._enter(FAIL, cause)
-                else:
-                    self.state_words += 1
+            elif self.state_words == ACQUIRE_WORDS - 1:
+                self._enter(FAIL, CAUSE_ONE_SIDED if (self.seen_early or self.seen_late) else CAUSE_NO_VOTES)
+            else:
+                self.state_words += 1
 
         elif self.state == CHECK:
-            if self.window_full:
-                passed = not self.window_errors and 4 * self.window_transitions >= CHECK_WINDOW * WORD_BITS
-                if passed:
+            window_errors = self.window_errors or errors > 0
+            window_transitions = self.window_transitions + transitions
+            if self.window_words == CHECK_WINDOW - 1:
+                self.window_words = self.window_transitions = 0
+                self.window_errors = False
+                if not window_errors and 4 * window_transitions >= CHECK_WINDOW * WORD_BITS:
                     self._enter(TRACK)
-                elif self.state_words == CHECK_WORDS - 1:
-                    self._enter(FAIL, CAUSE_ERRORS if self.window_errors else CAUSE_FEW_TRANSITIONS)
+                    self.quiet_words = 0
+                elif self.windows == CHECK_WORDS // CHECK_WINDOW - 1:
+                    self._enter(FAIL, CAUSE_ERRORS if window_errors else CAUSE_FEW_TRANSITIONS)
                 else:
-                    self.state_words += 1
-                    self._clear_window()
-            elif word is not None:
-                errors, transitions = word
-                self.window_errors = self.window_errors or errors > 0
-                self.window_transitions += transitions
-                if self.window_words == CHECK_WINDOW - 1:
-                    self.window_full = True
-                else:
-                    self.state_words += 1
-                    self.window_words += 1
+                    self.windows += 1
+            else:
+                self.window_words += 1
+                self.window_errors, self.window_transitions = window_errors, window_transitions
 
         elif self.state == TRACK:
-            if word is not None:
-                transitions = word[1]
-                if transitions:
-                    self.quiet_words = 0
-                elif self.quiet_words == LOS_WORDS - 1:
-                    self._enter(FAIL, CAUSE_LOSS_OF_SIGNAL)
-                else:
-                    self.quiet_words += 1
+            if transitions:
+                self.quiet_words = 0
+            elif self.quiet_words == LOS_WORDS - 1:
+                self._enter(FAIL, CAUSE_LOSS_OF_SIGNAL)
+                self.quiet_words = 0
+            else:
+                self.quiet_words += 1
 
 
 class Slice:
-    """rtl/thocs_slice without its register crossings: demux word in, codes out.
+    """rtl/thocs_slice without its register crossings: demux bytes in, codes out.
 
-    step() is one ck_word edge with the word that the demux delivered during
-    the cycle before it. data_code and edge_code are then the codes presented
-    during the next cycle. After construction the slice is as the RTL leaves
-    its asynchronous reset: code 0, with the initial code loaded during SETTLE.
+    step() is one ck_word edge with the byte that the demux delivered during
+    the cycle before it. Every other edge loads the word register, and on
+    those edges (word_load) the word-rate logic updates from the word that
+    the register held before. data_code and edge_code are then the codes
+    presented during the next cycle. After construction the slice is as the
+    RTL leaves its asynchronous reset: code 0, with the initial code loaded
+    during SETTLE.
     """
 
     def __init__(self, **registers):
@@ -379,16 +342,14 @@ class Slice:
         self.loop.reset()
         self.registers = {name: getattr(self.loop, name) for name in DEFAULTS}
         self.settings = [dict.fromkeys(DEFAULTS, 0), dict.fromkeys(DEFAULTS, 0)]
-        self._apply(self.settings[1])
+        self.edge_start = EDGE_SPACING
+        self._apply()
         self.detector = PhaseDetector()
         self.checker = Prbs7Checker()
-        self.counts = [None] * COUNT_STAGES
-        self.votes = (0, 0)
         self.training = Training()
         self.generator = Prbs7Generator()
         self.half = 0
         self.low = ([0] * 8, [0] * 8)
-        self.word = None
         self.word_data = [0] * WORD_BITS
         self.word_edge = [0] * WORD_BITS
         self.track_words = None
@@ -413,38 +374,39 @@ class Slice:
     def words(self):
         return self.training.words
 
-    def _apply(self, settings):
-        for name, value in settings.items():
+    def _apply(self):
+        for name, value in self.settings[1].items():
             setattr(self.loop, name, value)
+        self.loop.edge_start = self.edge_start
 
     def step(self, data, edge, start=False):
+        """One ck_word edge; start, the train request's edge, counts only on a word_load edge, as in the RTL."""
         data = _bits(data, "data")
         edge = _bits(edge, "edge")
-        early, late = self.detector.cycle(data, edge)
-        self.loop.update(early, late, run=self.training.run and not start,
-                         restart=self.training.restart or start)
-
-        # registers reach the slice through two flops that its reset clears
-        self.settings = [dict(self.registers), self.settings[0]]
-        self._apply(self.settings[1])
-
-        checked = self.checker.check(self.word_data) if self.word else None
-        result = self.counts[-1]
-        self.counts = [checked] + self.counts[:-1]
-        self.checker.count(result[0] if result else 0, self.training.state == TRACK)
-        self.training.cycle(*self.votes, result, start=start)
-        self.votes = (early, late)
-        if start:
-            self.track_words = None
-        if self.training.state == TRACK and self.track_words is None:
-            self.track_words = self.training.words
-
         if self.half:
+            self._word(bool(start))
             self.word_data = self.low[0] + data
             self.word_edge = self.low[1] + edge
-            self.word = True
         else:
             self.low = (data, edge)
-            self.word = False
         self.half ^= 1
         self.generator.cycle()
+
+        # registers reach the slice through two flops that its reset clears, and edge_start adds the
+        # offset to the initial code's first flop
+        self.edge_start = (self.settings[0]["initial_code"] + EDGE_SPACING + self.registers["offset"]) % CODES
+        self.settings = [dict(self.registers), self.settings[0]]
+        self._apply()
+
+    def _word(self, start):
+        training = self.training
+        vote_register = (self.detector.early, self.detector.late)
+        counts = self.checker.counts
+        self.loop.update(*vote_register, run=training.run and not start, restart=training.restart or start)
+        self.checker.word(self.word_data, training.state == TRACK)
+        self.detector.word(self.word_data, self.word_edge)
+        training.word(*vote_register, *counts, start=start)
+        if start:
+            self.track_words = None
+        if training.state == TRACK and self.track_words is None:
+            self.track_words = training.words

@@ -72,69 +72,83 @@ def test_votes_reject_garbled_words(data, edge):
 
 # loop arithmetic
 
-def test_loop_two_cycles_from_votes_to_code():
-    model = Loop(initial_code=10)
+HALF_CODE = 1 << (loop.PHASE_FRACTION - 1)
+
+
+def test_votes_over_a_word_and_its_boundary():
+    data = [0, 1] * 8
+    assert votes(data, data) == (15, 0)
+    assert votes(data, data, previous=(1, 1)) == (16, 0)
+    assert votes(data, data[1:] + [0], previous=(1, 0)) == (0, 16)
+
+
+def test_early_votes_raise_the_code_by_half_a_code_at_once():
+    model = Loop(initial_code=10, ki=0)
     assert (model.data_code, model.edge_code) == (10, 26)
     model.update(8, 0)
+    assert model.phase == (10 << 16) + HALF_CODE
+    model.update(0, 3)
     assert model.phase == 10 << 16
-    model.update(0, 0)
-    assert model.phase == (10 << 16) + (128 << 8)
-    assert model.integrator == 0
+    model.update(0, 3)
+    assert model.phase == (10 << 16) - HALF_CODE and model.data_code == 9
+    assert model.edge_code == 25
 
 
-def test_integral_path_trails_the_step():
+def test_integral_path_trails_the_step_by_a_word():
     model = Loop(initial_code=10)
     model.update(8, 0)
+    step = (10 << 16) + HALF_CODE
+    assert model.vote_held == 1 and model.integrator == 0
     model.update(0, 0)
-    step = (10 << 16) + (128 << 8)
+    assert model.integrator == loop.DEFAULTS["ki"] == 64 and model.phase == step
     model.update(0, 0)
-    assert model.integrator == 16 and model.phase == step
+    assert model.phase == step + 64
     model.update(0, 0)
-    assert model.phase == step
-    model.update(0, 0)
-    assert model.phase == step + 16
-    model.update(0, 0)
-    assert model.phase == step + 32
+    assert model.phase == step + 128
 
 
-def test_low_bits_of_kp_reach_the_phase_two_cycles_after_its_high_bits():
+def test_low_bits_of_kp_reach_the_phase_a_word_after_its_high_bits():
     model = Loop(initial_code=10, kp=37, ki=0)
     model.update(8, 0)
-    model.update(0, 0)
     assert model.phase == (10 << 16) + (32 << 8)
     model.update(0, 0)
-    assert model.phase == (10 << 16) + (32 << 8)
+    assert model.phase == (10 << 16) + (37 << 8)
     model.update(0, 0)
     assert model.phase == (10 << 16) + (37 << 8)
 
 
-def in_flight(model):
-    """What the integral pipeline holds for the phase but has not added to it, in units of 2^-16 code."""
-    return (model.contribution + (model.nibble_carry << 4) + (model.fraction_carry << 8)
-            + ((model.carry + model.step_tie) << 13))
+def test_fraction_carry_enters_the_narrow_phase_a_word_later():
+    model = Loop(initial_code=10, kp=0, ki=0)
+    model.integrator = 8000
+    model.update(0, 0)
+    assert model.phase == (10 << 16) + 8000 and model.carry == 0
+    model.update(0, 0)
+    assert model.carry == 1 and model.phase == (10 << 16) + 16000 - (1 << 13)
+    model.update(0, 0)
+    assert model.phase == (10 << 16) + 24000 - (1 << 13)
 
 
-def test_integral_pipeline_neither_loses_nor_repeats_a_carry():
+def test_integral_path_neither_loses_nor_repeats_a_carry():
     model = Loop(initial_code=10, kp=0, ki=255)
     model.update(8, 0)
-    model.update(0, 0)
-    model.update(0, 0)
-    assert model.integrator == 255
-    captured = 0
-    for cycle in range(2000):
-        captured += model.pending[2]
-        model.update(0, 0, run=not 700 <= cycle < 750)
-    assert model.phase + in_flight(model) == (10 << 16) + 255 * captured
-    assert model.data_code == 10 + (255 * captured - in_flight(model)) // (1 << 16)
-    assert model.data_code == 17
+    added = 0
+    for index in range(2000):
+        run = not 700 <= index < 750
+        added += model.integrator if run else 0
+        model.update(index % 3 == 0, index % 3 == 1, run=run)
+    assert model.phase + (model.carry << 13) == (10 << 16) + added
+    assert model.data_code == (10 + (added >> 16)) % 64
 
 
-def test_loop_late_votes_lower_the_code_and_wrap():
-    model = Loop(initial_code=0, kp=255)
-    for _ in range(3):
-        model.update(1, 3)
-    assert model.data_code == 62
-    assert model.integrator == -16
+def test_edge_code_has_its_own_accumulator_with_the_same_step():
+    model = Loop(initial_code=62, offset=-3, ki=0)
+    assert model.edge_code == 11
+    for _ in range(5):
+        model.update(0, 4)
+    assert model.data_code == 59 and model.edge_code == 8
+    for _ in range(9):
+        model.update(4, 0)
+    assert model.data_code == 0 and model.edge_code == 13
 
 
 def test_loop_tie_holds_and_run_low_freezes():
@@ -145,29 +159,38 @@ def test_loop_tie_holds_and_run_low_freezes():
     assert model.phase == 5 << 16 and model.integrator == 0
 
 
-def test_loop_restart_loads_initial_code():
-    model = Loop(initial_code=40)
+def test_loop_restart_loads_initial_code_and_edge_start():
+    model = Loop(initial_code=40, offset=5)
     model.reset()
-    assert model.data_code == 0
+    assert (model.data_code, model.edge_code) == (0, 16)
     model.update(0, 0, restart=True)
-    model.update(0, 0)
-    assert model.data_code == 40
+    assert (model.data_code, model.edge_code) == (40, 61)
 
 
 def test_integrator_clamps_at_1000_ppm_both_ways():
     model = Loop(ki=255)
+    peak = 0
     for _ in range(200):
         model.update(5, 1)
-    assert model.integrator == loop.INTEGRATOR_LIMIT
+        peak = max(peak, model.integrator)
+    assert model.integrator == peak == loop.INTEGRATOR_LIMIT == 33554
     for _ in range(400):
         model.update(1, 5)
     assert model.integrator == -loop.INTEGRATOR_LIMIT
-    assert loop.INTEGRATOR_LIMIT / 2 ** 16 / 256 * 1e6 == pytest.approx(1000, rel=1e-4)
+    words_per_second = 2e9 / loop.WORD_BITS
+    codes_per_second = loop.INTEGRATOR_LIMIT / 2 ** loop.PHASE_FRACTION * words_per_second
+    assert codes_per_second / 32 / 2e9 * 1e6 == pytest.approx(1000, rel=1e-4)
 
 
-def test_edge_code_carries_offset():
-    assert Loop(initial_code=60, offset=-3).edge_code == 9
-    assert Loop(initial_code=2, offset=5).edge_code == 23
+def test_clamp_flags_follow_small_steps_to_the_limit():
+    model = Loop(ki=7, kp=0)
+    model.integrator = loop.INTEGRATOR_LIMIT - 20
+    values = []
+    for _ in range(6):
+        model.update(1, 0)
+        values.append(model.integrator)
+    assert values[1:] == [loop.INTEGRATOR_LIMIT - 13, loop.INTEGRATOR_LIMIT - 6, loop.INTEGRATOR_LIMIT,
+                          loop.INTEGRATOR_LIMIT, loop.INTEGRATOR_LIMIT]
 
 
 @pytest.mark.parametrize("kwargs", [{"kp": 256}, {"ki": -1}, {"offset": 32}, {"initial_code": 64}])
@@ -176,19 +199,34 @@ def test_loop_rejects_out_of_range_registers(kwargs):
         Loop(**kwargs)
 
 
-@pytest.mark.parametrize("ramp_ppm", [200.0, -200.0])
-def test_loop_absorbs_200_ppm_ramp(ramp_ppm):
-    link = IdealLink(ramp_ppm=ramp_ppm, tau=0.1)
-    model = Loop(initial_code=0)
-    detector = loop.PhaseDetector()
-    tail = []
-    for index in range(20000):
-        data, edge = link.cycle(model.data_code, model.edge_code)
-        model.update(*detector.cycle(data, edge))
-        if index >= 16000:
-            tail.append(model.integrator)
-    expected = ramp_ppm * 1e-6 * 8 * 32 * 2 ** 16
-    assert np.mean(tail) == pytest.approx(expected, rel=0.25)
+def tracking_slice():
+    model = Slice()
+    model.training.state = loop.TRACK
+    return model
+
+
+def test_a_word_moves_the_code_for_the_word_three_words_later():
+    model = tracking_slice()
+    quiet = [0] * 8
+    toggling = [0, 1] * 4
+    sampled_with = []
+    for word in range(8):
+        for _ in range(2):
+            sampled_with.append((word, model.loop.phase))
+            model.step(toggling if word == 2 else quiet, toggling if word == 2 else quiet)
+    moved = [word for word, phase in sampled_with if phase != 0]
+    assert moved[0] == 2 + 3
+
+
+def test_slice_updates_only_on_word_load_edges():
+    model = tracking_slice()
+    toggling = [0, 1] * 4
+    phases = []
+    for _ in range(40):
+        model.step(toggling, toggling)
+        phases.append(model.loop.phase)
+    assert len(set(phases)) > 5
+    assert all(phases[index] == phases[index + 1] for index in range(1, 39, 2))
 
 
 # PRBS7
@@ -235,63 +273,80 @@ def test_checker_rejects_garbled_bits():
 
 # training sequencer
 
-def drive(training, cycles, early=0, late=0, word=(0, 8)):
-    for index in range(cycles):
-        training.cycle(early, late, word if index % 2 else None)
+def drive(training, words, early=0, late=0, word=(0, 8)):
+    for _ in range(words):
+        training.word(early, late, *word)
+
+
+def test_settle_lasts_64_words():
+    training = Training()
+    drive(training, loop.SETTLE_WORDS - 1)
+    assert training.state == loop.SETTLE
+    drive(training, 1)
+    assert training.state == loop.ACQUIRE and training.words == 64
 
 
 def test_dead_channel_fails_at_acquire_timeout():
     training = Training()
-    drive(training, 2 * (loop.SETTLE_WORDS + loop.ACQUIRE_WORDS) - 1, word=(0, 0))
+    drive(training, loop.SETTLE_WORDS + loop.ACQUIRE_WORDS - 1, word=(0, 0))
     assert training.state == loop.ACQUIRE
-    drive(training, 2, word=(0, 0))
+    drive(training, 1, word=(0, 0))
     assert training.state == loop.FAIL and training.cause == loop.CAUSE_NO_VOTES
-    assert training.words == loop.SETTLE_WORDS + loop.ACQUIRE_WORDS
+    drive(training, 100, word=(0, 0))
+    assert training.words == loop.SETTLE_WORDS + loop.ACQUIRE_WORDS == 1088
 
 
 def test_one_sided_votes_fail_with_their_own_cause():
     training = Training()
-    drive(training, 2 * (loop.SETTLE_WORDS + loop.ACQUIRE_WORDS) + 2, late=2)
+    drive(training, loop.SETTLE_WORDS + loop.ACQUIRE_WORDS, late=2)
     assert (training.state, training.cause) == (loop.FAIL, loop.CAUSE_ONE_SIDED)
 
 
-def test_clean_window_reaches_track_then_loss_of_signal():
+def test_window_is_judged_on_its_last_word_then_loss_of_signal():
     training = Training()
-    drive(training, 2 * loop.SETTLE_WORDS)
-    assert training.state == loop.ACQUIRE
-    training.cycle(1, 0)
-    training.cycle(0, 1)
+    drive(training, loop.SETTLE_WORDS)
+    training.word(1, 0, 0, 0)
+    training.word(0, 1, 0, 0)
     assert training.state == loop.CHECK
-    drive(training, 2 * loop.CHECK_WINDOW, word=(0, 4))
+    drive(training, loop.CHECK_WINDOW - 1, word=(0, 4))
     assert training.state == loop.CHECK
-    training.cycle(0, 0)
+    drive(training, 1, word=(0, 4))
     assert training.state == loop.TRACK
-    drive(training, 2 * loop.LOS_WORDS - 1, word=(0, 0))
+    drive(training, loop.LOS_WORDS - 1, word=(0, 0))
     assert training.state == loop.TRACK
-    drive(training, 2, word=(0, 0))
+    drive(training, 1, word=(0, 0))
     assert (training.state, training.cause) == (loop.FAIL, loop.CAUSE_LOSS_OF_SIGNAL)
 
 
-@pytest.mark.parametrize("word, cause", [((1, 8), loop.CAUSE_ERRORS), ((0, 3), loop.CAUSE_FEW_TRANSITIONS)])
-def test_check_times_out_with_cause(word, cause):
+def test_window_needs_a_quarter_of_its_bits_toggling():
     training = Training()
-    drive(training, 2 * loop.SETTLE_WORDS)
-    training.cycle(3, 3)
+    drive(training, loop.SETTLE_WORDS)
+    training.word(3, 3, 0, 0)
+    drive(training, loop.CHECK_WINDOW - 1, word=(0, 4))
+    drive(training, 1, word=(0, 3))
+    assert training.state == loop.CHECK
+    drive(training, loop.CHECK_WINDOW, word=(0, 4))
+    assert training.state == loop.TRACK
+
+
+@pytest.mark.parametrize("word, cause", [((1, 8), loop.CAUSE_ERRORS), ((0, 3), loop.CAUSE_FEW_TRANSITIONS)])
+def test_check_times_out_after_16_windows_with_cause(word, cause):
+    training = Training()
+    drive(training, loop.SETTLE_WORDS)
+    training.word(3, 3, 0, 0)
     start = training.words
-    drive(training, 2 * loop.CHECK_WORDS - 2, word=word)
+    drive(training, loop.CHECK_WORDS - 1, word=word)
     assert training.state == loop.CHECK
-    drive(training, 2, word=word)
-    assert training.state == loop.CHECK
-    training.cycle(0, 0)
+    drive(training, 1, word=word)
     assert (training.state, training.cause) == (loop.FAIL, cause)
     assert training.words - start == loop.CHECK_WORDS
 
 
 def test_start_restarts_from_fail():
     training = Training()
-    drive(training, 2 * (loop.SETTLE_WORDS + loop.ACQUIRE_WORDS) + 2)
+    drive(training, loop.SETTLE_WORDS + loop.ACQUIRE_WORDS + 2)
     assert training.state == loop.FAIL
-    training.cycle(0, 0, start=True)
+    training.word(0, 0, 0, 0, start=True)
     assert (training.state, training.cause, training.words) == (loop.SETTLE, loop.CAUSE_NONE, 0)
 
 
@@ -312,3 +367,17 @@ def test_slice_trains_on_ideal_link_and_centres(tau):
     centre = (tau + 0.5 + 100e-6 * 8 * 3000) * 32 % 64
     mean = np.angle(np.mean(np.exp(2j * np.pi * np.array(codes[-64:]) / 32))) / (2 * np.pi) * 32
     assert abs((mean - centre + 16) % 32 - 16) < 2.5
+
+
+@pytest.mark.parametrize("ramp_ppm", [200.0, -200.0])
+def test_slice_absorbs_200_ppm_ramp_in_its_integrator(ramp_ppm):
+    link = IdealLink(ramp_ppm=ramp_ppm, tau=0.1)
+    model = Slice()
+    tail = []
+    for index in range(12000):
+        model.step(*link.cycle(model.data_code, model.edge_code))
+        if index >= 8000:
+            tail.append(model.loop.integrator)
+    assert model.state == loop.TRACK
+    expected = ramp_ppm * 1e-6 * loop.WORD_BITS * 32 * 2 ** loop.PHASE_FRACTION
+    assert np.mean(tail) == pytest.approx(expected, rel=0.25)
