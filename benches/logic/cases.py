@@ -107,9 +107,9 @@ JITTERED = [False] * 4 + [True] * 4
 SJ_UIPP = 0.3
 SJ_MHZ = 2.0
 RJ_PS = 3.0
-INTEGRATOR_PER_PPM = 1e-6 * 8 * 32 * 2 ** loop.PHASE_FRACTION
+INTEGRATOR_PER_PPM = 1e-6 * loop.WORD_BITS * 32 * 2 ** loop.PHASE_FRACTION
 
-# the integrator settles with a time constant of about 2048 cycles (kp << 8 over ki), so by
+# the integrator settles with a time constant of about 512 words (kp << 8 over ki), so by
 # the end of the run it holds about three quarters of the ramp; sinusoidal jitter swings it by
 # several hundred, so it is judged only on the slices without
 INTEGRATOR_SHARE = (0.55, 1.35)
@@ -128,8 +128,7 @@ async def ramp_track(dut, params):
     integrators = []
     for state, ppm in zip(bench.slices, RAMP_PPM):
         word_errors, compared = tracking_errors(bench, state)
-        value = await bench.read_slice(state.index, harness.INTEGRATOR)
-        value = value - 0x10000 if value & 0x8000 else value
+        value = await bench.read_integrator(state.index)
         integrators.append(value)
         ramp = -ppm * INTEGRATOR_PER_PPM
         if not JITTERED[state.index] and not INTEGRATOR_SHARE[0] <= value / ramp <= INTEGRATOR_SHARE[1]:
@@ -171,6 +170,9 @@ EXPECTED = {
     "inverted": (loop.CAUSE_ERRORS, "inverted_data"),
 }
 LOST_SLICE = 7
+# A quiet word reaches the sequencer three words after it is paired (word register, marks, counts), and the
+# signal can stop in the middle of a word or leave one transition at the boundary with the last good word.
+LOS_PIPELINE_CYCLES = 10
 fault_outcome = {}
 
 
@@ -198,7 +200,7 @@ async def faulty_channels(dut, params):
     failed_at = harness.first_cycle_in(lost.states, loop.FAIL)
     quiet = None if lost_at is None or failed_at is None else failed_at - lost_at
     ok = (state, cause) == (loop.FAIL, loop.CAUSE_LOSS_OF_SIGNAL) and quiet is not None and (
-        2 * loop.LOS_WORDS <= quiet <= 2 * loop.LOS_WORDS + 6)
+        2 * loop.LOS_WORDS <= quiet <= 2 * loop.LOS_WORDS + LOS_PIPELINE_CYCLES)
     detail = (f"slice {LOST_SLICE} dead while tracking: {loop.STATE_NAMES.get(state)}, cause "
               f"{loop.CAUSE_NAMES.get(cause)}, {quiet} cycles after the signal stopped")
     outcomes["loss_of_signal"] = [(ok, detail)]
@@ -373,7 +375,7 @@ async def registers(dut, params):
     await bench.start()
     problems = []
 
-    defaults = {CONTROL: 0, GAINS: (16 << 8) | 128, OFFSET: 0, INITIAL: 0}
+    defaults = {CONTROL: 0, GAINS: (loop.DEFAULTS["ki"] << 8) | loop.DEFAULTS["kp"], OFFSET: 0, INITIAL: 0}
     for address, value in defaults.items():
         if (read := await bench.read(address)) != value:
             problems.append(f"reset value at {address:#04x} is {read:#06x}, not {value:#06x}")
@@ -415,8 +417,7 @@ async def registers(dut, params):
     await bench.write(CONTROL, 0)
     if not await train_all(bench):
         problems.append("slices did not train again after train start")
-    integrators = [await bench.read_slice(index, harness.INTEGRATOR) for index in range(SLICES)]
-    integrators = [value - 0x10000 if value & 0x8000 else value for value in integrators]
+    integrators = [await bench.read_integrator(index) for index in range(SLICES)]
     if any(abs(value) > loop.INTEGRATOR_LIMIT for value in integrators):
         problems.append(f"integrators {integrators} beyond 1000 ppm")
     early = [await bench.read_slice(index, harness.EARLY) for index in range(SLICES)]

@@ -22,7 +22,7 @@ SYSTEM_PERIOD_NS = 8
 
 CONTROL, GAINS, OFFSET, INITIAL = 0x00, 0x01, 0x02, 0x03
 SLICE_BASE = 0x10
-STATUS, CODES, INTEGRATOR, ERRORS, WORDS, EARLY, LATE = range(7)
+STATUS, CODES, INTEGRATOR, ERRORS, WORDS, EARLY, LATE, INTEGRATOR_HIGH = range(8)
 RESET_BIT, TRAIN_BIT, IDLE_BIT = 1, 2, 4
 IDLE_SYNC_CYCLES = 2
 
@@ -176,6 +176,13 @@ class Harness:
 
     async def read_slice(self, index, field):
         return await self.read(SLICE_BASE + 8 * index + field)
+
+    async def read_integrator(self, index):
+        """The 17-bit integrator from its low field and its sign-extended high field."""
+        low = await self.read_slice(index, INTEGRATOR)
+        high = await self.read_slice(index, INTEGRATOR_HIGH)
+        value = (high << 16) | low
+        return value - (1 << 32) if value & (1 << 31) else value
 
     async def status(self, index):
         value = await self.read_slice(index, STATUS)
