@@ -29,9 +29,16 @@ module loop (
 
     // narrow phase: the code and the three fraction bits that kp[7:5] reaches
     logic [2:0] narrow_fraction;
-    logic signed [4:0] step;
+    logic signed [4:0] step_up;
+    logic signed [4:0] step_down;
+    logic [8:0] narrow_up;
+    logic [8:0] narrow_down;
+    logic [8:0] narrow_tie;
+    logic [5:0] edge_up;
+    logic [5:0] edge_down;
+    logic [5:0] edge_tie;
     logic [8:0] narrow_next;
-    logic [8:0] edge_narrow_next;
+    logic [5:0] edge_moved;
     logic [5:0] code_next;
     logic [5:0] edge_next;
 
@@ -61,13 +68,20 @@ module loop (
     assign vote = early_votes > late_votes ? 2'sd1 : early_votes < late_votes ? -2'sd1 : 2'sd0;
     assign moving = run && !restart;
 
-    // narrow phase, data and edge each in their own short add
-    assign step = (vote == 2'sd1 ? 5'sd0 + $signed({2'd0, kp[7:5]}) : vote == -2'sd1 ? -$signed({2'd0, kp[7:5]}) : 5'sd0)
-                  + 5'(carry);
-    assign narrow_next = {code, narrow_fraction} + 9'(step);
-    assign edge_narrow_next = {edge_position, narrow_fraction} + 9'(step);
+    // Narrow phase, data and edge each in their own short adds. The sums for both vote signs and a tie are
+    // formed beside the vote compare, so that the vote selects last.
+    assign step_up = $signed({2'd0, kp[7:5]}) + 5'(carry);
+    assign step_down = 5'(carry) - $signed({2'd0, kp[7:5]});
+    assign narrow_up = {code, narrow_fraction} + 9'(step_up);
+    assign narrow_down = {code, narrow_fraction} + 9'(step_down);
+    assign narrow_tie = {code, narrow_fraction} + 9'(carry);
+    assign edge_up = 6'(({edge_position, narrow_fraction} + 9'(step_up)) >> 3);
+    assign edge_down = 6'(({edge_position, narrow_fraction} + 9'(step_down)) >> 3);
+    assign edge_tie = 6'(({edge_position, narrow_fraction} + 9'(carry)) >> 3);
+    assign narrow_next = vote == 2'sd1 ? narrow_up : vote == -2'sd1 ? narrow_down : narrow_tie;
+    assign edge_moved = vote == 2'sd1 ? edge_up : vote == -2'sd1 ? edge_down : edge_tie;
     assign code_next = restart ? initial_code : moving ? narrow_next[8:3] : code;
-    assign edge_next = restart ? edge_start : moving ? edge_narrow_next[8:3] : edge_position;
+    assign edge_next = restart ? edge_start : moving ? edge_moved : edge_position;
 
     // wide fraction
     assign fraction_sum = $signed({5'd0, fraction}) + 18'(integrator) + 18'($signed({proportional_low, 8'd0}));
