@@ -343,7 +343,7 @@ class Slice:
         self.registers = {name: getattr(self.loop, name) for name in DEFAULTS}
         self.settings = [dict.fromkeys(DEFAULTS, 0), dict.fromkeys(DEFAULTS, 0)]
         self.edge_start = EDGE_SPACING
-        self._apply()
+        self._hold_settings()
         self.detector = PhaseDetector()
         self.checker = Prbs7Checker()
         self.training = Training()
@@ -374,13 +374,14 @@ class Slice:
     def words(self):
         return self.training.words
 
-    def _apply(self):
+    def _hold_settings(self):
+        """The loop's copy of the synchronised settings, taken on each word_load edge."""
         for name, value in self.settings[1].items():
             setattr(self.loop, name, value)
         self.loop.edge_start = self.edge_start
 
     def step(self, data, edge, start=False):
-        """One ck_word edge; start, the train request's edge, counts only on a word_load edge, as in the RTL."""
+        """One ck_word edge. start is the RTL's train start, which lasts a word and acts on its word_load edge."""
         data = _bits(data, "data")
         edge = _bits(edge, "edge")
         if self.half:
@@ -393,16 +394,16 @@ class Slice:
         self.generator.cycle()
 
         # registers reach the slice through two flops that its reset clears, and edge_start adds the
-        # offset to the initial code's first flop
+        # offset to the initial code's first flop; the loop takes its copy on the next word_load edge
         self.edge_start = (self.settings[0]["initial_code"] + EDGE_SPACING + self.registers["offset"]) % CODES
         self.settings = [dict(self.registers), self.settings[0]]
-        self._apply()
 
     def _word(self, start):
         training = self.training
         vote_register = (self.detector.early, self.detector.late)
         counts = self.checker.counts
         self.loop.update(*vote_register, run=training.run and not start, restart=training.restart or start)
+        self._hold_settings()
         self.checker.word(self.word_data, training.state == TRACK)
         self.detector.word(self.word_data, self.word_edge)
         training.word(*vote_register, *counts, start=start)

@@ -23,7 +23,6 @@ module thocs_slice (
 
     logic rst;
     logic train_synchronised;
-    logic train_previous;
     logic start;
     logic [15:0] settings;
     logic [7:0] kp_synchronised;
@@ -69,13 +68,6 @@ module thocs_slice (
         end
     end
 
-    // a train request starts the sequencer on the next word
-    always_ff @(posedge ck_word or posedge rst) begin
-        if (rst) train_previous <= 1'b0;
-        else if (word_load) train_previous <= train_synchronised;
-    end
-    assign start = train_synchronised & ~train_previous & word_load;
-
     deser pairing (
         .clk(ck_word), .rst(rst), .data(data), .edges(edges),
         .word(word), .edge_word(edge_word), .word_valid(word_valid), .word_load(word_load)
@@ -83,7 +75,8 @@ module thocs_slice (
 
     // every flop under at_word loads only on word_load, so its paths have two ck_word cycles
     word_logic at_word (
-        .clk(ck_word), .rst(rst), .word_load(word_load), .word(word), .edge_word(edge_word), .start(start),
+        .clk(ck_word), .rst(rst), .word_load(word_load), .word(word), .edge_word(edge_word),
+        .train(train_synchronised), .start(start),
         .kp(kp_synchronised), .ki(ki_synchronised), .edge_start(edge_start), .initial_code(initial_synchronised),
         .data_code(data_code), .edge_code(edge_code), .state(state), .cause(cause),
         .data_binary(data_binary), .edge_position(edge_position), .integrator(integrator),

@@ -4,7 +4,8 @@ module word_logic (
     input  logic               word_load,
     input  logic [15:0]        word,
     input  logic [15:0]        edge_word,
-    input  logic               start,
+    input  logic               train,
+    output logic               start,
     input  logic [7:0]         kp,
     input  logic [7:0]         ki,
     input  logic [5:0]         edge_start,
@@ -32,10 +33,44 @@ module word_logic (
     logic restart;
     logic tracking;
     logic [21:0] phase;
+    logic train_word;
+    logic train_previous;
+    logic [7:0] kp_held;
+    logic [7:0] ki_held;
+    logic [5:0] edge_start_held;
+    logic [5:0] initial_held;
     logic [4:0] word_errors;
     logic [4:0] word_transitions;
     logic any_errors;
     logic any_transitions;
+
+    // a train request starts the sequencer, held for one word
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            train_word <= 1'b0;
+            train_previous <= 1'b0;
+        end else if (word_load) begin
+            train_word <= train;
+            train_previous <= train_word;
+        end
+    end
+    assign start = train_word & ~train_previous;
+
+    // The settings are copied on word_load, so that every path into the loop starts at a word-rate flop. They
+    // are static while the slice runs, and the copy costs one word after reset.
+    always_ff @(posedge clk or posedge rst) begin
+        if (rst) begin
+            kp_held <= 8'd0;
+            ki_held <= 8'd0;
+            edge_start_held <= 6'd16;
+            initial_held <= 6'd0;
+        end else if (word_load) begin
+            kp_held <= kp;
+            ki_held <= ki;
+            edge_start_held <= edge_start;
+            initial_held <= initial_code;
+        end
+    end
 
     bbpd detector (
         .clk(clk), .rst(rst), .word_load(word_load), .word(word), .edge_word(edge_word),
@@ -46,8 +81,8 @@ module word_logic (
     loop phase_loop (
         .clk(clk), .rst(rst), .word_load(word_load),
         .early_low(early_low), .early_high(early_high), .late_low(late_low), .late_high(late_high),
-        .run(run && !start), .restart(restart || start), .kp(kp), .ki(ki),
-        .edge_start(edge_start), .initial_code(initial_code),
+        .run(run && !start), .restart(restart || start), .kp(kp_held), .ki(ki_held),
+        .edge_start(edge_start_held), .initial_code(initial_held),
         .code(data_binary), .edge_position(edge_position), .data_gray(data_code), .edge_gray(edge_code),
         .phase(phase), .integrator(integrator)
     );
