@@ -1,6 +1,6 @@
 module regs #(
     parameter int SLICES = 8,
-    parameter int COUNTER_BITS = 92
+    parameter int COUNTER_BITS = 93
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -50,7 +50,7 @@ module regs #(
         if (rst) begin
             control <= 3'd0;
             kp <= 8'd128;
-            ki <= 8'd16;
+            ki <= 8'd64;
             offset <= 6'd0;
             initial_code <= 6'd0;
         end else if (we) begin
@@ -112,11 +112,11 @@ module regs #(
             3'd0: return {9'd0, cause, 1'b0, state};
             3'd1: return {2'd0, copy[11:6], 2'd0, copy[5:0]};
             3'd2: return copy[27:12];
-            3'd3: return copy[43:28];
-            3'd4: return copy[59:44];
-            3'd5: return copy[75:60];
-            3'd6: return copy[91:76];
-            default: return 16'd0;
+            3'd3: return copy[44:29];
+            3'd4: return copy[60:45];
+            3'd5: return copy[76:61];
+            3'd6: return copy[92:77];
+            3'd7: return {16{copy[28]}};
         endcase
     endfunction
 

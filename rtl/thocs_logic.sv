@@ -18,7 +18,7 @@ module thocs_logic (
 );
 
     localparam int SLICES = 8;
-    localparam int COUNTER_BITS = 92;
+    localparam int COUNTER_BITS = 93;
 
     logic slice_reset;
     logic train;
