@@ -50,14 +50,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 5
 export SKIP_CTS_REPAIR_TIMING = 1
-# one antenna repair after detailed routing, not the flow's five: each repeats pin access and routing (about
-# 11 minutes on 4 threads), and the violations that remain are printed as a figure
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# ABC takes the period as the budget of the logic alone, and at ss a flop's clock to Q, setup and the
-# uncertainty leave about 2.5 ns of the 4 ns cycle
+# ABC takes one period as the budget of all logic. The word-rate paths have two cycles, but the enable paths
+# from word_load into every word-rate flop have one, and at ss a flop's clock to Q, setup and the uncertainty
+# leave about 2.5 ns of it.
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 export OR_SEED = 1

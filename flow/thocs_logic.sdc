@@ -3,6 +3,7 @@ source /opt/signoff/sdc.tcl
 set register_period 8.0
 set word_period 4.0
 set slices 8
+set word_multiple 2
 
 # clocks
 create_clock -name clk -period $register_period [get_ports clk]
@@ -52,6 +53,31 @@ for {set s 0} {$s < $slices} {incr s} {
     set_input_delay {*}$word_clock -min 0.1 $inputs
     set_output_delay {*}$word_clock -max 1.0 $outputs
     set_output_delay {*}$word_clock -min 0.0 $outputs
+}
+
+# word-rate logic
+# A slice's word register and everything under at_word load only on the ck_word edges on which the word register
+# loads, so the paths among them have two word periods, and hold stays on the launching edge. The registers are
+# picked by name, so a rename that matched none would lift no path, and a register without an enable would be
+# timed at 8 ns where it changes every 4 ns: either stops the flow here.
+set word_registers [dict create]
+foreach register [all_registers -cells] {
+    set name [get_full_name $register]
+    if {![regexp {^slices\[([0-9]+)\]\.bit_slice\.(at_word\.|pairing\.(edge_)?word\[)} $name -> slice]} {
+        continue
+    }
+    if {![regexp {\$_[A-Z]*DFF[A-Z]*E_} $name]} {
+        error "word-rate register $name has no enable"
+    }
+    dict lappend word_registers $slice $register
+}
+for {set s 0} {$s < $slices} {incr s} {
+    if {![dict exists $word_registers $s]} {
+        error "no word-rate registers in slice $s"
+    }
+    set registers [dict get $word_registers $s]
+    set_multicycle_path -setup $word_multiple -from $registers -to $registers
+    set_multicycle_path -hold [expr {$word_multiple - 1}] -from $registers -to $registers
 }
 
 # crossings
