@@ -49,7 +49,9 @@ module loop (
     logic signed [17:0] fraction_sum;
 
     // integrator, with flags that say whether one more step of ki would pass the limit
-    logic signed [1:0] vote_held;
+    // Synthesis would take the held vote for a state machine and recode it with word_load folded into its next
+    // state, which hides its enable from the timing constraints' check of the word-rate registers.
+    (* fsm_encoding = "none" *) logic signed [1:0] vote_held;
     logic signed [16:0] ceiling_after_step;
     logic signed [16:0] floor_after_step;
     logic at_ceiling;
