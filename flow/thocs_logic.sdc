@@ -61,8 +61,13 @@ for {set s 0} {$s < $slices} {incr s} {
 # picked by name, so a rename that matched none would lift no path, and a register without an enable would be
 # timed at 8 ns where it changes every 4 ns: either stops the flow here.
 set word_registers [dict create]
+set copy_registers [dict create]
 foreach register [all_registers -cells] {
     set name [get_full_name $register]
+    if {[regexp {^slices\[([0-9]+)\]\.bit_slice\.snapshot\[} $name -> slice]} {
+        dict lappend copy_registers $slice $register
+        continue
+    }
     if {![regexp {^slices\[([0-9]+)\]\.bit_slice\.(at_word\.|pairing\.(edge_)?word\[)} $name -> slice]} {
         continue
     }
@@ -88,6 +93,15 @@ for {set s 0} {$s < $slices} {incr s} {
     set_max_delay $word_period -ignore_clock_latency -from [get_clocks ck_word$s] -to [get_clocks clk]
     set_false_path -hold -from [get_clocks clk] -to [get_clocks ck_word$s]
     set_false_path -hold -from [get_clocks ck_word$s] -to [get_clocks clk]
+}
+
+# A slice's counter copy changes only on a capture, and software reads it only after the capture's acknowledge
+# has crossed back through two register-clock flops, so the paths from the copy to rdata have one register period.
+for {set s 0} {$s < $slices} {incr s} {
+    if {![dict exists $copy_registers $s]} {
+        error "no counter copy in slice $s"
+    }
+    set_max_delay $register_period -ignore_clock_latency -from [dict get $copy_registers $s] -to [get_clocks clk]
 }
 
 # reset crossing

@@ -2,10 +2,7 @@ module loop (
     input  logic               clk,
     input  logic               rst,
     input  logic               word_load,
-    input  logic [3:0]         early_low,
-    input  logic [3:0]         early_high,
-    input  logic [3:0]         late_low,
-    input  logic [3:0]         late_high,
+    input  logic signed [1:0]  vote,
     input  logic               run,
     input  logic               restart,
     input  logic [7:0]         kp,
@@ -22,9 +19,6 @@ module loop (
 
     localparam logic signed [16:0] LIMIT = 17'sd33554;
 
-    logic [4:0] early_votes;
-    logic [4:0] late_votes;
-    logic signed [1:0] vote;
     logic moving;
 
     // narrow phase: the code and the three fraction bits that kp[7:5] reaches
@@ -64,14 +58,10 @@ module loop (
         return value ^ (value >> 1);
     endfunction
 
-    // vote sign
-    assign early_votes = {1'b0, early_low} + {1'b0, early_high};
-    assign late_votes = {1'b0, late_low} + {1'b0, late_high};
-    assign vote = early_votes > late_votes ? 2'sd1 : early_votes < late_votes ? -2'sd1 : 2'sd0;
     assign moving = run && !restart;
 
     // Narrow phase, data and edge each in their own short adds. The sums for both vote signs and a tie are
-    // formed beside the vote compare, so that the vote selects last.
+    // formed beside one another, so that the registered vote selects last.
     assign step_up = $signed({2'd0, kp[7:5]}) + 5'(carry);
     assign step_down = 5'(carry) - $signed({2'd0, kp[7:5]});
     assign narrow_up = {code, narrow_fraction} + 9'(step_up);

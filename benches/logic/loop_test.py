@@ -35,11 +35,8 @@ def expected(model):
 
 
 def present(dut, early, late, word_load, run=1, restart=0):
-    """Votes as the vote register holds them, split over its two halves."""
-    dut.early_low.value = min(early, 8)
-    dut.early_high.value = early - min(early, 8)
-    dut.late_low.value = late - min(late, 8)
-    dut.late_high.value = min(late, 8)
+    """Votes as the vote register holds them: the sign of early less late."""
+    dut.vote.value = ((early > late) - (late > early)) & 0x3
     dut.word_load.value = word_load
     dut.run.value = run
     dut.restart.value = restart
