@@ -355,41 +355,41 @@ runs simulate the extracted comparator and rx_bias.
 ## Logic
 
 `rtl/` holds the logic of eight slices and their register block, one
-SystemVerilog module a file. Each slice runs on its own ck_word (250 MHz), pairs
-two 8-bit demux words into 16-bit words, takes Alexander votes on every ck_word
-cycle and closes a second-order bang-bang loop on the two interpolator codes. The
-proportional step is 0.5 code and the integrator carries 16 fraction bits, clamped
-at ±1000 ppm. The codes move two ck_word cycles after the samples that voted for
-them.
+SystemVerilog module a file. Each slice runs on its own ck_word (250 MHz) and
+pairs two 8-bit demux words into a 16-bit word register, which loads on every
+other ck_word edge. Everything after the pairing sits in `word_logic` and loads
+only on those edges (`word_load`), so it runs once a word at 125 MHz: the
+Alexander votes, the loop, training, the PRBS7 checker, the counters and the
+two Gray code pin registers. Only the pairing, the synchronisers, the counter
+copy and the PRBS7 generator, which hands the transmitter 8 bits every ck_word,
+run on every ck_word cycle.
 
-The loop splits its arithmetic by speed, because a single-cycle 22-bit update
-does not fit the 4 ns ck_word cycle at ss_100C_1v60. The vote's sign is split
-at the hold register that the votes already pass. In the sampling cycle each
-pair of bit positions forms its vote (early minus late) and each half cycle of
-four positions a vote of −4 to +4, held as an 8-bit thermometer. After the
-register the sign of the two halves' sum is one level of AND terms and one OR,
-with no carry. The held halves are kept twice, the second copy inverted so that
-synthesis keeps both, and each copy steers half of the final select.
-A narrow phase of the code and the three fraction bits that kp[7:5] reaches takes
-one of three steps prepared a cycle ahead (the pending integral carry plus
-kp[7:5], minus it, or alone). A step moves the code by at most two, so the next
-code is picked from the present code's five neighbours, and the held vote picks
-last. kp[4:0] and the integrator enter a 13-bit fraction below the narrow phase,
-which adds in three parts (the low byte's two nibbles and the high five bits),
-each part's carry entering the part above it a cycle later, so the integral
-carry reaches the code two to four cycles later. The integrator takes each vote a cycle after the
-phase, and its clamp is decided by registered flags. `model/loop.py` follows this
-register for register. The sequencer takes the vote flags a cycle later than the loop and keeps a
-one-hot copy of its state, and each word's checker counts four cycles after the
-word, through a register for each stage of the count, with registered flags for
-a word with any error or any transition. Training runs through SETTLE (64 words), ACQUIRE (left only after both early
-and late votes, 1024-word time-out), CHECK (128 words with no checker error and at
-least 25% transitions, 2048-word time-out) and TRACK, where 64 words without a
-transition flag loss of signal. A CHECK window is judged in the cycle after its
-last word. A self-synchronising PRBS7 checker counts errors.
-Idle leaves the register block straight for both interpolators, because ck_word
-stops during idle. The codes and the integrator hold by themselves, and the loop
-resumes in TRACK.
+The votes are taken over the 16 bits of a word and its boundary with the word
+before, and each half word's early and late counts are registered on the next
+word_load. The loop then moves on the sign of the two halves' sum. A narrow
+phase (the 6 code bits and the three fraction bits that kp[7:5] reaches) takes
+the proportional step and the pending integral carry in one short add, formed
+for both signs and a tie beside the vote compare so that the vote selects last.
+The edge code has its own narrow accumulator with the same step. kp[4:0] and the
+integrator add into a 13-bit fraction below the narrow phase, whose carry enters
+the narrow phase a word later. The integrator is 17 bits of 2^-16 code a word,
+clamped at ±33,554 (±1000 ppm at 16 bits a word), and takes each vote a word
+after the phase. The code pins load from the update's next value. A word's
+votes therefore first move the codes for the word three words later (L = 3 in
+the convention of `model/loop.py`, which follows the RTL cycle for cycle). The
+proportional step is 0.5 code and the integral step per update four times that
+of a loop updating every ck_word, so its gain per unit time is the same.
+
+Training runs through SETTLE (64 words), ACQUIRE (left only after both early
+and late votes, 1024-word time-out), CHECK (128-word windows with no checker
+error and at least 25% transitions, judged on each window's last word, and a
+time-out after 16 windows) and TRACK, where 64 words without a transition flag
+loss of signal. The checker registers a word's error and transition marks, then
+their counts, so training sees a word's counts two words after the word
+register. Idle leaves the register block straight for both interpolators,
+because ck_word stops during idle. ck_word stops for whole 16-bit words, so the
+pairing keeps its word boundary, the codes and the integrator hold by
+themselves, and the loop resumes in TRACK.
 
 The registers sit on a synchronous bus (`addr[7:0]`, `wdata[15:0]`, `we`,
 `rdata[15:0]`) on the 125 MHz system clock. Slice registers lie at 0x10 + 8·s
@@ -398,7 +398,7 @@ in reset (CONTROL bit 0), because each bit crosses into the slice alone and the
 edge phase loads from the offset's first synchroniser stage. The
 interpolator pins carry Gray codes, and CODES reads them back in binary.
 
-A slice's counter fields (+1 to +6) read one copy of its counters, which the
+A slice's counter fields (+1 to +7) read one copy of its counters, which the
 slice takes on its own ck_word when its CAPTURE bit is written and holds until
 the next capture. The register clock and ck_word come from different sources,
 so software writes the bit, polls CAPTURE until the slice's done bit is set,
@@ -410,16 +410,17 @@ STATUS crosses by its own synchronisers and needs no capture.
 | address | register | contents | reset |
 | --- | --- | --- | --- |
 | 0x00 | CONTROL | [0] slice reset, [1] train (a rising edge restarts training), [2] idle | 0 |
-| 0x01 | GAINS | [7:0] proportional step, [15:8] integral step | 0x1080 |
+| 0x01 | GAINS | [7:0] proportional step, [15:8] integral step | 0x4080 |
 | 0x02 | OFFSET | [5:0] signed edge-code offset | 0 |
 | 0x03 | INITIAL | [5:0] data code at the start of training | 0 |
 | 0x04 | CAPTURE | write: [7:0] capture of slice s at bit s; read: [7:0] last capture of slice s done | 0x00FF |
 | +0 | STATUS | [2:0] state, [6:4] cause | |
 | +1 | CODES | [5:0] data code, [13:8] edge code | |
-| +2 | INTEGRATOR | signed, 2^-16 code a cycle | |
+| +2 | INTEGRATOR | [15:0] of the signed integrator, 2^-16 code a word | |
 | +3 | ERRORS | checker errors while tracking | |
 | +4 | WORDS | words of the last training | |
 | +5, +6 | EARLY, LATE | vote totals | |
+| +7 | INTEGRATOR_HIGH | integrator bit 16, sign-extended | |
 
 | state | value | cause | value |
 | --- | --- | --- | --- |
