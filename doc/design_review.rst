@@ -6,9 +6,10 @@ fault below is stated with the case that shows it. A second reading of the plan
 added five cases. The first transistor lane was then reviewed with its measured
 figures, which added nine, and the landed slice was reviewed with figures
 measured on it, which added ten more. A review of the check's use of the cores
-added the last four. Each case has its severity, its fix and
-the test or run that covers it. Where no test exists yet, the table says so and
-the item stands on the pending list (``signoff/pending``).
+added four cases, and a review of the logic running once a word seven. Each
+case has its severity, its fix and the test or run that covers it. Where no
+test exists yet, the table says so and the item stands on the pending list
+(``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +46,13 @@ the item stands on the pending list (``signoff/pending``).
    * - Four words of loop latency give a bang-bang limit cycle of up to
        ±0.24 UI, larger than the eye allows.
      - Blocks ``track_errors``
-     - The loop updates every ck_word cycle with a 0.5-code step and two cycles
-       of latency
+     - The loop updates once a 16-bit word with a 0.5-code step, and a word's
+       votes first move the codes for the word three words later
      - The logic bench runs rtl/loop against model/loop.py cycle by cycle on
-       a seeded vote stream and measures the latency (2 cycles). The blocks
-       bench tracks 10^6 bits on the model and prints the worst phase error,
-       which is 0.14 UI at tt against the ±0.1 UI budget (pending), with no
-       bit error.
+       a seeded vote stream and measures the latency from the vote register
+       (one update). The blocks bench tracks 10^6 bits on the model and
+       prints the worst phase error against the ±0.1 UI budget (pending, with
+       the figure at each corner), with no bit error.
    * - The data-to-edge spacing carries both interpolators' INL, up to
        ±0.167 UI at the 15 degree limit.
      - Degrades margin
@@ -329,10 +330,74 @@ the item stands on the pending list (``signoff/pending``).
        0.16 UI. Half the 0.55 UI eye at ss, less the spacing error, the sampler
        window and the jitter, is smaller than that.
      - Blocks ``track_errors`` and wake, if the whole loop moved
-     - Only the integral path may move to 125 MHz. The proportional path keeps
-       2 cycles of 4 ns from sampler to code.
-     - Only the integral path may move to the 125 MHz word clock. The model
-       rows at every corner.
+     - Superseded by the next case but one: the whole loop moved to the word
+       rate, because a loop updating every 4 ns did not close at ss, and the
+       0.55 UI eye of this case is 0.83 UI as measured.
+     - The model rows at every corner, the margin at 10^-12 among them.
+   * - A loop that updates every 4 ns does not close at the slow corner,
+       however its arithmetic is split: after five restructurings the routed
+       logic missed setup at ss_100C_1v60 with 5% derate by 1.455 ns, with
+       clock to Q of 0.8 ns and a clock latency of about 1.5 ns.
+     - Blocks ``flow_setup_slow``
+     - Everything after the 1:2 pairing loads on the edges that load the word
+       register and runs once a 16-bit word, with the integral step four
+       times larger per update. The paths among those registers have two
+       ck_word cycles (``flow/thocs_logic.sdc``).
+     - ``flow_setup_slow`` and the hold rows at both corners, the logic
+       bench's cycle-by-cycle case of rtl/loop against model/loop.py, and the
+       model rows at every corner.
+   * - Each slice's counters were held twice, in the slice's 92-bit snapshot
+       and the register block's shadow, 1,472 of the logic's 6,303 flops.
+     - Area and flow time
+     - One copy in the slice, taken only on a capture
+     - The flow bench prints ``flop_count``. The logic bench's
+       ``counter_capture`` case.
+   * - A word-rate loop with one full-width phase add is marginal at ss, and
+       an edge code added behind the data code misses.
+     - Would give back the margin that the word rate buys
+     - The phase update stays split: the narrow phase takes the step and the
+       integral carry in one short add, the wide fraction hands its carry on
+       a word later, and the edge code has its own narrow accumulator.
+     - ``flow_setup_slow``, and the model's tracking figures at every corner
+   * - The word-rate loop's tracking figure was taken with the code one word
+       too early: the RTL's chain (word register, vote register, code) moves
+       the code for the word three words after the one counted.
+     - Budget only
+     - The model follows the RTL's chain (L = 3 in model/loop.py's
+       convention).
+     - The model rows at every corner on the RTL's own chain, and the logic
+       bench's cycle-by-cycle comparison of every slice with its model twin
+   * - Training compared its counters a cycle ahead and judged a CHECK window
+       in a cycle that carried no word. With a word in every cycle its window
+       count drifts, and CHECK never reaches its 2048-word time-out, so an
+       inverted stream stays in CHECK.
+     - Calibration that cannot succeed would never fail
+     - Each window is judged on its last word, and CHECK times out after its
+       16th window.
+     - The logic bench's ``inverted_data`` case, which reaches FAIL with the
+       errors cause at the time-out
+   * - With the register block's shadow gone, rdata would sample a slice's
+       copy on every register edge, and with the register clock and ck_word
+       from different sources a field could read half old and half new.
+     - Wrong or metastable counter reads
+     - The copy is taken only when software writes its CAPTURE bit, held
+       until the next capture, and its synchronised acknowledge is a status
+       bit that software reads first.
+     - The logic bench's ``counter_capture`` case reads every field while the
+       counters run and finds the held values, and fails on a copy that
+       follows the counters.
+   * - Two-cycle paths on either clocking option: a divided clock with a
+       multicycle path on top would be timed at 16 ns, and flops on a
+       word_valid that rises a cycle after the word register loads would see
+       4 ns paths declared as 8.
+     - A silent setup failure at ss
+     - ck_word with an enable: every word-rate register loads on the same
+       edge as the word register (``word_load``), and setup 2 and hold 1
+       apply only among them. The constraints pick them by name and stop the
+       flow on a register there whose name shows no enable, or on a slice
+       where they find none.
+     - ``flow_setup_slow``, with the constraints read against the RTL's
+       enables in every build
    * - The check kept a load of 15 to 22 on 8 cores. signoff ran up to 8 bench
        runs at once, the blocks, lane and logic benches each started their own
        pool of workers, the flow ran 8 threads, and both configurations and

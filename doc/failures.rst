@@ -1151,3 +1151,36 @@ Two things were found on the way. The waiters first polled the queue every
 9.2 in a first run of the check, which was stopped; they now poll every 2 s. A
 bench that queued for its token could not count on the minutes that signoff gave
 it, so every bench of ``signoff/lane.toml`` now has 110.
+
+Word-rate loop behind its vote compare
+--------------------------------------
+
+The first flow build of the logic running once a word (outside CI) missed setup
+at ss_100C_1v60 by 1.6 ns after the clock tree, on 1,487 endpoints. The worst
+path ran from a registered half count of the votes through the compare of the
+two halves' sums, the select among the three narrow sums, the restart choice and
+the Gray encoding into the code pins, about 19 cells, because synthesis had
+merged the compare into the selects. Fix: the word's vote sign is computed in
+the first word cycle from the word's marks and registered beside the half
+counts, so that the update starts from a register. The next build missed by
+0.535 ns after the clock tree, on the vote totals.
+
+Word-rate enable folded into the counters' adds
+-----------------------------------------------
+
+In that build the paths that still missed started at the word_load flop and ran
+through the 16-bit saturating add of the vote totals, since synthesis folds an
+enable into the logic ahead of the flop, and the enable has one ck_word cycle
+where the add has two. Fix: the counters add six bits a word and hand the carry
+to the upper ten bits a word later, as the counters of the loop that updated
+every ck_word did.
+
+Held vote recoded as a state machine
+------------------------------------
+
+The first build with the word-rate constraints stopped at floorplan: the held
+vote of the integral path (values −1, 0 and 1) had been recoded by synthesis as
+a state machine with word_load folded into its next state, so its flops carried
+no enable in their names, and the constraints refuse a word-rate register
+without one. Fix: the held vote and the registered vote sign are kept out of the
+recoding (``fsm_encoding = "none"``).

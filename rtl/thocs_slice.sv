@@ -32,7 +32,7 @@ module thocs_slice #(
     logic [5:0] initial_first;
     logic [5:0] initial_synchronised;
     logic [5:0] edge_start;
-    logic word_load;
+    logic [4:0] word_load;
 
     logic [5:0] data_binary;
     logic [5:0] edge_position;

@@ -1,7 +1,7 @@
 module word_logic (
     input  logic               clk,
     input  logic               rst,
-    input  logic               word_load,
+    input  logic [4:0]         word_load,
     input  logic [15:0]        word,
     input  logic [15:0]        edge_word,
     input  logic               train,
@@ -50,7 +50,7 @@ module word_logic (
         if (rst) begin
             train_word <= 1'b0;
             train_previous <= 1'b0;
-        end else if (word_load) begin
+        end else if (word_load[0]) begin
             train_word <= train;
             train_previous <= train_word;
         end
@@ -65,7 +65,7 @@ module word_logic (
             ki_held <= 8'd0;
             edge_start_held <= 6'd16;
             initial_held <= 6'd0;
-        end else if (word_load) begin
+        end else if (word_load[0]) begin
             kp_held <= kp;
             ki_held <= ki;
             edge_start_held <= edge_start;
@@ -74,13 +74,13 @@ module word_logic (
     end
 
     bbpd detector (
-        .clk(clk), .rst(rst), .word_load(word_load), .word(word), .edge_word(edge_word),
+        .clk(clk), .rst(rst), .word_load(word_load[1]), .word(word), .edge_word(edge_word),
         .early_low(early_low), .early_high(early_high), .late_low(late_low), .late_high(late_high),
         .vote(vote), .any_early(any_early), .any_late(any_late), .early_total(early_total), .late_total(late_total)
     );
 
     loop phase_loop (
-        .clk(clk), .rst(rst), .word_load(word_load), .vote(vote),
+        .clk(clk), .rst(rst), .word_load(word_load[2]), .vote(vote),
         .run(run && !start), .restart(restart || start), .kp(kp_held), .ki(ki_held),
         .edge_start(edge_start_held), .initial_code(initial_held),
         .code(data_binary), .edge_position(edge_position), .data_gray(data_code), .edge_gray(edge_code),
@@ -88,13 +88,13 @@ module word_logic (
     );
 
     prbs_checker error_checker (
-        .clk(clk), .rst(rst), .word_load(word_load), .word(word), .tracking(tracking),
+        .clk(clk), .rst(rst), .word_load(word_load[3]), .word(word), .tracking(tracking),
         .word_errors(word_errors), .word_transitions(word_transitions), .any_errors(any_errors),
         .any_transitions(any_transitions), .errors(errors)
     );
 
     training sequencer (
-        .clk(clk), .rst(rst), .word_load(word_load), .start(start), .any_early(any_early), .any_late(any_late),
+        .clk(clk), .rst(rst), .word_load(word_load[4]), .start(start), .any_early(any_early), .any_late(any_late),
         .word_transitions(word_transitions), .any_errors(any_errors), .any_transitions(any_transitions),
         .state(state), .cause(cause), .words(words), .run(run), .restart(restart), .tracking(tracking)
     );
