@@ -11,6 +11,11 @@ export SDC_FILE = $(FLOW_DIR)/thocs_logic.sdc
 export THOCS_SDC = $(SDC_FILE)
 
 export SYNTH_HDL_FRONTEND = slang
+# The vote's last select stays a module of its own, so that synthesis cannot move the vote ahead of the narrow
+# adds. The frontend names each instance's module after its path.
+export SYNTH_SLANG_ARGS = --best-effort-hierarchy
+SLICE_LOOPS = $(foreach slice,0 1 2 3 4 5 6 7,thocs_logic.slices[$(slice)].bit_slice.at_word.phase_loop)
+export SYNTH_KEEP_MODULES = $(foreach loop,$(SLICE_LOOPS),vote_select$$$(loop).select)
 # Synthesis maps against the slow corner, which the platform's typical library would hide. The platform sets
 # LIB_FILES after this file is read, so the override keeps it. ABC then sizes the adders and the popcount
 # itself, so the full adder cells (a carry of about 0.9 ns at ss) are not extracted first.

@@ -8,7 +8,8 @@ module bbpd (
     output logic [3:0]  early_high,
     output logic [3:0]  late_low,
     output logic [3:0]  late_high,
-    output logic signed [1:0] vote,
+    output logic signed [4:0] vote_low,
+    output logic signed [4:0] vote_high,
     output logic        any_early,
     output logic        any_late,
     output logic [15:0] early_total,
@@ -25,10 +26,6 @@ module bbpd (
     logic [15:0] changed;
     logic [15:0] early_marks;
     logic [15:0] late_marks;
-    logic [4:0] early_votes;
-    logic [4:0] late_votes;
-    // kept out of state-machine recoding, which would hide its enable from the word-rate constraints' check
-    (* fsm_encoding = "none" *) logic signed [1:0] vote_sign;
 
     // alexander votes, the first one across the boundary with the word before
     assign stream = {word, previous_data};
@@ -36,11 +33,6 @@ module bbpd (
     assign changed = (stream[16:1] ^ stream[15:0]) & {15'h7FFF, previous_valid};
     assign early_marks = changed & ~(samples ^ stream[15:0]);
     assign late_marks = changed & (samples ^ stream[15:0]);
-
-    // The word's vote sign is registered beside the half counts, so that the loop's update starts from a
-    // register and not from a compare.
-    assign early_votes = {1'b0, ones(early_marks[7:0])} + {1'b0, ones(early_marks[15:8])};
-    assign late_votes = {1'b0, ones(late_marks[7:0])} + {1'b0, ones(late_marks[15:8])};
 
     // The word register holds its reset value on the first load after reset, so the boundary vote waits for
     // the second word that it holds.
@@ -54,7 +46,8 @@ module bbpd (
             early_high <= 4'd0;
             late_low <= 4'd0;
             late_high <= 4'd0;
-            vote_sign <= 2'sd0;
+            vote_low <= 5'sd0;
+            vote_high <= 5'sd0;
         end else if (word_load) begin
             word_seen <= 1'b1;
             previous_valid <= word_seen;
@@ -64,11 +57,11 @@ module bbpd (
             early_high <= ones(early_marks[15:8]);
             late_low <= ones(late_marks[7:0]);
             late_high <= ones(late_marks[15:8]);
-            vote_sign <= early_votes > late_votes ? 2'sd1 : early_votes < late_votes ? -2'sd1 : 2'sd0;
+            vote_low <= $signed({1'b0, ones(early_marks[7:0])}) - $signed({1'b0, ones(late_marks[7:0])});
+            vote_high <= $signed({1'b0, ones(early_marks[15:8])}) - $signed({1'b0, ones(late_marks[15:8])});
         end
     end
 
-    assign vote = vote_sign;
     assign any_early = (early_low | early_high) != 4'd0;
     assign any_late = (late_low | late_high) != 4'd0;
 

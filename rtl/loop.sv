@@ -2,7 +2,8 @@ module loop (
     input  logic               clk,
     input  logic               rst,
     input  logic               word_load,
-    input  logic signed [1:0]  vote,
+    input  logic signed [4:0]  vote_low,
+    input  logic signed [4:0]  vote_high,
     input  logic               run,
     input  logic               restart,
     input  logic [7:0]         kp,
@@ -19,6 +20,8 @@ module loop (
 
     localparam logic signed [16:0] LIMIT = 17'sd33554;
 
+    logic signed [5:0] vote_sum;
+    logic signed [1:0] vote;
     logic moving;
 
     // narrow phase: the code and the three fraction bits that kp[7:5] reaches
@@ -31,9 +34,15 @@ module loop (
     logic [5:0] edge_up;
     logic [5:0] edge_down;
     logic [5:0] edge_tie;
-    logic [8:0] narrow_next;
-    logic [5:0] edge_moved;
+    logic [26:0] held;
+    logic [26:0] if_up;
+    logic [26:0] if_down;
+    logic [26:0] if_tie;
+    logic [26:0] chosen;
+    logic [5:0] data_gray_next;
+    logic [5:0] edge_gray_next;
     logic [5:0] code_next;
+    logic [2:0] narrow_fraction_next;
     logic [5:0] edge_next;
 
     // wide fraction in units of 2^-16 code, and its carry into the narrow phase a word later
@@ -58,10 +67,15 @@ module loop (
         return value ^ (value >> 1);
     endfunction
 
+    // vote sign of the word, from the two halves' early less late
+    assign vote_sum = 6'(vote_low) + 6'(vote_high);
+    assign vote = vote_sum > 6'sd0 ? 2'sd1 : vote_sum < 6'sd0 ? -2'sd1 : 2'sd0;
     assign moving = run && !restart;
 
-    // Narrow phase, data and edge each in their own short adds. The sums for both vote signs and a tie are
-    // formed beside one another, so that the registered vote selects last.
+    // Narrow phase, data and edge each in their own short adds. The next codes for both vote signs and a tie
+    // are formed beside one another, each with its Gray code and the hold or restart folded in, and the vote
+    // selects last in a module of its own, which synthesis keeps, so that it cannot move the vote ahead of the
+    // adds.
     assign step_up = $signed({2'd0, kp[7:5]}) + 5'(carry);
     assign step_down = 5'(carry) - $signed({2'd0, kp[7:5]});
     assign narrow_up = {code, narrow_fraction} + 9'(step_up);
@@ -70,10 +84,13 @@ module loop (
     assign edge_up = 6'(({edge_position, narrow_fraction} + 9'(step_up)) >> 3);
     assign edge_down = 6'(({edge_position, narrow_fraction} + 9'(step_down)) >> 3);
     assign edge_tie = 6'(({edge_position, narrow_fraction} + 9'(carry)) >> 3);
-    assign narrow_next = vote == 2'sd1 ? narrow_up : vote == -2'sd1 ? narrow_down : narrow_tie;
-    assign edge_moved = vote == 2'sd1 ? edge_up : vote == -2'sd1 ? edge_down : edge_tie;
-    assign code_next = restart ? initial_code : moving ? narrow_next[8:3] : code;
-    assign edge_next = restart ? edge_start : moving ? edge_moved : edge_position;
+    assign held = restart ? {gray(initial_code), gray(edge_start), initial_code, 3'd0, edge_start}
+                          : {gray(code), gray(edge_position), code, narrow_fraction, edge_position};
+    assign if_up = moving ? {gray(narrow_up[8:3]), gray(edge_up), narrow_up, edge_up} : held;
+    assign if_down = moving ? {gray(narrow_down[8:3]), gray(edge_down), narrow_down, edge_down} : held;
+    assign if_tie = moving ? {gray(narrow_tie[8:3]), gray(edge_tie), narrow_tie, edge_tie} : held;
+    vote_select select (.vote(vote), .if_up(if_up), .if_down(if_down), .if_tie(if_tie), .chosen(chosen));
+    assign {data_gray_next, edge_gray_next, code_next, narrow_fraction_next, edge_next} = chosen;
 
     // wide fraction
     assign fraction_sum = $signed({5'd0, fraction}) + 18'(integrator) + 18'($signed({proportional_low, 8'd0}));
@@ -114,12 +131,12 @@ module loop (
             // the pins load from the next codes, so they always show the codes' gray values
             code <= code_next;
             edge_position <= edge_next;
-            data_gray <= gray(code_next);
-            edge_gray <= gray(edge_next);
+            data_gray <= data_gray_next;
+            edge_gray <= edge_gray_next;
+            narrow_fraction <= narrow_fraction_next;
             ceiling_after_step <= LIMIT - $signed({8'd0, ki, 1'b0});
             floor_after_step <= -LIMIT + $signed({8'd0, ki, 1'b0});
             if (restart) begin
-                narrow_fraction <= 3'd0;
                 fraction <= 13'd0;
                 carry <= 4'sd0;
                 proportional_low <= 6'sd0;
@@ -128,7 +145,6 @@ module loop (
                 at_ceiling <= 1'b0;
                 at_floor <= 1'b0;
             end else if (moving) begin
-                narrow_fraction <= narrow_next[2:0];
                 {carry, fraction} <= 17'(fraction_sum);
                 proportional_low <= vote == 2'sd1 ? $signed({1'b0, kp[4:0]})
                                   : vote == -2'sd1 ? -$signed({1'b0, kp[4:0]}) : 6'sd0;

@@ -27,7 +27,8 @@ module word_logic (
     logic [3:0] early_high;
     logic [3:0] late_low;
     logic [3:0] late_high;
-    logic signed [1:0] vote;
+    logic signed [4:0] vote_low;
+    logic signed [4:0] vote_high;
     logic any_early;
     logic any_late;
     logic run;
@@ -76,11 +77,11 @@ module word_logic (
     bbpd detector (
         .clk(clk), .rst(rst), .word_load(word_load[1]), .word(word), .edge_word(edge_word),
         .early_low(early_low), .early_high(early_high), .late_low(late_low), .late_high(late_high),
-        .vote(vote), .any_early(any_early), .any_late(any_late), .early_total(early_total), .late_total(late_total)
+        .vote_low(vote_low), .vote_high(vote_high), .any_early(any_early), .any_late(any_late), .early_total(early_total), .late_total(late_total)
     );
 
     loop phase_loop (
-        .clk(clk), .rst(rst), .word_load(word_load[2]), .vote(vote),
+        .clk(clk), .rst(rst), .word_load(word_load[2]), .vote_low(vote_low), .vote_high(vote_high),
         .run(run && !start), .restart(restart || start), .kp(kp_held), .ki(ki_held),
         .edge_start(edge_start_held), .initial_code(initial_held),
         .code(data_binary), .edge_position(edge_position), .data_gray(data_code), .edge_gray(edge_code),

@@ -35,8 +35,10 @@ def expected(model):
 
 
 def present(dut, early, late, word_load, run=1, restart=0):
-    """Votes as the vote register holds them: the sign of early less late."""
-    dut.vote.value = ((early > late) - (late > early)) & 0x3
+    """Votes as the vote register holds them: early less late of each half word."""
+    low = max(-8, min(8, early - late))
+    dut.vote_low.value = low & 0x1F
+    dut.vote_high.value = (early - late - low) & 0x1F
     dut.word_load.value = word_load
     dut.run.value = run
     dut.restart.value = restart
