@@ -1,14 +1,16 @@
 module bbpd_votes;
 
     localparam int MAX_WORDS = 4096;
-    localparam int FLUSH_CYCLES = 8;
+    localparam int FLUSH_CYCLES = 16;
 
     logic clk = 1'b0;
     logic rst = 1'b1;
     logic [7:0] data = 8'd0;
     logic [7:0] edges = 8'd0;
-    logic [3:0] early;
-    logic [3:0] late;
+    logic [15:0] word;
+    logic [15:0] edge_word;
+    logic word_valid;
+    logic [4:0] word_load;
     logic [15:0] early_total;
     logic [15:0] late_total;
 
@@ -18,15 +20,33 @@ module bbpd_votes;
     int fields;
     int words;
     logic [7:0] data_word;
-    logic [7:0] edge_word;
+    logic [7:0] edge_word_in;
 
-    bbpd detector (
+    deser pairing (
         .clk(clk),
         .rst(rst),
         .data(data),
         .edges(edges),
-        .early_marks(early_marks),
-        .late_marks(late_marks),
+        .word(word),
+        .edge_word(edge_word),
+        .word_valid(word_valid),
+        .word_load(word_load)
+    );
+
+    bbpd detector (
+        .clk(clk),
+        .rst(rst),
+        .word_load(word_load[0]),
+        .word(word),
+        .edge_word(edge_word),
+        .early_low(),
+        .early_high(),
+        .late_low(),
+        .late_high(),
+        .vote_low(),
+        .vote_high(),
+        .any_early(),
+        .any_late(),
         .early_total(early_total),
         .late_total(late_total)
     );
@@ -48,7 +68,7 @@ module bbpd_votes;
         for (int line = 0; line <= MAX_WORDS; line++) begin
             if ($fgets(text, file) == 0)
                 break;
-            fields = $sscanf(text, "%b %b", data_word, edge_word);
+            fields = $sscanf(text, "%b %b", data_word, edge_word_in);
             if (text.len() != 18 || text[8] != " " || text[17] != "\n" || fields != 2)
                 $fatal(1, "unreadable word on line %0d of %s", line + 1, path);
             for (int column = 0; column < 17; column++) begin
@@ -58,14 +78,14 @@ module bbpd_votes;
             if (line == MAX_WORDS)
                 $fatal(1, "more than %0d words in %s", MAX_WORDS, path);
             data = data_word;
-            edges = edge_word;
+            edges = edge_word_in;
             @(negedge clk);
             words++;
         end
         $fclose(file);
 
-        // the counts and totals trail the words through the detector's registers, so words without a
-        // transition are clocked in until they are out
+        // the counts and totals trail the words through the pairing and the detector's registers, so words
+        // without a transition are clocked in until they are out
         data = {8{data[7]}};
         edges = {8{data[7]}};
         repeat (FLUSH_CYCLES) @(negedge clk);

@@ -504,7 +504,7 @@ def parse_votes(text, words):
 
 
 def count_votes(data, edges, workdir):
-    """Alexander votes of rtl/bbpd.sv over these words, summed, from an Icarus run."""
+    """Alexander votes of rtl/bbpd.sv behind rtl/deser.sv over these words, summed, from an Icarus run."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     words = workdir / "words.txt"
@@ -513,7 +513,8 @@ def count_votes(data, edges, workdir):
     log = workdir / "bbpd_votes.log"
     try:
         built = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(VOTE_TESTBENCH),
-                                str(ROOT / "rtl" / "bbpd.sv"), str(ROOT / "rtl" / "saturating_counter.sv")],
+                                str(ROOT / "rtl" / "deser.sv"), str(ROOT / "rtl" / "bbpd.sv"),
+                                str(ROOT / "rtl" / "saturating_counter.sv")],
                                capture_output=True, text=True)
         if built.returncode != 0:
             log.write_text(built.stdout + built.stderr)

@@ -20,30 +20,29 @@ module loop_direction;
     logic rst = 1'b1;
     logic restart = 1'b0;
     logic run = 1'b0;
-    logic [7:0] early_marks;
-    logic [7:0] late_marks;
     integer early;
     integer late;
+    logic signed [4:0] vote_low;
+    logic signed [4:0] vote_high;
     logic [5:0] data_code;
-    logic [5:0] edge_code;
-    logic [5:0] data_gray_next;
-    logic [5:0] edge_gray_next;
+    logic [5:0] edge_position;
+    logic [5:0] data_gray;
+    logic [5:0] edge_gray;
     logic [21:0] phase;
-    logic signed [15:0] integrator;
+    logic signed [16:0] integrator;
 
-    loop dut (.clk(clk), .rst(rst), .early_marks(early_marks), .late_marks(late_marks), .run(run),
-              .restart(restart), .kp(8'd128), .ki(8'd0), .offset(6'sd0), .edge_start(6'd48),
-              .initial_code(6'd32), .data_code(data_code), .edge_code(edge_code),
-              .data_gray_next(data_gray_next), .edge_gray_next(edge_gray_next), .phase(phase),
-              .integrator(integrator));
+    loop dut (.clk(clk), .rst(rst), .word_load(1'b1), .vote_low(vote_low), .vote_high(vote_high), .run(run),
+              .restart(restart), .kp(8'd128), .ki(8'd0), .edge_start(6'd48), .initial_code(6'd32),
+              .code(data_code), .edge_position(edge_position), .data_gray(data_gray), .edge_gray(edge_gray),
+              .phase(phase), .integrator(integrator));
 
     always #1 clk = ~clk;
 
     initial begin
         if (!$value$plusargs("early=%d", early) || !$value$plusargs("late=%d", late))
             $fatal(1, "no votes given");
-        early_marks = 8'((1 << early) - 1);
-        late_marks = 8'((1 << late) - 1);
+        vote_low = 5'(early - late);
+        vote_high = 5'sd0;
         @(negedge clk);
         rst = 1'b0;
         restart = 1'b1;

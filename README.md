@@ -257,10 +257,14 @@ folder (the signoff run's folder, or `build/flow` for `make flow`) and reads
 nothing that an earlier run left. Synthesis maps against the ss_100C_1v60
 Liberty, so that it sees the slow corner's depth, with ABC only in the Liberty
 mapping, a delay target of 2.5 ns (what a 4 ns cycle leaves after clock to Q,
-setup and uncertainty at ss) and no majority or four-way mux cells, which cost
-0.7 and 1.1 ns there. The SDC gives each slice's ck_word at 4 ns and the register
-clock at 8 ns, port delays against each clock's mean arrival, and the crossings
-bounded to 4 ns with hold cut. The register clock's reset reaches each slice's
+setup and uncertainty at ss, since synthesis folds the word-rate enable into the
+logic ahead of each flop, where it has one ck_word cycle) and no majority or
+four-way mux cells, which cost 0.7 and 1.1 ns there. The SDC gives each slice's
+ck_word at 4 ns, two ck_word cycles (setup 2, hold 1) among each slice's word
+register and the registers under `at_word`, which all load on word_load, the
+register clock at 8 ns, port delays against each clock's mean arrival, and the
+crossings bounded to 4 ns with hold cut, except the paths from a slice's counter
+copy to rdata, which change only on a capture and are bounded to 8 ns. The register clock's reset reaches each slice's
 reset synchroniser only on its set pins, and that crossing is not timed. The
 flow repairs at both corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin
 of 0.1 ns, after the clock tree for at most 50 passes and not again after global
@@ -273,8 +277,11 @@ its buffers with raw brackets, which the SPEF reader does not find, so
 `flow/timing.tcl` escapes those names before it reads the parasitics. The flow
 runs on 4 threads, and its bench holds one of the check's core tokens for each.
 It repairs antennas twice after global routing, the second
-time against a 30% margin (`flow/post_grt.tcl`), and once after detailed
-routing. The nets
+time against a 30% margin (`flow/post_grt.tcl`), and after detailed routing as
+often as the flow does by default. The SDC picks the word-rate registers by
+name and stops the flow on one whose name shows no enable, or on a slice where
+it finds none, so that no register is timed at 8 ns that changes every 4 ns. The
+bench prints the synthesised flop count (`flop_count`). The nets
 still over the antenna ratios are printed as `antenna_violations` and held by
 the project row `flow_antennas`. `doc/plots/logic_routed.png` (made by
 `klayout -zz -r flow/plot.py` from a `make flow` build) shows the routed layout.
