@@ -26,7 +26,6 @@ module loop (
 
     // narrow phase: the code and the three fraction bits that kp[7:5] reaches
     logic [2:0] narrow_fraction;
-    logic signed [3:0] carry_next;
     logic signed [4:0] step_up;
     logic signed [4:0] step_down;
     logic [8:0] narrow_up;
@@ -77,6 +76,8 @@ module loop (
     // are formed beside one another, each with its Gray code and the hold or restart folded in, and the vote
     // selects last in a module of its own, which synthesis keeps, so that it cannot move the vote ahead of the
     // adds.
+    assign step_up = $signed({2'd0, kp[7:5]}) + 5'(carry);
+    assign step_down = 5'(carry) - $signed({2'd0, kp[7:5]});
     assign narrow_up = {code, narrow_fraction} + 9'(step_up);
     assign narrow_down = {code, narrow_fraction} + 9'(step_down);
     assign narrow_tie = {code, narrow_fraction} + 9'(carry);
@@ -91,8 +92,7 @@ module loop (
     vote_select select (.vote(vote), .if_up(if_up), .if_down(if_down), .if_tie(if_tie), .chosen(chosen));
     assign {data_gray_next, edge_gray_next, code_next, narrow_fraction_next, edge_next} = chosen;
 
-    // wide fraction, whose carry also forms the next update's steps, so that no add comes ahead of the narrow one
-    assign carry_next = restart ? 4'sd0 : moving ? fraction_sum[16:13] : carry;
+    // wide fraction
     assign fraction_sum = $signed({5'd0, fraction}) + 18'(integrator) + 18'($signed({proportional_low, 8'd0}));
 
     // integrator
@@ -121,8 +121,6 @@ module loop (
             fraction <= 13'd0;
             carry <= 4'sd0;
             proportional_low <= 6'sd0;
-            step_up <= 5'sd0;
-            step_down <= 5'sd0;
             vote_held <= 2'sd0;
             integrator <= 17'sd0;
             at_ceiling <= 1'b0;
@@ -136,8 +134,6 @@ module loop (
             data_gray <= data_gray_next;
             edge_gray <= edge_gray_next;
             narrow_fraction <= narrow_fraction_next;
-            step_up <= 5'(carry_next) + $signed({2'd0, kp[7:5]});
-            step_down <= 5'(carry_next) - $signed({2'd0, kp[7:5]});
             ceiling_after_step <= LIMIT - $signed({8'd0, ki, 1'b0});
             floor_after_step <= -LIMIT + $signed({8'd0, ki, 1'b0});
             if (restart) begin

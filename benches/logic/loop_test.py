@@ -59,7 +59,7 @@ async def reset(dut, kp, ki, offset, initial_code):
 async def latency(dut):
     """ck_word cycles from votes presented on a word_load cycle to the first cycle whose code has moved."""
     await reset(dut, 255, 0, 0, 0)
-    present(dut, 0, 0, 1, restart=1)
+    present(dut, 0, 0, 1)
     await FallingEdge(dut.clk)
     present(dut, 0, 0, 0)
     await FallingEdge(dut.clk)
@@ -93,8 +93,7 @@ async def loop_against_model(dut):
             early = sum(generator.random() < bias for _ in range(count))
             late = count - early
             run = generator.random() > 0.05
-            # a slice enters its loop through SETTLE, whose restart also forms the steps from kp
-            restart = generator.random() < 0.01 or word == 0
+            restart = generator.random() < 0.01
 
             # the word_load cycle, then the cycle between words, in which every register must hold
             for word_load in (1, 0):
