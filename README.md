@@ -372,20 +372,24 @@ copy and the PRBS7 generator, which hands the transmitter 8 bits every ck_word,
 run on every ck_word cycle.
 
 The votes are taken over the 16 bits of a word and its boundary with the word
-before, and each half word's early and late counts are registered on the next
-word_load. The loop then moves on the sign of the two halves' sum. A narrow
-phase (the 6 code bits and the three fraction bits that kp[7:5] reaches) takes
-the proportional step and the pending integral carry in one short add, formed
-for both signs and a tie beside the vote compare so that the vote selects last.
-The edge code has its own narrow accumulator with the same step. kp[4:0] and the
-integrator add into a 13-bit fraction below the narrow phase, whose carry enters
-the narrow phase a word later. The integrator is 17 bits of 2^-16 code a word,
-clamped at ±33,554 (±1000 ppm at 16 bits a word), and takes each vote a word
-after the phase. The code pins load from the update's next value. A word's
-votes therefore first move the codes for the word three words later (L = 3 in
-the convention of `model/loop.py`, which follows the RTL cycle for cycle). The
-proportional step is 0.5 code and the integral step per update four times that
-of a loop updating every ck_word, so its gain per unit time is the same.
+before, and each half word's early and late counts and its early less late are
+registered on the next word_load. The loop then moves on the sign of the two
+halves' sum. A narrow phase (the 6 code bits and the three fraction bits that
+kp[7:5] reaches) takes the proportional step and the pending integral carry in
+one short add. The next codes for
+both signs and a tie are formed beside one another, each with its Gray code, and
+the vote selects last, in a module that synthesis keeps. The edge code has its
+own narrow accumulator with the same step. kp[4:0] and the integrator add into a
+13-bit fraction below the narrow phase, whose carry enters the narrow phase a
+word later. The integrator is 17 bits of 2^-16 code a word, clamped at ±33,554
+(±1000 ppm at 16 bits a word), and takes each vote a word after the phase. The
+code pins load from the update's next value. A word's votes therefore first move
+the codes for the word three words later (L = 3 in the convention of
+`model/loop.py`, which follows the RTL cycle for cycle). The proportional step is
+0.5 code and the integral step per update four times that of a loop updating
+every ck_word, so its gain per unit time is the same. word_load reaches some 300
+flops a slice within one ck_word cycle, so five copies of the pairing's toggle
+drive it, one for each block.
 
 Training runs through SETTLE (64 words), ACQUIRE (left only after both early
 and late votes, 1024-word time-out), CHECK (128-word windows with no checker
