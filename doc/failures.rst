@@ -1173,7 +1173,23 @@ through the 16-bit saturating add of the vote totals, since synthesis folds an
 enable into the logic ahead of the flop, and the enable has one ck_word cycle
 where the add has two. Fix: the counters add six bits a word and hand the carry
 to the upper ten bits a word later, as the counters of the loop that updated
-every ck_word did.
+every ck_word did. The next build still missed by 0.387 ns after the clock tree:
+one word_load flop drove some 300 flops a slice, through 1.2 ns of clock to Q
+and three buffers. Fix: five copies of the pairing's toggle drive the enable, one
+for each block, kept apart in synthesis. That build missed by 0.182 ns, on the
+registered vote sign, whose popcount and compare took 7.4 ns of the first word
+cycle, and on the code pins, where synthesis had again put the registered vote
+ahead of the narrow adds (6.3 ns).
+
+Fix, fifth build: the vote register holds each half word's early less late, the
+sign of their sum is taken in the second word cycle, and the vote selects among
+the next codes for both signs and a tie last, in a module that synthesis keeps
+(``vote_select``). It missed by 0.174 ns after the clock tree, now on the narrow
+add behind kp[7:5] plus the pending carry. A sixth build registered those steps
+with the carry, which moved the add onto the wide fraction's path and missed by
+0.274 ns, so it was reverted. The figures of this note are the flow's own after
+its repair following the clock tree, from builds outside CI; the routed figure is
+in the README.
 
 Held vote recoded as a state machine
 ------------------------------------
@@ -1184,3 +1200,12 @@ a state machine with word_load folded into its next state, so its flops carried
 no enable in their names, and the constraints refuse a word-rate register
 without one. Fix: the held vote and the registered vote sign are kept out of the
 recoding (``fsm_encoding = "none"``).
+
+Integrator read from two captures
+---------------------------------
+
+In the clean-clone CI run of commit 9495b5b the logic bench's register case read
+one slice's integrator as 65,488: the case read the low field and the high field
+(bit 16, sign-extended) each through a capture of its own, and the integrator
+crossed zero between them. Fix: both fields are read from one capture. The case
+then passed on that run's own fitted parameters, outside CI.

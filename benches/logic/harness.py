@@ -202,9 +202,9 @@ class Harness:
         return await self.read(SLICE_BASE + 8 * index + field)
 
     async def read_integrator(self, index):
-        """The 17-bit integrator from its low field and its sign-extended high field."""
+        """The 17-bit integrator from its low field and its sign-extended high field, both of one capture."""
         low = await self.read_slice(index, INTEGRATOR)
-        high = await self.read_slice(index, INTEGRATOR_HIGH)
+        high = await self.read_held(index, INTEGRATOR_HIGH)
         value = (high << 16) | low
         return value - (1 << 32) if value & (1 << 31) else value
 
