@@ -287,24 +287,22 @@ the project row `flow_antennas`. `doc/plots/logic_routed.png` (made by
 `klayout -zz -r flow/plot.py` from a `make flow` build) shows the routed layout.
 The flow's `make lvs` fails as installed and is not run.
 
-| figure | limit | clean-clone CI run of commit 2daad00 |
+| figure | limit | clean-clone CI run of commit 9495b5b |
 | --- | --- | --- |
-| setup slack, ss_100C_1v60, 5% derate | ≥ 0 | −1.455 ns |
-| hold slack, ss_100C_1v60 | ≥ 0 | +0.281 ns |
-| setup slack, ff_n40C_1v95 | ≥ 0 | +1.517 ns |
-| hold slack, ff_n40C_1v95 | ≥ 0 | +0.121 ns |
+| setup slack, ss_100C_1v60, 5% derate | ≥ 0 | −0.268 ns |
+| hold slack, ss_100C_1v60 | ≥ 0 | +0.340 ns |
+| setup slack, ff_n40C_1v95 | ≥ 0 | +1.934 ns |
+| hold slack, ff_n40C_1v95 | ≥ 0 | +0.104 ns |
 | routing violations | 0 | 0 |
-| nets over the antenna ratios | 0 (project row) | 2 |
-| wall, CPU | 15 min (budget) | 58.4 min, 10,286 CPU s on 4 threads |
+| nets over the antenna ratios | 0 (project row) | 0 |
+| flops | | 4,815 |
+| wall, CPU | 15 min (budget) | 61.7 min, 10,774 CPU s on 4 threads |
 
-The build of the work tree of commit 2d4f572 outside CI, with the same flow
-settings on 8 threads, gave the same slacks and antenna count. The ss paths
-still over are the integrator and its clamp flags, the code and edge neighbours
-ahead of the select, and the sampled votes into the held halves (pending
-`flow_setup_slow`). Pin access runs in global routing, in detailed routing and
-again after the antenna repair, about 24 CPU minutes and 6 minutes of wall time
-on 4 threads each time at this instance count (52,150 instances with fill and
-taps), which keeps the build far from 15 minutes.
+With the loop updating every ck_word the routed logic missed setup at ss by
+1.455 ns with 6,303 flops (clean-clone CI run of commit 2daad00). The ss paths
+still over run through the narrow add behind kp[7:5] and the pending carry into
+the code pins (pending `flow_setup_slow`). The build's time is mostly detailed
+routing and the antenna repairs that follow it, each of which repeats pin access.
 
 ## Release reading
 
