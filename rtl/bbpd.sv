@@ -26,6 +26,10 @@ module bbpd (
     logic [15:0] changed;
     logic [15:0] early_marks;
     logic [15:0] late_marks;
+    logic [3:0] early_low_count;
+    logic [3:0] early_high_count;
+    logic [3:0] late_low_count;
+    logic [3:0] late_high_count;
 
     // alexander votes, the first one across the boundary with the word before
     assign stream = {word, previous_data};
@@ -33,6 +37,12 @@ module bbpd (
     assign changed = (stream[16:1] ^ stream[15:0]) & {15'h7FFF, previous_valid};
     assign early_marks = changed & ~(samples ^ stream[15:0]);
     assign late_marks = changed & (samples ^ stream[15:0]);
+
+    // half-word counts
+    assign early_low_count = ones(early_marks[7:0]);
+    assign early_high_count = ones(early_marks[15:8]);
+    assign late_low_count = ones(late_marks[7:0]);
+    assign late_high_count = ones(late_marks[15:8]);
 
     // The word register holds its reset value on the first load after reset, so the boundary vote waits for
     // the second word that it holds.
@@ -53,12 +63,12 @@ module bbpd (
             previous_valid <= word_seen;
             previous_data <= word[15];
             previous_edge <= edge_word[15];
-            early_low <= ones(early_marks[7:0]);
-            early_high <= ones(early_marks[15:8]);
-            late_low <= ones(late_marks[7:0]);
-            late_high <= ones(late_marks[15:8]);
-            vote_low <= $signed({1'b0, ones(early_marks[7:0])}) - $signed({1'b0, ones(late_marks[7:0])});
-            vote_high <= $signed({1'b0, ones(early_marks[15:8])}) - $signed({1'b0, ones(late_marks[15:8])});
+            early_low <= early_low_count;
+            early_high <= early_high_count;
+            late_low <= late_low_count;
+            late_high <= late_high_count;
+            vote_low <= $signed({1'b0, early_low_count}) - $signed({1'b0, late_low_count});
+            vote_high <= $signed({1'b0, early_high_count}) - $signed({1'b0, late_high_count});
         end
     end
 
