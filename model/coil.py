@@ -42,7 +42,7 @@ BANK_PITCH_UM = 250.0
 R_REFERENCE_HZ = 3e9
 TARGET_Q = 0.7
 
-# bridge drain junctions on each transmit coil end, an estimate until the bridge is sized
+# bridge drain junctions on each transmit coil end, an estimate
 BRIDGE_LOAD = 80e-15
 
 
