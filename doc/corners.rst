@@ -14,6 +14,11 @@ specification's ranges allow:
      - supply (V)
      - temperature (°C)
      - resistors and capacitors
+   * - tt_cold
+     - tt
+     - 1.71
+     - −40
+     - nominal
    * - ss_cold
      - ss
      - 1.71
@@ -44,6 +49,11 @@ specification's ranges allow:
      - 1.80
      - 25
      - nominal
+
+tt_cold was added for the front end alone. The front-end configuration
+(``signoff/front_end.toml``) runs the comparator's static trip points and PRBS7
+through one front end at tt_cold and ss_cold, where the comparator's static
+hysteresis was found to collapse. No block bench below was run at tt_cold.
 
 These corners are defined in ``thocs/spice.py`` (``CROSSED``) and are run by
 setting ``CORNER`` before a block bench, for example

@@ -27,6 +27,7 @@ def rescap(value):
 
 # crossings of the specification's ranges, run outside signoff
 CROSSED = {
+    "tt_cold": {"process": "tt", "vdd": 1.71, "temp": -40, "res": "nom", "cap": "nom"},
     "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
     "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
