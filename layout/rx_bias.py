@@ -1,5 +1,6 @@
 import draw
-from draw import LAYERS, bar, box, label, li, met1, poly_contact, snap, square, strip, tap_rail, track, via1, via2
+from draw import LAYERS, bar, box, label, li, mcon, met1, poly_contact, snap, square, strip, tap_rail, track
+from draw import via1, via2
 
 EDGE = 18.1
 PLATE = 34.0
@@ -18,8 +19,8 @@ def pitch_positions(start, stop, pitch, half):
 
 
 # rows, bottom to top
-# nmos strips are aligned at their tops and pmos strips at their bottoms, so that one gate bar on each side
-# of the ct rail reaches every finger
+# nmos strips are aligned at their tops and pmos strips at their bottoms, so that the gate bars beside the
+# ct rail reach every finger
 bottom_tap = 0.0
 nmos_top = 5.0
 nmos_bar = nmos_top + 0.14
@@ -27,7 +28,7 @@ rail = 5.95
 well_edge = 6.0
 pmos_bar = 6.45
 pmos_bottom = pmos_bar + 0.455
-pmos_top = pmos_bottom + 4.5
+pmos_top = pmos_bottom + 5.5
 top_tap = pmos_top + 0.45
 tail_y = nmos_top - 0.75
 head_y = pmos_bottom + 1.55
@@ -40,43 +41,57 @@ box("nsdm", -EDGE + 0.075, bottom_tap + 0.535, EDGE - 0.075, well_edge)
 box("psdm", -EDGE + 0.075, well_edge, EDGE - 0.075, top_tap - 0.125)
 box("nwell", -EDGE, well_edge, EDGE, top_tap + 0.59)
 
-# nmos: xmn, xmnd, xmln, xmt
-widths = {"xmn": 4.0, "xmnd": 1.0, "xmln": 1.5, "xmt": 2.25, "xmp": 4.0, "xmpd": 1.0, "xmlp": 3.0, "xmh": 4.5}
+# nmos: xmn, xmnd, xmln, then xmt and xmnref on one strip around their vss column
+widths = {"xmn": 4.0, "xmnd": 0.7, "xmln": 3.0, "xmt": 2.5, "xmp": 4.0, "xmpd": 0.7, "xmlp": 5.5, "xmh": 2.0}
 nmos, gates, left = {}, [], ROW_START
-for name, lengths in (("xmn", [0.3] * 4), ("xmnd", [0.3] * 4), ("xmln", [0.15] * 4), ("xmt", [0.15] * 2)):
+for name, lengths in (("xmn", [0.3] * 4), ("xmnd", [0.3] * 4), ("xmln", [0.3] * 4), ("xmt", [0.5] * 2)):
     nmos[name], fingers = strip(left, nmos_top - widths[name], widths[name], lengths)
     gates += fingers
     left = nmos[name][-1] + 0.825
+box("lvtn", nmos["xmt"][0] - 0.425, nmos_top - widths["xmt"] - 0.3, nmos["xmt"][-1] + 0.425, nmos_top + 0.3)
 bar(gates, nmos_bar, nmos_top)
 for name in ("xmn", "xmnd", "xmln"):
     for x in nmos[name][1::2]:
         poly_contact(x, nmos_bar + 0.135)
         li(x, nmos_top - 0.3, rail)
-for name in ("xmn", "xmnd", "xmt"):
+for name in ("xmn", "xmnd"):
     for x in nmos[name][::2]:
         li(x, bottom_tap + 0.2, nmos_top - widths[name] + 0.3)
-track(tail_y, nmos["xmln"][::2] + nmos["xmt"][1:2])
+li(nmos["xmt"][1], bottom_tap + 0.2, nmos_top - widths["xmt"] + 0.3)
+track(tail_y, nmos["xmln"][::2] + nmos["xmt"][:1])
 
-# pmos: xmp, xmpd, xmlp, xmh
+# pmos: xmp, xmpd, xmlp, then xmh and xmpm on one strip around their vdd column
 # each pmos has its own lvtn box, 0.6 um from the next one, so that any of them can be drawn as a standard
 # device without breaking the lvtn spacing of its neighbours
-pmos, gates, left = {}, [], ROW_START
+pmos, gates, left = {}, {}, ROW_START
 for name, lengths in (("xmp", [0.35] * 4), ("xmpd", [0.35] * 4), ("xmlp", [0.35] * 4), ("xmh", [0.35] * 2)):
-    pmos[name], fingers = strip(left, pmos_bottom, widths[name], lengths)
-    gates += fingers
+    pmos[name], gates[name] = strip(left, pmos_bottom, widths[name], lengths)
     left = pmos[name][-1] + 1.325
 for name in ("xmp", "xmpd", "xmlp", "xmh"):
     top = pmos_bottom + widths[name] + 0.3
     box("lvtn", pmos[name][0] - 0.425, pmos_bottom - 0.3, pmos[name][-1] + 0.425, top)
-bar(gates, pmos_bar, pmos_bottom)
+bar(gates["xmp"] + gates["xmpd"] + gates["xmlp"], pmos_bar, pmos_bottom)
+bar(gates["xmh"], pmos_bar, pmos_bottom, reach=pmos["xmh"][2])
 for name in ("xmp", "xmpd", "xmlp"):
     for x in pmos[name][1::2]:
         poly_contact(x, pmos_bar + 0.135)
         li(x, rail, pmos_bottom + 0.3)
-for name in ("xmp", "xmpd", "xmh"):
+poly_contact(pmos["xmh"][2], pmos_bar + 0.135)
+li(pmos["xmh"][2], pmos_bar + 0.135, pmos_bottom + 0.3)
+for name in ("xmp", "xmpd"):
     for x in pmos[name][::2]:
         li(x, pmos_bottom + widths[name] - 0.3, top_tap + 0.2)
-track(head_y, pmos["xmlp"][::2] + pmos["xmh"][1:2])
+li(pmos["xmh"][1], pmos_bottom + widths["xmh"] - 0.3, top_tap + 0.2)
+track(head_y, pmos["xmlp"][::2] + pmos["xmh"][:1])
+
+# pbias, over the ct rail in met2
+drain, mirror = nmos["xmt"][2], pmos["xmh"][2]
+low, high = nmos_top - 0.4, pmos_bottom + 1.0
+for x, y in ((drain, low), (mirror, high)):
+    mcon(x, y)
+    via1(x, y)
+box("met2", drain - 0.07, low, drain + 0.07, high + 0.07)
+box("met2", drain - 0.07, high - 0.07, mirror, high + 0.07)
 
 # ct rail
 stack_x = 17.75

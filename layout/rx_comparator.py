@@ -6,6 +6,7 @@ EDGE = 5.2
 NODE = 1.95
 INPUT = 2.55
 BIAS = -4.58
+PBIAS = 4.58
 
 cell = draw.begin("rx_comparator", EDGE)
 
@@ -17,11 +18,11 @@ cell = draw.begin("rx_comparator", EDGE)
 bottom_tap = 0.0
 starve_n_bar = bottom_tap + 0.61
 starve_n_y = starve_n_bar + 0.41
-latch_n_bar = starve_n_y + 2.59
+latch_n_bar = starve_n_y + 2.84
 latch_n_y = latch_n_bar + 0.61
-diode_n_bar = latch_n_y + 1.84
+diode_n_bar = latch_n_y + 3.34
 diode_n_y = diode_n_bar + 0.61
-diode_n_top_bar = diode_n_y + 1.14
+diode_n_top_bar = diode_n_y + 0.84
 input_n_bar = diode_n_top_bar + 0.48
 input_n_y = input_n_bar + 0.61
 input_n_top_bar = input_n_y + 4.34
@@ -33,11 +34,11 @@ input_p_y = input_p_bar + 0.61
 input_p_top_bar = input_p_y + 4.34
 diode_p_bar = input_p_top_bar + 0.48
 diode_p_y = diode_p_bar + 0.455
-diode_p_top_bar = diode_p_y + 1.34
+diode_p_top_bar = diode_p_y + 1.04
 latch_p_y = diode_p_top_bar + 0.61
-latch_p_top_bar = latch_p_y + 3.34
+latch_p_top_bar = latch_p_y + 5.84
 starve_p_y = latch_p_top_bar + 0.61
-starve_p_bar = starve_p_y + 4.685
+starve_p_bar = starve_p_y + 2.185
 top_tap = starve_p_bar + 0.47
 
 # taps, wells and implants
@@ -49,48 +50,48 @@ tap_rail(top_tap, "n")
 box("nsdm", -EDGE + 0.075, bottom_tap + 0.535, EDGE - 0.075, pwell_tap - 0.125)
 box("psdm", -EDGE + 0.075, nwell_tap + 0.535, EDGE - 0.075, top_tap - 0.125)
 box("nwell", -EDGE, well_edge, EDGE, top_tap + 0.59)
-box("lvtn", -3.775, input_p_y - 0.3, 3.775, starve_p_y + 4.8)
+box("lvtn", -3.775, input_p_y - 0.3, 3.775, starve_p_y + 2.3)
 met1(-EDGE, bottom_tap + 0.05, -EDGE + 0.3, pwell_tap + 0.36)
 met1(EDGE - 0.3, bottom_tap + 0.05, EDGE, pwell_tap + 0.36)
 met1(-EDGE, nwell_tap + 0.05, -EDGE + 0.3, top_tap + 0.36)
 met1(EDGE - 0.3, nwell_tap + 0.05, EDGE, top_tap + 0.36)
 
-# starving and bias nmos
-# xmt drains sit under the latch's two source columns, which meet only in the met1 strap
-columns, gates = strip(-0.705, starve_n_y, 2.25, [0.15] * 2, [0.43], 0.34)
+# starving sources and bias nmos
+# xmt and xmnref share their vss column, and the latch's two source columns meet in a met1 strap above
+columns, gates = strip(-0.705, starve_n_y, 2.5, [0.5] * 2)
+box("lvtn", columns[0] - 0.425, starve_n_y - 0.3, columns[2] + 0.425, starve_n_y + 2.8)
 replica_columns, replica_gates = strip(-2.0, starve_n_y, 1.0, [0.15])
 bar(replica_gates + gates, starve_n_bar, starve_n_y)
 poly_contact(replica_columns[1], starve_n_bar + 0.135)
 li(replica_columns[1], starve_n_bar + 0.135, starve_n_y + 0.3)
 li(replica_columns[0], bottom_tap + 0.2, starve_n_y + 0.3)
 li(columns[1], bottom_tap + 0.2, starve_n_y + 0.3)
-track(starve_n_y + 1.1, columns[::2])
 track(starve_n_y + 0.5, replica_columns[1:], BIAS)
+track(starve_n_y + 0.5, columns[2:], PBIAS)
 
 # latch nmos, xmna outer
-# 0.43 um columns keep the 0.58 um pitch of the diode and input rows, so the drains run up in li
-columns, gates = strip(-1.285, latch_n_y, 1.5, [0.15] * 4, [0.43] * 3, 0.34)
+columns, gates = strip(-1.285, latch_n_y, 3.0, [0.3] * 4)
 latch_inner = gates[1:3]
 bar(gates[::3], latch_n_bar, latch_n_y)
 poly_contact(columns[2], latch_n_bar + 0.135)
 li(columns[2], latch_n_bar + 0.135, latch_n_y + 0.3)
-for x in columns[1::2]:
-    li(x, starve_n_y + 2.0, latch_n_y + 0.3)
+li(columns[1], starve_n_y + 2.3, latch_n_y + 0.3)
+track(latch_n_y + 1.5, columns[1::2])
 for x in columns[::2]:
-    li(x, latch_n_y + 1.2, diode_n_y + 0.2)
+    li(x, latch_n_y + 2.7, diode_n_y + 0.2)
 
 # diode nmos, xmndl outer
 # drain columns land on a gate bar of their own net through a poly contact, which ties the diodes and the
 # latch gates without metal
-columns, gates = strip(-1.285, diode_n_y, 1.0, [0.3] * 4)
+columns, gates = strip(-1.285, diode_n_y, 0.7, [0.3] * 4)
 bar(gates[::3], diode_n_bar, diode_n_y)
-bar(latch_inner, diode_n_bar, latch_n_y + 1.5)
-bar(gates[1:3], diode_n_top_bar, diode_n_y + 1.0)
+bar(latch_inner, diode_n_bar, latch_n_y + 3.0)
+bar(gates[1:3], diode_n_top_bar, diode_n_y + 0.7)
 for x in columns[::4]:
     poly_contact(x, diode_n_bar + 0.135)
 poly_contact(columns[2], diode_n_top_bar + 0.135)
 for x in columns:
-    li(x, diode_n_y + 0.8, input_n_y + 0.2)
+    li(x, diode_n_y + 0.5, input_n_y + 0.2)
 
 # input nmos, xmnl outer
 columns, gates = strip(-1.285, input_n_y, 4.0, [0.3] * 4)
@@ -115,36 +116,39 @@ for x, y, end in ((-1.635, input_p_bar + 0.135, -INPUT), (1.635, input_p_top_bar
     gate_to_vertical(x, y, end)
 
 # diode pmos, xmpdr outer
-columns, gates = strip(-1.385, diode_p_y, 1.0, [0.35] * 4)
+columns, gates = strip(-1.385, diode_p_y, 0.7, [0.35] * 4)
 bar(gates[1:3], diode_p_bar, diode_p_y)
-bar(gates[::3], diode_p_top_bar, diode_p_y + 1.0)
+bar(gates[::3], diode_p_top_bar, diode_p_y + 0.7)
 poly_contact(columns[2], diode_p_bar + 0.135)
 for x in columns[::4]:
     poly_contact(x, diode_p_top_bar + 0.135)
 for x in columns:
     li(x, input_p_y + 3.8, diode_p_y + 0.2)
 for x in columns[::2]:
-    li(x, diode_p_y + 0.8, latch_p_y + 0.2)
+    li(x, diode_p_y + 0.5, latch_p_y + 0.2)
 
 # latch pmos, xmlb outer
-columns, gates = strip(-1.385, latch_p_y, 3.0, [0.35] * 4)
+columns, gates = strip(-1.385, latch_p_y, 5.5, [0.35] * 4)
 bar(gates[1:3], diode_p_top_bar, latch_p_y)
-bar(gates[::3], latch_p_top_bar, latch_p_y + 3.0)
+bar(gates[::3], latch_p_top_bar, latch_p_y + 5.5)
 poly_contact(columns[2], latch_p_top_bar + 0.135)
-li(columns[2], latch_p_y + 2.8, latch_p_top_bar + 0.135)
-for x in columns[1::2]:
-    li(x, latch_p_y + 2.8, starve_p_y + 0.2)
+li(columns[2], latch_p_y + 5.3, latch_p_top_bar + 0.135)
+li(columns[1], latch_p_y + 5.3, starve_p_y + 0.2)
+track(latch_p_y + 2.75, columns[1::2])
 
-# head and bias pmos
-columns, gates = strip(-0.755, starve_p_y, 4.5, [0.35] * 2)
-replica_columns, replica_gates = strip(-2.4, starve_p_y + 2.5, 2.0, [0.35])
-bar(replica_gates + gates, starve_p_bar, starve_p_y + 4.5)
-poly_contact(replica_columns[1], starve_p_bar + 0.135)
-li(replica_columns[1], starve_p_y + 4.3, starve_p_bar + 0.135)
-li(replica_columns[0], starve_p_y + 4.3, top_tap + 0.2)
-li(columns[1], starve_p_y + 4.3, top_tap + 0.2)
-track(starve_p_y + 2.0, columns[::2])
-track(starve_p_y + 3.5, replica_columns[1:], BIAS)
+# head, mirror and bias pmos
+# xmh and xmpd share their vdd column, and xmh drains into the head column that runs up from the latch
+columns, gates = strip(-0.755, starve_p_y, 2.0, [0.35] * 2)
+replica_columns, replica_gates = strip(-2.4, starve_p_y, 2.0, [0.35])
+bar(gates, starve_p_bar, starve_p_y + 2.0, reach=columns[2])
+bar(replica_gates, starve_p_bar, starve_p_y + 2.0, reach=replica_columns[1])
+for x in (columns[2], replica_columns[1]):
+    poly_contact(x, starve_p_bar + 0.135)
+    li(x, starve_p_y + 1.8, starve_p_bar + 0.135)
+for x in (columns[1], replica_columns[0]):
+    li(x, starve_p_y + 1.8, top_tap + 0.2)
+track(starve_p_y + 1.0, columns[2:], PBIAS)
+track(starve_p_y + 1.0, replica_columns[1:], BIAS)
 
 
 # buffers
@@ -195,7 +199,8 @@ met2(-NODE, input_n_y + 0.68, -NODE, input_p_y + 3.475)
 met2(NODE, input_n_y + 0.68, NODE, input_p_y + 3.475)
 met2(-INPUT, input_n_bar + 0.135, -INPUT, input_p_bar + 0.135)
 met2(INPUT, input_n_top_bar + 0.135, INPUT, input_p_top_bar + 0.135)
-met2(BIAS, starve_n_y + 0.5, BIAS, starve_p_y + 3.5)
+met2(BIAS, starve_n_y + 0.5, BIAS, starve_p_y + 1.0)
+met2(PBIAS, starve_n_y + 0.5, PBIAS, starve_p_y + 1.0)
 
 # bias cap
 plate = (-4.0, bottom_tap, 4.0, bottom_tap + 8.0)
