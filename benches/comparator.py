@@ -38,6 +38,10 @@ SMALL_TARGET = 0.022
 PULSE_EDGE = 80e-12
 PULSE_FLAT = 150e-12
 
+# quiet train, alternating small pulses with no larger pulse among them
+QUIET_PULSES = 16
+QUIET_TARGET = 0.020
+
 # amplitude search
 SEARCH_LEVELS = np.arange(20.0, 110.1, 5.0) * 1e-3
 SEARCH_PRESET = 0.2
@@ -140,6 +144,22 @@ def search_plan(levels):
             signs += [-sign, sign]
             targets += [SEARCH_PRESET, level]
     return np.array(times), kinds, np.array(signs), np.array(targets)
+
+
+def quiet_plan(count):
+    """Alternating pulses one pitch apart, the first positive, with no preset ahead of them."""
+    index = np.arange(count)
+    return PULSE_FIRST + PULSE_PITCH * index, np.where(index % 2 == 0, 1, -1)
+
+
+def quiet_toggles(times, edges, directions):
+    """Toggles in the window of each pulse of the train, the first pulse's apart.
+
+    The run starts from the balanced operating point, so the first pulse may set the comparator's state.
+    """
+    counts = [toggles_in(edges, directions, centre - 0.3 * PULSE_PITCH, centre + 0.7 * PULSE_PITCH).size
+              for centre in times]
+    return counts[0], sum(counts[1:])
 
 
 def run_train(corner, workdir, coils, figures, times, signs, steps, name, divisor):
@@ -254,6 +274,19 @@ def search_bench(corner, workdir, coils, figures, peak_per_step, divisor):
     before = waves.sample_bits(data["time"], data["v(out)"], corner["vdd"], times[trials] - 0.3 * PULSE_PITCH)
     edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
     return search_results(times, kinds, signs, pulses, edges, directions, before)
+
+
+def quiet_bench(corner, workdir, coils, figures, peak_per_step, divisor):
+    times, signs = quiet_plan(QUIET_PULSES)
+    steps = np.full(times.size, QUIET_TARGET / peak_per_step)
+    data, pulses, _ = run_train(corner, workdir, coils, figures, times, signs, steps, "comparator_quiet", divisor)
+    edges, directions = waves.digital_edges(data["time"], data["v(out)"], corner["vdd"])
+    first, later = quiet_toggles(times, edges, directions)
+    return {
+        "quiet_peak_mv": max(abs(figure["peak"]) for figure in pulses) * 1e3,
+        "quiet_first_toggles": first,
+        "quiet_later_toggles": later,
+    }
 
 
 def pulse_bench(corner, workdir, coils, figures, divisor):
@@ -465,6 +498,8 @@ def main():
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--pulses-only", action="store_true",
                         help="only the 32 + 32 pulse train, with its wrong toggles summed")
+    parser.add_argument("--quiet-train", action="store_true",
+                        help="also 16 alternating pulses of 20 mV with no larger pulse among them")
     parser.add_argument("--half-step", action="store_true",
                         help="every deck at half its time step and stimulus grid, to check the step")
     arguments = parser.parse_args()
@@ -495,6 +530,8 @@ def run(arguments, wall, load):
         results["wrong_toggles"] = counted["missed_pulses"] + counted["false_toggles"]
         if not arguments.pulses_only:
             results.update(link_bench(corner, workdir, coils, figures, divisor))
+        if arguments.quiet_train:
+            results.update(quiet_bench(corner, workdir, coils, figures, peak_per_step, divisor))
     except ValueError as error:
         raise spice.SimulationError(f"comparator waveform: {error}") from error
 

@@ -320,3 +320,24 @@ def test_half_height_centre_of_a_skewed_pulse():
     assert centre == pytest.approx((0.95e-9 + 1.15e-9) / 2, abs=0.5 * PS)
     with pytest.raises(ValueError, match="half-height"):
         comparator.half_height_centre(t, np.where(t < 1e-9, -0.1, v), 1.0e-9, -0.1)
+
+
+def test_quiet_plan_alternates_one_pitch_apart():
+    times, signs = comparator.quiet_plan(4)
+    assert np.allclose(np.diff(times), comparator.PULSE_PITCH)
+    assert times[0] == comparator.PULSE_FIRST
+    assert list(signs) == [1, -1, 1, -1]
+
+
+def test_quiet_toggles_keep_the_first_pulse_apart():
+    times, _ = comparator.quiet_plan(4)
+    edges = np.array([times[0] + 0.3e-9, times[2] + 0.2e-9, times[2] + 0.4e-9])
+    directions = np.array([1, -1, 1])
+    assert comparator.quiet_toggles(times, edges, directions) == (1, 2)
+    # a late toggle of the first pulse counts against the second
+    assert comparator.quiet_toggles(times, np.array([times[1] - 0.2e-9]), np.array([1])) == (0, 1)
+
+
+def test_quiet_toggles_of_a_held_comparator():
+    times, _ = comparator.quiet_plan(16)
+    assert comparator.quiet_toggles(times, np.array([]), np.array([], dtype=int)) == (0, 0)
