@@ -37,8 +37,12 @@ below its bridge bench gave 17.0 mA at tt and 13.5 mA at ss, reversed in 55 ps
 and 53 ps (20 to 80%). The receive coil is damped by about 50 ohm of kit poly from
 each end to the centre tap, for a loaded Q of about 0.45. The comparator puts an inverter on each
 coil end, diode-connected inverters on their outputs and a starved CMOS latch
-between them, so that its threshold holds over the corners. Its replica in
-rx_bias sets the centre tap on the trip point. Each sampler takes both `out` and
+between them. The latch's tail is an lvt nmos source at 0.5 µm gated by a local
+replica inverter, and its head a pmos mirror of the same current. Against the
+input nmos that current rises by about half from 25 to −40 °C, which offsets the
+inverters' rising gm/id, so the static hysteresis is wider at 1.71 V and −40 °C
+than at the typical corner. Its replica in rx_bias sets the centre tap on the
+trip point. Each sampler takes both `out` and
 `outb`. The logic drives each interpolator with a Gray code from flops that load
 with the loop's next phase, so a code step moves one pin. The interpolator
 registers the pins on its own clock, decodes them to its step and quadrant bits
@@ -107,13 +111,14 @@ once held the loop on its unstable point (`doc/failures.rst`).
 
 The extracted comparator catches every 98 mV pulse and ignores every 22 mV pulse
 at tt, ss and ff, and its amplitude search puts the pulse threshold at 57.5 mV at
-tt, 85.0 at ss and 47.5 at ff. With signoff's 30 mismatch samples at tt, samples
-18, 19, 21 and 24 miss 15 or 16 of 32 pulses of 98 mV and toggle on 16 of 32
-pulses of 22 mV, and sample 18 also toggles 4 extra times on the coil model's
-link pulse, so the comparator rows with mismatch stay missed after three
-recorded attempts. The link pulse is driven by the bridge current of the
-comparator bench's own transmit run at each corner (17.0 mA at tt, 13.5 at ss,
-21.4 at ff).
+tt, 90.0 at ss and 42.5 at ff (`benches/comparator.py` on the extracted netlists
+of commit 5d5a505, outside CI). With signoff's 30 mismatch samples at tt
+(`signoff sim signoff/lane.toml comparator --samples 30` on the same commit),
+sample 12 misses 16 of 32 pulses of 98 mV and toggles on 16 of 32 pulses of
+22 mV, and no sample toggles more than once a transition on the coil model's
+link pulse. The pulse offset is 11.2 mV sigma over the 30 samples. The link
+pulse is driven by the bridge current of the comparator bench's own transmit
+run at each corner.
 
 The logic bench ran its 13 cases on the model fitted at tt with none failed, the
 reset test with no unknown output, and no latch in synthesis. The flow bench's
@@ -316,25 +321,31 @@ reading has been made on a commit of the present history.
 the kit's KLayout cells can't be loaded on this machine. Each matched pair (input,
 diode and latch devices, n and p) is one row of four fingers in ABBA order, with
 the nl and nr drains carried up the finger columns in li and two met2 verticals
-of equal length. The starving devices sit under the latch rows, the buffers are
-mirror images on both sides, and the 8 × 8 µm MIM bypass of the local bias lies
-over the nmos rows. Substrate taps (vss) and well taps (vdd) run along the rows,
-and every port and the probe nets nl and nr are labelled in the top cell. The
-cell is 10.40 × 32.71 µm (340.18 µm²). `doc/plots/rx_comparator_layout.png` shows
-it, made by `make plots`.
+of equal length. The tail source and its mirror reference share one vss column
+under an lvtn box below the latch nmos row, and the head and its mirror diode
+share one vdd column above the latch pmos row. The buffers are mirror images on
+both sides, and the 8 × 8 µm MIM bypass of the local bias lies over the nmos rows.
+The bias and pbias nets run in met2 along the cell's two edges. Substrate taps
+(vss) and well taps (vdd) run along the rows, and every port and the probe nets
+nl and nr are labelled in the top cell. The cell is 10.40 × 33.86 µm
+(352.14 µm²). `doc/plots/rx_comparator_layout.png` shows it, made by `make plots`.
 
 Each device is drawn in the fingers that its schematic line names (`w` a finger,
 `m` the count), because the kit's models are binned by finger width. A first
 layout with narrow fingers lost the comparator's hysteresis (see
-`doc/failures.rst`). Fingers of 1 µm or more keep it at 8.2, 5.7 and 12.8 mV at
-tt, ss and ff, on the schematic and the extracted netlist alike (a DC sweep of
-the input difference, run outside CI).
+`doc/failures.rst`). DC sweeps of the input difference on the extracted netlist
+of commit 5d5a505 (outside CI) put the trip points at ±7.6 mV at tt, ±5.9 mV at
+ss and +7.9 and −8.3 mV at ff, and at ±8.5 mV and ±10.2 mV at tt and ss with
+1.71 V and −40 °C.
 
 `layout/rx_bias.py` draws rx_bias with the helpers of the comparator script, each
 device in the fingers of its schematic line. The nmos strips lie above the
 substrate tap rail and the lvt pmos strips below the well tap rail, each pmos in
-its own lvtn box. A gate bar on each side of the ct rail ties every gate and ct
-drain to it, and met1 straps join the tail and head nodes. The damping resistors
+its own lvtn box, and the two lvt nmos of the tail and its mirror reference
+share one lvtn box. The nmos gate bar ties every nmos gate and ct drain to the ct
+rail. The pmos gate bar is split into a ct part and a pbias part for the head
+and its mirror diode, and pbias crosses the ct rail in met2. Met1 straps join the
+tail and head nodes. The damping resistors
 are one strip of kit poly 2 µm wide, with a marked body of 2.0 µm on each side of
 a shared ct head and the in_a and in_b heads at its ends. The 34 × 34 µm MIM
 bypass covers the whole cell, its bottom plate tied to vss along the lower edge
