@@ -50,18 +50,20 @@ specification's ranges allow:
      - 25
      - nominal
 
-tt_cold was added for the front end alone. The front-end configuration
+tt_cold was added for the front end. The front-end configuration
 (``signoff/front_end.toml``) runs the comparator's static trip points and PRBS7
 through one front end at tt_cold and ss_cold, where the comparator's static
-hysteresis was found to collapse. No block bench below was run at tt_cold.
+hysteresis was found to collapse. Of the block benches below only the
+comparator's was run at tt_cold.
 
 These corners are defined in ``thocs/spice.py`` (``CROSSED``) and are run by
 setting ``CORNER`` before a block bench, for example
 ``CORNER=ss_cold python3 -m benches.blocks.tx ss_cold $PWD/build/run/tx_ss_cold``.
-The block figures below are from schematic simulation, made before the
-comparator was drawn, from the runs named with each table. The skewed corners
-sf and fs can also be run through the whole lane with the extracted comparator
-(Skewed corners). None of these runs was made by CI.
+The comparator's figures below come from its extracted netlist. The other
+blocks' figures are from schematic simulation, made before the comparator was
+drawn, from the runs named with each table. The skewed corners sf and fs can
+also be run through the whole lane with the extracted comparator (Skewed
+corners). None of these runs was made by CI.
 
 Transmit chain
 --------------
@@ -184,13 +186,12 @@ Comparator
 
 The comparator bench sends 32 pulses of 98 mV and 32 of 22 mV through the
 receive coil model and searches the pulse amplitude in 5 mV steps
-(``CORNER=<corner> python3 benches/comparator.py``), on the third design
-described in the failures document. The current is that of rx_bias and
-rx_comparator together. The delay at 200 mV and the static threshold come from
-the block bench (``python3 benches/blocks/rx.py --corner <corner>``), which was
-run at tt, ss and ff only. These runs were made on the comparator's schematic
-with estimated wire loads, before it was drawn. No crossed corner has figures
-on the extracted comparator here.
+(``CORNER=<corner> python3 benches/comparator.py``). The static hysteresis is
+half the distance between the trip points of the front-end configuration's trip
+bench (``python3 benches/front_end.py trip --corner <corner>``). Both were run on
+the extracted comparator and rx_bias of commit 5d5a505, with the transmit cells'
+schematics, outside CI. The current is that of rx_bias and rx_comparator
+together, and the delay runs from the centre of a 98 mV pulse to the toggle.
 
 .. list-table::
    :header-rows: 1
@@ -201,75 +202,90 @@ on the extracted comparator here.
      - missed, false toggles
      - current (mA)
      - delay (ps)
-     - static threshold (mV)
+     - static hysteresis (mV)
    * - tt
-     - 50
      - 55
+     - 60
      - 0, 0
-     - 1.50
-     - 207
-     - 15.7
+     - 1.47
+     - 220
+     - 7.6
    * - ss
-     - 75
-     - 70
+     - 90
+     - 90
      - 0, 0
-     - 1.16
-     - 258
-     - 15.0
+     - 1.12
+     - 349
+     - 5.9
    * - ff
-     - 50
-     - 55
-     - 0, 0
-     - 2.20
-     - 173
-     - 22.4
-   * - ss_cold
      - 40
-     - 30
+     - 45
      - 0, 0
-     - 0.62
-     -
-     -
+     - 2.14
+     - 133
+     - no figure
+   * - tt_cold
+     - 60
+     - 60
+     - 0, 0
+     - 1.03
+     - 247
+     - 8.5
+   * - ss_cold
+     - 90
+     - 85
+     - 0, 0
+     - 0.71
+     - 407
+     - 10.2
    * - ff_hot_low
-     - 50
-     - 55
-     - 0, 0
-     - 1.80
-     -
-     -
-   * - ff_rc_high
-     - 50
-     - 55
-     - 0, 0
-     - 2.20
-     -
-     -
-   * - ss_rc_low
-     - 70
-     - 70
-     - 0, 0
-     - 1.16
-     -
-     -
-   * - sf
      - 45
      - 50
      - 0, 0
-     - 1.22
-     -
-     -
-   * - fs
-     - 50
+     - 1.76
+     - 143
+     - 1.3
+   * - ff_rc_high
+     - 40
+     - 45
+     - 0, 0
+     - 2.14
+     - 129
+     - no figure
+   * - ss_rc_low
+     - 90
+     - 90
+     - 0, 0
+     - 1.12
+     - 352
+     - 5.9
+   * - sf
+     - 55
      - 55
      - 0, 0
-     - 1.75
-     -
-     -
+     - 1.22
+     - 217
+     - 5.5
+   * - fs
+     - 60
+     - 65
+     - 0, 0
+     - 1.71
+     - 225
+     - 8.7
 
 No corner misses a 98 mV pulse or toggles on a 22 mV pulse. The pulse threshold
-spans 35 to 72.5 mV against the 45 to 75 mV budget, low only at ss_cold, where
-it still ignores every 22 mV pulse. The second design, run the same way, had
-spanned 35 to 87.5 mV with 85 mV at ss and 85 mV at ss_rc_low.
+spans 42.5 to 90 mV against the 45 to 75 mV budget, high at ss and ss_rc_low and
+low at ff and ff_rc_high. The static hysteresis is wider at tt_cold and ss_cold
+than at tt, and narrowest at ff_hot_low. At ff and ff_rc_high the trip bench's
+sweeps do not settle on one branch, so it gives no figure there.
+
+At ss_cold the drawn comparator ignores every 22 mV pulse that follows a 98 mV
+pulse. A train of 16 alternating 20 mV pulses with no larger pulse among them
+(``--quiet-train``) moves it only on the first pulse, which sets the state of a
+run that starts balanced, and on none of the other 15, as at tt, ss, ff and
+tt_cold. The comparator before the latch change, extracted, toggled on 11 of
+those 15 at ss_cold.
 
 Sampler
 -------
@@ -445,7 +461,8 @@ Failures at the crossed corners
 
 The interpolator stops at ss_cold, which no locked corner shows. The mux misses
 its clock-to-q budget at ss_cold (128.9 ps against 120), the bridge current there
-is 12.8 mA against 13, the comparator's pulse threshold there is 35 mV against a
-budget floor of 45 (it still ignores every 22 mV pulse), and the sampler's two
-decision instants differ by more than 10 ps at sf and ss_cold. Every other block
+is 12.8 mA against 13, the comparator's pulse threshold is 87.5 to 90 mV at
+ss_cold, ss and ss_rc_low against a budget ceiling of 75 (it still catches every
+98 mV pulse), its static hysteresis is 1.3 mV at ff_hot_low, and the sampler's
+two decision instants differ by more than 10 ps at sf and ss_cold. Every other block
 held its rows at every crossed corner run.

@@ -6,7 +6,8 @@ fault below is stated with the case that shows it. A second reading of the plan
 added five cases. The first transistor lane was then reviewed with its measured
 figures, which added nine, and the landed slice was reviewed with figures
 measured on it, which added ten more. A review of the check's use of the cores
-added four cases, and a review of the logic running once a word seven. Each
+added four cases, a review of the logic running once a word seven, and runs of
+the front end at 1.71 V and −40 °C one. Each
 case has its severity, its fix and the test or run that covers it. Where no
 test exists yet, the table says so and the item stands on the pending list
 (``signoff/pending``).
@@ -435,3 +436,8 @@ test exists yet, the table says so and the item stands on the pending list
        (their rows hold ``corners = ["tt"]``).
      - Every bench prints its CPU seconds and load. ``budget_bench_cpu`` in
        ``signoff/pending`` gives each bench's worst corner from the clean-clone CI run of commit 2daad00.
+   * - At 1.71 V and −40 °C the latch's hysteresis collapsed (±0.25 mV at ss);
+       13 of 30 dice failed PRBS7.
+     - Blocks PRBS when cold
+     - Latch at 0.3 µm, starved by an lvt source rising in the cold
+     - ``signoff/front_end.toml``

@@ -1209,3 +1209,53 @@ one slice's integrator as 65,488: the case read the low field and the high field
 (bit 16, sign-extended) each through a capture of its own, and the integrator
 crossed zero between them. Fix: both fields are read from one capture. The case
 then passed on that run's own fitted parameters, outside CI.
+
+Comparator hysteresis lost at 1.71 V and −40 °C
+-----------------------------------------------
+
+On the extracted comparator of commit 844fd3a the static trip points were
+±2.74 mV at tt, 1.71 V and −40 °C and ±0.25 mV at ss, 1.71 V and −40 °C, against
+±7.85 mV at tt (the trip bench of ``signoff/front_end.toml``, first run, outside
+CI). With signoff's 30 mismatch samples, PRBS7 through the front end made errors
+at every sampling phase on 8 samples at tt_cold and on 13 at ss_cold, every wrong
+bit of a sample at the same sent level, because the output fell back to one
+state between pulses. No locked corner reaches that crossing, and the corners
+document's comparator figures there came from the schematic before it was drawn.
+
+Cause: the latch nmos at 0.15 µm has a higher threshold than the diode nmos at
+0.3 µm, the starving devices ran in triode, and at 1.71 V and −40 °C the latch
+current fell against the diode loads' while their gm/id rose. The latch's gain
+over the node conductance fell from 1.23 at tt to 1.03 at ss_cold (operating
+points of the schematic, outside CI).
+
+Tried on the schematic, with DC sweeps at tt, tt_cold, ss_cold, ss, ff and
+ff_hot_low (outside CI):
+
+1. The latch on the rails, without starving devices, at 1.25 to 2.5 times the
+   diode width. The hysteresis grew with the cold, but it rose from 1.3 to
+   11.3 mV at tt between 1.3 and 1.45 times, and fell to 0 at ff_hot_low, so no
+   width held at every corner.
+2. The old latch behind an lvt nmos tail at 0.5 µm and a mirrored head. The
+   tail stayed in triode, and the hysteresis was 6.6, 7.5 and 6.8 mV at tt,
+   tt_cold and ss_cold but 3.7 mV at ss and 0.3 mV at ff_hot_low.
+
+Fix (commit fd8dd60, layout 5d5a505): the latch nmos at 0.3 µm, both latch pairs
+wide enough for weak inversion, the diode loads at 0.7 µm a finger, and a tail
+source of lvt nmos at 0.5 µm with a pmos mirror of it as the head. Against the
+input nmos that current rises by about half from 25 to −40 °C. The extracted
+comparator's hysteresis is 7.6 mV at tt, 8.5 mV at tt_cold and 10.2 mV at
+ss_cold, trip_width holds at both corners, and the PRBS7 row holds on all 30
+samples at tt_cold (``signoff run signoff/front_end.toml`` on commit 96db4f0,
+outside CI). With signoff's 30 samples at tt, one sample (12) misses the 98 mV
+pulses, against four before, and no sample toggles more than once a transition
+on the link pulse.
+
+Open: at ss_cold 7 of 30 samples still lose lone bits. The latch leaves its
+state slowly there (on the nominal die the output rises 407 to 468 ps after the
+pulse and falls 257 to 316 ps after it, against 265 to 375 and 204 to 236 ps
+before the change), and on a die whose offset favours one side the slow
+polarity takes more than a UI. Each of the seven is error-free at tt, 1.80 V and
+25 °C in the same deck (``benches/front_end.py prbs --corner tt`` with their
+seeds, outside CI). The hysteresis also fell where the latch's gain is least,
+to 1.3 mV at ff_hot_low and 3.7 mV at tt with 1.71 V and 125 °C, against 4.8 and
+5.8 mV before. Both stand on the pending list.

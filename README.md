@@ -120,6 +120,15 @@ link pulse. The pulse offset is 11.2 mV sigma over the 30 samples. The link
 pulse is driven by the bridge current of the comparator bench's own transmit
 run at each corner.
 
+At tt and ss with 1.71 V and −40 °C (`signoff run signoff/front_end.toml` on
+commit 96db4f0, outside CI) the extracted comparator's static hysteresis is
+±8.5 mV and ±10.2 mV, 1.11 and 1.33 times the ±7.6 mV that the same runs give at
+tt, 1.80 V and 25 °C. PRBS7 through the front end is error-free over 128 bits at
+its best sampling phase on all 30 samples at tt and 1.71 V, and on 23 of 30 at
+ss and 1.71 V. The other seven are error-free at tt, 1.80 V and 25 °C, and lose
+lone bits at ss and −40 °C, where the latch leaves its state slowly. That row
+stands on the pending list.
+
 The logic bench ran its 13 cases on the model fitted at tt with none failed, the
 reset test with no unknown output, and no latch in synthesis. The flow bench's
 routed figures are in the Logic flow section. Every row that is not met stands
@@ -333,10 +342,12 @@ nl and nr are labelled in the top cell. The cell is 10.40 × 33.86 µm
 Each device is drawn in the fingers that its schematic line names (`w` a finger,
 `m` the count), because the kit's models are binned by finger width. A first
 layout with narrow fingers lost the comparator's hysteresis (see
-`doc/failures.rst`). DC sweeps of the input difference on the extracted netlist
-of commit 5d5a505 (outside CI) put the trip points at ±7.6 mV at tt, ±5.9 mV at
-ss and +7.9 and −8.3 mV at ff, and at ±8.5 mV and ±10.2 mV at tt and ss with
-1.71 V and −40 °C.
+`doc/failures.rst`). The trip bench of `signoff/front_end.toml`, run alone on
+the extracted netlists of commit 5d5a505 (`benches/front_end.py trip --corner
+<corner>`, outside CI), puts the static trip points at ±7.6 mV at tt and
+±5.9 mV at ss, and at ±8.5 mV and ±10.2 mV at tt and ss with 1.71 V and −40 °C.
+At ff its sweeps do not settle on one branch (out crosses mid-supply 19 times
+within ±1.9 mV), so it gives no figure there.
 
 `layout/rx_bias.py` draws rx_bias with the helpers of the comparator script, each
 device in the fingers of its schematic line. The nmos strips lie above the
@@ -539,7 +550,12 @@ the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
 machine, with the Magic, netgen and KLayout that it runs on the drawn comparator.
 `signoff run signoff/lane.toml` runs the benches at the typical, slow and fast
 corners, runs the planted faults, and holds each figure to the specification.
-`signoff run signoff/comparator.toml` checks the drawn comparator. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
+`signoff run signoff/comparator.toml` checks the drawn comparator.
+`signoff run signoff/front_end.toml` runs the front end at two corners outside the
+locked ones, tt and ss at 1.71 V and −40 °C, where the comparator's hysteresis
+was found to collapse: the comparator's static trip points against those at the
+typical corner, and PRBS7 through the transmit slice, the misaligned coils, the
+front end and its samplers on signoff's 30 mismatch samples. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
 the ngspice start-up settings that signoff gives its own runs, so both meet the
 same operating points. Only a last line of SIGNOFF PASS is signed off. Until then its
 last line is SIGNOFF OPEN, and every row that is not met, and every part that is
