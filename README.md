@@ -64,64 +64,63 @@ at tt (its sweep on the schematic of commit b35af2d, outside CI).
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit 2daad00 (`.ci/run`,
+All figures below come from the clean-clone CI run of commit b11d01c (`.ci/run`,
 empty HOME), in which signoff ran the benches of `signoff/lane.toml` at each
-corner. `signoff/lane.toml` ended its spec group with 50 of 55 rows met, the five
-others being on the pending list, after 3,813 s. The comparator and rx_bias are
-their extracted layouts (Magic, capacitance only). Every other block is its
-schematic, with kit transistors, junction areas and estimated wire loads, and the
-coils come from the coil model. At each corner the block benches fit the link
-model, the RTL trains one slice on that model in Icarus, and the transistor lane
-carries 156 bits of PRBS7 at 2 Gb/s through coils misaligned by 10 µm on the
-trained codes. The 128 bits read after 12 ns of settling are compared with those
-sent. No noise is simulated, so these bits prove no error rate.
+corner. `signoff/lane.toml` ended SIGNOFF OPEN with 54 of 57 rows met, the three
+others being on the pending list, after a spec group of 1,840 s. The comparator
+and rx_bias are their extracted layouts (Magic, capacitance only). Every other
+block is its schematic, with kit transistors, junction areas and estimated wire
+loads, and the coils come from the coil model. At each corner the block benches
+fit the link model, the RTL trains one slice on that model in Icarus, and the
+transistor lane carries 156 bits of PRBS7 at 2 Gb/s through coils misaligned by
+10 µm on the trained codes. The 128 bits read after 12 ns of settling are
+compared with those sent. No noise is simulated, so these bits prove no error
+rate.
 
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | bit errors, lane | 0 | 0 of 128 | 0 of 128 | 0 of 128 |
-| trained codes, data and edge (training words) | | 11, 27 (203) | 5, 21 (196) | 51, 3 (204) |
+| trained codes, data and edge (training words) | | 12, 28 (215) | 6, 22 (201) | 51, 3 (215) |
 | codes read back from the deck equal the RTL's | 1 | 1 | 1 | 1 |
-| pulse peak at the comparator input | ≥ 200 mV | 383 mV | 347 mV | 425 mV |
-| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.9 mV | 7.1 mV | 0.5 mV |
-| eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.83 UI | 0.97 UI |
-| sampling margin, lane and model |  | 0.402, 0.395 UI | 0.316, 0.309 UI | 0.414, 0.421 UI |
-| model against lane | ≤ 20% | 1.7% | 2.2% | 1.6% |
-| largest transition-time difference, model and lane |  | 2.1 ps | 5.3 ps | 6.0 ps |
-| energy per bit | ≤ 25 pJ/b at tt | 20.0 pJ/b | 15.7 pJ/b | 25.8 pJ/b |
+| pulse peak at the comparator input | ≥ 200 mV | 380 mV | 347 mV | 426 mV |
+| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.8 mV | 7.2 mV | 0.5 mV |
+| eye width at the comparator output | ≥ 0.55 UI | 0.92 UI | 0.80 UI | 0.95 UI |
+| sampling margin, lane and model |  | 0.389, 0.384 UI | 0.294, 0.286 UI | 0.392, 0.397 UI |
+| model against lane | ≤ 20% | 1.3% | 2.9% | 1.4% |
+| largest transition-time difference, model and lane |  | 1.9 ps | 7.9 ps | 6.0 ps |
+| energy per bit | ≤ 25 pJ/b at tt | 20.0 pJ/b | 15.8 pJ/b | 25.8 pJ/b |
 | edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 at tt (project rows) | 13, 13 | not run | not run |
 | interpolator INL, data and edge | ≤ 15° | 4.8°, 4.8° | 6.3°, 6.3° | 6.3°, 6.3° |
 | code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 446 ps | 0, 0, 362 ps | 0, 0, 445 ps |
-| eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0076 UI | 0.0046 UI | 0.0057 UI |
+| eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0104 UI | 0.0046 UI | 0.0065 UI |
 
 The energy at tt splits into 15.4 pJ/b in the bridge and predriver, 0.15 in the
-mux, 1.38 in the bias and comparator, 2.25 in the two interpolators and 0.75 in
+mux, 1.41 in the bias and comparator, 2.25 in the two interpolators and 0.75 in
 the samplers and demux. The model's sampling margin is taken with the reference jitter
 off, on the same bits and codes as the lane.
 
 The model's estimates come from the blocks bench at each corner. It tracked
 10^6 bits with no bit error at tt, ss and ff, with the conditions measured on the
 Link's own edges: 200 ppm, 0.3 UIpp of sinusoidal jitter at 2 MHz and 3.01 ps
-rms of reference jitter. Training ended after 201, 192 and 323 words (limit
+rms of reference jitter. Training ended after 211, 193 and 217 words (limit
 4096), the slice was error-free from the first word after an idle with 0.25 UI
-of drift (limit 64), and the worst phase error while tracking was 0.15, 0.16 and
-0.13 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of
-the tracked bathtub, is 0.62, 0.52 and 0.65 UI (stretch row, 0.3 UI). The lane's
+of drift (limit 64), and the worst phase error while tracking was 0.19, 0.23 and
+0.19 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of
+the tracked bathtub, is 0.53, 0.36 and 0.53 UI (stretch row, 0.3 UI). The lane's
 own RTL training keeps the same reference jitter on, because a noiseless model
 once held the loop on its unstable point (`doc/failures.rst`).
 
 The extracted comparator catches every 98 mV pulse and ignores every 22 mV pulse
 at tt, ss and ff, and its amplitude search puts the pulse threshold at 57.5 mV at
-tt, 90.0 at ss and 42.5 at ff (`benches/comparator.py` on the extracted netlists
-of commit 5d5a505, outside CI). With signoff's 30 mismatch samples at tt
-(`signoff sim signoff/lane.toml comparator --samples 30` on the same commit),
-sample 12 misses 16 of 32 pulses of 98 mV and toggles on 16 of 32 pulses of
+tt, 90.0 at ss and 42.5 at ff. With signoff's 30 mismatch samples at tt, sample
+12 misses 16 of 32 pulses of 98 mV and toggles on 16 of 32 pulses of
 22 mV, and no sample toggles more than once a transition on the coil model's
 link pulse. The pulse offset is 11.2 mV sigma over the 30 samples. The link
 pulse is driven by the bridge current of the comparator bench's own transmit
 run at each corner.
 
-At tt and ss with 1.71 V and −40 °C (`signoff run signoff/front_end.toml` on
-commit 96db4f0, outside CI) the extracted comparator's static hysteresis is
+At tt and ss with 1.71 V and −40 °C (`signoff/front_end.toml` in the same CI run)
+the extracted comparator's static hysteresis is
 ±8.5 mV and ±10.2 mV, 1.11 and 1.33 times the ±7.6 mV that the same runs give at
 tt, 1.80 V and 25 °C. PRBS7 through the front end is error-free over 128 bits at
 its best sampling phase on all 30 samples at tt and 1.71 V, and on 23 of 30 at
@@ -162,38 +161,31 @@ prints `cpu_seconds`, `wall_seconds`, and the mean and the largest one-minute lo
 average sampled every 10 s while it ran (`load_average`, `load_peak`). A bench's
 wall time counts from its first token, and lent tokens are waited for again.
 
-The table comes from the clean-clone CI run of commit 2daad00. The budgets are
+The table comes from the clean-clone CI run of commit b11d01c. The budgets are
 those of each bench at its worst corner, about 18,500 CPU seconds for a whole
 check.
 
 | bench, each corner | CPU s (tt, ss, ff) | wall s | load, mean (largest) | budget, CPU s |
 | --- | --- | --- | --- | --- |
-| lane (its fitted block benches, RTL training, the main lane, and at tt the two edge-order lanes beside it) | 2978, 2074, 2588 | 1843, 2088, 2036 | 6.8 to 7.0 (8.45) | 2600 at tt, 2200 at ss and ff |
-| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 1459, 1360, 1518 | 1334, 1342, 1404 | 8.0 (8.38) | 950 |
-| comparator (33 runs, 30 of them mismatch samples at tt) | 18 to 31 a run, 785 in all | 16 to 27 a run | up to 8.0 (8.11) | 25 a run |
-| code skew (its two halves side by side) | 311, 366, 497 | 3505, 3693, 591 | 6.9 to 7.2 (9.07) | 300 |
-| aggressor | 151, 153, 199 | 149, 151, 198 | 5.5 to 6.6 (7.85) | 300 |
-| logic (one corner, with its own tt fitted benches) | 1661 | 1912 | 7.7 (8.36) | 900 |
-| flow (one corner, 4 threads) | 10,286 | 3505 | 7.2 (8.67) | 3600, 15 min wall |
+| lane (its fitted block benches, RTL training, the main lane, and at tt the two edge-order lanes beside it) | 1032, 759, 1017 | 742, 650, 1013 | 7.0 to 7.6 (9.90) | 2600 at tt, 2200 at ss and ff |
+| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 575, 508, 664 | 892, 943, 893 | 8.1 to 8.2 (9.90) | 950 |
+| comparator (33 runs, 30 of them mismatch samples at tt) | 10 to 15 a run, 425 in all | 8 to 13 a run | up to 7.2 (7.23) | 25 a run |
+| code skew (its two halves side by side) | 126, 118, 176 | 470, 471, 1755 | 7.3 to 7.6 (9.92) | 300 |
+| aggressor | 61, 55, 62 | 61, 53, 61 | 5.7 to 8.0 (8.35) | 300 |
+| logic (one corner, with its own tt fitted benches) | 546 | 1328 | 7.7 (10.44) | 900 |
+| flow (one corner, 4 threads) | 5,320 | 1755 | 7.6 (9.92) | 3600, 15 min wall |
+| front end, prbs (62 runs at tt_cold and ss_cold, 60 of them mismatch samples) | 17 to 22 a run, 1,206 in all | 16 to 22 a run | up to 8.3 (8.35) | |
+| front end, trip (tt_cold and ss_cold, each with its typical sweeps) | 57, 57 | 55, 56 | up to 6.3 (6.91) | |
 
-The spec group took 3,813 s and its benches 26,385 CPU seconds, and the fault
-phase 702 s, in which the logic bench of the ACQUIRE time-out fault took 1,719
-CPU seconds. The whole `.ci/run` took 4,521 s of wall time (6,795 s in the run
-of commit 24bd4f2, under a load of 15 to 22). The flow's build was the longest
-chain: it started at once and ended 58.4 minutes in, with detailed routing and
-its pin access the larger part. A build of the logic of commit a731a8e on four
-threads beside interpolator runs, outside CI, took 56.3 minutes and 10,558 CPU
-seconds (detailed routing 31.0 minutes at 380%, global routing 11.2 at 342%). The
-lanes ended 31 to 36 minutes in, and the blocks, logic, code-skew, aggressor and
-comparator runs filled the cores after them. Each interpolator sweep took 458 to
-574 CPU seconds under that load, 6,051 in all for the twelve of the lane and
-blocks benches. The code-skew runs of tt and ss took their tokens in the first
-second and lent them while their halves queued, so their wall time is mostly
-queue, and the largest load that the ss run saw (9.07) came in its first seconds,
-while the load of a stopped earlier run on the machine still decayed. Every mean
-load was 8.04 or less. The budgets are not met (pending `budget_bench_cpu` and
-`ci_time`), and that run ended SIGNOFF FAIL on its faults, as the Planted faults
-section says.
+The spec group of `signoff/lane.toml` took 1,840 s and its fault phase 254 s,
+and the whole `.ci/run` took 2,098 s of wall time. The front-end configuration's
+spec group took 1,812 s beside it, its 64 runs queued for core tokens behind
+the lanes and the block benches. The flow's build was the longest chain and
+took 29.2 minutes. On that run every bench but the flow met its CPU budget, and
+the check ended within the 45 minutes that CI must keep but missed the
+30-minute aim (pending `budget_bench_cpu` and `ci_time`). No mean load exceeded
+8.2, but the largest one-minute load reached 10.44 during the logic bench. The CI
+run of commit 2daad00 had taken 4,521 s, with the flow's build 58.4 minutes.
 
 The interpolator sweep takes its code pins from pwl sources behind 1 kΩ, placed
 half a period from the register edge at every code, in place of an XSPICE
@@ -494,29 +486,19 @@ while tracking goes on as the logic would, and its errors count.
 
 signoff plants four faults, each a patch in `tests/faults/` whose first lines say
 that it is a deliberate test bug, in a copy of the project, and each must fail a
-check that passes without it. In the clean-clone CI run of commit 2daad00 the
-two faults of `signoff/comparator.toml` were caught, and of the two of
-`signoff/lane.toml` only logic_acquire_timeout was (1 of 2 in 702 s): the
-interpolator fault's sweep stopped with an error, because that commit's sweep
-stopped whenever a code pin changed near a register edge, and a crash is no
-catch (`doc/failures.rst`). The sweep now counts those edges as a figure and
-measures on. On a copy of commit 7ee8b72 with the fault applied, `signoff sim`
-of the logic bench at tt (outside CI) ran its sweeps and failed 7 of 13 cases,
-so logic_bench fails as it must. No whole check has run on that commit.
+check that passes without it. In the clean-clone CI run of commit b11d01c all
+four were caught, the two of `signoff/lane.toml` in a fault phase of 254 s.
 
 | fault | slip | caught by | figure in that run |
 | --- | --- | --- | --- |
-| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | logic_unreachable_calibration failed |
-| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | the logic bench (logic_bench), whose slices train on the model that it fits to the faulty interpolator at tt | logic_bench failed |
+| logic_acquire_timeout | the ACQUIRE time-out of `rtl/training.sv` compared with the CHECK limit | the logic bench's dead channel (logic_unreachable_calibration) | logic_unreachable_calibration 0 (at least 1) |
+| pi_quadrature_polarity | the interpolator's Q polarity inverters take the quadrant bit uncomplemented, so the phase falls as the code rises | the logic bench (logic_bench), whose slices train on the model that it fits to the faulty interpolator at tt | logic_bench 5 failed cases |
 | bias_replica_pmos | the replica's input pmos in rx_bias is the standard pfet_01v8, not the lvt device of the comparator's inverters, in the schematic and in the layout (no lvtn box), so LVS still matches | drawn_pulses of `signoff/comparator.toml`, on the extracted rx_bias | 32 wrong toggles at tt, ss and ff |
-| comparator_open_contact | the poly contact that ties two latch nmos gates to nr is left out of the layout | LVS of the drawn comparator | 14 nets in the layout, 13 in the schematic |
+| comparator_open_contact | the poly contact that ties two latch nmos gates to nr is left out of the layout | LVS of the drawn comparator | 15 nets in the layout, 14 in the schematic |
 
 The interpolator fault was aimed at the blocks bench's training row before. The
 logic bench fits its own model on the interpolator sweeps at tt, so the same slip
-is caught by one run where the blocks bench took three. On a copy of commit
-14b31d2 with the fault applied and the logic bench given its cells as in the
-next commits (`signoff sim` of the logic bench at tt, outside CI, extracted
-comparator and rx_bias), 7 of 13 cases failed because no slice reached TRACK.
+is caught by one run where the blocks bench took three.
 
 ## Commands
 
