@@ -9,7 +9,7 @@ xmnr nr in_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 p
 xmpr nr in_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 
 * diode inverters at the input stage's lengths, so like devices and not gds set the node conductance
-* 0.7 um a finger, small enough that the latch's gain over them stays near 1.4 at ff, 1.71 v and 125 c
+* 0.7 um a finger, small enough that the latch's gain over them stays above 1 at every corner
 xmndl nl nl vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=2
 xmpdl nl nl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=2
 xmndr nr nr vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=2
