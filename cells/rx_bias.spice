@@ -8,7 +8,7 @@ xmnd ct ct vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98
 xmpd ct ct vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
 xmlp ct ct head vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=4
 xmln ct ct tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
-xmt tail ct vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmt tail ct vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.6 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmnref pbias ct vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmpm pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmh head pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -37,7 +37,7 @@ PLOTS = [
      "(make plots)"),
     ("training.png", "Training of eight slices from reset, data codes and states",
      "logic bench of the run named above, RTL in Icarus on the model (make plots)"),
-    ("rx_comparator_layout.png", "The drawn comparator, 10.40 x 32.71 um", "layout/rx_comparator.py (make plots)"),
+    ("rx_comparator_layout.png", "The drawn comparator, 10.40 x 34.86 um", "layout/rx_comparator.py (make plots)"),
     ("rx_bias_layout.png", "The drawn rx_bias, 36.20 x 35.02 um", "layout/rx_bias.py (make plots)"),
     ("logic_routed.png", "The logic after detailed routing on sky130hd", "flow/run.sh (make plots)"),
 ]

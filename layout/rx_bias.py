@@ -44,7 +44,7 @@ box("nwell", -EDGE, well_edge, EDGE, top_tap + 0.59)
 # nmos: xmn, xmnd, xmln, then xmt and xmnref on one strip around their vss column
 widths = {"xmn": 4.0, "xmnd": 0.7, "xmln": 3.0, "xmt": 2.5, "xmp": 4.0, "xmpd": 0.7, "xmlp": 5.5, "xmh": 2.0}
 nmos, gates, left = {}, [], ROW_START
-for name, lengths in (("xmn", [0.3] * 4), ("xmnd", [0.3] * 4), ("xmln", [0.3] * 4), ("xmt", [0.5] * 2)):
+for name, lengths in (("xmn", [0.3] * 4), ("xmnd", [0.3] * 4), ("xmln", [0.3] * 4), ("xmt", [0.6, 0.5])):
     nmos[name], fingers = strip(left, nmos_top - widths[name], widths[name], lengths)
     gates += fingers
     left = nmos[name][-1] + 0.825

@@ -26,7 +26,8 @@ diode_n_top_bar = diode_n_y + 0.84
 input_n_bar = diode_n_top_bar + 0.48
 input_n_y = input_n_bar + 0.61
 input_n_top_bar = input_n_y + 4.34
-pwell_tap = input_n_top_bar + 0.47
+buffer_n_top_bar = input_n_y + 5.34
+pwell_tap = buffer_n_top_bar + 0.47
 well_edge = pwell_tap + 0.54
 nwell_tap = well_edge + 0.18
 input_p_bar = nwell_tap + 0.61
@@ -58,7 +59,7 @@ met1(EDGE - 0.3, nwell_tap + 0.05, EDGE, top_tap + 0.36)
 
 # starving sources and bias nmos
 # xmt and xmnref share their vss column, and the latch's two source columns meet in a met1 strap above
-columns, gates = strip(-0.705, starve_n_y, 2.5, [0.5] * 2)
+columns, gates = strip(-0.705, starve_n_y, 2.5, [0.6, 0.5])
 box("lvtn", columns[0] - 0.425, starve_n_y - 0.3, columns[2] + 0.425, starve_n_y + 2.8)
 replica_columns, replica_gates = strip(-2.0, starve_n_y, 1.0, [0.15])
 bar(replica_gates + gates, starve_n_bar, starve_n_y)
@@ -153,27 +154,36 @@ track(starve_p_y + 1.0, replica_columns[1:], BIAS)
 
 # buffers
 def buffer(sign, middle, out):
-    def place(x0, y0, lengths, spaces):
-        width = sum(lengths) + sum(spaces) + 0.53
+    def place(x0, y0, width, lengths, spaces):
+        span = sum(lengths) + sum(spaces) + 0.53
         if sign > 0:
-            columns, gates = strip(-x0 - width, y0, 3.0, lengths[::-1], spaces[::-1])
+            columns, gates = strip(-x0 - span, y0, width, lengths[::-1], spaces[::-1])
             return columns[::-1], gates[::-1]
-        return strip(x0, y0, 3.0, lengths, spaces)
+        return strip(x0, y0, width, lengths, spaces)
 
-    columns, gates = place(-4.21, input_n_y + 1.0, [0.15, 0.3], [0.28])
-    bar(gates[:1], input_n_top_bar, input_n_y + 4.0, reach=columns[2])
-    poly_contact(columns[2], input_n_top_bar + 0.135)
-    li(columns[2], input_n_y + 3.8, input_n_top_bar + 0.135)
-    bar(gates[1:], input_n_y + 0.545, input_n_y + 1.0, reach=sign * 2.7)
-    gate_to_vertical(sign * 2.7, input_n_y + 0.68, sign * NODE)
+    # output nmos, 3 um, and the first stage's nmos, 4 um, on strips of their own; the first stage's
+    # drain column sits under the input's met2, so it reaches its met2 at the pmos drain's column by met1
+    columns, gates = place(-4.21, input_n_y + 1.0, 3.0, [0.15], [])
+    stage_columns, stage_gates = place(-3.26, input_n_y + 1.0, 4.0, [0.3], [])
+    drain_out, stage_drain = columns[0], stage_columns[1]
+    bar(gates, buffer_n_top_bar, input_n_y + 4.0, reach=stage_columns[1])
+    poly_contact(stage_columns[1], buffer_n_top_bar + 0.135)
+    li(stage_columns[1], input_n_y + 4.8, buffer_n_top_bar + 0.135)
+    bar(stage_gates, input_n_y + 0.545, input_n_y + 1.0, reach=sign * 2.25)
+    gate_to_vertical(sign * 2.25, input_n_y + 0.68, sign * NODE)
     li(columns[1], input_n_y + 3.8, pwell_tap + 0.2)
-    for x in columns[::2]:
-        mcon(x, input_n_y + 2.0)
-        via1(x, input_n_y + 2.55)
-        met1(x - 0.145, input_n_y + 2.0, x + 0.145, input_n_y + 2.55)
-    drain_out, drain_middle = columns[0], columns[2]
+    li(stage_columns[0], input_n_y + 4.8, pwell_tap + 0.2)
+    mcon(drain_out, input_n_y + 2.0)
+    via1(drain_out, input_n_y + 2.55)
+    met1(drain_out - 0.145, input_n_y + 2.0, drain_out + 0.145, input_n_y + 2.55)
 
-    columns, gates = place(-4.83, input_p_y, [0.15, 0.15, 0.35], [0.28, 0.42])
+    columns, gates = place(-4.83, input_p_y, 3.0, [0.15, 0.15, 0.35], [0.28, 0.42])
+    drain_middle = columns[3]
+    mcon(stage_drain, input_n_y + 2.0)
+    met1(min(stage_drain, drain_middle) - 0.145, input_n_y + 1.885,
+         max(stage_drain, drain_middle) + 0.145, input_n_y + 2.115)
+    via1(drain_middle, input_n_y + 2.55)
+    met1(drain_middle - 0.145, input_n_y + 2.0, drain_middle + 0.145, input_n_y + 2.55)
     bar(gates[:2], input_p_bar, input_p_y, reach=columns[3])
     poly_contact(columns[3], input_p_bar + 0.135)
     li(columns[3], input_p_bar + 0.135, input_p_y + 0.2)
