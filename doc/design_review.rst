@@ -439,5 +439,5 @@ test exists yet, the table says so and the item stands on the pending list
    * - At 1.71 V and −40 °C the latch's hysteresis collapsed (±0.25 mV at ss);
        13 of 30 dice failed PRBS7.
      - Blocks PRBS when cold
-     - Latch at 0.3 µm, starved by an lvt source rising in the cold
+     - Latch at 0.3 µm, starved by a cold-rising lvt source; buffer trips between held levels
      - ``signoff/front_end.toml``

@@ -1250,12 +1250,36 @@ outside CI). With signoff's 30 samples at tt, one sample (12) misses the 98 mV
 pulses, against four before, and no sample toggles more than once a transition
 on the link pulse.
 
-Open: at ss_cold 7 of 30 samples still lose lone bits. The latch leaves its
-state slowly there (on the nominal die the output rises 407 to 468 ps after the
-pulse and falls 257 to 316 ps after it, against 265 to 375 and 204 to 236 ps
-before the change), and on a die whose offset favours one side the slow
-polarity takes more than a UI. Each of the seven is error-free at tt, 1.80 V and
-25 °C in the same deck (``benches/front_end.py prbs --corner tt`` with their
-seeds, outside CI). The hysteresis also fell where the latch's gain is least,
-to 1.3 mV at ff_hot_low and 3.7 mV at tt with 1.71 V and 125 °C, against 4.8 and
-5.8 mV before. Both stand on the pending list.
+After that fix, 7 of 30 samples at ss_cold still lost lone bits, each of them
+error-free at tt, 1.80 V and 25 °C in the same deck. The latch nodes are not
+what is slow: they cross within about 100 ps of the pulse. The latch settles its
+low node further from ct than its high node (on the nominal die at ss_cold the
+held levels are 0.662 and 0.969 V about a ct of 0.852 V), and the buffer's first
+stage trips near ct, so a node rising to its held level drives that stage only
+tens of mV past its trip. The output rose 428 ps after the pulse and fell 285 ps
+after it on the nominal die, and more than 500 ps on the slow side of a die whose
+offset favours the other (the front-end prbs deck with the internal nodes saved,
+outside CI).
+
+Tried on the extracted netlist of commit 5d5a505 with its widths edited, so that
+every variant kept the same mismatch draws (the seven failing samples and the
+nominal die at ss and ss_cold, outside CI):
+
+3. The buffer's first-stage nmos at 4.5 µm with the tail unchanged fixed the
+   seven, but turned the asymmetry round at ss (125 °C), to 236 ps rising and
+   376 ps falling. Both buffer stages at 6 µm, the output stage halved, a weaker
+   buffer pmos and a wider head each left samples failing or made more fail.
+
+Fix (commit 676290c): the first-stage nmos at 4 µm against the pmos's 3 µm, and
+the tail nmos at 0.6 µm with the head mirror's reference kept at 0.5 µm, in the
+comparator and in rx_bias, so that the tail sinks less than the head gives and
+the low node sits nearer ct. On the extracted cell the output rises and falls
+348 and 305 ps after the pulse at ss_cold, 240 and 341 ps at ss, 146 and 181 ps
+at tt and 96 and 117 ps at ff, where the slower edge was 429, 341, 181 and 117 ps
+before. The two nmos of each buffer are drawn on strips of their own and the cell
+grows by 1 µm. 29 of the 30 samples are error-free at ss_cold and at tt_cold;
+sample 30 errs at both and also at tt, 1.80 V and 25 °C, where its latch falls
+back to one state about 3 ns into a run without a pulse (its offset exceeds its
+hysteresis). The shorter-current tail narrows the hysteresis: 5.9 mV at tt against
+7.6 mV, and 2.1 mV (tt) and 0.1 mV (ff) at 1.71 V and 125 °C against 3.7 and
+1.3 mV, which stands on the pending list.
