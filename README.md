@@ -328,8 +328,8 @@ share one vdd column above the latch pmos row. The buffers are mirror images on
 both sides, and the 8 × 8 µm MIM bypass of the local bias lies over the nmos rows.
 The bias and pbias nets run in met2 along the cell's two edges. Substrate taps
 (vss) and well taps (vdd) run along the rows, and every port and the probe nets
-nl and nr are labelled in the top cell. The cell is 10.40 × 33.86 µm
-(352.14 µm²). `doc/plots/rx_comparator_layout.png` shows it, made by `make plots`.
+nl and nr are labelled in the top cell. The cell is 10.40 × 34.86 µm
+(362.54 µm²). `doc/plots/rx_comparator_layout.png` shows it, made by `make plots`.
 
 Each device is drawn in the fingers that its schematic line names (`w` a finger,
 `m` the count), because the kit's models are binned by finger width. A first
