@@ -1259,7 +1259,7 @@ stage trips near ct, so a node rising to its held level drives that stage only
 tens of mV past its trip. The output rose 428 ps after the pulse and fell 285 ps
 after it on the nominal die, and more than 500 ps on the slow side of a die whose
 offset favours the other (the front-end prbs deck with the internal nodes saved,
-outside CI).
+on the extracted cell of commit 5d5a505, outside CI).
 
 Tried on the extracted netlist of commit 5d5a505 with its widths edited, so that
 every variant kept the same mismatch draws (the seven failing samples and the
@@ -1273,13 +1273,15 @@ nominal die at ss and ss_cold, outside CI):
 Fix (commit 676290c): the first-stage nmos at 4 µm against the pmos's 3 µm, and
 the tail nmos at 0.6 µm with the head mirror's reference kept at 0.5 µm, in the
 comparator and in rx_bias, so that the tail sinks less than the head gives and
-the low node sits nearer ct. On the extracted cell the output rises and falls
+the low node sits nearer ct. On the extracted cell (the same deck, outside CI) the output rises and falls
 348 and 305 ps after the pulse at ss_cold, 240 and 341 ps at ss, 146 and 181 ps
 at tt and 96 and 117 ps at ff, where the slower edge was 429, 341, 181 and 117 ps
 before. The two nmos of each buffer are drawn on strips of their own and the cell
-grows by 1 µm. 29 of the 30 samples are error-free at ss_cold and at tt_cold;
+grows by 1 µm. 29 of the 30 samples are error-free at ss_cold and at tt_cold (the clean-clone
+CI run of commit 676290c);
 sample 30 errs at both and also at tt, 1.80 V and 25 °C, where its latch falls
 back to one state about 3 ns into a run without a pulse (its offset exceeds its
-hysteresis). The shorter-current tail narrows the hysteresis: 5.9 mV at tt against
+hysteresis). The weaker tail narrows the hysteresis: 5.9 mV at tt against
 7.6 mV, and 2.1 mV (tt) and 0.1 mV (ff) at 1.71 V and 125 °C against 3.7 and
-1.3 mV, which stands on the pending list.
+1.3 mV (``benches/front_end.py trip`` at those points on commit 676290c, outside
+CI), which stands on the pending list.

@@ -37,12 +37,14 @@ below its bridge bench gave 17.0 mA at tt and 13.5 mA at ss, reversed in 55 ps
 and 53 ps (20 to 80%). The receive coil is damped by about 50 ohm of kit poly from
 each end to the centre tap, for a loaded Q of about 0.45. The comparator puts an inverter on each
 coil end, diode-connected inverters on their outputs and a starved CMOS latch
-between them. The latch's tail is an lvt nmos source at 0.5 µm gated by a local
-replica inverter, and its head a pmos mirror of the same current. Against the
+between them. The latch's tail is an lvt nmos source at 0.6 µm gated by a local
+replica inverter, and its head a pmos mirror of a 0.5 µm reference, so the tail
+sinks a little less than the head gives. Against the
 input nmos that current rises by about half from 25 to −40 °C, which offsets the
 inverters' rising gm/id, so the static hysteresis is wider at 1.71 V and −40 °C
 than at the typical corner. Its replica in rx_bias sets the centre tap on the
-trip point. Each sampler takes both `out` and
+trip point. Each buffer's first stage has a 4 µm nmos against a 3 µm pmos, so it
+trips below the centre tap, between the latch's held levels. Each sampler takes both `out` and
 `outb`. The logic drives each interpolator with a Gray code from flops that load
 with the loop's next phase, so a code step moves one pin. The interpolator
 registers the pins on its own clock, decodes them to its step and quadrant bits
@@ -325,7 +327,8 @@ the nl and nr drains carried up the finger columns in li and two met2 verticals
 of equal length. The tail source and its mirror reference share one vss column
 under an lvtn box below the latch nmos row, and the head and its mirror diode
 share one vdd column above the latch pmos row. The buffers are mirror images on
-both sides, and the 8 × 8 µm MIM bypass of the local bias lies over the nmos rows.
+both sides, each with its output nmos and its first stage's nmos on strips of
+their own, and the 8 × 8 µm MIM bypass of the local bias lies over the nmos rows.
 The bias and pbias nets run in met2 along the cell's two edges. Substrate taps
 (vss) and well taps (vdd) run along the rows, and every port and the probe nets
 nl and nr are labelled in the top cell. The cell is 10.40 × 34.86 µm
