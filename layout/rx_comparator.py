@@ -26,7 +26,10 @@ diode_n_top_bar = diode_n_y + 0.84
 input_n_bar = diode_n_top_bar + 0.48
 input_n_y = input_n_bar + 0.61
 input_n_top_bar = input_n_y + 4.34
-buffer_n_top_bar = input_n_y + 5.34
+# the buffers' nmos strips start 1 um above the input nmos, and the first stage's strip is the taller one
+BUFFER_N_START = 1.0
+STAGE_N_WIDTH = 4.0
+buffer_n_top_bar = input_n_y + BUFFER_N_START + STAGE_N_WIDTH + 0.34
 pwell_tap = buffer_n_top_bar + 0.47
 well_edge = pwell_tap + 0.54
 nwell_tap = well_edge + 0.18
@@ -163,16 +166,17 @@ def buffer(sign, middle, out):
 
     # output nmos, 3 um, and the first stage's nmos, 4 um, on strips of their own; the first stage's
     # drain column sits under the input's met2, so it reaches its met2 at the pmos drain's column by met1
-    columns, gates = place(-4.21, input_n_y + 1.0, 3.0, [0.15], [])
-    stage_columns, stage_gates = place(-3.26, input_n_y + 1.0, 4.0, [0.3], [])
+    columns, gates = place(-4.21, input_n_y + BUFFER_N_START, 3.0, [0.15], [])
+    stage_columns, stage_gates = place(-3.26, input_n_y + BUFFER_N_START, STAGE_N_WIDTH, [0.3], [])
+    stage_top = input_n_y + BUFFER_N_START + STAGE_N_WIDTH
     drain_out, stage_drain = columns[0], stage_columns[1]
     bar(gates, buffer_n_top_bar, input_n_y + 4.0, reach=stage_columns[1])
     poly_contact(stage_columns[1], buffer_n_top_bar + 0.135)
-    li(stage_columns[1], input_n_y + 4.8, buffer_n_top_bar + 0.135)
+    li(stage_columns[1], stage_top - 0.2, buffer_n_top_bar + 0.135)
     bar(stage_gates, input_n_y + 0.545, input_n_y + 1.0, reach=sign * 2.25)
     gate_to_vertical(sign * 2.25, input_n_y + 0.68, sign * NODE)
     li(columns[1], input_n_y + 3.8, pwell_tap + 0.2)
-    li(stage_columns[0], input_n_y + 4.8, pwell_tap + 0.2)
+    li(stage_columns[0], stage_top - 0.2, pwell_tap + 0.2)
     mcon(drain_out, input_n_y + 2.0)
     via1(drain_out, input_n_y + 2.55)
     met1(drain_out - 0.145, input_n_y + 2.0, drain_out + 0.145, input_n_y + 2.55)
