@@ -363,7 +363,7 @@ cw_tb15 tb15 vss 1.5f
 * tail bias, about 30 ua into two unit devices
 * 3.6 ua/um at vgs 0.75 and l 1, gm/id table, gm/id 11
 xrbias vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=34.1
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 * wire, about 40 um
 cw_nbias nbias vss 6f
 
@@ -440,8 +440,8 @@ cw_cs_q cs_q vss 3.75f
 
 * cml input buffers, the first pole, about 100 ps on the mixing pair gates
 * 60 ua each, four unit sources
-xtbi cs_bi nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xtbq cs_bq nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xtbi cs_bi nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xtbq cs_bq nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * switched fully by the cmos gate drivers
 xbip li_n gip cs_bi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbin li_p gin cs_bi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -483,11 +483,11 @@ xr2n mx_n fl_n vss sky130_fd_pr__res_high_po w=0.35 l=7.05
 xc2p fl_p vdd sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xc2n fl_n vdd sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
-* cml to cmos, a symmetric amplifier dc coupled to the mixer
+* cml to cmos, a symmetric amplifier dc coupled to the mixer, then ac coupled into self-biased inverters
 * each output is pulled up by a copy of one input current and down by a copy of the other, so it swings
-* nearly rail to rail, turns where the inputs cross whatever the trip point behind it, and slews alike both ways
+* nearly rail to rail and slews alike both ways
 * 60 ua tail, four unit sources
-xat ta nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xat ta nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * inputs, gm/id about 12 at 30 ua, 18 ua/um, gm/id table
 xaip mp fl_p ta vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xain mn fl_n ta vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -504,12 +504,19 @@ xakp kp kp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=
 xakn kn kn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xadwp se_p kp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xadwn se_n kn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* inverters with pmos three times the nmos, so that they trip near the middle of the amplifier's swing,
-* which stops short of the supply at ss and -40 c
-xcv2pp c2_p se_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcv2pn c2_p se_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcv2np c2_n se_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcv2nn c2_n se_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* coupling caps, about 26 ff against the inverters' 4 ff, so the inverters see nearly all the swing
+* the mirrors' mismatch moves the amplifier's output levels apart, by 0.2 v at ss, 1.71 v and -40 c, where a
+* level then stopped short of the trip point behind it and the clock stalled; the coupling takes that out
+xccp se_p a_p sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xccn se_n a_n sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+* feedback resistors, 61 kohm at tt, bias each inverter at its own trip point, time constant about 1.8 ns
+xrfp a_p c2_p vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrfn a_n c2_n vss sky130_fd_pr__res_high_po w=0.35 l=60
+* inverters, pmos three times the nmos
+xcv2pp c2_p a_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcv2pn c2_p a_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcv2np c2_n a_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcv2nn c2_n a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak cross coupling, about a third of the inverters' drive, averages the edges of the two sides
 xxcpp c2_n c2_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xxcpn c2_n c2_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -530,6 +537,9 @@ cw_fl_p fl_p vss 1.5f
 cw_fl_n fl_n vss 1.5f
 cw_se_p se_p vss 1.5f
 cw_se_n se_n vss 1.5f
+* wire, about 5 um each
+cw_a_p a_p vss 0.75f
+cw_a_n a_n vss 0.75f
 * wire, about 5 um each
 cw_ta ta vss 0.75f
 cw_mp mp vss 0.75f

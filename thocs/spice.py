@@ -29,7 +29,9 @@ def rescap(value):
 CROSSED = {
     "tt_cold": {"process": "tt", "vdd": 1.71, "temp": -40, "res": "nom", "cap": "nom"},
     "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "tt_hot_low": {"process": "tt", "vdd": 1.71, "temp": 125, "res": "nom", "cap": "nom"},
     "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_hot": {"process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
     "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
     "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "sf": {"process": "sf", "vdd": 1.8, "temp": 25, "res": "nom", "cap": "nom"},

@@ -53,12 +53,14 @@ def start_levels(code, vdd, gate_open=True):
     """Levels of an interpolator's latches in a running slice holding this code, by node name inside it.
 
     clk is low, both ranks of the code register hold the code, the idle synchroniser and counter are at 0 and
-    the gate is open or shut.
+    the gate is open or shut. The coupling caps of the cml to cmos stage start empty, both plates at half the
+    supply: held on c2_p alone, a_p followed it to 0 through its feedback resistor, and the first two cycles
+    were lost while it charged.
     """
     if not 0 <= code < 64:
         raise ValueError(f"code {code} is outside 0 to 63")
     quadrant = (code >> 4) & 1
-    held = {"c2_p": 0.0, "c3_n": 0.0}
+    held = {"c2_p": 0.0, "c3_n": 0.0, "se_p": vdd / 2, "se_n": vdd / 2, "a_p": vdd / 2, "a_n": vdd / 2}
     for bit in range(6):
         held[f"xfq{bit}.m"] = held[f"q{bit}"] = vdd * ((gray(code) >> bit) & 1)
     for bit in range(4):
