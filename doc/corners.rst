@@ -24,9 +24,19 @@ specification's ranges allow:
      - 1.71
      - −40
      - high
+   * - tt_hot_low
+     - tt
+     - 1.71
+     - 125
+     - nominal
    * - ff_hot_low
      - ff
      - 1.71
+     - 125
+     - low
+   * - ff_hot
+     - ff
+     - 1.89
      - 125
      - low
    * - ff_rc_high
@@ -50,11 +60,14 @@ specification's ranges allow:
      - 25
      - nominal
 
-tt_cold was added for the front end. The front-end configuration
-(``signoff/front_end.toml``) runs the comparator's static trip points and PRBS7
-through one front end at tt_cold and ss_cold, where the comparator's static
-hysteresis was found to collapse. Of the block benches below only the
-comparator's was run at tt_cold.
+tt_cold, tt_hot_low and ff_hot were added for the front end. The front-end
+configuration (``signoff/front_end.toml``) runs the comparator's static trip
+points and PRBS7 through one front end, with signoff's 30 mismatch samples, at
+tt_cold and ss_cold, where the comparator's static hysteresis was found to
+collapse, and at tt_hot_low, ff_hot_low and ff_hot, where it was found to narrow. The clock configuration
+(``signoff/clocks.toml``) powers both interpolators up at ss_cold on signoff's 30
+mismatch samples. Of the block benches below only the comparator's was run at
+tt_cold.
 
 These corners are defined in ``thocs/spice.py`` (``CROSSED``) and are run by
 setting ``CORNER`` before a block bench, for example
@@ -189,8 +202,10 @@ receive coil model and searches the pulse amplitude in 5 mV steps
 (``CORNER=<corner> python3 benches/comparator.py``). The static hysteresis is
 half the distance between the trip points of the front-end configuration's trip
 bench (``python3 benches/front_end.py trip --corner <corner>``). Both were run on
-the extracted comparator and rx_bias of commit 5d5a505, with the transmit cells'
-schematics, outside CI. The current is that of rx_bias and rx_comparator
+the extracted comparator and rx_bias of commit 2930ee8, whose cells are those of
+commit 676290c, with the transmit cells' schematics, outside CI. At tt and the
+five corners of the front-end configuration the hysteresis comes from
+``signoff run signoff/front_end.toml`` on the same commit. The current is that of rx_bias and rx_comparator
 together, and the delay runs from the centre of a 98 mV pulse to the toggle.
 
 .. list-table::
@@ -204,88 +219,105 @@ together, and the delay runs from the centre of a 98 mV pulse to the toggle.
      - delay (ps)
      - static hysteresis (mV)
    * - tt
-     - 55
      - 60
+     - 50
      - 0, 0
-     - 1.47
-     - 220
-     - 7.6
-   * - ss
-     - 90
-     - 90
-     - 0, 0
-     - 1.12
-     - 349
+     - 1.48
+     - 199
      - 5.9
+   * - ss
+     - 100
+     - 75
+     - 0, 0
+     - 1.13
+     - 309
+     - 4.2
    * - ff
      - 40
-     - 45
+     - 40
      - 0, 0
-     - 2.14
-     - 133
+     - 2.15
+     - 121
      - no figure
    * - tt_cold
      - 60
      - 60
      - 0, 0
-     - 1.03
-     - 247
-     - 8.5
+     - 1.02
+     - 228
+     - 7.0
    * - ss_cold
-     - 90
+     - 85
      - 85
      - 0, 0
-     - 0.71
-     - 407
-     - 10.2
-   * - ff_hot_low
-     - 45
+     - 0.70
+     - 371
+     - 8.7
+   * - tt_hot_low
+     - 80
      - 50
      - 0, 0
-     - 1.76
-     - 143
-     - 1.3
+     - 1.43
+     - 199
+     - 2.1
+   * - ff_hot_low
+     - 65
+     - 25
+     - 15, 16
+     - 1.79
+     - 177
+     - 0.1
+   * - ff_hot
+     - 55
+     - 25
+     - 15, 16
+     - 2.43
+     - 159
+     - 0.9
    * - ff_rc_high
      - 40
-     - 45
+     - 40
      - 0, 0
-     - 2.14
-     - 129
+     - 2.15
+     - 118
      - no figure
    * - ss_rc_low
-     - 90
-     - 90
+     - 100
+     - 75
      - 0, 0
-     - 1.12
-     - 352
-     - 5.9
+     - 1.13
+     - 313
+     - 4.2
    * - sf
      - 55
-     - 55
+     - 50
      - 0, 0
      - 1.22
-     - 217
-     - 5.5
+     - 193
+     - 4.1
    * - fs
-     - 60
      - 65
+     - 55
      - 0, 0
      - 1.71
-     - 225
-     - 8.7
+     - 204
+     - 6.8
 
-No corner misses a 98 mV pulse or toggles on a 22 mV pulse. The pulse threshold
-spans 42.5 to 90 mV against the 45 to 75 mV budget, high at ss and ss_rc_low and
-low at ff and ff_rc_high. The static hysteresis is wider at tt_cold and ss_cold
-than at tt, and narrowest at ff_hot_low. At ff and ff_rc_high the trip bench's
-sweeps do not settle on one branch, so it gives no figure there.
+No corner but ff_hot_low and ff_hot misses a 98 mV pulse or toggles on a 22 mV
+pulse. At ff and 125 °C the comparator misses 15 of 32 pulses of 98 mV and
+toggles on 16 of 32 pulses of 22 mV, since its static hysteresis has narrowed to
+0.1 mV at 1.71 V and 0.9 mV at 1.89 V, which stands on the pending list. The
+pulse threshold spans 40 to 87.5 mV against the 45 to 75 mV budget, high at ss,
+ss_rc_low and ss_cold and low at ff, ff_rc_high and ff_hot. The static
+hysteresis is wider at tt_cold and ss_cold than at tt and narrowest at ff and
+125 °C. At ff and ff_rc_high the trip bench's sweeps do not settle on one branch
+(out crosses mid-supply 9 to 15 times within ±1.4 mV), so it gives no figure
+there.
 
-At ss_cold the drawn comparator ignores every 22 mV pulse that follows a 98 mV
-pulse. A train of 16 alternating 20 mV pulses with no larger pulse among them
-(``--quiet-train``) moves it only on the first pulse, which sets the state of a
-run that starts balanced, and on none of the other 15, as at tt, ss, ff and
-tt_cold. The comparator before the latch change, extracted, toggled on 11 of
-those 15 at ss_cold.
+A train of 16 alternating 20 mV pulses with no larger pulse among them
+(``--quiet-train``) moves the comparator on none of them at any corner of the
+table.
+
 
 Sampler
 -------
@@ -347,10 +379,11 @@ output stage.
 Interpolator
 ------------
 
-The interpolator bench steps the data interpolator through all 64 codes, 5 ns a
+The interpolator bench steps the data interpolator through all 64 codes, 4 ns a
 code, into the data load, then sets and clears idle at each of the 8 phases of
 its counter (``CORNER=<corner> python3 -m benches.blocks.pi <corner> <dir> --load
-data``). The locked corners come from the lane runs of the results table.
+data``). Every row comes from that bench run alone on the schematic of the work
+tree that became commit 2930ee8, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -363,65 +396,74 @@ data``). The locked corners come from the lane runs of the results table.
      - idle, cycles missed modulo 8
      - supply (mA)
    * - tt
-     - 5.1
+     - 4.3
+     - 50.9
+     - 0
+     - 38.0, 34.9
+     - 0
+     - 1.32
+   * - ss
+     - 5.4
      - 51.8
      - 0
-     - 41.3, 37.9
+     - 45.9, 44.7
      - 0
-     - 1.10
-   * - ss
-     - 7.6
-     - 56.0
-     - 1
-     - 48.3, 46.8
-     - 0
-     - 1.00
+     - 1.19
    * - ff
-     - 6.6
-     - 50.4
+     - 6.5
+     - 50.3
      - 0
-     - 36.5, 31.4
+     - 32.2, 28.2
      - 0
-     - 1.23
-   * - ff_hot_low
-     - 6.0
-     - 52.4
+     - 1.49
+   * - ss_cold
+     - 5.1
+     - 48.6
      - 0
-     - 44.0, 40.6
-     - 0
-     - 1.15
-   * - ff_rc_high
-     - 4.7
-     - 50.8
-     - 0
-     - 36.6, 31.4
+     - 42.7, 36.6
      - 0
      - 1.13
+   * - ff_hot_low
+     - 4.6
+     - 51.3
+     - 0
+     - 40.9, 38.4
+     - 0
+     - 1.37
+   * - ff_rc_high
+     - 3.8
+     - 50.6
+     - 0
+     - 32.2, 28.2
+     - 0
+     - 1.34
    * - ss_rc_low
-     - 6.9
-     - 54.0
-     - 0
-     - 48.2, 46.8
-     - 0
-     - 1.09
-   * - sf
-     - 5.2
+     - 4.5
      - 50.8
      - 0
-     - 43.5, 37.8
+     - 45.9, 44.7
      - 0
-     - 1.10
+     - 1.31
+   * - sf
+     - 4.3
+     - 50.9
+     - 0
+     - 40.4, 34.8
+     - 0
+     - 1.32
    * - fs
-     - 5.3
-     - 53.1
+     - 4.7
+     - 51.3
      - 0
-     - 40.1, 38.3
+     - 36.2, 35.4
      - 0
-     - 1.09
+     - 1.31
 
-The lost pulse at ss is the code-capture fault of the failures document. At
-ss_cold the sweep failed: the output clock runs only from 18.4 to 27.5 ns and then
-stops high, so no code could be measured. That corner stands on the pending list.
+No corner loses a pulse, and at every corner the sweep runs all 64 codes in one
+period without a reversal. These sweeps have no mismatch. With signoff's 30
+mismatch samples at ss_cold, both interpolators power up from a supply ramp and
+every output runs at the input clock's period, with both clock gates open
+(``signoff run signoff/clocks.toml`` on commit 2930ee8, outside CI).
 
 Skewed corners
 --------------
@@ -459,7 +501,7 @@ commit of the main branch.
 Failures at the crossed corners
 -------------------------------
 
-The interpolator stops at ss_cold, which no locked corner shows. The mux misses
+The mux misses
 its clock-to-q budget at ss_cold (128.9 ps against 120), the bridge current there
 is 12.8 mA against 13, the comparator's pulse threshold is 87.5 to 90 mV at
 ss_cold, ss and ss_rc_low against a budget ceiling of 75 (it still catches every

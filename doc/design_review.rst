@@ -6,8 +6,9 @@ fault below is stated with the case that shows it. A second reading of the plan
 added five cases. The first transistor lane was then reviewed with its measured
 figures, which added nine, and the landed slice was reviewed with figures
 measured on it, which added ten more. A review of the check's use of the cores
-added four cases, a review of the logic running once a word seven, and runs of
-the front end at 1.71 V and −40 °C one. Each
+added four cases, a review of the logic running once a word seven, runs of
+the front end at 1.71 V and −40 °C one, and runs of the interpolators there with
+mismatch one. Each
 case has its severity, its fix and the test or run that covers it. Where no
 test exists yet, the table says so and the item stands on the pending list
 (``signoff/pending``).
@@ -441,3 +442,8 @@ test exists yet, the table says so and the item stands on the pending list
      - Blocks PRBS when cold
      - Latch at 0.3 µm, starved by a cold-rising lvt source; buffer trips between held levels
      - ``signoff/front_end.toml``
+   * - At ss, 1.71 V and −40 °C, mismatch moved the interpolator's amplifier
+       levels apart; 2 of 8 dice lost their clock.
+     - Blocks the slice on some dice
+     - Outputs ac coupled into self-biased inverters
+     - ``signoff/clocks.toml``

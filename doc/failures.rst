@@ -1285,3 +1285,57 @@ hysteresis). The weaker tail narrows the hysteresis: 5.9 mV at tt against
 7.6 mV, and 2.1 mV (tt) and 0.1 mV (ff) at 1.71 V and 125 °C against 3.7 and
 1.3 mV (``benches/front_end.py trip`` at those points on commit 676290c, outside
 CI), which stands on the pending list.
+
+Interpolator clock stalls with mismatch at ss, 1.71 V and −40 °C
+----------------------------------------------------------------
+
+Both interpolators as rx_slice places them, at codes 21 and 37 from kit tie cells,
+clocked through kit clock buffers and powered up by a 2 ns supply ramp from 0,
+with the kit's mismatch on (``benches/clock_start.py`` at ss_cold, seeds 1 to 8,
+a 32 ns run, on commit cc0978a, outside CI). On samples 1 and 4 an interpolator
+had no output clock from 25 ns on, and its clock gate, which powers up shut,
+never opened. On the samples that ran, the two outputs of one interpolator
+started up to 10 ns apart, and on sample 6 the duty cycles were 42% and 71% with
+ckb's rising edge 447 and 640 ps after ck's instead of 500.
+
+Cause: the current copies of the symmetric amplifier are short-channel mirrors,
+and their mismatch moves the two outputs' levels apart. On sample 1 at ss_cold
+se_p swung 0.16 to 1.47 V and se_n 0.03 to 1.19 V, against 0.19 to 1.56 V on
+both sides of the nominal die. se_n stayed above mid-supply for only about
+200 ps a period, too short for its inverter to pull c2_n down against the weak
+cross-coupled pair, which held c2_n high and c2_p at most 0.67 V. The counter
+that opens the gate runs on that clock, so the gate stayed shut. The same decks
+without mismatch run.
+
+Tried on seeds 1 to 8 or on the failing ones among them, with the same bench
+(outside CI). A device added or removed changes the mismatch draws of the devices
+after it, so each variant was run on samples that had failed:
+
+1. Input pair at 6.72 µm instead of 1.68, so that it steers its whole tail:
+   4 of 8 samples still lost an output.
+2. No cross-coupled pair: 3 of samples 1, 4, 5 and 6 lost an output.
+3. nmos mirrors at 2.52/0.3 µm instead of 1.26/0.15, for half the mismatch:
+   samples 1, 7 and 8 lost an output.
+4. Each output ac coupled into a self-biased inverter, without the
+   cross-coupled pair: sample 1 lost an output.
+
+Fix: each amplifier output is ac coupled through a 26 fF MIM capacitor into its
+inverter, which a 61 kΩ high-resistance poly resistor from its output biases at
+its own trip point (a time constant of about 1.8 ns), and the weak cross-coupled
+pair stays. The tail and bias devices written with m now give mult as well, so
+that their mismatch is drawn for their whole area. On seeds 1 to 8 every output
+ran, with duty cycles of 46.7 to 51.6% and ckb's rising edge 480 to 567 ps after
+ck's (533 ps on the nominal die before). The interpolator's start state holds the
+coupling capacitors empty, both plates at half the supply: held on c2_p alone,
+a_p followed it to 0 through the resistor, and the sweeps at tt, ss and ss_cold
+lost their first two cycles while it charged.
+
+With signoff's 30 mismatch samples at ss_cold every output of both interpolators
+runs at the input clock's period from 25 to 35 ns after the ramp, and both clock
+gates open (``signoff run signoff/clocks.toml`` on commit 2930ee8, outside CI).
+Without mismatch the data interpolator's sweep runs all 64 codes with no
+reversal and no lost pulse at each corner of the corners document, with INL
+4.3° at tt, 5.4° at ss, 6.5° at ff and 5.1° at ss_cold, and the idle rows hold
+(``benches/blocks/pi.py``, schematic, on commit 2930ee8, outside CI). The
+self-biased inverters draw current near their trip points, so an interpolator
+draws 1.32 mA at tt against 1.10 mA before.

@@ -57,12 +57,15 @@ Each interpolator mixes its quadrature inputs in a current-steered CML core,
 rounds the mixed square waves with two poles and turns them to CMOS in a
 symmetric amplifier dc coupled to the mixer. Its nmos pair feeds pmos diode
 loads, and copies of one side's current pull each output up while a mirrored
-copy of the other side's pulls it down, so the outputs swing nearly rail to rail
-and turn where the inputs cross. Inverters with the pmos three times the nmos
-and a weak cross-coupled pair square them. No bias has to settle, so a code step
-settles in the mixer and the register alone, and the stage runs at ss, 1.71 V and
-−40 °C, where the mixer gives 0.43 V peak to peak. An interpolator draws 1.30 mA
-at tt (its sweep on the schematic of commit b35af2d, outside CI).
+copy of the other side's pulls it down, so the outputs swing nearly rail to rail.
+Mismatch of those copies moves the two outputs' levels apart, so each output is
+ac coupled through a 26 fF MIM capacitor into an inverter that a 61 kΩ feedback
+resistor biases at its own trip point, and a weak cross-coupled pair averages
+the two sides' edges. The coupling settles within a few nanoseconds of power-up
+and the clock never pauses, so a code step settles in the mixer and the register
+alone. The stage runs at ss, 1.71 V and −40 °C, where the mixer gives 0.43 V peak
+to peak. An interpolator draws 1.32 mA at tt (its sweep on the schematic of
+the work tree that became commit 2930ee8, outside CI).
 
 ## Results
 
@@ -121,14 +124,15 @@ link pulse. The pulse offset is 11.2 mV sigma over the 30 samples. The link
 pulse is driven by the bridge current of the comparator bench's own transmit
 run at each corner.
 
-At tt and ss with 1.71 V and −40 °C (`signoff/front_end.toml` in the same CI run)
-the extracted comparator's static hysteresis is
-±8.5 mV and ±10.2 mV, 1.11 and 1.33 times the ±7.6 mV that the same runs give at
-tt, 1.80 V and 25 °C. PRBS7 through the front end is error-free over 128 bits at
-its best sampling phase on all 30 samples at tt and 1.71 V, and on 23 of 30 at
-ss and 1.71 V. The other seven are error-free at tt, 1.80 V and 25 °C, and lose
-lone bits at ss and −40 °C, where the latch leaves its state slowly. That row
-stands on the pending list.
+At tt and ss with 1.71 V and −40 °C the extracted comparator's static hysteresis
+is ±6.98 mV and ±8.73 mV, 1.19 and 1.49 times the ±5.86 mV that the same runs
+give at tt, 1.80 V and 25 °C (`signoff run signoff/front_end.toml` on commit
+2930ee8, outside CI). PRBS7 through the front end is error-free over 128 bits at
+its best sampling phase on 29 of the 30 samples at both points. Sample 30 errs
+at both, as it does at tt, 1.80 V and 25 °C. At 125 °C the hysteresis narrows to
+±2.15 mV at tt and 1.71 V, ±0.10 mV at ff and 1.71 V and ±0.94 mV at ff and
+1.89 V, and 4, 10 and 8 of the 30 samples make errors there. These rows stand on
+the pending list.
 
 The logic bench ran its 13 cases on the model fitted at tt with none failed, the
 reset test with no unknown output, and no latch in synthesis. The flow bench's
@@ -337,12 +341,13 @@ nl and nr are labelled in the top cell. The cell is 10.40 × 34.86 µm
 Each device is drawn in the fingers that its schematic line names (`w` a finger,
 `m` the count), because the kit's models are binned by finger width. A first
 layout with narrow fingers lost the comparator's hysteresis (see
-`doc/failures.rst`). The trip bench of `signoff/front_end.toml`, run alone on
-the extracted netlists of commit 5d5a505 (`benches/front_end.py trip --corner
-<corner>`, outside CI), puts the static trip points at ±7.6 mV at tt and
-±5.9 mV at ss, and at ±8.5 mV and ±10.2 mV at tt and ss with 1.71 V and −40 °C.
-At ff its sweeps do not settle on one branch (out crosses mid-supply 19 times
-within ±1.9 mV), so it gives no figure there.
+`doc/failures.rst`). The trip bench of `signoff/front_end.toml`, run on the
+extracted netlists of commit 2930ee8 (`benches/front_end.py trip --corner
+<corner>` and `signoff run signoff/front_end.toml`, outside CI), puts the static
+trip points at ±5.9 mV at tt and ±4.2 mV at ss, at ±7.0 mV and ±8.7 mV at tt and
+ss with 1.71 V and −40 °C, and at ±2.1 mV (tt, 1.71 V), ±0.1 mV (ff, 1.71 V) and
+±0.9 mV (ff, 1.89 V) at 125 °C. At ff its sweeps do not settle on one branch
+(out crosses mid-supply 15 times within ±1.4 mV), so it gives no figure there.
 
 `layout/rx_bias.py` draws rx_bias with the helpers of the comparator script, each
 device in the fingers of its schematic line. The nmos strips lie above the
@@ -521,8 +526,8 @@ is caught by one run where the blocks bench took three.
 | `make coils CORNER=tt` | writes the coil subcircuits into `build/coils/` and prints their figures |
 | `make tables CORNER=tt` | writes the gm/ID and FO4 tables into `build/tables/` |
 
-A crossed corner (`ss_cold`, `ff_hot_low`, `ff_rc_high`, `ss_rc_low`, `sf`,
-`fs`, defined in `thocs/spice.py`) is run by setting `CORNER`. `make` installs the
+A crossed corner (`tt_cold`, `ss_cold`, `tt_hot_low`, `ff_hot_low`, `ff_hot`,
+`ff_rc_high`, `ss_rc_low`, `sf`, `fs`, defined in `thocs/spice.py`) is run by setting `CORNER`. `make` installs the
 Python packages of `requirements.txt` first. CI runs `.ci/run`, which installs
 what it uses and calls `make check`.
 
@@ -536,11 +541,18 @@ machine, with the Magic, netgen and KLayout that it runs on the drawn comparator
 `signoff run signoff/lane.toml` runs the benches at the typical, slow and fast
 corners, runs the planted faults, and holds each figure to the specification.
 `signoff run signoff/comparator.toml` checks the drawn comparator.
-`signoff run signoff/front_end.toml` runs the front end at two corners outside the
-locked ones, tt and ss at 1.71 V and −40 °C, where the comparator's hysteresis
-was found to collapse: the comparator's static trip points against those at the
-typical corner, and PRBS7 through the transmit slice, the misaligned coils, the
-front end and its samplers on signoff's 30 mismatch samples. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
+`signoff run signoff/front_end.toml` runs the front end at five corners outside
+the locked ones: tt and ss at 1.71 V and −40 °C, where the comparator's
+hysteresis was found to collapse, and tt at 1.71 V, ff at 1.71 V and ff at
+1.89 V, all at 125 °C, where it was found to narrow. At each it runs the
+comparator's static trip points against those at the typical corner, and PRBS7
+through the transmit slice, the misaligned coils, the front end and its samplers
+on signoff's 30 mismatch samples.
+`signoff run signoff/clocks.toml` powers both interpolators up from a supply
+ramped from 0 at ss, 1.71 V and −40 °C, outside the locked corners, where their
+clock was found to stop on dice with mismatch, and holds every output of both to
+the input clock's period on signoff's 30 mismatch samples, with both clock gates
+open. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
 the ngspice start-up settings that signoff gives its own runs, so both meet the
 same operating points. Only a last line of SIGNOFF PASS is signed off. Until then its
 last line is SIGNOFF OPEN, and every row that is not met, and every part that is
