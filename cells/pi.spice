@@ -540,7 +540,6 @@ cw_se_n se_n vss 1.5f
 * wire, about 5 um each
 cw_a_p a_p vss 0.75f
 cw_a_n a_n vss 0.75f
-* wire, about 5 um each
 cw_ta ta vss 0.75f
 cw_mp mp vss 0.75f
 cw_mn mn vss 0.75f
