@@ -34,7 +34,7 @@ class TripError(ValueError):
 # trip points
 
 def read_sweep(path):
-    """Pin difference v(in_a) - v(in_b) and v(out) of one dc sweep written by wrdata, in sweep order."""
+    """Pin difference v(in_a) - v(in_b) and v(out) of one ramp written by wrdata, in time order."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"sweep data {path} not found")
@@ -61,19 +61,22 @@ def read_sweep(path):
     if not np.all(np.isfinite(data)):
         raise TripError(f"{path}: data holds NaN or inf")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise TripError(f"{path}: the swept source does not rise at every point")
+        raise TripError(f"{path}: the time column does not rise at every point")
     columns = {name: data[:, header.index(name)] for name in SWEEP_VECTORS}
     return columns["v(in_a)"] - columns["v(in_b)"], columns["v(out)"]
 
 
 def trip_point(pins, out, vdd, direction):
-    """Pin difference at which out crosses vdd/2 on one sweep, which must cross once and in its own direction."""
+    """Pin difference at which out crosses vdd/2 on one ramp, which must cross once and in its own direction.
+
+    The pins must end the ramp beyond where they began, in its direction; they may step back where the latch
+    flips, since its gates kick the pins through their capacitance."""
     pins, out = np.asarray(pins, dtype=float), np.asarray(out, dtype=float)
     label, sense = ("rising", "up") if direction > 0 else ("falling", "down")
     if pins.shape != out.shape or pins.size < 2:
         raise TripError(f"{label} sweep: {pins.size} pin values and {out.size} of out")
-    if np.any(direction * np.diff(pins) <= 0):
-        raise TripError(f"{label} sweep: the pin difference does not move {sense} at every point")
+    if direction * (pins[-1] - pins[0]) <= 0:
+        raise TripError(f"{label} sweep: the pin difference does not move {sense} from its first point to its last")
     index = np.arange(pins.size, dtype=float)
     found = measure.crossings(index, out, vdd / 2)
     if found.size == 0:

@@ -1,4 +1,4 @@
-thocs front end trip: rx_comparator behind rx_bias, its input difference swept at dc
+thocs front end trip: rx_comparator behind rx_bias, its input difference ramped slowly
 vdd vdd 0 {vdd}
 xbias ct in_a in_b vdd 0 rx_bias
 xcmp in_a in_b out outb vdd 0 rx_comparator
@@ -6,16 +6,18 @@ xcmp in_a in_b out outb vdd 0 rx_comparator
 cla out 0 30f
 clb outb 0 30f
 
-* differential drive around the centre tap, 50 ohm each side, its sign set by direction
-vd d 0 -80m
+* differential drive around the centre tap, 50 ohm each side, its sign set by direction. rx_bias's damping
+* resistors halve it at the pins, so the pins move 2 mV a microsecond, from -40 to 40 mV: the comparator's
+* nodes settle within nanoseconds, so each point is the static state of the branch the comparator is on
+vd d 0 pwl(0 -80m 1u -80m 41u 80m)
 ea sa ct d 0 {0.5*direction}
 eb sb ct d 0 {-0.5*direction}
 rsa sa in_a 50
 rsb sb in_b 50
 
-* in hspice compatibility, which reads the kit's models, ngspice solves every point of a dc sweep as a new
-* operating point, and inside the loop that can land on the latch's unstable balance. the nodeset starts every
-* point from the latch state of the sweep's first point, which an operating point there measures first.
+* the ramp starts on the latch state of its first point, which an operating point there measures first. a dc
+* sweep instead solves every point as a new operating point in hspice compatibility, which reads the kit's
+* models, and near a trip point that can land on the other branch
 .nodeset v(xcmp.nl)={start_nl} v(xcmp.nr)={start_nr}
 .csparam sweep={sweep}
 
@@ -30,7 +32,7 @@ let start_nr = v(xcmp.nr)
 echo "start_nl = $&start_nl"
 echo "start_nr = $&start_nr"
 if sweep > 0
-  dc vd -80m 80m 0.05m
+  tran 10n 41u 1u 10n
   wrdata front_end_trip.txt v(in_a) v(in_b) v(out)
   echo "sweep_done = 1"
 end

@@ -26,10 +26,10 @@ def switching(pins, trip):
 
 
 def write_sweep(path, pins, out, centre=0.9):
-    source = np.linspace(-80e-3, 80e-3, len(pins))
-    rows = [" v-sweep        v(in_a)        v(in_b)        v(out)        "]
-    rows += [f"{level: .7e}  {centre + pin / 2: .7e}  {centre - pin / 2: .7e}  {value: .7e} "
-             for level, pin, value in zip(source, pins, out)]
+    times = np.linspace(1e-6, 41e-6, len(pins))
+    rows = [" time           v(in_a)        v(in_b)        v(out)        "]
+    rows += [f"{moment: .7e}  {centre + pin / 2: .7e}  {centre - pin / 2: .7e}  {value: .7e} "
+             for moment, pin, value in zip(times, pins, out)]
     Path(path).write_text("\n".join(rows) + "\n")
     return path
 
@@ -64,6 +64,22 @@ def test_sweep_read_in_the_wrong_order(tmp_path, name, direction):
     paths = dict(zip(("rising", "falling"), loop(tmp_path)))
     with pytest.raises(front_end.TripError, match="does not move"):
         front_end.trip_point(*front_end.read_sweep(paths[name]), VDD, direction)
+
+
+def test_kick_at_the_flip():
+    # the latch's gates pull the pins back 0.02 mV for a few points where out switches
+    pins = PINS.copy()
+    flip = np.searchsorted(pins, 5.01e-3)
+    pins[flip:flip + 3] -= 0.02e-3
+    trip = front_end.trip_point(pins, switching(PINS, 5.01e-3), VDD, 1)
+    assert trip == pytest.approx(5.01e-3, abs=0.03e-3)
+
+
+def test_ramp_that_ends_where_it_began():
+    pins = np.concatenate([PINS, PINS[::-1]])
+    out = np.concatenate([switching(PINS, 5.01e-3), np.full(PINS.size, VDD)])
+    with pytest.raises(front_end.TripError, match="does not move up"):
+        front_end.trip_point(pins, out, VDD, 1)
 
 
 def test_out_against_the_input():
