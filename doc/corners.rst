@@ -64,7 +64,13 @@ tt_cold, tt_hot_low and ff_hot were added for the front end. The front-end
 configuration (``signoff/front_end.toml``) runs the comparator's static trip
 points and PRBS7 through one front end, with signoff's 30 mismatch samples, at
 tt_cold and ss_cold, where the comparator's static hysteresis was found to
-collapse, and at tt_hot_low, ff_hot_low and ff_hot, where it was found to narrow. The clock configuration
+collapse, and at tt_hot_low, ff_hot_low and ff_hot, where it was found to narrow.
+It also runs both on the nominal die at the other crossings of 1.71 and 1.89 V
+with −40 and 125 °C and tt, ss and ff transistors: ff_rc_high and ss_rc_low
+above, and tt_cold_high (tt, 1.89 V, −40 °C), ss_cold_high (ss, 1.89 V, −40 °C,
+high), ff_cold_low (ff, 1.71 V, −40 °C, high), tt_hot_high (tt, 1.89 V, 125 °C)
+and ss_hot_high (ss, 1.89 V, 125 °C, low), which no block bench here was run
+at. The clock configuration
 (``signoff/clocks.toml``) powers both interpolators up at ss_cold on signoff's 30
 mismatch samples. Of the block benches below only the comparator's was run at
 tt_cold.
@@ -201,11 +207,11 @@ The comparator bench sends 32 pulses of 98 mV and 32 of 22 mV through the
 receive coil model and searches the pulse amplitude in 5 mV steps
 (``CORNER=<corner> python3 benches/comparator.py``). The static hysteresis is
 half the distance between the trip points of the front-end configuration's trip
-bench (``python3 benches/front_end.py trip --corner <corner>``). Both were run on
-the extracted comparator and rx_bias of commit 2930ee8, whose cells are those of
-commit 676290c, with the transmit cells' schematics, outside CI. At tt and the
-five corners of the front-end configuration the hysteresis comes from
-``signoff run signoff/front_end.toml`` on the same commit. The current is that of rx_bias and rx_comparator
+bench, which ramps the input difference at 2 mV/µs across ±40 mV each way
+(``python3 benches/front_end.py trip --corner <corner>``). The comparator bench
+ran on the extracted comparator and rx_bias of commit 2930ee8, whose cells are
+those of commit 676290c, with the transmit cells' schematics, outside CI; the
+trip bench ran on the same extracted cells on commit 54f15df, outside CI. The current is that of rx_bias and rx_comparator
 together, and the delay runs from the centre of a 98 mV pulse to the toggle.
 
 .. list-table::
@@ -231,14 +237,14 @@ together, and the delay runs from the centre of a 98 mV pulse to the toggle.
      - 0, 0
      - 1.13
      - 309
-     - 4.2
+     - 4.3
    * - ff
      - 40
      - 40
      - 0, 0
      - 2.15
      - 121
-     - no figure
+     - 6.9
    * - tt_cold
      - 60
      - 60
@@ -252,14 +258,14 @@ together, and the delay runs from the centre of a 98 mV pulse to the toggle.
      - 0, 0
      - 0.70
      - 371
-     - 8.7
+     - 8.8
    * - tt_hot_low
      - 80
      - 50
      - 0, 0
      - 1.43
      - 199
-     - 2.1
+     - 2.2
    * - ff_hot_low
      - 65
      - 25
@@ -273,21 +279,21 @@ together, and the delay runs from the centre of a 98 mV pulse to the toggle.
      - 15, 16
      - 2.43
      - 159
-     - 0.9
+     - 1.0
    * - ff_rc_high
      - 40
      - 40
      - 0, 0
      - 2.15
      - 118
-     - no figure
+     - 6.9
    * - ss_rc_low
      - 100
      - 75
      - 0, 0
      - 1.13
      - 313
-     - 4.2
+     - 4.3
    * - sf
      - 55
      - 50
@@ -306,17 +312,16 @@ together, and the delay runs from the centre of a 98 mV pulse to the toggle.
 No corner but ff_hot_low and ff_hot misses a 98 mV pulse or toggles on a 22 mV
 pulse. At ff and 125 °C the comparator misses 15 of 32 pulses of 98 mV and
 toggles on 16 of 32 pulses of 22 mV, since its static hysteresis has narrowed to
-0.1 mV at 1.71 V and 0.9 mV at 1.89 V, which stands on the pending list. The
+0.1 mV at 1.71 V and 1.0 mV at 1.89 V, which stands on the pending list. The
 pulse threshold spans 40 to 87.5 mV against the 45 to 75 mV budget, high at ss,
 ss_rc_low and ss_cold and low at ff, ff_rc_high and ff_hot. The static
 hysteresis is wider at tt_cold and ss_cold than at tt and narrowest at ff and
-125 °C. At ff and ff_rc_high the trip bench's sweeps do not settle on one branch
-(out crosses mid-supply 9 to 15 times within ±1.4 mV), so it gives no figure
-there.
+125 °C.
 
 A train of 16 alternating 20 mV pulses with no larger pulse among them
 (``--quiet-train``) moves the comparator on none of them at any corner of the
-table.
+table. At ff_hot_low and ff_hot, where it toggles on 22 mV pulses that follow
+98 mV ones, this train does not move it either.
 
 
 Sampler
@@ -505,6 +510,7 @@ The mux misses
 its clock-to-q budget at ss_cold (128.9 ps against 120), the bridge current there
 is 12.8 mA against 13, the comparator's pulse threshold is 87.5 to 90 mV at
 ss_cold, ss and ss_rc_low against a budget ceiling of 75 (it still catches every
-98 mV pulse), its static hysteresis is 1.3 mV at ff_hot_low, and the sampler's
+98 mV pulse), its static hysteresis is 0.1 mV at ff_hot_low and 1.0 mV at
+ff_hot, where it misses 98 mV pulses and toggles on 22 mV pulses, and the sampler's
 two decision instants differ by more than 10 ps at sf and ss_cold. Every other block
 held its rows at every crossed corner run.

@@ -442,6 +442,11 @@ test exists yet, the table says so and the item stands on the pending list
      - Blocks PRBS when cold
      - Latch at 0.3 µm, starved by a cold-rising lvt source; buffer trips between held levels
      - ``signoff/front_end.toml``
+   * - Since that repair the hysteresis narrows at 125 °C (0.15 mV at ff,
+       1.71 V); 10 of 30 dice fail PRBS7.
+     - Blocks PRBS when hot
+     - Open: three recorded families of tail, loop-gain and bias changes fell short
+     - ``signoff/front_end.toml``, pending rows
    * - At ss, 1.71 V and −40 °C, mismatch moved the interpolator's amplifier
        levels apart; 2 of 8 dice lost their clock.
      - Blocks the slice on some dice

@@ -1339,3 +1339,67 @@ reversal and no lost pulse at each corner of the corners document, with INL
 (``benches/blocks/pi.py``, schematic, on commit 2930ee8, outside CI). The
 self-biased inverters draw current near their trip points, so an interpolator
 draws 1.32 mA at tt against 1.10 mA before.
+
+Comparator hysteresis at 125 °C
+-------------------------------
+
+Since the tail of commit 676290c the extracted comparator's static hysteresis is
+2.15 mV at tt_hot_low, 0.10 mV at ff_hot_low and 0.94 mV at ff_hot against
+5.86 mV at tt, and PRBS7 through the front end fails on 4, 10 and 8 of signoff's
+30 mismatch samples there (``signoff run signoff/front_end.toml`` on commit
+2930ee8, outside CI). The comparator bench misses 15 of 32 pulses of 98 mV and
+toggles on 16 of 32 pulses of 22 mV at ff_hot_low and ff_hot.
+
+Cause: the latch's loop gain over the node conductance at balance (the latch
+pairs' gm over the diode loads' gm and gds and the input and latch devices' gds)
+is 1.32 at tt and 1.55 at ss_cold but 1.13 at tt_hot_low and 1.02 at ff_hot_low
+(operating points of the schematic with the latch nodes tied, outside CI). The
+lvt tail's current falls against the input nmos's as the temperature rises, the
+lvt input pmos's gds grows at ff and 125 °C, and the head gives 38% more than
+the tail sinks there, against 24% at tt.
+
+The trip bench's dc sweep gave no figure at ff and −40 °C, where the solver
+landed on the other branch near the trip points. The bench now ramps the input
+difference at 2 mV/µs from an operating point on the first point's branch; on
+the extracted cell it agrees with the dc sweep within 0.07 mV wherever both
+settle.
+
+Tried with that ramp on schematic variants, in the comparator and rx_bias alike,
+at tt and the twelve crossings of 1.71 and 1.89 V with −40 and 125 °C and tt, ss
+and ff transistors (outside CI, on commit b507175's cells). The figures are each
+crossing's hysteresis over that at tt. The cell as it stands gives 0.02 at ff,
+1.71 V, 125 °C, 0.16 at ff, 1.89 V, 125 °C, 0.37 at tt, 1.71 V, 125 °C, 0.89 at
+ff, 1.71 V, −40 °C, and 1.19 and 1.49 at tt_cold and ss_cold, whose row holds.
+
+1. A standard-threshold tail beside the lvt one, 1 or 2 µm at 0.15 µm, or 2 to
+   4 µm at 0.3 µm behind a local replica at the input stage's lengths, with or
+   without a standard-threshold reference for the head; and a standard tail at
+   0.3 µm alone. The best reached 0.66 at ff, 1.71 V, 125 °C, but in every
+   variant tt_cold or ss_cold fell below their row (0.37 to 0.97), and the
+   hysteresis at tt grew to 19 mV in the best. The standard tail alone fell to 0.65 at tt, 1.71 V at both
+   temperatures.
+2. More loop gain: diode loads at 0.42 to 0.6 µm, latch pairs at 8 and 4.5 or
+   11 and 6 µm, the tail up to twice as wide or 1.2 to 2.7 times the head's
+   reference. The best with both cold rows held, the tail at twice its width,
+   reached 0.46 and 0.62 at ff and 125 °C and 0.69 at tt, 1.71 V, 125 °C, with
+   16.9 mV at tt and 14.6 mV at ss, 1.71 V, 125 °C. Diodes at 0.5 µm reached
+   0.33, 0.50 and 0.64 with 11.8 mV at tt, and at ss the comparator bench's
+   amplitude search left a negative pulse of 110 mV uncaught and a 98 mV pulse
+   took 397 ps against 247 ps (schematic). Diodes at 0.6 µm reached only 0.20
+   at ff, 1.71 V, 125 °C, with the ss pulse threshold at 85 mV against 72.5 mV
+   on the same schematic, where the drawn cell already gives 87.5 mV.
+3. The bias and the latch's form: the local replica nmos at 0.3 or 1 µm long or
+   0.5 µm wide, a standard replica pmos, the tail back at 0.5 µm, tail and head
+   reference at equal lengths, a tail and head copied from the input devices
+   behind an input-geometry replica, and the pmos latch alone without the nmos
+   pair and tail. None with both cold rows held passed 0.20 at ff, 1.71 V,
+   125 °C; the copied tail and head left at most 0.3 mV at tt and the pmos
+   latch alone at most 0.16 mV.
+
+In every variant the hysteresis at 1.71 V is below that at 1.89 V for the same
+transistors and temperature, and every gain at ff and 125 °C came with a larger
+hysteresis at ss and 125 °C, which slows the ss pulse. Holding the row at all
+twelve crossings needs a latch current whose share of the input current rises
+in the cold, in the heat and as the supply falls, with the latch's loop gain
+well above 1 at ff and 125 °C; no tail law tried gives that. The comparator is
+unchanged, and its rows stand on the pending list with its own figures.

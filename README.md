@@ -117,22 +117,27 @@ once held the loop on its unstable point (`doc/failures.rst`).
 
 The extracted comparator catches every 98 mV pulse and ignores every 22 mV pulse
 at tt, ss and ff, and its amplitude search puts the pulse threshold at 57.5 mV at
-tt, 90.0 at ss and 42.5 at ff. With signoff's 30 mismatch samples at tt, sample
-12 misses 16 of 32 pulses of 98 mV and toggles on 16 of 32 pulses of
-22 mV, and no sample toggles more than once a transition on the coil model's
-link pulse. The pulse offset is 11.2 mV sigma over the 30 samples. The link
+tt, 90.0 at ss and 42.5 at ff. With signoff's 30 mismatch samples at tt, samples
+6, 10 and 20 miss 16, 15 and 1 of 32 pulses of 98 mV and toggle on 16, 16 and 1
+of 32 pulses of 22 mV (the clean-clone CI run of commit 676290c), and no sample
+toggles more than once a transition on the coil model's link pulse. The pulse
+offset is 11.5 mV sigma over the 30 samples (the same bench on commit 676290c,
+outside CI). The link
 pulse is driven by the bridge current of the comparator bench's own transmit
 run at each corner.
 
 At tt and ss with 1.71 V and −40 °C the extracted comparator's static hysteresis
-is ±6.98 mV and ±8.73 mV, 1.19 and 1.49 times the ±5.86 mV that the same runs
+is ±7.03 mV and ±8.77 mV, 1.19 and 1.48 times the ±5.91 mV that the same runs
 give at tt, 1.80 V and 25 °C (`signoff run signoff/front_end.toml` on commit
-2930ee8, outside CI). PRBS7 through the front end is error-free over 128 bits at
+54f15df, outside CI). PRBS7 through the front end is error-free over 128 bits at
 its best sampling phase on 29 of the 30 samples at both points. Sample 30 errs
 at both, as it does at tt, 1.80 V and 25 °C. At 125 °C the hysteresis narrows to
-±2.15 mV at tt and 1.71 V, ±0.10 mV at ff and 1.71 V and ±0.94 mV at ff and
-1.89 V, and 4, 10 and 8 of the 30 samples make errors there. These rows stand on
-the pending list.
+±2.22 mV at tt and 1.71 V, ±0.15 mV at ff and 1.71 V and ±0.97 mV at ff and
+1.89 V, and 4, 10 and 8 of the 30 samples make errors there. At the other seven
+crossings of 1.71 and 1.89 V with −40 and 125 °C it is 0.59 (tt, 1.89 V,
+125 °C) to 1.74 (ss, 1.89 V, −40 °C) times that at tt, below 1 at four of them,
+and the nominal die is error-free at each. These rows stand on the pending
+list.
 
 The logic bench ran its 13 cases on the model fitted at tt with none failed, the
 reset test with no unknown output, and no latch in synthesis. The flow bench's
@@ -156,9 +161,10 @@ kernel frees when its holder exits, so the benches of a check never run more
 simulators than there are cores. signoff starts every bench run of
 `signoff/lane.toml` at once (`-j 64` in `make check`), and each run waits for its
 token in a queue served by priority and then by arrival: the flow (0), the lanes
-(1), the blocks and logic benches (2), the code-skew and aggressor benches and
-pytest (3), and the 33 comparator runs (4), which are short and fill the cores at
-the end. A bench holds its token while it runs and lends it while it waits for
+(1), the blocks, logic, code-skew, aggressor and comparator benches (2), and
+pytest with the runs of `signoff/front_end.toml` and `signoff/clocks.toml` (3),
+which fill the cores once the lane's check has its tokens; their minutes reach
+to 118, since they wait behind it. A bench holds its token while it runs and lends it while it waits for
 its own workers, each of which takes a token of its own, so a bench's pool is as
 wide as its work and the two logic benches of the fault phase share the whole
 machine. The flow holds four tokens from start to end and builds on four
@@ -342,12 +348,11 @@ Each device is drawn in the fingers that its schematic line names (`w` a finger,
 `m` the count), because the kit's models are binned by finger width. A first
 layout with narrow fingers lost the comparator's hysteresis (see
 `doc/failures.rst`). The trip bench of `signoff/front_end.toml`, run on the
-extracted netlists of commit 2930ee8 (`benches/front_end.py trip --corner
+extracted netlists of commit 54f15df (`benches/front_end.py trip --corner
 <corner>` and `signoff run signoff/front_end.toml`, outside CI), puts the static
-trip points at ±5.9 mV at tt and ±4.2 mV at ss, at ±7.0 mV and ±8.7 mV at tt and
-ss with 1.71 V and −40 °C, and at ±2.1 mV (tt, 1.71 V), ±0.1 mV (ff, 1.71 V) and
-±0.9 mV (ff, 1.89 V) at 125 °C. At ff its sweeps do not settle on one branch
-(out crosses mid-supply 15 times within ±1.4 mV), so it gives no figure there.
+trip points at ±5.9 mV at tt, ±4.3 mV at ss and ±6.9 mV at ff, at ±7.0 mV and
+±8.8 mV at tt and ss with 1.71 V and −40 °C, and at ±2.2 mV (tt, 1.71 V),
+±0.1 mV (ff, 1.71 V) and ±1.0 mV (ff, 1.89 V) at 125 °C.
 
 `layout/rx_bias.py` draws rx_bias with the helpers of the comparator script, each
 device in the fingers of its schematic line. The nmos strips lie above the
@@ -541,13 +546,15 @@ machine, with the Magic, netgen and KLayout that it runs on the drawn comparator
 `signoff run signoff/lane.toml` runs the benches at the typical, slow and fast
 corners, runs the planted faults, and holds each figure to the specification.
 `signoff run signoff/comparator.toml` checks the drawn comparator.
-`signoff run signoff/front_end.toml` runs the front end at five corners outside
-the locked ones: tt and ss at 1.71 V and −40 °C, where the comparator's
-hysteresis was found to collapse, and tt at 1.71 V, ff at 1.71 V and ff at
-1.89 V, all at 125 °C, where it was found to narrow. At each it runs the
-comparator's static trip points against those at the typical corner, and PRBS7
-through the transmit slice, the misaligned coils, the front end and its samplers
-on signoff's 30 mismatch samples.
+`signoff run signoff/front_end.toml` runs the front end at the twelve crossings
+of 1.71 and 1.89 V with −40 and 125 °C and tt, ss and ff transistors, outside the
+locked corners. At each it runs the comparator's static trip points against
+those at the typical corner, and PRBS7 through the transmit slice, the
+misaligned coils, the front end and its samplers; on signoff's 30 mismatch
+samples at tt and ss with 1.71 V and −40 °C, where the comparator's hysteresis
+was found to collapse, and at tt with 1.71 V and ff with 1.71 and 1.89 V at
+125 °C, where it was found to narrow, and on the nominal die at the other
+seven.
 `signoff run signoff/clocks.toml` powers both interpolators up from a supply
 ramped from 0 at ss, 1.71 V and −40 °C, outside the locked corners, where their
 clock was found to stop on dice with mismatch, and holds every output of both to
