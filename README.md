@@ -69,10 +69,11 @@ the work tree that became commit 2930ee8, outside CI).
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit b11d01c (`.ci/run`,
+All figures below come from the clean-clone CI run of commit f205704 (`.ci/run`,
 empty HOME), in which signoff ran the benches of `signoff/lane.toml` at each
-corner. `signoff/lane.toml` ended SIGNOFF OPEN with 54 of 57 rows met, the three
-others being on the pending list, after a spec group of 1,840 s. The comparator
+corner, unless a paragraph names another run. `signoff/lane.toml` ended SIGNOFF
+OPEN with 54 of 57 rows met, the three others being on the pending list, after a
+spec group of 5,172 s. The comparator
 and rx_bias are their extracted layouts (Magic, capacitance only). Every other
 block is its schematic, with kit transistors, junction areas and estimated wire
 loads, and the coils come from the coil model. At each corner the block benches
@@ -85,42 +86,43 @@ rate.
 | figure | limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | bit errors, lane | 0 | 0 of 128 | 0 of 128 | 0 of 128 |
-| trained codes, data and edge (training words) | | 12, 28 (215) | 6, 22 (201) | 51, 3 (215) |
+| trained codes, data and edge (training words) | | 13, 29 (219) | 7, 23 (199) | 53, 5 (213) |
 | codes read back from the deck equal the RTL's | 1 | 1 | 1 | 1 |
-| pulse peak at the comparator input | ≥ 200 mV | 380 mV | 347 mV | 426 mV |
-| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.8 mV | 7.2 mV | 0.5 mV |
-| eye width at the comparator output | ≥ 0.55 UI | 0.92 UI | 0.80 UI | 0.95 UI |
-| sampling margin, lane and model |  | 0.389, 0.384 UI | 0.294, 0.286 UI | 0.392, 0.397 UI |
-| model against lane | ≤ 20% | 1.3% | 2.9% | 1.4% |
-| largest transition-time difference, model and lane |  | 1.9 ps | 7.9 ps | 6.0 ps |
-| energy per bit | ≤ 25 pJ/b at tt | 20.0 pJ/b | 15.8 pJ/b | 25.8 pJ/b |
+| pulse peak at the comparator input | ≥ 200 mV | 382 mV | 347 mV | 426 mV |
+| opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.9 mV | 7.1 mV | 0.5 mV |
+| eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.72 UI | 0.98 UI |
+| sampling margin, lane and model |  | 0.402, 0.397 UI | 0.302, 0.300 UI | 0.430, 0.432 UI |
+| model against lane | ≤ 20% | 1.3% | 0.7% | 0.3% |
+| largest transition-time difference, model and lane |  | 2.8 ps | 7.5 ps | 6.6 ps |
+| energy per bit | ≤ 25 pJ/b at tt | 20.0 pJ/b | 15.8 pJ/b | 25.9 pJ/b |
 | edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 at tt (project rows) | 13, 13 | not run | not run |
-| interpolator INL, data and edge | ≤ 15° | 4.8°, 4.8° | 6.3°, 6.3° | 6.3°, 6.3° |
-| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 446 ps | 0, 0, 362 ps | 0, 0, 445 ps |
-| eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0104 UI | 0.0046 UI | 0.0065 UI |
+| interpolator INL, data and edge | ≤ 15° | 4.3°, 4.3° | 5.4°, 5.4° | 6.5°, 6.5° |
+| code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 459 ps | 0, 0, 450 ps | 0, 0, 459 ps |
+| eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0075 UI | 0.0137 UI | 0.0037 UI |
 
 The energy at tt splits into 15.4 pJ/b in the bridge and predriver, 0.15 in the
-mux, 1.41 in the bias and comparator, 2.25 in the two interpolators and 0.75 in
+mux, 1.41 in the bias and comparator, 2.28 in the two interpolators and 0.74 in
 the samplers and demux. The model's sampling margin is taken with the reference jitter
 off, on the same bits and codes as the lane.
 
 The model's estimates come from the blocks bench at each corner. It tracked
 10^6 bits with no bit error at tt, ss and ff, with the conditions measured on the
 Link's own edges: 200 ppm, 0.3 UIpp of sinusoidal jitter at 2 MHz and 3.01 ps
-rms of reference jitter. Training ended after 211, 193 and 217 words (limit
+rms of reference jitter. Training ended after 213, 193 and 322 words (limit
 4096), the slice was error-free from the first word after an idle with 0.25 UI
-of drift (limit 64), and the worst phase error while tracking was 0.19, 0.23 and
-0.19 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of
-the tracked bathtub, is 0.53, 0.36 and 0.53 UI (stretch row, 0.3 UI). The lane's
+of drift (limit 64), and the worst phase error while tracking was 0.18, 0.25 and
+0.20 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of
+the tracked bathtub, is 0.58, 0.24 and 0.57 UI; the stretch row of 0.3 UI, which
+gates nothing, is missed at ss. The lane's
 own RTL training keeps the same reference jitter on, because a noiseless model
 once held the loop on its unstable point (`doc/failures.rst`).
 
 The extracted comparator catches every 98 mV pulse and ignores every 22 mV pulse
-at tt, ss and ff, and its amplitude search puts the pulse threshold at 57.5 mV at
-tt, 90.0 at ss and 42.5 at ff. With signoff's 30 mismatch samples at tt, samples
+at tt, ss and ff, and its amplitude search puts the pulse threshold at 55.0 mV at
+tt, 87.5 at ss and 40.0 at ff. With signoff's 30 mismatch samples at tt, samples
 6, 10 and 20 miss 16, 15 and 1 of 32 pulses of 98 mV and toggle on 16, 16 and 1
-of 32 pulses of 22 mV (the clean-clone CI run of commit 676290c), and no sample
-toggles more than once a transition on the coil model's link pulse. The pulse
+of 32 pulses of 22 mV, and no sample toggles more than once a transition on the
+coil model's link pulse. The pulse
 offset is 11.5 mV sigma over the 30 samples (the same bench on commit 676290c,
 outside CI). The link
 pulse is driven by the bridge current of the comparator bench's own transmit
@@ -173,31 +175,34 @@ prints `cpu_seconds`, `wall_seconds`, and the mean and the largest one-minute lo
 average sampled every 10 s while it ran (`load_average`, `load_peak`). A bench's
 wall time counts from its first token, and lent tokens are waited for again.
 
-The table comes from the clean-clone CI run of commit b11d01c. The budgets are
+The table comes from the clean-clone CI run of commit f205704. The budgets are
 those of each bench at its worst corner, about 18,500 CPU seconds for a whole
-check.
+check of the lane.
 
 | bench, each corner | CPU s (tt, ss, ff) | wall s | load, mean (largest) | budget, CPU s |
 | --- | --- | --- | --- | --- |
-| lane (its fitted block benches, RTL training, the main lane, and at tt the two edge-order lanes beside it) | 1032, 759, 1017 | 742, 650, 1013 | 7.0 to 7.6 (9.90) | 2600 at tt, 2200 at ss and ff |
-| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 575, 508, 664 | 892, 943, 893 | 8.1 to 8.2 (9.90) | 950 |
-| comparator (33 runs, 30 of them mismatch samples at tt) | 10 to 15 a run, 425 in all | 8 to 13 a run | up to 7.2 (7.23) | 25 a run |
-| code skew (its two halves side by side) | 126, 118, 176 | 470, 471, 1755 | 7.3 to 7.6 (9.92) | 300 |
-| aggressor | 61, 55, 62 | 61, 53, 61 | 5.7 to 8.0 (8.35) | 300 |
-| logic (one corner, with its own tt fitted benches) | 546 | 1328 | 7.7 (10.44) | 900 |
-| flow (one corner, 4 threads) | 5,320 | 1755 | 7.6 (9.92) | 3600, 15 min wall |
-| front end, prbs (62 runs at tt_cold and ss_cold, 60 of them mismatch samples) | 17 to 22 a run, 1,206 in all | 16 to 22 a run | up to 8.3 (8.35) | |
-| front end, trip (tt_cold and ss_cold, each with its typical sweeps) | 57, 57 | 55, 56 | up to 6.3 (6.91) | |
+| lane (its fitted block benches, RTL training, the main lane, and at tt the two edge-order lanes beside it) | 2578, 2126, 2474 | 2172, 2021, 2456 | 7.1 to 7.3 (10.41) | 2600 at tt, 2200 at ss and ff |
+| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 1985, 2242, 2597 | 2134, 2646, 2303 | 8.1 to 8.2 (9.55) | 950 |
+| comparator (33 runs, 30 of them mismatch samples at tt) | 16 to 27 a run, 705 in all | 14 to 24 a run | 8.2 to 8.9 (9.12) | 25 a run |
+| code skew (its two halves side by side) | 476, 419, 512 | 3029, 3030, 3032 | 8.3 (10.41) | 300 |
+| aggressor | 153, 159, 225 | 154, 162, 224 | 8.2 to 8.5 (9.03) | 300 |
+| logic (one corner, with its own tt fitted benches) | 1746 | 2363 | 8.1 (9.22) | 900 |
+| flow (one corner, 4 threads) | 12,293 | 4057 | 7.6 (10.41) | 3600, 15 min wall |
+| front end, prbs (162 runs at the twelve crossings, 150 of them mismatch samples) | 31 to 61 a run, 6,611 in all | 28 to 57 a run | 7.3 to 8.8 (8.97) | |
+| front end, trip (the twelve crossings, each with its typical ramps) | 18 to 23 a run, 229 in all | 11 to 15 a run | 8.0 to 8.1 (8.14) | |
+| clock start (31 runs at ss_cold, 30 of them mismatch samples) | 171 to 283 a run, 6,631 in all | 174 to 285 a run | 7.9 to 8.8 (11.93) | |
 
-The spec group of `signoff/lane.toml` took 1,840 s and its fault phase 254 s,
-and the whole `.ci/run` took 2,098 s of wall time. The front-end configuration's
-spec group took 1,812 s beside it, its 64 runs queued for core tokens behind
-the lanes and the block benches. The flow's build was the longest chain and
-took 29.2 minutes. On that run every bench but the flow met its CPU budget, and
-the check ended within the 45 minutes that CI must keep but missed the
-30-minute aim (pending `budget_bench_cpu` and `ci_time`). No mean load exceeded
-8.2, but the largest one-minute load reached 10.44 during the logic bench. The CI
-run of commit 2daad00 had taken 4,521 s, with the flow's build 58.4 minutes.
+The spec group of `signoff/lane.toml` took 5,172 s and its fault phase 906 s, and
+the whole `.ci/run` took 6,714 s of wall time. The front-end configuration's spec
+group took 6,705 s and the clock configuration's 5,770 s beside it, their runs
+queued for core tokens behind the lane's. The flow's build was the longest chain
+and took 67.6 minutes. On that run the aggressor bench and the lane at tt, ss
+met their CPU budgets; the lane at ff, the blocks, comparator, code-skew and logic
+benches and the flow missed theirs, and the check missed the 45 minutes that CI
+must keep and the 30-minute aim (pending `budget_bench_cpu` and `ci_time`). The
+largest one-minute load reached 11.93 during the clock start runs. The CI run of
+commit b11d01c had taken 2,098 s, with the lane at 1,032 CPU s at tt and the flow
+at 5,320 CPU s.
 
 The interpolator sweep takes its code pins from pwl sources behind 1 kΩ, placed
 half a period from the register edge at every code, in place of an XSPICE
