@@ -1387,7 +1387,13 @@ ff, 1.71 V, −40 °C, and 1.19 and 1.49 at tt_cold and ss_cold, whose row holds
    amplitude search left a negative pulse of 110 mV uncaught and a 98 mV pulse
    took 397 ps against 247 ps (schematic). Diodes at 0.6 µm reached only 0.20
    at ff, 1.71 V, 125 °C, with the ss pulse threshold at 85 mV against 72.5 mV
-   on the same schematic, where the drawn cell already gives 87.5 mV.
+   on the same schematic, where the drawn cell already gives 87.5 mV. The
+   input pmos at 0.5, 0.7 or 1 µm (its gds is the larger part of the node's
+   output conductance at ff and 125 °C), with the tail as it is or 1.5 times
+   as wide as the head's reference, reached 0.22 to 0.35 at ff, 1.71 V,
+   125 °C with the cold rows held, and 6.7 to 8.9 mV at ss, 1.71 V, 125 °C
+   against 4.2 mV; with a narrower tail (2 µm against a 1.5 µm reference) it
+   fell back to 0.02 (runs of the same kind after commit f205704).
 3. The bias and the latch's form: the local replica nmos at 0.3 or 1 µm long or
    0.5 µm wide, a standard replica pmos, the tail back at 0.5 µm, tail and head
    reference at equal lengths, a tail and head copied from the input devices
