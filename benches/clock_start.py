@@ -96,7 +96,7 @@ def run(corner, workdir):
     printed = spice.run_bench(DECK, CELLS, corner, workdir, includes=[kit, transient], params={"ramp": f"{RAMP:g}"})
     if printed.get("clock_start_done") != 1:
         raise spice.SimulationError("the clock start deck did not finish")
-    vectors = ["v(vdd_rx)", "v(ck_i)"] + [f"v({name})" for name in OUTPUTS + GATES]
+    vectors = ["v(ck_i)"] + [f"v({name})" for name in OUTPUTS + GATES]
     wave = measure.load_wrdata(workdir / DATA, vectors)
     return clock_figures(wave, corner["vdd"])
 

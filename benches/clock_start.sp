@@ -54,10 +54,10 @@ cw_ck_eb ck_eb 0 7.5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd_rx) v(ck_i) v(ck_d) v(ck_db) v(ck_e) v(ck_eb) v(xpid.g) v(xpie.g)
+save v(ck_i) v(ck_d) v(ck_db) v(ck_e) v(ck_eb) v(xpid.g) v(xpie.g)
 run
 rusage totiter accept rejected time
-wrdata clock_start.txt v(vdd_rx) v(ck_i) v(ck_d) v(ck_db) v(ck_e) v(ck_eb) v(xpid.g) v(xpie.g)
+wrdata clock_start.txt v(ck_i) v(ck_d) v(ck_db) v(ck_e) v(ck_eb) v(xpid.g) v(xpie.g)
 echo "clock_start_done = 1"
 .endc
 .end

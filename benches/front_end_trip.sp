@@ -9,7 +9,8 @@ clb outb 0 30f
 * differential drive around the centre tap, 50 ohm each side, its sign set by direction. rx_bias's damping
 * resistors halve it at the pins, so the pins move 2 mV a microsecond, from -40 to 40 mV: the comparator's
 * nodes settle within nanoseconds, so each point is the static state of the branch the comparator is on
-vd d 0 pwl(0 -80m 1u -80m 41u 80m)
+.param ramp_start=1u ramp_stop=41u
+vd d 0 pwl(0 -80m {ramp_start} -80m {ramp_stop} 80m)
 ea sa ct d 0 {0.5*direction}
 eb sb ct d 0 {-0.5*direction}
 rsa sa in_a 50
@@ -20,6 +21,8 @@ rsb sb in_b 50
 * models, and near a trip point that can land on the other branch
 .nodeset v(xcmp.nl)={start_nl} v(xcmp.nr)={start_nr}
 .csparam sweep={sweep}
+.csparam ramp_start={ramp_start}
+.csparam ramp_stop={ramp_stop}
 
 .control
 set num_threads=1
@@ -32,7 +35,7 @@ let start_nr = v(xcmp.nr)
 echo "start_nl = $&start_nl"
 echo "start_nr = $&start_nr"
 if sweep > 0
-  tran 10n 41u 1u 10n
+  tran 10n $&ramp_stop $&ramp_start 10n
   wrdata front_end_trip.txt v(in_a) v(in_b) v(out)
   echo "sweep_done = 1"
 end

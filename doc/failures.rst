@@ -1409,3 +1409,48 @@ twelve crossings needs a latch current whose share of the input current rises
 in the cold, in the heat and as the supply falls, with the latch's loop gain
 well above 1 at ff and 125 °C; no tail law tried gives that. The comparator is
 unchanged, and its rows stand on the pending list with its own figures.
+
+
+A check that outran CI's two hours with the front end and the clocks
+--------------------------------------------------------------------
+
+The landing CI run of commit c0cc8ba did not end within CI's 7,200 s, and the
+clean-clone run of commit f205704, with the same benches, took 6,714 s. Its
+bench runs took 47,600 CPU s, more than their cost alone: the blocks bench at tt
+took 1,985 CPU s against 1,353 alone, a clock start run 171 to 283 against 134,
+and the flow's first detailed routing pass 5:44 minutes against 3:52 on an
+otherwise idle machine. The lanes, the fits and the front end's and the clocks'
+runs queued on the same eight tokens, with every deck that holds an interpolator
+(the sweeps, the lanes, the clock start) beside the flow's build for its 67.6
+minutes. Such decks slow each other: one tt interpolator sweep took 436 CPU s
+alone and 495 s beside the flow's routing, and four or eight at once took 605 to
+633 s each, while eight front-end PRBS decks at once took 28 s each, as one did
+alone (this machine, outside CI). Each transistor of the kit's continuous models
+carries its own binned model cards, and these decks hold over a thousand
+transistors.
+
+Fix: the clock start runs queue last (4), behind the front end's (3), so that
+the lane's faults, whose fits hold interpolators, run beside the front end's
+decks, which hold none. The build holds two tokens while it synthesises, places
+and builds its clock tree, which run on two threads at most, and four while it
+routes (``flow/run.sh``). Running the front end's decks beside the build, ahead
+of the lanes, was weighed and not taken: signoff starts the lane's faults only
+when every bench of its check has ended, so that check would end later.
+
+Tried and not kept (this tree, outside CI):
+
+- A clock start deck stepped at most 50 ps instead of 20 ps, at 85% of the cost,
+  started every clock of samples 12 and 28 at ss_cold within 10 ps of the 20 ps
+  runs, but those of sample 21 a whole period later, its last one 0.39 ns before
+  the window opens at 25 ns, where 10 ps steps started them within 10 ps of the
+  20 ps run; at 100 ps a clock of sample 12 started 2 ns later.
+- A dwell of three periods a code in the interpolator sweep, at three quarters of
+  its cost, read every ck edge within 1.1 ps of the four-period sweep at tt and
+  2.0 ps at ss, with INL 4.65° against 4.28° at tt, but three periods had
+  already left ckb up to 6.4 ps off (Interpolator sweeps that cannot dwell less
+  on a code).
+- A 25 ps step with trtol at 1 had spent more CPU on a sweep than the 12.5 ps
+  step takes in all when it was stopped.
+- Diodes against a 60% antenna margin after global routing (685 against 189 at
+  30%) still left 8 nets over the ratios after detailed routing, so the build
+  still pays two repair rounds, each with its pin access, after routing.

@@ -57,7 +57,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 export OR_SEED = 1
-# The flow bench holds a core token of the check for each thread (flow/run.sh). Pin access and detailed routing
-# scale with the threads, but the other benches of a check need about as many cores as the build leaves them
-# at four.
+# The flow bench holds a core token of the check for each thread while it routes (flow/run.sh). Pin access and
+# detailed routing scale with the threads, but the other benches of a check need about as many cores as the build
+# leaves them at four.
 export NUM_CORES = 4

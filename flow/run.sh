@@ -7,13 +7,15 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 flow=$root/flow
 
-# The bench holds as many of the machine's core tokens as the build has threads, from start to end: the build
-# is the longest chain of a check, and a threaded step that queued for tokens behind the lanes' long runs would
-# leave the tokens that it had already taken idle.
+# The bench holds two of the machine's core tokens from start to end, and as many as the build has threads while
+# it routes. Synthesis, placement and the clock tree run on two threads at most, and global and detailed routing
+# on every thread.
 threads=$(sed -n 's/^export NUM_CORES = \([0-9]*\)$/\1/p' "$flow/config.mk")
 [[ -n $threads ]] || { echo "flow: no NUM_CORES in $flow/config.mk" >&2; exit 1; }
+placing=2
+((threads >= placing)) || { echo "flow: NUM_CORES in $flow/config.mk is under $placing" >&2; exit 1; }
 if [[ -z ${FLOW_TOKENS_HELD:-} ]]; then
-    FLOW_TOKENS_HELD=$threads exec python3 "$root/thocs/cores.py" --count "$threads" -- bash "${BASH_SOURCE[0]}" "$@"
+    FLOW_TOKENS_HELD=$placing exec python3 "$root/thocs/cores.py" --count "$placing" -- bash "${BASH_SOURCE[0]}" "$@"
 fi
 
 build=${SIGNOFF_DIR:-$root/build/flow}
@@ -36,9 +38,11 @@ done
 run_flow() {
     # yosys-abc hangs with a long TMPDIR. The flow's Makefile is not safe in parallel, and under make check the
     # outer make's -j2 and job server would reach it through MAKEFLAGS, so those are cleared.
-    ( cd "$build" && unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES \
-        && TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" \
-        WORK_HOME="$build" > "$build/flow.log" 2>&1 ) || { echo "flow: the flow stopped, see $build/flow.log" >&2; return 1; }
+    ( cd "$build" && unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES && export TMPDIR=/tmp && {
+        make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$build" cts \
+            && python3 "$root/thocs/cores.py" --count $((threads - placing)) -- \
+                make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$build"
+    } > "$build/flow.log" 2>&1 ) || { echo "flow: the flow stopped, see $build/flow.log" >&2; return 1; }
 
     for corner in slow fast; do
         case $corner in

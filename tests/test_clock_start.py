@@ -25,7 +25,7 @@ def square(period=PERIOD, delay=0.0, start=0.0, stop=None, skip=()):
 
 
 def waves(**outputs):
-    wave = {"time": TIME, "v(vdd_rx)": np.full(TIME.size, VDD), "v(ck_i)": square(),
+    wave = {"time": TIME, "v(ck_i)": square(),
             "v(xpid.g)": np.full(TIME.size, VDD), "v(xpie.g)": np.full(TIME.size, VDD)}
     for name in clock_start.OUTPUTS:
         wave[f"v({name})"] = outputs.get(name, square(delay=0.3e-9))

@@ -180,10 +180,11 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "flow" / "run.sh"
 
 
-def fake_flow(folder, recipe):
-    """A stand-in for OpenROAD-flow-scripts whose Makefile runs the given recipe in the build folder."""
+def fake_flow(folder, recipe, placing="true"):
+    """A stand-in for OpenROAD-flow-scripts whose Makefile runs placing for its cts target and the given recipe
+    for its default one, in the build folder."""
     folder.mkdir()
-    (folder / "Makefile").write_text(f"all:\n\t{recipe}\n")
+    (folder / "Makefile").write_text(f".DEFAULT_GOAL := all\ncts:\n\t{placing}\nall:\n\t{recipe}\n")
     return folder
 
 
@@ -222,9 +223,19 @@ def test_bench_without_reports_prints_no_figure(tmp_path):
 
 
 
-def test_bench_holds_a_token_for_each_thread_of_the_build(tmp_path):
+FREE = f"{sys.executable} -c 'from thocs import cores; print(cores.free())' > $(WORK_HOME)/free"
+
+
+def test_bench_holds_a_token_for_each_thread_while_it_routes(tmp_path):
     threads = int(re.search(r"^export NUM_CORES = (\d+)$", (ROOT / "flow" / "config.mk").read_text(), re.M)[1])
-    probe = f"{sys.executable} -c 'from thocs import cores; print(cores.free())' > $(WORK_HOME)/free; false"
-    result, build = run_bench(tmp_path, fake_flow(tmp_path / "orfs", probe))
+    result, build = run_bench(tmp_path, fake_flow(tmp_path / "orfs", f"{FREE}; false"))
     assert result.returncode != 0
+    assert threads > 2
     assert int((build / "free").read_text()) == 8 - threads
+
+
+def test_bench_holds_two_tokens_while_it_places(tmp_path):
+    result, build = run_bench(tmp_path, fake_flow(tmp_path / "orfs", "touch $(WORK_HOME)/routed", f"{FREE}; false"))
+    assert result.returncode != 0
+    assert int((build / "free").read_text()) == 6
+    assert not (build / "routed").exists()
