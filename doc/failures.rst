@@ -1452,5 +1452,11 @@ Tried and not kept (this tree, outside CI):
 - A 25 ps step with trtol at 1 had spent more CPU on a sweep than the 12.5 ps
   step takes in all when it was stopped.
 - Diodes against a 60% antenna margin after global routing (685 against 189 at
-  30%) still left 8 nets over the ratios after detailed routing, so the build
-  still pays two repair rounds, each with its pin access, after routing.
+  30%) still left 8 nets over the ratios after detailed routing, and skipping the
+  flow's own repair after global routing, so that every net was repaired against
+  the 30% margin (282 diodes), left 14 against 9 in the clean-clone CI run of
+  commit f205704. Global routing adds no diode to a net that already has one,
+  and the nets that got diodes after detailed routing there were ten, among them
+  the loop's gain inputs ``ki[3]``, ``ki[4]`` and ``kp[7]``, which fan out to the
+  eight slices. The build still pays two repair rounds after routing, each with
+  its pin access.
