@@ -2,7 +2,7 @@ pi code sweep
 
 * the quadrature clocks come from benches/quadrature_clocks.spice
 
-* code pins from the bench module: pwl behind 1k, one gray step every fourth period through all 64 codes and on
+* code pins from the bench module: pwl behind 1k, one gray step every third period through all 64 codes and on
 * to 0 again, each step about half a period from the register edge as placed at tt and checked against xpi.clk
 
 * idle held low, as in the lane
@@ -34,7 +34,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck_i) v(ck) v(ckb) i(vpi) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1p 276n 0 12.5p
+tran 1p 208n 0 12.5p
 wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

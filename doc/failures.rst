@@ -1437,6 +1437,16 @@ routes (``flow/run.sh``). Running the front end's decks beside the build, ahead
 of the lanes, was weighed and not taken: signoff starts the lane's faults only
 when every bench of its check has ended, so that check would end later.
 
+The interpolator sweep now dwells three periods a code instead of four, at three
+quarters of its cost (``benches/blocks/pi.py``). On the ac-coupled stage, with
+the data load, it read every ck edge within 1.1 ps of the four-period sweep at tt
+and 2.0 ps at ss, and every ckb edge within 1.5 ps at both, with INL 4.65°
+against 4.28° at tt and 5.58° against 5.35° at ss; with both loads at tt, ss, ff
+and ss_cold it had no reversal, missing edge or pin conflict (schematic, outside
+CI). Three periods had left ckb
+up to 6.4 ps off on the dc-coupled stage (Interpolator sweeps that cannot dwell
+less on a code), whose settling differs.
+
 Tried and not kept (this tree, outside CI):
 
 - A clock start deck stepped at most 50 ps instead of 20 ps, at 85% of the cost,
@@ -1444,11 +1454,6 @@ Tried and not kept (this tree, outside CI):
   runs, but those of sample 21 a whole period later, its last one 0.39 ns before
   the window opens at 25 ns, where 10 ps steps started them within 10 ps of the
   20 ps run; at 100 ps a clock of sample 12 started 2 ns later.
-- A dwell of three periods a code in the interpolator sweep, at three quarters of
-  its cost, read every ck edge within 1.1 ps of the four-period sweep at tt and
-  2.0 ps at ss, with INL 4.65° against 4.28° at tt, but three periods had
-  already left ckb up to 6.4 ps off (Interpolator sweeps that cannot dwell less
-  on a code).
 - A 25 ps step with trtol at 1 had spent more CPU on a sweep than the 12.5 ps
   step takes in all when it was stopped.
 - Diodes against a 60% antenna margin after global routing (685 against 189 at

@@ -116,7 +116,7 @@ def test_reading_edges():
     assert pi.reading_edge(1, hold=4, warm=3) - pi.reading_edge(0, hold=4, warm=3) == 4
     assert pi.sweep_stop(hold=2, warm=3) == pytest.approx(140e-9)
     assert pi.sweep_stop(hold=3, warm=3) == pytest.approx(208e-9)
-    assert pi.sweep_stop() == pytest.approx(276e-9)
+    assert pi.sweep_stop() == pytest.approx(208e-9)
 
 
 @pytest.mark.parametrize("hold, warm", [(0, 3), (-1, 3), (2, 0), (2, 64)])
@@ -126,7 +126,7 @@ def test_source_rejects_a_bad_schedule(hold, warm):
 
 
 def test_changes_known_answer():
-    changes = pi.code_changes()
+    changes = pi.code_changes(hold=4, warm=3)
     times = np.array([time for time, _ in changes])
     assert [code for _, code in changes[:5]] == [62, 63, 0, 1, 2]
     assert [code for _, code in changes[-3:]] == [63, 0, 1]
@@ -134,7 +134,10 @@ def test_changes_known_answer():
     # count 3 (code 0) comes after edge 12, which runs at code 63, one lsb ahead of code 0
     assert times[2] - pi.REGISTER_EDGE - pi.PIN_OFFSET == pytest.approx(11e-9 - 15.625 * PS, abs=0.01 * PS)
     assert np.diff(times) == pytest.approx(4 * PERIOD + PERIOD / 64, abs=0.01 * PS)
-    assert times[-1] < pi.sweep_stop()
+    assert times[-1] < pi.sweep_stop(hold=4, warm=3)
+    default = np.array([time for time, _ in pi.code_changes()])
+    assert np.diff(default) == pytest.approx(pi.HOLD * PERIOD + PERIOD / 64, abs=0.01 * PS)
+    assert default[-1] < pi.sweep_stop()
     short = pi.code_changes(hold=2, warm=3, stop=20e-9)
     assert len(short) == 9 and short[1][1] == 63
     assert short[1][0] - short[0][0] == pytest.approx(2 * PERIOD + PERIOD / 64, abs=0.01 * PS)

@@ -243,10 +243,11 @@ against 16 ns moved them by 0.07 and 1.24 ps and the margin by 0.04%, and 8 ns
 left a clock edge 4.7 ps off, which is why the main lane takes 12 ns. The
 aggressor bench settles for 8 ns (commit 0c5e71c), and at ss a rerun with 16 ns
 gave the same eye widths and an eye loss of 0.004634 against 0.004635 UI. The
-interpolator sweep dwells four periods on each code (commit b35af2d), and at ss
-a sweep at eight read every ck edge within 0.71 ps and every ckb edge within
-1.27 ps, with INL 6.62° against 6.54°. The sweep is 276 ns long against 346,
-and its cost per code fell with the precomputed code pins above.
+interpolator sweep dwells three periods on each code. On the ac-coupled stage a
+sweep at four read every ck and ckb edge within 1.1 and 1.5 ps at tt and 2.0 and
+1.5 ps at ss (data load, schematic, outside CI, on the tree after commit
+b1ef593), with INL 4.65° against 4.28° at tt and 5.58° against 5.35° at ss.
+The sweep is 208 ns long against 276 at four periods.
 
 ## Aggressor
 
