@@ -1429,13 +1429,19 @@ alone (this machine, outside CI). Each transistor of the kit's continuous models
 carries its own binned model cards, and these decks hold over a thousand
 transistors.
 
-Fix: the clock start runs queue last (4), behind the front end's (3), so that
-the lane's faults, whose fits hold interpolators, run beside the front end's
-decks, which hold none. The build holds two tokens while it synthesises, places
-and builds its clock tree, which run on two threads at most, and four while it
-routes (``flow/run.sh``). Running the front end's decks beside the build, ahead
-of the lanes, was weighed and not taken: signoff starts the lane's faults only
-when every bench of its check has ended, so that check would end later.
+Fix: the build holds two tokens while it synthesises, places and builds its
+clock tree, which run on two threads at most, and four while it routes
+(``flow/run.sh``). The clean-clone CI run of commit b1ef593, with that change and
+the clock start runs queued behind the front end's, ended its lane check's spec
+group after 4,435 s (5,172 s for commit f205704) and its faults 1,071 s later,
+but its 31 clock start runs then ran last, and the whole run took 6,907 s against
+6,714 s, with a blocks bench and two pytest runs of the work tree beside its last
+35 minutes. The flow took 68.3 minutes against 67.6, so its routing, not its
+tokens, sets its length. The clock start runs share the queue with the front
+end's again.
+Running the front end's decks beside the build, ahead of the lanes, was weighed
+and not taken: signoff starts the lane's faults only when every bench of its
+check has ended, so that check would end later.
 
 The interpolator sweep now dwells three periods a code instead of four, at three
 quarters of its cost (``benches/blocks/pi.py``). On the ac-coupled stage, with

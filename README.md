@@ -163,13 +163,12 @@ kernel frees when its holder exits, so the benches of a check never run more
 simulators than there are cores. signoff starts every bench run of
 `signoff/lane.toml` at once (`-j 64` in `make check`), and each run waits for its
 token in a queue served by priority and then by arrival: the flow (0), the lanes
-(1), the blocks, logic, code-skew, aggressor and comparator benches (2), pytest
-and the runs of `signoff/front_end.toml` (3), and the clock start runs of
-`signoff/clocks.toml` (4), so that the lane's faults run beside the front end's
-decks, which hold no interpolator. Decks that hold an interpolator slow each
+(1), the blocks, logic, code-skew, aggressor and comparator benches (2), and
+pytest with the runs of `signoff/front_end.toml` and `signoff/clocks.toml` (3),
+which fill the cores once the lane's check has its tokens; their minutes reach
+to 118, since they wait behind it. Decks that hold an interpolator slow each
 other and the build's routing, while eight decks without one run at their cost
-alone. The front end's and the clocks' minutes reach to 118, since they wait
-behind the lane's check. A bench holds its token while it runs and lends it while it waits for
+alone. A bench holds its token while it runs and lends it while it waits for
 its own workers, each of which takes a token of its own, so a bench's pool is as
 wide as its work and the two logic benches of the fault phase share the whole
 machine. The flow builds on four threads and holds two tokens while it
