@@ -244,8 +244,8 @@ aggressor bench settles for 8 ns (commit 0c5e71c), and at ss a rerun with 16 ns
 gave the same eye widths and an eye loss of 0.004634 against 0.004635 UI. The
 interpolator sweep dwells three periods on each code. On the ac-coupled stage a
 sweep at four read every ck and ckb edge within 1.1 and 1.5 ps at tt and 2.0 and
-1.5 ps at ss (data load, schematic, outside CI, on the tree after commit
-b1ef593), with INL 4.65° against 4.28° at tt and 5.58° against 5.35° at ss.
+1.5 ps at ss (data load, schematic, outside CI, on the work tree of commit
+c0cc8ba with the dwell changed), with INL 4.65° against 4.28° at tt and 5.58° against 5.35° at ss.
 The sweep is 208 ns long against 276 at four periods.
 
 ## Aggressor
