@@ -6,13 +6,12 @@ xcmp in_a in_b out outb vdd 0 rx_comparator
 cla out 0 30f
 clb outb 0 30f
 
-* differential drive around the centre tap, 50 ohm each side, its sign set by direction. rx_bias's damping
-* resistors halve it at the pins, so the pins move 2 mV a microsecond, from -40 to 40 mV: the comparator's
-* nodes settle within nanoseconds, so each point is the static state of the branch the comparator is on
+* floating differential drive, 50 ohm each side, its sign set by direction, so rx_bias alone sets the common
+* mode. rx_bias's damping resistors halve it at the pins, so the pins move 2 mV a microsecond, from -40 to
+* 40 mV: the comparator's nodes settle within nanoseconds, so each point is the static state of the branch the
+* comparator is on
 .param ramp_start=1u ramp_stop=41u
-vd d 0 pwl(0 -80m {ramp_start} -80m {ramp_stop} 80m)
-ea sa ct d 0 {0.5*direction}
-eb sb ct d 0 {-0.5*direction}
+vd sa sb pwl(0 {-0.08*direction} {ramp_start} {-0.08*direction} {ramp_stop} {0.08*direction})
 rsa sa in_a 50
 rsb sb in_b 50
 

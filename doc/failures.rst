@@ -1471,3 +1471,19 @@ Tried and not kept (this tree, outside CI):
   the loop's gain inputs ``ki[3]``, ``ki[4]`` and ``kp[7]``, which fan out to the
   eight slices. The build still pays two repair rounds after routing, each with
   its pin access.
+
+Comparator benches driven against the centre tap
+------------------------------------------------
+
+The comparator's block bench (``benches/rx_comparator.sp``) and the front-end trip
+bench (``benches/front_end_trip.sp``) drove in_a and in_b from controlled sources
+whose negative terminal was rx_bias's centre tap, behind 50 Ω. They forced no
+level on ct, but an ideal element touched that node, and the block bench's trip
+point copy had its tied inputs on an ideal source.
+
+Fixed. One floating source between two bench nodes drives the pins through 50 Ω
+on each side, so rx_bias alone sets the common mode, and the trip point copy
+takes its level through 50 Ω. On the schematic the block bench's delays moved by
+at most 0.015 ps at tt and ss and its thresholds by 0.0001 mV, and the trip
+bench's points moved by at most 0.02 mV at ff_hot and ss_cold
+(``benches/blocks/rx.py`` and ``benches/front_end.py trip``, outside CI).
