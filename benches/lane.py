@@ -177,6 +177,8 @@ FITTED = ("pi_data", "pi_edge", "tx", "rx", "sampler")
 BENCHES = {
     "blocks": ["pi_data", "pi_edge", "pi_idle", "tx", "rx", "sampler", "demux", "coil"],
     "lane": list(FITTED),
+    # the interpolators' own rows at a corner where no lane runs
+    "sweeps": ["pi_data", "pi_edge"],
 }
 
 
@@ -684,7 +686,7 @@ def print_netlists(workdir, extracted):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=("blocks", "lane"))
+    parser.add_argument("mode", choices=tuple(BENCHES))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--extracted", type=Path, action="append", default=[],
                         help="extracted netlist that stands in for its cell's schematic, repeatable")
@@ -701,7 +703,7 @@ def main():
             figures["fitted_blocks_cpu_seconds"] = cpu_seconds() - blocks_started
             figures.update(run_lane(corner, workdir, fitted))
             figures.update(print_netlists(workdir, extracted))
-        else:
+        elif args.mode == "blocks":
             from model import rows
             figures.update(rows.figures(fitted_params(corner, workdir, fitted), seed=1))
     print_figures(figures, started, load)

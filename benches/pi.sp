@@ -27,6 +27,9 @@ cspine_ckb ckb 0 7.5f
 * start-up state of the interpolator (latches held at the sweep's first code with the gate open):
 * benches/blocks/pi.py writes it, from the one definition that the lane uses
 
+* tstop comes from the bench module
+.csparam tstop={tstop}
+
 * 12.5 ps steps: with no xspice element trtol stays at its default, and 20 ps steps then moved the edges by up
 * to 4.3 ps against 10 ps
 .control
@@ -34,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ck_i) v(ck) v(ckb) i(vpi) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1p 208n 0 12.5p
+tran 1p $&tstop 0 12.5p
 wrdata pi_sweep.txt v(ck_i) v(ck) v(ckb) i(vpi) v(xpi.clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

@@ -72,8 +72,8 @@ high), ff_cold_low (ff, 1.71 V, −40 °C, high), tt_hot_high (tt, 1.89 V, 125 �
 and ss_hot_high (ss, 1.89 V, 125 °C, low), which no block bench here was run
 at. The clock configuration
 (``signoff/clocks.toml``) powers both interpolators up at ss_cold on signoff's 30
-mismatch samples. Of the block benches below only the comparator's was run at
-tt_cold.
+mismatch samples and sweeps both through their codes there on the nominal die.
+Of the block benches below only the comparator's was run at tt_cold.
 
 These corners are defined in ``thocs/spice.py`` (``CROSSED``) and are run by
 setting ``CORNER`` before a block bench, for example
@@ -468,7 +468,11 @@ No corner loses a pulse, and at every corner the sweep runs all 64 codes in one
 period without a reversal. These sweeps have no mismatch. With signoff's 30
 mismatch samples at ss_cold, both interpolators power up from a supply ramp and
 every output runs at the input clock's period, with both clock gates open
-(``signoff run signoff/clocks.toml`` on commit 2930ee8, outside CI).
+(``signoff run signoff/clocks.toml`` on commit 2930ee8, outside CI). The same
+configuration sweeps both interpolators at ss_cold with their own loads. On the
+three-period dwell they ran all 64 codes with no reversal, no lost pulse and no
+pin conflict, with INL 5.49° (data) and 5.41° (edge)
+(``benches/lane.py sweeps --corner ss_cold``, schematic, outside CI).
 
 Skewed corners
 --------------

@@ -277,8 +277,8 @@ test exists yet, the table says so and the item stands on the pending list
      - The slice fails on a slow die when cold, at a point that no locked
        corner runs
      - A CML-to-CMOS stage that works at every point of the range
-     - A command bench at ss, 1.71 V and −40 °C with rows on lost pulses,
-       reversals and INL (pending)
+     - The sweeps bench of ``signoff/clocks.toml`` at ss, 1.71 V and −40 °C,
+       with rows on lost pulses, reversals and INL
    * - A check takes nearly all of CI's two hours. The clean-clone CI run of
        commit d1ae1a4 took 7,483 s and the landing CI run of commit b51e8f8
        6,504 s. The main lane costs about 7 CPU seconds a bit, set by Newton

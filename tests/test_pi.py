@@ -97,8 +97,8 @@ def test_source_follows_schedule():
 
 def test_decks_match_the_module():
     sweep = (BENCHES / "pi.sp").read_text()
-    stop = float(re.search(r"^tran \S+ ([\d.]+)n", sweep, re.M).group(1)) * 1e-9
-    assert stop >= pi.sweep_stop()
+    assert re.search(r"^\.csparam tstop=\{tstop\}$", sweep, re.M)
+    assert re.search(r"^tran \S+ \$&tstop ", sweep, re.M)
     assert "vcode" not in sweep and "pulse" not in sweep.split("* idle held low")[1]
     saved = re.search(r"^wrdata pi_sweep.txt (.*)$", sweep, re.M).group(1).split()
     assert saved[:3] == ["v(ck_i)", "v(ck)", "v(ckb)"] and all(f"v(code{bit})" in saved for bit in range(6))

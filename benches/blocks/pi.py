@@ -381,7 +381,8 @@ def measure(corner, workdir, load="data"):
     start_open.write_text(start_state("xpi", CODES - WARM, vdd, gate_open=True))
 
     begin = _child_cpu_seconds()
-    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[CLOCKS, loads, source, start_open])
+    spice.run_bench(BENCHES / "pi.sp", CELLS, corner, workdir / "sweep", includes=[CLOCKS, loads, source, start_open],
+                    params={"tstop": f"{sweep_stop():.6g}"})
     sweep_cpu = _child_cpu_seconds() - begin
     pins = [f"v(code{bit})" for bit in range(6)]
     wave = load_wrdata(workdir / "sweep" / "pi_sweep.txt",

@@ -163,7 +163,8 @@ kernel frees when its holder exits, so the benches of a check never run more
 simulators than there are cores. signoff starts every bench run of
 `signoff/lane.toml` at once (`-j 64` in `make check`), and each run waits for its
 token in a queue served by priority and then by arrival: the flow (0), the lanes
-(1), the blocks, logic, code-skew, aggressor and comparator benches (2), and
+(1), the blocks, logic, code-skew, aggressor and comparator benches and the
+interpolator sweeps of `signoff/clocks.toml` (2), and
 pytest with the runs of `signoff/front_end.toml` and `signoff/clocks.toml` (3),
 which fill the cores once the lane's check has its tokens; their minutes reach
 to 118, since they wait behind it. Decks that hold an interpolator slow each
@@ -568,7 +569,10 @@ seven.
 ramped from 0 at ss, 1.71 V and −40 °C, outside the locked corners, where their
 clock was found to stop on dice with mismatch, and holds every output of both to
 the input clock's period on signoff's 30 mismatch samples, with both clock gates
-open. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
+open. There it also sweeps both interpolators through their 64 codes on the
+nominal die, with the data and edge loads, and holds each sweep to the
+interpolator rows of the specification and to no lost pulse and no code pin
+between levels. A bench run outside signoff reads `benches/ngspice/.spiceinit`,
 the ngspice start-up settings that signoff gives its own runs, so both meet the
 same operating points. Only a last line of SIGNOFF PASS is signed off. Until then its
 last line is SIGNOFF OPEN, and every row that is not met, and every part that is
