@@ -91,12 +91,16 @@ def trip_point(pins, out, vdd, direction):
 
 
 def trip_figures(rising, falling):
-    """Trip points in mV, with the hysteresis as half their distance and the offset as their mean."""
+    """Trip points in mV, with the hysteresis as half their distance and the offset as their mean.
+
+    The static margin is the distance from zero input to the nearer trip point, negative when zero input lies
+    outside the loop and so holds one state alone."""
     return {
         "trip_rising_mv": 1e3 * rising,
         "trip_falling_mv": 1e3 * falling,
         "hysteresis_mv": 1e3 * (rising - falling) / 2,
         "offset_mv": 1e3 * (rising + falling) / 2,
+        "static_margin_mv": 1e3 * min(rising, -falling),
     }
 
 
@@ -144,7 +148,7 @@ def run_trip(corner, workdir):
     typical_header.write_text(spice.header_text(typical))
     reference = trip_sweeps(typical_header, netlist, typical["vdd"], folder)
 
-    for name in ("trip_rising_mv", "trip_falling_mv", "hysteresis_mv"):
+    for name in ("trip_rising_mv", "trip_falling_mv", "hysteresis_mv", "static_margin_mv"):
         figures[f"typical_{name}"] = reference[name]
     figures["hysteresis_ratio"] = hysteresis_ratio(figures["hysteresis_mv"], reference["hysteresis_mv"])
     return figures

@@ -70,7 +70,8 @@ with −40 and 125 °C and tt, ss and ff transistors: ff_rc_high and ss_rc_low
 above, and tt_cold_high (tt, 1.89 V, −40 °C), ss_cold_high (ss, 1.89 V, −40 °C,
 high), ff_cold_low (ff, 1.71 V, −40 °C, high), tt_hot_high (tt, 1.89 V, 125 °C)
 and ss_hot_high (ss, 1.89 V, 125 °C, low), which no block bench here was run
-at. The clock configuration
+at. On the samples at tt_cold it holds each die's static margin, the distance
+from zero input to the nearer trip point, there and at tt. The clock configuration
 (``signoff/clocks.toml``) powers both interpolators up at ss_cold on signoff's 30
 mismatch samples and sweeps both through their codes there on the nominal die.
 Of the block benches below only the comparator's was run at tt_cold.

@@ -1410,6 +1410,13 @@ in the cold, in the heat and as the supply falls, with the latch's loop gain
 well above 1 at ff and 125 °C; no tail law tried gives that. The comparator is
 unchanged, and its rows stand on the pending list with its own figures.
 
+The trip bench now prints each die's static margin, the distance from zero input
+to the nearer trip point. On signoff's 30 mismatch samples, extracted, 21, 26 and
+25 dice hold one state alone at zero input at tt_hot_low, ff_hot_low and ff_hot,
+against 1 at tt_cold and ss_cold and 4 at tt, 1.80 V and 25 °C
+(``benches/front_end.py trip`` with each seed, on the layout of commit 8493053,
+outside CI).
+
 
 A check that outran CI's two hours with the front end and the clocks
 --------------------------------------------------------------------

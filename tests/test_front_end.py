@@ -51,12 +51,22 @@ def test_known_loop(tmp_path):
     assert result["trip_falling_mv"] == pytest.approx(-2.99, abs=1e-4)
     assert result["hysteresis_mv"] == pytest.approx(4.0, abs=1e-4)
     assert result["offset_mv"] == pytest.approx(1.01, abs=1e-4)
+    assert result["static_margin_mv"] == pytest.approx(2.99, abs=1e-4)
 
 
 def test_trips_in_the_other_order_give_a_negative_hysteresis():
     result = front_end.trip_figures(-2.99e-3, 5.01e-3)
     assert result["hysteresis_mv"] == pytest.approx(-4.0)
     assert result["offset_mv"] == pytest.approx(1.01)
+    assert result["static_margin_mv"] == pytest.approx(-5.01)
+
+
+@pytest.mark.parametrize("rising, falling, margin", [
+    (5.01e-3, -2.99e-3, 2.99), (2.99e-3, -5.01e-3, 2.99),
+    (-1.0e-3, -7.0e-3, -1.0), (7.0e-3, 1.0e-3, -1.0),
+])
+def test_static_margin_is_the_nearer_trip_point(rising, falling, margin):
+    assert front_end.trip_figures(rising, falling)["static_margin_mv"] == pytest.approx(margin)
 
 
 @pytest.mark.parametrize("name, direction", [("rising", -1), ("falling", 1)])

@@ -564,7 +564,9 @@ misaligned coils, the front end and its samplers; on signoff's 30 mismatch
 samples at tt and ss with 1.71 V and −40 °C, where the comparator's hysteresis
 was found to collapse, and at tt with 1.71 V and ff with 1.71 and 1.89 V at
 125 °C, where it was found to narrow, and on the nominal die at the other
-seven.
+seven. On the 30 samples at tt_cold it also holds each die's static margin, the
+distance from zero input to the nearer trip point, above zero there and at tt,
+1.80 V and 25 °C, where each run measures the same die beside it.
 `signoff run signoff/clocks.toml` powers both interpolators up from a supply
 ramped from 0 at ss, 1.71 V and −40 °C, outside the locked corners, where their
 clock was found to stop on dice with mismatch, and holds every output of both to
