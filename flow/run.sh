@@ -38,10 +38,9 @@ done
 run_flow() {
     # yosys-abc hangs with a long TMPDIR. The flow's Makefile is not safe in parallel, and under make check the
     # outer make's -j2 and job server would reach it through MAKEFLAGS, so those are cleared.
+    local orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$build")
     ( cd "$build" && unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES && export TMPDIR=/tmp && {
-        make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$build" cts \
-            && python3 "$root/thocs/cores.py" --count $((threads - placing)) -- \
-                make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$build"
+        "${orfs[@]}" cts && python3 "$root/thocs/cores.py" --count $((threads - placing)) -- "${orfs[@]}"
     } > "$build/flow.log" 2>&1 ) || { echo "flow: the flow stopped, see $build/flow.log" >&2; return 1; }
 
     for corner in slow fast; do
