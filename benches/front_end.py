@@ -25,6 +25,9 @@ TYPICAL = {"name": "typical", "process": "tt", "vdd": 1.8, "temp": 25, "res": "n
 UI = lane.UI
 PHASE_STEP = 5e-12
 LEAST_BITS = 127
+# the latch's kick at a flip pulled the pins back at most 0.052 mV in 616 sweeps of the extracted cells, with and
+# without mismatch; a larger step back is a ramp that turned
+KICK_LIMIT = 0.5e-3
 
 
 class TripError(ValueError):
@@ -69,14 +72,18 @@ def read_sweep(path):
 def trip_point(pins, out, vdd, direction):
     """Pin difference at which out crosses vdd/2 on one ramp, which must cross once and in its own direction.
 
-    The pins must end the ramp beyond where they began, in its direction; they may step back where the latch
-    flips, since its gates kick the pins through their capacitance."""
+    The pins must end the ramp beyond where they began, in its direction; they may step back by up to KICK_LIMIT
+    where the latch flips, since its gates kick the pins through their capacitance."""
     pins, out = np.asarray(pins, dtype=float), np.asarray(out, dtype=float)
     label, sense = ("rising", "up") if direction > 0 else ("falling", "down")
     if pins.shape != out.shape or pins.size < 2:
         raise TripError(f"{label} sweep: {pins.size} pin values and {out.size} of out")
     if direction * (pins[-1] - pins[0]) <= 0:
         raise TripError(f"{label} sweep: the pin difference does not move {sense} from its first point to its last")
+    back = -float(np.min(direction * np.diff(pins)))
+    if back > KICK_LIMIT:
+        raise TripError(f"{label} sweep: the pin difference steps back {1e3 * back:.3f} mV, more than the latch's "
+                        f"kick of {1e3 * KICK_LIMIT:.1f} mV")
     index = np.arange(pins.size, dtype=float)
     found = measure.crossings(index, out, vdd / 2)
     if found.size == 0:

@@ -85,6 +85,17 @@ def test_kick_at_the_flip():
     assert trip == pytest.approx(5.01e-3, abs=0.03e-3)
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_ramp_that_turns_back_more_than_a_kick(direction):
+    # 1 mV back for 40 points, against one step of 0.025 mV forward
+    pins = PINS.copy()
+    turn = np.searchsorted(pins, -10e-3)
+    pins[turn:turn + 40] -= 1e-3
+    pins = direction * pins
+    with pytest.raises(front_end.TripError, match="steps back 0.975 mV"):
+        front_end.trip_point(pins, switching(pins, 1e-3), VDD, direction)
+
+
 def test_ramp_that_ends_where_it_began():
     pins = np.concatenate([PINS, PINS[::-1]])
     out = np.concatenate([switching(PINS, 5.01e-3), np.full(PINS.size, VDD)])
