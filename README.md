@@ -139,7 +139,16 @@ at both, as it does at tt, 1.80 V and 25 °C. At 125 °C the hysteresis narrows 
 crossings of 1.71 and 1.89 V with −40 and 125 °C it is 0.59 (tt, 1.89 V,
 125 °C) to 1.74 (ss, 1.89 V, −40 °C) times that at tt, below 1 at four of them,
 and the nominal die is error-free at each. These rows stand on the pending
-list.
+list. On the 30 samples, samples 6, 10, 15 and 20 hold one state
+alone at zero input at tt, 1.80 V and 25 °C, with static margins of −3.94,
+−0.54, −0.59 and −0.95 mV, and sample 6 does so at tt, 1.71 V and −40 °C
+(−3.28 mV), where the other 29 hold both states (`signoff sim
+signoff/front_end.toml trip --corner tt_cold` on commit 2294c9a, outside CI).
+
+At ss, 1.71 V and −40 °C both interpolators' sweeps run all 64 codes with no
+reversal, lost pulse or pin conflict, with INL 5.49° (data) and 5.41° (edge)
+(`signoff sim signoff/clocks.toml sweeps --corner ss_cold` on commit 2294c9a,
+schematic, outside CI).
 
 The logic bench ran its 13 cases on the model fitted at tt with none failed, the
 reset test with no unknown output, and no latch in synthesis. The flow bench's
