@@ -215,7 +215,9 @@ benches and the flow missed theirs, and the check missed the 45 minutes that CI
 must keep and the 30-minute aim (pending `budget_bench_cpu` and `ci_time`). The
 largest one-minute load reached 11.93 during the clock start runs. The CI run of
 commit b11d01c had taken 2,098 s, with the lane at 1,032 CPU s at tt and the flow
-at 5,320 CPU s.
+at 5,320 CPU s. The clean-clone CI run of commit 2d275a6, which adds the
+interpolator sweeps at ss_cold (905 CPU s for both) and the 30 static margin runs
+at tt_cold, took 6,107 s of wall time, and its benches took 42,100 CPU s.
 
 The interpolator sweep takes its code pins from pwl sources behind 1 kΩ, placed
 half a period from the register edge at every code, in place of an XSPICE
