@@ -69,11 +69,11 @@ the work tree that became commit 2930ee8, outside CI).
 
 ## Results
 
-All figures below come from the clean-clone CI run of commit f205704 (`.ci/run`,
+All figures below come from the clean-clone CI run of commit 2d275a6 (`.ci/run`,
 empty HOME), in which signoff ran the benches of `signoff/lane.toml` at each
 corner, unless a paragraph names another run. `signoff/lane.toml` ended SIGNOFF
 OPEN with 54 of 57 rows met, the three others being on the pending list, after a
-spec group of 5,172 s. The comparator
+spec group of 4,530 s. The comparator
 and rx_bias are their extracted layouts (Magic, capacitance only). Every other
 block is its schematic, with kit transistors, junction areas and estimated wire
 loads, and the coils come from the coil model. At each corner the block benches
@@ -91,12 +91,12 @@ rate.
 | pulse peak at the comparator input | ≥ 200 mV | 382 mV | 347 mV | 426 mV |
 | opposite lobe within 1 UI after a pulse | ≤ 20 mV (project row) | 0.9 mV | 7.1 mV | 0.5 mV |
 | eye width at the comparator output | ≥ 0.55 UI | 0.95 UI | 0.72 UI | 0.98 UI |
-| sampling margin, lane and model |  | 0.402, 0.397 UI | 0.302, 0.300 UI | 0.430, 0.432 UI |
-| model against lane | ≤ 20% | 1.3% | 0.7% | 0.3% |
+| sampling margin, lane and model |  | 0.402, 0.397 UI | 0.302, 0.303 UI | 0.430, 0.430 UI |
+| model against lane | ≤ 20% | 1.3% | 0.2% | 0.06% |
 | largest transition-time difference, model and lane |  | 2.8 ps | 7.5 ps | 6.6 ps |
 | energy per bit | ≤ 25 pJ/b at tt | 20.0 pJ/b | 15.8 pJ/b | 25.9 pJ/b |
 | edge-order votes, net, codes moved 4 early and 4 late | ≥ 1 at tt (project rows) | 13, 13 | not run | not run |
-| interpolator INL, data and edge | ≤ 15° | 4.3°, 4.3° | 5.4°, 5.4° | 6.5°, 6.5° |
+| interpolator INL, data and edge | ≤ 15° | 4.6°, 4.7° | 5.6°, 5.6° | 6.5°, 6.5° |
 | code-skew bench: missing and extra edges, narrowest pulse | 0, 0, ≥ 250 ps (project rows) | 0, 0, 459 ps | 0, 0, 450 ps | 0, 0, 459 ps |
 | eye lost to the aggressor | ≤ 0.05 UI (stretch) | 0.0075 UI | 0.0137 UI | 0.0037 UI |
 
@@ -112,7 +112,7 @@ rms of reference jitter. Training ended after 213, 193 and 322 words (limit
 4096), the slice was error-free from the first word after an idle with 0.25 UI
 of drift (limit 64), and the worst phase error while tracking was 0.18, 0.25 and
 0.20 UI. The margin at 10^-12, extrapolated from the measured Gaussian tail of
-the tracked bathtub, is 0.58, 0.24 and 0.57 UI; the stretch row of 0.3 UI, which
+the tracked bathtub, is 0.58, 0.23 and 0.57 UI; the stretch row of 0.3 UI, which
 gates nothing, is missed at ss. The lane's
 own RTL training keeps the same reference jitter on, because a noiseless model
 once held the loop on its unstable point (`doc/failures.rst`).
@@ -161,7 +161,8 @@ run: every row by corner with the netlists that made it, and the plots of
 `doc/plots/` (the coil model's transfer impedance from `python3 -m model.coil
 --plot`, the eye at the comparator output at ss, a bathtub from the model, a
 training trace from the logic bench and the drawn cells, from `make plots`).
-The committed `doc/datasheet.rst` was made from the same CI run.
+The committed `doc/datasheet.rst` and the eye, bathtub and training plots were
+made from the same CI run.
 
 ### Bench costs
 
@@ -188,36 +189,36 @@ prints `cpu_seconds`, `wall_seconds`, and the mean and the largest one-minute lo
 average sampled every 10 s while it ran (`load_average`, `load_peak`). A bench's
 wall time counts from its first token, and lent tokens are waited for again.
 
-The table comes from the clean-clone CI run of commit f205704. The budgets are
+The table comes from the clean-clone CI run of commit 2d275a6. The budgets are
 those of each bench at its worst corner, about 18,500 CPU seconds for a whole
 check of the lane.
 
 | bench, each corner | CPU s (tt, ss, ff) | wall s | load, mean (largest) | budget, CPU s |
 | --- | --- | --- | --- | --- |
-| lane (its fitted block benches, RTL training, the main lane, and at tt the two edge-order lanes beside it) | 2578, 2126, 2474 | 2172, 2021, 2456 | 7.1 to 7.3 (10.41) | 2600 at tt, 2200 at ss and ff |
-| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 1985, 2242, 2597 | 2134, 2646, 2303 | 8.1 to 8.2 (9.55) | 950 |
-| comparator (33 runs, 30 of them mismatch samples at tt) | 16 to 27 a run, 705 in all | 14 to 24 a run | 8.2 to 8.9 (9.12) | 25 a run |
-| code skew (its two halves side by side) | 476, 419, 512 | 3029, 3030, 3032 | 8.3 (10.41) | 300 |
-| aggressor | 153, 159, 225 | 154, 162, 224 | 8.2 to 8.5 (9.03) | 300 |
-| logic (one corner, with its own tt fitted benches) | 1746 | 2363 | 8.1 (9.22) | 900 |
-| flow (one corner, 4 threads) | 12,293 | 4057 | 7.6 (10.41) | 3600, 15 min wall |
-| front end, prbs (162 runs at the twelve crossings, 150 of them mismatch samples) | 31 to 61 a run, 6,611 in all | 28 to 57 a run | 7.3 to 8.8 (8.97) | |
-| front end, trip (the twelve crossings, each with its typical ramps) | 18 to 23 a run, 229 in all | 11 to 15 a run | 8.0 to 8.1 (8.14) | |
-| clock start (31 runs at ss_cold, 30 of them mismatch samples) | 171 to 283 a run, 6,631 in all | 174 to 285 a run | 7.9 to 8.8 (11.93) | |
+| lane (its fitted block benches, RTL training, the main lane, and at tt the two edge-order lanes beside it) | 3168, 2158, 2726 | 1920, 1660, 2124 | 8.2 to 8.3 (10.23) | 2600 at tt, 2200 at ss and ff |
+| blocks (its fitted block benches, the interpolator's idle, demux, coil, model rows) | 1194, 1170, 1407 | 1952, 2019, 2882 | 8.3 to 8.5 (9.87) | 950 |
+| comparator (33 runs, 30 of them mismatch samples at tt) | 17 to 28 a run, 692 in all | 16 to 26 a run | 8.1 to 9.0 (9.16) | 25 a run |
+| code skew (its two halves side by side) | 406, 358, 489 | 2996, 2997, 2999 | 8.3 (9.87) | 300 |
+| aggressor | 193, 142, 233 | 196, 142, 239 | 7.3 to 8.5 (9.12) | 300 |
+| logic (one corner, with its own tt fitted benches) | 1134 | 2870 | 8.3 (9.72) | 900 |
+| flow (one corner, 4 threads) | 12,631 | 4384 | 8.2 (10.16) | 3600, 15 min wall |
+| front end, prbs (162 runs at the twelve crossings, 150 of them mismatch samples) | 33 to 56 a run, 6,950 in all | 32 to 56 a run | 7.5 to 8.7 (8.85) | |
+| front end, trip (42 runs, the twelve crossings and 30 mismatch samples at tt_cold, each with its typical ramps) | 16 to 24 a run, 824 in all | 10 to 16 a run | 8.3 to 8.8 (8.85) | |
+| clock start (30 mismatch samples at ss_cold) | 140 to 216 a run, 5,301 in all | 143 to 214 a run | 4.4 to 8.5 (8.92) | |
+| interpolator sweeps (ss_cold, both loads side by side) | 905 | 3000 | 8.3 (9.72) | |
 
-The spec group of `signoff/lane.toml` took 5,172 s and its fault phase 906 s, and
-the whole `.ci/run` took 6,714 s of wall time. The front-end configuration's spec
-group took 6,705 s and the clock configuration's 5,770 s beside it, their runs
-queued for core tokens behind the lane's. The flow's build was the longest chain
-and took 67.6 minutes. On that run the aggressor bench and the lane at tt, ss
-met their CPU budgets; the lane at ff, the blocks, comparator, code-skew and logic
-benches and the flow missed theirs, and the check missed the 45 minutes that CI
-must keep and the 30-minute aim (pending `budget_bench_cpu` and `ci_time`). The
-largest one-minute load reached 11.93 during the clock start runs. The CI run of
-commit b11d01c had taken 2,098 s, with the lane at 1,032 CPU s at tt and the flow
-at 5,320 CPU s. The clean-clone CI run of commit 2d275a6, which adds the
-interpolator sweeps at ss_cold (905 CPU s for both) and the 30 static margin runs
-at tt_cold, took 6,107 s of wall time, and its benches took 42,100 CPU s.
+The spec group of `signoff/lane.toml` took 4,530 s and its fault phase 720 s, and
+the whole `.ci/run` took 6,107 s of wall time, with 42,100 CPU s in its benches.
+The front-end configuration's spec group took 6,101 s and the clock
+configuration's 5,073 s beside it, their runs queued for core tokens behind the
+lane's. The flow's build was the longest chain and took 73.1 minutes. On that
+run the aggressor bench and the lane at ss met their CPU budgets; the lane at tt
+and ff, the blocks, comparator, code-skew and logic benches and the flow missed
+theirs, and the check missed the
+45 minutes that CI must keep and the 30-minute aim (pending `budget_bench_cpu`
+and `ci_time`). The largest one-minute load reached 10.23 during the lanes. The
+CI run of commit b11d01c had taken 2,098 s, with the lane at 1,032 CPU s at tt
+and the flow at 5,320 CPU s.
 
 The interpolator sweep takes its code pins from pwl sources behind 1 kΩ, placed
 half a period from the register edge at every code, in place of an XSPICE
