@@ -25,8 +25,8 @@ TYPICAL = {"name": "typical", "process": "tt", "vdd": 1.8, "temp": 25, "res": "n
 UI = lane.UI
 PHASE_STEP = 5e-12
 LEAST_BITS = 127
-# the latch's kick at a flip pulled the pins back at most 0.052 mV in 616 sweeps of the extracted cells, with and
-# without mismatch; a larger step back is a ramp that turned
+# the latch's kick at a flip pulled the pins back at most 0.052 mV in 768 sweeps, 752 of them on the extracted
+# cells and most of those with mismatch; a larger step back is a ramp that turned
 KICK_LIMIT = 0.5e-3
 
 
