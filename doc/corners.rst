@@ -320,9 +320,17 @@ hysteresis is wider at tt_cold and ss_cold than at tt and narrowest at ff and
 125 °C.
 
 A train of 16 alternating 20 mV pulses with no larger pulse among them
-(``--quiet-train``) moves the comparator on none of them at any corner of the
-table. At ff_hot_low and ff_hot, where it toggles on 22 mV pulses that follow
-98 mV ones, this train does not move it either.
+(``--quiet-train``) moves ``out`` on none of them at any corner of the table.
+The option counts edges on ``out`` alone. At ff_hot ``out`` stays high while
+``outb`` makes a full edge on every pulse of the train, falling after each
+positive pulse and rising after each negative one, so the samplers, which read
+``out`` against ``outb``, follow each 20 mV pulse (the bench's ``outb``
+waveform, extracted cells on commit 9029f54, outside CI). At 125 °C with fast
+transistors the latch's loop gain is near 1, so at zero input both latch nodes
+rest near the centre tap, above the trip of the output buffers, and each 20 mV
+pulse pulls one of them across it. At ff_hot_low the option counts no edge on
+``out``. At tt neither output moves after the first pulse, which sets the state
+from balance.
 
 
 Sampler
