@@ -321,16 +321,16 @@ hysteresis is wider at tt_cold and ss_cold than at tt and narrowest at ff and
 
 A train of 16 alternating 20 mV pulses with no larger pulse among them
 (``--quiet-train``) moves ``out`` on none of them at any corner of the table.
-The option counts edges on ``out`` alone. At ff_hot ``out`` stays high while
+The option counts edges on ``out`` alone. At ff_hot both outputs sit high
+before the first pulse, at zero input. ``out`` stays high throughout, while
 ``outb`` makes a full edge on every pulse of the train, falling after each
 positive pulse and rising after each negative one, so the samplers, which read
-``out`` against ``outb``, follow each 20 mV pulse (the bench's ``outb``
-waveform, extracted cells on commit 9029f54, outside CI). At 125 °C with fast
-transistors the latch's loop gain is near 1, so at zero input both latch nodes
-rest near the centre tap, above the trip of the output buffers, and each 20 mV
-pulse pulls one of them across it. At ff_hot_low the option counts no edge on
+``out`` against ``outb``, follow each 20 mV pulse. The cause is the narrowed
+hysteresis of the paragraph above. At ff_hot_low the option counts no edge on
 ``out``. At tt neither output moves after the first pulse, which sets the state
-from balance.
+from balance. These edges were read from the bench's ``out`` and ``outb``
+waveforms at ff_hot, ff_hot_low and tt, extracted cells on commit 9029f54,
+outside CI.
 
 
 Sampler
